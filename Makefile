@@ -1,0 +1,37 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER := tt_025C_1v80
+
+.PHONY: install extract characterise signoff standin pending kit test
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+install: $(VENV)/.installed
+
+extract:
+	signoff extract signoff/kitcheck.toml
+
+characterise: install
+	$(BIN)/umbrellabus characterise --set kit --corner $(CORNER)
+
+# signoff's verdict is its last line, and only PASS or OPEN lets the run go on
+signoff:
+	mkdir -p build
+	signoff run signoff/kitcheck.toml | tee build/kitcheck.verdict
+	tail -n 1 build/kitcheck.verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+standin: install
+	$(BIN)/umbrellabus standin signoff/kitcheck.toml
+
+pending: install
+	$(BIN)/umbrellabus pending
+
+kit: install extract characterise signoff standin pending
+
+test: install
+	$(BIN)/python -m pytest -q

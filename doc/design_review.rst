@@ -1,0 +1,117 @@
+Design review
+=============
+
+This document lists the cases that reviews of the architecture found to fail. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A case that no test covers yet names its row in ``signoff/pending``, where every row has a key and a reason.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - high
+     - OpenSTA's ``write_path_spice`` ends in a segmentation fault (exit 139) on any path through a three-state enable pin, as on the kit's einvn_1 driving buf_1 from e0 to y. It also rejects subcircuit files whose device lines end in w and l (error 1605), which every sky130 netlist has. No enable or disable path deck could be written.
+     - ``write_path_spice`` writes only the A to Z paths, from a file of port-only stubs, and the playback puts the extracted netlists back once their ports match. The project's own path writer writes the enable and disable path decks. The crash lies in OpenSTA and has no fix here, so it stays listed with a test that reruns it.
+     - Not yet covered. Pending row ``spec:playback``.
+   * - DR-2
+     - high
+     - OpenSTA counts the active driver's own off-state Z capacitance in its load (ebufn_8 alone into buf_1 gives 11.941 fF, which is 9.75 plus 2.191 fF). The kit's index counts it too (einvn_1 starts at 2.4934 fF, which is 0.5 plus 1.993 fF). Tables indexed by external load alone would be read 8.6 to 33 percent slow by report_dcalc at light load and would lie 14 to 18 percent off the kit's tables.
+     - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. CI includes the m1_200 strap with one driver, where the effect is largest.
+     - ``tests/test_characterise.py`` checks that the first index point is the off-state capacitance plus 0.5 fF and that every simulated external load is the index minus it. The run ``umbrellabus standin signoff/kitcheck.toml``.
+   * - DR-3
+     - high
+     - signoff's arcs check puts the whole index on a three-state output as an external capacitor. On the kit's einvn_1 it reads A to Z fall 15.5 percent slower than the table at 3.144 fF, and 5.5 percent slower once the pin capacitance is taken out of the index.
+     - The check belongs to signoff, which the project does not change. An item that misses for this reason alone gets a ``tool:`` row in ``signoff/pending`` keyed to that item, and the project's direct run at the same point stands in for it.
+     - The run ``umbrellabus standin signoff/kitcheck.toml`` and ``tests/test_standin.py``.
+   * - DR-4
+     - high
+     - OpenSTA attaches SPEF reduced nets to rising edges only, so a falling edge sees the pin capacitances alone. On a 2000 um met2 strap with eight einvn_4, A to Z fall reads 102.9 ps where the full RC gives 220.8 ps. ``*Q`` pole and residue entries are read and ignored.
+     - The pi and Elmore forms are applied with ``set_pi_model`` and ``set_elmore``, and a run fails where an edge has no pi model. The reduced SPEF is still written and read, and its falling-edge loss stays listed with a test that reruns it. The moment-matched form is judged in ngspice only.
+     - Not yet covered. Pending row ``spec:playback``.
+   * - DR-5
+     - high
+     - The A and enable edges pull a floating Z to -0.38 V before an enable edge, which makes the enable delay 10 to 28 percent long, by different amounts for close and far. In playback a disabled bus rests where leakage leaves it (1.34 V at tt with A low), above the 50 percent threshold, so the rising crossing never comes.
+     - The characteriser holds Z at the opposite rail through a switch that opens 20 ps before the enable edge, and fails a cell whose Z lies more than 10 percent of the swing from that rail at the edge. Playback starts every bus node at the opposite rail and fails by the same rule.
+     - ``tests/test_characterise.py`` for the characteriser. The playback half is not yet covered, pending row ``spec:playback``.
+   * - DR-6
+     - high
+     - A disable check that reused the characteriser's measurement would move with it. A patch that measures the wrong output edge would shift both sides alike, and the planted fault could not fail.
+     - The disable check builds its own decks and measures the raw waveform with code apart from the characteriser's. The fault patch touches the characteriser only.
+     - Not yet covered. Pending row ``spec:disable-arcs``.
+   * - DR-7
+     - high
+     - For einvn_1 A to Z fall with loads up to 240 fF, a 7 by 7 grid misses the bound at 15 of 120 off-grid points, the worst by -11.9 percent at 1.075 ns and 2.66 fF. A 9 by 9 grid still misses 5 of 208 and a 13 by 9 grid 2 of 308.
+     - An interval is split where a simulation at its mid point misses the interpolated value. The unseen-point check uses the one-third points, which refinement never uses, and about 120 points per table are budgeted.
+     - Not yet covered. Pending row ``spec:refinement``.
+   * - DR-8
+     - high
+     - With independent draws for close and far, and a rule that their two 95 percent intervals must not overlap, no arc class is resolved at 20, 50 or 200 samples. At 20 and 50 samples the unpaired estimate reverses the true order (1.46 and 1.19 where the paired ratio is 0.89). A time step of tstop/1000 raises the sigma/mean of the 0 to Z disable from 0.99 to 1.49 percent.
+     - Draws are seeded by function, drive, corner, sample and device role, so close and far are paired, and one bootstrap interval on the paired ratio from 200 samples decides. The time step keeps the numerical error under a tenth of sigma, as a rerun at a step four times finer shows.
+     - Not yet covered. Pending row ``spec:study``.
+   * - DR-9
+     - high
+     - No capacitance bound stated its bias. The off-state Z capacitance of ebufn_8 moves by 2 fF with the level of A, the on and off input capacitances of einvn_1 differ by up to 0.92 fF, and the ramp and AC values of ebufn_8 Z differ by 0.34 and 0.65 fF with direction.
+     - Each Liberty capacitance states its bias, the ramp is slow, and the AC run integrates over the same swing at the same bias. Off-state outputs are bounded at 0.1 fF per unit of drive and inputs at 0.1 fF.
+     - ``doc/method.rst`` states the bias of each Liberty capacitance, and the characteriser measures the off-state Z capacitance at both levels of A. The AC comparison is not yet covered, pending row ``spec:capacitance-ac``.
+   * - DR-10
+     - high
+     - By the plan's own figures CI needed about 240 core-minutes, about 2 hours on a 2-core machine. The budgets of 0.5 s per deck and 5 minutes per library contradicted each other.
+     - Budgets are in core-seconds from measured costs, and the CI sample is chosen by count to fit 60 minutes on 2 cores. A release run outside CI signs off the whole library and commits a short report.
+     - ``.ci/run`` prints its time per stage. The measured per-stage budget on two cores is not yet covered, pending row ``spec:budget``.
+   * - DR-11
+     - medium
+     - abc skips three-state cells ("3 tri-state" skipped, then no library), so Yosys cannot map a bus design through the planned flow. Even a mapped design prints two three-state warnings.
+     - A techmap of ``$_TBUF_`` maps the three-state part. The limit is no error, with the two named warnings expected and any other warning failing.
+     - Not yet covered. Pending row ``spec:yosys``.
+   * - DR-12
+     - medium
+     - signoff's routed check needs a placed and routed block that uses every row cell, and the plan had no step that makes one.
+     - A ``block`` stage runs the installed OpenROAD flow on a small bus design that uses every cell. It stays listed until it is built.
+     - Not yet covered. Pending row ``spec:block``.
+   * - DR-13
+     - medium
+     - The kit's model library costs 7 s per deck only when it is read through ``.lib``. Written out as its include lines, as signoff reads it, it parses in 0.2 s with identical results, so a trimmed copy gains nothing.
+     - Decks include the corner's files as the include lines of its ``.lib`` section, and the trimmed copy is dropped.
+     - ``tests/test_models.py``.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. The runs named in R2-3 and R2-4 came afterwards, and each row gives the rule that the project now follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R2-1
+     - high
+     - Strap resistance is extracted once at 25 C and never scaled with temperature, so at 125 C and 150 C the wire's Elmore delay is understated. The m2_2000 strap has about 14,286 squares, about 1.8 kohm at 25 C, and aluminium rises by about 0.3 to 0.4 percent per kelvin. The reduced-net, report_dcalc and path comparisons all use the same network and still agree with each other.
+     - Extracted metal and via resistance is scaled to each corner's temperature with the kit's temperature coefficients, and one SPEF is written per temperature. Reduction and playback use the scaled network, and the geometry check uses the scaled sheet resistance.
+     - Not yet built. Pending row ``spec:strap-temperature``.
+   * - R2-2
+     - medium
+     - Seeding by device role gives every parallel finger of one role the same threshold shift. This overstates the spread of the output stack about 2 times at drive 4 and 2.8 times at drive 8.
+     - The seed holds a finger index, matched between the close and far cells by role and position. A test checks that two fingers of one role receive different shifts.
+     - Not yet built. Pending row ``spec:study-fingers``.
+   * - R2-3
+     - high
+     - In a far cell the off-state Z capacitance depends on the level of A. On the kit's sky130_fd_sc_hd__einvn_1 (far arrangement, extracted with ``parasitics = "c"``) at tt_025C_1v80 with the driver disabled, charge over swing of a 10 ns ramp on Z gives 3.22 fF rising and 3.06 fF falling with A low, and 2.65 fF both ways with A high. The static deck of ``umbrellabus characterise --set kit --corner tt_025C_1v80`` shows it.
+     - The characteriser measures both levels of A. It writes the larger as ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and both levels as ``rise_capacitance_range`` and ``fall_capacitance_range``.
+     - The run ``umbrellabus characterise --set kit --corner tt_025C_1v80`` and ``tests/test_characterise.py``, which checks the choice of level with unequal values in both orders. The playback of parked drivers with A all low and all high is not yet built, pending row ``spec:parked-a-levels``.
+   * - R2-4
+     - high
+     - The Elmore form cannot meet the 5 percent reduced-net bound on a long strap with a strong driver. A 0.7 kohm driver with a 20 ps ramp into a distributed line of 1.8 kohm and 180 fF in 100 sections reaches 50 percent at the far end in 214.2 ps. The Elmore form, with 180 fF at the driver and a 162 ps pole at the load, takes 240.9 ps, which is 12.5 percent slow. The deck ``tests/cases/elmore_strap.sp``, run as ``ngspice -b tests/cases/elmore_strap.sp``, shows it.
+     - The forms issued for each net are chosen before reduction from its wire and driver resistance. Every issued form is gated at 5 percent or 2 ps, each net needs at least one form, and any miss fails CI.
+     - Not yet built. Pending row ``spec:net-reduction``.

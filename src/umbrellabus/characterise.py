@@ -1,0 +1,470 @@
+import json
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as kitmod
+from . import spice
+from .spice import Deck, SpiceError, number
+
+FIRST_LOAD_MARGIN = 0.5e-15
+STRAP_LOAD = 240e-15
+CAPACITANCE_RAMP = 10e-9
+SETTLE_PER_FARAD = 150e-12 / 1e-15
+STEPS_PER_WINDOW = 1000
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    kit: kitmod.Kit
+    corner: kitmod.Corner
+    header: kitmod.Header
+    models: list
+    step_limit: int = spice.STEP_LIMIT
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def level(self, high):
+        return self.vdd if high else 0.0
+
+    def threshold(self, name):
+        return self.header.fraction(name) * self.vdd
+
+    def ramp(self, slew):
+        lower = self.header.fraction("slew_lower_threshold_pct_rise")
+        upper = self.header.fraction("slew_upper_threshold_pct_rise")
+        return slew * self.header.slew_derate / (upper - lower)
+
+    def slew_points(self, rising):
+        edge = "rise" if rising else "fall"
+        lower = self.threshold(f"slew_lower_threshold_pct_{edge}")
+        upper = self.threshold(f"slew_upper_threshold_pct_{edge}")
+        return (lower, upper) if rising else (upper, lower)
+
+
+def make_setup(corner_name, kit_name="sky130A"):
+    kit = kitmod.open_kit(kit_name)
+    corner = kitmod.corner(corner_name)
+    return Setup(kit, corner, kitmod.header_for(kit, corner), kitmod.model_lines(kit, corner.process))
+
+
+@dataclass
+class Table:
+    slews: list
+    loads: list
+    values: list
+
+    def array(self):
+        return np.array(self.values, dtype=float)
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    tables: dict
+    energy: dict = field(default_factory=dict)
+    when: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellModel:
+    cell: str
+    corner: str
+    area: float
+    function: str
+    three_state: str
+    enable: str
+    capacitance: dict
+    bias: dict
+    leakage: dict
+    arcs: list
+
+    def to_json(self):
+        return asdict(self)
+
+    @staticmethod
+    def from_json(data):
+        data = dict(data)
+        data["arcs"] = [Arc(**{**arc, "tables": {name: Table(**table) for name, table in arc["tables"].items()}})
+                        for arc in data["arcs"]]
+        return CellModel(**data)
+
+
+NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def deck_text(setup, cell, title, steps, cload=1e-15):
+    ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
+    return spice.render(
+        "cell.sp",
+        title=title,
+        models="\n".join(setup.models),
+        netlist=str(Path(cell.netlist).resolve()),
+        temp=number(setup.corner.temp),
+        vhalf=number(setup.vdd / 2),
+        vhysteresis=number(setup.vdd / 20),
+        vdd=number(setup.vdd),
+        enable=cell.function.enable.lower(),
+        cload=number(cload),
+        ports=ports,
+        cell=cell.name,
+        steps="\n".join(steps),
+    )
+
+
+# static deck: capacitances and leakage
+
+def static_deck(setup, cell):
+    vdd = setup.vdd
+    function = cell.function
+    enable_off = setup.level(function.active_low)
+    enable_on = setup.level(not function.active_low)
+    ramp = CAPACITANCE_RAMP
+    first = ramp / 5
+    width = 2 * ramp
+    timing = dict(first=number(first), ramp=number(ramp), width=number(width), period=number(4 * (ramp + width)),
+                  tstep=number(ramp / 200), tstop=number(2 * (first + ramp + width)), tmax=number(ramp / 100),
+                  rise_from=number(first), rise_to=number(first + ramp + width / 2),
+                  fall_from=number(first + ramp + width), step_limit=setup.step_limit, vdd=number(vdd))
+    steps = []
+    expects = []
+    biases = {}
+
+    def capacitance(tag, source, a_level, enable_level, hold_level, control_level, bias):
+        steps.append(spice.render("capacitance.sp", tag=tag, source=source, a_level=number(a_level),
+                                  enable_level=number(enable_level), hold_level=number(hold_level),
+                                  control_level=number(control_level), cload=number(1e-18), **timing))
+        expects.extend([f"charge_{tag}_rise", f"charge_{tag}_fall"])
+        biases[tag] = bias
+
+    z_low_a = setup.level(function.a_for(False))
+    capacitance("a", "va", 0.0, enable_off, 0.0, vdd, f"{function.enable} disabling, Z held at 0 V")
+    capacitance("enable", "ven", z_low_a, 0.0, 0.0, vdd,
+                f"A {'high' if function.a_for(False) else 'low'} so that the enabled output is low, Z held at 0 V")
+    capacitance("z_a_low", "vhold", 0.0, enable_off, 0.0, vdd, f"{function.enable} disabling, A low")
+    capacitance("z_a_high", "vhold", vdd, enable_off, 0.0, vdd, f"{function.enable} disabling, A high")
+
+    states = {}
+    for a_high in (False, True):
+        tag = f"on_a{int(a_high)}"
+        steps.append(spice.render("leakage.sp", tag=tag, a_level=number(setup.level(a_high)),
+                                  enable_level=number(enable_on), hold_level="0", control_level="0"))
+        states[tag] = (a_high, True, None)
+        for z_high in (False, True):
+            tag = f"off_a{int(a_high)}_z{int(z_high)}"
+            steps.append(spice.render("leakage.sp", tag=tag, a_level=number(setup.level(a_high)),
+                                      enable_level=number(enable_off), hold_level=number(setup.level(z_high)),
+                                      control_level=number(vdd)))
+            states[tag] = (a_high, False, z_high)
+    expects.extend(f"leakage_{tag}" for tag in states)
+    title = f"{cell.name} capacitance and leakage at {setup.corner.name}"
+    return Deck(f"{cell.name}.static", deck_text(setup, cell, title, steps), expects), biases, states
+
+
+def read_static(setup, cell, values, biases, states):
+    vdd = setup.vdd
+    capacitance = {}
+    for tag in biases:
+        # charge into the pin is minus the source's branch current
+        rise = -values[f"charge_{tag}_rise"] / vdd
+        fall = values[f"charge_{tag}_fall"] / vdd
+        capacitance[tag] = {"rise": rise, "fall": fall}
+    for tag, entry in capacitance.items():
+        for edge, value in entry.items():
+            if not 0 < value < 1e-12:
+                raise CharacteriseError(f"{cell.name}: {tag} {edge} capacitance {value:.3e} F is not plausible")
+    leakage = {tag: values[f"leakage_{tag}"] * vdd for tag in states}
+    return capacitance, leakage
+
+
+def off_state_capacitance(capacitance):
+    low, high = capacitance["z_a_low"], capacitance["z_a_high"]
+    worst = "z_a_low" if max(low.values()) >= max(high.values()) else "z_a_high"
+    entry = capacitance[worst]
+    return {
+        "capacitance": max(entry["rise"], entry["fall"]),
+        "rise": entry["rise"],
+        "fall": entry["fall"],
+        "rise_range": (min(low["rise"], high["rise"]), max(low["rise"], high["rise"])),
+        "fall_range": (min(low["fall"], high["fall"]), max(low["fall"], high["fall"])),
+        "bias": worst,
+    }
+
+
+# grid
+
+def load_grid(kit_loads, pin_capacitance, strap_load=STRAP_LOAD):
+    first = pin_capacitance + FIRST_LOAD_MARGIN
+    loads = [first] + [load for load in kit_loads if load > first * 1.2]
+    ratio = loads[-1] / loads[-2]
+    while loads[-1] < strap_load * (1 - 1e-9):
+        loads.append(min(loads[-1] * ratio, strap_load))
+        if strap_load - loads[-1] < 0.25 * (loads[-1] - loads[-2]):
+            loads[-1] = strap_load
+    return loads
+
+
+def kit_index(setup, cell):
+    group = kitmod.cell_group(setup.kit, "tt_025C_1v80", cell.kit_equivalent)
+    pin = group.get_groups("pin", "Z")[0]
+    for timing in pin.get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') == "A":
+            table = timing.get_groups("cell_rise")[0]
+            slews = table.get_array("index_1")[0] * setup.header.time_scale
+            loads = table.get_array("index_2")[0] * setup.header.capacitance_scale
+            return list(slews), list(loads)
+    raise CharacteriseError(f"{cell.kit_equivalent} has no A to Z arc in the kit's Liberty")
+
+
+# arc decks
+
+def window(setup, cell, slew, load):
+    ramp = setup.ramp(slew)
+    settle = SETTLE_PER_FARAD * load / cell.drive * (1.0 if setup.corner.process != "ss" else 2.0)
+    return ramp, 2 * ramp + 0.3e-9 + settle
+
+
+def combinational_deck(setup, cell, points):
+    function = cell.function
+    z_first_high = function.output(True)
+    steps, expects = [], []
+    for index, (slew, total, external) in enumerate(points):
+        ramp, span = window(setup, cell, slew, total)
+        first = 0.05e-9
+        second = first + ramp + span
+        stop = second + ramp + span
+        first_start, first_end = setup.slew_points(z_first_high)
+        second_start, second_end = setup.slew_points(not z_first_high)
+        edge = lambda high: "rise" if high else "fall"
+        steps.append(spice.render(
+            "combinational.sp", tag=index, cload=number(external), vdd=number(setup.vdd),
+            enable_on=number(setup.level(not function.active_low)),
+            first=number(first), second=number(second), ramp=number(ramp), width=number(span),
+            period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
+            input_rise=number(setup.threshold("input_threshold_pct_rise")),
+            input_fall=number(setup.threshold("input_threshold_pct_fall")),
+            output_first=number(setup.threshold(f"output_threshold_pct_{edge(z_first_high)}")),
+            output_second=number(setup.threshold(f"output_threshold_pct_{edge(not z_first_high)}")),
+            edge_first=edge(z_first_high), edge_second=edge(not z_first_high),
+            slew_start_first=number(first_start), slew_end_first=number(first_end),
+            slew_start_second=number(second_start), slew_end_second=number(second_end),
+            step_limit=setup.step_limit))
+        expects.extend(f"{name}_{index}_{edge}" for name in ("delay", "transition", "supply") for edge in (1, 2))
+    title = f"{cell.name} A to Z at {setup.corner.name}"
+    return Deck(f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
+
+
+def enable_deck(setup, cell, points):
+    function = cell.function
+    enable_on = setup.level(not function.active_low)
+    enable_off = setup.level(function.active_low)
+    enable_edge = "rise" if not function.active_low else "fall"
+    steps, expects = [], []
+    for index, (slew, total, external) in enumerate(points):
+        ramp, span = window(setup, cell, slew, total)
+        for z_high in (True, False):
+            tag = f"{index}_{'rise' if z_high else 'fall'}"
+            release = 0.1e-9
+            start = release + 0.02e-9
+            stop = start + ramp + span
+            slew_start, slew_end = setup.slew_points(z_high)
+            steps.append(spice.render(
+                "enable.sp", tag=tag, cload=number(external), vdd=number(setup.vdd),
+                a_level=number(setup.level(function.a_for(z_high))), hold_level=number(setup.level(not z_high)),
+                release=number(release), start=number(start), ramp=number(ramp),
+                enable_on=number(enable_on), enable_off=number(enable_off), enable=function.enable.lower(),
+                period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop),
+                tmax=number(span / STEPS_PER_WINDOW),
+                input_threshold=number(setup.threshold(f"input_threshold_pct_{enable_edge}")),
+                input_edge=enable_edge,
+                output_threshold=number(setup.threshold(f"output_threshold_pct_{'rise' if z_high else 'fall'}")),
+                output_edge="rise" if z_high else "fall",
+                slew_start=number(slew_start), slew_end=number(slew_end), step_limit=setup.step_limit))
+            expects.extend(f"{name}_{tag}" for name in ("rest", "delay", "transition", "supply"))
+    title = f"{cell.name} {function.enable} to Z enable at {setup.corner.name}"
+    return Deck(f"{cell.name}.enable", deck_text(setup, cell, title, steps), expects)
+
+
+REST_LIMIT = 0.10
+
+
+def read_combinational(setup, cell, points, values, slews, loads):
+    z_first_high = cell.function.output(True)
+    shape = (len(slews), len(loads))
+    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    energy = {"rise_power": np.zeros(shape), "fall_power": np.zeros(shape)}
+    time_scale = setup.header.time_scale
+    derate = setup.header.slew_derate
+    for index, (slew, total, external) in enumerate(points):
+        i, j = slews.index(slew), loads.index(total)
+        for edge, high in ((1, z_first_high), (2, not z_first_high)):
+            direction = "rise" if high else "fall"
+            tables[f"cell_{direction}"][i, j] = values[f"delay_{index}_{edge}"] / time_scale
+            tables[f"{direction}_transition"][i, j] = values[f"transition_{index}_{edge}"] / derate / time_scale
+            energy[f"{direction}_power"][i, j] = internal_energy(setup, values[f"supply_{index}_{edge}"], external, high)
+    return tables, energy
+
+
+def read_enable(setup, cell, points, values, slews, loads):
+    shape = (len(slews), len(loads))
+    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    energy = {"rise_power": np.zeros(shape), "fall_power": np.zeros(shape)}
+    time_scale = setup.header.time_scale
+    rest = []
+    for index, (slew, total, external) in enumerate(points):
+        i, j = slews.index(slew), loads.index(total)
+        for high in (True, False):
+            direction = "rise" if high else "fall"
+            tag = f"{index}_{direction}"
+            opposite = 0.0 if high else setup.vdd
+            rest.append(abs(values[f"rest_{tag}"] - opposite) / setup.vdd)
+            tables[f"cell_{direction}"][i, j] = values[f"delay_{tag}"] / time_scale
+            tables[f"{direction}_transition"][i, j] = values[f"transition_{tag}"] / setup.header.slew_derate / time_scale
+            energy[f"{direction}_power"][i, j] = internal_energy(setup, values[f"supply_{tag}"], external, high)
+    worst = max(rest)
+    if worst > REST_LIMIT:
+        raise CharacteriseError(f"{cell.name}: Z lay {100 * worst:.1f} percent of the swing from its rail "
+                                f"at an enable edge (limit {100 * REST_LIMIT:.0f} percent)")
+    return tables, energy, worst
+
+
+def internal_energy(setup, supply_integral, external, rising):
+    vdd = setup.vdd
+    # the branch current of vpwr is negative while it supplies the cell
+    charge = -supply_integral
+    if rising:
+        charge -= external * vdd
+    return charge * vdd / setup.header.energy_scale
+
+
+# whole cell
+
+def grid(setup, cell, pin_capacitance):
+    slews, kit_loads = kit_index(setup, cell)
+    loads = load_grid(kit_loads, pin_capacitance)
+    points = [(slew, load, load - pin_capacitance) for slew in slews for load in loads]
+    return slews, loads, points
+
+
+def characterise(setup, cells, run_root, jobs=None):
+    run_root = Path(run_root)
+    static = {cell.name: static_deck(setup, cell) for cell in cells}
+    results = spice.run_all([entry[0] for entry in static.values()], run_root, jobs)
+    models, failures, measured = {}, {}, {}
+    for cell, result in zip(cells, results):
+        if isinstance(result, SpiceError):
+            failures[cell.name] = result.reason
+            continue
+        _, biases, states = static[cell.name]
+        try:
+            capacitance, leakage = read_static(setup, cell, result, biases, states)
+        except CharacteriseError as error:
+            failures[cell.name] = str(error)
+            continue
+        measured[cell.name] = (capacitance, leakage, biases)
+
+    arc_decks, plans = [], {}
+    for cell in cells:
+        if cell.name not in measured:
+            continue
+        z = off_state_capacitance(measured[cell.name][0])
+        slews, loads, points = grid(setup, cell, z["capacitance"])
+        plans[cell.name] = (slews, loads, points, z)
+        arc_decks.append(combinational_deck(setup, cell, points))
+        arc_decks.append(enable_deck(setup, cell, points))
+    results = dict(zip([deck.name for deck in arc_decks], spice.run_all(arc_decks, run_root, jobs)))
+
+    for cell in cells:
+        if cell.name not in plans:
+            continue
+        slews, loads, points, z = plans[cell.name]
+        combinational = results[f"{cell.name}.combinational"]
+        enable = results[f"{cell.name}.enable"]
+        failed = [result for result in (combinational, enable) if isinstance(result, SpiceError)]
+        if failed:
+            failures[cell.name] = str(failed[0])
+            continue
+        try:
+            a_tables, a_energy = read_combinational(setup, cell, points, combinational, slews, loads)
+            e_tables, e_energy, rest = read_enable(setup, cell, points, enable, slews, loads)
+        except (CharacteriseError, KeyError) as error:
+            failures[cell.name] = str(error)
+            continue
+        models[cell.name] = assemble(setup, cell, measured[cell.name], z, slews, loads,
+                                     (a_tables, a_energy), (e_tables, e_energy), rest)
+    return models, failures
+
+
+def assemble(setup, cell, measured, z, slews, loads, combinational, enable, rest):
+    capacitance, leakage, biases = measured
+    function = cell.function
+    time_scale = setup.header.time_scale
+    cap_scale = setup.header.capacitance_scale
+    slew_index = [slew / time_scale for slew in slews]
+    load_index = [load / cap_scale for load in loads]
+
+    def tables(arrays):
+        return {name: Table(slew_index, load_index, array.tolist()) for name, array in arrays.items()}
+
+    def pin(tag):
+        entry = capacitance[tag]
+        return {"capacitance": (entry["rise"] + entry["fall"]) / 2 / cap_scale,
+                "rise_capacitance": entry["rise"] / cap_scale, "fall_capacitance": entry["fall"] / cap_scale}
+
+    enable_a = {True: function.a_for(True), False: function.a_for(False)}
+    arcs = [
+        Arc("A", "combinational", function.arc_sense, tables(combinational[0]), tables(combinational[1])),
+        Arc(function.enable, "three_state_enable", function.enable_sense, tables(enable[0]), tables(enable[1]),
+            when={"rise_power": ("A" if enable_a[True] else "!A"), "fall_power": ("A" if enable_a[False] else "!A")}),
+    ]
+    leakage_when = {}
+    for a_high in (False, True):
+        a_term = "A" if a_high else "!A"
+        on_term = function.enable if not function.active_low else f"!{function.enable}"
+        off_term = f"!{function.enable}" if not function.active_low else function.enable
+        leakage_when[f"{a_term}&{on_term}"] = leakage[f"on_a{int(a_high)}"] / setup.header.leakage_scale
+        # a disabled driver's leakage depends on where the bus rests, so the larger of the two is written
+        leakage_when[f"{a_term}&{off_term}"] = max(leakage[f"off_a{int(a_high)}_z0"],
+                                                   leakage[f"off_a{int(a_high)}_z1"]) / setup.header.leakage_scale
+    width, height = kitmod.cell_size(setup.kit, cell.kit_equivalent) if cell.name.startswith("sky130") else (0, 0)
+    return CellModel(
+        cell=cell.name,
+        corner=setup.corner.name,
+        area=round(width * height, 6),
+        function=function.liberty_function,
+        three_state=function.three_state,
+        enable=function.enable,
+        capacitance={
+            "A": pin("a"),
+            function.enable: pin("enable"),
+            "Z": {"capacitance": z["capacitance"] / cap_scale, "rise_capacitance": z["rise"] / cap_scale,
+                  "fall_capacitance": z["fall"] / cap_scale,
+                  "rise_capacitance_range": [value / cap_scale for value in z["rise_range"]],
+                  "fall_capacitance_range": [value / cap_scale for value in z["fall_range"]]},
+        },
+        bias={"A": biases["a"], function.enable: biases["enable"], "Z": biases[z["bias"]],
+              "enable_rest_worst": rest},
+        leakage={"states": {tag: value / setup.header.leakage_scale for tag, value in leakage.items()},
+                 "when": leakage_when},
+        arcs=arcs,
+    )
+
+
+def save(models, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({name: model.to_json() for name, model in models.items()}, indent=1))
+
+
+def restore(path):
+    data = json.loads(Path(path).read_text())
+    return {name: CellModel.from_json(entry) for name, entry in data.items()}

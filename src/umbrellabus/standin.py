@@ -1,0 +1,173 @@
+import json
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells as cellsmod
+from . import characterise as ch
+from . import direct
+from . import pending as pendingmod
+from . import tables
+
+ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<pin>[A-Za-z_]+)-Z/"
+                  r"(?P<edge>rise|fall)(?P<between>/between)?$")
+POINT = re.compile(r"at slew (?P<slew>[-0-9.eE+]+) (?P<slew_unit>ps|ns)\b.*?load (?P<load>[-0-9.eE+]+) "
+                   r"(?P<load_unit>fF|pF)\b")
+SCALE = {"ps": 1e-12, "ns": 1e-9, "fF": 1e-15, "pF": 1e-12}
+
+
+class StandinError(Exception):
+    pass
+
+
+@dataclass
+class Item:
+    name: str
+    cell: str
+    corner: str
+    kind: str
+    pin: str
+    output_rises: bool
+    slew: float
+    load: float
+    signoff_ps: float
+    table_ps: float
+
+
+@dataclass
+class Outcome:
+    item: Item
+    pin_capacitance: float
+    table_ps: float
+    direct_ps: float
+    whole_index_ps: float
+    stands_in: bool
+    explained: bool
+
+    @property
+    def passed(self):
+        return self.stands_in and self.explained
+
+
+def parse_item(entry):
+    match = ITEM.match(entry.get("name", ""))
+    if not match:
+        return None
+    point = POINT.search(entry.get("text", ""))
+    if not point:
+        raise StandinError(f"cannot read the point of {entry['name']} from '{entry.get('text', '')}'")
+    ngspice = entry.get("ngspice_ps")
+    if isinstance(ngspice, list):
+        ngspice = sum(ngspice) / len(ngspice) if ngspice else None
+    if ngspice is None or entry.get("table_ps") is None:
+        raise StandinError(f"{entry['name']} carries no ngspice or table figure")
+    return Item(entry["name"], match["cell"], match["corner"], match["kind"], match["pin"], match["edge"] == "rise",
+                float(point["slew"]) * SCALE[point["slew_unit"]], float(point["load"]) * SCALE[point["load_unit"]],
+                float(ngspice), float(entry["table_ps"]))
+
+
+def failing_arcs(report):
+    arcs = report.get("checks", {}).get("arcs")
+    if arcs is None:
+        raise StandinError("the report has no arcs check")
+    return [entry for entry in arcs.get("items", []) if entry.get("status") != "pass"]
+
+
+def table_for(model, item):
+    for arc in model.arcs:
+        if arc.related_pin != item.pin:
+            continue
+        direction = "rise" if item.output_rises else "fall"
+        name = f"cell_{direction}" if item.kind == "delay" else f"{direction}_transition"
+        return arc.tables[name]
+    raise StandinError(f"{model.cell} has no arc from {item.pin}")
+
+
+def configuration(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StandinError(f"no signoff configuration at {path}")
+    data = tomllib.loads(path.read_text())
+    include = data.get("include")
+    if not include:
+        raise StandinError(f"{path.name} includes no locked limits")
+    return path.stem, data, Path(include)
+
+
+def run(config, build="build", jobs=None):
+    build = Path(build)
+    name, data, limits_path = configuration(config)
+    percent, floor = pendingmod.limits(limits_path)
+    report_path = build / "signoff" / name / "report.json"
+    if not report_path.is_file():
+        raise StandinError(f"no signoff report at {report_path}; run signoff first")
+    report = json.loads(report_path.read_text())
+    entries = failing_arcs(report)
+    items, others = [], []
+    for entry in entries:
+        item = parse_item(entry)
+        (items if item else others).append(item or entry["name"])
+
+    models = {}
+    for corner in data.get("corner", []):
+        for lib in corner.get("lib", []):
+            path = build / "characterise" / (Path(lib).stem + ".json")
+            if not path.is_file():
+                raise StandinError(f"no characterisation record at {path}")
+            for cell, model in ch.restore(path).items():
+                models[(cell, model.corner)] = model
+
+    outcomes = []
+    by_corner = {}
+    for item in items:
+        by_corner.setdefault(item.corner, []).append(item)
+    for corner, group in sorted(by_corner.items()):
+        setup = ch.make_setup(corner)
+        cells = {item.cell: cellsmod.load(item.cell, build / "extracted" / f"{item.cell}.spice") for item in group}
+        points = []
+        for item in group:
+            model = models.get((item.cell, corner))
+            if model is None:
+                raise StandinError(f"no characterised model of {item.cell} at {corner}")
+            pin_capacitance = model.capacitance["Z"]["capacitance"] * setup.header.capacitance_scale
+            for external in (item.load - pin_capacitance, item.load):
+                points.append(direct.Point(item.cell, item.pin, item.output_rises, item.slew, external))
+        measured = direct.run_points(setup, cells, points, build / "standin" / name / corner, jobs)
+        for index, item in enumerate(group):
+            model = models[(item.cell, corner)]
+            table = table_for(model, item)
+            time_scale = setup.header.time_scale
+            value = tables.bilinear(table.slews, table.loads, table.values, item.slew / time_scale,
+                                    item.load / setup.header.capacitance_scale) * time_scale
+            correct, whole = measured[2 * index], measured[2 * index + 1]
+            pick = (lambda m: m.delay) if item.kind == "delay" else (lambda m: m.transition)
+            direct_value, whole_value = pick(correct), pick(whole)
+            _, stands_in = tables.error(value * 1e12, direct_value * 1e12, percent, floor)
+            _, explained = tables.error(whole_value * 1e12, item.signoff_ps, percent, floor)
+            outcomes.append(Outcome(item, model.capacitance["Z"]["capacitance"] * setup.header.capacitance_scale,
+                                    value * 1e12, direct_value * 1e12, whole_value * 1e12, stands_in, explained))
+    return name, outcomes, others
+
+
+def row(name, outcome):
+    item = outcome.item
+    return (f"{name}:arcs:{item.name}  tool: signoff loads the three-state output Z with the whole "
+            f"{item.load * 1e15:.4g} fF index as an external capacitor, so the {outcome.pin_capacitance * 1e15:.3g} fF "
+            f"off-state pin capacitance counts twice, and its ngspice gives {item.signoff_ps:.4g} ps against the "
+            f"table's {item.table_ps:.4g} ps. The project's direct run with the external load "
+            f"{(item.load - outcome.pin_capacitance) * 1e15:.3g} fF gives {outcome.direct_ps:.4g} ps, and with the "
+            f"whole index {outcome.whole_index_ps:.4g} ps (umbrellabus standin).")
+
+
+def summary(name, outcomes, others, percent, floor):
+    lines = [f"stand-in runs for {name}: {len(outcomes)} arcs items, limit {percent:g} percent or {floor:g} ps",
+             f"{'item':58} {'table':>9} {'direct':>9} {'error':>7} {'whole':>9} {'signoff':>9}  verdict"]
+    for outcome in outcomes:
+        error = 100 * (outcome.table_ps - outcome.direct_ps) / outcome.direct_ps
+        verdict = "stands in" if outcome.passed else ("table misses" if not outcome.stands_in else "not explained")
+        lines.append(f"{outcome.item.name:58} {outcome.table_ps:9.2f} {outcome.direct_ps:9.2f} {error:6.1f}% "
+                     f"{outcome.whole_index_ps:9.2f} {outcome.item.signoff_ps:9.2f}  {verdict}")
+    for other in others:
+        lines.append(f"{other:58} no stand-in: not a delay or slew item on Z")
+    return "\n".join(lines)
