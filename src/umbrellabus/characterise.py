@@ -214,7 +214,9 @@ def load_grid(kit_loads, pin_capacitance, strap_load=STRAP_LOAD):
 
 
 def kit_index(setup, cell):
-    group = kitmod.cell_group(setup.kit, "tt_025C_1v80", cell.kit_equivalent)
+    # the kit's grid is the same at every corner it ships, so unshipped corners take tt's
+    source = setup.corner.name if setup.corner.shipped else "tt_025C_1v80"
+    group = kitmod.cell_group(setup.kit, source, cell.kit_equivalent)
     pin = group.get_groups("pin", "Z")[0]
     for timing in pin.get_groups("timing"):
         if str(timing["related_pin"]).strip('"') == "A":

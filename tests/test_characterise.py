@@ -1,0 +1,362 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from umbrellabus import characterise as ch
+from umbrellabus import cells as cellsmod
+from umbrellabus import cli
+from umbrellabus import kit as kitmod
+from umbrellabus import spice
+from umbrellabus.characterise import CharacteriseError
+from umbrellabus.spice import SpiceError
+
+FEMTO = 1e-15
+EINVN = "sky130_fd_sc_hd__einvn_1"
+EINVP = "sky130_fd_sc_hd__einvp_2"
+PORTS = {EINVN: "A TE_B VGND VNB VPB VPWR Z", EINVP: "A TE VGND VNB VPB VPWR Z"}
+
+
+def near(expected, rel=1e-9):
+    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# the kit's load index of einvn_1 at tt_025C_1v80, in fF
+KIT_LOADS = [2.4934, 3.14379, 4.64018, 8.08305, 16.0043, 34.2294, 76.1611]
+KIT_SLEWS = [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9]
+
+
+def header(slew_derate=1.0):
+    thresholds = {name: 50.0 for name in kitmod.THRESHOLDS}
+    thresholds.update({name: 20.0 for name in kitmod.THRESHOLDS if "lower" in name})
+    thresholds.update({name: 80.0 for name in kitmod.THRESHOLDS if "upper" in name})
+    units = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
+             "pulling_resistance_unit": "1kohm"}
+    return kitmod.Header(thresholds, slew_derate, units, (1.0, "pf"), 1.0, 1.8, 25.0, "made up")
+
+
+def plain_setup(slew_derate=1.0):
+    base = header()
+    if slew_derate != 1.0:
+        base = replace(base, slew_derate=slew_derate)
+    return ch.Setup(kitmod.Kit("sky130A", Path("nokit")), kitmod.corner("tt_025C_1v80"), base, [])
+
+
+def plain_cell(name=EINVN):
+    kind = "einvn" if "einvn" in name else "einvp"
+    return cellsmod.Cell(name, cellsmod.FUNCTIONS[kind], kind, int(name[-1]), "far", Path(f"{name}.spice"),
+                         tuple(PORTS[name].split()))
+
+
+# load grid
+
+def test_first_load_is_pin_plus_margin():
+    loads = ch.load_grid([load * FEMTO for load in KIT_LOADS], 3.2177 * FEMTO)
+    assert loads[0] == near(3.7177 * FEMTO, rel=1e-12)
+
+
+@pytest.mark.parametrize("pin", [1.993, 3.2177, 4.95])
+def test_load_grid_rises_to_strap(pin):
+    loads = ch.load_grid([load * FEMTO for load in KIT_LOADS], pin * FEMTO)
+    assert all(b > a for a, b in zip(loads, loads[1:]))
+    assert loads[-1] == ch.STRAP_LOAD
+
+
+def test_load_grid_keeps_kit_loads_above_first():
+    pin = 3.2177 * FEMTO
+    first = pin + ch.FIRST_LOAD_MARGIN
+    kit_loads = [load * FEMTO for load in KIT_LOADS]
+    loads = ch.load_grid(kit_loads, pin)
+    kept = [load for load in kit_loads if load > 1.2 * first]
+    assert loads[1:1 + len(kept)] == kept
+    assert 3.14379 * FEMTO not in loads
+
+
+def test_load_grid_threshold_of_first_load():
+    pin = 3.2177 * FEMTO
+    first = pin + ch.FIRST_LOAD_MARGIN
+    under = first * 1.2 * (1 - 1e-6)
+    at = first * 1.2
+    past = first * 1.2 * (1 + 1e-6)
+    loads = ch.load_grid([2.4934 * FEMTO, under, at, past, 8.08305 * FEMTO, 16.0043 * FEMTO], pin)
+    assert under not in loads
+    assert at not in loads
+    assert loads[:3] == [first, past, 8.08305 * FEMTO]
+
+
+def test_load_grid_past_first_is_kept():
+    pin = 3.2177 * FEMTO
+    first = pin + ch.FIRST_LOAD_MARGIN
+    past = first * 1.2 * (1 + 1e-6)
+    loads = ch.load_grid([past, 8.08305 * FEMTO], pin)
+    assert loads[1] == past
+
+
+def test_grid_external_loads_leave_out_pin(monkeypatch):
+    pin = 3.2177 * FEMTO
+    monkeypatch.setattr(ch, "kit_index", lambda setup, cell: (KIT_SLEWS, [load * FEMTO for load in KIT_LOADS]))
+    slews, loads, points = ch.grid(plain_setup(), plain_cell(), pin)
+    assert slews == KIT_SLEWS
+    assert len(points) == len(slews) * len(loads)
+    for slew, total, external in points:
+        assert total in loads
+        assert external == near(total - pin, rel=1e-12)
+    # the lightest point has 0.5 fF outside the cell
+    assert min(external for _, _, external in points) == near(0.5 * FEMTO)
+
+
+# off-state capacitance
+
+def off_state(low, high):
+    return {"z_a_low": {"rise": low[0] * FEMTO, "fall": low[1] * FEMTO},
+            "z_a_high": {"rise": high[0] * FEMTO, "fall": high[1] * FEMTO}}
+
+
+def test_off_state_a_low_larger():
+    z = ch.off_state_capacitance(off_state((3.2, 3.0), (2.6, 2.7)))
+    assert z["bias"] == "z_a_low"
+    assert z["capacitance"] == near(3.2 * FEMTO)
+    assert (z["rise"], z["fall"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
+    assert z["rise_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
+    assert z["fall_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
+
+
+def test_off_state_a_high_larger():
+    z = ch.off_state_capacitance(off_state((2.6, 2.7), (3.2, 3.0)))
+    assert z["bias"] == "z_a_high"
+    assert z["capacitance"] == near(3.2 * FEMTO)
+    assert (z["rise"], z["fall"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
+    assert z["rise_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
+    assert z["fall_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
+
+
+@pytest.mark.parametrize("low, high, bias, largest", [
+    ((3.0, 2.0), (2.5, 3.1), "z_a_high", 3.1),
+    ((2.5, 3.1), (3.0, 2.0), "z_a_low", 3.1),
+])
+def test_off_state_edges_cross(low, high, bias, largest):
+    z = ch.off_state_capacitance(off_state(low, high))
+    assert z["bias"] == bias
+    assert z["capacitance"] == near(largest * FEMTO)
+    assert z["rise_range"] == near((2.5 * FEMTO, 3.0 * FEMTO))
+    assert z["fall_range"] == near((2.0 * FEMTO, 3.1 * FEMTO))
+
+
+@pytest.mark.parametrize("low, high, bias", [
+    ((3.2, 2.0), (3.0, 2.9), "z_a_low"),
+    ((3.0, 2.9), (3.2, 2.0), "z_a_high"),
+])
+def test_off_state_largest_edge_decides(low, high, bias):
+    z = ch.off_state_capacitance(off_state(low, high))
+    assert z["bias"] == bias
+    assert z["capacitance"] == near(3.2 * FEMTO)
+    assert z["fall_range"] == near((2.0 * FEMTO, 2.9 * FEMTO))
+
+
+# internal energy
+
+def test_internal_energy_rising():
+    setup = plain_setup()
+    # vpwr delivers 30 fC, of which 10 fF at 1.8 V is the load's
+    energy = ch.internal_energy(setup, -30e-15, 10 * FEMTO, True)
+    assert energy == near((30e-15 - 10e-15 * 1.8) * 1.8 / 1e-12)
+    assert energy == near(0.0216)
+
+
+def test_internal_energy_falling():
+    setup = plain_setup()
+    energy = ch.internal_energy(setup, -30e-15, 10 * FEMTO, False)
+    assert energy == near(30e-15 * 1.8 / 1e-12)
+    assert energy == near(0.054)
+
+
+# enable rest level
+
+def one_point_values(rest_rise, rest_fall):
+    values = {}
+    for direction, rest in (("rise", rest_rise), ("fall", rest_fall)):
+        values[f"rest_0_{direction}"] = rest
+        values[f"delay_0_{direction}"] = 120e-12
+        values[f"transition_0_{direction}"] = 90e-12
+        values[f"supply_0_{direction}"] = -20e-15
+    return values
+
+
+def read_one_point(values):
+    slew, total, external = 0.0230506e-9, 8.08305 * FEMTO, 4.86535 * FEMTO
+    return ch.read_enable(plain_setup(), plain_cell(), [(slew, total, external)], values, [slew], [total])
+
+
+@pytest.mark.parametrize("rest_rise, rest_fall", [
+    (0.1001 * 1.8, 1.8),
+    (-0.1001 * 1.8, 1.8),
+    (0.0, 1.8 - 0.1001 * 1.8),
+    (0.0, 1.8 + 0.1001 * 1.8),
+])
+def test_read_enable_rest_past_limit(rest_rise, rest_fall):
+    with pytest.raises(CharacteriseError, match=f"{EINVN}: Z lay 10.0 percent"):
+        read_one_point(one_point_values(rest_rise, rest_fall))
+
+
+@pytest.mark.parametrize("rest_rise, rest_fall", [
+    (0.0999 * 1.8, 1.8),
+    (-0.0999 * 1.8, 1.8),
+    (0.0, 1.8 - 0.0999 * 1.8),
+])
+def test_read_enable_rest_inside_limit(rest_rise, rest_fall):
+    tables, energy, worst = read_one_point(one_point_values(rest_rise, rest_fall))
+    assert worst == near(0.0999)
+    assert tables["cell_rise"][0, 0] == near(0.12)
+    assert tables["rise_transition"][0, 0] == near(0.09)
+
+
+def test_read_enable_missing_value():
+    values = one_point_values(0.0, 1.8)
+    del values["delay_0_fall"]
+    with pytest.raises(KeyError):
+        read_one_point(values)
+
+
+# input ramps
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+@pytest.mark.parametrize("slew", [0.01e-9, 0.0230506e-9, 1.5e-9])
+def test_ramp_matches_slew(derate, slew):
+    setup = plain_setup(derate)
+    assert setup.header.slew_derate == derate
+    ramp = setup.ramp(slew)
+    time = np.array([0.0, ramp])
+    wave = np.array([0.0, setup.vdd])
+    lower = np.interp(0.2 * setup.vdd, wave, time)
+    upper = np.interp(0.8 * setup.vdd, wave, time)
+    assert (upper - lower) / derate == near(slew, rel=1e-12)
+
+
+# static readings
+
+def static_values(capacitances, vdd=1.8):
+    values = {}
+    for tag, (rise, fall) in capacitances.items():
+        # the source's branch current is negative while it charges the pin
+        values[f"charge_{tag}_rise"] = -rise * vdd
+        values[f"charge_{tag}_fall"] = fall * vdd
+    values["leakage_on_a0"] = 1e-12
+    return values
+
+
+PLAUSIBLE = {"a": (1.70 * FEMTO, 1.69 * FEMTO), "enable": (3.15 * FEMTO, 3.16 * FEMTO),
+             "z_a_low": (3.22 * FEMTO, 3.06 * FEMTO), "z_a_high": (2.65 * FEMTO, 2.65 * FEMTO)}
+
+
+def read_static(capacitances):
+    biases = {tag: "bias" for tag in capacitances}
+    states = {"on_a0": (False, True, None)}
+    return ch.read_static(plain_setup(), plain_cell(), static_values(capacitances), biases, states)
+
+
+def test_read_static_plausible():
+    capacitance, leakage = read_static({**PLAUSIBLE, "a": (0.999e-12, 1e-18)})
+    assert capacitance["a"]["rise"] == near(0.999e-12)
+    assert capacitance["a"]["fall"] == near(1e-18)
+    assert capacitance["z_a_low"] == near({"rise": 3.22 * FEMTO, "fall": 3.06 * FEMTO})
+    assert leakage == near({"on_a0": 1.8e-12})
+
+
+@pytest.mark.parametrize("tag", ["a", "z_a_high"])
+@pytest.mark.parametrize("edge", [0, 1])
+@pytest.mark.parametrize("value", [0.0, -1.7 * FEMTO, 1.001e-12])
+def test_read_static_implausible(tag, edge, value):
+    capacitances = dict(PLAUSIBLE)
+    pair = list(capacitances[tag])
+    pair[edge] = value
+    capacitances[tag] = tuple(pair)
+    with pytest.raises(CharacteriseError, match=f"{tag} {('rise', 'fall')[edge]} capacitance .* not plausible"):
+        read_static(capacitances)
+
+
+# a failing deck fails its cell
+
+def made_up_value(name):
+    if name.startswith("charge_") and name.endswith("_rise"):
+        return -3e-15 * 1.8
+    if name.startswith("charge_"):
+        return 3e-15 * 1.8
+    if name.startswith("leakage_"):
+        return 1e-12
+    if name.startswith("rest_"):
+        return 0.0 if name.endswith("_rise") else 1.8
+    if name.startswith(("delay_", "transition_")):
+        return 100e-12
+    if name.startswith("supply_"):
+        return -20e-15
+    raise AssertionError(f"no made-up value for {name}")
+
+
+def fake_run_all(failing):
+    calls = []
+
+    def run_all(decks, root, jobs=None, ngspice="ngspice"):
+        calls.append([deck.name for deck in decks])
+        results = []
+        for deck in decks:
+            if deck.name == failing:
+                results.append(SpiceError(deck.name, f"measurement {deck.expects[0]} was left unset"))
+            else:
+                results.append({name.lower(): made_up_value(name) for name in deck.expects})
+        return results
+
+    return run_all, calls
+
+
+def netlists(folder, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (folder / f"{name}.spice").write_text(f".subckt {name} {PORTS[name]}\n.ends\n")
+
+
+@pytest.fixture(scope="module")
+def kit_setup():
+    return ch.make_setup("tt_025C_1v80")
+
+
+def test_unset_measurement_fails_cell(kit_setup, monkeypatch, tmp_path):
+    netlists(tmp_path, [EINVN, EINVP])
+    cells = [cellsmod.load(name, tmp_path / f"{name}.spice") for name in (EINVN, EINVP)]
+    run_all, calls = fake_run_all(f"{EINVN}.enable")
+    monkeypatch.setattr(spice, "run_all", run_all)
+    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run")
+    assert calls[0] == [f"{EINVN}.static", f"{EINVP}.static"]
+    assert sorted(calls[1]) == sorted(f"{name}.{arc}" for name in (EINVN, EINVP)
+                                      for arc in ("combinational", "enable"))
+    assert EINVN not in models
+    assert list(failures) == [EINVN]
+    assert "enable" in failures[EINVN] and "rest_0_rise was left unset" in failures[EINVN]
+    assert list(models) == [EINVP]
+
+
+def test_unset_static_measurement_fails_cell(kit_setup, monkeypatch, tmp_path):
+    netlists(tmp_path, [EINVN])
+    cells = [cellsmod.load(EINVN, tmp_path / f"{EINVN}.spice")]
+    run_all, calls = fake_run_all(f"{EINVN}.static")
+    monkeypatch.setattr(spice, "run_all", run_all)
+    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run")
+    assert models == {}
+    assert list(failures) == [EINVN]
+    assert "charge_a_rise was left unset" in failures[EINVN]
+    assert calls[1] == []
+
+
+def test_unset_measurement_writes_nothing(monkeypatch, tmp_path):
+    netlists(tmp_path / "extracted", [EINVN])
+    run_all, _ = fake_run_all(f"{EINVN}.combinational")
+    monkeypatch.setattr(spice, "run_all", run_all)
+    code = cli.main(["characterise", "--cells", EINVN, "--build", str(tmp_path)])
+    assert code == 1
+    assert not list((tmp_path / "lib").rglob("*.lib"))
+    assert json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.json").read_text()) == {}
+    failures = json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.failures.json").read_text())
+    assert list(failures) == [EINVN]
+    assert "combinational" in failures[EINVN] and "delay_0_1 was left unset" in failures[EINVN]

@@ -1,0 +1,145 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umbrellabus import pending
+from umbrellabus import standin
+from umbrellabus.standin import StandinError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "kitcheck.toml"
+CORNER = "tt_025C_1v80"
+EINVN = "sky130_fd_sc_hd__einvn_1"
+
+
+def near(expected, rel=1e-9):
+    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+ENTRY = {
+    "name": f"{EINVN}/{CORNER}/delay/A-Z/fall",
+    "status": "fail",
+    "text": "the table gives 57.26 ps at slew 122.5 ps (a straight ramp), load 4.64 fF; ngspice 83.13 ps "
+            "(-31.1%, allowed 4.16 ps) from A=0 TE_B=0",
+    "gate": True,
+    "table_ps": 57.2579,
+    "ngspice_ps": [83.13, 83.16],
+}
+
+
+def entry(**fields):
+    return {**ENTRY, **fields}
+
+
+# report items
+
+def test_parse_item():
+    item = standin.parse_item(ENTRY)
+    assert (item.cell, item.corner, item.kind, item.pin) == (EINVN, CORNER, "delay", "A")
+    assert item.output_rises is False
+    assert item.slew == near(122.5e-12)
+    assert item.load == near(4.64e-15)
+    assert item.signoff_ps == near(83.145)
+    assert item.table_ps == near(57.2579)
+
+
+def test_parse_item_units():
+    text = ("the table gives 1013 ps at slew 1.5 ns (a straight ramp), load 0.09683 pF, Z starting at 0 V; "
+            "ngspice 1067 ps (-5.1%, allowed 53.4 ps) from A=0 TE=0")
+    item = standin.parse_item(entry(name=f"sky130_fd_sc_hd__einvp_2/{CORNER}/slew/TE-Z/rise/between", text=text,
+                                    table_ps=1013.0, ngspice_ps=1067.0))
+    assert (item.kind, item.pin, item.output_rises) == ("slew", "TE", True)
+    assert item.slew == near(1.5e-9)
+    assert item.load == near(96.83e-15)
+    assert item.signoff_ps == near(1067.0)
+
+
+def test_parse_item_without_point():
+    with pytest.raises(StandinError, match="cannot read the point"):
+        standin.parse_item(entry(text="the table gives 57.26 ps; ngspice 83.13 ps (-31.1%, allowed 4.16 ps)"))
+
+
+def test_parse_item_without_load():
+    with pytest.raises(StandinError, match="cannot read the point"):
+        standin.parse_item(entry(text="the table gives 57.26 ps at slew 122.5 ps (a straight ramp)"))
+
+
+@pytest.mark.parametrize("fields", [{"ngspice_ps": []}, {"ngspice_ps": None}, {"table_ps": None}])
+def test_parse_item_without_figures(fields):
+    with pytest.raises(StandinError, match="carries no ngspice or table figure"):
+        standin.parse_item(entry(**fields))
+
+
+@pytest.mark.parametrize("name", [f"{EINVN}/{CORNER}/leakage/!A&!TE_B", f"{EINVN}/{CORNER}/capacitance/A",
+                                  f"{EINVN}/{CORNER}/energy/Z", f"{EINVN}/{CORNER}/delay/A-Y/fall"])
+def test_parse_item_other_kind(name):
+    assert standin.parse_item(entry(name=name, text="the cell's figure is 2.762 pW")) is None
+
+
+def test_report_without_arcs():
+    with pytest.raises(StandinError, match="no arcs check"):
+        standin.failing_arcs({"checks": {"logic": {"status": "pass", "items": []}}})
+
+
+def test_failing_arcs_leaves_out_passes():
+    passed = entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z/rise", status="pass")
+    report = {"checks": {"arcs": {"status": "open", "items": [ENTRY, passed]}}}
+    assert standin.failing_arcs(report) == [ENTRY]
+
+
+def test_run_without_report(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(StandinError, match="no signoff report"):
+        standin.run(CONFIG, build=tmp_path)
+
+
+def test_configuration_missing(tmp_path):
+    with pytest.raises(StandinError, match="no signoff configuration"):
+        standin.configuration(tmp_path / "kitcheck.toml")
+
+
+# stand-in runs on the kit build
+
+def build_inputs():
+    build = ROOT / "build"
+    needed = [build / "signoff" / "kitcheck" / "report.json",
+              build / "characterise" / f"kit_{CORNER}.json"]
+    netlists = sorted((build / "extracted").glob("*.spice"))
+    missing = [str(path.relative_to(ROOT)) for path in needed if not path.is_file()]
+    if not netlists:
+        missing.append("build/extracted/*.spice")
+    if missing:
+        pytest.fail(f"missing {', '.join(missing)}: run `make kit` first")
+    return needed + netlists
+
+
+@pytest.mark.spice
+def test_standin_on_kit(tmp_path, monkeypatch):
+    # copy the build inputs so that the runs leave the project's build folder alone
+    build = tmp_path / "build"
+    for path in build_inputs():
+        target = build / path.relative_to(ROOT / "build")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
+    monkeypatch.chdir(ROOT)
+    name, outcomes, others = standin.run(CONFIG, build=build)
+    assert name == "kitcheck"
+    assert outcomes
+    assert others == []
+
+    report = json.loads((build / "signoff" / "kitcheck" / "report.json").read_text())
+    failing = {item["name"] for item in standin.failing_arcs(report)}
+    assert {outcome.item.name for outcome in outcomes} == failing
+
+    percent, floor = pending.limits(ROOT / "signoff" / "kitcheck.limits.toml")
+    print()
+    print(standin.summary(name, outcomes, others, percent, floor))
+    assert [outcome.item.name for outcome in outcomes if not outcome.passed] == []
+
+    rows = [row for row in pending.read(ROOT / "signoff" / "pending") if row.tool]
+    uncovered = [outcome.item.name for outcome in outcomes
+                 if not any(row.covers(f"{name}:arcs:{outcome.item.name}") for row in rows)]
+    assert uncovered == []
