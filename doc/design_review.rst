@@ -23,7 +23,7 @@ Design review of the architecture
    * - DR-2
      - high
      - OpenSTA counts the active driver's own off-state Z capacitance in its load (ebufn_8 alone into buf_1 gives 11.941 fF, which is 9.75 plus 2.191 fF). The kit's index counts it too (einvn_1 starts at 2.4934 fF, which is 0.5 plus 1.993 fF). Tables indexed by external load alone would be read 8.6 to 33 percent slow by report_dcalc at light load and would lie 14 to 18 percent off the kit's tables.
-     - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. CI includes the m1_200 strap with one driver, where the effect is largest.
+     - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. The CI sample is to include the m1_200 strap with one driver, where the effect is largest, once the straps are built (pending row ``spec:straps``).
      - ``tests/test_characterise.py`` checks that the first index point is the off-state capacitance plus 0.5 fF and that every simulated external load is the index minus it. The run ``umbrellabus standin signoff/kitcheck.toml``.
    * - DR-3
      - high

@@ -360,3 +360,30 @@ def test_unset_measurement_writes_nothing(monkeypatch, tmp_path):
     failures = json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.failures.json").read_text())
     assert list(failures) == [EINVN]
     assert "combinational" in failures[EINVN] and "delay_0_1 was left unset" in failures[EINVN]
+
+
+def leakage(on_low, on_high, off_low, off_high):
+    return {"on_a0": on_low, "on_a1": on_high,
+            "off_a0_z0": off_low[0], "off_a0_z1": off_low[1],
+            "off_a1_z0": off_high[0], "off_a1_z1": off_high[1]}
+
+
+def test_disabled_leakage_takes_the_larger_bus_level_in_both_orders():
+    einvn = cellsmod.FUNCTIONS["einvn"]
+    first = ch.leakage_states(einvn, leakage(1e-12, 2e-12, (3e-12, 4e-12), (6e-12, 5e-12)), 1e-9)
+    assert first == near({"!A&!TE_B": 1e-3, "A&!TE_B": 2e-3, "!A&TE_B": 4e-3, "A&TE_B": 6e-3})
+    second = ch.leakage_states(einvn, leakage(1e-12, 2e-12, (4e-12, 3e-12), (5e-12, 6e-12)), 1e-9)
+    assert second == near({"!A&!TE_B": 1e-3, "A&!TE_B": 2e-3, "!A&TE_B": 4e-3, "A&TE_B": 6e-3})
+
+
+def test_leakage_states_follow_an_active_high_enable():
+    einvp = cellsmod.FUNCTIONS["einvp"]
+    states = ch.leakage_states(einvp, leakage(1e-12, 2e-12, (3e-12, 4e-12), (6e-12, 5e-12)), 1e-9)
+    assert states == near({"!A&TE": 1e-3, "A&TE": 2e-3, "!A&!TE": 4e-3, "A&!TE": 6e-3})
+
+
+def test_leakage_state_missing_fails():
+    values = leakage(1e-12, 2e-12, (3e-12, 4e-12), (6e-12, 5e-12))
+    del values["off_a1_z1"]
+    with pytest.raises(KeyError):
+        ch.leakage_states(cellsmod.FUNCTIONS["einvn"], values, 1e-9)

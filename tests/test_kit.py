@@ -47,10 +47,10 @@ def test_header_of_tt(sky130):
                             "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm"}
     assert header.capacitive_load_unit == (1.0, "pf")
     assert (header.nom_voltage, header.nom_temperature) == (1.8, 25.0)
-    assert header.time_scale == pytest.approx(1e-9)
-    assert header.capacitance_scale == pytest.approx(1e-12)
-    assert header.leakage_scale == pytest.approx(1e-9)
-    assert header.energy_scale == pytest.approx(1e-12)
+    assert header.time_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.capacitance_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header.leakage_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.energy_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_copied_header_reads(sky130, tmp_path):
@@ -124,7 +124,7 @@ def test_unknown_corner():
     ("1V", "V", 1.0),
 ])
 def test_unit_scale(text, base, scale):
-    assert kit.unit_scale(text, base) == pytest.approx(scale)
+    assert kit.unit_scale(text, base) == pytest.approx(scale, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, base", [("1xs", "s"), ("1ns", "V"), ("1.2.3ns", "s"), ("", "s")])

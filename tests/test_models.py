@@ -35,4 +35,4 @@ def test_include_lines_match_lib_section(tmp_path):
     assert not isinstance(by_library, spice.SpiceError), by_library
     for name in ("delay_fall", "delay_rise"):
         assert 5e-12 < by_include[name] < 200e-12
-        assert by_include[name] == pytest.approx(by_library[name], rel=1e-3)
+        assert by_include[name] == pytest.approx(by_library[name], rel=1e-3, abs=0)

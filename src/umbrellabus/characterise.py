@@ -13,6 +13,7 @@ STRAP_LOAD = 240e-15
 CAPACITANCE_RAMP = 10e-9
 SETTLE_PER_FARAD = 150e-12 / 1e-15
 STEPS_PER_WINDOW = 1000
+REST_LIMIT = 0.10
 
 
 class CharacteriseError(Exception):
@@ -60,9 +61,6 @@ class Table:
     slews: list
     loads: list
     values: list
-
-    def array(self):
-        return np.array(self.values, dtype=float)
 
 
 @dataclass
@@ -296,9 +294,6 @@ def enable_deck(setup, cell, points):
     return Deck(f"{cell.name}.enable", deck_text(setup, cell, title, steps), expects)
 
 
-REST_LIMIT = 0.10
-
-
 def read_combinational(setup, cell, points, values, slews, loads):
     z_first_high = cell.function.output(True)
     shape = (len(slews), len(loads))
@@ -406,6 +401,18 @@ def characterise(setup, cells, run_root, jobs=None):
     return models, failures
 
 
+def leakage_states(function, leakage, scale):
+    on_term = function.enable if not function.active_low else f"!{function.enable}"
+    off_term = f"!{function.enable}" if not function.active_low else function.enable
+    states = {}
+    for a_high in (False, True):
+        a_term = "A" if a_high else "!A"
+        states[f"{a_term}&{on_term}"] = leakage[f"on_a{int(a_high)}"] / scale
+        # a disabled driver's leakage depends on where the bus rests, so the larger of the two is written
+        states[f"{a_term}&{off_term}"] = max(leakage[f"off_a{int(a_high)}_z0"], leakage[f"off_a{int(a_high)}_z1"]) / scale
+    return states
+
+
 def assemble(setup, cell, measured, z, slews, loads, combinational, enable, rest):
     capacitance, leakage, biases = measured
     function = cell.function
@@ -428,15 +435,7 @@ def assemble(setup, cell, measured, z, slews, loads, combinational, enable, rest
         Arc(function.enable, "three_state_enable", function.enable_sense, tables(enable[0]), tables(enable[1]),
             when={"rise_power": ("A" if enable_a[True] else "!A"), "fall_power": ("A" if enable_a[False] else "!A")}),
     ]
-    leakage_when = {}
-    for a_high in (False, True):
-        a_term = "A" if a_high else "!A"
-        on_term = function.enable if not function.active_low else f"!{function.enable}"
-        off_term = f"!{function.enable}" if not function.active_low else function.enable
-        leakage_when[f"{a_term}&{on_term}"] = leakage[f"on_a{int(a_high)}"] / setup.header.leakage_scale
-        # a disabled driver's leakage depends on where the bus rests, so the larger of the two is written
-        leakage_when[f"{a_term}&{off_term}"] = max(leakage[f"off_a{int(a_high)}_z0"],
-                                                   leakage[f"off_a{int(a_high)}_z1"]) / setup.header.leakage_scale
+    leakage_when = leakage_states(function, leakage, setup.header.leakage_scale)
     width, height = kitmod.cell_size(setup.kit, cell.kit_equivalent) if cell.name.startswith("sky130") else (0, 0)
     return CellModel(
         cell=cell.name,
