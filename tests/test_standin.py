@@ -116,6 +116,16 @@ def build_inputs():
     return needed + netlists
 
 
+def keep_two(report_path):
+    report = json.loads(report_path.read_text())
+    items = report["checks"]["arcs"]["items"]
+    failing = [item for item in items if item["status"] != "pass"]
+    kept = [next(item for item in failing if "/A-Z/" in item["name"]),
+            next(item for item in failing if "/A-Z/" not in item["name"])]
+    report["checks"]["arcs"]["items"] = [item for item in items if item["status"] == "pass"] + kept
+    report_path.write_text(json.dumps(report))
+
+
 @pytest.mark.spice
 def test_standin_on_kit(tmp_path, monkeypatch):
     # copy the build inputs so that the runs leave the project's build folder alone
@@ -124,10 +134,13 @@ def test_standin_on_kit(tmp_path, monkeypatch):
         target = build / path.relative_to(ROOT / "build")
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(path, target)
+
+    # one A to Z item and one enable item exercise the flow, and `make standin` runs them all
+    keep_two(build / "signoff" / "kitcheck" / "report.json")
     monkeypatch.chdir(ROOT)
     name, outcomes, others = standin.run(CONFIG, build=build)
     assert name == "kitcheck"
-    assert outcomes
+    assert len(outcomes) == 2
     assert others == []
 
     report = json.loads((build / "signoff" / "kitcheck" / "report.json").read_text())
