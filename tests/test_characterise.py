@@ -13,15 +13,13 @@ from umbrellabus import spice
 from umbrellabus.characterise import CharacteriseError
 from umbrellabus.spice import SpiceError
 
+from support import made_up_header, near
+
 FEMTO = 1e-15
 EINVN = "sky130_fd_sc_hd__einvn_1"
 EINVP = "sky130_fd_sc_hd__einvp_2"
 PORTS = {EINVN: "A TE_B VGND VNB VPB VPWR Z", EINVP: "A TE VGND VNB VPB VPWR Z"}
 
-
-def near(expected, rel=1e-9):
-    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
-    return pytest.approx(expected, rel=rel, abs=0)
 
 
 # the kit's load index of einvn_1 at tt_025C_1v80, in fF
@@ -30,12 +28,7 @@ KIT_SLEWS = [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.65
 
 
 def header(slew_derate=1.0):
-    thresholds = {name: 50.0 for name in kitmod.THRESHOLDS}
-    thresholds.update({name: 20.0 for name in kitmod.THRESHOLDS if "lower" in name})
-    thresholds.update({name: 80.0 for name in kitmod.THRESHOLDS if "upper" in name})
-    units = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
-             "pulling_resistance_unit": "1kohm"}
-    return kitmod.Header(thresholds, slew_derate, units, (1.0, "pf"), 1.0, 1.8, 25.0, "made up")
+    return made_up_header(slew_derate)
 
 
 def plain_setup(slew_derate=1.0):

@@ -10,24 +10,16 @@ from umbrellabus import direct
 from umbrellabus import kit as kitmod
 from umbrellabus.direct import DirectError
 
+from support import made_up_header, near
+
 VDD = 1.8
 PICO = 1e-12
 EINVN = "sky130_fd_sc_hd__einvn_1"
 
 
-def near(expected, rel=1e-9):
-    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
-    return pytest.approx(expected, rel=rel, abs=0)
-
 
 def setup(slew_derate=1.0):
-    thresholds = {name: 50.0 for name in kitmod.THRESHOLDS}
-    thresholds.update({name: 20.0 for name in kitmod.THRESHOLDS if "lower" in name})
-    thresholds.update({name: 80.0 for name in kitmod.THRESHOLDS if "upper" in name})
-    units = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
-             "pulling_resistance_unit": "1kohm"}
-    header = kitmod.Header(thresholds, 1.0, units, (1.0, "pf"), 1.0, VDD, 25.0, "made up")
-    header = replace(header, slew_derate=slew_derate)
+    header = made_up_header(slew_derate, VDD)
     return ch.Setup(kitmod.Kit("sky130A", Path("nokit")), kitmod.corner("tt_025C_1v80"), header, [])
 
 

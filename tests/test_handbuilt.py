@@ -9,6 +9,8 @@ from liberty.parser import parse_liberty
 
 from umbrellabus import kit
 
+from support import near
+
 pytestmark = pytest.mark.spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,10 +20,6 @@ LIBERTY = ROOT / "build" / "lib" / "tt_025C_1v80" / f"{CELL}.lib"
 VDD = 1.8
 LIMIT = 0.03
 
-
-def near(expected, rel=1e-9):
-    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
-    return pytest.approx(expected, rel=rel, abs=0)
 
 
 def require(path):

@@ -1,0 +1,17 @@
+import pytest
+
+from umbrellabus import kit
+
+
+def near(expected, rel=1e-9):
+    # pytest.approx also allows 1e-12 absolute by default, which is more than a femtofarad or a picosecond
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def made_up_header(slew_derate=1.0, vdd=1.8):
+    thresholds = {name: 50.0 for name in kit.THRESHOLDS}
+    thresholds.update({name: 20.0 for name in kit.THRESHOLDS if "lower" in name})
+    thresholds.update({name: 80.0 for name in kit.THRESHOLDS if "upper" in name})
+    units = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
+             "pulling_resistance_unit": "1kohm"}
+    return kit.Header(thresholds, slew_derate, units, (1.0, "pf"), 1.0, vdd, 25.0, "made up")
