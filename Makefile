@@ -18,6 +18,8 @@ extract:
 
 characterise: install
 	$(BIN)/umbrellabus characterise --set kit --corner $(CORNER)
+	$(BIN)/umbrellabus check-disable --set kit --corner $(CORNER)
+	$(BIN)/umbrellabus liberty --set kit --corner $(CORNER)
 
 # signoff's verdict is its last line, and only PASS or OPEN lets the run go on
 signoff:

@@ -13,6 +13,7 @@ vhold zhold 0 pulse(0 0 0 1p 1p 1 2)
 vcontrol control 0 pulse(0 0 0 1p 1p 1 2)
 shold z zhold control 0 hold_switch
 cload z 0 $cload
+vsense zcell z 0
 xcell $ports $cell
 
 .control

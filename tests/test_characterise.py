@@ -180,7 +180,7 @@ def one_point_values(rest_rise, rest_fall):
 
 def read_one_point(values):
     slew, total, external = 0.0230506e-9, 8.08305 * FEMTO, 4.86535 * FEMTO
-    return ch.read_enable(plain_setup(), plain_cell(), [(slew, total, external)], values, [slew], [total])
+    return ch.read_enable(plain_setup(), plain_cell(), [(slew, total, external)], values)
 
 
 @pytest.mark.parametrize("rest_rise, rest_fall", [
@@ -200,10 +200,10 @@ def test_read_enable_rest_past_limit(rest_rise, rest_fall):
     (0.0, 1.8 - 0.0999 * 1.8),
 ])
 def test_read_enable_rest_inside_limit(rest_rise, rest_fall):
-    tables, energy, worst = read_one_point(one_point_values(rest_rise, rest_fall))
-    assert worst == near(0.0999)
-    assert tables["cell_rise"][0, 0] == near(0.12)
-    assert tables["rise_transition"][0, 0] == near(0.09)
+    [reading] = read_one_point(one_point_values(rest_rise, rest_fall))
+    assert reading["rest"] == near(0.0999)
+    assert reading["cell_rise"] == near(120e-12)
+    assert reading["rise_transition"] == near(90e-12)
 
 
 def test_read_enable_missing_value():
@@ -211,6 +211,71 @@ def test_read_enable_missing_value():
     del values["delay_0_fall"]
     with pytest.raises(KeyError):
         read_one_point(values)
+
+
+# disable readings
+
+def disable_values(driven_rise, driven_fall):
+    return {"driven_0_rise": driven_rise, "driven_0_fall": driven_fall,
+            "disable_0_rise": 37.4e-12, "disable_0_fall": -21.3e-12}
+
+
+def read_disable(values):
+    return ch.read_disable(plain_setup(), plain_cell(), [(0.01e-9, 3.7 * FEMTO, 0.5 * FEMTO)], values)
+
+
+def test_read_disable_keeps_edges_apart():
+    [reading] = read_disable(disable_values(-150e-6, 60e-6))
+    assert reading == near({"cell_rise": 37.4e-12, "cell_fall": -21.3e-12})
+
+
+@pytest.mark.parametrize("driven_rise, driven_fall, edge", [
+    (-0.999e-6, 60e-6, "rise"),
+    (150e-6, 60e-6, "rise"),
+    (-150e-6, 0.999e-6, "fall"),
+    (-150e-6, -60e-6, "fall"),
+])
+def test_read_disable_refuses_weak_or_reversed_drive(driven_rise, driven_fall, edge):
+    with pytest.raises(CharacteriseError, match=f"before the {edge} disable edge"):
+        read_disable(disable_values(driven_rise, driven_fall))
+
+
+def test_read_disable_just_inside_drive_bound():
+    [reading] = read_disable(disable_values(-1.001e-6, 1.001e-6))
+    assert reading["cell_rise"] == near(37.4e-12)
+
+
+def test_read_disable_missing_value():
+    values = disable_values(-150e-6, 60e-6)
+    del values["disable_0_fall"]
+    with pytest.raises(KeyError):
+        read_disable(values)
+
+
+@pytest.mark.parametrize("kind, a_rise, a_fall, enable_edge", [
+    ("einvn", 1.8, 0, "rise"),
+    ("einvp", 1.8, 0, "fall"),
+    ("ebufn", 0, 1.8, "rise"),
+])
+def test_disable_deck_levels(kind, a_rise, a_fall, enable_edge):
+    name = {"einvn": EINVN, "einvp": EINVP, "ebufn": "sky130_fd_sc_hd__ebufn_1"}[kind]
+    cell = cellsmod.Cell(name, cellsmod.FUNCTIONS[kind], kind, 1, "far", Path(f"{name}.spice"),
+                         ("A", cellsmod.FUNCTIONS[kind].enable, "VGND", "VNB", "VPB", "VPWR", "Z"))
+    deck = ch.disable_deck(plain_setup(), cell, [(0.01e-9, 3.7 * FEMTO, 0.5 * FEMTO)])
+    steps = deck.text.split("alter cload")[1:]
+    assert len(steps) == 2
+    rise, fall = steps
+    # the 0 to Z step starts from a driven low and fills cell_rise
+    assert f"alter @va[pulse] = [ {a_rise:g} {a_rise:g}" in rise and "disable_0_rise" in rise
+    assert f"alter @va[pulse] = [ {a_fall:g} {a_fall:g}" in fall and "disable_0_fall" in fall
+    for step in steps:
+        assert "alter @vhold[pulse] = [ 0.9 0.9" in step
+        assert "alter @vcontrol[pulse] = [ 1.8 1.8" in step
+        assert f"val=0.9 {enable_edge}=1 targ i(vsense)" in step
+        assert "let stopped_0_" in step and "= 0.1 * driven_0_" in step
+    on, off = ("0", "1.8") if kind != "einvp" else ("1.8", "0")
+    assert f"alter @ven[pulse] = [ {on} {off} " in rise
+    assert deck.expects == ["driven_0_rise", "disable_0_rise", "driven_0_fall", "disable_0_fall"]
 
 
 # input ramps
@@ -281,27 +346,34 @@ def made_up_value(name):
         return 1e-12
     if name.startswith("rest_"):
         return 0.0 if name.endswith("_rise") else 1.8
-    if name.startswith(("delay_", "transition_")):
+    if name.startswith(("delay_", "transition_", "disable_")):
         return 100e-12
     if name.startswith("supply_"):
         return -20e-15
+    if name.startswith("driven_"):
+        return -100e-6 if name.endswith("_rise") else 100e-6
     raise AssertionError(f"no made-up value for {name}")
 
 
-def fake_run_all(failing):
+def fake_runs(failing):
     calls = []
 
+    def run(deck, folder, ngspice="ngspice"):
+        calls.append(deck.name)
+        if deck.name.startswith(failing):
+            raise SpiceError(deck.name, f"measurement {deck.expects[0]} was left unset")
+        return {name.lower(): made_up_value(name) for name in deck.expects}
+
     def run_all(decks, root, jobs=None, ngspice="ngspice"):
-        calls.append([deck.name for deck in decks])
         results = []
         for deck in decks:
-            if deck.name == failing:
-                results.append(SpiceError(deck.name, f"measurement {deck.expects[0]} was left unset"))
-            else:
-                results.append({name.lower(): made_up_value(name) for name in deck.expects})
+            try:
+                results.append(run(deck, root))
+            except SpiceError as error:
+                results.append(error)
         return results
 
-    return run_all, calls
+    return run, run_all, calls
 
 
 def netlists(folder, names):
@@ -315,38 +387,49 @@ def kit_setup():
     return ch.make_setup("tt_025C_1v80")
 
 
+LIMITS = ch.Limits(5.0, 2e-12)
+
+
+def fake(monkeypatch, failing):
+    run, run_all, calls = fake_runs(failing)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_all", run_all)
+    return calls
+
+
 def test_unset_measurement_fails_cell(kit_setup, monkeypatch, tmp_path):
     netlists(tmp_path, [EINVN, EINVP])
     cells = [cellsmod.load(name, tmp_path / f"{name}.spice") for name in (EINVN, EINVP)]
-    run_all, calls = fake_run_all(f"{EINVN}.enable")
-    monkeypatch.setattr(spice, "run_all", run_all)
-    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run")
-    assert calls[0] == [f"{EINVN}.static", f"{EINVP}.static"]
-    assert sorted(calls[1]) == sorted(f"{name}.{arc}" for name in (EINVN, EINVP)
-                                      for arc in ("combinational", "enable"))
+    calls = fake(monkeypatch, f"{EINVN}.enable.0")
+    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run", LIMITS, jobs=1)
+    assert calls[:2] == [f"{EINVN}.static", f"{EINVP}.static"]
+    assert {name.rsplit(".", 1)[0] for name in calls[2:]} == {f"{name}.{kind}" for name in (EINVN, EINVP)
+                                                            for kind in ch.ARC_KINDS}
     assert EINVN not in models
     assert list(failures) == [EINVN]
-    assert "enable" in failures[EINVN] and "rest_0_rise was left unset" in failures[EINVN]
+    assert "enable arc" in failures[EINVN] and "rest_0_rise was left unset" in failures[EINVN]
     assert list(models) == [EINVP]
+    assert [arc.timing_type for arc in models[EINVP].arcs] == ["combinational", "three_state_enable",
+                                                               "three_state_disable"]
+    assert [arc.timing_sense for arc in models[EINVP].arcs] == ["negative_unate", "positive_unate",
+                                                                "negative_unate"]
 
 
 def test_unset_static_measurement_fails_cell(kit_setup, monkeypatch, tmp_path):
     netlists(tmp_path, [EINVN])
     cells = [cellsmod.load(EINVN, tmp_path / f"{EINVN}.spice")]
-    run_all, calls = fake_run_all(f"{EINVN}.static")
-    monkeypatch.setattr(spice, "run_all", run_all)
-    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run")
+    calls = fake(monkeypatch, f"{EINVN}.static")
+    models, failures = ch.characterise(kit_setup, cells, tmp_path / "run", LIMITS, jobs=1)
     assert models == {}
     assert list(failures) == [EINVN]
     assert "charge_a_rise was left unset" in failures[EINVN]
-    assert calls[1] == []
+    assert calls == [f"{EINVN}.static"]
 
 
 def test_unset_measurement_writes_nothing(monkeypatch, tmp_path):
     netlists(tmp_path / "extracted", [EINVN])
-    run_all, _ = fake_run_all(f"{EINVN}.combinational")
-    monkeypatch.setattr(spice, "run_all", run_all)
-    code = cli.main(["characterise", "--cells", EINVN, "--build", str(tmp_path)])
+    fake(monkeypatch, f"{EINVN}.combinational.0")
+    code = cli.main(["characterise", "--cells", EINVN, "--build", str(tmp_path), "--jobs", "1"])
     assert code == 1
     assert not list((tmp_path / "lib").rglob("*.lib"))
     assert json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.json").read_text()) == {}

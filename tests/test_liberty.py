@@ -49,6 +49,8 @@ def model():
             Arc("A", "combinational", "negative_unate", tables(1.0), energies(1.0)),
             Arc("TE_B", "three_state_enable", "negative_unate", tables(2.0), energies(2.0),
                 when={"rise_power": "!A", "fall_power": "A"}),
+            Arc("TE_B", "three_state_disable", "positive_unate",
+                {"cell_rise": table(3.0), "cell_fall": table(3.1)}),
         ],
     )
 
@@ -96,7 +98,20 @@ def test_timing_groups(cell):
     found = [(text(group["related_pin"]), text(group["timing_type"]), text(group["timing_sense"]))
              for group in timings]
     assert found == [("A", "combinational", "negative_unate"),
-                     ("TE_B", "three_state_enable", "negative_unate")]
+                     ("TE_B", "three_state_enable", "negative_unate"),
+                     ("TE_B", "three_state_disable", "positive_unate")]
+
+
+def test_disable_arc_has_zero_slews(cell):
+    timing = cell.get_groups("pin", "Z")[0].get_groups("timing")[2]
+    assert [group.group_name for group in timing.groups] == ["cell_rise", "cell_fall", "rise_transition",
+                                                             "fall_transition"]
+    assert timing.get_groups("cell_rise")[0].get_array("values")[0, 0] == pytest.approx(3.011)
+    assert timing.get_groups("cell_fall")[0].get_array("values")[0, 0] == pytest.approx(3.111)
+    for name in ("rise_transition", "fall_transition"):
+        group = timing.get_groups(name)[0]
+        assert text(group.args[0]) == "scalar"
+        assert group.get_array("values").tolist() == [[0.0]]
 
 
 def test_pg_pins(cell):

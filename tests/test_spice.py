@@ -55,12 +55,28 @@ def test_run_clean(tmp_path):
     assert (tmp_path / "clean" / "deck.log").is_file()
 
 
-def test_run_clears_folder(tmp_path):
+def test_run_clears_an_earlier_run_folder(tmp_path):
     folder = tmp_path / "clean"
     folder.mkdir()
+    (folder / "deck.sp").write_text("earlier deck\n")
     (folder / "stale.log").write_text("delay = 1\n")
     spice.run(rc_deck("clean"), folder)
     assert not (folder / "stale.log").exists()
+
+
+@pytest.mark.parametrize("contents", [{"notes.txt": "kept\n"}, {"deck.sp": "earlier deck\n", "src/": None}],
+                         ids=["no deck", "holds a folder"])
+def test_run_leaves_other_folders_alone(tmp_path, contents):
+    folder = tmp_path / "tree"
+    folder.mkdir()
+    for name, text in contents.items():
+        if name.endswith("/"):
+            (folder / name).mkdir()
+        else:
+            (folder / name).write_text(text)
+    with pytest.raises(SpiceError, match="is not a run folder"):
+        spice.run(rc_deck("tree"), folder)
+    assert sorted(entry.name for entry in folder.iterdir()) == sorted(name.rstrip("/") for name in contents)
 
 
 @pytest.mark.parametrize("netlist, control", [

@@ -26,6 +26,10 @@ class Function:
         return "negative_unate" if self.active_low else "positive_unate"
 
     @property
+    def disable_sense(self):
+        return "positive_unate" if self.active_low else "negative_unate"
+
+    @property
     def arc_sense(self):
         return "negative_unate" if self.inverting else "positive_unate"
 

@@ -1,10 +1,12 @@
+import itertools
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-import numpy as np
-
 from . import kit as kitmod
+from . import refine
 from . import spice
 from .spice import Deck, SpiceError, number
 
@@ -14,6 +16,16 @@ CAPACITANCE_RAMP = 10e-9
 SETTLE_PER_FARAD = 150e-12 / 1e-15
 STEPS_PER_WINDOW = 1000
 REST_LIMIT = 0.10
+DISABLE_FRACTION = 0.10
+DISABLE_START = 0.1e-9
+DISABLE_SETTLE = 0.5e-9
+DRIVEN_LEAST = 1e-6
+ARC_KINDS = ("combinational", "enable", "disable")
+JUDGED = {
+    "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "disable": ("cell_rise", "cell_fall"),
+}
 
 
 class CharacteriseError(Exception):
@@ -71,6 +83,7 @@ class Arc:
     tables: dict
     energy: dict = field(default_factory=dict)
     when: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -97,7 +110,7 @@ class CellModel:
         return CellModel(**data)
 
 
-NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "Z": "zcell"}
 
 
 def deck_text(setup, cell, title, steps, cload=1e-15):
@@ -233,7 +246,11 @@ def window(setup, cell, slew, load):
     return ramp, 2 * ramp + 0.3e-9 + settle
 
 
-def combinational_deck(setup, cell, points):
+def edge(high):
+    return "rise" if high else "fall"
+
+
+def combinational_deck(setup, cell, points, name=None):
     function = cell.function
     z_first_high = function.output(True)
     steps, expects = [], []
@@ -244,7 +261,6 @@ def combinational_deck(setup, cell, points):
         stop = second + ramp + span
         first_start, first_end = setup.slew_points(z_first_high)
         second_start, second_end = setup.slew_points(not z_first_high)
-        edge = lambda high: "rise" if high else "fall"
         steps.append(spice.render(
             "combinational.sp", tag=index, cload=number(external), vdd=number(setup.vdd),
             enable_on=number(setup.level(not function.active_low)),
@@ -260,19 +276,19 @@ def combinational_deck(setup, cell, points):
             step_limit=setup.step_limit))
         expects.extend(f"{name}_{index}_{edge}" for name in ("delay", "transition", "supply") for edge in (1, 2))
     title = f"{cell.name} A to Z at {setup.corner.name}"
-    return Deck(f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
+    return Deck(name or f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
 
 
-def enable_deck(setup, cell, points):
+def enable_deck(setup, cell, points, name=None):
     function = cell.function
     enable_on = setup.level(not function.active_low)
     enable_off = setup.level(function.active_low)
-    enable_edge = "rise" if not function.active_low else "fall"
+    enable_edge = edge(not function.active_low)
     steps, expects = [], []
     for index, (slew, total, external) in enumerate(points):
         ramp, span = window(setup, cell, slew, total)
         for z_high in (True, False):
-            tag = f"{index}_{'rise' if z_high else 'fall'}"
+            tag = f"{index}_{edge(z_high)}"
             release = 0.1e-9
             start = release + 0.02e-9
             stop = start + ramp + span
@@ -286,52 +302,94 @@ def enable_deck(setup, cell, points):
                 tmax=number(span / STEPS_PER_WINDOW),
                 input_threshold=number(setup.threshold(f"input_threshold_pct_{enable_edge}")),
                 input_edge=enable_edge,
-                output_threshold=number(setup.threshold(f"output_threshold_pct_{'rise' if z_high else 'fall'}")),
-                output_edge="rise" if z_high else "fall",
+                output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(z_high)}")),
+                output_edge=edge(z_high),
                 slew_start=number(slew_start), slew_end=number(slew_end), step_limit=setup.step_limit))
             expects.extend(f"{name}_{tag}" for name in ("rest", "delay", "transition", "supply"))
     title = f"{cell.name} {function.enable} to Z enable at {setup.corner.name}"
-    return Deck(f"{cell.name}.enable", deck_text(setup, cell, title, steps), expects)
+    return Deck(name or f"{cell.name}.enable", deck_text(setup, cell, title, steps), expects)
 
 
-def read_combinational(setup, cell, points, values, slews, loads):
+def disable_deck(setup, cell, points, name=None):
+    function = cell.function
+    enable_on = setup.level(not function.active_low)
+    enable_off = setup.level(function.active_low)
+    enable_edge = edge(function.active_low)
+    steps, expects = [], []
+    for index, (slew, total, external) in enumerate(points):
+        ramp = setup.ramp(slew)
+        stop = DISABLE_START + 2 * ramp + DISABLE_SETTLE
+        # cell_rise holds the 0 to Z entry, so the "rise" step starts from a driven low
+        for z_was_high in (False, True):
+            tag = f"{index}_{edge(not z_was_high)}"
+            held = setup.threshold(f"output_threshold_pct_{edge(not z_was_high)}")
+            steps.append(spice.render(
+                "disable.sp", tag=tag, cload=number(external), vdd=number(setup.vdd),
+                a_level=number(setup.level(function.a_for(z_was_high))), held=number(held),
+                start=number(DISABLE_START), ramp=number(ramp), enable_on=number(enable_on),
+                enable_off=number(enable_off), enable=function.enable.lower(),
+                period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop),
+                tmax=number((stop - DISABLE_START) / STEPS_PER_WINDOW),
+                fraction=number(DISABLE_FRACTION),
+                input_threshold=number(setup.threshold(f"input_threshold_pct_{enable_edge}")),
+                input_edge=enable_edge, step_limit=setup.step_limit))
+            expects.extend(f"{name}_{tag}" for name in ("driven", "disable"))
+    title = f"{cell.name} {function.enable} to Z disable at {setup.corner.name}"
+    return Deck(name or f"{cell.name}.disable", deck_text(setup, cell, title, steps), expects)
+
+
+# per-point readings, in seconds and library energy units
+
+def read_combinational(setup, cell, points, values):
     z_first_high = cell.function.output(True)
-    shape = (len(slews), len(loads))
-    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    energy = {"rise_power": np.zeros(shape), "fall_power": np.zeros(shape)}
-    time_scale = setup.header.time_scale
     derate = setup.header.slew_derate
+    readings = []
     for index, (slew, total, external) in enumerate(points):
-        i, j = slews.index(slew), loads.index(total)
-        for edge, high in ((1, z_first_high), (2, not z_first_high)):
-            direction = "rise" if high else "fall"
-            tables[f"cell_{direction}"][i, j] = values[f"delay_{index}_{edge}"] / time_scale
-            tables[f"{direction}_transition"][i, j] = values[f"transition_{index}_{edge}"] / derate / time_scale
-            energy[f"{direction}_power"][i, j] = internal_energy(setup, values[f"supply_{index}_{edge}"], external, high)
-    return tables, energy
+        reading = {}
+        for step, high in ((1, z_first_high), (2, not z_first_high)):
+            direction = edge(high)
+            reading[f"cell_{direction}"] = values[f"delay_{index}_{step}"]
+            reading[f"{direction}_transition"] = values[f"transition_{index}_{step}"] / derate
+            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{index}_{step}"], external, high)
+        readings.append(reading)
+    return readings
 
 
-def read_enable(setup, cell, points, values, slews, loads):
-    shape = (len(slews), len(loads))
-    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    energy = {"rise_power": np.zeros(shape), "fall_power": np.zeros(shape)}
-    time_scale = setup.header.time_scale
-    rest = []
+def read_enable(setup, cell, points, values):
+    derate = setup.header.slew_derate
+    readings = []
     for index, (slew, total, external) in enumerate(points):
-        i, j = slews.index(slew), loads.index(total)
+        reading = {"rest": 0.0}
         for high in (True, False):
-            direction = "rise" if high else "fall"
+            direction = edge(high)
             tag = f"{index}_{direction}"
-            opposite = 0.0 if high else setup.vdd
-            rest.append(abs(values[f"rest_{tag}"] - opposite) / setup.vdd)
-            tables[f"cell_{direction}"][i, j] = values[f"delay_{tag}"] / time_scale
-            tables[f"{direction}_transition"][i, j] = values[f"transition_{tag}"] / setup.header.slew_derate / time_scale
-            energy[f"{direction}_power"][i, j] = internal_energy(setup, values[f"supply_{tag}"], external, high)
-    worst = max(rest)
-    if worst > REST_LIMIT:
-        raise CharacteriseError(f"{cell.name}: Z lay {100 * worst:.1f} percent of the swing from its rail "
-                                f"at an enable edge (limit {100 * REST_LIMIT:.0f} percent)")
-    return tables, energy, worst
+            opposite = setup.level(not high)
+            rest = abs(values[f"rest_{tag}"] - opposite) / setup.vdd
+            if rest > REST_LIMIT:
+                raise CharacteriseError(f"{cell.name}: Z lay {100 * rest:.1f} percent of the swing from its rail "
+                                        f"at an enable edge (limit {100 * REST_LIMIT:.0f} percent)")
+            reading["rest"] = max(reading["rest"], rest)
+            reading[f"cell_{direction}"] = values[f"delay_{tag}"]
+            reading[f"{direction}_transition"] = values[f"transition_{tag}"] / derate
+            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{tag}"], external, high)
+        readings.append(reading)
+    return readings
+
+
+def read_disable(setup, cell, points, values):
+    readings = []
+    for index, point in enumerate(points):
+        reading = {}
+        # a driver pulling Z low sinks current through the sense source, so its reading is negative
+        for direction, sign in (("rise", -1.0), ("fall", 1.0)):
+            driven = values[f"driven_{index}_{direction}"]
+            if sign * driven < DRIVEN_LEAST:
+                raise CharacteriseError(f"{cell.name}: before the {direction} disable edge the enabled driver gives "
+                                        f"{driven * 1e6:.3g} uA into Z held at the threshold, which is not "
+                                        f"{DRIVEN_LEAST * 1e6:g} uA or more of the expected sign")
+            reading[f"cell_{direction}"] = values[f"disable_{index}_{direction}"]
+        readings.append(reading)
+    return readings
 
 
 def internal_energy(setup, supply_integral, external, rising):
@@ -343,7 +401,20 @@ def internal_energy(setup, supply_integral, external, rising):
     return charge * vdd / setup.header.energy_scale
 
 
+BUILDERS = {"combinational": combinational_deck, "enable": enable_deck, "disable": disable_deck}
+READERS = {"combinational": read_combinational, "enable": read_enable, "disable": read_disable}
+
+
 # whole cell
+
+@dataclass(frozen=True)
+class Limits:
+    percent: float
+    floor: float
+    rounds: int = 3
+    most_slews: int = 13
+    most_loads: int = 17
+
 
 def grid(setup, cell, pin_capacitance):
     slews, kit_loads = kit_index(setup, cell)
@@ -352,7 +423,47 @@ def grid(setup, cell, pin_capacitance):
     return slews, loads, points
 
 
-def characterise(setup, cells, run_root, jobs=None):
+def simulator(setup, cell, kind, pin_capacitance, run_root):
+    batches = itertools.count()
+
+    def simulate(pairs):
+        points = [(slew, total, total - pin_capacitance) for slew, total in pairs]
+        deck = BUILDERS[kind](setup, cell, points, f"{cell.name}.{kind}.{next(batches)}")
+        values = spice.run(deck, Path(run_root) / deck.name)
+        return READERS[kind](setup, cell, points, values)
+
+    return simulate
+
+
+def measure_arc(setup, cell, kind, pin_capacitance, run_root, limits):
+    slews, loads, _ = grid(setup, cell, pin_capacitance)
+    simulate = simulator(setup, cell, kind, pin_capacitance, run_root)
+    judged = JUDGED[kind]
+    result = refine.refine(slews, loads, simulate, judged, limits.percent, limits.floor, rounds=limits.rounds,
+                           most_slews=limits.most_slews, most_loads=limits.most_loads)
+    record = {"grid": [len(slews), len(loads)], "refined": [len(result.slews), len(result.loads)],
+              "points": result.record.points, "stop": result.record.stop,
+              "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst)}
+    # the disable arc's unseen points are judged by the disable check's own runs
+    if kind != "disable":
+        points = refine.one_third_points(result.slews, result.loads)
+        check = refine.unseen_check(result.slews, result.loads, result.values, points, simulate(points), judged,
+                                    limits.percent, limits.floor)
+        record["unseen"] = {"points": len(points), "passed": check.passed,
+                            "tables": {name: {"worst": comparison(entry.worst), "misses": len(entry.misses)}
+                                       for name, entry in check.tables.items()}}
+    return result, record
+
+
+def comparison(entry):
+    if entry is None:
+        return None
+    return {"table": entry.table, "slew": entry.slew, "load": entry.load, "model": entry.model,
+            "reference": entry.reference, "percent": entry.percent, "fraction_of_bound": entry.fraction_of_bound,
+            "passed": entry.passed}
+
+
+def characterise(setup, cells, run_root, limits, jobs=None):
     run_root = Path(run_root)
     static = {cell.name: static_deck(setup, cell) for cell in cells}
     results = spice.run_all([entry[0] for entry in static.values()], run_root, jobs)
@@ -367,37 +478,32 @@ def characterise(setup, cells, run_root, jobs=None):
         except CharacteriseError as error:
             failures[cell.name] = str(error)
             continue
-        measured[cell.name] = (capacitance, leakage, biases)
+        measured[cell.name] = (capacitance, leakage, biases, off_state_capacitance(capacitance))
 
-    arc_decks, plans = [], {}
+    tasks = [(cell, kind) for cell in cells if cell.name in measured for kind in ARC_KINDS]
+    outcomes = {}
+
+    def work(task):
+        cell, kind = task
+        try:
+            return measure_arc(setup, cell, kind, measured[cell.name][3]["capacitance"], run_root, limits)
+        except (SpiceError, CharacteriseError, refine.RefineError, KeyError) as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        for task, outcome in zip(tasks, pool.map(work, tasks)):
+            outcomes[(task[0].name, task[1])] = outcome
+
     for cell in cells:
         if cell.name not in measured:
             continue
-        z = off_state_capacitance(measured[cell.name][0])
-        slews, loads, points = grid(setup, cell, z["capacitance"])
-        plans[cell.name] = (slews, loads, points, z)
-        arc_decks.append(combinational_deck(setup, cell, points))
-        arc_decks.append(enable_deck(setup, cell, points))
-    results = dict(zip([deck.name for deck in arc_decks], spice.run_all(arc_decks, run_root, jobs)))
-
-    for cell in cells:
-        if cell.name not in plans:
-            continue
-        slews, loads, points, z = plans[cell.name]
-        combinational = results[f"{cell.name}.combinational"]
-        enable = results[f"{cell.name}.enable"]
-        failed = [result for result in (combinational, enable) if isinstance(result, SpiceError)]
+        arcs = {kind: outcomes[(cell.name, kind)] for kind in ARC_KINDS}
+        failed = [(kind, outcome) for kind, outcome in arcs.items() if isinstance(outcome, Exception)]
         if failed:
-            failures[cell.name] = str(failed[0])
+            kind, error = failed[0]
+            failures[cell.name] = f"{kind} arc: {error}"
             continue
-        try:
-            a_tables, a_energy = read_combinational(setup, cell, points, combinational, slews, loads)
-            e_tables, e_energy, rest = read_enable(setup, cell, points, enable, slews, loads)
-        except (CharacteriseError, KeyError) as error:
-            failures[cell.name] = str(error)
-            continue
-        models[cell.name] = assemble(setup, cell, measured[cell.name], z, slews, loads,
-                                     (a_tables, a_energy), (e_tables, e_energy), rest)
+        models[cell.name] = assemble(setup, cell, measured[cell.name], arcs)
     return models, failures
 
 
@@ -413,27 +519,38 @@ def leakage_states(function, leakage, scale):
     return states
 
 
-def assemble(setup, cell, measured, z, slews, loads, combinational, enable, rest):
-    capacitance, leakage, biases = measured
+ENERGY_NAMES = ("rise_power", "fall_power")
+DELAY_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def assemble(setup, cell, measured, arcs):
+    capacitance, leakage, biases, z = measured
     function = cell.function
     time_scale = setup.header.time_scale
     cap_scale = setup.header.capacitance_scale
-    slew_index = [slew / time_scale for slew in slews]
-    load_index = [load / cap_scale for load in loads]
 
-    def tables(arrays):
-        return {name: Table(slew_index, load_index, array.tolist()) for name, array in arrays.items()}
+    def tables(result, names, scale):
+        slew_index = [slew / time_scale for slew in result.slews]
+        load_index = [load / cap_scale for load in result.loads]
+        return {name: Table(slew_index, load_index, (result.values[name] / scale).tolist())
+                for name in names if name in result.values}
+
+    def arc(kind, related_pin, timing_type, sense, when=None):
+        result, record = arcs[kind]
+        return Arc(related_pin, timing_type, sense, tables(result, DELAY_NAMES, time_scale),
+                   tables(result, ENERGY_NAMES, 1.0), when or {}, record)
 
     def pin(tag):
         entry = capacitance[tag]
         return {"capacitance": (entry["rise"] + entry["fall"]) / 2 / cap_scale,
                 "rise_capacitance": entry["rise"] / cap_scale, "fall_capacitance": entry["fall"] / cap_scale}
 
-    enable_a = {True: function.a_for(True), False: function.a_for(False)}
-    arcs = [
-        Arc("A", "combinational", function.arc_sense, tables(combinational[0]), tables(combinational[1])),
-        Arc(function.enable, "three_state_enable", function.enable_sense, tables(enable[0]), tables(enable[1]),
-            when={"rise_power": ("A" if enable_a[True] else "!A"), "fall_power": ("A" if enable_a[False] else "!A")}),
+    enable_when = {"rise_power": "A" if function.a_for(True) else "!A",
+                   "fall_power": "A" if function.a_for(False) else "!A"}
+    models = [
+        arc("combinational", "A", "combinational", function.arc_sense),
+        arc("enable", function.enable, "three_state_enable", function.enable_sense, enable_when),
+        arc("disable", function.enable, "three_state_disable", function.disable_sense),
     ]
     leakage_when = leakage_states(function, leakage, setup.header.leakage_scale)
     width, height = kitmod.cell_size(setup.kit, cell.kit_equivalent) if cell.name.startswith("sky130") else (0, 0)
@@ -453,10 +570,10 @@ def assemble(setup, cell, measured, z, slews, loads, combinational, enable, rest
                   "fall_capacitance_range": [value / cap_scale for value in z["fall_range"]]},
         },
         bias={"A": biases["a"], function.enable: biases["enable"], "Z": biases[z["bias"]],
-              "enable_rest_worst": rest},
+              "enable_rest_worst": float(arcs["enable"][0].values["rest"].max())},
         leakage={"states": {tag: value / setup.header.leakage_scale for tag, value in leakage.items()},
                  "when": leakage_when},
-        arcs=arcs,
+        arcs=models,
     )
 
 

@@ -98,6 +98,9 @@ def cell_lines(model):
         for name in DELAY_TABLES:
             if name in arc.tables:
                 lines += table_lines(name, "delay", arc.tables[name], 8)
+            elif arc.timing_type == "three_state_disable" and name.endswith("_transition"):
+                # a driver turning off makes no edge of its own, and OpenSTA warns on a disable arc without slews
+                lines += [f"        {name} (scalar) {{", '          values ("0");', "        }"]
         lines.append("      }")
     for arc in model.arcs:
         groups = {}

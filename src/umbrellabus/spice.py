@@ -60,10 +60,18 @@ def parse_values(text):
     return values
 
 
+def clear(folder):
+    # only an earlier run folder is removed, so a wrong path can never take a source tree with it
+    if not folder.exists():
+        return
+    if not (folder / "deck.sp").is_file() or any(entry.is_dir() for entry in folder.iterdir()):
+        raise SpiceError(folder.name, f"{folder} exists and is not a run folder, so it is left alone")
+    shutil.rmtree(folder)
+
+
 def run(deck, folder, ngspice="ngspice"):
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
+    clear(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck.text)
     if shutil.which(ngspice) is None:

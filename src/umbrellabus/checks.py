@@ -1,0 +1,94 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+
+class ChecksError(Exception):
+    pass
+
+
+def disable_path(build, set_name, corner):
+    return Path(build) / "checks" / f"disable_{set_name}_{corner}.json"
+
+
+def read_disable(path, models):
+    path = Path(path)
+    if not path.is_file():
+        raise ChecksError(f"no disable check report at {path}; run umbrellabus check-disable first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ChecksError(f"cannot read {path.name}: {error}") from None
+    for cell in models:
+        entry = report.get(cell)
+        if not isinstance(entry, dict) or not isinstance(entry.get("passed"), bool):
+            raise ChecksError(f"{path.name} holds no verdict for {cell}")
+    return report
+
+
+def disable_arc(model):
+    for arc in model.arcs:
+        if arc.timing_type == "three_state_disable":
+            return arc
+    raise ChecksError(f"{model.cell} has no three_state_disable arc")
+
+
+def arc_key(model, arc):
+    return f"arc:{model.cell}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
+
+
+def miss(model, arc, disable):
+    if arc.timing_type == "three_state_disable":
+        entry = disable[model.cell]
+        if entry["passed"]:
+            return None
+        worst = max((entry[place] for place in ("grid", "third") if entry.get(place)),
+                    key=lambda found: abs(found["error_ps"]))
+        return (f"the disable check misses at {entry['misses']} of {entry['points']} points, worst "
+                f"{worst['error_pct']:+.2f} percent ({worst['error_ps']:+.2f} ps) at "
+                f"{worst['slew'] * 1e12:.4g} ps and {worst['load'] * 1e15:.4g} fF")
+    unseen = arc.checks.get("unseen")
+    if unseen is None:
+        raise ChecksError(f"{model.cell} {arc.timing_type} has no unseen-point record")
+    if unseen["passed"]:
+        return None
+    missing = {name: entry for name, entry in unseen["tables"].items() if entry["misses"]}
+    name, entry = max(missing.items(), key=lambda item: item[1]["worst"]["fraction_of_bound"])
+    worst = entry["worst"]
+    return (f"the unseen-point check misses at {sum(item['misses'] for item in missing.values())} of "
+            f"{unseen['points'] * len(unseen['tables'])} table points, worst {name} {worst['percent']:+.2f} percent "
+            f"at {worst['slew'] * 1e12:.4g} ps and {worst['load'] * 1e15:.4g} fF")
+
+
+def judged_models(models, disable):
+    kept, left_out = {}, []
+    for name, model in models.items():
+        arcs = []
+        for arc in model.arcs:
+            reason = miss(model, arc, disable)
+            if reason is None:
+                arcs.append(arc)
+            else:
+                left_out.append((arc_key(model, arc), reason))
+        if arcs:
+            kept[name] = replace(model, arcs=arcs)
+    return kept, left_out
+
+
+def refinement_text(models, percent, floor):
+    lines = [f"refinement and unseen points, limit {percent:g} percent or {floor:g} ps",
+             f"{'cell':28} {'arc':20} {'grid':>7} {'refined':>7} {'runs':>5} {'unseen':>6} {'worst unseen':>30}"]
+    for model in models:
+        for arc in model.arcs:
+            record = arc.checks
+            unseen = record.get("unseen")
+            if unseen:
+                name, entry = max(unseen["tables"].items(),
+                                  key=lambda item: item[1]["worst"]["fraction_of_bound"])
+                worst = f"{name} {entry['worst']['percent']:+.2f}%" + ("" if unseen["passed"] else " misses")
+                count = str(unseen["points"])
+            else:
+                worst, count = "by the disable check", "-"
+            lines.append(f"{model.cell:28} {arc.timing_type:20} {'x'.join(map(str, record['grid'])):>7} "
+                         f"{'x'.join(map(str, record['refined'])):>7} {record['points']:5d} {count:>6} {worst:>30}")
+    return "\n".join(lines)

@@ -1,0 +1,221 @@
+import json
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from . import tables
+from .direct import DirectError, crossing
+from .spice import Deck, SpiceError
+
+STOPPED_FRACTION = 0.10
+LEAD = 50e-12
+SETTLE = 0.6e-9
+DRIVEN_LEAST = 1e-6
+
+
+class DisableCheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    from_low: bool
+    slew: float
+    load: float
+    external: float
+    place: str
+
+
+@dataclass(frozen=True)
+class Scale:
+    time: float
+    capacitance: float
+
+
+@dataclass(frozen=True)
+class Outcome:
+    point: Point
+    table_ps: float
+    direct_ps: float
+    error_ps: float
+    error_pct: float
+    passed: bool
+
+
+def disable_table(model):
+    for arc in model.arcs:
+        if arc.timing_type == "three_state_disable":
+            return arc
+    raise DisableCheckError(f"{model.cell} has no three_state_disable arc")
+
+
+def points(model, pin_capacitance, scale):
+    arc = disable_table(model)
+    chosen = []
+    for from_low, name in ((True, "cell_rise"), (False, "cell_fall")):
+        table = arc.tables.get(name)
+        if table is None:
+            raise DisableCheckError(f"{model.cell} has no {name} table on its disable arc")
+        slews = [value * scale.time for value in table.slews]
+        loads = [value * scale.capacitance for value in table.loads]
+        for slew in slews:
+            for load in loads:
+                chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "grid"))
+        for low_slew, high_slew in zip(slews, slews[1:]):
+            for low_load, high_load in zip(loads, loads[1:]):
+                slew = low_slew + (high_slew - low_slew) / 3
+                load = low_load + (high_load - low_load) / 3
+                chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "third"))
+    return chosen
+
+
+def stimulus(setup, cell, from_low, ramp):
+    function = cell.function
+    vdd = setup.vdd
+    # the driver holds Z at the rail it leaves, so A gives that level
+    a_level = vdd if function.a_for(not from_low) else 0.0
+    on, off = (0.0, vdd) if function.active_low else (vdd, 0.0)
+    edge = "rise" if from_low else "fall"
+    held = setup.threshold(f"output_threshold_pct_{edge}")
+    return [f"va a 0 {a_level:g}",
+            f"ven {function.enable.lower()} 0 pwl(0 {on:g} {LEAD:.4e} {on:g} {LEAD + ramp:.4e} {off:g})",
+            f"vheld z 0 {held:.6g}"]
+
+
+def deck(setup, cell, from_low, slew, externals, name):
+    ramp = setup.ramp(slew)
+    nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    ports = " ".join(nodes.get(port, port.lower()) for port in cell.ports)
+    span = LEAD + 2 * ramp + SETTLE
+    text = [f"disable check {cell.name} {cell.function.enable} to Z from {'0' if from_low else '1'}"]
+    text += setup.models
+    text += [f".include {Path(cell.netlist).resolve()}", f".temp {setup.corner.temp:g}",
+             f"vsupply vdd 0 {setup.vdd:g}"]
+    text += stimulus(setup, cell, from_low, ramp)
+    text += [f"xdut {ports} {cell.name}", "cexternal z 0 1e-15", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames"]
+    for index, external in enumerate(externals):
+        text += [f"alter cexternal = {external:.6e}",
+                 f"tran {ramp / 50:.4e} {span:.4e} 0 {span / 4000:.4e}",
+                 f"wrdata {name}_{index}.txt v({cell.function.enable.lower()}) i(vheld)",
+                 f"let steps_{index} = length(time)", f"print steps_{index}"]
+    text += [".endc", ".end"]
+    return Deck(name, "\n".join(text) + "\n", [f"steps_{index}" for index in range(len(externals))])
+
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DisableCheckError(f"no waveform at {path}")
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise DisableCheckError(f"{path.name}: cannot read '{line.strip()}'") from None
+    table = np.array(rows)
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 3:
+        raise DisableCheckError(f"{path.name} holds no usable waveform")
+    return table
+
+
+def measure(setup, cell, from_low, table):
+    time, enable, current = table[:, 0], table[:, 1], table[:, 2]
+    disabling_rises = cell.function.active_low
+    edge = "rise" if disabling_rises else "fall"
+    enable_time = crossing(time, enable, setup.threshold(f"input_threshold_pct_{edge}"), disabling_rises)
+
+    # current into vheld is the current that the cell drives into Z
+    driven = float(np.interp(LEAD, time, current))
+    sign = -1.0 if from_low else 1.0
+    if sign * driven < DRIVEN_LEAST:
+        raise DisableCheckError(f"{cell.name}: the enabled driver gives {driven * 1e6:.3g} uA into the held Z "
+                                f"before the {'0' if from_low else '1'} to Z edge")
+    stopped = crossing(time, sign * current, STOPPED_FRACTION * sign * driven, False, after=LEAD)
+    return stopped - enable_time
+
+
+def run(setup, cells, models, root, percent, floor, jobs=None):
+    root = Path(root)
+    scale = Scale(setup.header.time_scale, setup.header.capacitance_scale)
+    groups = {}
+    for name, model in models.items():
+        pin_capacitance = model.capacitance["Z"]["capacitance"] * scale.capacitance
+        for point in points(model, pin_capacitance, scale):
+            groups.setdefault((name, point.from_low, point.slew), []).append(point)
+
+    decks, order = [], []
+    for number, ((name, from_low, slew), group) in enumerate(sorted(groups.items())):
+        decks.append(deck(setup, cells[name], from_low, slew, [point.external for point in group], f"disable{number}"))
+        order.append(group)
+    results = spice.run_all(decks, root, jobs)
+
+    outcomes = []
+    for deck_entry, group, result in zip(decks, order, results):
+        if isinstance(result, SpiceError):
+            raise DisableCheckError(f"{deck_entry.name} of {group[0].cell} failed: {result.reason}")
+        for index, point in enumerate(group):
+            waveform = read_waveform(root / deck_entry.name / f"{deck_entry.name}_{index}.txt")
+            try:
+                direct_value = measure(setup, cells[point.cell], point.from_low, waveform)
+            except DirectError as error:
+                raise DisableCheckError(f"{deck_entry.name} of {point.cell}: {error}") from None
+            arc = disable_table(models[point.cell])
+            table = arc.tables["cell_rise" if point.from_low else "cell_fall"]
+            value = tables.bilinear(table.slews, table.loads, table.values, point.slew / scale.time,
+                                    point.load / scale.capacitance) * scale.time
+            difference, passed = tables.error(value * 1e12, direct_value * 1e12, percent, floor)
+            outcomes.append(Outcome(point, value * 1e12, direct_value * 1e12, float(difference),
+                                    100 * float(difference) / abs(direct_value * 1e12), bool(passed)))
+    return outcomes
+
+
+def worst(outcomes, percent, floor):
+    if not outcomes:
+        return None
+    return max(outcomes, key=lambda outcome: abs(outcome.error_ps) / max(abs(outcome.direct_ps) * percent / 100,
+                                                                       floor))
+
+
+def summary(outcomes, percent, floor):
+    cells = {}
+    for outcome in outcomes:
+        cells.setdefault(outcome.point.cell, []).append(outcome)
+    report = {}
+    for cell, group in cells.items():
+        entry = {"points": len(group), "misses": sum(not outcome.passed for outcome in group)}
+        for place in ("grid", "third"):
+            chosen = worst([outcome for outcome in group if outcome.point.place == place], percent, floor)
+            entry[place] = None if chosen is None else {**asdict(chosen.point), **{
+                key: getattr(chosen, key) for key in ("table_ps", "direct_ps", "error_ps", "error_pct", "passed")}}
+        entry["passed"] = entry["misses"] == 0
+        report[cell] = entry
+    return report
+
+
+def text(report, percent, floor, command):
+    lines = [f"disable check, limit {percent:g} percent or {floor:g} ps ({command})",
+             f"{'cell':28} {'points':>6} {'misses':>6} {'grid worst':>24} {'one-third worst':>24}"]
+
+    def cite(entry):
+        if entry is None:
+            return "none"
+        return (f"{entry['error_pct']:+.2f}% {entry['error_ps']:+.2f} ps "
+                f"{'0Z' if entry['from_low'] else '1Z'}")
+
+    for cell, entry in report.items():
+        lines.append(f"{cell:28} {entry['points']:6d} {entry['misses']:6d} {cite(entry['grid']):>24} "
+                     f"{cite(entry['third']):>24}")
+    return "\n".join(lines)
+
+
+def save(report, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=1))
