@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 
-.PHONY: install extract characterise signoff standin pending kit test
+.PHONY: install extract characterise check-disable liberty compare signoff standin pending kit test
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,11 @@ extract:
 
 characterise: install
 	$(BIN)/umbrellabus characterise --set kit --corner $(CORNER)
+
+check-disable: install
 	$(BIN)/umbrellabus check-disable --set kit --corner $(CORNER)
+
+liberty: install
 	$(BIN)/umbrellabus liberty --set kit --corner $(CORNER)
 
 # signoff's verdict is its last line, and only PASS or OPEN lets the run go on
@@ -27,13 +31,16 @@ signoff:
 	signoff run signoff/kitcheck.toml | tee build/kitcheck.verdict
 	tail -n 1 build/kitcheck.verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
+compare: install
+	$(BIN)/umbrellabus compare-disable --set kit --corner $(CORNER)
+
 standin: install
 	$(BIN)/umbrellabus standin signoff/kitcheck.toml
 
 pending: install
 	$(BIN)/umbrellabus pending
 
-kit: install extract characterise signoff standin pending
+kit: install extract characterise check-disable liberty compare signoff standin pending
 
 test: install
 	$(BIN)/python -m pytest -q

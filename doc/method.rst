@@ -24,7 +24,14 @@ Load index
 
 The load index of every table on Z is the total net capacitance as OpenSTA counts it, which includes Z's own off-state capacitance. The characteriser measures that capacitance first and simulates an external capacitor of the index minus it.
 
-The first load is the off-state capacitance plus 0.5 fF. The kit's loads for the same function and drive follow, less any that lie within 1.2 times the first. Loads are then added at the ratio of the kit's last two until the index reaches 240 fF, which stands for the longest strap with eight parked drivers until the straps are extracted. The input transitions are the kit's seven for the same function and drive.
+The first load is the off-state capacitance plus 0.5 fF. The kit's loads for the same function and drive follow, less any that lie within 1.2 times the first. Loads are then added at the ratio of the kit's last two until the index reaches 240 fF, which stands for the longest strap with eight parked drivers until the straps are extracted. The input transitions are the kit's seven for the same function and drive. This is the starting grid of every arc, which refinement then splits.
+
+Grid refinement and unseen points
+---------------------------------
+
+Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than the arc bound of 5 percent or 2 ps, whichever is larger, for any delay or slew table of the arc. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
+
+The unseen-point check then simulates every point that lies one third of the way into an interval in both axes, the last intervals included, which no round of refinement used. Every delay and slew table of the arc must lie within 5 percent or 2 ps of the run at each of these points. The A to Z and enable arcs are checked this way with the characteriser's own decks. The disable arc's one-third points are run by the disable check below, whose decks and measurement are its own. An arc that misses is left out of the written Liberty and must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE``, with its measured error, or the Liberty step fails.
 
 Arcs
 ----
@@ -41,10 +48,68 @@ Arcs
    * - TE_B or TE to Z
      - three_state_enable
      - A held at the level that gives the measured edge, Z held at the opposite rail, the enable ramped to its enabling level
+   * - TE_B or TE to Z
+     - three_state_disable
+     - A held at the level that drives Z to the rail it leaves, Z held at the output threshold, the enable ramped to its disabling level
 
 Before an enable edge, Z is held at the opposite rail by a switch of 1 ohm to a source at that rail. The switch opens 20 ps before the enable ramp starts, so the enable edge and not leakage or coupling sets where Z starts. A cell fails if Z lies more than 10 percent of the swing from that rail at the start of the ramp.
 
-The enable and disable senses follow the kit. For einvn and ebufn the enable arc is negative_unate from TE_B, for einvp positive_unate from TE.
+The enable and disable senses follow the kit. For einvn and ebufn the enable arc is negative_unate and the disable arc positive_unate from TE_B, for einvp the enable arc is positive_unate and the disable arc negative_unate from TE.
+
+Disable time
+------------
+
+The disable time runs from the enable's crossing of the input threshold, on the edge that disables the driver, to the moment the current that the cell drives into Z falls to 10 percent of its value before the edge. Z is held at the output threshold throughout, through the 1 ohm hold switch from an ideal source, and the current is read through a zero-volt source in series with Z. cell_rise holds the 0 to Z entry, where the driver was pulling Z low, and cell_fall the 1 to Z entry, which is the table that report_dcalc reads for each. A deck fails unless the enabled driver gives at least 1 uA of the expected sign into the held Z before the edge.
+
+This is when the old driver stops fighting the next one at the bus threshold, which is what a handoff needs. Holding Z leaves the time a property of the driver alone, so the table does not depend on its load index, and the disable arc carries constant zero transitions because a driver turning off makes no edge of its own. OpenSTA warns on a disable arc without transitions.
+
+The definition was chosen from ``umbrellabus disable-candidates sky130_fd_sc_hd__einvn_1``, which measures three candidates on the kit's einvn_1 at tt_025C_1v80 and four of the kit's input transitions. The held-current candidate holds Z at 25, 50 and 75 percent of VDD. The two pulled candidates pull Z to the opposite rail through 2, 10 and 50 kohm with 0.5, 10 and 70 fF on Z, and take either the stack current falling to 10 percent or Z moving 10 percent of the swing. Each cell gives the range of the time in ps over those fixtures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - input transition
+     - held, current
+     - pulled, current
+     - pulled, voltage
+   * - 0 to Z
+     - 10 ps
+     - 35.5 to 37.5
+     - 38.5 to 511.9
+     - 29.2 to 455.0
+   * - 0 to Z
+     - 282 ps
+     - 76.8 to 79.8
+     - 83.5 to 544.6
+     - 55.8 to 488.6
+   * - 0 to Z
+     - 1500 ps
+     - 67.8 to 70.9
+     - 74.6 to 522.1
+     - -4.7 to 455.5
+   * - 1 to Z
+     - 10 ps
+     - 15.9 to 21.3
+     - 15.8 to 314.6
+     - 21.0 to 488.7, and never with a 2 kohm pull
+   * - 1 to Z
+     - 282 ps
+     - -5.7 to 2.5
+     - 1.0 to 336.2
+     - -101.9 to 397.9, and never with a 2 kohm pull
+   * - 1 to Z
+     - 1500 ps
+     - -122.2 to -109.9
+     - -123.4 to 78.9
+     - -690.1 to 43.5, and never with a 2 kohm pull
+
+A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which holds Z at only 0.12 V against 2 kohm, and a pull weak enough not to fight it adds its own RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result, which moves by at most 8 ps over a held level from 25 to 75 percent of VDD. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
+
+Disable check
+-------------
+
+``umbrellabus check-disable`` judges the written disable tables against direct runs that share nothing with the characteriser but the netlist, the device models and the header. Its decks drive the enable with a piecewise-linear ramp, hold Z with an ideal source, and write the waveforms, which it measures in numpy. It runs every grid point of both tables and one point one third of the way into every interval in both axes, the last intervals included, and compares the table's bilinear value with the run. The limit is 5 percent or 2 ps, whichever is larger. A cell whose disable arc misses must stand on signoff/pending by the arc's key, and the Liberty step then leaves the arc out.
 
 Capacitance
 -----------

@@ -480,7 +480,9 @@ def characterise(setup, cells, run_root, limits, jobs=None):
             continue
         measured[cell.name] = (capacitance, leakage, biases, off_state_capacitance(capacitance))
 
-    tasks = [(cell, kind) for cell in cells if cell.name in measured for kind in ARC_KINDS]
+    # the strongest cells cost the most, so they start first and the last tasks are short
+    ordered = sorted((cell for cell in cells if cell.name in measured), key=lambda cell: -cell.drive)
+    tasks = [(cell, kind) for cell in ordered for kind in ARC_KINDS]
     outcomes = {}
 
     def work(task):

@@ -4,10 +4,12 @@ import sys
 import time
 from pathlib import Path
 
+from . import candidates as candidatesmod
 from . import cells as cellsmod
 from . import characterise as ch
 from . import checks
 from . import disablecheck
+from . import kitcompare
 from . import kit as kitmod
 from . import liberty
 from . import pending as pendingmod
@@ -107,6 +109,45 @@ def write_liberty(args):
     return 1 if unlisted or not names else 0
 
 
+def disable_candidates(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    cell = cellsmod.load(args.cell, build / "extracted" / f"{args.cell}.spice")
+    rows = candidatesmod.measure(setup, cell, build / "run" / "candidates")
+    text = candidatesmod.text(cell.name, rows)
+    folder = build / "disable"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"candidates_{cell.name}.txt").write_text(text + "\n")
+    print(text)
+    return 0
+
+
+def compare_disable(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    percent, floor = pendingmod.limits(args.limits)
+    record, _ = record_paths(build, f"{args.set}_{args.corner}")
+    if not record.is_file():
+        raise checks.ChecksError(f"no characterisation record at {record}")
+    models = ch.restore(record)
+    entries = []
+    for name in SETS[args.set]:
+        if name not in models:
+            raise checks.ChecksError(f"{record} has no model of {name}")
+        model = models[name]
+        kit_tables = kitcompare.kit_tables(setup, name, model.enable)
+        entries += kitcompare.compare(model, kit_tables, setup.header.time_scale, setup.header.capacitance_scale,
+                                      percent, floor)
+    folder = build / "disable"
+    text = kitcompare.summary(entries)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"kit_{args.set}_{args.corner}.txt").write_text(text + "\n")
+    plot = kitcompare.histogram(entries, folder / f"kit_{args.set}_{args.corner}.png")
+    print(text)
+    print(f"histogram in {plot}")
+    return 0
+
+
 def standin(args):
     name, outcomes, others = standinmod.run(args.config, args.build, args.jobs)
     _, _, limits_path = standinmod.configuration(args.config)
@@ -166,6 +207,19 @@ def main(argv=None):
     write.add_argument("--build", default="build")
     write.add_argument("--pending", default="signoff/pending")
     write.set_defaults(handler=write_liberty)
+    study = commands.add_parser("disable-candidates", help="the candidate disable definitions on one cell")
+    study.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__einvn_1")
+    study.add_argument("--corner", default="tt_025C_1v80")
+    study.add_argument("--kit", default="sky130A")
+    study.add_argument("--build", default="build")
+    study.set_defaults(handler=disable_candidates)
+    against = commands.add_parser("compare-disable", help="the disable tables against the kit's, not gated")
+    against.add_argument("--corner", default="tt_025C_1v80")
+    against.add_argument("--set", default="kit", choices=sorted(SETS))
+    against.add_argument("--kit", default="sky130A")
+    against.add_argument("--build", default="build")
+    against.add_argument("--limits", default="signoff/kitcheck.limits.toml")
+    against.set_defaults(handler=compare_disable)
     check = commands.add_parser("standin", help="direct runs for signoff's three-state arcs items")
     check.add_argument("config")
     check.add_argument("--pending", default="signoff/pending")
@@ -180,7 +234,7 @@ def main(argv=None):
         return args.handler(args)
     except (kitmod.KitError, cellsmod.CellError, ch.CharacteriseError, standinmod.StandinError,
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
-            disablecheck.DisableCheckError) as error:
+            disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from umbrellabus import characterise as ch
+from umbrellabus import kitcompare
+from umbrellabus.characterise import Arc, CellModel, Table
+from umbrellabus.kitcompare import CompareError
+
+from support import near
+
+EINVN = "sky130_fd_sc_hd__einvn_1"
+NANO = 1e-9
+FEMTO = 1e-15
+
+
+def model(rise, fall):
+    slews, loads = [0.01, 0.5], [0.002, 0.02]
+    arcs = [Arc("TE_B", "three_state_disable", "positive_unate",
+                {"cell_rise": Table(slews, loads, rise), "cell_fall": Table(slews, loads, fall)})]
+    return CellModel(EINVN, "tt_025C_1v80", 0.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, arcs)
+
+
+# corners all differ, in ns
+RISE = [[0.030, 0.034], [0.070, 0.082]]
+FALL = [[0.020, 0.021], [-0.050, -0.046]]
+
+
+def kit_point(table, slew, load, value):
+    return {table: ([slew * NANO, 0.6 * NANO], [load * 1e-12, 0.03e-12], np.array([[value, 0.0], [0.0, 0.0]]))}
+
+
+def test_compare_off_grid_by_hand():
+    # one third into the slew interval and one quarter into the load interval
+    slew, load = 0.01 + 0.49 / 3, 0.002 + 0.018 / 4
+    expected = (2 / 3 * 3 / 4 * 0.030 + 1 / 3 * 3 / 4 * 0.070 + 2 / 3 * 1 / 4 * 0.034 + 1 / 3 * 1 / 4 * 0.082)
+    assert expected == near(0.045)
+    kit = kit_point("cell_rise", slew, load, 44e-12)
+    entries = kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)
+    first = entries[0]
+    assert first.own_ps == near(45.0, rel=1e-9)
+    assert first.error_ps == near(1.0, rel=1e-9)
+    assert first.error_pct == near(100 / 44.0, rel=1e-9)
+    assert first.within
+
+
+def test_compare_last_interval_and_extrapolated_load():
+    # past the last load the end interval is extended, as OpenSTA does
+    kit = kit_point("cell_fall", 0.5, 0.038, -44e-12)
+    entry = kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)[0]
+    assert entry.own_ps == near(-50.0 + (0.038 - 0.002) / 0.018 * 4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("kit_ps, within", [(45.0 / 1.05 + 0.01, True), (45.0 / 1.05 - 0.01, False)])
+def test_compare_limit_in_percent(kit_ps, within):
+    kit = kit_point("cell_rise", 0.01 + 0.49 / 3, 0.002 + 0.018 / 4, kit_ps * 1e-12)
+    assert kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)[0].within is within
+
+
+@pytest.mark.parametrize("kit_ps, within", [(20.0 - 1.99, True), (20.0 - 2.01, False), (20.0 + 2.01, False)])
+def test_compare_floor_near_zero(kit_ps, within):
+    kit = kit_point("cell_fall", 0.01, 0.002, kit_ps * 1e-12)
+    assert kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)[0].within is within
+
+
+def test_compare_needs_a_disable_arc():
+    bare = model(RISE, FALL)
+    bare.arcs[0].timing_type = "three_state_enable"
+    with pytest.raises(CompareError, match="no three_state_disable arc"):
+        kitcompare.compare(bare, kit_point("cell_rise", 0.01, 0.002, 1e-12), NANO, 1e-12, 5.0, 2.0)
+
+
+def test_summary_medians_per_entry():
+    kit = {**kit_point("cell_rise", 0.01, 0.002, 31e-12), **kit_point("cell_fall", 0.01, 0.002, 21e-12)}
+    entries = kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)
+    text = kitcompare.summary(entries)
+    assert "0Z" in text and "1Z" in text
+    assert len(text.splitlines()) == 3
+
+
+def test_histogram_is_written(tmp_path):
+    kit = kit_point("cell_rise", 0.01, 0.002, 31e-12)
+    entries = kitcompare.compare(model(RISE, FALL), kit, NANO, 1e-12, 5.0, 2.0)
+    path = kitcompare.histogram(entries, tmp_path / "kit.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.fixture(scope="module")
+def kit_setup():
+    return ch.make_setup("tt_025C_1v80")
+
+
+def test_kit_tables_read_the_shipped_disable_arc(kit_setup):
+    found = kitcompare.kit_tables(kit_setup, EINVN, "TE_B")
+    slews, loads, rise = found["cell_rise"]
+    _, _, fall = found["cell_fall"]
+    assert slews[0] == near(0.01 * NANO)
+    assert loads[0] == near(2.4934 * FEMTO)
+    assert rise[0, 0] == near(0.0359098 * NANO)
+    assert fall[-1, 0] == near(-0.0890714 * NANO)
+
+
+def test_kit_tables_missing_arc(kit_setup):
+    with pytest.raises(CompareError, match="no three_state_disable arc from TE"):
+        kitcompare.kit_tables(kit_setup, EINVN, "TE")
