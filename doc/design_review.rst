@@ -44,12 +44,12 @@ Design review of the architecture
      - high
      - A disable check that reused the characteriser's measurement would move with it. A patch that measures the wrong output edge would shift both sides alike, and the planted fault could not fail.
      - The disable check builds its own decks and measures the raw waveform with code apart from the characteriser's. The fault patch touches the characteriser only.
-     - Not yet covered. Pending row ``spec:disable-arcs``.
+     - ``tests/test_disablecheck.py``, the run ``umbrellabus check-disable``, and the fault ``disable_edge`` in ``signoff/kitcheck.toml``, whose patch swaps the characteriser's disable edges and which the check catches on a copy.
    * - DR-7
      - high
      - For einvn_1 A to Z fall with loads up to 240 fF, a 7 by 7 grid misses the bound at 15 of 120 off-grid points, the worst by -11.9 percent at 1.075 ns and 2.66 fF. A 9 by 9 grid still misses 5 of 208 and a 13 by 9 grid 2 of 308.
-     - An interval is split where a simulation at its mid point misses the interpolated value. The unseen-point check uses the one-third points, which refinement never uses, and about 120 points per table are budgeted.
-     - Not yet covered. Pending row ``spec:refinement``.
+     - An interval is split where a simulation at its mid point misses the interpolated value. The unseen-point check uses the one-third points, which refinement never uses, and about 120 points per table are budgeted. Mid points on the grid lines alone let a cell's interior miss, because it carries the curvature of both axes, so each round also simulates the centre of every cell and splits the axis whose mid points leave the centre off their straight line.
+     - ``tests/test_refine.py`` and the unseen-point records of ``umbrellabus characterise``, which the Liberty step reads.
    * - DR-8
      - high
      - With independent draws for close and far, and a rule that their two 95 percent intervals must not overlap, no arc class is resolved at 20, 50 or 200 samples. At 20 and 50 samples the unpaired estimate reverses the true order (1.46 and 1.19 where the paired ratio is 0.89). A time step of tstop/1000 raises the sigma/mean of the 0 to Z disable from 0.99 to 1.49 percent.

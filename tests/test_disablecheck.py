@@ -496,9 +496,13 @@ def test_run_failed_deck(monkeypatch, tmp_path):
         disablecheck.run(setup(), {EINVN: einvn()}, {EINVN: model()}, tmp_path, PERCENT, FLOOR, jobs=1)
 
 
+def counted(deck, steps=1000.0):
+    return {f"steps_{index}": steps for index in range(deck.text.count("wrdata"))}
+
+
 def test_run_missing_waveform(monkeypatch, tmp_path):
     def run_all(decks, root, jobs=None):
-        return [{} for deck in decks]
+        return [counted(deck) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     with pytest.raises(DisableCheckError, match="no waveform"):
@@ -514,10 +518,27 @@ def test_run_current_that_never_stops(monkeypatch, tmp_path):
             rows[:, 2] = -100e-6 if deck.text.splitlines()[0].endswith("0") else 100e-6
             for index in range(deck.text.count("wrdata")):
                 (folder / f"{deck.name}_{index}.txt").write_text(waveform_text(rows))
-        return [{} for deck in decks]
+        return [counted(deck) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     with pytest.raises(DisableCheckError, match="never crosses"):
+        disablecheck.run(setup(), {EINVN: einvn()}, {EINVN: model()}, tmp_path, PERCENT, FLOOR, jobs=1)
+
+
+@pytest.mark.parametrize("steps, fails", [(200000.0, False), (200001.0, True)])
+def test_run_step_limit(monkeypatch, tmp_path, steps, fails):
+    def run_all(decks, root, jobs=None):
+        for deck in decks:
+            folder = Path(root) / deck.name
+            folder.mkdir(parents=True)
+            for index in range(deck.text.count("wrdata")):
+                (folder / f"{deck.name}_{index}.txt").write_text("garbled\n")
+        return [counted(deck, steps) for deck in decks]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    # under the limit the check goes on to read the waveform, which here is garbled
+    match = "hit its limit on simulation steps" if fails else "holds no usable waveform|cannot read"
+    with pytest.raises(DisableCheckError, match=match):
         disablecheck.run(setup(), {EINVN: einvn()}, {EINVN: model()}, tmp_path, PERCENT, FLOOR, jobs=1)
 
 

@@ -42,8 +42,9 @@ def miss(model, arc, disable):
         entry = disable[model.cell]
         if entry["passed"]:
             return None
+        # a miss outranks any passing point, however large its error in picoseconds
         worst = max((entry[place] for place in ("grid", "third") if entry.get(place)),
-                    key=lambda found: abs(found["error_ps"]))
+                    key=lambda found: (not found["passed"], abs(found["error_ps"])))
         return (f"the disable check misses at {entry['misses']} of {entry['points']} points, worst "
                 f"{worst['error_pct']:+.2f} percent ({worst['error_ps']:+.2f} ps) at "
                 f"{worst['slew'] * 1e12:.4g} ps and {worst['load'] * 1e15:.4g} fF")

@@ -120,6 +120,8 @@ def read_waveform(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise DirectError(f"{path.name}: cannot read '{line.strip()}'") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise DirectError(f"{path.name}: '{line.strip()}' has {len(rows[-1])} columns, not {len(rows[0])}")
     table = np.array(rows)
     if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 4:
         raise DirectError(f"{path.name} holds no usable waveform")

@@ -119,6 +119,8 @@ def read_waveform(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise DisableCheckError(f"{path.name}: cannot read '{line.strip()}'") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise DisableCheckError(f"{path.name}: '{line.strip()}' has {len(rows[-1])} columns, not {len(rows[0])}")
     table = np.array(rows)
     if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 3:
         raise DisableCheckError(f"{path.name} holds no usable waveform")
@@ -161,6 +163,8 @@ def run(setup, cells, models, root, percent, floor, jobs=None):
         if isinstance(result, SpiceError):
             raise DisableCheckError(f"{deck_entry.name} of {group[0].cell} failed: {result.reason}")
         for index, point in enumerate(group):
+            if result[f"steps_{index}"] > setup.step_limit:
+                raise DisableCheckError(f"{deck_entry.name} of {point.cell} hit its limit on simulation steps")
             waveform = read_waveform(root / deck_entry.name / f"{deck_entry.name}_{index}.txt")
             try:
                 direct_value = measure(setup, cells[point.cell], point.from_low, waveform)
