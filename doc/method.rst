@@ -29,7 +29,7 @@ The first load is the off-state capacitance plus 0.5 fF. The kit's loads for the
 Grid refinement and unseen points
 ---------------------------------
 
-Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than the arc bound of 5 percent or 2 ps, whichever is larger, for any delay or slew table of the arc. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
+Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. With the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
 
 The unseen-point check then simulates every point that lies one third of the way into an interval in both axes, the last intervals included, which no round of refinement used. Every delay and slew table of the arc must lie within 5 percent or 2 ps of the run at each of these points. The A to Z and enable arcs are checked this way with the characteriser's own decks. The disable arc's one-third points are run by the disable check below, whose decks and measurement are its own. An arc that misses is left out of the written Liberty and must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE``, with its measured error, or the Liberty step fails.
 

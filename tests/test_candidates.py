@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 import pytest
 
 from umbrellabus import candidates
@@ -7,7 +9,7 @@ from umbrellabus import cells as cellsmod
 from umbrellabus import characterise as ch
 from umbrellabus import kit as kitmod
 
-from support import made_up_header
+from support import made_up_header, near
 
 EINVN = "sky130_fd_sc_hd__einvn_1"
 PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
@@ -40,9 +42,12 @@ def test_deck_holds_or_pulls_each_fixture():
     assert first.startswith("1\n") and "alter vheld = 0.9" in first
     # 0 to Z starts from a driven low, so einvn's A is high
     assert "alter va = 1.8" in first
+    # the current counts as stopped at 20 percent of its driven value
+    assert "let current_target_0 = 0.2 * driven_0" in first
     assert second.startswith("1e15\n") and "alter rpull = 10000" in second and "alter vpull = 0" in second
     assert "alter va = 0" in second
-    assert "if start_1 > 0.18" in second and "voltage_1" in second
+    # 1 to Z under the pull needs room for Z to fall 20 percent of 1.8 V, which is 0.36 V
+    assert "if start_1 > 0.36" in second and "voltage_target_1 = start_1 + -0.36" in second
     assert "voltage_0" not in deck.text
     assert deck.expects == ["driven_0", "start_0", "current_0", "driven_1", "start_1", "current_1"]
 
@@ -69,3 +74,27 @@ def test_held_current_is_the_one_candidate_free_of_its_fixture(tmp_path):
     pulled = candidates.spread(rows, "current")[("0Z", 0.01e-9)]
     assert max(held) - min(held) < 5e-12
     assert max(pulled) - min(pulled) > 100e-12
+
+
+def test_roughness_finds_a_jump_and_passes_a_straight_line():
+    slews = np.geomspace(10e-12, 1500e-12, 8)
+    straight = 20e-12 - 0.1 * slews
+    jumped = straight.copy()
+    jumped[4:] -= 20e-12
+    rough = candidates.roughness(slews, np.column_stack([straight, jumped]))
+    assert rough[0] < 1e-20
+    # each point beside the jump lies off the line through its neighbours by the jump times a share of their span
+    before = (slews[3] - slews[2]) / (slews[4] - slews[2])
+    after = (slews[5] - slews[4]) / (slews[5] - slews[3])
+    assert after > before
+    assert rough[1] == near(20e-12 * after, rel=1e-9)
+
+
+def test_scan_text_in_picoseconds():
+    times = np.zeros((4, len(candidates.SCAN_FRACTIONS)))
+    times[2:, 1] = -3e-12
+    text = candidates.scan_text({EINVN: ([1.0, 2.0, 3.0, 4.0], {True: times, False: np.zeros_like(times)})})
+    rows = text.splitlines()[2:]
+    # a 3 ps step between the middle points leaves each 1.5 ps off the line through its neighbours
+    assert rows[0].split()[1:4] == ["0Z", "0.0", "1.5"]
+    assert rows[1].split()[1:4] == ["1Z", "0.0", "0.0"]

@@ -272,7 +272,7 @@ def test_disable_deck_levels(kind, a_rise, a_fall, enable_edge):
         assert "alter @vhold[pulse] = [ 0.9 0.9" in step
         assert "alter @vcontrol[pulse] = [ 1.8 1.8" in step
         assert f"val=0.9 {enable_edge}=1 targ i(vsense)" in step
-        assert "let stopped_0_" in step and "= 0.1 * driven_0_" in step
+        assert "let stopped_0_" in step and "= 0.2 * driven_0_" in step
     on, off = ("0", "1.8") if kind != "einvp" else ("1.8", "0")
     assert f"alter @ven[pulse] = [ {on} {off} " in rise
     assert deck.expects == ["driven_0_rise", "disable_0_rise", "driven_0_fall", "disable_0_fall"]
@@ -463,3 +463,20 @@ def test_leakage_state_missing_fails():
     del values["off_a1_z1"]
     with pytest.raises(KeyError):
         ch.leakage_states(cellsmod.FUNCTIONS["einvn"], values, 1e-9)
+
+
+def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path):
+    seen = {}
+
+    def refine(slews, loads, simulate, judged, percent, floor, **caps):
+        seen.update(percent=percent, floor=floor, judged=judged, **caps)
+        raise ch.refine.RefineError("stop here")
+
+    monkeypatch.setattr(ch.refine, "refine", refine)
+    monkeypatch.setattr(ch, "kit_index", lambda setup, cell: (KIT_SLEWS, [load * FEMTO for load in KIT_LOADS]))
+    with pytest.raises(ch.refine.RefineError):
+        ch.measure_arc(kit_setup, plain_cell(), "disable", 3.2 * FEMTO, tmp_path, LIMITS)
+    assert seen["percent"] == near(3.75)
+    assert seen["floor"] == near(1.5e-12)
+    assert seen["judged"] == ("cell_rise", "cell_fall")
+    assert (seen["rounds"], seen["most_slews"], seen["most_loads"]) == (3, 13, 17)

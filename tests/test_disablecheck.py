@@ -155,13 +155,13 @@ THRESHOLDS = {"input_threshold_pct_rise": 30.0, "input_threshold_pct_fall": 60.0
 
 @pytest.mark.parametrize("make, from_low, current, expected", [
     # TE_B rising crosses 30 percent at 80 ps, TE falling crosses 60 percent at 90 ps
-    # 0 to Z: -200 uA falls from 100 to 200 ps, 10 percent at 190 ps
-    (einvn, True, (-200e-6, 100 * PICO, 100 * PICO), 110 * PICO),
-    (einvp, True, (-200e-6, 100 * PICO, 100 * PICO), 100 * PICO),
-    # 1 to Z: 150 uA falls from 120 to 170 ps, 10 percent at 165 ps
-    (einvn, False, (150e-6, 120 * PICO, 50 * PICO), 85 * PICO),
-    (einvp, False, (150e-6, 120 * PICO, 50 * PICO), 75 * PICO),
-    (ebufn, False, (150e-6, 120 * PICO, 50 * PICO), 85 * PICO),
+    # 0 to Z: -200 uA falls from 100 to 200 ps, 20 percent at 180 ps
+    (einvn, True, (-200e-6, 100 * PICO, 100 * PICO), 100 * PICO),
+    (einvp, True, (-200e-6, 100 * PICO, 100 * PICO), 90 * PICO),
+    # 1 to Z: 150 uA falls from 120 to 170 ps, 20 percent at 160 ps
+    (einvn, False, (150e-6, 120 * PICO, 50 * PICO), 80 * PICO),
+    (einvp, False, (150e-6, 120 * PICO, 50 * PICO), 70 * PICO),
+    (ebufn, False, (150e-6, 120 * PICO, 50 * PICO), 80 * PICO),
 ])
 def test_measure_linear_fall(make, from_low, current, expected):
     chosen = make()
@@ -170,9 +170,9 @@ def test_measure_linear_fall(make, from_low, current, expected):
 
 
 def test_measure_negative_delay():
-    # the current stops at 64 ps, before TE_B reaches its threshold at 80 ps
+    # the current falls from 55 to 65 ps and stops at 63 ps, before TE_B reaches its threshold at 80 ps
     table = waveform(True, current_wave(-200e-6, 55 * PICO, 10 * PICO))
-    assert disablecheck.measure(setup(**THRESHOLDS), einvn(), True, table) == near(-16 * PICO, rel=1e-9)
+    assert disablecheck.measure(setup(**THRESHOLDS), einvn(), True, table) == near(-17 * PICO, rel=1e-9)
 
 
 def test_measure_enable_of_the_wrong_sense_fails():
@@ -194,14 +194,14 @@ def test_measure_driven_bound(from_low, sign):
     with pytest.raises(DisableCheckError, match="0.999 uA"):
         disablecheck.measure(setup(), einvn(), from_low, under)
     above = waveform(True, current_wave(sign * 1.001e-6, 100 * PICO, 100 * PICO))
-    # TE_B crosses 50 percent at 100 ps and the current stops at 190 ps
-    assert disablecheck.measure(setup(), einvn(), from_low, above) == near(90 * PICO, rel=1e-6)
+    # TE_B crosses 50 percent at 100 ps and the current stops at 180 ps
+    assert disablecheck.measure(setup(), einvn(), from_low, above) == near(80 * PICO, rel=1e-6)
 
 
 @pytest.mark.parametrize("from_low, driven", [(True, -200e-6), (False, 200e-6)])
 def test_measure_current_that_never_stops_fails(from_low, driven):
-    # the current settles at 15 percent of its driven value
-    table = waveform(True, current_wave(driven, 100 * PICO, 100 * PICO, end=0.15 * driven))
+    # the current settles at 21 percent of its driven value, just above the 20 percent that counts as stopped
+    table = waveform(True, current_wave(driven, 100 * PICO, 100 * PICO, end=0.21 * driven))
     with pytest.raises(DirectError, match="never crosses"):
         disablecheck.measure(setup(), einvn(), from_low, table)
 
@@ -369,9 +369,9 @@ def test_summary_without_thirds():
 # run against synthetic ngspice results
 
 def synthetic_table(delay, sign, driven=100e-6):
-    # TE_B rises over 40 ps from the lead and the current falls over 10 ps, so it stops 9 ps into its fall
+    # TE_B rises over 40 ps from the lead and the current falls over 10 ps, so it stops 8 ps into its fall
     enable_time = LEAD + 20 * PICO
-    start = enable_time + delay - 9 * PICO
+    start = enable_time + delay - 8 * PICO
     time = np.unique(np.concatenate([np.linspace(0.0, 1e-9, 1001),
                                      [LEAD, LEAD + 40 * PICO, start, start + 10 * PICO]]))
     enable = ramp(time, LEAD, 40 * PICO, 0.0, VDD)

@@ -2,15 +2,21 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from . import disablecheck
 from . import spice
+from .direct import DirectError, crossing
 from .spice import Deck, number
 
 SLEWS = (0.01e-9, 0.0531329e-9, 0.282311e-9, 1.5e-9)
 HELD_LEVELS = (0.25, 0.50, 0.75)
 PULLS = (2e3, 10e3, 50e3)
 LOADS = (0.5e-15, 10e-15, 70e-15)
-FRACTION = 0.10
+FRACTION = 0.20
 START = 0.2e-9
+SCAN_SLEWS = 24
+SCAN_FRACTIONS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30)
 
 
 class CandidateError(Exception):
@@ -78,7 +84,7 @@ def deck(setup, cell, chosen, name):
         ]
         expects += [f"driven_{mark}", f"start_{mark}", f"current_{mark}"]
         if fixture.held is None:
-            # where the pull wins before the edge, Z has no room to move a tenth of the swing
+            # where the pull wins before the edge, Z has no room to move a fifth of the swing
             step = FRACTION * vdd if fixture.from_low else -FRACTION * vdd
             room = f"start_{mark} < {vdd - FRACTION * vdd:g}" if fixture.from_low else f"start_{mark} > {FRACTION * vdd:g}"
             lines += [f"if {room}",
@@ -128,4 +134,50 @@ def text(cell, rows):
             low, high = min(values) * 1e12, max(values) * 1e12
             cells.append(f"{low:8.1f} to {high:8.1f}" + (f" {never}n" if never else "   "))
         lines.append(f"{key[0]:4} {key[1] * 1e12:8.1f} {' '.join(cells)}")
+    return "\n".join(lines)
+
+
+def scan(setup, cell, root):
+    slews = list(np.geomspace(SLEWS[0], SLEWS[-1], SCAN_SLEWS))
+    decks = [disablecheck.deck(setup, cell, from_low, slew, [1e-15], f"{cell.name}.scan{int(from_low)}_{index}")
+             for from_low in (True, False) for index, slew in enumerate(slews)]
+    results = spice.run_all(decks, root)
+    times = {True: np.zeros((len(slews), len(SCAN_FRACTIONS))), False: np.zeros((len(slews), len(SCAN_FRACTIONS)))}
+    disabling_rises = cell.function.active_low
+    edge = "rise" if disabling_rises else "fall"
+    for deck_entry, result in zip(decks, results):
+        if isinstance(result, Exception):
+            raise CandidateError(f"{deck_entry.name}: {result}")
+        from_low = deck_entry.name.split(".scan")[1][0] == "1"
+        index = int(deck_entry.name.rsplit("_", 1)[1])
+        table = disablecheck.read_waveform(Path(root) / deck_entry.name / f"{deck_entry.name}_0.txt")
+        time, enable, current = table[:, 0], table[:, 1], table[:, 2]
+        try:
+            enable_time = crossing(time, enable, setup.threshold(f"input_threshold_pct_{edge}"), disabling_rises)
+            sign = -1.0 if from_low else 1.0
+            driven = float(np.interp(disablecheck.LEAD, time, current))
+            for column, fraction in enumerate(SCAN_FRACTIONS):
+                stopped = crossing(time, sign * current, fraction * sign * driven, False, after=disablecheck.LEAD)
+                times[from_low][index, column] = stopped - enable_time
+        except DirectError as error:
+            raise CandidateError(f"{deck_entry.name}: {error}") from None
+    return slews, times
+
+
+def roughness(slews, times):
+    # each inner point against the straight line through its neighbours, which a jump leaves far off
+    slews = np.asarray(slews, dtype=float)
+    share = ((slews[1:-1] - slews[:-2]) / (slews[2:] - slews[:-2]))[:, None]
+    straight = times[:-2] + share * (times[2:] - times[:-2])
+    return np.abs(times[1:-1] - straight).max(axis=0)
+
+
+def scan_text(found):
+    lines = [f"largest distance in ps of the disable time from the line through its neighbours, over {SCAN_SLEWS} "
+             f"geometric input transitions from {SLEWS[0] * 1e12:g} to {SLEWS[-1] * 1e12:g} ps",
+             f"{'cell':28} {'edge':4} " + " ".join(f"{100 * fraction:>6.0f}%" for fraction in SCAN_FRACTIONS)]
+    for cell, (slews, times) in found.items():
+        for from_low in (True, False):
+            lines.append(f"{cell:28} {'0Z' if from_low else '1Z':4} " +
+                         " ".join(f"{value * 1e12:7.1f}" for value in roughness(slews, times[from_low])))
     return "\n".join(lines)

@@ -16,7 +16,7 @@ CAPACITANCE_RAMP = 10e-9
 SETTLE_PER_FARAD = 150e-12 / 1e-15
 STEPS_PER_WINDOW = 1000
 REST_LIMIT = 0.10
-DISABLE_FRACTION = 0.10
+DISABLE_FRACTION = 0.20
 DISABLE_START = 0.1e-9
 DISABLE_SETTLE = 0.5e-9
 DRIVEN_LEAST = 1e-6
@@ -414,6 +414,8 @@ class Limits:
     rounds: int = 3
     most_slews: int = 13
     most_loads: int = 17
+    # refinement aims below the bound, because on geometric axes a table's error peaks off an interval's centre
+    split_share: float = 0.75
 
 
 def grid(setup, cell, pin_capacitance):
@@ -439,8 +441,9 @@ def measure_arc(setup, cell, kind, pin_capacitance, run_root, limits):
     slews, loads, _ = grid(setup, cell, pin_capacitance)
     simulate = simulator(setup, cell, kind, pin_capacitance, run_root)
     judged = JUDGED[kind]
-    result = refine.refine(slews, loads, simulate, judged, limits.percent, limits.floor, rounds=limits.rounds,
-                           most_slews=limits.most_slews, most_loads=limits.most_loads)
+    result = refine.refine(slews, loads, simulate, judged, limits.percent * limits.split_share,
+                           limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
+                           most_loads=limits.most_loads)
     record = {"grid": [len(slews), len(loads)], "refined": [len(result.slews), len(result.loads)],
               "points": result.record.points, "stop": result.record.stop,
               "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst)}

@@ -141,10 +141,25 @@ def compare_disable(args):
     folder = build / "disable"
     text = kitcompare.summary(entries)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"kit_{args.set}_{args.corner}.txt").write_text(text + "\n")
-    plot = kitcompare.histogram(entries, folder / f"kit_{args.set}_{args.corner}.png")
+    (folder / f"against_kit_{args.set}_{args.corner}.txt").write_text(text + "\n")
+    plot = kitcompare.histogram(entries, folder / f"against_kit_{args.set}_{args.corner}.png")
     print(text)
     print(f"histogram in {plot}")
+    return 0
+
+
+def disable_fractions(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    found = {}
+    for name in args.cells or SETS["kit"]:
+        cell = cellsmod.load(name, build / "extracted" / f"{name}.spice")
+        found[name] = candidatesmod.scan(setup, cell, build / "run" / "fractions")
+    text = candidatesmod.scan_text(found)
+    folder = build / "disable"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fractions.txt").write_text(text + "\n")
+    print(text)
     return 0
 
 
@@ -220,6 +235,12 @@ def main(argv=None):
     against.add_argument("--build", default="build")
     against.add_argument("--limits", default="signoff/kitcheck.limits.toml")
     against.set_defaults(handler=compare_disable)
+    fractions = commands.add_parser("disable-fractions", help="how smooth each stopping fraction is over slew")
+    fractions.add_argument("cells", nargs="*")
+    fractions.add_argument("--corner", default="tt_025C_1v80")
+    fractions.add_argument("--kit", default="sky130A")
+    fractions.add_argument("--build", default="build")
+    fractions.set_defaults(handler=disable_fractions)
     check = commands.add_parser("standin", help="direct runs for signoff's three-state arcs items")
     check.add_argument("config")
     check.add_argument("--pending", default="signoff/pending")

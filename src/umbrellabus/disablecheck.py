@@ -9,7 +9,7 @@ from . import tables
 from .direct import DirectError, crossing
 from .spice import Deck, SpiceError
 
-STOPPED_FRACTION = 0.10
+STOPPED_FRACTION = 0.20
 LEAD = 50e-12
 SETTLE = 0.6e-9
 DRIVEN_LEAST = 1e-6
