@@ -59,11 +59,11 @@ The enable and disable senses follow the kit. For einvn and ebufn the enable arc
 Disable time
 ------------
 
-The disable time runs from the enable's crossing of the input threshold, on the edge that disables the driver, to the moment the current that the cell drives into Z falls to 10 percent of its value before the edge. Z is held at the output threshold throughout, through the 1 ohm hold switch from an ideal source, and the current is read through a zero-volt source in series with Z. cell_rise holds the 0 to Z entry, where the driver was pulling Z low, and cell_fall the 1 to Z entry, which is the table that report_dcalc reads for each. A deck fails unless the enabled driver gives at least 1 uA of the expected sign into the held Z before the edge.
+The disable time runs from the enable's crossing of the input threshold, on the edge that disables the driver, to the moment the current that the cell drives into Z falls to a fifth of its value before the edge. Z is held at the output threshold throughout, through the 1 ohm hold switch from an ideal source, and the current is read through a zero-volt source in series with Z. cell_rise holds the 0 to Z entry, where the driver was pulling Z low, and cell_fall the 1 to Z entry. That is the table report_dcalc reads for each. On the kit's own einvn_1 at 0.1 ns and 0.5 fF it reports 62.787 ps for 0 to Z, which is the kit's cell_rise value there, and 22.183 ps for 1 to Z, the cell_fall value (``tests/test_sta.py``). A deck fails unless the enabled driver gives at least 1 uA of the expected sign into the held Z before the edge.
 
 This is when the old driver stops fighting the next one at the bus threshold, which is what a handoff needs. Holding Z leaves the time a property of the driver alone, so the table does not depend on its load index, and the disable arc carries constant zero transitions because a driver turning off makes no edge of its own. OpenSTA warns on a disable arc without transitions.
 
-The definition was chosen from ``umbrellabus disable-candidates sky130_fd_sc_hd__einvn_1``, which measures three candidates on the kit's einvn_1 at tt_025C_1v80 and four of the kit's input transitions. The held-current candidate holds Z at 25, 50 and 75 percent of VDD. The two pulled candidates pull Z to the opposite rail through 2, 10 and 50 kohm with 0.5, 10 and 70 fF on Z, and take either the stack current falling to 10 percent or Z moving 10 percent of the swing. Each cell gives the range of the time in ps over those fixtures.
+The way of loading Z was chosen with ``umbrellabus disable-candidates sky130_fd_sc_hd__einvn_1``, which measures three candidates on the kit's einvn_1 at tt_025C_1v80 and four of the kit's input transitions. The held-current candidate holds Z at 25, 50 and 75 percent of VDD. The two pulled candidates pull Z to the opposite rail through 2, 10 and 50 kohm with 0.5, 10 and 70 fF on Z, and take either the stack current falling to a fifth or Z moving a fifth of the swing. Each cell gives the range of the time in ps over those fixtures.
 
 .. list-table::
    :header-rows: 1
@@ -75,36 +75,38 @@ The definition was chosen from ``umbrellabus disable-candidates sky130_fd_sc_hd_
      - pulled, voltage
    * - 0 to Z
      - 10 ps
-     - 35.5 to 37.5
-     - 38.5 to 511.9
-     - 29.2 to 455.0
+     - 30.5 to 31.6
+     - 31.5 to 251.0
+     - 37.0 to 916.7, and never with a 2 kohm pull
    * - 0 to Z
      - 282 ps
-     - 76.8 to 79.8
-     - 83.5 to 544.6
-     - 55.8 to 488.6
+     - 69.2 to 70.5
+     - 71.0 to 286.2
+     - 67.2 to 950.4, and never with a 2 kohm pull
    * - 0 to Z
      - 1500 ps
-     - 67.8 to 70.9
-     - 74.6 to 522.1
-     - -4.7 to 455.5
+     - 52.4 to 53.6
+     - 55.0 to 276.5
+     - 23.3 to 917.1, and never with a 2 kohm pull
    * - 1 to Z
      - 10 ps
-     - 15.9 to 21.3
-     - 15.8 to 314.6
-     - 21.0 to 488.7, and never with a 2 kohm pull
+     - 13.7 to 17.0
+     - 14.1 to 226.8
+     - 34.8 to 1029.9, and never with a 2 kohm pull
    * - 1 to Z
      - 282 ps
-     - -5.7 to 2.5
-     - 1.0 to 336.2
-     - -101.9 to 397.9, and never with a 2 kohm pull
+     - -30.2 to -25.9
+     - -29.3 to 141.6
+     - -44.7 to 939.1, and never with a 2 kohm pull
    * - 1 to Z
      - 1500 ps
-     - -122.2 to -109.9
-     - -123.4 to 78.9
-     - -690.1 to 43.5, and never with a 2 kohm pull
+     - -255.4 to -216.5
+     - -258.6 to -21.6
+     - -411.9 to 585.9, and never with a 2 kohm pull
 
-A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which holds Z at only 0.12 V against 2 kohm, and a pull weak enough not to fight it adds its own RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result, which moves by at most 8 ps over a held level from 25 to 75 percent of VDD. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
+A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which holds Z at only 0.12 V against 2 kohm, and a pull weak enough not to fight it adds an RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
+
+The fraction was chosen with ``umbrellabus disable-fractions``, which runs the held-current definition on every cell of the reference list at 24 input transitions spaced geometrically from 10 to 1500 ps, and reports how far each time lies from the straight line through its neighbours. A smooth curve stays within about 2 ps. At a tenth, ebufn_1's 1 to Z lies 10.4 ps off, and 20.4 ps at a twentieth, because its current falls to about 11 percent, rises again to 12 percent as charge held between the series devices drains into Z, and only then decays, so the crossing jumps from one dip to the other between neighbouring transitions. At a fifth every cell and edge stays within 2.0 ps, the worst being ebufn_8's 0 to Z.
 
 Disable check
 -------------

@@ -480,3 +480,16 @@ def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path):
     assert seen["floor"] == near(1.5e-12)
     assert seen["judged"] == ("cell_rise", "cell_fall")
     assert (seen["rounds"], seen["most_slews"], seen["most_loads"]) == (3, 13, 17)
+
+
+def test_record_round_trip_keeps_tables_and_checks(tmp_path):
+    table = ch.Table([0.01, 0.5], [0.002, 0.02], [[1.0, 2.0], [3.0, 4.0]])
+    energy = ch.Table([0.01, 0.5], [0.002, 0.02], [[5.0, 6.0], [7.0, 8.0]])
+    arc = ch.Arc("A", "combinational", "negative_unate", {"cell_rise": table}, {"rise_power": energy},
+                 {}, {"grid": [7, 8], "refined": [9, 8]})
+    model = ch.CellModel(EINVN, "tt_025C_1v80", 1.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, [arc])
+    ch.save({EINVN: model}, tmp_path / "record.json")
+    restored = ch.restore(tmp_path / "record.json")[EINVN]
+    assert restored == model
+    assert isinstance(restored.arcs[0].energy["rise_power"], ch.Table)
+    assert restored.arcs[0].checks == {"grid": [7, 8], "refined": [9, 8]}

@@ -105,7 +105,8 @@ class CellModel:
     @staticmethod
     def from_json(data):
         data = dict(data)
-        data["arcs"] = [Arc(**{**arc, "tables": {name: Table(**table) for name, table in arc["tables"].items()}})
+        data["arcs"] = [Arc(**{**arc, "tables": {name: Table(**table) for name, table in arc["tables"].items()},
+                               "energy": {name: Table(**table) for name, table in arc["energy"].items()}})
                         for arc in data["arcs"]]
         return CellModel(**data)
 

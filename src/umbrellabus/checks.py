@@ -78,7 +78,7 @@ def judged_models(models, disable):
 
 def refinement_text(models, percent, floor):
     lines = [f"refinement and unseen points, limit {percent:g} percent or {floor:g} ps",
-             f"{'cell':28} {'arc':20} {'grid':>7} {'refined':>7} {'runs':>5} {'unseen':>6} {'worst unseen':>30}"]
+             f"{'cell':28} {'arc':20} {'grid':>7} {'refined':>7} {'runs':>5} {'unseen':>6} {'worst unseen':>34}"]
     for model in models:
         for arc in model.arcs:
             record = arc.checks
@@ -86,10 +86,13 @@ def refinement_text(models, percent, floor):
             if unseen:
                 name, entry = max(unseen["tables"].items(),
                                   key=lambda item: item[1]["worst"]["fraction_of_bound"])
-                worst = f"{name} {entry['worst']['percent']:+.2f}%" + ("" if unseen["passed"] else " misses")
+                found = entry["worst"]
+                difference = (found["model"] - found["reference"]) * 1e12
+                worst = (f"{name} {difference:+.2f} ps {found['percent']:.2f}%" +
+                         ("" if unseen["passed"] else " misses"))
                 count = str(unseen["points"])
             else:
                 worst, count = "by the disable check", "-"
             lines.append(f"{model.cell:28} {arc.timing_type:20} {'x'.join(map(str, record['grid'])):>7} "
-                         f"{'x'.join(map(str, record['refined'])):>7} {record['points']:5d} {count:>6} {worst:>30}")
+                         f"{'x'.join(map(str, record['refined'])):>7} {record['points']:5d} {count:>6} {worst:>34}")
     return "\n".join(lines)
