@@ -188,7 +188,9 @@ def test_unseen_miss_text_names_the_worst(rise, fall, named):
 # writing Liberty
 
 @pytest.fixture
-def build(tmp_path):
+def build(tmp_path, monkeypatch):
+    # these cases judge the checks' leave-outs, so every cell sits well inside the kit median
+    monkeypatch.setattr(cli.kitcompare, "reference_median", lambda setup, model: 5.0)
     folder = tmp_path / "build"
     ch.save({EINVN: model(), EINVP: model(EINVP)}, folder / "characterise" / f"kit_{CORNER}.json")
     report = {**disable_report(grid=(-6.0, 100.0)), **disable_report(cells=(EINVP,))}
@@ -226,7 +228,7 @@ def test_liberty_refuses_an_unlisted_arc(build, tmp_path, capsys):
 def test_liberty_leaves_out_a_listed_arc(build, tmp_path, capsys, row):
     assert liberty(build, "--pending", str(pending_list(tmp_path, row))) == 0
     out = capsys.readouterr().out
-    assert "liberty kit_tt_025C_1v80: 2 cells written, 1 arcs left out" in out
+    assert "liberty kit_tt_025C_1v80: 2 cells written, 1 parts left out" in out
     assert "not listed" not in out
     whole = build / "lib" / f"kit_{CORNER}.lib"
     for path in (whole, build / "lib" / CORNER / f"{EINVN}.lib"):
@@ -250,3 +252,35 @@ def test_liberty_without_a_cell_verdict(build, tmp_path, capsys):
 def test_liberty_on_a_wrong_kit(build, tmp_path, capsys):
     assert liberty(build, "--kit", "nokit", "--pending", str(pending_list(tmp_path))) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# the kit median of each cell
+
+CELL_KEY = f"kitcheck:liberty:{EINVP}/{CORNER}/present"
+
+
+@pytest.mark.parametrize("median, kept", [(10.0, True), (10.001, False)])
+def test_liberty_leaves_out_a_cell_past_the_kit_median(build, tmp_path, capsys, monkeypatch, median, kept):
+    medians = {EINVN: 9.0, EINVP: median}
+    monkeypatch.setattr(cli.kitcompare, "reference_median", lambda setup, model: medians[model.cell])
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet: the disable check misses on this cell",
+                           f"{CELL_KEY}  its median lies over the bound")
+    assert liberty(build, "--pending", str(pending)) == 0
+    out = capsys.readouterr().out
+    library = parse_liberty((build / "lib" / f"kit_{CORNER}.lib").read_text())
+    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+    assert names == ([EINVN, EINVP] if kept else [EINVN])
+    assert (f"left out {CELL_KEY}: its median error against the kit's tables is 10.00 percent" in out) is not kept
+    assert f"median error of {EINVP} against the kit's tables: {median:.2f} percent (limit 10)" in out
+
+
+@pytest.mark.parametrize("first, second", [(31.0, 6.0), (6.0, 31.0)])
+def test_liberty_needs_a_row_for_each_cell_left_out(build, tmp_path, capsys, monkeypatch, first, second):
+    medians = {EINVN: first, EINVP: second}
+    monkeypatch.setattr(cli.kitcompare, "reference_median", lambda setup, model: medians[model.cell])
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet: the disable check misses on this cell")
+    assert liberty(build, "--pending", str(pending)) == 1
+    out = capsys.readouterr().out
+    dropped = EINVN if first > second else EINVP
+    assert f"kitcheck:liberty:{dropped}/{CORNER}/present: left out of the library and not listed" in out
+    assert out.count("left out of the library and not listed") == 1

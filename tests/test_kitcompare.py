@@ -104,3 +104,63 @@ def test_kit_tables_read_the_shipped_disable_arc(kit_setup):
 def test_kit_tables_missing_arc(kit_setup):
     with pytest.raises(CompareError, match="no three_state_disable arc from TE"):
         kitcompare.kit_tables(kit_setup, EINVN, "TE")
+
+
+# the median against the kit, as signoff's reference check reads it
+
+def kit_scaled(setup, factor, extra_load=None):
+    group = ch.kitmod.cell_group(setup.kit, setup.corner.name, EINVN)
+    arcs = []
+    for timing_type, pin, sense in (("combinational", "A", "negative_unate"),
+                                    ("three_state_enable", "TE_B", "negative_unate")):
+        timing = kitcompare.kit_arc(group, pin, timing_type)
+        found = {}
+        for name in kitcompare.JUDGED_TABLES:
+            table = timing.get_groups(name)[0]
+            slews = list(table.get_array("index_1")[0])
+            loads = list(table.get_array("index_2")[0])
+            values = (table.get_array("values") * factor).tolist()
+            if extra_load:
+                loads.append(extra_load)
+                values = [row + [row[-1] * 2] for row in values]
+            found[name] = Table(slews, loads, values)
+        arcs.append(Arc(pin, timing_type, sense, found))
+    return CellModel(EINVN, "tt_025C_1v80", 0.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, arcs)
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_reference_errors_on_the_kit_grid(kit_setup, factor):
+    errors = kitcompare.reference_errors(kit_setup, kit_scaled(kit_setup, factor))
+    # two arcs, four tables, seven by seven entries
+    assert len(errors) == 2 * 4 * 49
+    assert max(errors) == pytest.approx(10.0, rel=1e-6)
+    assert min(errors) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_reference_errors_skip_loads_past_the_kit_index(kit_setup):
+    errors = kitcompare.reference_errors(kit_setup, kit_scaled(kit_setup, 1.05, extra_load=0.24))
+    assert len(errors) == 2 * 4 * 49
+    assert kitcompare.reference_median(kit_setup, kit_scaled(kit_setup, 1.05, extra_load=0.24)) == \
+        pytest.approx(5.0, rel=1e-6)
+
+
+def test_reference_errors_off_the_kit_grid(kit_setup):
+    # one point at a third of the kit's first slew and load intervals, checked by hand
+    model = kit_scaled(kit_setup, 1.0)
+    kit = model.arcs[0].tables["cell_rise"]
+    slew = kit.slews[0] + (kit.slews[1] - kit.slews[0]) / 3
+    load = kit.loads[0] + (kit.loads[1] - kit.loads[0]) / 3
+    v = kit.values
+    expected = (4 / 9 * v[0][0] + 2 / 9 * v[1][0] + 2 / 9 * v[0][1] + 1 / 9 * v[1][1])
+    own = Table([slew, kit.slews[1]], [load, kit.loads[1]], [[expected * 1.2, v[1][1]], [v[1][1], v[1][1]]])
+    model.arcs = [Arc("A", "combinational", "negative_unate",
+                      {name: own for name in kitcompare.JUDGED_TABLES})]
+    errors = kitcompare.reference_errors(kit_setup, model)
+    assert errors[0] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_reference_errors_need_every_table(kit_setup):
+    model = kit_scaled(kit_setup, 1.0)
+    del model.arcs[1].tables["fall_transition"]
+    with pytest.raises(CompareError, match="three_state_enable has no fall_transition"):
+        kitcompare.reference_errors(kit_setup, model)

@@ -101,3 +101,20 @@ def test_project_arcs_rows_are_tool_rows():
     rows = [row for row in pending.read(PROJECT_PENDING) if row.key.startswith("kitcheck:arcs:")]
     assert rows
     assert [row.key for row in rows if not row.reason.startswith("tool:")] == []
+
+
+def test_reference_limit_of_kitcheck():
+    assert pending.reference_limit(ROOT / "signoff" / "kitcheck.limits.toml") == 10.0
+
+
+def test_reference_limit_missing_key():
+    # this case holds the plain-netlist bound only
+    with pytest.raises(PendingError, match="no limits.reference_extracted_pct"):
+        pending.reference_limit(CASES / "limits_without_ps.toml")
+
+
+def test_reference_limit_garbled_and_missing(tmp_path):
+    with pytest.raises(PendingError, match="cannot read limits_garbled.toml"):
+        pending.reference_limit(CASES / "limits_garbled.toml")
+    with pytest.raises(PendingError, match="no limits file"):
+        pending.reference_limit(tmp_path / "absent.toml")

@@ -57,6 +57,38 @@ def test_parse_item_units():
     assert item.signoff_ps == near(1067.0)
 
 
+@pytest.mark.parametrize("suffix, sense", [("~neg", "negative_unate"), ("~pos", "positive_unate"), ("", None)])
+def test_parse_item_sense(suffix, sense):
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z{suffix}/rise/between"))
+    assert (item.pin, item.sense, item.output_rises) == ("TE_B", sense, True)
+
+
+@pytest.mark.parametrize("name", [f"{EINVN}/{CORNER}/delay/TE_B-Z~up/rise", f"{EINVN}/{CORNER}/delay/TE_B-Z~neg"])
+def test_parse_item_garbled_sense(name):
+    assert standin.parse_item(entry(name=name)) is None
+
+
+def sense_model():
+    from umbrellabus.characterise import Arc, CellModel, Table
+    enable = Table([0.01, 0.5], [0.003, 0.02], [[0.1, 0.2], [0.3, 0.4]])
+    disable = Table([0.01, 0.5], [0.003, 0.02], [[0.05, 0.05], [0.06, 0.06]])
+    arcs = [Arc("TE_B", "three_state_enable", "negative_unate", {"cell_rise": enable}),
+            Arc("TE_B", "three_state_disable", "positive_unate", {"cell_rise": disable})]
+    return CellModel(EINVN, CORNER, 0.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, arcs)
+
+
+@pytest.mark.parametrize("suffix, first", [("~neg", 0.1), ("~pos", 0.05)])
+def test_table_for_picks_the_arc_by_sense(suffix, first):
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z{suffix}/rise"))
+    assert standin.table_for(sense_model(), item).values[0][0] == first
+
+
+def test_table_for_refuses_two_arcs_without_sense():
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z/rise"))
+    with pytest.raises(StandinError, match="2 arcs from TE_B"):
+        standin.table_for(sense_model(), item)
+
+
 def test_parse_item_without_point():
     with pytest.raises(StandinError, match="cannot read the point"):
         standin.parse_item(entry(text="the table gives 57.26 ps; ngspice 83.13 ps (-31.1%, allowed 4.16 ps)"))

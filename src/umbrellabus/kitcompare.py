@@ -6,6 +6,8 @@ from . import kit as kitmod
 from . import tables
 
 ENTRIES = {"cell_rise": "0Z", "cell_fall": "1Z"}
+JUDGED_ARCS = ("combinational", "three_state_enable")
+JUDGED_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class CompareError(Exception):
@@ -106,3 +108,36 @@ def histogram(entries, path):
     figure.savefig(path, dpi=100)
     plt.close(figure)
     return path
+
+
+def reference_errors(setup, model):
+    # at the model's own index points against the kit's table, which is what signoff's reference check reads
+    group = kitmod.cell_group(setup.kit, setup.corner.name, model.cell)
+    errors = []
+    for arc in model.arcs:
+        if arc.timing_type not in JUDGED_ARCS:
+            continue
+        timing = kit_arc(group, arc.related_pin, arc.timing_type)
+        for name in JUDGED_TABLES:
+            groups = timing.get_groups(name)
+            if not groups or name not in arc.tables:
+                raise CompareError(f"{model.cell} {arc.timing_type} has no {name} in the kit or in the model")
+            kit = groups[0]
+            own = arc.tables[name]
+            kit_slews, kit_loads = kit.get_array("index_1")[0], kit.get_array("index_2")[0]
+            for i, slew in enumerate(own.slews):
+                for j, load in enumerate(own.loads):
+                    # points outside the kit's index would compare with an extrapolation, so they are skipped
+                    if not (kit_slews[0] <= slew <= kit_slews[-1] and kit_loads[0] <= load <= kit_loads[-1]):
+                        continue
+                    reference = tables.bilinear(kit_slews, kit_loads, kit.get_array("values"), slew, load)
+                    if reference == 0:
+                        raise CompareError(f"the kit's {model.cell} {name} is zero at {slew:g}, {load:g}")
+                    errors.append(100 * abs(own.values[i][j] - reference) / abs(reference))
+    if not errors:
+        raise CompareError(f"{model.cell} has no table to compare with the kit")
+    return errors
+
+
+def reference_median(setup, model):
+    return median(reference_errors(setup, model))

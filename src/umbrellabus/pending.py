@@ -68,3 +68,17 @@ def limits(path):
         if name not in values:
             raise PendingError(f"{path.name} has no limits.{name}")
     return float(values["arc_error_pct"]), float(values["arc_error_ps"])
+
+
+def reference_limit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"no limits file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PendingError(f"cannot read {path.name}: {error}") from None
+    value = data.get("limits", {}).get("reference_extracted_pct")
+    if value is None:
+        raise PendingError(f"{path.name} has no limits.reference_extracted_pct")
+    return float(value)

@@ -10,8 +10,10 @@ from . import direct
 from . import pending as pendingmod
 from . import tables
 
-ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<pin>[A-Za-z_]+)-Z/"
-                  r"(?P<edge>rise|fall)(?P<between>/between)?$")
+# a pin with two arcs to Z carries the sense of the simulated one, as in TE_B-Z~neg
+ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<pin>[A-Za-z_]+)-Z"
+                  r"(?:~(?P<sense>neg|pos))?/(?P<edge>rise|fall)(?P<between>/between)?$")
+SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 POINT = re.compile(r"at slew (?P<slew>[-0-9.eE+]+) (?P<slew_unit>ps|ns)\b.*?load (?P<load>[-0-9.eE+]+) "
                    r"(?P<load_unit>fF|pF)\b")
 SCALE = {"ps": 1e-12, "ns": 1e-9, "fF": 1e-15, "pF": 1e-12}
@@ -28,6 +30,7 @@ class Item:
     corner: str
     kind: str
     pin: str
+    sense: str | None
     output_rises: bool
     slew: float
     load: float
@@ -62,7 +65,8 @@ def parse_item(entry):
         ngspice = sum(ngspice) / len(ngspice) if ngspice else None
     if ngspice is None or entry.get("table_ps") is None:
         raise StandinError(f"{entry['name']} carries no ngspice or table figure")
-    return Item(entry["name"], match["cell"], match["corner"], match["kind"], match["pin"], match["edge"] == "rise",
+    return Item(entry["name"], match["cell"], match["corner"], match["kind"], match["pin"],
+                SENSES.get(match["sense"]), match["edge"] == "rise",
                 float(point["slew"]) * SCALE[point["slew_unit"]], float(point["load"]) * SCALE[point["load_unit"]],
                 float(ngspice), float(entry["table_ps"]))
 
@@ -75,13 +79,15 @@ def failing_arcs(report):
 
 
 def table_for(model, item):
-    for arc in model.arcs:
-        if arc.related_pin != item.pin:
-            continue
-        direction = "rise" if item.output_rises else "fall"
-        name = f"cell_{direction}" if item.kind == "delay" else f"{direction}_transition"
-        return arc.tables[name]
-    raise StandinError(f"{model.cell} has no arc from {item.pin}")
+    arcs = [arc for arc in model.arcs if arc.related_pin == item.pin
+            and (item.sense is None or arc.timing_sense == item.sense)]
+    if len(arcs) != 1:
+        sense = f" of {item.sense}" if item.sense else ""
+        raise StandinError(f"{model.cell} has {len(arcs)} arcs{sense} from {item.pin}, so {item.name} is ambiguous"
+                           if arcs else f"{model.cell} has no arc{sense} from {item.pin}")
+    direction = "rise" if item.output_rises else "fall"
+    name = f"cell_{direction}" if item.kind == "delay" else f"{direction}_transition"
+    return arcs[0].tables[name]
 
 
 def configuration(path):
