@@ -19,10 +19,11 @@ def test_read_good():
         "spec:refinement",
         "kitcheck:arcs:sky130_fd_sc_hd__einvn_1/tt_025C_1v80/delay/A-Z/fall",
         "kitcheck:arcs:sky130_fd_sc_hd__einvp_2/*/slew/TE-Z/*",
+        "kitcheck:arcs:sky130_fd_sc_hd__einvn_1/tt_025C_1v80/delay/TE_B-Z~neg/fall",
     ]
-    assert [row.line for row in rows] == [1, 3, 4]
+    assert [row.line for row in rows] == [1, 3, 4, 5]
     assert rows[0].reason == "not built yet: interval splitting at mid points"
-    assert [row.tool for row in rows] == [False, True, True]
+    assert [row.tool for row in rows] == [False, True, True, True]
 
 
 def test_row_covers_pattern():

@@ -36,7 +36,7 @@ def read(path):
         fields = line.strip().split(None, 1)
         if len(fields) < 2 or not fields[1].strip():
             raise PendingError(f"{path.name}:{number}: a row needs a key and a reason")
-        if not re.fullmatch(r"[A-Za-z0-9_.*/&!:+-]+", fields[0]):
+        if not re.fullmatch(r"[A-Za-z0-9_.*/&!:+~-]+", fields[0]):
             raise PendingError(f"{path.name}:{number}: cannot read the key '{fields[0]}'")
         rows.append(Row(fields[0], fields[1].strip(), number))
     keys = [row.key for row in rows]
