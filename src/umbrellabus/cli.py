@@ -206,64 +206,47 @@ def pending(args):
     return 1 if gates else 0
 
 
+OPTIONS = {
+    "corner": dict(default="tt_025C_1v80"),
+    "set": dict(default="kit", choices=sorted(SETS)),
+    "cells": dict(nargs="*"),
+    "kit": dict(default="sky130A"),
+    "jobs": dict(type=int),
+    "build": dict(default="build"),
+    "limits": dict(default="signoff/kitcheck.limits.toml"),
+    "pending": dict(default="signoff/pending"),
+    "config": dict(default="signoff/kitcheck.toml"),
+}
+
+COMMANDS = (
+    ("characterise", characterise, "measure cells, refine their grids and check unseen points", None,
+     ("corner", "set", "cells", "kit", "jobs", "build", "limits")),
+    ("check-disable", check_disable, "direct runs against the written disable tables", None,
+     ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending")),
+    ("liberty", write_liberty, "write Liberty of the parts that passed their checks", None,
+     ("corner", "set", "kit", "build", "pending", "config")),
+    ("compare-disable", compare_disable, "the disable tables against the kit's, not gated", None,
+     ("corner", "set", "kit", "build", "limits")),
+    ("disable-candidates", disable_candidates, "the candidate disable definitions on one cell",
+     ("cell", dict(nargs="?", default="sky130_fd_sc_hd__einvn_1")), ("corner", "kit", "build")),
+    ("disable-fractions", disable_fractions, "how smooth each stopping fraction is over slew",
+     ("cells", dict(nargs="*")), ("corner", "kit", "build")),
+    ("standin", standin, "direct runs for signoff's three-state arcs items", ("config", {}),
+     ("pending", "jobs", "build")),
+    ("pending", pending, "print the pending list and refuse accuracy gates on it", None, ("pending",)),
+)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="umbrellabus")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("characterise", help="measure cells and write Liberty")
-    run.add_argument("--corner", default="tt_025C_1v80")
-    run.add_argument("--set", default="kit", choices=sorted(SETS))
-    run.add_argument("--cells", nargs="*")
-    run.add_argument("--kit", default="sky130A")
-    run.add_argument("--jobs", type=int)
-    run.add_argument("--build", default="build")
-    run.add_argument("--limits", default="signoff/kitcheck.limits.toml")
-    run.set_defaults(handler=characterise)
-    disable = commands.add_parser("check-disable", help="direct runs against the written disable tables")
-    disable.add_argument("--corner", default="tt_025C_1v80")
-    disable.add_argument("--set", default="kit", choices=sorted(SETS))
-    disable.add_argument("--cells", nargs="*")
-    disable.add_argument("--kit", default="sky130A")
-    disable.add_argument("--jobs", type=int)
-    disable.add_argument("--build", default="build")
-    disable.add_argument("--limits", default="signoff/kitcheck.limits.toml")
-    disable.add_argument("--pending", default="signoff/pending")
-    disable.set_defaults(handler=check_disable)
-    write = commands.add_parser("liberty", help="write Liberty of the arcs that passed their checks")
-    write.add_argument("--corner", default="tt_025C_1v80")
-    write.add_argument("--set", default="kit", choices=sorted(SETS))
-    write.add_argument("--kit", default="sky130A")
-    write.add_argument("--build", default="build")
-    write.add_argument("--pending", default="signoff/pending")
-    write.add_argument("--config", default="signoff/kitcheck.toml")
-    write.set_defaults(handler=write_liberty)
-    study = commands.add_parser("disable-candidates", help="the candidate disable definitions on one cell")
-    study.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__einvn_1")
-    study.add_argument("--corner", default="tt_025C_1v80")
-    study.add_argument("--kit", default="sky130A")
-    study.add_argument("--build", default="build")
-    study.set_defaults(handler=disable_candidates)
-    against = commands.add_parser("compare-disable", help="the disable tables against the kit's, not gated")
-    against.add_argument("--corner", default="tt_025C_1v80")
-    against.add_argument("--set", default="kit", choices=sorted(SETS))
-    against.add_argument("--kit", default="sky130A")
-    against.add_argument("--build", default="build")
-    against.add_argument("--limits", default="signoff/kitcheck.limits.toml")
-    against.set_defaults(handler=compare_disable)
-    fractions = commands.add_parser("disable-fractions", help="how smooth each stopping fraction is over slew")
-    fractions.add_argument("cells", nargs="*")
-    fractions.add_argument("--corner", default="tt_025C_1v80")
-    fractions.add_argument("--kit", default="sky130A")
-    fractions.add_argument("--build", default="build")
-    fractions.set_defaults(handler=disable_fractions)
-    check = commands.add_parser("standin", help="direct runs for signoff's three-state arcs items")
-    check.add_argument("config")
-    check.add_argument("--pending", default="signoff/pending")
-    check.add_argument("--jobs", type=int)
-    check.add_argument("--build", default="build")
-    check.set_defaults(handler=standin)
-    listing = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
-    listing.add_argument("--pending", default="signoff/pending")
-    listing.set_defaults(handler=pending)
+    for name, handler, text, positional, options in COMMANDS:
+        command = commands.add_parser(name, help=text)
+        if positional:
+            command.add_argument(positional[0], **positional[1])
+        for option in options:
+            command.add_argument(f"--{option}", **OPTIONS[option])
+        command.set_defaults(handler=handler)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)

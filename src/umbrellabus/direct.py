@@ -107,7 +107,7 @@ def measure(setup, cell, point, table):
     return Measured(output_time - input_time, (slew_end - slew_start) / setup.header.slew_derate, start_level)
 
 
-def read_waveform(path):
+def read_waveform(path, columns=4):
     path = Path(path)
     if not path.is_file():
         raise DirectError(f"no waveform at {path}")
@@ -123,7 +123,7 @@ def read_waveform(path):
         if len(rows[-1]) != len(rows[0]):
             raise DirectError(f"{path.name}: '{line.strip()}' has {len(rows[-1])} columns, not {len(rows[0])}")
     table = np.array(rows)
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 4:
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != columns:
         raise DirectError(f"{path.name} holds no usable waveform")
     return table
 

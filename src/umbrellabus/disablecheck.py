@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import direct
 from . import spice
 from . import tables
 from .direct import DirectError, crossing
@@ -107,24 +108,11 @@ def deck(setup, cell, from_low, slew, externals, name):
 
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DisableCheckError(f"no waveform at {path}")
-    rows = []
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DisableCheckError(f"{path.name}: cannot read '{line.strip()}'") from None
-        if len(rows[-1]) != len(rows[0]):
-            raise DisableCheckError(f"{path.name}: '{line.strip()}' has {len(rows[-1])} columns, not {len(rows[0])}")
-    table = np.array(rows)
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 3:
-        raise DisableCheckError(f"{path.name} holds no usable waveform")
-    return table
+    # time, the enable and the current into the held Z
+    try:
+        return direct.read_waveform(path, columns=3)
+    except DirectError as error:
+        raise DisableCheckError(str(error)) from None
 
 
 def measure(setup, cell, from_low, table):

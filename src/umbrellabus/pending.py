@@ -55,7 +55,7 @@ def gate_rows(rows):
     return listed
 
 
-def limits(path):
+def limit_table(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"no limits file at {path}")
@@ -63,22 +63,19 @@ def limits(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PendingError(f"cannot read {path.name}: {error}") from None
-    values = data.get("limits", {})
-    for name in ("arc_error_pct", "arc_error_ps"):
-        if name not in values:
-            raise PendingError(f"{path.name} has no limits.{name}")
+    return path.name, data.get("limits", {})
+
+
+def limits(path):
+    name, values = limit_table(path)
+    for key in ("arc_error_pct", "arc_error_ps"):
+        if key not in values:
+            raise PendingError(f"{name} has no limits.{key}")
     return float(values["arc_error_pct"]), float(values["arc_error_ps"])
 
 
 def reference_limit(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"no limits file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PendingError(f"cannot read {path.name}: {error}") from None
-    value = data.get("limits", {}).get("reference_extracted_pct")
-    if value is None:
-        raise PendingError(f"{path.name} has no limits.reference_extracted_pct")
-    return float(value)
+    name, values = limit_table(path)
+    if "reference_extracted_pct" not in values:
+        raise PendingError(f"{name} has no limits.reference_extracted_pct")
+    return float(values["reference_extracted_pct"])
