@@ -166,7 +166,9 @@ Failures
 
 A cell fails when ngspice exits with an error, when a transient takes more than 200,000 time points, or when a measurement that the deck should print is missing. A failed cell is left out of every Liberty file and its reason is printed and written to ``build/characterise/SET_CORNER.failures.json``. No value is filled in.
 
+``umbrellabus characterise`` writes its measurements and the records of refinement and unseen points to ``build/characterise/SET_CORNER.json``, and ``umbrellabus liberty`` writes Liberty from that record once ``umbrellabus check-disable`` has judged the disable arcs. The Liberty step leaves out an arc that missed the unseen-point check or the disable check. For the kit's own cells at a corner that the kit ships, it also leaves out a cell whose median error against the shipped tables exceeds the bound of signoff's reference check, computed as that check does at the cell's own index points within the kit's index. Every part left out must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE`` for an arc and ``kitcheck:liberty:CELL/CORNER/present`` for a cell, or the step fails.
+
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check loads Z with the whole index as an external capacitor, which counts Z's off-state capacitance twice. Each arcs item that misses for that reason stands on signoff/pending as a 'tool:' row. ``umbrellabus standin`` reads signoff's report, and for every such item runs a direct simulation at the same input transition with the index minus the off-state capacitance as external load, and a second with the whole index. The item stands in when the table lies within the locked arc bound of the first run and the second reproduces signoff's ngspice figure within the same bound. The direct runs use their own decks and measure the written waveform in Python, apart from the characteriser's decks and measurements.
+signoff's arcs check loads Z with the whole index as an external capacitor, which counts Z's off-state capacitance twice. Each arcs item that misses for that reason stands on signoff/pending as a 'tool:' row. ``umbrellabus standin`` reads signoff's report, and for every such item runs a direct simulation at the same input transition with the index minus the off-state capacitance as external load, and a second with the whole index. The item stands in when the table lies within the locked arc bound of the first run and the second reproduces signoff's ngspice figure within the same bound. The direct runs use their own decks and measure the written waveform in Python, apart from the characteriser's decks and measurements. signoff names the items of a pin with two arcs to Z by the sense of the arc it simulates, as in ``TE_B-Z~neg``, and the stand-in reads the table of the arc with that sense, which is the enable arc.
