@@ -26,7 +26,7 @@ Both faults of ``signoff/kitcheck.toml`` were caught on copies. ``enable_sense``
 Kit median per cell
 -------------------
 
-``umbrellabus liberty --set kit`` computes each cell's median error against the shipped tables the way signoff's reference check does, at the cell's own index points within the kit's index, and its figures equal those of signoff's comparison table for the cells that signoff judged. A cell over the 10 percent of that check is left out of the written library and stands on signoff/pending with its median.
+``umbrellabus liberty --set kit`` computes each cell's median error against the shipped tables the way signoff's reference check does, at the cell's own index points within the kit's index. In the signoff run made before any cell was left out, signoff's comparison table gave the same five medians to 0.001 percent over the same entries, with a corner median of 13.0 percent. A cell over the 10 percent of that check is left out of the written library and stands on signoff/pending with its median.
 
 .. list-table::
    :header-rows: 1
