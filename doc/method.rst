@@ -172,3 +172,51 @@ Stand-in for signoff's three-state arcs
 ---------------------------------------
 
 signoff's arcs check loads Z with the whole index as an external capacitor, which counts Z's off-state capacitance twice. Each arcs item that misses for that reason stands on signoff/pending as a 'tool:' row. ``umbrellabus standin`` reads signoff's report, and for every such item runs a direct simulation at the same input transition with the index minus the off-state capacitance as external load, and a second with the whole index. The item stands in when the table lies within the locked arc bound of the first run and the second reproduces signoff's ngspice figure within the same bound. The direct runs use their own decks and measure the written waveform in Python, apart from the characteriser's decks and measurements. signoff names the items of a pin with two arcs to Z by the sense of the arc it simulates, as in ``TE_B-Z~neg``, and the stand-in reads the table of the arc with that sense, which is the enable arc.
+
+CI budget
+---------
+
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 41fbb6d on 2026-12-19, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1164 s of the 60 minutes allowed on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - core-seconds
+   * - packages
+     - 4
+     - 4
+   * - install
+     - 51
+     - 49
+   * - extract
+     - 4
+     - 5
+   * - characterise
+     - 630
+     - 1224
+   * - check-disable
+     - 218
+     - 424
+   * - liberty
+     - 1
+     - 1
+   * - compare
+     - 3
+     - 3
+   * - signoff, with the two faults
+     - 183
+     - 331
+   * - standin
+     - 18
+     - 33
+   * - pending
+     - 1
+     - 1
+   * - test
+     - 45
+     - 47
+
+The sample is chosen by count. Characterisation of the five reference cells with refinement and unseen points costs about 20 core-minutes, of which ebufn_8 and einvn_4 take the most, and the disable check about 7. The faults take 176 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The parts of the architecture's CI sample that are not built yet, the own cells, straps and study, must fit in what is left of the 7200 core-seconds.
+
