@@ -25,6 +25,13 @@ def record_paths(build, name):
     return folder / f"{name}.json", folder / f"{name}.failures.json"
 
 
+def restore_record(build, set_name, corner):
+    record, _ = record_paths(build, f"{set_name}_{corner}")
+    if not record.is_file():
+        raise checks.ChecksError(f"no characterisation record at {record}")
+    return record, ch.restore(record)
+
+
 def characterise(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
@@ -48,10 +55,7 @@ def check_disable(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
     percent, floor = pendingmod.limits(args.limits)
-    record, _ = record_paths(build, f"{args.set}_{args.corner}")
-    if not record.is_file():
-        raise checks.ChecksError(f"no characterisation record at {record}")
-    models = ch.restore(record)
+    record, models = restore_record(build, args.set, args.corner)
     if args.cells:
         models = {name: model for name, model in models.items() if name in args.cells}
     if not models:
@@ -80,10 +84,7 @@ def write_liberty(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
     name = f"{args.set}_{args.corner}"
-    record, _ = record_paths(build, name)
-    if not record.is_file():
-        raise checks.ChecksError(f"no characterisation record at {record}")
-    models = ch.restore(record)
+    _, models = restore_record(build, args.set, args.corner)
     disable = checks.read_disable(checks.disable_path(build, args.set, args.corner), models)
     rows = pendingmod.read(args.pending)
     kept, left_out = checks.judged_models(models, disable)
@@ -139,10 +140,7 @@ def compare_disable(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
     percent, floor = pendingmod.limits(args.limits)
-    record, _ = record_paths(build, f"{args.set}_{args.corner}")
-    if not record.is_file():
-        raise checks.ChecksError(f"no characterisation record at {record}")
-    models = ch.restore(record)
+    record, models = restore_record(build, args.set, args.corner)
     entries = []
     for name in SETS[args.set]:
         if name not in models:
