@@ -29,7 +29,7 @@ The first load is the off-state capacitance plus 0.5 fF. The kit's loads for the
 Grid refinement and unseen points
 ---------------------------------
 
-Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. With the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
+Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. In a run of ``umbrellabus characterise --set kit`` on 2026-12-19 with the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
 
 The unseen-point check then simulates every point that lies one third of the way into an interval in both axes, the last intervals included, which no round of refinement used. Every delay and slew table of the arc must lie within 5 percent or 2 ps of the run at each of these points. The A to Z and enable arcs are checked this way with the characteriser's own decks. The disable arc's one-third points are run by the disable check below, whose decks and measurement are its own. An arc that misses is left out of the written Liberty and must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE``, with its measured error, or the Liberty step fails.
 
@@ -104,9 +104,9 @@ The way of loading Z was chosen with ``umbrellabus disable-candidates sky130_fd_
      - -258.6 to -21.6
      - -411.9 to 585.9, and never with a 2 kohm pull
 
-A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which holds Z at only 0.12 V against 2 kohm, and a pull weak enough not to fight it adds an RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
+A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which cannot hold Z high enough against 2 kohm for the output to move a fifth of the swing, and a pull weak enough not to fight it adds an RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
 
-The fraction was chosen with ``umbrellabus disable-fractions``, which runs the held-current definition on every cell of the reference list at 24 input transitions spaced geometrically from 10 to 1500 ps, and reports how far each time lies from the straight line through its neighbours. A smooth curve stays within about 2 ps. At a tenth, ebufn_1's 1 to Z lies 10.4 ps off, and 20.4 ps at a twentieth, because its current falls to about 11 percent, rises again to 12 percent as charge held between the series devices drains into Z, and only then decays, so the crossing jumps from one dip to the other between neighbouring transitions. At a fifth every cell and edge stays within 2.0 ps, the worst being ebufn_8's 0 to Z.
+The fraction was chosen with ``umbrellabus disable-fractions``, which runs the held-current definition on every cell of the reference list at 24 input transitions spaced geometrically from 10 to 1500 ps, and reports how far each time lies from the straight line through its neighbours. A smooth curve stays within about 2 ps. At a tenth, ebufn_1's 1 to Z lies 10.4 ps off, and 20.4 ps at a twentieth, because its current falls to near a tenth, rises again as charge held between the series devices drains into Z, and only then decays, so the crossing jumps from one dip to the other between neighbouring transitions. At a fifth every cell and edge stays within 2.0 ps, the worst being ebufn_8's 0 to Z.
 
 Disable check
 -------------

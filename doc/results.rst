@@ -56,7 +56,7 @@ Kit median per cell
      - 31.07 percent
      - no
 
-Two causes stand out. The kit indexes the A to Z tables of einvn_4, einvp_2, ebufn_1 and ebufn_8 by external load, from 0.5 fF, while this library indexes by total net capacitance with Z's own off-state capacitance in it, so at light loads the two tables describe different loads. And the shipped ebufn_8 tables lie about 37 percent above the installed models even at the kit's largest load, where Z's own capacitance no longer matters. The signoff/pending rows of the three cells give the figures of each.
+Two causes stand out. The kit indexes the A to Z tables of einvn_4, einvp_2, ebufn_1 and ebufn_8 by external load, from 0.5 fF, while this library indexes by total net capacitance with Z's own off-state capacitance in it, so at light loads the two tables describe different loads. And in a probe that was not committed, the kit's own schematic netlist of ebufn_8 in ngspice at the kit's largest load and 10 ps gave delays about 37 percent below the shipped tables, where Z's own capacitance no longer matters. The signoff/pending rows of the three cells give the figures of each.
 
 Refinement and unseen points
 ----------------------------
