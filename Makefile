@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 
-.PHONY: install extract characterise check-disable liberty compare signoff standin pending kit test
+.PHONY: install extract characterise leakage first-index check-disable liberty compare signoff standin pending kit test
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +18,12 @@ extract:
 
 characterise: install
 	$(BIN)/umbrellabus characterise --set kit --corner $(CORNER)
+
+leakage: install
+	$(BIN)/umbrellabus leakage --set kit --corner $(CORNER)
+
+first-index: install
+	$(BIN)/umbrellabus first-index --set kit --corner $(CORNER)
 
 check-disable: install
 	$(BIN)/umbrellabus check-disable --set kit --corner $(CORNER)
@@ -40,7 +46,7 @@ standin: install
 pending: install
 	$(BIN)/umbrellabus pending
 
-kit: install extract characterise check-disable liberty compare signoff standin pending
+kit: install extract characterise leakage first-index check-disable liberty compare signoff standin pending
 
 test: install
 	$(BIN)/python -m pytest -q

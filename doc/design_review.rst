@@ -24,7 +24,7 @@ Design review of the architecture
      - high
      - OpenSTA counts the active driver's own off-state Z capacitance in its load (ebufn_8 alone into buf_1 gives 11.941 fF, which is 9.75 plus 2.191 fF). The kit's index counts it too (einvn_1 starts at 2.4934 fF, which is 0.5 plus 1.993 fF). Tables indexed by external load alone would be read 8.6 to 33 percent slow by report_dcalc at light load and would lie 14 to 18 percent off the kit's tables.
      - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. The CI sample is to include the m1_200 strap with one driver, where the effect is largest, once the straps are built (pending row ``spec:straps``).
-     - ``tests/test_characterise.py`` checks that the first index point is the off-state capacitance plus 0.5 fF and that every simulated external load is the index minus it. The run ``umbrellabus standin signoff/kitcheck.toml``.
+     - ``tests/test_characterise.py`` checks that the first index point is the off-state capacitance plus 0.5 fF and that every simulated external load is the index minus the capacitance of its output edge (R3-6). The run ``umbrellabus standin signoff/kitcheck.toml``.
    * - DR-3
      - high
      - signoff's arcs check puts the whole index on a three-state output as an external capacitor. On the kit's einvn_1 it reads A to Z fall 15.5 percent slower than the table at 3.144 fF, and 5.5 percent slower once the pin capacitance is taken out of the index.
@@ -115,3 +115,48 @@ These cases were found by reading the plan. The runs named in R2-3 and R2-4 came
      - The Elmore form cannot meet the 5 percent reduced-net bound on a long strap with a strong driver. A 0.7 kohm driver with a 20 ps ramp into a distributed line of 1.8 kohm and 180 fF in 100 sections reaches 50 percent at the far end in 214.2 ps. The Elmore form, with 180 fF at the driver and a 162 ps pole at the load, takes 240.9 ps, which is 12.5 percent slow. The deck ``tests/cases/elmore_strap.sp``, run as ``ngspice -b tests/cases/elmore_strap.sp``, shows it.
      - The forms issued for each net are chosen before reduction from its wire and driver resistance. Every issued form is gated at 5 percent or 2 ps, each net needs at least one form, and any miss fails CI.
      - Not yet built. Pending row ``spec:net-reduction``.
+
+Third review of the plan
+------------------------
+
+These cases were found by reading the plan for the parts that come after the kit cells and by scoring the written kit Liberty against direct runs at 40 random points of einvn_1 and einvp_2, none of which missed the bound. R3-1 to R3-4 concern parts that are not built yet, and the pending row of each carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R3-1
+     - high
+     - In an RC extraction no device terminal sits on Z. The kit's einvn_4 has its eight devices on the pieces ``Z__label1xt0`` to ``xt7``, and gates and internal nodes are split the same way, so a stack-order check that asks which gate touches Z finds none.
+     - Resistor-connected pieces are merged into their net before adjacency or device roles are read. Tests cover a close and a far cell extracted with ``c`` and with ``rc``, and the exchanged-netlist patch is applied to extracted netlists too.
+     - Not yet built. Pending row ``spec:cells``.
+   * - R3-2
+     - high
+     - A strap resistance check against sheet resistance times squares repeats Magic's arithmetic and cannot fail. The kit's resistor model gives 2440 ohm for 2000 um of 0.14 um met2 at 25 C, where Magic gives 1786 ohm, and 3199 ohm at 125 C, where Magic's value scaled about 25 C gives 2337 ohm.
+     - The reference is the kit's resistor models in ngspice at the drawn width and length and the corner's temperature, and the strap stage applies the models' width and temperature laws to Magic's segments before SPEF is written.
+     - Not yet built. Pending row ``spec:strap-temperature``.
+   * - R3-3
+     - high
+     - A flat extraction of strap, drivers and receiver puts each driver's internal Z wiring on the strap net, 0.7 fF for einvn_1 and 2.4 fF for ebufn_8, which the driver's netlist and Liberty capacitance already hold. Eight ebufn_8 on m1_200 count about 20 fF twice.
+     - Straps are extracted with the cells as abstract views, the geometry check covers the strap's own shapes, and a test holds the eight-driver wire capacitance to the one-driver value.
+     - Not yet built. Pending row ``spec:straps``.
+   * - R3-4
+     - high
+     - The kit ships no buf_1 Liberty at 125 C or 150 C, so the receiver has no model at ss_125C_1v60. Borrowing the 100 C tables costs about 7 percent of receiver delay at slow slews, out of the 10 percent path bound.
+     - The receiver is characterised by the project at every strap corner and compared with the shipped tables where they exist, the kit's 100 C tables included.
+     - Not yet built. Pending row ``spec:corners``.
+   * - R3-5
+     - medium
+     - Disabled-cell leakage lies below ngspice's default ``abstol`` of 1 pA, and refining the time step cannot show it. At the default, einvn_4's disabled state with A low and Z high read 6.14 percent high.
+     - Leakage operating points run with ``abstol`` 1e-16 A and ``gmin`` 1e-15 S, and each state is run again ten times tighter. A cell fails if a state moves by 1 percent or more.
+     - ``tests/test_leakage.py``, with the kit sample's convergence, a known 0.4 pA resistor measured within 1 percent and a resistor 1.05 percent off that fails. The run ``umbrellabus leakage --set kit --corner tt_025C_1v80``.
+   * - R3-6
+     - medium
+     - The characteriser took Z's ``capacitance``, the larger rise value, out of every index, while OpenSTA counts the capacitance of the edge and analysis. einvn_1's fall tables were simulated 0.16 fF light and einvp_2's 0.36 fF, and einvp_2's A to Z fall slew at the first index read 12.1 percent fast.
+     - Each table is simulated with its index minus what OpenSTA counts for its own output edge under max analysis, the upper bound of that edge's capacitance range.
+     - ``tests/test_characterise.py`` with unequal rise and fall capacitances in both orders, ``tests/test_firstindex.py``, which checks the rule against report_dcalc and the first index of both edges of einvn_1 and einvp_2 against direct runs, and the run ``umbrellabus first-index --set kit --corner tt_025C_1v80``.

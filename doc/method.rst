@@ -22,9 +22,11 @@ An input edge is a straight ramp from rail to rail whose 20 to 80 percent time, 
 Load index
 ----------
 
-The load index of every table on Z is the total net capacitance as OpenSTA counts it, which includes Z's own off-state capacitance. The characteriser measures that capacitance first and simulates an external capacitor of the index minus it.
+The load index of every table on Z is the total net capacitance as OpenSTA counts it, which includes Z's own off-state capacitance. OpenSTA counts that capacitance for each output edge on its own. Under max analysis it adds the upper bound of ``rise_capacitance_range`` to a rising Z and of ``fall_capacitance_range`` to a falling one, and under min analysis the lower bounds. The 0 to Z and Z to 1 entries of a three-state arc are rising edges, 1 to Z and Z to 0 falling ones. The characteriser measures Z's capacitance first, and simulates each table with an external capacitor of its index minus what OpenSTA counts for that table's output edge under max analysis. A rise table and a fall table at the same index therefore see different external loads, and under min analysis OpenSTA reads every table up to the width of the range below the load it was simulated at, which errs fast.
 
-The first load is the off-state capacitance plus 0.5 fF. The kit's loads for the same function and drive follow, less any that lie within 1.2 times the first. Loads are then added at the ratio of the kit's last two until the index reaches 240 fF, which stands for the longest strap with eight parked drivers until the straps are extracted. The input transitions are the kit's seven for the same function and drive. This is the starting grid of every arc, which refinement then splits.
+``umbrellabus first-index`` confirms the rule on einvn_1 and einvp_2. It writes each cell's Liberty, runs report_dcalc with a single 0.5 fF port under both analyses and prints the load that OpenSTA reports for each edge. It then runs report_dcalc at the first index point of every A to Z and enable table, with the external load that the rule gives, and fails unless OpenSTA reports that index as the load and its delay and slew lie within the arc bound of a direct run at the same external load.
+
+The first load is the larger of the two counted capacitances plus 0.5 fF. The kit's loads for the same function and drive follow, less any that lie within 1.2 times the first. Loads are then added at the ratio of the kit's last two until the index reaches 240 fF, which stands for the longest strap with eight parked drivers until the straps are extracted. The input transitions are the kit's seven for the same function and drive. This is the starting grid of every arc, which refinement then splits.
 
 Grid refinement and unseen points
 ---------------------------------
@@ -44,7 +46,7 @@ Arcs
      - stimulus
    * - A to Z
      - combinational
-     - the enable held at its enabling level, A rising and then falling in one transient, both output edges measured
+     - the enable held at its enabling level, A rising in one transient and falling in another, each with the external load of its own output edge
    * - TE_B or TE to Z
      - three_state_enable
      - A held at the level that gives the measured edge, Z held at the opposite rail, the enable ramped to its enabling level
@@ -140,6 +142,8 @@ Leakage
 -------
 
 Leakage is VDD times the current drawn from VPWR, which also feeds VPB, at an operating point. It is measured in every static state.
+
+The operating points run with ``abstol`` set to 1e-16 A, because a disabled einvp_2 draws 0.03 pA and several states draw less than ngspice's default of 1 pA, which can then stop the iteration short. Each state is run again with ``abstol`` ten times tighter, and a cell fails if any state moves by 1 percent or more. ``umbrellabus leakage`` prints every state at the default, the written and the tighter ``abstol``.
 
 .. list-table::
    :header-rows: 1

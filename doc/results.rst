@@ -1,12 +1,12 @@
 Results of the kit sample
 =========================
 
-The figures below come from the stages of ``make kit`` run on 2026-12-19 on this machine, each named with its command, and ``.ci/run`` on a fresh clone of commit 41fbb6d gave the same figures. The cells are the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, at tt_025C_1v80, characterised from the netlists that ``signoff extract signoff/kitcheck.toml`` wrote with ``parasitics = "c"``.
+The figures below come from the stages of ``make kit`` run on 2026-12-20 on this machine, each named with its command. The cells are the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, at tt_025C_1v80, characterised from the netlists that ``signoff extract signoff/kitcheck.toml`` wrote with ``parasitics = "c"``.
 
 Sign-off
 --------
 
-``signoff run signoff/kitcheck.toml`` ends in ``SIGNOFF OPEN``. The lock, rebuilt, reference, logic and faults checks pass. The liberty check is open on the three cells that the Liberty step left out, and the arcs check passes 23 of 44 items. The 21 others are delay and slew items on Z that stand on signoff/pending as 'tool:' rows, because signoff loads Z with the whole index as an external capacitor, and every one of them stands in.
+``signoff run signoff/kitcheck.toml`` ends in ``SIGNOFF OPEN``. The lock, rebuilt, reference, logic and faults checks pass. The liberty check is open on the three cells that the Liberty step left out, and the arcs check passes 24 of 44 items. The 20 others are delay and slew items on Z that stand on signoff/pending as 'tool:' rows, because signoff loads Z with the whole index as an external capacitor, and every one of them stands in.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Sign-off
      - value
      - limit
    * - median error against the kit's tables, einvn_1 and ebufn_1, 784 entries
-     - 5.90 percent
+     - 5.94 percent
      - 10 percent
    * - faults planted on copies
      - both caught
@@ -26,7 +26,7 @@ Both faults of ``signoff/kitcheck.toml`` were caught on copies. ``enable_sense``
 Kit median per cell
 -------------------
 
-``umbrellabus liberty --set kit`` computes each cell's median error against the shipped tables the way signoff's reference check does, at the cell's own index points within the kit's index. In the signoff run made before any cell was left out, signoff's comparison table gave the same five medians to 0.001 percent over the same entries, with a corner median of 13.0 percent. A cell over the 10 percent of that check is left out of the written library and stands on signoff/pending with its median.
+``umbrellabus liberty --set kit`` computes each cell's median error against the shipped tables the way signoff's reference check does, at the cell's own index points within the kit's index. In a signoff run of 2026-12-19 made before any cell was left out, signoff's comparison table gave the same five medians as this computation did then, to 0.001 percent over the same entries, with a corner median of 13.0 percent. A cell over the 10 percent of that check is left out of the written library and stands on signoff/pending with its median.
 
 .. list-table::
    :header-rows: 1
@@ -37,19 +37,19 @@ Kit median per cell
      - written
    * - sky130_fd_sc_hd__einvn_1
      - 448
-     - 6.12 percent
+     - 6.06 percent
      - yes
    * - sky130_fd_sc_hd__einvn_4
      - 680
-     - 15.98 percent
+     - 15.51 percent
      - no
    * - sky130_fd_sc_hd__einvp_2
-     - 828
-     - 14.37 percent
+     - 864
+     - 13.66 percent
      - no
    * - sky130_fd_sc_hd__ebufn_1
      - 336
-     - 5.38 percent
+     - 5.32 percent
      - yes
    * - sky130_fd_sc_hd__ebufn_8
      - 300
@@ -75,7 +75,7 @@ Refinement and unseen points
      - combinational
      - 7 by 8
      - 10 by 9
-     - cell_fall, 3.96 percent
+     - cell_fall, 3.85 percent
    * - einvn_1
      - three_state_enable
      - 7 by 8
@@ -90,7 +90,7 @@ Refinement and unseen points
      - combinational
      - 7 by 5
      - 13 by 10
-     - cell_fall, 1.33 ps
+     - cell_fall, 1.14 ps
    * - einvn_4
      - three_state_enable
      - 7 by 5
@@ -99,13 +99,13 @@ Refinement and unseen points
    * - einvp_2
      - combinational
      - 7 by 6
-     - 11 by 10
-     - cell_fall, 3.83 percent
+     - 13 by 10
+     - cell_fall, 3.80 percent
    * - einvp_2
      - three_state_enable
      - 7 by 6
-     - 12 by 10
-     - cell_fall, 1.74 ps
+     - 11 by 10
+     - cell_fall, 1.64 ps
    * - ebufn_1
      - combinational
      - 7 by 8
@@ -143,7 +143,7 @@ Disable check
      - worst at one-third points
    * - einvn_1
      - 226
-     - 0.04 ps, 1 to Z
+     - 0.03 ps, 1 to Z
      - -2.31 ps (-3.09 percent), 0 to Z
    * - einvn_4
      - 136
@@ -231,7 +231,7 @@ The project's disable times are shorter than the kit's in every median. A fifth 
 Stand-in runs
 -------------
 
-``umbrellabus standin signoff/kitcheck.toml`` simulated each of the 21 items twice with the project's direct runs. Every item stands in.
+``umbrellabus standin signoff/kitcheck.toml`` simulated each of the 20 items twice with the project's direct runs. Every item stands in.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +286,102 @@ The biases are those that the method document states. The off-state capacitance 
      - 19.025, A high
 
 Leakage of einvn_1 runs from 0.27 pW (enabled, A low) to 5.3 pW (disabled, A high), and of ebufn_8 from 7.3 pW to 24.8 pW.
+
+Own capacitance per output edge
+-------------------------------
+
+``umbrellabus first-index --set kit --corner tt_025C_1v80`` ran report_dcalc on einvn_1 and einvp_2 as written, each driving a single 0.5 fF port. The total load that OpenSTA reported is 0.5 fF plus the upper bound of each edge's range under max analysis and plus the lower bound under min analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - analysis
+     - rising Z (fF)
+     - falling Z (fF)
+   * - einvn_1
+     - max
+     - 3.7177
+     - 3.5619
+   * - einvn_1
+     - min
+     - 3.1466
+     - 3.1545
+   * - einvp_2
+     - max
+     - 5.4469
+     - 5.0897
+   * - einvp_2
+     - min
+     - 4.5472
+     - 4.5771
+
+At the first index point of each A to Z and enable table, 10 ps and the table's first load, OpenSTA reported that load on every edge, and its delay and slew are compared below with a direct run at the index minus the edge's counted capacitance. Before the change the characteriser took the larger rise capacitance out of every index. The figures marked before come from the same command run on the record that the characteriser of commit 9c41f43 wrote, the figures marked after from this run. The rising edges kept their external load and gave the same figures, within 0.91 ps of the direct runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and edge
+     - external load
+     - delay error before
+     - delay error after
+     - slew error before
+     - slew error after
+   * - einvn_1, A to Z fall
+     - 0.656 fF
+     - -0.91 ps (-3.8 percent)
+     - 0.00 ps
+     - -1.13 ps (-6.2 percent)
+     - +0.01 ps
+   * - einvn_1, TE_B to Z fall
+     - 0.656 fF
+     - -0.58 ps (-0.8 percent)
+     - +0.43 ps (+0.6 percent)
+     - -1.12 ps (-5.0 percent)
+     - -0.05 ps
+   * - einvp_2, A to Z fall
+     - 0.857 fF
+     - -1.15 ps (-6.8 percent)
+     - 0.00 ps
+     - -1.30 ps (-12.1 percent)
+     - 0.00 ps
+   * - einvp_2, TE to Z fall
+     - 0.857 fF
+     - -0.68 ps (-3.7 percent)
+     - +0.29 ps (+1.6 percent)
+     - -1.19 ps (-11.0 percent)
+     - +0.01 ps
+
+The old tables passed the bound only through its 2 ps floor. The enable rows differ by a few tenths of a picosecond on the rising edges as well, whose load did not change, and the two decks start Z differently. The characteriser holds Z through a switch that opens before the edge, and the direct run sets an initial condition. signoff's arcs check now passes einvn_1's TE_B to Z fall at its grid point, which had stood on signoff/pending.
+
+Leakage convergence
+-------------------
+
+``umbrellabus leakage --set kit --corner tt_025C_1v80`` ran every leakage state of the five cells at ngspice's default ``abstol`` of 1e-12 A, at the written 1e-16 A and at 1e-17 A. At the default, three states lay more than 1 percent off. At the written value no state moved by more than 0.15 percent when ``abstol`` was tightened ten times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - largest difference at the default abstol
+     - largest move at ten times tighter
+   * - einvn_1
+     - +1.95 percent, disabled, A low, Z high
+     - below 0.001 percent
+   * - einvn_4
+     - +6.14 percent, disabled, A low, Z high
+     - 0.005 percent
+   * - einvp_2
+     - +0.13 percent, disabled, A low, Z high
+     - 0.15 percent
+   * - ebufn_1
+     - +0.006 percent, disabled, A high, Z high
+     - below 0.001 percent
+   * - ebufn_8
+     - +3.78 percent, disabled, A high, Z high
+     - below 0.001 percent
+
+A resistor of 4.5 Tohm across the supply, in ``tests/cases/leak_resistor.spice``, draws a known 0.4 pA, and the leakage deck measures 0.4000 pA in every state (``tests/test_leakage.py``). A second resistor 1.05 percent lower is measured 1.05 percent high and fails the 1 percent comparison.
 
 Second simulations
 ------------------

@@ -17,9 +17,10 @@ set_input_transition $env(DCALC_SLEW) [all_inputs]
 set_load $env(DCALC_LOAD) [get_ports Z]
 
 # one report a pin and analysis
+# Print nine decimals, since six decimals of a picofarad round the load by up to 0.5 aF.
 foreach pin $env(DCALC_PINS) {
   foreach analysis $env(DCALC_ANALYSES) {
     puts "### report_dcalc -from u1/$pin -to u1/Z -$analysis"
-    report_dcalc -from [get_pins u1/$pin] -to [get_pins u1/Z] -$analysis -digits 6
+    report_dcalc -from [get_pins u1/$pin] -to [get_pins u1/Z] -$analysis -digits 9
   }
 }

@@ -88,17 +88,53 @@ def test_load_grid_past_first_is_kept():
     assert loads[1] == past
 
 
-def test_grid_external_loads_leave_out_pin(monkeypatch):
-    pin = 3.2177 * FEMTO
+@pytest.mark.parametrize("rise, fall", [(3.2177, 3.0619), (3.0619, 3.2177)])
+def test_grid_external_loads_leave_out_each_edge(monkeypatch, rise, fall):
+    own = {"rise": rise * FEMTO, "fall": fall * FEMTO}
     monkeypatch.setattr(ch, "kit_index", lambda setup, cell: (KIT_SLEWS, [load * FEMTO for load in KIT_LOADS]))
-    slews, loads, points = ch.grid(plain_setup(), plain_cell(), pin)
+    slews, loads, points = ch.grid(plain_setup(), plain_cell(), own)
     assert slews == KIT_SLEWS
     assert len(points) == len(slews) * len(loads)
     for slew, total, external in points:
         assert total in loads
-        assert external == near(total - pin, rel=1e-12)
-    # the lightest point has 0.5 fF outside the cell
-    assert min(external for _, _, external in points) == near(0.5 * FEMTO)
+        assert external["rise"] == near(total - rise * FEMTO, rel=1e-12)
+        assert external["fall"] == near(total - fall * FEMTO, rel=1e-12)
+
+    # the lightest point has 0.5 fF outside the cell on the edge of the larger capacitance
+    assert loads[0] == near(3.7177 * FEMTO, rel=1e-12)
+    lightest = {edge: min(external[edge] for _, _, external in points) for edge in ("rise", "fall")}
+    larger, smaller = ("rise", "fall") if rise > fall else ("fall", "rise")
+    assert lightest[larger] == near(0.5 * FEMTO)
+    assert lightest[smaller] == near((0.5 + 3.2177 - 3.0619) * FEMTO)
+
+
+# what OpenSTA counts
+
+@pytest.mark.parametrize("rise, fall", [((2.6, 3.2), (2.7, 3.0)), ((2.7, 3.0), (2.6, 3.2))])
+def test_counted_capacitance_takes_each_range_bound(rise, fall):
+    pin = {"capacitance": 9.0, "rise_capacitance": 8.0, "fall_capacitance": 7.0,
+           "rise_capacitance_range": list(rise), "fall_capacitance_range": list(fall)}
+    assert ch.own_capacitance(pin) == {"rise": rise[1], "fall": fall[1]}
+
+
+@pytest.mark.parametrize("rise, fall", [(3.2, 3.0), (3.0, 3.2)])
+def test_counted_capacitance_without_ranges(rise, fall):
+    pin = {"capacitance": 9.0, "rise_capacitance": rise, "fall_capacitance": fall}
+    assert ch.own_capacitance(pin) == {"rise": rise, "fall": fall}
+
+
+def test_counted_capacitance_falls_back_to_the_plain_value():
+    assert ch.own_capacitance({"capacitance": 3.1}) == {"rise": 3.1, "fall": 3.1}
+
+
+@pytest.mark.parametrize("pin, edge", [
+    ({}, "rise"),
+    ({"capacitance": 3.1, "rise_capacitance_range": [3.0]}, "rise"),
+    ({"capacitance": 3.1}, "high"),
+])
+def test_counted_capacitance_missing_or_garbled_fails(pin, edge):
+    with pytest.raises(CharacteriseError):
+        ch.counted_capacitance(pin, edge)
 
 
 # off-state capacitance
@@ -112,18 +148,18 @@ def test_off_state_a_low_larger():
     z = ch.off_state_capacitance(off_state((3.2, 3.0), (2.6, 2.7)))
     assert z["bias"] == "z_a_low"
     assert z["capacitance"] == near(3.2 * FEMTO)
-    assert (z["rise"], z["fall"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
-    assert z["rise_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
-    assert z["fall_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
+    assert (z["rise_capacitance"], z["fall_capacitance"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
+    assert z["rise_capacitance_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
+    assert z["fall_capacitance_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
 
 
 def test_off_state_a_high_larger():
     z = ch.off_state_capacitance(off_state((2.6, 2.7), (3.2, 3.0)))
     assert z["bias"] == "z_a_high"
     assert z["capacitance"] == near(3.2 * FEMTO)
-    assert (z["rise"], z["fall"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
-    assert z["rise_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
-    assert z["fall_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
+    assert (z["rise_capacitance"], z["fall_capacitance"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
+    assert z["rise_capacitance_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
+    assert z["fall_capacitance_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
 
 
 @pytest.mark.parametrize("low, high, bias, largest", [
@@ -134,8 +170,8 @@ def test_off_state_edges_cross(low, high, bias, largest):
     z = ch.off_state_capacitance(off_state(low, high))
     assert z["bias"] == bias
     assert z["capacitance"] == near(largest * FEMTO)
-    assert z["rise_range"] == near((2.5 * FEMTO, 3.0 * FEMTO))
-    assert z["fall_range"] == near((2.0 * FEMTO, 3.1 * FEMTO))
+    assert z["rise_capacitance_range"] == near((2.5 * FEMTO, 3.0 * FEMTO))
+    assert z["fall_capacitance_range"] == near((2.0 * FEMTO, 3.1 * FEMTO))
 
 
 @pytest.mark.parametrize("low, high, bias", [
@@ -146,7 +182,7 @@ def test_off_state_largest_edge_decides(low, high, bias):
     z = ch.off_state_capacitance(off_state(low, high))
     assert z["bias"] == bias
     assert z["capacitance"] == near(3.2 * FEMTO)
-    assert z["fall_range"] == near((2.0 * FEMTO, 2.9 * FEMTO))
+    assert z["fall_capacitance_range"] == near((2.0 * FEMTO, 2.9 * FEMTO))
 
 
 # internal energy
@@ -179,7 +215,7 @@ def one_point_values(rest_rise, rest_fall):
 
 
 def read_one_point(values):
-    slew, total, external = 0.0230506e-9, 8.08305 * FEMTO, 4.86535 * FEMTO
+    slew, total, external = 0.0230506e-9, 8.08305 * FEMTO, {"rise": 4.86535 * FEMTO, "fall": 5.02 * FEMTO}
     return ch.read_enable(plain_setup(), plain_cell(), [(slew, total, external)], values)
 
 
@@ -221,7 +257,7 @@ def disable_values(driven_rise, driven_fall):
 
 
 def read_disable(values):
-    return ch.read_disable(plain_setup(), plain_cell(), [(0.01e-9, 3.7 * FEMTO, 0.5 * FEMTO)], values)
+    return ch.read_disable(plain_setup(), plain_cell(), [(0.01e-9, 3.7 * FEMTO, {"rise": 0.5 * FEMTO, "fall": 0.66 * FEMTO})], values)
 
 
 def test_read_disable_keeps_edges_apart():
@@ -261,11 +297,12 @@ def test_disable_deck_levels(kind, a_rise, a_fall, enable_edge):
     name = {"einvn": EINVN, "einvp": EINVP, "ebufn": "sky130_fd_sc_hd__ebufn_1"}[kind]
     cell = cellsmod.Cell(name, cellsmod.FUNCTIONS[kind], kind, 1, "far", Path(f"{name}.spice"),
                          ("A", cellsmod.FUNCTIONS[kind].enable, "VGND", "VNB", "VPB", "VPWR", "Z"))
-    deck = ch.disable_deck(plain_setup(), cell, [(0.01e-9, 3.7 * FEMTO, 0.5 * FEMTO)])
+    deck = ch.disable_deck(plain_setup(), cell, [(0.01e-9, 3.7 * FEMTO, {"rise": 0.5 * FEMTO, "fall": 0.66 * FEMTO})])
     steps = deck.text.split("alter cload")[1:]
     assert len(steps) == 2
     rise, fall = steps
-    # the 0 to Z step starts from a driven low and fills cell_rise
+    # the 0 to Z step starts from a driven low, fills cell_rise and sees the rise capacitance
+    assert rise.startswith(" = 5e-16\n") and fall.startswith(" = 6.6e-16\n")
     assert f"alter @va[pulse] = [ {a_rise:g} {a_rise:g}" in rise and "disable_0_rise" in rise
     assert f"alter @va[pulse] = [ {a_fall:g} {a_fall:g}" in fall and "disable_0_fall" in fall
     for step in steps:
@@ -276,6 +313,34 @@ def test_disable_deck_levels(kind, a_rise, a_fall, enable_edge):
     on, off = ("0", "1.8") if kind != "einvp" else ("1.8", "0")
     assert f"alter @ven[pulse] = [ {on} {off} " in rise
     assert deck.expects == ["driven_0_rise", "disable_0_rise", "driven_0_fall", "disable_0_fall"]
+
+
+# each edge's own external load
+
+@pytest.mark.parametrize("kind, first_load", [("einvn", "6.6e-16"), ("ebufn", "5e-16")])
+def test_combinational_deck_loads_each_edge(kind, first_load):
+    name = {"einvn": EINVN, "ebufn": "sky130_fd_sc_hd__ebufn_1"}[kind]
+    cell = cellsmod.Cell(name, cellsmod.FUNCTIONS[kind], kind, 1, "far", Path(f"{name}.spice"),
+                         ("A", cellsmod.FUNCTIONS[kind].enable, "VGND", "VNB", "VPB", "VPWR", "Z"))
+    deck = ch.combinational_deck(plain_setup(), cell, [(0.01e-9, 3.7 * FEMTO, {"rise": 0.5 * FEMTO,
+                                                                                "fall": 0.66 * FEMTO})])
+    steps = deck.text.split("alter cload")[1:]
+    assert len(steps) == 2
+    second_load = {"6.6e-16": "5e-16", "5e-16": "6.6e-16"}[first_load]
+    # step 1 raises A, so an inverter's Z falls and takes the fall load
+    assert steps[0].startswith(f" = {first_load}\n") and "alter @va[pulse] = [ 0 1.8 " in steps[0]
+    assert steps[1].startswith(f" = {second_load}\n") and "alter @va[pulse] = [ 1.8 0 " in steps[1]
+    z_first = "fall" if kind == "einvn" else "rise"
+    assert f"targ v(z) val=0.9 {z_first}=1" in steps[0]
+    assert "trig v(a) val=0.9 rise=1" in steps[0] and "trig v(a) val=0.9 fall=1" in steps[1]
+
+
+def test_enable_deck_loads_each_edge():
+    deck = ch.enable_deck(plain_setup(), plain_cell(), [(0.01e-9, 3.7 * FEMTO, {"rise": 0.5 * FEMTO,
+                                                                                  "fall": 0.66 * FEMTO})])
+    rise, fall = deck.text.split("alter cload")[1:]
+    assert rise.startswith(" = 5e-16\n") and "delay_0_rise" in rise
+    assert fall.startswith(" = 6.6e-16\n") and "delay_0_fall" in fall
 
 
 # input ramps
@@ -302,6 +367,7 @@ def static_values(capacitances, vdd=1.8):
         values[f"charge_{tag}_rise"] = -rise * vdd
         values[f"charge_{tag}_fall"] = fall * vdd
     values["leakage_on_a0"] = 1e-12
+    values["leakage_on_a0_tighter"] = 1.005e-12
     return values
 
 
@@ -475,7 +541,8 @@ def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path):
     monkeypatch.setattr(ch.refine, "refine", refine)
     monkeypatch.setattr(ch, "kit_index", lambda setup, cell: (KIT_SLEWS, [load * FEMTO for load in KIT_LOADS]))
     with pytest.raises(ch.refine.RefineError):
-        ch.measure_arc(kit_setup, plain_cell(), "disable", 3.2 * FEMTO, tmp_path, LIMITS)
+        ch.measure_arc(kit_setup, plain_cell(), "disable", {"rise": 3.2 * FEMTO, "fall": 3.1 * FEMTO}, tmp_path,
+                       LIMITS)
     assert seen["percent"] == near(3.75)
     assert seen["floor"] == near(1.5e-12)
     assert seen["judged"] == ("cell_rise", "cell_fall")

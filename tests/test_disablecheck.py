@@ -40,6 +40,8 @@ FALL = [[0.027, 0.030, 0.036, 0.055],
         [0.040, 0.044, 0.051, 0.072],
         [0.098, 0.103, 0.113, 0.139]]
 PIN = 0.002
+PIN_FALL = 0.0018
+OWN = {"rise": PIN * 1e-12, "fall": PIN_FALL * 1e-12}
 SCALE = Scale(1e-9, 1e-12)
 
 
@@ -76,13 +78,14 @@ def model(name=EINVN, disable=True):
         arcs.append(Arc("TE_B", "three_state_disable", "positive_unate",
                         {"cell_rise": Table(SLEWS, LOADS, RISE), "cell_fall": Table(SLEWS, LOADS, FALL)}))
     return CellModel(cell=name, corner="tt_025C_1v80", area=1.0, function="(!A)", three_state="(TE_B)",
-                     enable="TE_B", capacitance={"Z": {"capacitance": PIN}}, bias={}, leakage={}, arcs=arcs)
+                     enable="TE_B", capacitance={"Z": {"capacitance": PIN, "rise_capacitance": PIN,
+                                                         "fall_capacitance": PIN_FALL}}, bias={}, leakage={}, arcs=arcs)
 
 
 # points
 
 def test_points_grid_and_thirds():
-    chosen = disablecheck.points(model(), PIN * SCALE.capacitance, SCALE)
+    chosen = disablecheck.points(model(), OWN, SCALE)
     assert len(chosen) == 2 * (12 + 6)
     for from_low in (True, False):
         edge = [point for point in chosen if point.from_low == from_low]
@@ -101,14 +104,16 @@ def test_points_grid_and_thirds():
 
         for point in edge:
             assert point.cell == EINVN
-            assert point.external == near(point.load - PIN * 1e-12, rel=1e-12)
+            # the 0 to Z entry is a rising edge and leaves out the rise capacitance
+            own = PIN if from_low else PIN_FALL
+            assert point.external == near(point.load - own * 1e-12, rel=1e-12)
 
 
 def test_points_edges_use_their_own_table():
     fall = Table([0.02, 0.2], [0.004, 0.04], [[0.03, 0.04], [0.05, 0.06]])
     arc = Arc("TE_B", "three_state_disable", "positive_unate",
               {"cell_rise": Table(SLEWS, LOADS, RISE), "cell_fall": fall})
-    chosen = disablecheck.points(replace(model(), arcs=[arc]), PIN * 1e-12, SCALE)
+    chosen = disablecheck.points(replace(model(), arcs=[arc]), OWN, SCALE)
     assert len([point for point in chosen if point.from_low]) == 18
     falls = [point for point in chosen if not point.from_low]
     assert len(falls) == 5
@@ -118,13 +123,13 @@ def test_points_edges_use_their_own_table():
 
 def test_points_without_disable_arc_fail():
     with pytest.raises(DisableCheckError, match="has no three_state_disable arc"):
-        disablecheck.points(model(disable=False), PIN * 1e-12, SCALE)
+        disablecheck.points(model(disable=False), OWN, SCALE)
 
 
 def test_points_without_fall_table_fail():
     arc = Arc("TE_B", "three_state_disable", "positive_unate", {"cell_rise": Table(SLEWS, LOADS, RISE)})
     with pytest.raises(DisableCheckError, match="has no cell_fall table"):
-        disablecheck.points(replace(model(), arcs=[arc]), PIN * 1e-12, SCALE)
+        disablecheck.points(replace(model(), arcs=[arc]), OWN, SCALE)
 
 
 # measurement
@@ -385,7 +390,7 @@ class FakeSpice:
     def __init__(self, setup_, models, direct_ps):
         self.points = {}
         for model_ in models.values():
-            for point in disablecheck.points(model_, model_.capacitance["Z"]["capacitance"] * 1e-12, SCALE):
+            for point in disablecheck.points(model_, OWN, SCALE):
                 key = (point.cell, point.from_low, f"{LEAD + setup_.ramp(point.slew):.4e}",
                        f"{point.external:.6e}")
                 assert key not in self.points

@@ -471,8 +471,8 @@ def test_load_counts_the_pin(sky130, tmp_path, cell, enable_pin, analysis):
     sky130, header = sky130
     report = sta.report_dcalc(sky130.liberty(TT), cell, enable_pin, SLEW, LOAD, tmp_path / "run", analysis)
     pin = float(kit.cell_group(sky130, TT, cell).get_groups("pin", "Z")[0]["capacitance"]) * header.capacitance_scale
-    # report_dcalc prints six decimals of the library's capacitance unit
-    rounding = 0.5e-6 * header.capacitance_scale
+    # report_dcalc prints nine decimals of the library's capacitance unit
+    rounding = 0.5e-9 * header.capacitance_scale
     assert len(report.arcs) == 6
     for arc in report.arcs:
         assert arc.analysis == analysis

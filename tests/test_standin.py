@@ -188,3 +188,27 @@ def test_standin_on_kit(tmp_path, monkeypatch):
     uncovered = [outcome.item.name for outcome in outcomes
                  if not any(row.covers(f"{name}:arcs:{outcome.item.name}") for row in rows)]
     assert uncovered == []
+
+
+# the own capacitance that each edge's external load leaves out
+
+class Header:
+    capacitance_scale = 1e-12
+
+
+class Setup:
+    header = Header()
+
+
+class Model:
+    def __init__(self, rise, fall):
+        self.capacitance = {"Z": {"capacitance": max(rise, fall), "rise_capacitance": rise,
+                                  "fall_capacitance": fall}}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0032, 0.0030), (0.0030, 0.0032)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_own_capacitance_follows_the_item_edge(rise, fall, edge):
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/A-Z/{edge}"))
+    expected = rise if edge == "rise" else fall
+    assert standin.own_capacitance(Model(rise, fall), item, Setup()) == near(expected * 1e-12)

@@ -1,5 +1,6 @@
 import itertools
 import json
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
@@ -20,6 +21,12 @@ DISABLE_FRACTION = 0.20
 DISABLE_START = 0.1e-9
 DISABLE_SETTLE = 0.5e-9
 DRIVEN_LEAST = 1e-6
+LEAKAGE_ABSTOL = 1e-16
+LEAKAGE_AGREEMENT = 0.01
+TIGHTER = "_tighter"
+DEFAULT = "_default"
+LEAKAGE_ABSTOLS = ((LEAKAGE_ABSTOL, ""), (LEAKAGE_ABSTOL / 10, TIGHTER))
+DEFAULT_ABSTOL = 1e-12
 ARC_KINDS = ("combinational", "enable", "disable")
 JUDGED = {
     "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
@@ -165,21 +172,84 @@ def static_deck(setup, cell):
     capacitance("z_a_low", "vhold", 0.0, enable_off, 0.0, vdd, f"{function.enable} disabling, A low")
     capacitance("z_a_high", "vhold", vdd, enable_off, 0.0, vdd, f"{function.enable} disabling, A high")
 
-    states = {}
-    for a_high in (False, True):
-        tag = f"on_a{int(a_high)}"
-        steps.append(spice.render("leakage.sp", tag=tag, a_level=number(setup.level(a_high)),
-                                  enable_level=number(enable_on), hold_level="0", control_level="0"))
-        states[tag] = (a_high, True, None)
-        for z_high in (False, True):
-            tag = f"off_a{int(a_high)}_z{int(z_high)}"
-            steps.append(spice.render("leakage.sp", tag=tag, a_level=number(setup.level(a_high)),
-                                      enable_level=number(enable_off), hold_level=number(setup.level(z_high)),
-                                      control_level=number(vdd)))
-            states[tag] = (a_high, False, z_high)
-    expects.extend(f"leakage_{tag}" for tag in states)
+    leakage, leakage_expects, states = leakage_steps(setup, cell)
+    steps += leakage
+    expects += leakage_expects
     title = f"{cell.name} capacitance and leakage at {setup.corner.name}"
     return Deck(f"{cell.name}.static", deck_text(setup, cell, title, steps), expects), biases, states
+
+
+def leakage_steps(setup, cell, abstols=None):
+    function = cell.function
+    enable_on = setup.level(not function.active_low)
+    enable_off = setup.level(function.active_low)
+    states = {}
+    for a_high in (False, True):
+        states[f"on_a{int(a_high)}"] = (a_high, True, None)
+        for z_high in (False, True):
+            states[f"off_a{int(a_high)}_z{int(z_high)}"] = (a_high, False, z_high)
+
+    # the currents lie below the default abstol, so each state runs at a tight and a ten times tighter one
+    steps, expects = [], []
+    for abstol, suffix in abstols or LEAKAGE_ABSTOLS:
+        steps.append(f"option abstol={number(abstol)}")
+        for tag, (a_high, enabled, z_high) in states.items():
+            held = 0.0 if enabled else setup.level(z_high)
+            steps.append(spice.render("leakage.sp", tag=tag + suffix, a_level=number(setup.level(a_high)),
+                                      enable_level=number(enable_on if enabled else enable_off),
+                                      hold_level=number(held), control_level=number(0.0 if enabled else setup.vdd)))
+            expects.append(f"leakage_{tag}{suffix}")
+    return steps, expects, states
+
+
+def leakage_deck(setup, cell, abstols=None):
+    steps, expects, states = leakage_steps(setup, cell, abstols)
+    title = f"{cell.name} leakage at {setup.corner.name}"
+    return Deck(f"{cell.name}.leakage", deck_text(setup, cell, title, steps), expects), states
+
+
+def read_leakage(cell, values, states, vdd):
+    leakage = {}
+    for tag in states:
+        value, tighter = values[f"leakage_{tag}"], values[f"leakage_{tag}{TIGHTER}"]
+        move = leakage_move(value, tighter)
+        if move >= LEAKAGE_AGREEMENT:
+            raise CharacteriseError(f"{cell.name}: leakage of state {tag} moves by {100 * move:.2f} percent when "
+                                    f"abstol is ten times tighter (limit {100 * LEAKAGE_AGREEMENT:g} percent)")
+        leakage[tag] = value * vdd
+    return leakage
+
+
+def leakage_move(value, tighter):
+    if not (math.isfinite(value) and math.isfinite(tighter)) or tighter <= 0:
+        raise CharacteriseError(f"a supply current of {value:.4g} A, {tighter:.4g} A at the tighter abstol, "
+                                f"is not a leakage current")
+    return abs(value - tighter) / tighter
+
+
+def leakage_convergence(setup, cells, run_root, jobs=None):
+    abstols = ((DEFAULT_ABSTOL, DEFAULT),) + LEAKAGE_ABSTOLS
+    decks = [leakage_deck(setup, cell, abstols) for cell in cells]
+    results = spice.run_all([deck for deck, _ in decks], run_root, jobs)
+    rows = []
+    for cell, (deck, states), result in zip(cells, decks, results):
+        if isinstance(result, SpiceError):
+            raise CharacteriseError(f"{deck.name} failed: {result.reason}")
+        for tag in states:
+            default, value, tighter = (result[f"leakage_{tag}{suffix}"] for _, suffix in abstols)
+            rows.append({"cell": cell.name, "state": tag, "default": default, "value": value, "tighter": tighter,
+                         "move": leakage_move(value, tighter), "default_move": leakage_move(default, tighter)})
+    return rows
+
+
+def leakage_text(rows, command):
+    lines = [f"supply current of each leakage state in pA, abstol {number(DEFAULT_ABSTOL)} (default), "
+             f"{number(LEAKAGE_ABSTOL)} and {number(LEAKAGE_ABSTOL / 10)} A, gmin 1e-15 S ({command})",
+             f"{'cell':26} {'state':10} {'default':>9} {'written':>9} {'tighter':>9} {'move':>8} {'default':>8}"]
+    for row in rows:
+        lines.append(f"{row['cell']:26} {row['state']:10} {row['default'] * 1e12:9.5f} {row['value'] * 1e12:9.5f} "
+                     f"{row['tighter'] * 1e12:9.5f} {100 * row['move']:7.3f}% {100 * row['default_move']:+7.3f}%")
+    return "\n".join(lines)
 
 
 def read_static(setup, cell, values, biases, states):
@@ -194,8 +264,7 @@ def read_static(setup, cell, values, biases, states):
         for edge, value in entry.items():
             if not 0 < value < 1e-12:
                 raise CharacteriseError(f"{cell.name}: {tag} {edge} capacitance {value:.3e} F is not plausible")
-    leakage = {tag: values[f"leakage_{tag}"] * vdd for tag in states}
-    return capacitance, leakage
+    return capacitance, read_leakage(cell, values, states, vdd)
 
 
 def off_state_capacitance(capacitance):
@@ -204,12 +273,35 @@ def off_state_capacitance(capacitance):
     entry = capacitance[worst]
     return {
         "capacitance": max(entry["rise"], entry["fall"]),
-        "rise": entry["rise"],
-        "fall": entry["fall"],
-        "rise_range": (min(low["rise"], high["rise"]), max(low["rise"], high["rise"])),
-        "fall_range": (min(low["fall"], high["fall"]), max(low["fall"], high["fall"])),
+        "rise_capacitance": entry["rise"],
+        "fall_capacitance": entry["fall"],
+        "rise_capacitance_range": (min(low["rise"], high["rise"]), max(low["rise"], high["rise"])),
+        "fall_capacitance_range": (min(low["fall"], high["fall"]), max(low["fall"], high["fall"])),
         "bias": worst,
     }
+
+
+def counted_capacitance(pin, edge):
+    # OpenSTA adds the range's upper bound under max analysis, else the edge's value, else the plain one
+    if edge not in ("rise", "fall"):
+        raise CharacteriseError(f"unknown output edge '{edge}'")
+    bounds = pin.get(f"{edge}_capacitance_range")
+    if bounds is not None:
+        if len(bounds) != 2:
+            raise CharacteriseError(f"the {edge}_capacitance_range {bounds} does not hold two bounds")
+        return max(bounds)
+    value = pin.get(f"{edge}_capacitance", pin.get("capacitance"))
+    if value is None:
+        raise CharacteriseError(f"the pin has no capacitance for the {edge} edge")
+    return value
+
+
+def own_capacitance(pin):
+    return {edge: counted_capacitance(pin, edge) for edge in ("rise", "fall")}
+
+
+def externals(total, own):
+    return {edge: total - value for edge, value in own.items()}
 
 
 # grid
@@ -258,24 +350,23 @@ def combinational_deck(setup, cell, points, name=None):
     for index, (slew, total, external) in enumerate(points):
         ramp, span = window(setup, cell, slew, total)
         first = 0.05e-9
-        second = first + ramp + span
-        stop = second + ramp + span
-        first_start, first_end = setup.slew_points(z_first_high)
-        second_start, second_end = setup.slew_points(not z_first_high)
-        steps.append(spice.render(
-            "combinational.sp", tag=index, cload=number(external), vdd=number(setup.vdd),
-            enable_on=number(setup.level(not function.active_low)),
-            first=number(first), second=number(second), ramp=number(ramp), width=number(span),
-            period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
-            input_rise=number(setup.threshold("input_threshold_pct_rise")),
-            input_fall=number(setup.threshold("input_threshold_pct_fall")),
-            output_first=number(setup.threshold(f"output_threshold_pct_{edge(z_first_high)}")),
-            output_second=number(setup.threshold(f"output_threshold_pct_{edge(not z_first_high)}")),
-            edge_first=edge(z_first_high), edge_second=edge(not z_first_high),
-            slew_start_first=number(first_start), slew_end_first=number(first_end),
-            slew_start_second=number(second_start), slew_end_second=number(second_end),
-            step_limit=setup.step_limit))
-        expects.extend(f"{name}_{index}_{edge}" for name in ("delay", "transition", "supply") for edge in (1, 2))
+        stop = first + ramp + span
+        # each edge runs alone, so that it sees the external load of its own output edge
+        for step, a_rises in ((1, True), (2, False)):
+            z_high = z_first_high if a_rises else not z_first_high
+            slew_start, slew_end = setup.slew_points(z_high)
+            input_edge = edge(a_rises)
+            steps.append(spice.render(
+                "combinational.sp", tag=f"{index}_{step}", cload=number(external[edge(z_high)]),
+                enable_on=number(setup.level(not function.active_low)),
+                a_from=number(setup.level(not a_rises)), a_to=number(setup.level(a_rises)),
+                first=number(first), ramp=number(ramp), width=number(span),
+                period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
+                input_threshold=number(setup.threshold(f"input_threshold_pct_{input_edge}")), input_edge=input_edge,
+                output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(z_high)}")),
+                output_edge=edge(z_high), slew_start=number(slew_start), slew_end=number(slew_end),
+                step_limit=setup.step_limit))
+        expects.extend(f"{name}_{index}_{step}" for name in ("delay", "transition", "supply") for step in (1, 2))
     title = f"{cell.name} A to Z at {setup.corner.name}"
     return Deck(name or f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
 
@@ -295,7 +386,7 @@ def enable_deck(setup, cell, points, name=None):
             stop = start + ramp + span
             slew_start, slew_end = setup.slew_points(z_high)
             steps.append(spice.render(
-                "enable.sp", tag=tag, cload=number(external), vdd=number(setup.vdd),
+                "enable.sp", tag=tag, cload=number(external[edge(z_high)]), vdd=number(setup.vdd),
                 a_level=number(setup.level(function.a_for(z_high))), hold_level=number(setup.level(not z_high)),
                 release=number(release), start=number(start), ramp=number(ramp),
                 enable_on=number(enable_on), enable_off=number(enable_off), enable=function.enable.lower(),
@@ -325,7 +416,7 @@ def disable_deck(setup, cell, points, name=None):
             tag = f"{index}_{edge(not z_was_high)}"
             held = setup.threshold(f"output_threshold_pct_{edge(not z_was_high)}")
             steps.append(spice.render(
-                "disable.sp", tag=tag, cload=number(external), vdd=number(setup.vdd),
+                "disable.sp", tag=tag, cload=number(external[edge(not z_was_high)]), vdd=number(setup.vdd),
                 a_level=number(setup.level(function.a_for(z_was_high))), held=number(held),
                 start=number(DISABLE_START), ramp=number(ramp), enable_on=number(enable_on),
                 enable_off=number(enable_off), enable=function.enable.lower(),
@@ -351,7 +442,8 @@ def read_combinational(setup, cell, points, values):
             direction = edge(high)
             reading[f"cell_{direction}"] = values[f"delay_{index}_{step}"]
             reading[f"{direction}_transition"] = values[f"transition_{index}_{step}"] / derate
-            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{index}_{step}"], external, high)
+            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{index}_{step}"],
+                                                            external[direction], high)
         readings.append(reading)
     return readings
 
@@ -372,7 +464,7 @@ def read_enable(setup, cell, points, values):
             reading["rest"] = max(reading["rest"], rest)
             reading[f"cell_{direction}"] = values[f"delay_{tag}"]
             reading[f"{direction}_transition"] = values[f"transition_{tag}"] / derate
-            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{tag}"], external, high)
+            reading[f"{direction}_power"] = internal_energy(setup, values[f"supply_{tag}"], external[direction], high)
         readings.append(reading)
     return readings
 
@@ -419,18 +511,18 @@ class Limits:
     split_share: float = 0.75
 
 
-def grid(setup, cell, pin_capacitance):
+def grid(setup, cell, own):
     slews, kit_loads = kit_index(setup, cell)
-    loads = load_grid(kit_loads, pin_capacitance)
-    points = [(slew, load, load - pin_capacitance) for slew in slews for load in loads]
+    loads = load_grid(kit_loads, max(own.values()))
+    points = [(slew, load, externals(load, own)) for slew in slews for load in loads]
     return slews, loads, points
 
 
-def simulator(setup, cell, kind, pin_capacitance, run_root):
+def simulator(setup, cell, kind, own, run_root):
     batches = itertools.count()
 
     def simulate(pairs):
-        points = [(slew, total, total - pin_capacitance) for slew, total in pairs]
+        points = [(slew, total, externals(total, own)) for slew, total in pairs]
         deck = BUILDERS[kind](setup, cell, points, f"{cell.name}.{kind}.{next(batches)}")
         values = spice.run(deck, Path(run_root) / deck.name)
         return READERS[kind](setup, cell, points, values)
@@ -438,9 +530,9 @@ def simulator(setup, cell, kind, pin_capacitance, run_root):
     return simulate
 
 
-def measure_arc(setup, cell, kind, pin_capacitance, run_root, limits):
-    slews, loads, _ = grid(setup, cell, pin_capacitance)
-    simulate = simulator(setup, cell, kind, pin_capacitance, run_root)
+def measure_arc(setup, cell, kind, own, run_root, limits):
+    slews, loads, _ = grid(setup, cell, own)
+    simulate = simulator(setup, cell, kind, own, run_root)
     judged = JUDGED[kind]
     result = refine.refine(slews, loads, simulate, judged, limits.percent * limits.split_share,
                            limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
@@ -492,7 +584,7 @@ def characterise(setup, cells, run_root, limits, jobs=None):
     def work(task):
         cell, kind = task
         try:
-            return measure_arc(setup, cell, kind, measured[cell.name][3]["capacitance"], run_root, limits)
+            return measure_arc(setup, cell, kind, own_capacitance(measured[cell.name][3]), run_root, limits)
         except (SpiceError, CharacteriseError, refine.RefineError, KeyError) as error:
             return error
 
@@ -570,10 +662,8 @@ def assemble(setup, cell, measured, arcs):
         capacitance={
             "A": pin("a"),
             function.enable: pin("enable"),
-            "Z": {"capacitance": z["capacitance"] / cap_scale, "rise_capacitance": z["rise"] / cap_scale,
-                  "fall_capacitance": z["fall"] / cap_scale,
-                  "rise_capacitance_range": [value / cap_scale for value in z["rise_range"]],
-                  "fall_capacitance_range": [value / cap_scale for value in z["fall_range"]]},
+            "Z": {name: [entry / cap_scale for entry in value] if isinstance(value, tuple) else value / cap_scale
+                  for name, value in z.items() if name != "bias"},
         },
         bias={"A": biases["a"], function.enable: biases["enable"], "Z": biases[z["bias"]],
               "enable_rest_worst": float(arcs["enable"][0].values["rest"].max())},

@@ -9,6 +9,7 @@ from . import cells as cellsmod
 from . import characterise as ch
 from . import checks
 from . import disablecheck
+from . import firstindex
 from . import kitcompare
 from . import kit as kitmod
 from . import liberty
@@ -193,6 +194,46 @@ def standin(args):
     return 1 if failed or others or unlisted else 0
 
 
+def first_index(args):
+    build = Path(args.build)
+    name = f"{args.set}_{args.corner}"
+    command = f"umbrellabus first-index --set {args.set} --corner {args.corner}"
+    command += f" --cells {' '.join(args.cells)}" if args.cells else ""
+    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    setup = ch.make_setup(args.corner, args.kit)
+    percent, floor = pendingmod.limits(args.limits)
+    record, models = restore_record(build, args.set, args.corner)
+    names = args.cells or list(firstindex.CELLS)
+    for cell in names:
+        if cell not in models:
+            raise firstindex.FirstIndexError(f"{record} has no model of {cell}")
+    chosen = {cell: models[cell] for cell in names}
+    cells = {cell: cellsmod.load(cell, build / "extracted" / f"{cell}.spice") for cell in names}
+    root = build / "run" / f"firstindex_{name}"
+    rows = firstindex.run(setup, cells, chosen, root, percent, floor, args.jobs)
+    found = firstindex.loads(setup, chosen, root)
+    text = firstindex.text(rows, found, percent, floor, command)
+    folder = build / "firstindex"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.txt").write_text(text + "\n")
+    print(text)
+    return 1 if firstindex.failed(rows, found) else 0
+
+
+def leakage(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    names = args.cells or list(SETS[args.set])
+    cells = [cellsmod.load(name, build / "extracted" / f"{name}.spice") for name in names]
+    rows = ch.leakage_convergence(setup, cells, build / "run" / f"leakage_{args.set}_{args.corner}", args.jobs)
+    text = ch.leakage_text(rows, f"umbrellabus leakage --set {args.set} --corner {args.corner}")
+    folder = build / "leakage"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{args.set}_{args.corner}.txt").write_text(text + "\n")
+    print(text)
+    return 1 if any(row["move"] >= ch.LEAKAGE_AGREEMENT for row in rows) else 0
+
+
 def pending(args):
     rows = pendingmod.read(args.pending)
     print(f"{args.pending}: {len(rows)} rows")
@@ -232,6 +273,10 @@ COMMANDS = (
     ("standin", standin, "direct runs for signoff's three-state arcs items", ("config", {}),
      ("pending", "jobs", "build")),
     ("pending", pending, "print the pending list and refuse accuracy gates on it", None, ("pending",)),
+    ("first-index", first_index, "report_dcalc and direct runs at each table's first index", None,
+     ("corner", "set", "cells", "kit", "jobs", "build", "limits")),
+    ("leakage", leakage, "leakage of every state at the default, written and tighter abstol", None,
+     ("corner", "set", "cells", "kit", "jobs", "build")),
 )
 
 
@@ -250,7 +295,8 @@ def main(argv=None):
         return args.handler(args)
     except (kitmod.KitError, cellsmod.CellError, ch.CharacteriseError, standinmod.StandinError,
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
-            disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError) as error:
+            disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError,
+            firstindex.FirstIndexError, firstindex.sta.StaError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

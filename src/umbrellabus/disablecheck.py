@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import characterise as ch
 from . import direct
 from . import spice
 from . import tables
@@ -53,10 +54,12 @@ def disable_table(model):
     raise DisableCheckError(f"{model.cell} has no three_state_disable arc")
 
 
-def points(model, pin_capacitance, scale):
+def points(model, own, scale):
     arc = disable_table(model)
     chosen = []
+    # the 0 to Z entry is a rising edge to OpenSTA and sees the rise capacitance
     for from_low, name in ((True, "cell_rise"), (False, "cell_fall")):
+        pin_capacitance = own["rise" if from_low else "fall"]
         table = arc.tables.get(name)
         if table is None:
             raise DisableCheckError(f"{model.cell} has no {name} table on its disable arc")
@@ -136,8 +139,8 @@ def run(setup, cells, models, root, percent, floor, jobs=None):
     scale = Scale(setup.header.time_scale, setup.header.capacitance_scale)
     groups = {}
     for name, model in models.items():
-        pin_capacitance = model.capacitance["Z"]["capacitance"] * scale.capacitance
-        for point in points(model, pin_capacitance, scale):
+        own = {edge: value * scale.capacitance for edge, value in ch.own_capacitance(model.capacitance["Z"]).items()}
+        for point in points(model, own, scale):
             groups.setdefault((name, point.from_low, point.slew), []).append(point)
 
     decks, order = [], []

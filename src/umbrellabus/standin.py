@@ -90,6 +90,11 @@ def table_for(model, item):
     return arcs[0].tables[name]
 
 
+def own_capacitance(model, item, setup):
+    edge = "rise" if item.output_rises else "fall"
+    return ch.counted_capacitance(model.capacitance["Z"], edge) * setup.header.capacitance_scale
+
+
 def configuration(path):
     path = Path(path)
     if not path.is_file():
@@ -136,7 +141,7 @@ def run(config, build="build", jobs=None):
             model = models.get((item.cell, corner))
             if model is None:
                 raise StandinError(f"no characterised model of {item.cell} at {corner}")
-            pin_capacitance = model.capacitance["Z"]["capacitance"] * setup.header.capacitance_scale
+            pin_capacitance = own_capacitance(model, item, setup)
             for external in (item.load - pin_capacitance, item.load):
                 points.append(direct.Point(item.cell, item.pin, item.output_rises, item.slew, external))
         measured = direct.run_points(setup, cells, points, build / "standin" / name / corner, jobs)
@@ -151,7 +156,7 @@ def run(config, build="build", jobs=None):
             direct_value, whole_value = pick(correct), pick(whole)
             _, stands_in = tables.error(value * 1e12, direct_value * 1e12, percent, floor)
             _, explained = tables.error(whole_value * 1e12, item.signoff_ps, percent, floor)
-            outcomes.append(Outcome(item, model.capacitance["Z"]["capacitance"] * setup.header.capacitance_scale,
+            outcomes.append(Outcome(item, own_capacitance(model, item, setup),
                                     value * 1e12, direct_value * 1e12, whole_value * 1e12, stands_in, explained))
     return name, outcomes, others
 

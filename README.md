@@ -13,12 +13,14 @@ make kit
 make test
 ```
 
-`make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. CI runs `.ci/run`, which installs its packages and runs the same stages, each with its wall time and its user and system time.
+`make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. CI runs `.ci/run`, which installs its packages and runs the same stages, each with its wall time and its user and system time.
 
 | stage | command | writes |
 | --- | --- | --- |
 | extract | `signoff extract signoff/kitcheck.toml` | build/extracted/CELL.spice |
 | characterise | `umbrellabus characterise --set kit --corner tt_025C_1v80` | build/characterise/kit_CORNER.json, with the refinement and unseen-point records |
+| leakage | `umbrellabus leakage --set kit --corner tt_025C_1v80` | build/leakage/kit_CORNER.txt, every leakage state at the default, written and ten times tighter abstol |
+| first-index | `umbrellabus first-index --set kit --corner tt_025C_1v80` | build/firstindex/kit_CORNER.txt, report_dcalc against direct runs at each table's first index, and the load that OpenSTA counts per edge |
 | check-disable | `umbrellabus check-disable --set kit --corner tt_025C_1v80` | build/checks/disable_kit_CORNER.json |
 | liberty | `umbrellabus liberty --set kit --corner tt_025C_1v80` | build/lib/CORNER/CELL.lib and build/lib/kit_CORNER.lib, leaving out any arc that missed a check |
 | compare | `umbrellabus compare-disable --set kit --corner tt_025C_1v80` | build/disable/against_kit_kit_CORNER.txt and .png, not gated |
