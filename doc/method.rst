@@ -180,7 +180,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 41fbb6d on 2026-12-19, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1164 s of the 60 minutes allowed on two cores.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 59a2f8d on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1376 s of the 60 minutes allowed on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -192,35 +192,41 @@ CI budget
      - 4
      - 4
    * - install
-     - 51
-     - 49
+     - 57
+     - 55
    * - extract
+     - 3
      - 4
-     - 5
    * - characterise
-     - 630
-     - 1224
+     - 678
+     - 1294
+   * - leakage
+     - 2
+     - 3
+   * - first-index
+     - 5
+     - 8
    * - check-disable
-     - 218
-     - 424
+     - 311
+     - 602
    * - liberty
-     - 1
-     - 1
+     - 2
+     - 2
    * - compare
-     - 3
-     - 3
+     - 4
+     - 4
    * - signoff, with the two faults
-     - 183
-     - 331
+     - 223
+     - 394
    * - standin
-     - 18
-     - 33
+     - 19
+     - 35
    * - pending
      - 1
      - 1
    * - test
-     - 45
-     - 47
+     - 59
+     - 65
 
-The sample is chosen by count. Characterisation of the five reference cells with refinement and unseen points costs about 20 core-minutes, of which ebufn_8 and einvn_4 take the most, and the disable check about 7. The faults take 176 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The parts of the architecture's CI sample that are not built yet, the own cells, straps and study, must fit in what is left of the 7200 core-seconds.
+The sample is chosen by count. Characterisation of the five reference cells with refinement and unseen points costs about 22 core-minutes, and the disable check about 10. The faults take 215 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The parts of the architecture's CI sample that are not built yet, the own cells, straps and study, must fit in what is left of the 7200 core-seconds.
 

@@ -144,18 +144,11 @@ def off_state(low, high):
             "z_a_high": {"rise": high[0] * FEMTO, "fall": high[1] * FEMTO}}
 
 
-def test_off_state_a_low_larger():
-    z = ch.off_state_capacitance(off_state((3.2, 3.0), (2.6, 2.7)))
-    assert z["bias"] == "z_a_low"
-    assert z["capacitance"] == near(3.2 * FEMTO)
-    assert (z["rise_capacitance"], z["fall_capacitance"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
-    assert z["rise_capacitance_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
-    assert z["fall_capacitance_range"] == near((2.7 * FEMTO, 3.0 * FEMTO))
-
-
-def test_off_state_a_high_larger():
-    z = ch.off_state_capacitance(off_state((2.6, 2.7), (3.2, 3.0)))
-    assert z["bias"] == "z_a_high"
+@pytest.mark.parametrize("low, high, bias", [((3.2, 3.0), (2.6, 2.7), "z_a_low"),
+                                             ((2.6, 2.7), (3.2, 3.0), "z_a_high")])
+def test_off_state_larger_level_is_written(low, high, bias):
+    z = ch.off_state_capacitance(off_state(low, high))
+    assert z["bias"] == bias
     assert z["capacitance"] == near(3.2 * FEMTO)
     assert (z["rise_capacitance"], z["fall_capacitance"]) == near((3.2 * FEMTO, 3.0 * FEMTO))
     assert z["rise_capacitance_range"] == near((2.6 * FEMTO, 3.2 * FEMTO))
