@@ -152,11 +152,11 @@ These cases were found by reading the plan for the parts that come after the kit
      - Not yet built. Pending row ``spec:corners``.
    * - R3-5
      - medium
-     - Disabled-cell leakage lies below ngspice's default ``abstol`` of 1 pA, and refining the time step cannot show it. At the default, einvn_4's disabled state with A low and Z high read 6.14 percent high.
+     - Disabled-cell leakage lies below ngspice's default ``abstol`` of 1 pA, and refining the time step cannot show it. At the default, einvn_4's disabled state with A low and Z high read 6.14 percent high in the run of ``umbrellabus leakage --set kit --corner tt_025C_1v80`` on 2026-12-20.
      - Leakage operating points run with ``abstol`` 1e-16 A and ``gmin`` 1e-15 S, and each state is run again ten times tighter. A cell fails if a state moves by 1 percent or more.
      - ``tests/test_leakage.py``, with the kit sample's convergence, a known 0.4 pA resistor measured within 1 percent and a resistor 1.05 percent off that fails. The run ``umbrellabus leakage --set kit --corner tt_025C_1v80``.
    * - R3-6
      - medium
-     - The characteriser took Z's ``capacitance``, the larger rise value, out of every index, while OpenSTA counts the capacitance of the edge and analysis. einvn_1's fall tables were simulated 0.16 fF light and einvp_2's 0.36 fF, and einvp_2's A to Z fall slew at the first index read 12.1 percent fast.
+     - The characteriser took Z's ``capacitance``, the larger rise value, out of every index, while OpenSTA counts the capacitance of the edge and analysis. einvn_1's fall tables were simulated 0.16 fF light and einvp_2's 0.36 fF, and einvp_2's A to Z fall slew at the first index read 12.1 percent fast in ``umbrellabus first-index`` on the record of commit 9c41f43.
      - Each table is simulated with its index minus what OpenSTA counts for its own output edge under max analysis, the upper bound of that edge's capacitance range.
      - ``tests/test_characterise.py`` with unequal rise and fall capacitances in both orders, ``tests/test_firstindex.py``, which checks the rule against report_dcalc and the first index of both edges of einvn_1 and einvp_2 against direct runs, and the run ``umbrellabus first-index --set kit --corner tt_025C_1v80``.

@@ -143,7 +143,7 @@ Leakage
 
 Leakage is VDD times the current drawn from VPWR, which also feeds VPB, at an operating point. It is measured in every static state.
 
-The operating points run with ``abstol`` set to 1e-16 A, because a disabled einvp_2 draws 0.03 pA and several states draw less than ngspice's default of 1 pA, which can then stop the iteration short. Each state is run again with ``abstol`` ten times tighter, and a cell fails if any state moves by 1 percent or more. ``umbrellabus leakage`` prints every state at the default, the written and the tighter ``abstol``.
+The operating points run with ``abstol`` set to 1e-16 A, because in the run of ``umbrellabus leakage --set kit --corner tt_025C_1v80`` on 2026-12-20 a disabled einvp_2 drew 0.03 pA and several states drew less than ngspice's default of 1 pA, which can then stop the iteration short. Each state is run again with ``abstol`` ten times tighter, and a cell fails if any state moves by 1 percent or more. ``umbrellabus leakage`` prints every state at the default, the written and the tighter ``abstol``.
 
 .. list-table::
    :header-rows: 1
