@@ -16,6 +16,7 @@ from umbrellabus.spice import SpiceError
 from support import made_up_header, near
 
 FEMTO = 1e-15
+ROOT = Path(__file__).resolve().parents[1]
 EINVN = "sky130_fd_sc_hd__einvn_1"
 EINVP = "sky130_fd_sc_hd__einvp_2"
 PORTS = {EINVN: "A TE_B VGND VNB VPB VPWR Z", EINVP: "A TE VGND VNB VPB VPWR Z"}
@@ -303,6 +304,8 @@ def test_disable_deck_levels(kind, a_rise, a_fall, enable_edge):
         assert "alter @vcontrol[pulse] = [ 1.8 1.8" in step
         assert f"val=0.9 {enable_edge}=1 targ i(vsense)" in step
         assert "let stopped_0_" in step and "= 0.2 * driven_0_" in step
+        # the last crossing of a fifth, past any feedthrough dip at the edge
+        assert "targ i(vsense) val=$&stopped_0_" in step and "cross=LAST" in step
     on, off = ("0", "1.8") if kind != "einvp" else ("1.8", "0")
     assert f"alter @ven[pulse] = [ {on} {off} " in rise
     assert deck.expects == ["driven_0_rise", "disable_0_rise", "driven_0_fall", "disable_0_fall"]
@@ -436,9 +439,13 @@ def fake_runs(failing):
 
 
 def netlists(folder, names):
+    # the far schematic of the same function and drive, which is the kit's arrangement
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        (folder / f"{name}.spice").write_text(f".subckt {name} {PORTS[name]}\n.ends\n")
+        kind, drive = name.removeprefix("sky130_fd_sc_hd__").rsplit("_", 1)
+        own = f"ub_{kind}_far_{drive}"
+        text = (ROOT / "cells" / f"{own}.spice").read_text()
+        (folder / f"{name}.spice").write_text(text.replace(own, name))
 
 
 @pytest.fixture(scope="module")

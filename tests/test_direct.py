@@ -66,6 +66,21 @@ def test_crossing_after():
         direct.crossing(TIME, wave, 0.9, False, after=0.6e-9)
 
 
+def test_crossing_last():
+    # falls at 0.2 to 0.3 ns, rises at 0.4 to 0.5 ns, falls again at 0.7 to 0.8 ns
+    wave = (ramp(TIME, 0.2e-9, 0.1e-9, VDD, 0.0) + ramp(TIME, 0.4e-9, 0.1e-9, 0.0, VDD)
+            - ramp(TIME, 0.7e-9, 0.1e-9, 0.0, VDD))
+    assert direct.crossing(TIME, wave, 0.9, False) == near(0.25e-9)
+    assert direct.crossing(TIME, wave, 0.9, False, last=True) == near(0.75e-9)
+    assert direct.crossing(TIME, wave, 0.9, True, last=True) == near(0.45e-9)
+
+    # a single crossing is both the first and the last
+    single = ramp(TIME, 0.1e-9, 0.5e-9, VDD, 0.0)
+    assert direct.crossing(TIME, single, 0.9, False, last=True) == direct.crossing(TIME, single, 0.9, False)
+    with pytest.raises(DirectError, match="never crosses"):
+        direct.crossing(TIME, single, 0.9, True, last=True)
+
+
 def test_crossing_wrong_direction_fails():
     wave = ramp(TIME, 0.1e-9, 0.5e-9, VDD, 0.0)
     with pytest.raises(DirectError, match="never crosses 0.9 V rising"):

@@ -204,6 +204,16 @@ def test_measure_driven_bound(from_low, sign):
 
 
 @pytest.mark.parametrize("from_low, driven", [(True, -200e-6), (False, 200e-6)])
+def test_measure_takes_the_last_crossing(from_low, driven):
+    # feedthrough at the edge dips the current to a tenth from 60 to 70 ps, it recovers by 80 ps,
+    # and the driver stops from 150 to 250 ps, a fifth at 230 ps
+    dip = ramp(TIME, 60 * PICO, 5 * PICO, 0.0, -0.9 * driven) - ramp(TIME, 70 * PICO, 10 * PICO, 0.0, -0.9 * driven)
+    table = waveform(True, current_wave(driven, 150 * PICO, 100 * PICO) + dip)
+    # TE_B crosses 50 percent at 100 ps
+    assert disablecheck.measure(setup(), einvn(), from_low, table) == near(130 * PICO, rel=1e-6)
+
+
+@pytest.mark.parametrize("from_low, driven", [(True, -200e-6), (False, 200e-6)])
 def test_measure_current_that_never_stops_fails(from_low, driven):
     # the current settles at 21 percent of its driven value, just above the 20 percent that counts as stopped
     table = waveform(True, current_wave(driven, 100 * PICO, 100 * PICO, end=0.21 * driven))

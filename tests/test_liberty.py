@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -190,3 +191,29 @@ def test_opensta_reports_garbled_library(tmp_path):
     code, output = sta_read(garbled, tmp_path)
     assert code != 0
     assert "Error" in output
+
+
+PLAIN_LIBRARY = Path(__file__).resolve().parents[1] / "build" / "lib" / "plain-ci_tt_025C_1v80.lib"
+
+
+def built_plain():
+    if not PLAIN_LIBRARY.is_file():
+        pytest.fail(f"missing {PLAIN_LIBRARY.name}: run `make plain PLAIN=plain-ci` first")
+    return PLAIN_LIBRARY
+
+
+def test_opensta_reads_the_own_cells(tmp_path):
+    code, output = sta_read(built_plain(), tmp_path)
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output
+
+
+def test_yosys_reads_the_own_cells(tmp_path):
+    library = parse_liberty(built_plain().read_text())
+    names = [text(group.args[0]) for group in library.get_groups("cell")]
+    assert names and all(name.startswith("ub_") for name in names)
+    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {built_plain()}"], capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "ERROR" not in output

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from . import kit as kitmod
+from . import netlist as netlistmod
 from . import refine
 from . import spice
 from .spice import Deck, SpiceError, number
@@ -561,9 +562,18 @@ def comparison(entry):
 
 def characterise(setup, cells, run_root, limits, jobs=None):
     run_root = Path(run_root)
+    models, failures, measured = {}, {}, {}
+
+    # a netlist whose stack order does not match its name is refused before any run
+    for cell in cells:
+        try:
+            netlistmod.check_stack(cell)
+        except netlistmod.StackError as error:
+            failures[cell.name] = str(error)
+    cells = [cell for cell in cells if cell.name not in failures]
+
     static = {cell.name: static_deck(setup, cell) for cell in cells}
     results = spice.run_all([entry[0] for entry in static.values()], run_root, jobs)
-    models, failures, measured = {}, {}, {}
     for cell, result in zip(cells, results):
         if isinstance(result, SpiceError):
             failures[cell.name] = result.reason

@@ -77,7 +77,7 @@ def deck(setup, cell, point, name):
     return Deck(name, "\n".join(text) + "\n", ["steps"])
 
 
-def crossing(time, wave, level, rising, after=None):
+def crossing(time, wave, level, rising, after=None, last=False):
     start = 0 if after is None else int(np.searchsorted(time, after))
     above = wave[start:] >= level
     if rising:
@@ -86,7 +86,7 @@ def crossing(time, wave, level, rising, after=None):
         changes = np.nonzero(above[:-1] & ~above[1:])[0]
     if changes.size == 0:
         raise DirectError(f"the waveform never crosses {level:.4g} V {'rising' if rising else 'falling'}")
-    k = start + changes[0]
+    k = start + changes[-1 if last else 0]
     t0, t1, v0, v1 = time[k], time[k + 1], wave[k], wave[k + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 

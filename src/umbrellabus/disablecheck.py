@@ -130,7 +130,8 @@ def measure(setup, cell, from_low, table):
     if sign * driven < DRIVEN_LEAST:
         raise DisableCheckError(f"{cell.name}: the enabled driver gives {driven * 1e6:.3g} uA into the held Z "
                                 f"before the {'0' if from_low else '1'} to Z edge")
-    stopped = crossing(time, sign * current, STOPPED_FRACTION * sign * driven, False, after=LEAD)
+    # the last crossing, because the enable's feedthrough can dip the current below a fifth at the edge
+    stopped = crossing(time, sign * current, STOPPED_FRACTION * sign * driven, False, after=LEAD, last=True)
     return stopped - enable_time
 
 

@@ -1,9 +1,14 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from statistics import median
 
+import numpy as np
+
+from . import cells as cellsmod
 from . import kit as kitmod
 from . import tables
+from .characterise import Table
 
 ENTRIES = {"cell_rise": "0Z", "cell_fall": "1Z"}
 JUDGED_ARCS = ("combinational", "three_state_enable")
@@ -141,3 +146,264 @@ def reference_errors(setup, model):
 
 def reference_median(setup, model):
     return median(reference_errors(setup, model))
+
+
+# own close and far cells against the kit's shipped tables
+
+CLOSE_LIMIT = 25.0
+# a grid carried through seconds and back differs from the kit's in the last bit
+INDEX_TOLERANCE = 1e-9
+OWN_NAME = re.compile(rf"^ub_({'|'.join(cellsmod.FUNCTIONS)})_(close|far)_(\d+)$")
+
+
+@dataclass(frozen=True)
+class ShippedEntry:
+    cell: str
+    arc: str
+    table: str
+    slew: float
+    load: float
+    kit_ps: float
+    own_ps: float
+    error_pct: float
+
+
+@dataclass(frozen=True)
+class Difference:
+    close: str
+    far: str
+    arc: str
+    table: str
+    points: int
+    median_pct: float
+    worst_pct: float
+
+
+def own_name(name):
+    match = OWN_NAME.match(name)
+    if not match:
+        raise CompareError(f"{name} is not a close or far three-state cell of this project")
+    kind, arrangement, drive = match.groups()
+    return kind, arrangement, int(drive)
+
+
+def kit_name(name):
+    kind, _, drive = own_name(name)
+    return f"sky130_fd_sc_hd__{kind}_{drive}"
+
+
+def checked(table, label):
+    try:
+        slews = np.asarray(table.slews, dtype=float)
+        loads = np.asarray(table.loads, dtype=float)
+        values = np.asarray(table.values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise CompareError(f"{label} has values that do not match its index: {error}") from None
+    if slews.ndim != 1 or loads.ndim != 1 or values.shape != (len(slews), len(loads)):
+        raise CompareError(f"{label} has values of shape {values.shape} on a {len(slews)} by {len(loads)} index")
+    for axis in (slews, loads):
+        if len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+            raise CompareError(f"{label} has an index that does not rise strictly through two points or more")
+    if not np.all(np.isfinite(values)):
+        raise CompareError(f"{label} has a value that is not a number")
+    return Table(slews.tolist(), loads.tolist(), values.tolist())
+
+
+def kit_table(timing, name, label):
+    groups = timing.get_groups(name)
+    if not groups:
+        raise CompareError(f"{label} has no {name} in the kit")
+    try:
+        slews = groups[0].get_array("index_1")[0]
+        loads = groups[0].get_array("index_2")[0]
+        values = groups[0].get_array("values")
+    except (TypeError, ValueError, IndexError) as error:
+        raise CompareError(f"{label} {name} in the kit cannot be read: {error}") from None
+    return checked(Table(slews, loads, values), f"{label} {name} in the kit")
+
+
+def model_arc(model, timing_type):
+    arcs = [arc for arc in model.arcs if arc.timing_type == timing_type]
+    if len(arcs) != 1:
+        raise CompareError(f"{model.cell} has {len(arcs)} {timing_type} arcs, expected one")
+    return arcs[0]
+
+
+def own_table(model, arc, name):
+    if name not in arc.tables:
+        raise CompareError(f"{model.cell} {arc.timing_type} has no {name} in the model")
+    return checked(arc.tables[name], f"{model.cell} {arc.timing_type} {name}")
+
+
+def inside(table, slew, load):
+    def within(axis, value):
+        margin = INDEX_TOLERANCE * (axis[-1] - axis[0])
+        return axis[0] - margin <= value <= axis[-1] + margin
+    return within(table.slews, slew) and within(table.loads, load)
+
+
+def interpolate(table, slew, load):
+    return tables.bilinear(table.slews, table.loads, table.values, slew, load)
+
+
+def shipped_errors(model, kit_group, time_scale=1e-9):
+    entries = []
+    skipped = {}
+    picoseconds = time_scale * 1e12
+    for timing_type in JUDGED_ARCS:
+        arc = model_arc(model, timing_type)
+        timing = kit_arc(kit_group, arc.related_pin, timing_type)
+        for name in JUDGED_TABLES:
+            label = f"{model.cell} {timing_type}"
+            kit = kit_table(timing, name, label)
+            own = own_table(model, arc, name)
+            if any(value == 0 for row in kit.values for value in row):
+                raise CompareError(f"{label} {name} in the kit has a zero entry")
+
+            # kit points below the own first load (off-state capacitance plus margin) are counted, not compared
+            compared = 0
+            skipped[timing_type, name] = 0
+            for i, slew in enumerate(kit.slews):
+                for j, load in enumerate(kit.loads):
+                    if not inside(own, slew, load):
+                        skipped[timing_type, name] += 1
+                        continue
+                    reference = kit.values[i][j]
+                    value = interpolate(own, slew, load)
+                    entries.append(ShippedEntry(model.cell, timing_type, name, slew, load, reference * picoseconds,
+                                                value * picoseconds, 100 * (value - reference) / abs(reference)))
+                    compared += 1
+            if not compared:
+                raise CompareError(f"{label} {name} has no kit index point inside the own index")
+    if not entries:
+        raise CompareError(f"{model.cell} has no table to compare with the kit")
+    return entries, skipped
+
+
+def close_median(entries):
+    if not entries:
+        raise CompareError("no entries to take a median of")
+    return median(abs(entry.error_pct) for entry in entries)
+
+
+def worst(entries):
+    if not entries:
+        raise CompareError("no entries to take the worst of")
+    return max(entries, key=lambda entry: abs(entry.error_pct))
+
+
+def judge_close(medians, limit=CLOSE_LIMIT):
+    if not medians:
+        raise CompareError("no cell medians to judge")
+    for cell, value in medians.items():
+        if not np.isfinite(value):
+            raise CompareError(f"{cell} has a median error that is not a number")
+    return [cell for cell, value in medians.items() if value > limit]
+
+
+def pair_check(close_model, far_model):
+    close = own_name(close_model.cell)
+    far = own_name(far_model.cell)
+    if close[1] != "close" or far[1] != "far":
+        raise CompareError(f"{close_model.cell} and {far_model.cell} are not a close and a far cell in that order")
+    if (close[0], close[2]) != (far[0], far[2]):
+        raise CompareError(f"{close_model.cell} and {far_model.cell} differ in function or drive")
+    if close_model.corner != far_model.corner:
+        raise CompareError(f"{close_model.cell} is at {close_model.corner}, {far_model.cell} at {far_model.corner}")
+
+
+def arrangement_difference(close_model, far_model, kit_group):
+    pair_check(close_model, far_model)
+    differences = []
+    for timing_type in JUDGED_ARCS:
+        close_arc = model_arc(close_model, timing_type)
+        far_arc = model_arc(far_model, timing_type)
+        if close_arc.related_pin != far_arc.related_pin:
+            raise CompareError(f"{close_model.cell} and {far_model.cell} {timing_type} arcs start at "
+                               f"{close_arc.related_pin} and {far_arc.related_pin}")
+        timing = kit_arc(kit_group, close_arc.related_pin, timing_type)
+        for name in JUDGED_TABLES:
+            kit = kit_table(timing, name, f"{close_model.cell} {timing_type}")
+            close = own_table(close_model, close_arc, name)
+            far = own_table(far_model, far_arc, name)
+
+            shares = []
+            for slew in kit.slews:
+                for load in kit.loads:
+                    if not (inside(close, slew, load) and inside(far, slew, load)):
+                        continue
+                    near = interpolate(close, slew, load)
+                    if near == 0:
+                        raise CompareError(f"{close_model.cell} {timing_type} {name} is zero at {slew:g}, {load:g}")
+                    shares.append(100 * (interpolate(far, slew, load) - near) / abs(near))
+            if not shares:
+                raise CompareError(f"{close_model.cell} {timing_type} {name} has no kit index point inside "
+                                   f"both own indexes")
+            differences.append(Difference(close_model.cell, far_model.cell, timing_type, name, len(shares),
+                                          median(shares), max(shares, key=abs)))
+    return differences
+
+
+def close_text(results, command, limit=CLOSE_LIMIT, gated=True):
+    if not results:
+        raise CompareError("no cells to report")
+    medians = {cell: close_median(entries) for cell, (entries, _) in results.items()}
+    failing = judge_close(medians, limit)
+
+    def verdict(cell):
+        if not gated:
+            return "not gated"
+        return "fail" if cell in failing else "pass"
+
+    lines = [f"own cells against the kit's shipped tables, median |error| limit {limit:g} percent ({command})",
+             f"{'cell':20} {'kit cell':26} {'entries':>7} {'skipped':>7} {'median |error| %':>16} "
+             f"{'worst |error| %':>15} {'worst table':34} {'limit %':>7} verdict"]
+    for cell, (entries, skipped) in results.items():
+        peak = worst(entries)
+        lines.append(f"{cell:20} {kit_name(cell):26} {len(entries):7d} {sum(skipped.values()):7d} "
+                     f"{medians[cell]:16.1f} {abs(peak.error_pct):15.1f} {peak.arc + ' ' + peak.table:34} "
+                     f"{limit:7g} {verdict(cell)}")
+    return "\n".join(lines)
+
+
+def difference_text(differences, command):
+    if not differences:
+        raise CompareError("no arrangement differences to report")
+    lines = [f"far against close arrangement, (far - close) / close at the kit's index points ({command})",
+             f"{'cells':34} {'arc':18} {'table':15} {'points':>6} {'median %':>8} {'worst %':>8}"]
+    for difference in differences:
+        lines.append(f"{difference.close + ' ' + difference.far:34} {difference.arc:18} {difference.table:15} "
+                     f"{difference.points:6d} {difference.median_pct:+8.1f} {difference.worst_pct:+8.1f}")
+    return "\n".join(lines)
+
+
+def arrangement_histogram(close_entries, far_entries, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # errors per arc class and arrangement, each of which must be present
+    data = {}
+    for arrangement, entries in (("close", close_entries), ("far", far_entries)):
+        for timing_type in JUDGED_ARCS:
+            found = [entry.error_pct for entry in entries if entry.arc == timing_type]
+            if not found:
+                raise CompareError(f"no {arrangement} entries of {timing_type} arcs to plot")
+            data[arrangement, timing_type] = found
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure, axes = plt.subplots(1, len(JUDGED_ARCS), figsize=(10, 4), sharey=True)
+    for axis, timing_type in zip(axes, JUDGED_ARCS):
+        close, far = data["close", timing_type], data["far", timing_type]
+        bins = np.histogram_bin_edges(close + far, bins=30)
+        axis.hist(close, bins=bins, alpha=0.6, label=f"close ({len(close)})")
+        axis.hist(far, bins=bins, alpha=0.6, label=f"far ({len(far)})")
+        axis.set_title(f"{timing_type}, own minus kit")
+        axis.set_xlabel("error (percent of the kit's value)")
+    axes[0].set_ylabel("kit table entries")
+    axes[1].legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path

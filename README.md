@@ -2,18 +2,18 @@
 
 umbrellabus characterises sky130 three-state bus drivers and the bus straps that they share, and writes Liberty that OpenSTA and Yosys read. It builds its decks from the templates in `decks/`, runs them in ngspice with one thread each, and measures every figure that it writes. No table value comes from the kit's shipped Liberty, which serves only as a reference and as the source of the header's thresholds and units.
 
-The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The measurement definitions are in doc/method.rst, the figures of the last run in doc/results.rst and the design review in doc/design_review.rst.
+The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. The cell set is described in doc/cells.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the design review in doc/design_review.rst.
 
 ## Running
 
 On a fresh machine, from a clone of this repository, the first command sets everything up and runs the main job, and the second runs the tests.
 
 ```
-make kit
+make all
 make test
 ```
 
-`make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. CI runs `.ci/run`, which installs its packages and runs the same stages, each with its wall time and its user and system time.
+`make all` runs `make kit` and then `make plain`. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. CI runs `.ci/run`, which installs its packages and runs the same stages on a smaller sample of own cells, `make plain PLAIN=plain-ci`, each stage with its wall time and its user and system time.
 
 | stage | command | writes |
 | --- | --- | --- |
@@ -27,6 +27,11 @@ make test
 | signoff | `signoff run signoff/kitcheck.toml` | build/signoff/kitcheck/report.json |
 | stand-in | `umbrellabus standin signoff/kitcheck.toml` | build/standin/kitcheck.txt |
 | pending | `umbrellabus pending` | nothing, it prints signoff/pending |
+| stack-order | `umbrellabus stack-order --set plain` | nothing, it refuses a schematic whose output stacks do not match its name |
+| characterise, leakage, check-disable, liberty | as above with `--set plain` | the same files under the set's name, plain_CORNER |
+| compare-kit | `umbrellabus compare-kit --set plain --corner tt_025C_1v80` | build/kitcompare/plain_CORNER.txt and .png, failing when a close cell's median error against the kit exceeds 25 percent |
+
+`umbrellabus netlist` rewrites the committed schematics and Verilog models in cells/ from cells/cells.toml, and a test fails when the two differ.
 
 Two further commands measure the choices behind the disable definition and are not part of `make kit`. `umbrellabus disable-candidates` compares ways of loading Z on one cell, and `umbrellabus disable-fractions` shows how smoothly each stopping fraction of the driven current varies with input transition on every reference cell.
 
