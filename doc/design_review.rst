@@ -134,7 +134,7 @@ These cases were found by reading the plan for the parts that come after the kit
      - high
      - In an RC extraction no device terminal sits on Z. The kit's einvn_4 has its eight devices on the pieces ``Z__label1xt0`` to ``xt7``, and gates and internal nodes are split the same way, so a stack-order check that asks which gate touches Z finds none.
      - Resistor-connected pieces are merged into their net before adjacency or device roles are read. Tests cover a close and a far cell extracted with ``c`` and with ``rc``, and the exchanged-netlist patch is applied to extracted netlists too.
-     - Not yet built. Pending row ``spec:cells``.
+     - The merge is built, and ``tests/test_netlist.py`` reads a hand-written RC netlist of a far cell whose Z and enable net are split by resistors, and fails it once a resistor is cut. The tests on extracted close and far cells wait for the layouts, pending row ``spec:stack-order-extracted``.
    * - R3-2
      - high
      - A strap resistance check against sheet resistance times squares repeats Magic's arithmetic and cannot fail. The kit's resistor model gives 2440 ohm for 2000 um of 0.14 um met2 at 25 C, where Magic gives 1786 ohm, and 3199 ohm at 125 C, where Magic's value scaled about 25 C gives 2337 ohm.
@@ -160,3 +160,33 @@ These cases were found by reading the plan for the parts that come after the kit
      - The characteriser took Z's ``capacitance``, the larger rise value, out of every index, while OpenSTA counts the capacitance of the edge and analysis. einvn_1's fall tables were simulated 0.16 fF light and einvp_2's 0.36 fF, and einvp_2's A to Z fall slew at the first index read 12.1 percent fast in ``umbrellabus first-index`` on the record of commit 9c41f43.
      - Each table is simulated with its index minus what OpenSTA counts for its own output edge under max analysis, the upper bound of that edge's capacitance range.
      - ``tests/test_characterise.py`` with unequal rise and fall capacitances in both orders, ``tests/test_firstindex.py``, which checks the rule against report_dcalc and the first index of both edges of einvn_1 and einvp_2 against direct runs, and the run ``umbrellabus first-index --set kit --corner tt_025C_1v80``.
+
+Close and far cells
+-------------------
+
+These cases were found in building the close and far cells and characterising them from their schematics with ``make plain`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - CF-1
+     - high
+     - In a close cell the enable pin drives the gate of the transistor next to Z, and its edge couples Z to a plateau at the 80 percent slew threshold on a falling enable edge of einvn and ebufn, and at 20 percent on einvp's rising one, before the other stack turns on. The measured transition jumps by up to 18 ps between neighbouring light loads, and the unseen-point check of every close cell's enable arc misses by 8.8 to 41.6 percent at 3 to 7 points.
+     - None in the method, because the waveform is real and the thresholds are the library's. The enable arcs of the close cells are left out of the written Liberty and each stands on ``signoff/pending`` with its error.
+     - The unseen-point check of ``umbrellabus characterise --set plain``, and the rows ``arc:ub_*_close_*/tt_025C_1v80/*-Z/three_state_enable``.
+   * - CF-2
+     - high
+     - The same coupling dips the current that a close einvp drives into the held Z to 0.17 of its driven value at the start of TE's fall, before the stack stops. With the first crossing of a fifth, the characteriser's deck and the disable check caught the dip at different points, and ub_einvp_close_2's 1 to Z table missed the check at 17 of 324 points, by up to 46 ps.
+     - The disable time takes the last crossing of a fifth, in the characteriser's deck and in the disable check's own measurement. The kit's tables are the same with either crossing.
+     - ``tests/test_disablecheck.py`` and ``tests/test_direct.py`` with a dip ahead of the stop, ``tests/test_characterise.py`` on the deck, and ``umbrellabus check-disable --set plain``, where all ten cells pass.
+   * - CF-3
+     - medium
+     - The kit's transistor models default the junction areas and perimeters to zero, so a schematic without them has no diffusion capacitance. In a probe that was not committed, the static deck gave ub_einvn_far_1 a Z capacitance of 1.625 fF with A low without junctions and 2.231 fF with them, so parked drivers would have been 27 percent light.
+     - The schematic writer gives every device its junction area and perimeter from the kit's design rules for contacted and uncontacted diffusion, with a region shared by two devices split between them.
+     - ``tests/test_netlist.py``, which checks the junctions of a drive 1 and a drive 2 cell by hand and that every Z contact of drive 4 and 8 is counted once.

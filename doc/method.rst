@@ -6,7 +6,9 @@ This document states each measurement that umbrellabus writes into Liberty, once
 Inputs
 ------
 
-Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``). For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, the same netlist that signoff simulates.
+Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``). For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, the same netlist that signoff simulates. The own close and far cells are simulated on their schematics, ``cells/CELL.spice``, until their layouts exist. The schematics carry junction areas and perimeters from the kit's design rules, as the cell set document states.
+
+Before any run the characteriser checks that the order of every output stack matches the cell's name, and refuses the cell otherwise.
 
 The device models are the kit's ``libs.tech/combined`` files. A deck carries the ``.param`` and ``.include`` lines of the corner's ``.lib`` section of ``sky130.lib.spice`` rather than the ``.lib`` statement itself, which parses in a fraction of the time and gives the same numbers.
 
@@ -61,9 +63,9 @@ The enable and disable senses follow the kit. For einvn and ebufn the enable arc
 Disable time
 ------------
 
-The disable time runs from the enable's crossing of the input threshold, on the edge that disables the driver, to the moment the current that the cell drives into Z falls to a fifth of its value before the edge. Z is held at the output threshold throughout, through the 1 ohm hold switch from an ideal source, and the current is read through a zero-volt source in series with Z. cell_rise holds the 0 to Z entry, where the driver was pulling Z low, and cell_fall the 1 to Z entry. That is the table report_dcalc reads for each. On the kit's own einvn_1 at 0.1 ns and 0.5 fF it reports 62.787 ps for 0 to Z, which is the kit's cell_rise value there, and 22.183 ps for 1 to Z, the cell_fall value (``tests/test_sta.py``). A deck fails unless the enabled driver gives at least 1 uA of the expected sign into the held Z before the edge.
+The disable time runs from the enable's crossing of the input threshold, on the edge that disables the driver, to the last moment the current that the cell drives into Z falls to a fifth of its value before the edge. Z is held at the output threshold throughout, through the 1 ohm hold switch from an ideal source, and the current is read through a zero-volt source in series with Z. cell_rise holds the 0 to Z entry, where the driver was pulling Z low, and cell_fall the 1 to Z entry. That is the table report_dcalc reads for each. On the kit's own einvn_1 at 0.1 ns and 0.5 fF it reports 62.787 ps for 0 to Z, which is the kit's cell_rise value there, and 22.183 ps for 1 to Z, the cell_fall value (``tests/test_sta.py``). A deck fails unless the enabled driver gives at least 1 uA of the expected sign into the held Z before the edge.
 
-This is when the old driver stops fighting the next one at the bus threshold, which is what a handoff needs. Holding Z leaves the time a property of the driver alone, so the table does not depend on its load index, and the disable arc carries constant zero transitions because a driver turning off makes no edge of its own. OpenSTA warns on a disable arc without transitions.
+This is when the old driver stops fighting the next one at the bus threshold, which is what a handoff needs. The crossing taken is the last one, because in a close cell whose enable pin drives a transistor next to Z directly, the edge couples through that transistor's gate and can dip the current below a fifth for a picosecond or two while the stack still conducts. On ub_einvp_close_2's 1 to Z at 10 ps, TE's fall dips the current to 0.17 of its driven value at the start of the ramp, it recovers to 1.3 times that value when the ramp ends, and the stack stops 37 ps after the threshold crossing. The kit's cells cross once, and their tables were the same with either crossing in ``umbrellabus characterise --set kit`` on 2026-12-20. Holding Z leaves the time a property of the driver alone, so the table does not depend on its load index, and the disable arc carries constant zero transitions because a driver turning off makes no edge of its own. OpenSTA warns on a disable arc without transitions.
 
 The way of loading Z was chosen with ``umbrellabus disable-candidates sky130_fd_sc_hd__einvn_1``, which measures three candidates on the kit's einvn_1 at tt_025C_1v80 and four of the kit's input transitions. The held-current candidate holds Z at 25, 50 and 75 percent of VDD. The two pulled candidates pull Z to the opposite rail through 2, 10 and 50 kohm with 0.5, 10 and 70 fF on Z, and take either the stack current falling to a fifth or Z moving a fifth of the swing. Each cell gives the range of the time in ps over those fixtures.
 
@@ -108,7 +110,7 @@ The way of loading Z was chosen with ``umbrellabus disable-candidates sky130_fd_
 
 A resistive pull strong enough to move Z quickly fights einvn_1's weak pull-up, which cannot hold Z high enough against 2 kohm for the output to move a fifth of the swing, and a pull weak enough not to fight it adds an RC of hundreds of picoseconds. With a pull, the stack current falls only as fast as Z moves, so the current candidate inherits the same dependence. Holding Z removes the fixture from the result. The negative times at slow transitions are real, because the driver is already off when the slow enable ramp reaches its threshold, and the kit's own tables show them too.
 
-The fraction was chosen with ``umbrellabus disable-fractions``, which runs the held-current definition on every cell of the reference list at 24 input transitions spaced geometrically from 10 to 1500 ps, and reports how far each time lies from the straight line through its neighbours. A smooth curve stays within about 2 ps. At a tenth, ebufn_1's 1 to Z lies 10.4 ps off, and 20.4 ps at a twentieth, because its current falls to near a tenth, rises again as charge held between the series devices drains into Z, and only then decays, so the crossing jumps from one dip to the other between neighbouring transitions. At a fifth every cell and edge stays within 2.0 ps, the worst being ebufn_8's 0 to Z.
+The fraction was chosen with ``umbrellabus disable-fractions``, which runs the held-current definition, taking the first crossing as the definition then did, on every cell of the reference list at 24 input transitions spaced geometrically from 10 to 1500 ps, and reports how far each time lies from the straight line through its neighbours. A smooth curve stays within about 2 ps. At a tenth, ebufn_1's 1 to Z lies 10.4 ps off, and 20.4 ps at a twentieth, because its current falls to near a tenth, rises again as charge held between the series devices drains into Z, and only then decays, so the crossing jumps from one dip to the other between neighbouring transitions. At a fifth every cell and edge stays within 2.0 ps, the worst being ebufn_8's 0 to Z.
 
 Disable check
 -------------
@@ -168,7 +170,7 @@ Internal energy is VDD times the charge drawn from VPWR over the window from the
 Failures
 --------
 
-A cell fails when ngspice exits with an error, when a transient takes more than 200,000 time points, or when a measurement that the deck should print is missing. A failed cell is left out of every Liberty file and its reason is printed and written to ``build/characterise/SET_CORNER.failures.json``. No value is filled in.
+A cell fails when its netlist's stack order does not match its name, when ngspice exits with an error, when a transient takes more than 200,000 time points, or when a measurement that the deck should print is missing. A failed cell is left out of every Liberty file and its reason is printed and written to ``build/characterise/SET_CORNER.failures.json``. No value is filled in.
 
 ``umbrellabus characterise`` writes its measurements and the records of refinement and unseen points to ``build/characterise/SET_CORNER.json``, and ``umbrellabus liberty`` writes Liberty from that record once ``umbrellabus check-disable`` has judged the disable arcs. The Liberty step leaves out an arc that missed the unseen-point check or the disable check. For the kit's own cells at a corner that the kit ships, it also leaves out a cell whose median error against the shipped tables exceeds the bound of signoff's reference check, computed as that check does at the cell's own index points within the kit's index. Every part left out must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE`` for an arc and ``kitcheck:liberty:CELL/CORNER/present`` for a cell, or the step fails.
 

@@ -56,7 +56,7 @@ Kit median per cell
      - 31.07 percent
      - no
 
-Two causes stand out. The kit indexes the A to Z tables of einvn_4, einvp_2, ebufn_1 and ebufn_8 by external load, from 0.5 fF, while this library indexes by total net capacitance with Z's own off-state capacitance in it, so at light loads the two tables describe different loads. And in a probe that was not committed, the kit's own schematic netlist of ebufn_8 in ngspice at the kit's largest load and 10 ps gave delays about 37 percent below the shipped tables, where Z's own capacitance no longer matters. The signoff/pending rows of the three cells give the figures of each.
+Two causes stand out. The kit's index starts 0.5 fF above the Z capacitance that the kit lists, and for einvn_4, einvp_2 and ebufn_8 that capacitance is about half of what this project measures on the extracted cell (4.68 against 9.41 fF, 2.437 against 4.947 fF and 9.75 against 19.03 fF), so at light loads the two tables describe different external loads. And in a probe that was not committed, the kit's own schematic netlist of ebufn_8 in ngspice at the kit's largest load and 10 ps gave delays about 37 percent below the shipped tables, where Z's own capacitance no longer matters. The signoff/pending rows of the three cells give the figures of each.
 
 Refinement and unseen points
 ----------------------------

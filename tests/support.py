@@ -1,3 +1,8 @@
+import os
+import shutil
+import subprocess
+
+import numpy as np
 import pytest
 
 from umbrellabus import kit
@@ -15,3 +20,19 @@ def made_up_header(slew_derate=1.0, vdd=1.8):
     units = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW",
              "pulling_resistance_unit": "1kohm"}
     return kit.Header(thresholds, slew_derate, units, (1.0, "pf"), 1.0, vdd, 25.0, "made up")
+
+
+def simulate(folder, text, output, rows=101):
+    # one hand-written deck in its own folder, its wrdata file read back with numpy
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "hand.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert (folder / output).is_file(), log[-2000:]
+    data = np.loadtxt(folder / output, skiprows=1, ndmin=2)
+    assert data.shape[0] >= rows, f"{output} holds {data.shape[0]} rows, fewer than {rows}"
+    return data

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from umbrellabus import kit
 
-from support import near
+from support import near, simulate
 
 pytestmark = pytest.mark.spice
 
@@ -54,21 +51,6 @@ def table(group, name):
     tables = group.get_groups(name)
     assert len(tables) == 1, f"no {name} table"
     return (tables[0].get_array("index_1")[0], tables[0].get_array("index_2")[0], tables[0].get_array("values"))
-
-
-def simulate(folder, text, output):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hand.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    assert (folder / output).is_file(), log[-2000:]
-    data = np.loadtxt(folder / output, skiprows=1)
-    assert data.ndim == 2 and data.shape[0] > 100, f"{output} is too short"
-    return data
 
 
 def first_crossing(time, wave, level, rising):

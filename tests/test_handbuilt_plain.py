@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +6,7 @@ import pytest
 
 from umbrellabus import characterise, kit
 
-from support import near
+from support import near, simulate
 
 pytestmark = pytest.mark.spice
 
@@ -106,21 +103,6 @@ def deck(title, models, corner, body, control):
     return "\n".join([title, models, f".include {NETLIST}", f".temp {corner.temp:g}", f"vpower vdd 0 {corner.vdd}",
                       *body, f"xdriver a te_b 0 0 vdd vdd z {CELL}", ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
-
-
-def simulate(folder, text, output, rows=100):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hand.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    assert (folder / output).is_file(), log[-2000:]
-    data = np.loadtxt(folder / output, skiprows=1, ndmin=2)
-    assert data.shape[0] >= rows, f"{output} holds {data.shape[0]} rows, fewer than {rows}"
-    return data
 
 
 def first_crossing(time, wave, level, rising, after=0.0):

@@ -151,6 +151,7 @@ def reference_median(setup, model):
 # own close and far cells against the kit's shipped tables
 
 CLOSE_LIMIT = 25.0
+HISTOGRAM_SPAN = 100.0
 # a grid carried through seconds and back differs from the kit's in the last bit
 INDEX_TOLERANCE = 1e-9
 OWN_NAME = re.compile(rf"^ub_({'|'.join(cellsmod.FUNCTIONS)})_(close|far)_(\d+)$")
@@ -361,7 +362,7 @@ def close_text(results, command, limit=CLOSE_LIMIT, gated=True):
     for cell, (entries, skipped) in results.items():
         peak = worst(entries)
         lines.append(f"{cell:20} {kit_name(cell):26} {len(entries):7d} {sum(skipped.values()):7d} "
-                     f"{medians[cell]:16.1f} {abs(peak.error_pct):15.1f} {peak.arc + ' ' + peak.table:34} "
+                     f"{medians[cell]:16.2f} {abs(peak.error_pct):15.1f} {peak.arc + ' ' + peak.table:34} "
                      f"{limit:7g} {verdict(cell)}")
     return "\n".join(lines)
 
@@ -394,12 +395,16 @@ def arrangement_histogram(close_entries, far_entries, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure, axes = plt.subplots(1, len(JUDGED_ARCS), figsize=(10, 4), sharey=True)
+    # kit entries near zero, at slow inputs, give errors of thousands of percent, so they go in the end bins
+    bins = np.linspace(-HISTOGRAM_SPAN, HISTOGRAM_SPAN, 41)
     for axis, timing_type in zip(axes, JUDGED_ARCS):
         close, far = data["close", timing_type], data["far", timing_type]
-        bins = np.histogram_bin_edges(close + far, bins=30)
-        axis.hist(close, bins=bins, alpha=0.6, label=f"close ({len(close)})")
-        axis.hist(far, bins=bins, alpha=0.6, label=f"far ({len(far)})")
-        axis.set_title(f"{timing_type}, own minus kit")
+        beyond = sum(abs(value) > HISTOGRAM_SPAN for value in close + far)
+        for arrangement, values in (("close", close), ("far", far)):
+            axis.hist(np.clip(values, -HISTOGRAM_SPAN, HISTOGRAM_SPAN), bins=bins, alpha=0.6,
+                      label=f"{arrangement} ({len(values)})")
+        axis.set_title(f"{timing_type}, own minus kit, {beyond} beyond {HISTOGRAM_SPAN:g} percent in the end bins",
+                       fontsize=9)
         axis.set_xlabel("error (percent of the kit's value)")
     axes[0].set_ylabel("kit table entries")
     axes[1].legend()

@@ -46,7 +46,7 @@ class Entry:
 
 
 @dataclass(frozen=True)
-class Table:
+class CellTable:
     nfet: str
     pfet: str
     length: float
@@ -90,7 +90,7 @@ def _entry(data):
         stacks[stack] = {role: _positive(f"{name} {stack} {role}", widths[role]) for role in ROLES}
     buffered = not FUNCTIONS[kind].inverting
     if buffered != ("data_inverter" in data):
-        raise CellError(f"{name}: only the ebufn cells have a data_inverter")
+        raise CellError(f"{name}: every ebufn cell has a data_inverter and no other cell has one")
     return Entry(name, kind, int(drive), arrangement, data["fingers"], stacks["pull_up"], stacks["pull_down"],
                  _inverter(f"{name} enable_inverter", data["enable_inverter"]),
                  _inverter(f"{name} data_inverter", data["data_inverter"]) if buffered else None)
@@ -125,7 +125,7 @@ def read_table(path=TABLE):
         if (entry.fingers, entry.pull_up, entry.pull_down, entry.enable_inverter, entry.data_inverter) != \
                 (other.fingers, other.pull_up, other.pull_down, other.enable_inverter, other.data_inverter):
             raise CellError(f"{entry.name} and {other.name} differ in more than their arrangement")
-    return Table(data["nfet"], data["pfet"], _positive("length", data["length"]),
+    return CellTable(data["nfet"], data["pfet"], _positive("length", data["length"]),
                  Diffusion(*(_positive(f"diffusion {field}", diffusion[field]) for field in fields)), entries)
 
 
