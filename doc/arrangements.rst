@@ -87,7 +87,12 @@ The far cells, which have the kit's arrangement, lie closer to the kit than the 
 
 .. figure:: figures/arrangements_tt_025C_1v80.png
 
-   Error of every compared point against the kit, close and far, per arc class. Errors beyond 100 percent are counted in the end bins. Written by ``umbrellabus compare-kit --set plain`` in the run above and copied here.
+   Error of every compared point against the kit, close and far, per arc class, in percent for the A to Z and enable arcs and in ps for the disable arc. Errors beyond the axis are counted in the end bins. Written by ``umbrellabus compare-kit --set plain`` in the run above and copied here.
+
+Disable tables
+--------------
+
+The disable tables are compared in ps at the same points and are not gated, because the kit's disable entries follow a definition that is not the method's and cross zero at slow inputs. Every own disable time is shorter than the kit's. The median difference is 37.5 to 62.9 ps for the close cells and 23.0 to 41.3 ps for the far ones, and the largest lie at slow inputs, down to -254 ps. Since both arrangements are measured against the same shipped table, the larger difference of the close cells says that they stop driving earlier than the far ones. The disable check, not this comparison, judges the disable tables.
 
 Off-state capacitance of Z
 --------------------------

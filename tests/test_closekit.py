@@ -11,7 +11,7 @@ from umbrellabus.kitcompare import CompareError, ShippedEntry
 from support import near
 
 CASES = Path(__file__).parent / "cases" / "closekit"
-PINS = {"combinational": "A", "three_state_enable": "TE_B"}
+PINS = {"combinational": "A", "three_state_enable": "TE_B", "three_state_disable": "TE_B"}
 # the own first load sits above the kit's first, so each table skips its two points at 0.002 pF
 OWN_LOADS = [0.0035, 0.03, 0.05]
 
@@ -36,7 +36,8 @@ def kit_tables():
     found = {}
     for timing_type, pin in PINS.items():
         timing = kitcompare.kit_arc(group, pin, timing_type)
-        found[timing_type] = {name: kitcompare.kit_table(timing, name, "kit") for name in kitcompare.JUDGED_TABLES}
+        names = kitcompare.DISABLE_TABLES if timing_type == "three_state_disable" else kitcompare.JUDGED_TABLES
+        found[timing_type] = {name: kitcompare.kit_table(timing, name, "kit") for name in names}
     return found
 
 
@@ -240,15 +241,50 @@ def test_difference_text_per_table():
                                 "-12.0"]
 
 
+def every_class(cell, shares=None):
+    found = model(cell, shares)
+    judged, _ = kitcompare.shipped_errors(found, kit_group())
+    disable, _ = kitcompare.shipped_errors(found, kit_group(), arcs=("three_state_disable",))
+    return judged + disable
+
+
 def test_arrangement_histogram_is_written(tmp_path):
-    close, _ = kitcompare.shipped_errors(model("ub_einvn_close_1", [[0.0, 5.0, 5.0], [0.0, 5.0, 5.0]]), kit_group())
-    far, _ = kitcompare.shipped_errors(model("ub_einvn_far_1", [[0.0, 9.0, 9.0], [0.0, 9.0, 9.0]]), kit_group())
+    close = every_class("ub_einvn_close_1", [[0.0, 5.0, 5.0], [0.0, 5.0, 5.0]])
+    far = every_class("ub_einvn_far_1", [[0.0, 9.0, 9.0], [0.0, 9.0, 9.0]])
     path = kitcompare.arrangement_histogram(close, far, tmp_path / "arrangement.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_arrangement_histogram_needs_both_arc_classes(tmp_path):
-    close, _ = kitcompare.shipped_errors(model("ub_einvn_close_1"), kit_group())
-    far = [e for e in close if e.arc == "combinational"]
-    with pytest.raises(CompareError, match="no far entries of three_state_enable"):
+@pytest.mark.parametrize("missing", ["three_state_enable", "three_state_disable"])
+def test_arrangement_histogram_needs_every_arc_class(tmp_path, missing):
+    close = every_class("ub_einvn_close_1")
+    far = [entry for entry in close if entry.arc != missing]
+    with pytest.raises(CompareError, match=f"no far entries of {missing}"):
         kitcompare.arrangement_histogram(close, far, tmp_path / "arrangement.png")
+
+
+def test_disable_errors_in_picoseconds():
+    # the own disable tables lie 5 ps above the kit's, whose entry at 0.3 ns and 0.03 pF is zero
+    kit = kit_tables()["three_state_disable"]
+    late = {name: Table(list(table.slews), list(OWN_LOADS),
+                        [[value + 0.005 for value in row] for row in table.values]) for name, table in kit.items()}
+    found = model("ub_einvn_close_1", tables={"three_state_disable": late})
+    entries, skipped = kitcompare.shipped_errors(found, kit_group(), arcs=("three_state_disable",))
+    assert skipped == {("three_state_disable", "cell_rise"): 2, ("three_state_disable", "cell_fall"): 2}
+    assert len(entries) == 8
+    assert all(entry.error_ps == near(5.0, rel=1e-6) for entry in entries)
+    zero = [entry for entry in entries if entry.kit_ps == 0]
+    assert len(zero) == 1 and math.isinf(zero[0].error_pct)
+
+    lines = kitcompare.disable_text({"ub_einvn_close_1": (entries, skipped)}, "umbrellabus compare-kit").splitlines()
+    assert "not gated" in lines[0]
+    assert lines[2].split()[:5] == ["ub_einvn_close_1", "sky130_fd_sc_hd__einvn_1", "8", "4", "5.0"]
+
+
+def test_disable_worst_keeps_its_sign():
+    # one entry 7 ps early and one 3 ps late, in both orders
+    for errors in ((-7.0, 3.0), (3.0, -7.0)):
+        entries = [ShippedEntry("ub_einvn_far_1", "three_state_disable", "cell_fall", 0.01, 0.03, 20.0, 20.0 + error,
+                                100 * error / 20.0) for error in errors]
+        lines = kitcompare.disable_text({"ub_einvn_far_1": (entries, {})}, "umbrellabus compare-kit").splitlines()
+        assert lines[2].split()[4:] == ["5.0", "-7.0", "cell_fall"]

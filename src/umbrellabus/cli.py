@@ -189,6 +189,7 @@ def compare_kit(args):
     record, models = restore_record(build, args.set, args.corner)
     command = f"umbrellabus compare-kit --set {args.set} --corner {args.corner}"
     found = {"close": {}, "far": {}}
+    disable = {}
     groups = {}
     for name in SETS[args.set]:
         if name not in models:
@@ -196,6 +197,8 @@ def compare_kit(args):
         _, arrangement, _ = kitcompare.own_name(name)
         groups[name] = kitmod.cell_group(setup.kit, args.corner, kitcompare.kit_name(name))
         found[arrangement][name] = kitcompare.shipped_errors(models[name], groups[name], setup.header.time_scale)
+        disable[name] = kitcompare.shipped_errors(models[name], groups[name], setup.header.time_scale,
+                                                  ("three_state_disable",))
     differences = []
     for name in found["close"]:
         partner = name.replace("_close_", "_far_")
@@ -206,13 +209,14 @@ def compare_kit(args):
         kitcompare.close_text(found["close"], command),
         kitcompare.close_text(found["far"], command, gated=False),
         kitcompare.difference_text(differences, command),
+        kitcompare.disable_text(disable, command),
     ])
     folder = build / "kitcompare"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{args.set}_{args.corner}.txt").write_text(text + "\n")
-    plot = kitcompare.arrangement_histogram([entry for entries, _ in found["close"].values() for entry in entries],
-                                            [entry for entries, _ in found["far"].values() for entry in entries],
-                                            folder / f"{args.set}_{args.corner}.png")
+    plotted = {arrangement: [entry for name, (entries, _) in found[arrangement].items()
+                             for entry in entries + disable[name][0]] for arrangement in found}
+    plot = kitcompare.arrangement_histogram(plotted["close"], plotted["far"], folder / f"{args.set}_{args.corner}.png")
     print(text)
     print(f"histogram in {plot}")
     medians = {cell: kitcompare.close_median(entries) for cell, (entries, _) in found["close"].items()}

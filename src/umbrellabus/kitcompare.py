@@ -152,6 +152,7 @@ def reference_median(setup, model):
 
 CLOSE_LIMIT = 25.0
 HISTOGRAM_SPAN = 100.0
+DISABLE_TABLES = ("cell_rise", "cell_fall")
 # a grid carried through seconds and back differs from the kit's in the last bit
 INDEX_TOLERANCE = 1e-9
 OWN_NAME = re.compile(rf"^ub_({'|'.join(cellsmod.FUNCTIONS)})_(close|far)_(\d+)$")
@@ -167,6 +168,10 @@ class ShippedEntry:
     kit_ps: float
     own_ps: float
     error_pct: float
+
+    @property
+    def error_ps(self):
+        return self.own_ps - self.kit_ps
 
 
 @dataclass(frozen=True)
@@ -247,18 +252,20 @@ def interpolate(table, slew, load):
     return tables.bilinear(table.slews, table.loads, table.values, slew, load)
 
 
-def shipped_errors(model, kit_group, time_scale=1e-9):
+def shipped_errors(model, kit_group, time_scale=1e-9, arcs=JUDGED_ARCS):
     entries = []
     skipped = {}
     picoseconds = time_scale * 1e12
-    for timing_type in JUDGED_ARCS:
+    for timing_type in arcs:
         arc = model_arc(model, timing_type)
         timing = kit_arc(kit_group, arc.related_pin, timing_type)
-        for name in JUDGED_TABLES:
+        for name in DISABLE_TABLES if timing_type == "three_state_disable" else JUDGED_TABLES:
             label = f"{model.cell} {timing_type}"
             kit = kit_table(timing, name, label)
             own = own_table(model, arc, name)
-            if any(value == 0 for row in kit.values for value in row):
+            # the kit's disable tables cross zero at slow inputs, so they are judged in picoseconds only
+            judged = timing_type != "three_state_disable"
+            if judged and any(value == 0 for row in kit.values for value in row):
                 raise CompareError(f"{label} {name} in the kit has a zero entry")
 
             # kit points below the own first load (off-state capacitance plus margin) are counted, not compared
@@ -271,8 +278,9 @@ def shipped_errors(model, kit_group, time_scale=1e-9):
                         continue
                     reference = kit.values[i][j]
                     value = interpolate(own, slew, load)
+                    share = 100 * (value - reference) / abs(reference) if reference else float("inf")
                     entries.append(ShippedEntry(model.cell, timing_type, name, slew, load, reference * picoseconds,
-                                                value * picoseconds, 100 * (value - reference) / abs(reference)))
+                                                value * picoseconds, share))
                     compared += 1
             if not compared:
                 raise CompareError(f"{label} {name} has no kit index point inside the own index")
@@ -378,6 +386,25 @@ def difference_text(differences, command):
     return "\n".join(lines)
 
 
+def disable_text(results, command):
+    if not results:
+        raise CompareError("no cells to report")
+    lines = [f"disable tables against the kit's, in ps, not gated, as the kit's definition is not the method's "
+             f"({command})",
+             f"{'cell':20} {'kit cell':26} {'entries':>7} {'skipped':>7} {'median |error| ps':>17} "
+             f"{'worst error ps':>14} worst table"]
+    for cell, (entries, skipped) in results.items():
+        if not entries:
+            raise CompareError(f"{cell} has no disable entry to report")
+        peak = max(entries, key=lambda entry: abs(entry.error_ps))
+        lines.append(f"{cell:20} {kit_name(cell):26} {len(entries):7d} {sum(skipped.values()):7d} "
+                     f"{median(abs(entry.error_ps) for entry in entries):17.1f} {peak.error_ps:+14.1f} {peak.table}")
+    return "\n".join(lines)
+
+
+HISTOGRAM_CLASSES = (("combinational", "percent"), ("three_state_enable", "percent"), ("three_state_disable", "ps"))
+
+
 def arrangement_histogram(close_entries, far_entries, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -386,28 +413,30 @@ def arrangement_histogram(close_entries, far_entries, path):
     # errors per arc class and arrangement, each of which must be present
     data = {}
     for arrangement, entries in (("close", close_entries), ("far", far_entries)):
-        for timing_type in JUDGED_ARCS:
-            found = [entry.error_pct for entry in entries if entry.arc == timing_type]
+        for timing_type, unit in HISTOGRAM_CLASSES:
+            found = [entry.error_pct if unit == "percent" else entry.error_ps for entry in entries
+                     if entry.arc == timing_type]
             if not found:
                 raise CompareError(f"no {arrangement} entries of {timing_type} arcs to plot")
             data[arrangement, timing_type] = found
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure, axes = plt.subplots(1, len(JUDGED_ARCS), figsize=(10, 4), sharey=True)
+    figure, axes = plt.subplots(1, len(HISTOGRAM_CLASSES), figsize=(15, 4))
     # kit entries near zero, at slow inputs, give errors of thousands of percent, so they go in the end bins
     bins = np.linspace(-HISTOGRAM_SPAN, HISTOGRAM_SPAN, 41)
-    for axis, timing_type in zip(axes, JUDGED_ARCS):
+    for axis, (timing_type, unit) in zip(axes, HISTOGRAM_CLASSES):
         close, far = data["close", timing_type], data["far", timing_type]
         beyond = sum(abs(value) > HISTOGRAM_SPAN for value in close + far)
         for arrangement, values in (("close", close), ("far", far)):
             axis.hist(np.clip(values, -HISTOGRAM_SPAN, HISTOGRAM_SPAN), bins=bins, alpha=0.6,
                       label=f"{arrangement} ({len(values)})")
-        axis.set_title(f"{timing_type}, own minus kit, {beyond} beyond {HISTOGRAM_SPAN:g} percent in the end bins",
+        axis.set_title(f"{timing_type}, own minus kit, {beyond} beyond {HISTOGRAM_SPAN:g} {unit} in the end bins",
                        fontsize=9)
-        axis.set_xlabel("error (percent of the kit's value)")
+        axis.set_xlabel("error (percent of the kit's value)" if unit == "percent" else "error (ps)")
     axes[0].set_ylabel("kit table entries")
-    axes[1].legend()
+    for axis in axes:
+        axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)

@@ -60,6 +60,23 @@ library (closekit) {
                         "0.0380000000, 0.0950000000, 0.1450000000");
                 }
             }
+            timing () {
+                related_pin : "TE_B";
+                timing_type : "three_state_disable";
+                timing_sense : "positive_unate";
+                cell_rise ("del_1_2_3") {
+                    index_1 ("0.0100000000, 0.3000000000");
+                    index_2 ("0.0020000000, 0.0300000000, 0.0500000000");
+                    values ("0.0300000000, 0.0310000000, 0.0320000000", \
+                        "-0.0080000000, 0.0000000000, -0.0120000000");
+                }
+                cell_fall ("del_1_2_3") {
+                    index_1 ("0.0100000000, 0.3000000000");
+                    index_2 ("0.0020000000, 0.0300000000, 0.0500000000");
+                    values ("0.0150000000, 0.0160000000, 0.0170000000", \
+                        "-0.0500000000, -0.0520000000, -0.0540000000");
+                }
+            }
         }
     }
 }
