@@ -22,6 +22,8 @@ COMBINATIONAL_POINT = (2, 2)
 ENABLE_POINT = (7, 7)
 CAPACITANCE_RAMP = 5e-9
 CAPACITANCE_SETTLE = 5e-9
+ENERGY_SETTLE = 0.3e-9
+ENERGY_SETTLE_PER_FARAD = 150e-12 / 1e-15
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +76,12 @@ def point(entry, name, header, slew_index, load_index):
             table.values[slew_index][load_index] * header.time_scale)
 
 
+def energy_point(entry, name, header, slew_index, load_index):
+    table = entry.energy[name]
+    return (table.slews[slew_index] * header.time_scale, table.loads[load_index] * header.capacitance_scale,
+            table.values[slew_index][load_index] * header.energy_scale)
+
+
 def counted(model, header, output_edge):
     # OpenSTA counts the upper bound of the edge's range under max analysis
     return max(model.capacitance["Z"][f"{output_edge}_capacitance_range"]) * header.capacitance_scale
@@ -97,6 +105,12 @@ def ramp_time(header, slew, rising):
     lower = header.fraction(f"slew_lower_threshold_pct_{edge}")
     upper = header.fraction(f"slew_upper_threshold_pct_{edge}")
     return slew * header.slew_derate / (upper - lower)
+
+
+def energy_window(ramp, load):
+    # VPWR still draws tens of nanoamperes long after Z settles, so the window is the characteriser's own, from the
+    # start of the input edge to the start of the next at drive 1
+    return 3 * ramp + ENERGY_SETTLE + ENERGY_SETTLE_PER_FARAD * load
 
 
 def deck(title, models, corner, body, control):
@@ -172,6 +186,49 @@ def test_a_to_z_delay_and_slew(models, corner, header, netlist, model, a_rises, 
     # the other edge's entries must lie well outside the bound, or the comparison could not show a swap
     assert abs(table_delay - other_delay) > 3 * LIMIT * table_delay
     assert abs(table_slew - other_slew) > 3 * LIMIT * table_slew
+
+
+@pytest.mark.parametrize("a_rises", [True, False], ids=["a_rises", "a_falls"])
+def test_a_to_z_internal_energy(models, corner, header, netlist, model, a_rises, tmp_path):
+    vdd = corner.vdd
+    z_rises = not a_rises
+    edge, other = ("rise", "fall") if z_rises else ("fall", "rise")
+    combinational = arc(model, "A", "combinational")
+    slew, load, table_energy = energy_point(combinational, f"{edge}_power", header, *COMBINATIONAL_POINT)
+    other_energy = energy_point(combinational, f"{other}_power", header, *COMBINATIONAL_POINT)[2]
+    external = load - counted(model, header, edge)
+    assert external > 0, f"the load index {load * 1e15:.4g} fF lies below Z's own capacitance"
+
+    start = 100e-12
+    ramp = ramp_time(header, slew, a_rises)
+    stop = start + energy_window(ramp, load)
+    a_from, a_to = (0.0, vdd) if a_rises else (vdd, 0.0)
+    text = deck(f"hand-built {CELL} VPWR charge, A {'rises' if a_rises else 'falls'} with TE_B low", models, corner, [
+        f"va a 0 pwl(0 {a_from} {start:.6e} {a_from} {start + ramp:.6e} {a_to})",
+        "vte te_b 0 0",
+        f"cexternal z 0 {external:.6e}",
+    ], [
+        # the default gmin of 1e-12 S lowers this energy by up to about 1 percent
+        "option gmin=1e-15",
+        f"tran 0.2p {stop:.6e} 0 0.5p",
+        "wrdata energy.txt v(z) i(vpower)",
+    ])
+    data = simulate(tmp_path / "energy", text, "energy.txt")
+    time, z, current = data[:, 0], data[:, 1], data[:, 2]
+    z_from, z_to = (0.0, vdd) if z_rises else (vdd, 0.0)
+    assert abs(np.interp(start, time, z) - z_from) < 0.1 * vdd, "Z does not rest at its rail"
+    assert abs(z[-1] - z_to) < 0.01 * vdd, "Z has not settled at its new rail by the end of the window"
+
+    # the supply's branch current is negative while it feeds the cell
+    window = time >= start
+    charge = -np.trapezoid(current[window], time[window])
+    if z_rises:
+        charge -= external * vdd
+    energy = charge * vdd
+
+    report(f"A to Z {edge}_power at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF", energy, table_energy, "fJ", 1e15)
+    assert energy == near(table_energy, rel=LIMIT)
+    assert abs(table_energy - other_energy) > 3 * LIMIT * table_energy
 
 
 # enable
