@@ -3,7 +3,7 @@ Close and far cells against the kit
 
 The close and far versions of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8 are characterised from their schematics at tt_025C_1v80 by the method and checks of the kit's cells, and their delay and slew tables are compared with the kit's shipped tables of the same function and drive. The close cells must lie within a median error of 25 percent of the kit. The far cells and the difference between the arrangements are reported and not gated.
 
-The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the sample ``plain-ci``, which holds the five close cells and the far einvn_1 and einvp_2.
+The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the sample ``plain-ci``, which holds the five close cells and the far einvn_1.
 
 Comparison
 ----------
@@ -26,61 +26,61 @@ Medians against the kit
      - einvn_1
      - 392
      - 0
-     - 14.2 percent
+     - 14.20 percent
      - pass
    * - ub_einvn_close_4
      - einvn_4
      - 392
      - 0
-     - 13.3 percent
+     - 13.35 percent
      - pass
    * - ub_einvp_close_2
      - einvp_2
      - 392
      - 0
-     - 13.6 percent
+     - 13.56 percent
      - pass
    * - ub_ebufn_close_1
      - ebufn_1
      - 392
      - 0
-     - 10.7 percent
+     - 10.69 percent
      - pass
    * - ub_ebufn_close_8
      - ebufn_8
      - 392
      - 0
-     - 21.1 percent
+     - 21.14 percent
      - pass
    * - ub_einvn_far_1
      - einvn_1
      - 336
      - 56
-     - 6.2 percent
+     - 6.15 percent
      - not gated
    * - ub_einvn_far_4
      - einvn_4
      - 280
      - 112
-     - 15.9 percent
+     - 15.90 percent
      - not gated
    * - ub_einvp_far_2
      - einvp_2
      - 280
      - 112
-     - 12.7 percent
+     - 12.67 percent
      - not gated
    * - ub_ebufn_far_1
      - ebufn_1
      - 392
      - 0
-     - 7.7 percent
+     - 7.70 percent
      - not gated
    * - ub_ebufn_far_8
      - ebufn_8
      - 224
      - 168
-     - 31.4 percent
+     - 31.44 percent
      - not gated
 
 The far cells, which have the kit's arrangement, lie closer to the kit than the close cells at einvn_1, einvp_2 and ebufn_1. At einvn_4 and ebufn_8 they lie further from it. There the kit lists a Z capacitance well below the far cell's, so the two indexes describe different external loads at light load, and the shipped ebufn_8 tables also lie above the installed device models (Results of the kit sample, Kit median per cell). The close cells' medians hold the arrangement difference below as well as the difference from the kit. The largest single errors, thousands of percent, fall on kit entries near zero at slow inputs, where the delay changes sign.

@@ -157,3 +157,16 @@ def test_run_all_missing_ngspice(tmp_path):
 def test_render_missing_template():
     with pytest.raises(FileNotFoundError):
         spice.render("absent.sp")
+
+
+def test_cores_follow_the_affinity(monkeypatch):
+    # two cores of a larger machine, as taskset or a cpuset leaves them
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {2, 5})
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    assert spice.cores() == 2
+
+
+def test_cores_without_affinity(monkeypatch):
+    monkeypatch.delattr(spice.os, "sched_getaffinity")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 3)
+    assert spice.cores() == 3

@@ -1,7 +1,6 @@
 import itertools
 import json
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
@@ -598,7 +597,7 @@ def characterise(setup, cells, run_root, limits, jobs=None):
         except (SpiceError, CharacteriseError, refine.RefineError, KeyError) as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or spice.cores()) as pool:
         for task, outcome in zip(tasks, pool.map(work, tasks)):
             outcomes[(task[0].name, task[1])] = outcome
 

@@ -22,9 +22,8 @@ KIT_SAMPLE = ("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvn_4", "sky130_fd
 PLAIN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
                      for kind, drive in (("einvn", 1), ("einvn", 4), ("einvp", 2), ("ebufn", 1), ("ebufn", 8))
                      for arrangement in ("close", "far"))
-# CI takes the close cells, whose kit comparison is gated, and two far cells for the arrangement difference
-PLAIN_CI_SAMPLE = tuple(name for name in PLAIN_SAMPLE
-                        if "_close_" in name or name in ("ub_einvn_far_1", "ub_einvp_far_2"))
+# CI takes the close cells, whose kit comparison is gated, and the cheapest far cell for the arrangement difference
+PLAIN_CI_SAMPLE = tuple(name for name in PLAIN_SAMPLE if "_close_" in name or name == "ub_einvn_far_1")
 SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE}
 
 # the kit's cells are simulated from their extracted layouts, the own cells from their schematics

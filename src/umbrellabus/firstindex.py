@@ -1,4 +1,3 @@
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -7,6 +6,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import direct
 from . import liberty
+from . import spice
 from . import sta
 from . import tables
 
@@ -178,7 +178,7 @@ def run(setup, cells, models, root, percent, floor, jobs=None):
         except (FirstIndexError, sta.StaError, direct.DirectError) as error:
             return Row(case.cell, case.pin, case.edge, case, error=str(error))
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or spice.cores()) as pool:
         return list(pool.map(work, slots))
 
 

@@ -109,9 +109,17 @@ def _run_one(job):
         return error
 
 
+def cores():
+    # the cores this process may run on, which a cpuset or taskset can make fewer than the machine's
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_all(decks, root, jobs=None, ngspice="ngspice"):
     root = Path(root)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     work = [(deck, root / deck.name, ngspice) for deck in decks]
     if jobs == 1 or len(work) == 1:
         return [_run_one(job) for job in work]
