@@ -1,10 +1,11 @@
+import argparse
 import math
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from umbrellabus import kitcompare
+from umbrellabus import characterise, checks, cli, kit, kitcompare
 from umbrellabus.characterise import Arc, CellModel, Table
 from umbrellabus.kitcompare import CompareError, ShippedEntry
 
@@ -288,3 +289,42 @@ def test_disable_worst_keeps_its_sign():
                                 100 * error / 20.0) for error in errors]
         lines = kitcompare.disable_text({"ub_einvn_far_1": (entries, {})}, "umbrellabus compare-kit").splitlines()
         assert lines[2].split()[4:] == ["5.0", "-7.0", "cell_fall"]
+
+
+# the command on a record made from the kit's own einvn_1 tables
+
+def scaled_model(cell, factor):
+    group = kit.cell_group(kit.open_kit(), "tt_025C_1v80", "sky130_fd_sc_hd__einvn_1")
+    arcs = []
+    for timing_type in ("combinational", "three_state_enable", "three_state_disable"):
+        pin = "A" if timing_type == "combinational" else "TE_B"
+        timing = kitcompare.kit_arc(group, pin, timing_type)
+        names = kitcompare.DISABLE_TABLES if timing_type == "three_state_disable" else kitcompare.JUDGED_TABLES
+        tables = {}
+        for name in names:
+            table = kitcompare.kit_table(timing, name, "kit")
+            tables[name] = Table(table.slews, table.loads, [[value * factor for value in row] for row in table.values])
+        arcs.append(Arc(pin, timing_type, "negative_unate", tables))
+    return CellModel(cell, "tt_025C_1v80", 0.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, arcs)
+
+
+@pytest.mark.parametrize("factor, code", [(1.2495, 0), (1.2505, 1), (0.7495, 1), (0.7505, 0)])
+def test_compare_command_gates_the_close_median(monkeypatch, tmp_path, capsys, factor, code):
+    monkeypatch.setitem(cli.SETS, "pair", ("ub_einvn_close_1", "ub_einvn_far_1"))
+    models = {"ub_einvn_close_1": scaled_model("ub_einvn_close_1", factor),
+              "ub_einvn_far_1": scaled_model("ub_einvn_far_1", 1.0)}
+    characterise.save(models, tmp_path / "characterise" / "pair_tt_025C_1v80.json")
+    args = argparse.Namespace(build=str(tmp_path), corner="tt_025C_1v80", kit="sky130A", set="pair")
+    assert cli.compare_kit(args) == code
+    output = capsys.readouterr().out
+    assert ("over the 25 percent limit" in output) == bool(code)
+    assert (tmp_path / "kitcompare" / "pair_tt_025C_1v80.png").is_file()
+
+
+def test_compare_command_needs_every_cell(monkeypatch, tmp_path):
+    monkeypatch.setitem(cli.SETS, "pair", ("ub_einvn_close_1", "ub_einvn_far_1"))
+    characterise.save({"ub_einvn_close_1": scaled_model("ub_einvn_close_1", 1.0)},
+                      tmp_path / "characterise" / "pair_tt_025C_1v80.json")
+    args = argparse.Namespace(build=str(tmp_path), corner="tt_025C_1v80", kit="sky130A", set="pair")
+    with pytest.raises(checks.ChecksError, match="no model of ub_einvn_far_1"):
+        cli.compare_kit(args)
