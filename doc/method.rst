@@ -182,7 +182,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 59a2f8d on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1376 s of the 60 minutes allowed on two cores.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit e273a87 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 2734 s of the 60 minutes allowed on two cores, and 5204 of the 7200 core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -192,43 +192,60 @@ CI budget
      - core-seconds
    * - packages
      - 4
-     - 4
-   * - install
-     - 57
-     - 55
-   * - extract
      - 3
+   * - install
+     - 51
+     - 49
+   * - extract
      - 4
+     - 5
    * - characterise
-     - 678
-     - 1294
+     - 632
+     - 1243
    * - leakage
      - 2
      - 3
    * - first-index
-     - 5
-     - 8
+     - 4
+     - 6
    * - check-disable
-     - 311
-     - 602
+     - 249
+     - 483
    * - liberty
-     - 2
-     - 2
-   * - compare
-     - 4
-     - 4
-   * - signoff, with the two faults
-     - 223
-     - 394
-   * - standin
-     - 19
-     - 35
-   * - pending
      - 1
+     - 1
+   * - compare
+     - 3
+     - 3
+   * - signoff, with the three faults
+     - 176
+     - 309
+   * - standin
+     - 12
+     - 22
+   * - stack-order
+     - 1
+     - 1
+   * - characterise plain-ci
+     - 1103
+     - 2196
+   * - leakage plain-ci
+     - 2
+     - 3
+   * - check-disable plain-ci
+     - 415
+     - 803
+   * - liberty plain-ci
+     - 1
+     - 1
+   * - compare-kit
+     - 4
+     - 4
+   * - pending
+     - 0
      - 1
    * - test
-     - 59
-     - 65
+     - 62
+     - 68
 
-The sample is chosen by count. Characterisation of the five reference cells with refinement and unseen points costs about 22 core-minutes, and the disable check about 10. The faults take 215 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The parts of the architecture's CI sample that are not built yet, the own cells, straps and study, must fit in what is left of the 7200 core-seconds.
-
+The samples are chosen by count. The kit's five reference cells cost about 21 core-minutes to characterise and 8 to check. The own sample ``plain-ci`` holds the five close cells, whose comparison with the kit is gated, and the far einvn_1, and costs about 37 core-minutes to characterise and 13 to check. Counted by its simulated points at 0.71 s each, ub_ebufn_close_8 takes about a third of that. Its enable arc, whose refinement runs to the largest grid chasing the step that the enable edge's feedthrough makes at light load, was the last to finish in a run of the same stage on eight cores. The faults take 168 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core. The parts of the architecture's CI sample that are not built yet, the drawn cells, straps and study, must fit in the remaining 2000 core-seconds.

@@ -1,7 +1,7 @@
 Results of the kit sample
 =========================
 
-The figures below come from the stages of ``make kit`` run on 2026-12-20 on this machine, each named with its command, and ``.ci/run`` on a fresh clone of commit 59a2f8d gave the same figures. The cells are the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, at tt_025C_1v80, characterised from the netlists that ``signoff extract signoff/kitcheck.toml`` wrote with ``parasitics = "c"``.
+The figures below come from the stages of ``make kit`` run on 2026-12-20 on this machine, each named with its command, and ``.ci/run`` on a fresh clone of commit e273a87 gave the same figures. The cells are the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, at tt_025C_1v80, characterised from the netlists that ``signoff extract signoff/kitcheck.toml`` wrote with ``parasitics = "c"``.
 
 Sign-off
 --------
