@@ -190,3 +190,28 @@ These cases were found in building the close and far cells and characterising th
      - The kit's transistor models default the junction areas and perimeters to zero, so a schematic without them has no diffusion capacitance. In a probe that was not committed, the static deck gave ub_einvn_far_1 a Z capacitance of 1.625 fF with A low without junctions and 2.231 fF with them, so parked drivers would have been 27 percent light.
      - The schematic writer gives every device its junction area and perimeter from the kit's design rules for contacted and uncontacted diffusion, with a region shared by two devices split between them.
      - ``tests/test_netlist.py``, which checks the junctions of a drive 1 and a drive 2 cell by hand and that every Z contact of drive 4 and 8 is counted once.
+
+Fourth review
+-------------
+
+These cases were found in moving grid refinement out of CI onto committed grids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R4-1
+     - high
+     - A grid refined on one netlist, deck set or model set and read later for another. The first load would no longer lie 0.5 fF above the counted capacitance of Z, and a table could be written on an index that no refinement ever judged, with nothing to show it.
+     - The grid file records with each cell the sha256 digests of its netlist, the characteriser's deck templates and the corner's model lines, and Z's counted capacitance per output edge. A run on the committed grid fails the cell by name as stale when a digest differs, before any run, or when a capacitance moves by more than one part in a million after the static deck. A missing, garbled or incomplete file stops the run, and only a release run writes a new one.
+     - ``tests/test_grids.py`` (a file missing, garbled, lacking an arc or a cell, a capacitance just inside and just past the agreement on each edge in both directions, each digest), ``tests/test_committed_grid.py`` (a changed netlist refused before any run, a moved capacitance refused after the static deck, a missing file naming its repair), and every CI run.
+   * - R4-2
+     - high
+     - A CI subset of interior one-third points alone never looks at the first load interval, where the close cells' enable step lies (CF-1) and where the first index meets the pin capacitance, nor at the points where the release run missed. A CI run could then pass and write an arc that the release run left out.
+     - The subset holds every one-third point of the first and the last interval of each axis, four interior ones, and every point at which the release run missed. An arc that the release run left out stays out whatever the subset finds, and an arc that it wrote and whose subset misses fails the run.
+     - ``tests/test_grids.py`` (the subset picker on unequal axes in both orders), ``tests/test_committed_grid.py`` and ``tests/test_disable_grid.py`` (a release miss kept out while its subset passes, and a written arc that misses its subset failing the command).

@@ -33,9 +33,18 @@ The first load is the larger of the two counted capacitances plus 0.5 fF. The ki
 Grid refinement and unseen points
 ---------------------------------
 
-Each arc is refined on its own index. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. In a run of ``umbrellabus characterise --set kit`` on 2026-12-19 with the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
+Each arc is refined on its own index in a release run, as the next section describes. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. In a run of ``umbrellabus characterise --set kit`` on 2026-12-19 with the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The runs at mid points become the new rows and columns, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
 
 The unseen-point check then simulates every point that lies one third of the way into an interval in both axes, the last intervals included, which no round of refinement used. Every delay and slew table of the arc must lie within 5 percent or 2 ps of the run at each of these points. The A to Z and enable arcs are checked this way with the characteriser's own decks. The disable arc's one-third points are run by the disable check below, whose decks and measurement are its own. An arc that misses is left out of the written Liberty and must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE``, with its measured error, or the Liberty step fails.
+
+Committed grids
+---------------
+
+Refinement runs only in a release run, ``make kit`` or ``make plain``, which calls ``umbrellabus characterise --release`` and ``umbrellabus check-disable --release``. The release characterisation writes the refined index of every cell and arc to ``cells/grids/SET_CORNER.toml``, one file per set and corner, whose first line names its generators. With each cell it records what its indexes were made from, which is Z's counted capacitance per output edge, the source of the first load, and sha256 digests of the cell's netlist, of the characteriser's deck templates and of the corner's model lines with the kit's install folder taken out. With each arc it records the verdict of the release run's check and every point at which that check missed, from the unseen-point check for the A to Z and enable arcs and from the release disable check for the disable arc. The CI sample ``plain-ci`` reads the file of ``plain``.
+
+Every other run, CI's included, characterises on the committed grid with no refinement round and writes its models afresh. A cell fails by name as stale when one of its digests differs from the file, which is found before any run, or when Z's counted capacitance of either edge moves from the recorded value by more than one part in a million, which is found after the static deck. A missing or garbled file, or one that lacks a cell or an arc, stops the command. No default grid stands in for a stale one, and the repair is the release run.
+
+A run on the committed grid checks a fixed subset of each table's one-third points, in the unseen-point check and in the disable check alike. The subset holds every one-third point of the first and of the last interval of each axis, four interior one-third points in the inner intervals that lie a third of the way in from either end of each axis, the interval numbered (n - 1) // 3 counted from each end among its n inner intervals (fewer when an axis has fewer than four intervals), and every point at which the release run's check missed. An arc that the release run left out stays out whatever the subset finds. An arc that the release run wrote and whose subset misses fails the command like any other accuracy gate.
 
 Arcs
 ----
@@ -115,7 +124,7 @@ The fraction was chosen with ``umbrellabus disable-fractions``, which runs the h
 Disable check
 -------------
 
-``umbrellabus check-disable`` judges the written disable tables against direct runs that share nothing with the characteriser but the netlist, the device models and the header. Its decks drive the enable with a piecewise-linear ramp, hold Z with an ideal source, and write the waveforms, which it measures in numpy. It runs every grid point of both tables and one point one third of the way into every interval in both axes, the last intervals included, and compares the table's bilinear value with the run. The limit is 5 percent or 2 ps, whichever is larger. A cell whose disable arc misses must stand on signoff/pending by the arc's key, and the Liberty step then leaves the arc out.
+``umbrellabus check-disable`` judges the written disable tables against direct runs that share nothing with the characteriser but the netlist, the device models and the header. Its decks drive the enable with a piecewise-linear ramp, hold Z with an ideal source, and write the waveforms, which it measures in numpy. In a release run it runs every grid point of both tables and one point one third of the way into every interval in both axes, the last intervals included, and on a committed grid it runs the subset of the previous section. It compares the table's bilinear value with the run. The limit is 5 percent or 2 ps, whichever is larger. A cell whose disable arc misses must stand on signoff/pending by the arc's key, and the Liberty step then leaves the arc out.
 
 Capacitance
 -----------
@@ -170,7 +179,7 @@ Internal energy is VDD times the charge drawn from VPWR over the window from the
 Failures
 --------
 
-A cell fails when its netlist's stack order does not match its name, when ngspice exits with an error, when a transient takes more than 200,000 time points, or when a measurement that the deck should print is missing. A failed cell is left out of every Liberty file and its reason is printed and written to ``build/characterise/SET_CORNER.failures.json``. No value is filled in.
+A cell fails when its netlist's stack order does not match its name, when its committed grid is stale, when ngspice exits with an error, when a transient takes more than 200,000 time points, or when a measurement that the deck should print is missing. A failed cell is left out of every Liberty file and its reason is printed and written to ``build/characterise/SET_CORNER.failures.json``. No value is filled in.
 
 ``umbrellabus characterise`` writes its measurements and the records of refinement and unseen points to ``build/characterise/SET_CORNER.json``, and ``umbrellabus liberty`` writes Liberty from that record once ``umbrellabus check-disable`` has judged the disable arcs. The Liberty step leaves out an arc that missed the unseen-point check or the disable check. For the kit's own cells at a corner that the kit ships, it also leaves out a cell whose median error against the shipped tables exceeds the bound of signoff's reference check, computed as that check does at the cell's own index points within the kit's index. Every part left out must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE`` for an arc and ``kitcheck:liberty:CELL/CORNER/present`` for a cell, or the step fails.
 

@@ -495,9 +495,11 @@ def test_unset_static_measurement_fails_cell(kit_setup, monkeypatch, tmp_path):
 def test_unset_measurement_writes_nothing(monkeypatch, tmp_path):
     netlists(tmp_path / "extracted", [EINVN])
     fake(monkeypatch, f"{EINVN}.combinational.0")
-    code = cli.main(["characterise", "--cells", EINVN, "--build", str(tmp_path), "--jobs", "1"])
+    code = cli.main(["characterise", "--cells", EINVN, "--build", str(tmp_path), "--jobs", "1", "--release",
+                     "--grids", str(tmp_path / "grids")])
     assert code == 1
     assert not list((tmp_path / "lib").rglob("*.lib"))
+    assert "cells" not in (tmp_path / "grids" / "kit_tt_025C_1v80.toml").read_text()
     assert json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.json").read_text()) == {}
     failures = json.loads((tmp_path / "characterise" / "kit_tt_025C_1v80.failures.json").read_text())
     assert list(failures) == [EINVN]

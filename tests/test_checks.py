@@ -131,6 +131,18 @@ def test_unseen_miss_leaves_out_that_arc():
     assert [arc.timing_type for arc in kept[EINVN].arcs] == ["three_state_enable", "three_state_disable"]
 
 
+def test_release_misses_keep_arcs_out_when_nothing_misses_here():
+    # a run on the committed grid clears its verdict when the release run missed, whatever its own points gave
+    release_missed = unseen()
+    release_missed["unseen"].update(passed=False, release_passed=False, subset=True)
+    report = disable_report()
+    report[EINVN].update(passed=False, release_passed=False, subset=True)
+    kept, left_out = checks.judged_models({EINVN: model(enable=release_missed)}, report)
+    assert [key for key, _ in left_out] == [f"arc:{EINVN}/{CORNER}/TE_B-Z/three_state_enable", DISABLE_KEY]
+    assert all("the release run's" in reason for _, reason in left_out)
+    assert [arc.timing_type for arc in kept[EINVN].arcs] == ["combinational"]
+
+
 def test_cell_whose_arcs_all_miss_is_dropped():
     models = {EINVN: model(combinational=failing_unseen(), enable=failing_unseen()), EINVP: model(EINVP)}
     kept, left_out = checks.judged_models(models, disable_report(grid=(-6.0, 100.0), cells=(EINVN, EINVP)))
@@ -283,3 +295,16 @@ def test_liberty_needs_a_row_for_each_cell_left_out(build, tmp_path, capsys, mon
     dropped = EINVN if first > second else EINVP
     assert f"kitcheck:liberty:{dropped}/{CORNER}/present: left out of the library and not listed" in out
     assert out.count("left out of the library and not listed") == 1
+
+
+def test_cost_text_sums_every_arc_and_its_checked_points():
+    timed = unseen()
+    timed["seconds"] = 3.0
+    untimed = unseen()
+    untimed["points"] = 10
+    untimed["seconds"] = 1.0
+    chosen = model(combinational=timed, enable=untimed)
+    chosen.arcs[2].checks["seconds"] = 2.0
+    line = checks.cost_text([chosen]).splitlines()[-1].split()
+    # 6 and 10 grid points with 2 unseen points each, and 6 disable points
+    assert line == [EINVN, "26", "6.0", "0.231"]

@@ -9,6 +9,7 @@ import pytest
 from umbrellabus import cells as cellsmod
 from umbrellabus import characterise as ch
 from umbrellabus import disablecheck
+from umbrellabus import grids
 from umbrellabus import kit as kitmod
 from umbrellabus import spice
 from umbrellabus import tables
@@ -119,6 +120,26 @@ def test_points_edges_use_their_own_table():
     assert len(falls) == 5
     third = next(point for point in falls if point.place == "third")
     assert (third.slew, third.load) == near((0.08e-9, 0.016e-12), rel=1e-12)
+
+
+def test_points_subset_labels_grid_and_thirds():
+    third = (0.1e-9 + 1.4e-9 / 3, 0.05e-12 + 0.19e-12 / 3)
+    grid_point = (0.01e-9, 0.003e-12)
+    chosen = disablecheck.points(model(), OWN, SCALE, [third, grid_point])
+    assert [(point.from_low, point.place) for point in chosen] == [(True, "third"), (True, "grid"),
+                                                                    (False, "third"), (False, "grid")]
+    assert [(point.slew, point.load) for point in chosen] == [third, grid_point] * 2
+    assert chosen[2].external == near(third[1] - PIN_FALL * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("slews, loads, same", [
+    ([value * 1e-9 for value in SLEWS], [value * 1e-12 for value in LOADS], True),
+    ([value * 1e-9 for value in SLEWS], [value * 1e-12 for value in LOADS[:-1]], False),
+    ([value * 1e-9 for value in SLEWS[:-1]] + [1.6e-9], [value * 1e-12 for value in LOADS], False),
+    ([value * 1e-9 for value in SLEWS], [value * 1e-12 for value in LOADS[:-1]] + [0.25e-12], False),
+])
+def test_same_index_as_the_committed_grid(slews, loads, same):
+    assert disablecheck.same_index(model(), grids.ArcGrid(slews, loads), SCALE) is same
 
 
 def test_points_without_disable_arc_fail():
@@ -408,7 +429,7 @@ class FakeSpice:
         self.direct_ps = direct_ps
         self.seen = []
 
-    def __call__(self, decks, root, jobs=None):
+    def __call__(self, decks, root, jobs=None, timed=False):
         results = []
         for deck in decks:
             title = deck.text.splitlines()[0].split()
@@ -423,7 +444,7 @@ class FakeSpice:
                 rows = synthetic_table(self.direct_ps(point) * PICO, -1.0 if from_low else 1.0)
                 (folder / f"{deck.name}_{index}.txt").write_text(waveform_text(rows))
             results.append({f"steps_{index}": 1000.0 for index in range(len(externals))})
-        return results
+        return [(result, 1.0) for result in results] if timed else results
 
 
 def table_ps(point):
@@ -493,6 +514,32 @@ def test_run_limits(monkeypatch, tmp_path, past, misses):
     assert report[EINVN]["grid"]["error_ps"] == near(first.error_ps)
 
 
+def test_run_on_a_subset_simulates_only_its_points(monkeypatch, tmp_path):
+    models = {EINVN: model()}
+    fake = FakeSpice(setup(), models, table_ps)
+    monkeypatch.setattr(spice, "run_all", fake)
+    third = (0.1e-9 + 1.4e-9 / 3, 0.05e-12 + 0.19e-12 / 3)
+    outcomes = disablecheck.run(setup(), {EINVN: einvn()}, models, tmp_path, PERCENT, FLOOR, jobs=1,
+                                subsets={EINVN: [third]})
+    seen = sorted((point.from_low, point.slew, point.load) for point in fake.seen)
+    assert seen == [near((False, *third), rel=1e-12), near((True, *third), rel=1e-12)]
+    assert len(outcomes) == 2 and all(outcome.passed for outcome in outcomes)
+    report = disablecheck.summary(outcomes, PERCENT, FLOOR)
+    assert report[EINVN]["points"] == 2 and report[EINVN]["missed"] == []
+
+
+def test_summary_lists_each_missed_point_once(monkeypatch, tmp_path):
+    # both edges miss at the last third, which the release run records as one point
+    def direct_ps(point):
+        return table_ps(point) * (2.0 if point.place == "third" and point.slew > 0.5e-9 and point.load > 0.1e-12
+                                  else 1.0)
+
+    report = disablecheck.summary(run_with(monkeypatch, tmp_path, direct_ps), PERCENT, FLOOR)
+    assert report[EINVN]["misses"] == 2
+    assert report[EINVN]["missed"] == [[near(0.1e-9 + 1.4e-9 / 3, rel=1e-12), near(0.05e-12 + 0.19e-12 / 3,
+                                                                                   rel=1e-12)]]
+
+
 def test_run_floor_below_the_table(monkeypatch, tmp_path):
     # the direct run 2.01 ps above the table misses as well as below it
     def direct_ps(point):
@@ -503,8 +550,8 @@ def test_run_floor_below_the_table(monkeypatch, tmp_path):
 
 
 def test_run_failed_deck(monkeypatch, tmp_path):
-    def run_all(decks, root, jobs=None):
-        return [SpiceError(deck.name, "ngspice exited with 1") for deck in decks]
+    def run_all(decks, root, jobs=None, timed=False):
+        return [(SpiceError(deck.name, "ngspice exited with 1"), 1.0) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     with pytest.raises(DisableCheckError, match="failed: ngspice exited with 1"):
@@ -516,8 +563,8 @@ def counted(deck, steps=1000.0):
 
 
 def test_run_missing_waveform(monkeypatch, tmp_path):
-    def run_all(decks, root, jobs=None):
-        return [counted(deck) for deck in decks]
+    def run_all(decks, root, jobs=None, timed=False):
+        return [(counted(deck), 1.0) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     with pytest.raises(DisableCheckError, match="no waveform"):
@@ -525,7 +572,7 @@ def test_run_missing_waveform(monkeypatch, tmp_path):
 
 
 def test_run_current_that_never_stops(monkeypatch, tmp_path):
-    def run_all(decks, root, jobs=None):
+    def run_all(decks, root, jobs=None, timed=False):
         for deck in decks:
             folder = Path(root) / deck.name
             folder.mkdir(parents=True)
@@ -533,7 +580,7 @@ def test_run_current_that_never_stops(monkeypatch, tmp_path):
             rows[:, 2] = -100e-6 if deck.text.splitlines()[0].endswith("0") else 100e-6
             for index in range(deck.text.count("wrdata")):
                 (folder / f"{deck.name}_{index}.txt").write_text(waveform_text(rows))
-        return [counted(deck) for deck in decks]
+        return [(counted(deck), 1.0) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     with pytest.raises(DisableCheckError, match="never crosses"):
@@ -542,13 +589,13 @@ def test_run_current_that_never_stops(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("steps, fails", [(200000.0, False), (200001.0, True)])
 def test_run_step_limit(monkeypatch, tmp_path, steps, fails):
-    def run_all(decks, root, jobs=None):
+    def run_all(decks, root, jobs=None, timed=False):
         for deck in decks:
             folder = Path(root) / deck.name
             folder.mkdir(parents=True)
             for index in range(deck.text.count("wrdata")):
                 (folder / f"{deck.name}_{index}.txt").write_text("garbled\n")
-        return [counted(deck, steps) for deck in decks]
+        return [(counted(deck, steps), 1.0) for deck in decks]
 
     monkeypatch.setattr(spice, "run_all", run_all)
     # under the limit the check goes on to read the waveform, which here is garbled

@@ -1,10 +1,12 @@
 import itertools
 import json
 import math
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
+from . import grids as gridsmod
 from . import kit as kitmod
 from . import netlist as netlistmod
 from . import refine
@@ -518,36 +520,70 @@ def grid(setup, cell, own):
     return slews, loads, points
 
 
+class Simulator:
+    def __init__(self, setup, cell, kind, own, run_root):
+        self.setup, self.cell, self.kind, self.own = setup, cell, kind, own
+        self.run_root = Path(run_root)
+        self.batches = itertools.count()
+        self.seconds = 0.0
+
+    def __call__(self, pairs):
+        points = [(slew, total, externals(total, self.own)) for slew, total in pairs]
+        deck = BUILDERS[self.kind](self.setup, self.cell, points, f"{self.cell.name}.{self.kind}.{next(self.batches)}")
+        started = time.monotonic()
+        try:
+            values = spice.run(deck, self.run_root / deck.name)
+        finally:
+            self.seconds += time.monotonic() - started
+        return READERS[self.kind](self.setup, self.cell, points, values)
+
+
 def simulator(setup, cell, kind, own, run_root):
-    batches = itertools.count()
-
-    def simulate(pairs):
-        points = [(slew, total, externals(total, own)) for slew, total in pairs]
-        deck = BUILDERS[kind](setup, cell, points, f"{cell.name}.{kind}.{next(batches)}")
-        values = spice.run(deck, Path(run_root) / deck.name)
-        return READERS[kind](setup, cell, points, values)
-
-    return simulate
+    return Simulator(setup, cell, kind, own, run_root)
 
 
-def measure_arc(setup, cell, kind, own, run_root, limits):
-    slews, loads, _ = grid(setup, cell, own)
+def on_grid(slews, loads, simulate, judged):
+    runs = refine._Runs(simulate, judged)
+    runs.run([(slew, load) for slew in slews for load in loads])
+    values = {name: runs.table(name, slews, loads) for name in runs.names}
+    return refine.Refinement(list(slews), list(loads), values, refine.Record([], runs.count, "committed", None))
+
+
+def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
     simulate = simulator(setup, cell, kind, own, run_root)
     judged = JUDGED[kind]
-    result = refine.refine(slews, loads, simulate, judged, limits.percent * limits.split_share,
-                           limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
-                           most_loads=limits.most_loads)
+    if committed is None:
+        slews, loads, _ = grid(setup, cell, own)
+        result = refine.refine(slews, loads, simulate, judged, limits.percent * limits.split_share,
+                               limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
+                               most_loads=limits.most_loads)
+    else:
+        slews, loads = committed.slews, committed.loads
+        result = on_grid(slews, loads, simulate, judged)
     record = {"grid": [len(slews), len(loads)], "refined": [len(result.slews), len(result.loads)],
               "points": result.record.points, "stop": result.record.stop,
-              "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst)}
+              "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst),
+              "index": {"slews": list(result.slews), "loads": list(result.loads)}}
+
     # the disable arc's unseen points are judged by the disable check's own runs
     if kind != "disable":
-        points = refine.one_third_points(result.slews, result.loads)
+        if committed is None:
+            points = refine.one_third_points(result.slews, result.loads)
+        else:
+            points = refine.subset_points(result.slews, result.loads, committed.misses)
         check = refine.unseen_check(result.slews, result.loads, result.values, points, simulate(points), judged,
                                     limits.percent, limits.floor)
+        missed = sorted({(entry.slew, entry.load) for table in check.tables.values() for entry in table.misses})
         record["unseen"] = {"points": len(points), "passed": check.passed,
                             "tables": {name: {"worst": comparison(entry.worst), "misses": len(entry.misses)}
-                                       for name, entry in check.tables.items()}}
+                                       for name, entry in check.tables.items()},
+                            "missed": [list(point) for point in missed]}
+        if committed is not None:
+            # an arc that the release run left out stays out, whatever the subset finds
+            record["unseen"].update(subset=True, release_passed=committed.passed,
+                                    passed=check.passed and committed.passed)
+    record["own"] = dict(own)
+    record["seconds"] = simulate.seconds
     return result, record
 
 
@@ -559,7 +595,11 @@ def comparison(entry):
             "passed": entry.passed}
 
 
-def characterise(setup, cells, run_root, limits, jobs=None):
+def stale(name, what):
+    return f"the committed grid of {name} is stale: {what}"
+
+
+def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
     run_root = Path(run_root)
     models, failures, measured = {}, {}, {}
 
@@ -570,6 +610,15 @@ def characterise(setup, cells, run_root, limits, jobs=None):
         except netlistmod.StackError as error:
             failures[cell.name] = str(error)
     cells = [cell for cell in cells if cell.name not in failures]
+
+    # a committed grid serves only the netlist, decks and models it was refined on
+    if committed is not None:
+        for cell in cells:
+            moved = gridsmod.stale_digests(committed[cell.name],
+                                           gridsmod.provenance(cell.netlist, setup.models, setup.kit.root))
+            if moved:
+                failures[cell.name] = stale(cell.name, f"the digest of its {' and '.join(moved)} differs")
+        cells = [cell for cell in cells if cell.name not in failures]
 
     static = {cell.name: static_deck(setup, cell) for cell in cells}
     results = spice.run_all([entry[0] for entry in static.values()], run_root, jobs)
@@ -583,7 +632,13 @@ def characterise(setup, cells, run_root, limits, jobs=None):
         except CharacteriseError as error:
             failures[cell.name] = str(error)
             continue
-        measured[cell.name] = (capacitance, leakage, biases, off_state_capacitance(capacitance))
+        off_state = off_state_capacitance(capacitance)
+        if committed is not None:
+            moved = gridsmod.stale_capacitance(committed[cell.name], own_capacitance(off_state))
+            if moved:
+                failures[cell.name] = stale(cell.name, f"Z's counted capacitance moved, {', '.join(moved)}")
+                continue
+        measured[cell.name] = (capacitance, leakage, biases, off_state)
 
     # the strongest cells cost the most, so they start first and the last tasks are short
     ordered = sorted((cell for cell in cells if cell.name in measured), key=lambda cell: -cell.drive)
@@ -592,8 +647,9 @@ def characterise(setup, cells, run_root, limits, jobs=None):
 
     def work(task):
         cell, kind = task
+        arc_grid = None if committed is None else committed[cell.name].arcs[kind]
         try:
-            return measure_arc(setup, cell, kind, own_capacitance(measured[cell.name][3]), run_root, limits)
+            return measure_arc(setup, cell, kind, own_capacitance(measured[cell.name][3]), run_root, limits, arc_grid)
         except (SpiceError, CharacteriseError, refine.RefineError, KeyError) as error:
             return error
 

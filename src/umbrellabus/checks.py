@@ -42,6 +42,8 @@ def miss(model, arc, disable):
         entry = disable[model.cell]
         if entry["passed"]:
             return None
+        if not entry["misses"]:
+            return "the release run's disable check missed, and the arc stays out of every run on its grid"
         # a miss outranks any passing point, however large its error in picoseconds
         worst = max((entry[place] for place in ("grid", "third") if entry.get(place)),
                     key=lambda found: (not found["passed"], abs(found["error_ps"])))
@@ -54,6 +56,8 @@ def miss(model, arc, disable):
     if unseen["passed"]:
         return None
     missing = {name: entry for name, entry in unseen["tables"].items() if entry["misses"]}
+    if not missing:
+        return "the release run's unseen-point check missed, and the arc stays out of every run on its grid"
     name, entry = max(missing.items(), key=lambda item: item[1]["worst"]["fraction_of_bound"])
     worst = entry["worst"]
     return (f"the unseen-point check misses at {sum(item['misses'] for item in missing.values())} of "
@@ -95,4 +99,14 @@ def refinement_text(models, percent, floor):
                 worst, count = "by the disable check", "-"
             lines.append(f"{model.cell:28} {arc.timing_type:20} {'x'.join(map(str, record['grid'])):>7} "
                          f"{'x'.join(map(str, record['refined'])):>7} {record['points']:5d} {count:>6} {worst:>34}")
+    return "\n".join(lines)
+
+
+def cost_text(models):
+    lines = ["ngspice time per cell, the sum over its decks of one thread each",
+             f"{'cell':28} {'points':>7} {'seconds':>8} {'per point':>9}"]
+    for model in models:
+        points = sum(arc.checks["points"] + arc.checks.get("unseen", {}).get("points", 0) for arc in model.arcs)
+        seconds = sum(arc.checks.get("seconds", 0.0) for arc in model.arcs)
+        lines.append(f"{model.cell:28} {points:7d} {seconds:8.1f} {seconds / max(points, 1):9.3f}")
     return "\n".join(lines)

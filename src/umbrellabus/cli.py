@@ -10,11 +10,13 @@ from . import characterise as ch
 from . import checks
 from . import disablecheck
 from . import firstindex
+from . import grids as gridsmod
 from . import kitcompare
 from . import kit as kitmod
 from . import liberty
 from . import netlist as netlistmod
 from . import pending as pendingmod
+from . import refine
 from . import standin as standinmod
 
 KIT_SAMPLE = ("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvn_4", "sky130_fd_sc_hd__einvp_2",
@@ -52,52 +54,143 @@ def restore_record(build, set_name, corner):
     return record, ch.restore(record)
 
 
+def release_set(args):
+    if not args.release:
+        return
+    if gridsmod.owner(args.set) != args.set:
+        raise gridsmod.GridError(f"the set {args.set} samples {gridsmod.owner(args.set)}, whose release run "
+                                 f"rewrites the grids")
+
+
+def committed_grids(args, names, verdicts=True):
+    file = gridsmod.path(args.set, args.corner, args.grids)
+    return file, gridsmod.select(gridsmod.read(file, args.set, args.corner, verdicts), names, file)
+
+
+def grid_of(setup, cell, model):
+    kinds = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
+    arcs = {}
+    for arc in model.arcs:
+        record = arc.checks
+        unseen = record.get("unseen")
+        passed = None if unseen is None else unseen["passed"]
+        misses = [] if unseen is None else [tuple(point) for point in unseen["missed"]]
+        arcs[kinds[arc.timing_type]] = gridsmod.ArcGrid(record["index"]["slews"], record["index"]["loads"],
+                                                        passed, misses)
+    own = model.arcs[0].checks["own"]
+    return gridsmod.CellGrid(cell.name, gridsmod.provenance(cell.netlist, setup.models, setup.kit.root),
+                             {"rise": own["rise"], "fall": own["fall"]}, arcs)
+
+
 def characterise(args):
     build = Path(args.build)
+    release_set(args)
     setup = ch.make_setup(args.corner, args.kit)
     percent, floor = pendingmod.limits(args.limits)
     limits = ch.Limits(percent, floor * 1e-12)
     names = args.cells or list(SETS[args.set])
     cells = [load_cell(build, args.set, name) for name in names]
+    file, committed = (None, None) if args.release else committed_grids(args, names)
     started = time.monotonic()
-    models, failures = ch.characterise(setup, cells, build / "run" / f"{args.set}_{args.corner}", limits, args.jobs)
+    models, failures = ch.characterise(setup, cells, build / "run" / f"{args.set}_{args.corner}", limits, args.jobs,
+                                       committed)
     record, failed = record_paths(build, f"{args.set}_{args.corner}")
     ch.save(models, record)
     failed.write_text(json.dumps(failures, indent=1))
-    print(f"characterise {args.set} {args.corner}: {len(models)} cells in {time.monotonic() - started:.1f} s")
+    mode = "refined in a release run" if args.release else f"on the committed grids of {file}"
+    print(f"characterise {args.set} {args.corner} {mode}: {len(models)} cells in {time.monotonic() - started:.1f} s")
     print(checks.refinement_text(models.values(), percent, floor))
+    print(checks.cost_text(models.values()))
     for name, reason in failures.items():
         print(f"failed {name}: {reason}")
-    return 1 if failures or not models else 0
+
+    if args.release:
+        file = gridsmod.path(args.set, args.corner, args.grids)
+        found = {cell.name: grid_of(setup, cell, models[cell.name]) for cell in cells if cell.name in models}
+        # a release run of some cells keeps the other cells' entries
+        if args.cells and file.is_file():
+            found = {**gridsmod.read(file, args.set, args.corner, verdicts=False), **found}
+        gridsmod.write(file, args.set, args.corner, found)
+        print(f"grids of {len(found)} cells written to {file}; umbrellabus check-disable --release adds the "
+              f"disable verdicts")
+        return 1 if failures or not models else 0
+
+    # an arc that the release run wrote must pass its subset here too
+    regressed = [(name, arc) for name, model in models.items() for arc in model.arcs
+                 if arc.checks.get("unseen", {}).get("release_passed") and not arc.checks["unseen"]["passed"]]
+    for name, arc in regressed:
+        print(f"{checks.arc_key(models[name], arc)}: passed the release run's unseen-point check and misses its "
+              f"subset here")
+    if any("is stale" in reason for reason in failures.values()):
+        print(f"{file} is stale, and {gridsmod.repair(args.set)} rewrites it")
+    return 1 if failures or regressed or not models else 0
 
 
 def check_disable(args):
     build = Path(args.build)
+    release_set(args)
     setup = ch.make_setup(args.corner, args.kit)
     percent, floor = pendingmod.limits(args.limits)
     record, models = restore_record(build, args.set, args.corner)
     if args.cells:
+        absent = [name for name in args.cells if name not in models]
+        if absent:
+            raise checks.ChecksError(f"{record} has no model of {', '.join(absent)}")
         models = {name: model for name, model in models.items() if name in args.cells}
     if not models:
         raise checks.ChecksError(f"{record} holds no cell to check")
     cells = {name: load_cell(build, args.set, name) for name in models}
+    file, committed = committed_grids(args, list(models), verdicts=not args.release)
+    scale = disablecheck.Scale(setup.header.time_scale, setup.header.capacitance_scale)
+    for name, model in models.items():
+        if not disablecheck.same_index(model, committed[name].arcs["disable"], scale):
+            raise gridsmod.GridError(f"the disable index of {name} in {record} is not the one in {file}; "
+                                     f"characterise the set again")
+
+    # a release run checks every point, any other run the subset of the committed grid
+    subsets = None if args.release else {
+        name: refine.subset_points(grid.arcs["disable"].slews, grid.arcs["disable"].loads, grid.arcs["disable"].misses)
+        for name, grid in committed.items()}
     outcomes = disablecheck.run(setup, cells, models, build / "run" / f"disable_{args.set}_{args.corner}",
-                                percent, floor, args.jobs)
+                                percent, floor, args.jobs, subsets)
     report = disablecheck.summary(outcomes, percent, floor)
+    regressed = []
+    if not args.release:
+        for name, entry in report.items():
+            release_passed = committed[name].arcs["disable"].passed
+            entry.update(subset=True, release_passed=release_passed)
+            if release_passed and not entry["passed"]:
+                regressed.append(name)
+            entry["passed"] = entry["passed"] and release_passed
     disablecheck.save(report, checks.disable_path(build, args.set, args.corner))
-    command = f"umbrellabus check-disable --set {args.set} --corner {args.corner}"
+    command = f"umbrellabus check-disable --set {args.set} --corner {args.corner}" + (" --release" * args.release)
     print(disablecheck.text(report, percent, floor, command))
+
+    if args.release:
+        every = gridsmod.read(file, args.set, args.corner, verdicts=False)
+        for name, entry in report.items():
+            disable = every[name].arcs["disable"]
+            disable.passed, disable.misses = entry["passed"], [tuple(point) for point in entry["missed"]]
+        gridsmod.write(file, args.set, args.corner, every)
+        print(f"disable verdicts of {len(report)} cells written to {file}")
+
     rows = pendingmod.read(args.pending)
     unlisted = []
     for name, entry in report.items():
         if entry["passed"]:
             continue
         key = checks.arc_key(models[name], checks.disable_arc(models[name]))
-        print(f"{name}: the disable arc misses at {entry['misses']} of {entry['points']} points")
+        if entry.get("release_passed") is False:
+            print(f"{name}: the disable arc missed the release run's check, and misses at {entry['misses']} of "
+                  f"{entry['points']} points here")
+        else:
+            print(f"{name}: the disable arc misses at {entry['misses']} of {entry['points']} points")
         if not any(row.covers(key) for row in rows):
             print(f"{key}: not listed in {args.pending}")
             unlisted.append(key)
-    return 1 if unlisted else 0
+    for name in regressed:
+        print(f"{name}: the disable arc passed the release run's check and misses its subset here")
+    return 1 if unlisted or regressed else 0
 
 
 def write_liberty(args):
@@ -345,13 +438,16 @@ OPTIONS = {
     "pending": dict(default="signoff/pending"),
     "config": dict(default="signoff/kitcheck.toml"),
     "table": dict(default=str(netlistmod.TABLE)),
+    "release": dict(action="store_true",
+                    help="refine the grids, run every check point and rewrite the committed grid file"),
+    "grids": dict(default=str(gridsmod.FOLDER)),
 }
 
 COMMANDS = (
-    ("characterise", characterise, "measure cells, refine their grids and check unseen points", None,
-     ("corner", "set", "cells", "kit", "jobs", "build", "limits")),
+    ("characterise", characterise, "measure cells on their committed grids, or refine them in a release run",
+     None, ("corner", "set", "cells", "kit", "jobs", "build", "limits", "release", "grids")),
     ("check-disable", check_disable, "direct runs against the written disable tables", None,
-     ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending")),
+     ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending", "release", "grids")),
     ("liberty", write_liberty, "write Liberty of the parts that passed their checks", None,
      ("corner", "set", "kit", "build", "pending", "config")),
     ("compare-disable", compare_disable, "the disable tables against the kit's, not gated", None,
@@ -391,7 +487,7 @@ def main(argv=None):
     except (kitmod.KitError, cellsmod.CellError, ch.CharacteriseError, standinmod.StandinError,
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
             disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError,
-            firstindex.FirstIndexError, firstindex.sta.StaError) as error:
+            firstindex.FirstIndexError, firstindex.sta.StaError, gridsmod.GridError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

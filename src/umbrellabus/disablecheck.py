@@ -45,6 +45,7 @@ class Outcome:
     error_ps: float
     error_pct: float
     passed: bool
+    seconds: float = 0.0
 
 
 def disable_table(model):
@@ -54,7 +55,7 @@ def disable_table(model):
     raise DisableCheckError(f"{model.cell} has no three_state_disable arc")
 
 
-def points(model, own, scale):
+def points(model, own, scale, subset=None):
     arc = disable_table(model)
     chosen = []
     # the 0 to Z entry is a rising edge to OpenSTA and sees the rise capacitance
@@ -65,15 +66,37 @@ def points(model, own, scale):
             raise DisableCheckError(f"{model.cell} has no {name} table on its disable arc")
         slews = [value * scale.time for value in table.slews]
         loads = [value * scale.capacitance for value in table.loads]
-        for slew in slews:
-            for load in loads:
-                chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "grid"))
-        for low_slew, high_slew in zip(slews, slews[1:]):
-            for low_load, high_load in zip(loads, loads[1:]):
-                slew = low_slew + (high_slew - low_slew) / 3
-                load = low_load + (high_load - low_load) / 3
-                chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "third"))
+        if subset is None:
+            for slew in slews:
+                for load in loads:
+                    chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "grid"))
+            for low_slew, high_slew in zip(slews, slews[1:]):
+                for low_load, high_load in zip(loads, loads[1:]):
+                    slew = low_slew + (high_slew - low_slew) / 3
+                    load = low_load + (high_load - low_load) / 3
+                    chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "third"))
+            continue
+        for slew, load in subset:
+            place = "grid" if on_index(slew, slews) and on_index(load, loads) else "third"
+            chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, place))
     return chosen
+
+
+def on_index(value, index):
+    return any(abs(value - entry) <= 1e-9 * abs(entry) for entry in index)
+
+
+def same_index(model, grid, scale):
+    # the record must hold the committed index, or the subset would judge a table it was not chosen for
+    pairs = []
+    for name in ("cell_rise", "cell_fall"):
+        table = disable_table(model).tables.get(name)
+        if table is None:
+            return False
+        pairs += [(table.slews, grid.slews, scale.time), (table.loads, grid.loads, scale.capacitance)]
+    return all(len(written) == len(committed) and
+               all(abs(value * unit - entry) <= 1e-9 * abs(entry) for value, entry in zip(written, committed))
+               for written, committed, unit in pairs)
 
 
 def stimulus(setup, cell, from_low, ramp):
@@ -135,23 +158,23 @@ def measure(setup, cell, from_low, table):
     return stopped - enable_time
 
 
-def run(setup, cells, models, root, percent, floor, jobs=None):
+def run(setup, cells, models, root, percent, floor, jobs=None, subsets=None):
     root = Path(root)
     scale = Scale(setup.header.time_scale, setup.header.capacitance_scale)
     groups = {}
     for name, model in models.items():
         own = {edge: value * scale.capacitance for edge, value in ch.own_capacitance(model.capacitance["Z"]).items()}
-        for point in points(model, own, scale):
+        for point in points(model, own, scale, None if subsets is None else subsets[name]):
             groups.setdefault((name, point.from_low, point.slew), []).append(point)
 
     decks, order = [], []
     for number, ((name, from_low, slew), group) in enumerate(sorted(groups.items())):
         decks.append(deck(setup, cells[name], from_low, slew, [point.external for point in group], f"disable{number}"))
         order.append(group)
-    results = spice.run_all(decks, root, jobs)
+    results = spice.run_all(decks, root, jobs, timed=True)
 
     outcomes = []
-    for deck_entry, group, result in zip(decks, order, results):
+    for deck_entry, group, (result, seconds) in zip(decks, order, results):
         if isinstance(result, SpiceError):
             raise DisableCheckError(f"{deck_entry.name} of {group[0].cell} failed: {result.reason}")
         for index, point in enumerate(group):
@@ -168,7 +191,8 @@ def run(setup, cells, models, root, percent, floor, jobs=None):
                                     point.load / scale.capacitance) * scale.time
             difference, passed = tables.error(value * 1e12, direct_value * 1e12, percent, floor)
             outcomes.append(Outcome(point, value * 1e12, direct_value * 1e12, float(difference),
-                                    100 * float(difference) / abs(direct_value * 1e12), bool(passed)))
+                                    100 * float(difference) / abs(direct_value * 1e12), bool(passed),
+                                    seconds / len(group)))
     return outcomes
 
 
@@ -191,13 +215,16 @@ def summary(outcomes, percent, floor):
             entry[place] = None if chosen is None else {**asdict(chosen.point), **{
                 key: getattr(chosen, key) for key in ("table_ps", "direct_ps", "error_ps", "error_pct", "passed")}}
         entry["passed"] = entry["misses"] == 0
+        entry["missed"] = [list(point) for point in
+                           sorted({(outcome.point.slew, outcome.point.load) for outcome in group if not outcome.passed})]
+        entry["seconds"] = sum(outcome.seconds for outcome in group)
         report[cell] = entry
     return report
 
 
 def text(report, percent, floor, command):
     lines = [f"disable check, limit {percent:g} percent or {floor:g} ps ({command})",
-             f"{'cell':28} {'points':>6} {'misses':>6} {'grid worst':>24} {'one-third worst':>24}"]
+             f"{'cell':28} {'points':>6} {'misses':>6} {'grid worst':>24} {'one-third worst':>24} {'seconds':>8}"]
 
     def cite(entry):
         if entry is None:
@@ -207,7 +234,7 @@ def text(report, percent, floor, command):
 
     for cell, entry in report.items():
         lines.append(f"{cell:28} {entry['points']:6d} {entry['misses']:6d} {cite(entry['grid']):>24} "
-                     f"{cite(entry['third']):>24}")
+                     f"{cite(entry['third']):>24} {entry.get('seconds', 0.0):8.1f}")
     return "\n".join(lines)
 
 

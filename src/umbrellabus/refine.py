@@ -313,3 +313,46 @@ def unseen_check(slews, loads, values, points, measured, judged, percent, floor)
                        for (slew, load), result in zip(points, results)]
         checks[name] = TableCheck(_worst(comparisons), [item for item in comparisons if not item.passed])
     return UnseenCheck(checks, all(not check.misses for check in checks.values()))
+
+
+
+
+def third(slews, loads, slew_interval, load_interval):
+    low, high = slews[slew_interval], slews[slew_interval + 1]
+    near, far = loads[load_interval], loads[load_interval + 1]
+    return (low + (high - low) / 3, near + (far - near) / 3)
+
+
+def interior(count):
+    # two inner intervals, a third of the way in from each end, so that the pair is symmetric
+    inner = list(range(1, count - 1))
+    if not inner:
+        return []
+    first = (len(inner) - 1) // 3
+    return sorted({inner[first], inner[len(inner) - 1 - first]})
+
+
+def subset_points(slews, loads, misses=()):
+    slews = _axis("slew", slews)
+    loads = _axis("load", loads)
+    slew_count, load_count = len(slews) - 1, len(loads) - 1
+
+    # the first and last interval of each axis
+    chosen = {(slew, load) for slew in range(slew_count) for load in range(load_count)
+              if slew in (0, slew_count - 1) or load in (0, load_count - 1)}
+
+    # a lattice inside, at a third and two thirds of the inner intervals of each axis
+    chosen |= {(slew, load) for slew in interior(slew_count) for load in interior(load_count)}
+    points = [third(slews, loads, slew, load) for slew, load in sorted(chosen)]
+
+    # every point at which the release run missed
+    for point in misses:
+        if (isinstance(point, (str, bytes)) or not hasattr(point, "__len__") or len(point) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)):
+            raise RefineError(f"a missed point is not a slew and a load: {point!r}")
+        point = (float(point[0]), float(point[1]))
+        if not all(math.isfinite(value) for value in point):
+            raise RefineError(f"a missed point is not finite: {point}")
+        if point not in points:
+            points.append(point)
+    return points

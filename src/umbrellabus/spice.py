@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -109,6 +110,12 @@ def _run_one(job):
         return error
 
 
+def _run_timed(job):
+    started = time.monotonic()
+    result = _run_one(job)
+    return result, time.monotonic() - started
+
+
 def cores():
     # the cores this process may run on, which a cpuset or taskset can make fewer than the machine's
     try:
@@ -117,11 +124,12 @@ def cores():
         return os.cpu_count() or 1
 
 
-def run_all(decks, root, jobs=None, ngspice="ngspice"):
+def run_all(decks, root, jobs=None, ngspice="ngspice", timed=False):
     root = Path(root)
     jobs = jobs or cores()
     work = [(deck, root / deck.name, ngspice) for deck in decks]
+    runner = _run_timed if timed else _run_one
     if jobs == 1 or len(work) == 1:
-        return [_run_one(job) for job in work]
+        return [runner(job) for job in work]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(_run_one, work))
+        return list(pool.map(runner, work))

@@ -13,15 +13,15 @@ make all
 make test
 ```
 
-`make all` runs `make kit` and then `make plain`. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. CI runs `.ci/run`, which installs its packages and runs the same stages on a smaller sample of own cells, `make plain PLAIN=plain-ci`, each stage with its wall time and its user and system time.
+`make all` runs `make kit` and then `make plain`, the two release runs. A release run refines every cell's grid, runs every point of its checks and rewrites the committed grid file cells/grids/SET_CORNER.toml. Every other run, CI's included, characterises on the committed grids and checks a fixed subset of their points, as doc/method.rst describes, and fails when a grid is stale. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. CI runs `.ci/run`, which installs its packages and runs the same stages on the committed grids, with a smaller sample of own cells, `plain-ci`, each stage with its wall time and its user and system time. Each make target names the files it reads and makes a missing one with the stage that writes it, so `make liberty SET=plain-ci` on a fresh clone characterises and checks that sample first, and `make test` builds what the tests read.
 
 | stage | command | writes |
 | --- | --- | --- |
 | extract | `signoff extract signoff/kitcheck.toml` | build/extracted/CELL.spice |
-| characterise | `umbrellabus characterise --set kit --corner tt_025C_1v80` | build/characterise/kit_CORNER.json, with the refinement and unseen-point records |
+| characterise | `umbrellabus characterise --set kit --corner tt_025C_1v80`, with `--release` in a release run | build/characterise/kit_CORNER.json, with the refinement and unseen-point records, and in a release run cells/grids/kit_CORNER.toml |
 | leakage | `umbrellabus leakage --set kit --corner tt_025C_1v80` | build/leakage/kit_CORNER.txt, every leakage state at the default, written and ten times tighter abstol |
 | first-index | `umbrellabus first-index --set kit --corner tt_025C_1v80` | build/firstindex/kit_CORNER.txt, report_dcalc against direct runs at each table's first index, and the load that OpenSTA counts per edge |
-| check-disable | `umbrellabus check-disable --set kit --corner tt_025C_1v80` | build/checks/disable_kit_CORNER.json |
+| check-disable | `umbrellabus check-disable --set kit --corner tt_025C_1v80`, with `--release` in a release run | build/checks/disable_kit_CORNER.json, and in a release run the disable verdicts in cells/grids/kit_CORNER.toml |
 | liberty | `umbrellabus liberty --set kit --corner tt_025C_1v80` | build/lib/CORNER/CELL.lib and build/lib/kit_CORNER.lib, leaving out any arc that missed a check |
 | compare | `umbrellabus compare-disable --set kit --corner tt_025C_1v80` | build/disable/against_kit_kit_CORNER.txt and .png, not gated |
 | signoff | `signoff run signoff/kitcheck.toml` | build/signoff/kitcheck/report.json |
