@@ -178,7 +178,8 @@ def test_read_refuses_a_bad_capacitance(tmp_path, edge, value):
 ])
 def test_read_refuses_a_miss_that_is_not_a_pair_of_numbers(tmp_path, misses):
     file = edited(tmp_path, "misses = [[3e-11, 1.5e-15]]", f"misses = {misses}")
-    with pytest.raises(GridError, match="enable: the misses are not a list of slew and load pairs"):
+    with pytest.raises(GridError, match="enable: (the misses are not a list of slew and load pairs|a missed point "
+                                         "is not (a slew and a load|finite))"):
         grids.read(file, "plain", CORNER)
 
 

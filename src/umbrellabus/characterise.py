@@ -29,7 +29,8 @@ TIGHTER = "_tighter"
 DEFAULT = "_default"
 LEAKAGE_ABSTOLS = ((LEAKAGE_ABSTOL, ""), (LEAKAGE_ABSTOL / 10, TIGHTER))
 DEFAULT_ABSTOL = 1e-12
-ARC_KINDS = ("combinational", "enable", "disable")
+ARC_KINDS = gridsmod.KINDS
+TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
 JUDGED = {
     "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
     "enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
@@ -538,10 +539,6 @@ class Simulator:
         return READERS[self.kind](self.setup, self.cell, points, values)
 
 
-def simulator(setup, cell, kind, own, run_root):
-    return Simulator(setup, cell, kind, own, run_root)
-
-
 def on_grid(slews, loads, simulate, judged):
     runs = refine._Runs(simulate, judged)
     runs.run([(slew, load) for slew in slews for load in loads])
@@ -550,7 +547,7 @@ def on_grid(slews, loads, simulate, judged):
 
 
 def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
-    simulate = simulator(setup, cell, kind, own, run_root)
+    simulate = Simulator(setup, cell, kind, own, run_root)
     judged = JUDGED[kind]
     if committed is None:
         slews, loads, _ = grid(setup, cell, own)
@@ -711,9 +708,9 @@ def assemble(setup, cell, measured, arcs):
     enable_when = {"rise_power": "A" if function.a_for(True) else "!A",
                    "fall_power": "A" if function.a_for(False) else "!A"}
     models = [
-        arc("combinational", "A", "combinational", function.arc_sense),
-        arc("enable", function.enable, "three_state_enable", function.enable_sense, enable_when),
-        arc("disable", function.enable, "three_state_disable", function.disable_sense),
+        arc("combinational", "A", TIMING_TYPES["combinational"], function.arc_sense),
+        arc("enable", function.enable, TIMING_TYPES["enable"], function.enable_sense, enable_when),
+        arc("disable", function.enable, TIMING_TYPES["disable"], function.disable_sense),
     ]
     leakage_when = leakage_states(function, leakage, setup.header.leakage_scale)
     width, height = kitmod.cell_size(setup.kit, cell.kit_equivalent) if cell.name.startswith("sky130") else (0, 0)

@@ -68,7 +68,7 @@ def committed_grids(args, names, verdicts=True):
 
 
 def grid_of(setup, cell, model):
-    kinds = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
+    kinds = {timing_type: kind for kind, timing_type in ch.TIMING_TYPES.items()}
     arcs = {}
     for arc in model.arcs:
         record = arc.checks

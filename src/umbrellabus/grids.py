@@ -176,18 +176,16 @@ def cell_grid(source, name, entry, verdicts=True):
             continue
         if not isinstance(passed, bool):
             raise GridError(f"{where}, {kind}: no verdict of the release run's check")
-        if not isinstance(misses, list) or not all(point_of(point) for point in misses):
+        if not isinstance(misses, list):
             raise GridError(f"{where}, {kind}: the misses are not a list of slew and load pairs")
+        try:
+            misses = [refine.miss_point(point) for point in misses]
+        except refine.RefineError as error:
+            raise GridError(f"{where}, {kind}: {error}") from None
         if passed == bool(misses):
             raise GridError(f"{where}, {kind}: the verdict and the {len(misses)} misses disagree")
-        arcs[kind] = ArcGrid(slews, loads, passed, [tuple(float(value) for value in point) for point in misses])
+        arcs[kind] = ArcGrid(slews, loads, passed, misses)
     return CellGrid(name, digests, capacitance, arcs)
-
-
-def point_of(point):
-    return (isinstance(point, list) and len(point) == 2
-            and all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                    for value in point))
 
 
 # staleness

@@ -346,13 +346,17 @@ def subset_points(slews, loads, misses=()):
     points = [third(slews, loads, slew, load) for slew, load in sorted(chosen)]
 
     # every point at which the release run missed
-    for point in misses:
-        if (isinstance(point, (str, bytes)) or not hasattr(point, "__len__") or len(point) != 2
-                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)):
-            raise RefineError(f"a missed point is not a slew and a load: {point!r}")
-        point = (float(point[0]), float(point[1]))
-        if not all(math.isfinite(value) for value in point):
-            raise RefineError(f"a missed point is not finite: {point}")
+    for point in map(miss_point, misses):
         if point not in points:
             points.append(point)
     return points
+
+
+def miss_point(point):
+    if (isinstance(point, (str, bytes)) or not hasattr(point, "__len__") or len(point) != 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)):
+        raise RefineError(f"a missed point is not a slew and a load: {point!r}")
+    point = (float(point[0]), float(point[1]))
+    if not all(math.isfinite(value) for value in point):
+        raise RefineError(f"a missed point is not finite: {point}")
+    return point
