@@ -41,7 +41,7 @@ build/lib/%_$(CORNER).lib:
 	$(MAKE) liberty SET=$* CORNER=$(CORNER) RELEASE=$(RELEASE)
 
 $(REPORT):
-	$(MAKE) signoff
+	$(MAKE) signoff RELEASE=$(RELEASE)
 
 extract:
 	signoff extract signoff/kitcheck.toml
@@ -92,7 +92,7 @@ kit: install extract characterise leakage first-index check-disable liberty comp
 # the own close and far cells from their schematics, which netlist rewrites from the cell table
 plain: install stack-order
 	$(MAKE) characterise leakage check-disable liberty SET=$(PLAIN) RELEASE=$(RELEASE)
-	$(MAKE) compare-kit PLAIN=$(PLAIN)
+	$(MAKE) compare-kit PLAIN=$(PLAIN) RELEASE=$(RELEASE)
 
 all: kit plain
 

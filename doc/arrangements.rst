@@ -3,7 +3,7 @@ Close and far cells against the kit
 
 The close and far versions of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8 are characterised from their schematics at tt_025C_1v80 by the method and checks of the kit's cells, and their delay and slew tables are compared with the kit's shipped tables of the same function and drive. The close cells must lie within a median error of 25 percent of the kit. The far cells and the difference between the arrangements are reported and not gated.
 
-The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the sample ``plain-ci``, which holds the five close cells and the far einvn_1, and ``.ci/run`` on a fresh clone of commit e273a87 gave the same five close medians and the same left-out arcs.
+The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the committed grids of the sample ``plain-ci``, which holds the five close cells and the far einvn_1, and ``.ci/run`` on a fresh clone of commit 449eaad gave the same five close medians and the same left-out arcs.
 
 Comparison
 ----------

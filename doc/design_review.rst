@@ -214,4 +214,4 @@ These cases were found in moving grid refinement out of CI onto committed grids.
      - high
      - A CI subset of interior one-third points alone never looks at the first load interval, where the close cells' enable step lies (CF-1) and where the first index meets the pin capacitance, nor at the points where the release run missed. A CI run could then pass and write an arc that the release run left out.
      - The subset holds every one-third point of the first and the last interval of each axis, four interior ones, and every point at which the release run missed. An arc that the release run left out stays out whatever the subset finds, and an arc that it wrote and whose subset misses fails the run.
-     - ``tests/test_grids.py`` (the subset picker on unequal axes in both orders), ``tests/test_committed_grid.py`` and ``tests/test_disable_grid.py`` (a release miss kept out while its subset passes, and a written arc that misses its subset failing the command).
+     - ``tests/test_grids.py`` (the subset picker on unequal axes in both orders), ``tests/test_committed_grid.py`` and ``tests/test_disable_grid.py`` (a release miss kept out while its subset passes, and a written arc that misses its subset failing the command). In ``.ci/run`` on a fresh clone of commit 449eaad, the subsets of the five close cells' enable arcs missed at the same 3, 5, 3, 3 and 7 points as the release run, and the worst one-third disable points of the kit's five cells were those of the release run.

@@ -191,7 +191,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit e273a87 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 2734 s of the 60 minutes allowed on two cores, and 5204 of the 7200 core-seconds.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 449eaad on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 817 s of the 60 minutes allowed on two cores, and 1452 of the 7200 core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -203,14 +203,14 @@ CI budget
      - 4
      - 3
    * - install
-     - 51
-     - 49
+     - 43
+     - 41
    * - extract
-     - 4
-     - 5
+     - 2
+     - 3
    * - characterise
-     - 632
-     - 1243
+     - 156
+     - 304
    * - leakage
      - 2
      - 3
@@ -218,8 +218,8 @@ CI budget
      - 4
      - 6
    * - check-disable
-     - 249
-     - 483
+     - 68
+     - 130
    * - liberty
      - 1
      - 1
@@ -227,34 +227,152 @@ CI budget
      - 3
      - 3
    * - signoff, with the three faults
-     - 176
-     - 309
+     - 56
+     - 102
    * - standin
-     - 12
-     - 22
+     - 9
+     - 17
    * - stack-order
-     - 1
-     - 1
+     - 0
+     - 0
    * - characterise plain-ci
-     - 1103
-     - 2196
+     - 322
+     - 638
    * - leakage plain-ci
      - 2
-     - 3
+     - 2
    * - check-disable plain-ci
-     - 415
-     - 803
+     - 67
+     - 129
    * - liberty plain-ci
-     - 1
-     - 1
+     - 0
+     - 0
    * - compare-kit
-     - 4
-     - 4
+     - 2
+     - 2
    * - pending
      - 0
-     - 1
+     - 0
    * - test
-     - 62
+     - 65
      - 68
 
-The samples are chosen by count. The kit's five reference cells cost about 21 core-minutes to characterise and 8 to check. The own sample ``plain-ci`` holds the five close cells, whose comparison with the kit is gated, and the far einvn_1, and costs about 37 core-minutes to characterise and 13 to check. Counted by its simulated points at 0.71 s each, ub_ebufn_close_8 takes about a third of that. Its enable arc, whose refinement runs to the largest grid chasing the step that the enable edge's feedthrough makes at light load, was the last to finish in a run of the same stage on eight cores. The faults take 168 s of the signoff stage, most of it in characterising einvn_1 again on the copy with the swapped disable edges. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core. The parts of the architecture's CI sample that are not built yet, the drawn cells, straps and study, must fit in the remaining 2000 core-seconds.
+CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. The table gives each cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables. A cell-corner is the two together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drive
+     - cell
+     - characterise points
+     - s per point
+     - disable points
+     - s per point
+     - core-s per cell-corner
+   * - 1
+     - sky130_fd_sc_hd__einvn_1
+     - 270
+     - 0.111
+     - 56
+     - 0.264
+     - 45
+   * - 1
+     - sky130_fd_sc_hd__ebufn_1
+     - 228
+     - 0.145
+     - 56
+     - 0.345
+     - 52
+   * - 1
+     - ub_einvn_close_1
+     - 386
+     - 0.115
+     - 68
+     - 0.174
+     - 56
+   * - 1
+     - ub_einvn_far_1
+     - 321
+     - 0.105
+     - 60
+     - 0.193
+     - 45
+   * - 1
+     - ub_ebufn_close_1
+     - 377
+     - 0.131
+     - 68
+     - 0.263
+     - 67
+   * - 2
+     - sky130_fd_sc_hd__einvp_2
+     - 362
+     - 0.172
+     - 44
+     - 0.393
+     - 80
+   * - 2
+     - ub_einvp_close_2
+     - 409
+     - 0.163
+     - 56
+     - 0.241
+     - 80
+   * - 4
+     - sky130_fd_sc_hd__einvn_4
+     - 274
+     - 0.300
+     - 44
+     - 0.600
+     - 109
+   * - 4
+     - ub_einvn_close_4
+     - 395
+     - 0.374
+     - 60
+     - 0.415
+     - 172
+   * - 8
+     - sky130_fd_sc_hd__ebufn_8
+     - 152
+     - 0.601
+     - 40
+     - 1.262
+     - 142
+   * - 8
+     - ub_ebufn_close_8
+     - 398
+     - 0.735
+     - 56
+     - 0.843
+     - 340
+
+A point costs about 0.10 to 0.15 s at drive 1, 0.16 to 0.17 s at drive 2, 0.30 to 0.37 s at drive 4 and 0.60 to 0.74 s at drive 8, and a cell-corner 45 to 67, 80, 109 to 172 and 142 to 340 core-seconds. A close cell costs more than its far partner because its enable arc keeps the large grid that the release run refined toward the step on Z at light load. The three faults take 50 s of the signoff stage.
+
+The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of this run or of the architecture's budgets, and none has run yet. The drawn cells will be simulated on RC extractions with more nodes than the schematics, and the ss_125C_1v60 corner's settling windows are twice as long, so the drawn-cell figure is a lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - count
+     - basis
+     - core-seconds
+   * - drawn close and far einvn_1, einvp_2 and ebufn_2
+     - 12 cell-corners at tt_025C_1v80 and ss_125C_1v60
+     - 56, 80 and 67 core-seconds per cell-corner of ub_einvn_close_1, ub_einvp_close_2 and ub_ebufn_close_1 above
+     - 812
+   * - signoff of the drawn sample
+     - 12 cell-corners
+     - 7 core-seconds per cell-corner of signoff's own runs, from the architecture's budgets
+     - 84
+   * - straps and playback
+     - m1_200 with one driver, m2_2000 with one and with eight drive-1 drivers, six arc edges each
+     - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 18 decks
+     - 20
+   * - study
+     - 20 samples of one close and far pair
+     - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
+     - 36
+
+Together they come to about 950 core-seconds, or 480 s on two cores, beside the 2783 s and 5748 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.

@@ -198,7 +198,7 @@ PLAIN_LIBRARY = Path(__file__).resolve().parents[1] / "build" / "lib" / "plain-c
 
 def built_plain():
     if not PLAIN_LIBRARY.is_file():
-        pytest.fail(f"missing {PLAIN_LIBRARY.name}: run `make plain PLAIN=plain-ci` first")
+        pytest.fail(f"missing {PLAIN_LIBRARY.name}: run `make liberty SET=plain-ci` first")
     return PLAIN_LIBRARY
 
 
