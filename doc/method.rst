@@ -44,7 +44,7 @@ Refinement runs only in a release run, ``make kit`` or ``make plain``, which cal
 
 Every other run, CI's included, characterises on the committed grid with no refinement round and writes its models afresh. A cell fails by name as stale when one of its digests differs from the file, which is found before any run, or when Z's counted capacitance of either edge moves from the recorded value by more than one part in a million, which is found after the static deck. A missing or garbled file, or one that lacks a cell or an arc, stops the command. No default grid stands in for a stale one, and the repair is the release run.
 
-A run on the committed grid checks a fixed subset of each table's one-third points, in the unseen-point check and in the disable check alike. The subset holds every one-third point of the first and of the last interval of each axis, four interior one-third points in the inner intervals that lie a third of the way in from either end of each axis, the interval numbered (n - 1) // 3 counted from each end among its n inner intervals (fewer when an axis has fewer than four intervals), and every point at which the release run's check missed. An arc that the release run left out stays out whatever the subset finds. An arc that the release run wrote and whose subset misses fails the command like any other accuracy gate.
+A run on the committed grid checks a fixed subset of each table's one-third points, in the unseen-point check and in the disable check alike. The subset holds every one-third point of the first and of the last interval of each axis, four interior one-third points on the two inner intervals of each axis that lie a third of the way in from either end (of n inner intervals, the k-th from each end counting from zero, where k is the whole part of (n - 1) / 3), fewer when an axis has fewer than four intervals, and every point at which the release run's check missed. An arc that the release run left out stays out whatever the subset finds. An arc that the release run wrote and whose subset misses fails the command like any other accuracy gate.
 
 Arcs
 ----

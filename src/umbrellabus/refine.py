@@ -341,7 +341,7 @@ def subset_points(slews, loads, misses=()):
     chosen = {(slew, load) for slew in range(slew_count) for load in range(load_count)
               if slew in (0, slew_count - 1) or load in (0, load_count - 1)}
 
-    # a lattice inside, at a third and two thirds of the inner intervals of each axis
+    # a lattice on two inner intervals of each axis
     chosen |= {(slew, load) for slew in interior(slew_count) for load in interior(load_count)}
     points = [third(slews, loads, slew, load) for slew, load in sorted(chosen)]
 
