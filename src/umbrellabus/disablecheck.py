@@ -6,6 +6,7 @@ import numpy as np
 
 from . import characterise as ch
 from . import direct
+from . import refine
 from . import spice
 from . import tables
 from .direct import DirectError, crossing
@@ -70,11 +71,8 @@ def points(model, own, scale, subset=None):
             for slew in slews:
                 for load in loads:
                     chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "grid"))
-            for low_slew, high_slew in zip(slews, slews[1:]):
-                for low_load, high_load in zip(loads, loads[1:]):
-                    slew = low_slew + (high_slew - low_slew) / 3
-                    load = low_load + (high_load - low_load) / 3
-                    chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "third"))
+            for slew, load in refine.one_third_points(slews, loads):
+                chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "third"))
             continue
         for slew, load in subset:
             place = "grid" if on_index(slew, slews) and on_index(load, loads) else "third"

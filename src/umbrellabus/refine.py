@@ -277,8 +277,7 @@ def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=
 def one_third_points(slews, loads):
     slews = _axis("slew", slews)
     loads = _axis("load", loads)
-    return [(low + (high - low) / 3, near + (far - near) / 3)
-            for low, high in zip(slews, slews[1:]) for near, far in zip(loads, loads[1:])]
+    return [third(slews, loads, slew, load) for slew in range(len(slews) - 1) for load in range(len(loads) - 1)]
 
 
 def unseen_check(slews, loads, values, points, measured, judged, percent, floor):
