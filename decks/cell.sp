@@ -15,6 +15,7 @@ shold z zhold control 0 hold_switch
 cload z 0 $cload
 vsense zcell z 0
 xcell $ports $cell
+$probes
 
 .control
 set num_threads=1

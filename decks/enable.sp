@@ -1,8 +1,8 @@
 alter cload = $cload
-alter @va[pulse] = [ $a_level $a_level 0 1p 1p 1 2 ]
-alter @vhold[pulse] = [ $hold_level $hold_level 0 1p 1p 1 2 ]
+alter @va[pulse] = [ $a_before $a_level $turn $fast $fast $tstop $period ]
+alter @vhold[pulse] = [ $hold_before $hold_level $turn $fast $fast $tstop $period ]
 alter @vcontrol[pulse] = [ $vdd 0 $release 1p 1p $tstop $period ]
-alter @ven[pulse] = [ $enable_off $enable_on $start $ramp $ramp $tstop $period ]
+alter @ven[pulse] = [ $enable_pulse ]
 tran $tstep $tstop 0 $tmax
 meas tran rest_${tag} find v(z) at=$start
 meas tran delay_${tag} trig v($enable) val=$input_threshold ${input_edge}=1 targ v(z) val=$output_threshold ${output_edge}=1

@@ -8,7 +8,7 @@ The figures below come from ``make plain`` run on 2026-12-20 on this machine, wh
 Comparison
 ----------
 
-For the A to Z and enable arcs, and for each of their cell_rise, cell_fall, rise_transition and fall_transition tables, the comparison takes every index point of the kit's table, interpolates the own table there bilinearly and takes the error as the own value less the kit's, over the kit's. Both indexes are the total net capacitance. A kit point below the own table's first load, which lies 0.5 fF above the own cell's Z capacitance, is counted as skipped and not compared. A cell's figure is the median of the absolute errors over all its compared points, and a close cell over 25 percent fails the command and CI. The comparison reads the characterisation record, so it includes the enable tables that the Liberty step left out below.
+For the A to Z and enable arcs, and for each of their cell_rise, cell_fall, rise_transition and fall_transition tables, the comparison takes every index point of the kit's table, interpolates the own table there bilinearly and takes the error as the own value less the kit's, over the kit's. Both indexes are the total net capacitance. A kit point below the own table's first load, which lies 0.5 fF above the own cell's Z capacitance, is counted as skipped and not compared. A cell's figure is the median of the absolute errors over all its compared points, and a close cell over 25 percent fails the command and CI. The comparison reads the characterisation record, so it includes the loads below the first index of each close enable arc, which the Liberty step leaves out. The command prints per table the kit points that it skipped.
 
 Medians against the kit
 -----------------------
@@ -26,31 +26,31 @@ Medians against the kit
      - einvn_1
      - 392
      - 0
-     - 14.20 percent
+     - 13.43 percent
      - pass
    * - ub_einvn_close_4
      - einvn_4
      - 392
      - 0
-     - 13.35 percent
+     - 13.18 percent
      - pass
    * - ub_einvp_close_2
      - einvp_2
      - 392
      - 0
-     - 13.56 percent
+     - 12.85 percent
      - pass
    * - ub_ebufn_close_1
      - ebufn_1
      - 392
      - 0
-     - 10.69 percent
+     - 10.41 percent
      - pass
    * - ub_ebufn_close_8
      - ebufn_8
      - 392
      - 0
-     - 21.14 percent
+     - 20.71 percent
      - pass
    * - ub_einvn_far_1
      - einvn_1
@@ -157,10 +157,10 @@ The difference is the far cell's value less the close cell's, over the close cel
      - -5.5
    * - einvn_1
      - enable
-     - -3.0
-     - -0.6
-     - -20.4
-     - -16.8
+     - -6.6
+     - -2.2
+     - -20.8
+     - -15.9
    * - einvn_4
      - A to Z
      - -22.2
@@ -169,10 +169,10 @@ The difference is the far cell's value less the close cell's, over the close cel
      - -10.1
    * - einvn_4
      - enable
-     - -2.8
-     - -0.1
-     - -16.8
-     - -22.5
+     - -6.7
+     - -1.4
+     - -17.6
+     - -21.8
    * - einvp_2
      - A to Z
      - -16.7
@@ -181,10 +181,10 @@ The difference is the far cell's value less the close cell's, over the close cel
      - -7.0
    * - einvp_2
      - enable
-     - +0.6
-     - -6.4
+     - -0.9
+     - -8.5
      - -15.2
-     - -21.1
+     - -20.3
    * - ebufn_1
      - A to Z
      - -22.5
@@ -193,10 +193,10 @@ The difference is the far cell's value less the close cell's, over the close cel
      - -10.9
    * - ebufn_1
      - enable
-     - -2.5
-     - +0.7
-     - -21.7
-     - -19.6
+     - -5.7
+     - -0.5
+     - -21.2
+     - -19.3
    * - ebufn_8
      - A to Z
      - -15.1
@@ -205,16 +205,68 @@ The difference is the far cell's value less the close cell's, over the close cel
      - -12.3
    * - ebufn_8
      - enable
-     - +0.2
-     - +2.9
-     - -18.6
-     - -20.2
+     - -2.3
+     - +2.4
+     - -19.4
+     - -19.3
 
-At the same net capacitance the far cell switches A to Z faster, because its enable transistor already holds the internal node at the rail, while the close cell's A-gated transistor must discharge the internal node together with Z. The enable delays agree within 3 percent in the median, except einvp_2's cell_fall at -6.4 percent, and the far enable edges are 15 to 23 percent sharper. The command prints the worst point of each table as well. Those reach -50 to -300 percent where the close value is near zero at slow inputs.
+At the same net capacitance the far cell switches A to Z faster, because its enable transistor already holds the internal node at the rail, while the close cell's A-gated transistor must discharge the internal node together with Z. The close cells' enable delays are taken in the reversed internal state, the slowest that was measured for them, and the far cells' in the settled state (Characterisation method, Internal state at the enable edge). The far enable delays are 0.5 to 8.5 percent shorter in the median, except ebufn_8's cell_fall at +2.4 percent, and the far enable edges are 15 to 22 percent sharper. The command prints the worst point of each table as well. Those reach -50 to -300 percent where the close value is near zero at slow inputs.
 
 Close enable edges
 ------------------
 
-In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a close einvp TE drives the nfet next to Z. The enable edge couples through that gate into Z before the inverted enable turns the other stack on. On ub_einvn_close_1 at 10 ps and the first load, TE_B's fall takes Z from 1.80 V to a plateau of 1.43 V for about 20 ps, and at the next load of the grid the plateau lies at 1.44 V, the 80 percent slew threshold. Whether the plateau lies above or below the threshold moves the measured fall transition by up to 18 ps between neighbouring loads. The same plateau lies at 1.43 to 1.45 V on einvn_close_4 and ebufn_close_8 and at 0.35 to 0.37 V, the 20 percent threshold, on einvp_close_2's rising edge.
+In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a close einvp TE drives the nfet next to Z. The enable edge couples through that gate into Z, and the stack's middle node shares its charge with Z when the transistor turns on, before the inverted enable turns the other stack on. ``umbrellabus enable-step --set plain`` measures that step in each of the three internal states (Characterisation method, Internal state at the enable edge) at every slew of each arc's committed grid. For the close cells it also runs the stepping edge with every middle node of the stepping stack made to follow Z through a voltage-controlled source, so that the node can neither share charge with Z nor pass on what the gate couples into it. The step of that run is the part that comes through the gate to Z, and the rest comes through the middle node. The table gives the run of 2026-12-20 at 10 ps and the arc's first grid load, in mV, with the crossing load of each state at that slew. The far cells stay within 35 mV in every state and never cross.
 
-No grid resolves a step of that kind. The enable arc of every close cell misses the unseen-point check at 3 to 7 points, by 8.8 to 41.6 percent, and each arc's worst miss lies at an input of 26 ps or faster. Only the transition tables miss, and the delay tables of the same arcs pass. The Liberty step leaves those arcs out, and each stands on signoff/pending with its error. The disable arcs pass the disable check on all ten cells, once the disable time takes the last crossing of a fifth of the driven current (Characterisation method, Disable time). With the first crossing, the same coupling made ub_einvp_close_2's 1 to Z table miss the check at 17 of 324 points, by up to 46 ps.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - load
+     - settled step, through the node
+     - reversed step, through the node
+     - reclaimed step, through the node
+     - crossing, settled, reversed, reclaimed
+     - first index
+   * - ub_einvn_close_1
+     - 1.49 fF
+     - 371.5, +18.5
+     - 268.5, -84.5
+     - 508.6, +155.6
+     - 1.59, none, 3.29 fF
+     - 4.94 fF
+   * - ub_einvn_close_4
+     - 3.27 fF
+     - 502.0, -2.4
+     - 339.8, -164.6
+     - 631.5, +127.2
+     - 6.45, 2.83, 14.32 fF
+     - 21.47 fF
+   * - ub_einvp_close_2
+     - 1.89 fF
+     - 531.6, +30.2
+     - 398.2, -103.2
+     - 758.2, +256.8
+     - 4.11, 2.37, 8.00 fF
+     - 12.00 fF
+   * - ub_ebufn_close_1
+     - 1.49 fF
+     - 371.6, +18.6
+     - 314.2, -38.8
+     - 508.4, +155.5
+     - 1.60, 1.15, 3.30 fF
+     - 4.94 fF
+   * - ub_ebufn_close_8
+     - 6.04 fF
+     - 522.5, -4.3
+     - 449.8, -77.0
+     - 682.9, +156.1
+     - 13.69, 9.76, 30.42 fF
+     - 45.63 fF
+
+In the settled state the middle node rests at the same rail as Z, and the step comes almost wholly through the gate. In the reversed state A's edge has pushed the node past the rail on the side away from the new level, so the node takes back 39 to 165 mV of the step. In the reclaimed state the node still holds the level that the driver drove before, and it adds 127 to 257 mV. The reclaimed state therefore sets every first index, at its fastest slews, and at 53 ps and slower no state crosses on any of the five cells. ``tests/test_enablestep.py`` compares the gate part on ub_einvn_close_1 at 10 ps and 10 fF external load with a hand calculation from ngspice's operating point of the pfet, its overlap capacitance over the whole swing and its channel's drain share past threshold, over the total load, and the two agree within 25 percent.
+
+.. figure:: figures/step_ub_einvn_close_1_tt_025C_1v80.png
+
+   Z of ub_einvn_close_1 in the reclaimed state at 10 ps, at 0.8 and 1.25 times the crossing load. Written by ``umbrellabus enable-step --set plain`` on 2026-12-20.
+
+At the lighter load the plateau lies under the 80 percent slew threshold, and the measured fall transition starts at the step. At the heavier one it starts on the main edge. A close cell's enable arc is written from 1.5 times its largest crossing, and Z carries that load as ``min_capacitance`` (Characterisation method, Enable domain of a close cell). So a close cell cannot serve a net lighter than 4.94 fF at einvn_1 and ebufn_1, 12.00 fF at einvp_2, 21.47 fF at einvn_4 and 45.63 fF at ebufn_8, which OpenSTA reports with ``report_check_types -min_capacitance``. Over those domains all five enable arcs pass the unseen-point check in ``make plain`` of 2026-12-20, and they are written. Below them the record keeps the lighter loads, and each arc stands on signoff/pending with the error of its written table extended there, up to 293 percent. The disable arcs pass the disable check on all ten cells, once the disable time takes the last crossing of a fifth of the driven current (Characterisation method, Disable time). With the first crossing, the same coupling made ub_einvp_close_2's 1 to Z table miss the check at 17 of 324 points, by up to 46 ps.

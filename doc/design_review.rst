@@ -194,7 +194,7 @@ These cases were found in building the close and far cells and characterising th
 Fourth review
 -------------
 
-These cases were found in moving grid refinement out of CI onto committed grids.
+R4-1 and R4-2 were found in moving grid refinement out of CI onto committed grids, and R4-3 to R4-5 in writing the close cells' enable arcs over the loads they can serve.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,18 @@ These cases were found in moving grid refinement out of CI onto committed grids.
      - A CI subset of interior one-third points alone never looks at the first load interval, where the close cells' enable step lies (CF-1) and where the first index meets the pin capacitance, nor at the points where the release run missed. A CI run could then pass and write an arc that the release run left out.
      - The subset holds every one-third point of the first and the last interval of each axis, four interior ones, and every point at which the release run missed. An arc that the release run left out stays out whatever the subset finds, and an arc that it wrote and whose subset misses fails the run.
      - ``tests/test_grids.py`` (the subset picker on unequal axes in both orders), ``tests/test_committed_grid.py`` and ``tests/test_disable_grid.py`` (a release miss kept out while its subset passes, and a written arc that misses its subset failing the command). In ``.ci/run`` on a fresh clone of commit 449eaad, the subsets of the five close cells' enable arcs missed at the same 3, 5, 3, 3 and 7 points as the release run, and the worst one-third disable points of the kit's five cells were those of the release run.
+   * - R4-3
+     - high
+     - A close cell's enable arc written over loads where the step of its stepping edge reaches the near slew threshold. Its transition jumps between neighbouring loads there, and a table written from a lighter first index would give OpenSTA, on a lighter net, the linear extension of its first load interval with nothing to flag the net.
+     - The arc is written from its first index, 1.5 times the largest crossing load, and Z carries that load as ``min_capacitance``, which ``report_check_types -min_capacitance`` reports on a lighter net. The record keeps the lighter loads, and the error of the extended table against the runs there stands on signoff/pending per arc (Characterisation method, Enable domain of a close cell).
+     - ``tests/test_liberty.py`` (the cut of every delay and energy table of the arc, ``min_capacitance``, garbled domains), ``tests/test_min_capacitance.py`` (OpenSTA on a net at half and at twice the first index), ``tests/test_enablestep.py`` (the extension error against a hand value), and the release run ``make plain`` on 2026-12-20.
+   * - R4-4
+     - medium
+     - Once the written enable tables start at the first index, a comparison with the kit that read the written Liberty would drop the kit's light-load points, or compare them with an extrapolation, and the close medians would rest on fewer points with no notice.
+     - ``umbrellabus compare-kit`` keeps reading the characterisation record, which holds the light loads, and prints per table the kit points it skipped and the table's count of points.
+     - ``tests/test_kitcompare.py`` (skipped points per table with unequal counts in both orders, and the kit's light-load points still compared when the own first load lies at or below them), and the compare-kit output of ``make plain`` on 2026-12-20.
+   * - R4-5
+     - high
+     - A domain chosen per table or per output edge would give one timing group two load indexes, an index placed at the crossing itself would leave the jump at the table's edge, and an index that no run checks again would go stale when the netlist or the models move.
+     - One index per arc, from the stepping edge (fall for einvn and ebufn, rise for einvp), at 1.5 times the largest crossing over the arc's slews and the three internal states. The release run owns it and commits it with the grids as ``first_load``, and every run on the committed grid measures the crossing again at the fastest slew and fails the cell when it lies above the written first index.
+     - ``tests/test_enablestep.py`` (the rule with unequal crossings over the slews in both orders, a first index just either side of the grid's first load, a committed run just above and just below the written first index), ``tests/test_grids.py`` (``first_load`` written, read back, and refused off the grid, at the last load or on another arc), and every CI run.

@@ -69,6 +69,40 @@ Before an enable edge, Z is held at the opposite rail by a switch of 1 ohm to a 
 
 The enable and disable senses follow the kit. For einvn and ebufn the enable arc is negative_unate and the disable arc positive_unate from TE_B, for einvp the enable arc is positive_unate and the disable arc negative_unate from TE.
 
+Internal state at the enable edge
+---------------------------------
+
+The nodes between the two series devices of each output stack float in a parked driver, so the enable delay depends on what the driver did before. The enable deck sets them by one of three histories.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - history before the enable edge
+   * - settled
+     - the driver is disabled from the start, with A at its level and Z held at the opposite rail, and the nodes sit at the DC operating point
+   * - reversed
+     - the driver is enabled from the start and drives Z to the rail it rests at, is disabled by an edge at 10 ps, and A turns to its new level 10 ps after that edge ends
+   * - reclaimed
+     - the driver is enabled from the start and drives the level it will drive again, is disabled at 10 ps, and the hold source then takes Z to the opposite rail, as another driver on the bus would
+
+The history edges are ramps of a 10 ps input transition. In both histories Z is released at 0.3 ns instead of 0.1 ns, so that a buffered cell's data inverter settles before Z floats. With release at 0.1 ns, ub_ebufn_far_8's Z lay 13.1 percent of the swing from its rail at the enable edge.
+
+A cell's enable arc is characterised in the state that gives the slowest enable delay. ``umbrellabus enable-state`` runs all three states at the first, middle and last slew and load of each arc's committed grid and prints, per arc and output edge, the median and the largest delay difference of each history against the settled state. It fails when the characterised state is not the slowest by median on every arc. In its run on the ``plain`` set on 2026-12-20 the reversed state was the slowest on both edges of all five close cells, by a median of 0.5 to 6.6 ps over the settled state (largest 16.2 ps, on ub_einvn_close_1's rise), and the settled state was the slowest on all ten edges of the five far cells, whose histories were faster by a median of 1.2 to 7.0 ps. Close cells are therefore characterised in the reversed state, and far cells and the kit's cells, which read as far, in the settled state. In a close cell, A's edge while the driver is off couples the floating node of the stack that will not drive past its rail, 2.34 V on ub_einvn_close_1's pull-up node, and the enable edge then shares that charge against the output's move.
+
+Enable domain of a close cell
+-----------------------------
+
+In a close cell the enable pin drives the gate of a transistor next to Z directly, and its edge steps Z toward the new level before the inverted enable turns the other stack on. Where that step reaches the near slew threshold the measured transition jumps between neighbouring loads, and no table interpolates across the jump. The enable arc of every close cell is therefore written only over the loads where its transition is a function of load.
+
+The step is measured on Z's waveform between the enable input's threshold crossing and Z's far slew threshold, as the share of the swing that Z has covered at its first peak, or at its flattest point when it turns back nowhere. The near slew threshold lies 20 percent of the swing from the resting rail. The crossing load is the total load at which the step falls to that share. It is found by doubling from Z's own capacitance with no external load until the step falls below the share, by seven geometric halvings of that bracket, and by linear interpolation of the step within the last one. The stepping edge is the one that the enable pin's own edge pushes Z toward, fall for einvn and ebufn and rise for einvp.
+
+The first index of a close cell's enable arc is 1.5 times the largest crossing load of its stepping edge over the arc's slews and the three internal states. The step falls roughly as one over the load, so at the first index it covers at most two thirds of the way to the threshold. When 1.5 times the largest crossing lies below the first load of the starting grid, or no state crosses, the arc keeps its whole index. Both output edges of the arc take the one index, and so do its energy tables.
+
+A release run measures the crossings at the starting grid's slews before refinement, places the first index in the load axis, drops a grid load that lies within 1 percent above it, refines only the loads from the first index up, and then runs the lighter loads at the refined slews, so that the record keeps them. A slew that refinement adds must not cross at a larger load than the one that placed the first index, or the cell fails. The grid file records the first index with the arc as ``first_load``. A run on a committed grid measures the crossing again at the fastest slew in all three states and fails the cell when it lies above the written first index.
+
+The unseen-point check and its subset judge the loads from the first index up. The Liberty step writes the enable arc's tables from the first index and gives Z that load as ``min_capacitance``, so that OpenSTA's ``report_check_types -min_capacitance`` flags a lighter net. Below the first index the written table, extended along its first load interval as OpenSTA extends it, is compared with the record's runs there by the arc bound of 5 percent or 2 ps. An arc whose extension misses must stand on signoff/pending by the key ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE/below-first-index`` with its error, or the Liberty step fails.
+
 Disable time
 ------------
 

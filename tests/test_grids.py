@@ -419,3 +419,32 @@ def test_garbled_miss_fails(miss):
 def test_axis_that_does_not_rise_fails(slews, loads, message):
     with pytest.raises(RefineError, match=message):
         subset_points(slews, loads)
+
+
+# the first index of a close cell's enable arc
+
+def test_first_load_round_trips(tmp_path):
+    grid = released(CELL, 1.0)
+    grid.arcs["enable"].first = grid.arcs["enable"].loads[1]
+    file = grids.write(tmp_path / f"plain_{CORNER}.toml", "plain", CORNER, {CELL: grid})
+    assert "first_load = " in file.read_text()
+    assert grids.read(file, "plain", CORNER)[CELL] == grid
+
+
+def test_read_the_hand_written_first_load(tmp_path):
+    file = edited(tmp_path, "loads = [1e-15, 3e-15, 9e-15]\n", "loads = [1e-15, 3e-15, 9e-15]\nfirst_load = 3e-15\n")
+    assert grids.read(file, "plain", CORNER)[CELL].arcs["enable"].first == 3e-15
+
+
+@pytest.mark.parametrize("value", ["3.0000001e-15", "9e-15", "true", '"3e-15"'])
+def test_read_refuses_a_first_load_off_the_grid_or_at_its_end(tmp_path, value):
+    file = edited(tmp_path, "loads = [1e-15, 3e-15, 9e-15]\n",
+                  f"loads = [1e-15, 3e-15, 9e-15]\nfirst_load = {value}\n")
+    with pytest.raises(GridError, match="first_load"):
+        grids.read(file, "plain", CORNER)
+
+
+def test_read_refuses_a_first_load_on_another_arc(tmp_path):
+    file = edited(tmp_path, "loads = [5e-16, 2e-15, 8e-15]\n", "loads = [5e-16, 2e-15, 8e-15]\nfirst_load = 2e-15\n")
+    with pytest.raises(GridError, match="combinational: first_load is not the first load of an enable arc"):
+        grids.read(file, "plain", CORNER)

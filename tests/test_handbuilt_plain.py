@@ -243,14 +243,17 @@ def test_enable_delay_and_slew_with_z_rising(models, corner, header, netlist, mo
     external = load - counted(model, header, "rise")
     assert external > 0, f"the load index {load * 1e15:.4g} fF lies below Z's own capacitance"
 
-    # Z is held low through a 1 ohm switch that opens 20 ps before TE_B starts to fall
-    release = 200e-12
+    # the driver holds Z low, turns off at 10 ps, A falls 10 ps later, and the 1 ohm hold switch that keeps Z
+    # low opens 20 ps before TE_B starts to fall again, which is the reversed state of a close cell
+    release = 300e-12
     start = release + 20e-12
     ramp = ramp_time(header, slew, False)
-    text = deck(f"hand-built {CELL} TE_B falls with A low, Z released from 0 V", models, corner, [
+    fast = ramp_time(header, 10e-12, True)
+    turn = 10e-12 + fast + 10e-12
+    text = deck(f"hand-built {CELL} TE_B falls after A fell, Z released from 0 V", models, corner, [
         ".model holding sw vt=0.9 vh=0.05 ron=1 roff=1e15",
-        "va a 0 0",
-        f"vte te_b 0 pwl(0 {vdd} {start:.6e} {vdd} {start + ramp:.6e} 0)",
+        f"va a 0 pwl(0 {vdd} {turn:.6e} {vdd} {turn + fast:.6e} 0)",
+        f"vte te_b 0 pwl(0 0 10p 0 {10e-12 + fast:.6e} {vdd} {start:.6e} {vdd} {start + ramp:.6e} 0)",
         "vrail rail 0 0",
         f"vrelease release 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 1e-12:.6e} 0)",
         "shold z rail release 0 holding",

@@ -162,3 +162,110 @@ def test_reference_errors_need_every_table(kit_setup):
     del model.arcs[1].tables["fall_transition"]
     with pytest.raises(CompareError, match="three_state_enable has no fall_transition"):
         kitcompare.reference_errors(kit_setup, model)
+
+
+# kit points skipped per table against the kit's shipped einvn_1 tables
+
+SHIPPED_PINS = {"combinational": "A", "three_state_enable": "TE_B", "three_state_disable": "TE_B"}
+
+
+@pytest.fixture(scope="module")
+def kit_group(kit_setup):
+    return ch.kitmod.cell_group(kit_setup.kit, kit_setup.corner.name, EINVN)
+
+
+def shipped_model(group, cell, trimmed=None, loads=None):
+    # the kit's own tables, some cut to start at a later slew and load index, or with other loads throughout
+    trimmed = trimmed or {}
+    arcs = []
+    for timing_type, pin in SHIPPED_PINS.items():
+        timing = kitcompare.kit_arc(group, pin, timing_type)
+        names = kitcompare.DISABLE_TABLES if timing_type == "three_state_disable" else kitcompare.JUDGED_TABLES
+        found = {}
+        for name in names:
+            kit = kitcompare.kit_table(timing, name, "kit")
+            first_slew, first_load = trimmed.get((timing_type, name), (0, 0))
+            found[name] = Table(kit.slews[first_slew:], (loads or kit.loads)[first_load:],
+                                [row[first_load:] for row in kit.values[first_slew:]])
+        arcs.append(Arc(pin, timing_type, "negative_unate", found))
+    return CellModel(cell, "tt_025C_1v80", 0.0, "(!A)", "(!TE_B)", "TE_B", {}, {}, {}, arcs)
+
+
+def skipped_rows(text):
+    return [line.split() for line in text.splitlines()[2:]]
+
+
+@pytest.mark.parametrize("rise_cut, fall_cut", [((0, 1), (2, 0)), ((2, 0), (0, 1))])
+def test_skipped_text_per_table(kit_group, rise_cut, fall_cut):
+    # one load column of seven slews skips 7 points, two slew rows of seven loads skip 14
+    counts = {(0, 1): "7", (2, 0): "14"}
+    close = shipped_model(kit_group, "ub_einvn_close_1", {("combinational", "cell_rise"): rise_cut,
+                                                         ("three_state_enable", "fall_transition"): fall_cut})
+    far = shipped_model(kit_group, "ub_einvn_far_1")
+    results = {cell.cell: kitcompare.shipped_errors(cell, kit_group) for cell in (close, far)}
+    text = kitcompare.skipped_text(results)
+    assert text.splitlines()[0] == "kit points outside the own index, not compared"
+    assert skipped_rows(text) == [["ub_einvn_close_1", "combinational", "cell_rise", counts[rise_cut], "of", "49"],
+                                  ["ub_einvn_close_1", "three_state_enable", "fall_transition", counts[fall_cut],
+                                   "of", "49"]]
+
+    # the per-cell sum is kept
+    lines = kitcompare.close_text(results, "umbrellabus compare-kit").splitlines()
+    assert lines[2].split()[:4] == ["ub_einvn_close_1", "sky130_fd_sc_hd__einvn_1", str(8 * 49 - 21), "21"]
+    assert lines[3].split()[:4] == ["ub_einvn_far_1", "sky130_fd_sc_hd__einvn_1", str(8 * 49), "0"]
+
+
+def test_skipped_text_disable_tables(kit_group):
+    close = shipped_model(kit_group, "ub_einvn_close_1", {("three_state_disable", "cell_fall"): (1, 2)})
+    results = {"ub_einvn_close_1": kitcompare.shipped_errors(close, kit_group, arcs=("three_state_disable",))}
+    # one slew row and two load columns, sharing one point
+    assert skipped_rows(kitcompare.skipped_text(results)) == [
+        ["ub_einvn_close_1", "three_state_disable", "cell_fall", "19", "of", "49"]]
+
+
+def test_skipped_text_none_skipped(kit_group):
+    results = {cell: kitcompare.shipped_errors(shipped_model(kit_group, cell), kit_group)
+               for cell in ("ub_einvn_close_1", "ub_einvn_far_1")}
+    assert kitcompare.skipped_text(results) == "kit points outside the own index, none in any table"
+
+
+def test_skipped_totals_are_the_kit_points(kit_group):
+    close = shipped_model(kit_group, "ub_einvn_close_1", {("combinational", "cell_rise"): (0, 3)})
+    entries, skipped = kitcompare.shipped_errors(close, kit_group)
+    assert skipped.totals == {(arc, name): 49 for arc in kitcompare.JUDGED_ARCS for name in kitcompare.JUDGED_TABLES}
+    assert skipped == {key: 21 if key == ("combinational", "cell_rise") else 0 for key in skipped.totals}
+    for (arc, name), total in skipped.totals.items():
+        compared = sum(1 for entry in entries if (entry.arc, entry.table) == (arc, name))
+        assert compared + skipped[arc, name] == total
+
+    _, skipped = kitcompare.shipped_errors(close, kit_group, arcs=("three_state_disable",))
+    assert skipped.totals == {("three_state_disable", name): 49 for name in kitcompare.DISABLE_TABLES}
+
+
+@pytest.mark.parametrize("first_load, skipped_count", [(0.5, 0), (1.0, 0), (1.1, 7)])
+def test_light_loads_inside_the_own_index_are_compared(kit_group, first_load, skipped_count):
+    # the own first load in units of the kit's first, which lies at 0.79 of the kit's second
+    kit = kitcompare.kit_table(kitcompare.kit_arc(kit_group, "A", "combinational"), "cell_rise", "kit")
+    loads = [kit.loads[0] * first_load] + list(kit.loads[1:])
+    entries, skipped = kitcompare.shipped_errors(shipped_model(kit_group, "ub_einvn_close_1", loads=loads), kit_group)
+    assert set(skipped.values()) == {skipped_count}
+    compared = [entry.load for entry in entries]
+    assert compared.count(kit.loads[0]) == 8 * 7 - 8 * skipped_count
+    assert compared.count(kit.loads[1]) == 8 * 7
+
+
+@pytest.mark.parametrize("skipped, message", [
+    ({("combinational", "cell_rise"): 2}, "of an unknown total"),
+    (kitcompare.Skipped({("combinational", "cell_rise"): 2}, {("combinational", "cell_fall"): 49}),
+     "of an unknown total"),
+    (kitcompare.Skipped({("combinational", "cell_rise"): 50}, {("combinational", "cell_rise"): 49}), "50 of 49"),
+    (kitcompare.Skipped({("combinational", "cell_rise"): -1}, {("combinational", "cell_rise"): 49}), "-1 of 49"),
+])
+def test_skipped_text_garbled_counts_fail(skipped, message):
+    with pytest.raises(CompareError, match=message):
+        kitcompare.skipped_text({"ub_einvn_close_1": ([], skipped)})
+
+
+def test_skipped_text_needs_a_cell():
+    with pytest.raises(CompareError, match="no cells"):
+        kitcompare.skipped_text({})

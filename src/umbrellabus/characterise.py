@@ -6,15 +6,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
+import numpy as np
+
 from . import grids as gridsmod
 from . import kit as kitmod
 from . import netlist as netlistmod
 from . import refine
 from . import spice
+from . import tables
 from .spice import Deck, SpiceError, number
 
 FIRST_LOAD_MARGIN = 0.5e-15
 STRAP_LOAD = 240e-15
+FIRST_CLEARANCE = 0.01
 CAPACITANCE_RAMP = 10e-9
 SETTLE_PER_FARAD = 150e-12 / 1e-15
 STEPS_PER_WINDOW = 1000
@@ -29,6 +33,15 @@ TIGHTER = "_tighter"
 DEFAULT = "_default"
 LEAKAGE_ABSTOLS = ((LEAKAGE_ABSTOL, ""), (LEAKAGE_ABSTOL / 10, TIGHTER))
 DEFAULT_ABSTOL = 1e-12
+# the state of the internal stack nodes at the enable edge, per arrangement, is the slower of those measured
+ENABLE_STATES = ("settled", "reversed", "reclaimed")
+CHARACTERISED_STATE = {"close": "reversed", "far": "settled"}
+HISTORY_SLEW = 10e-12
+HISTORY_DISABLE = 0.01e-9
+HISTORY_GAP = 0.01e-9
+ENABLE_RELEASE = 0.1e-9
+# a history state releases Z later, so that a buffered cell's data inverter has settled before Z floats
+HISTORY_RELEASE = 0.3e-9
 ARC_KINDS = gridsmod.KINDS
 TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
 JUDGED = {
@@ -124,7 +137,7 @@ class CellModel:
 NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "Z": "zcell"}
 
 
-def deck_text(setup, cell, title, steps, cload=1e-15):
+def deck_text(setup, cell, title, steps, cload=1e-15, probes=()):
     ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
     return spice.render(
         "cell.sp",
@@ -140,6 +153,7 @@ def deck_text(setup, cell, title, steps, cload=1e-15):
         ports=ports,
         cell=cell.name,
         steps="\n".join(steps),
+        probes="\n".join(probes),
     )
 
 
@@ -374,35 +388,74 @@ def combinational_deck(setup, cell, points, name=None):
     return Deck(name or f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
 
 
-def enable_deck(setup, cell, points, name=None):
+def release_time(state):
+    return ENABLE_RELEASE if state == "settled" else HISTORY_RELEASE
+
+
+def enable_state(cell):
+    return CHARACTERISED_STATE[cell.arrangement]
+
+
+def enable_pulses(setup, cell, state, release, start, ramp, stop):
     function = cell.function
     enable_on = setup.level(not function.active_low)
     enable_off = setup.level(function.active_low)
+    fast = setup.ramp(HISTORY_SLEW)
+    period = number(4 * stop)
+    if state == "settled":
+        return dict(enable_pulse=f"{number(enable_off)} {number(enable_on)} {number(start)} {number(ramp)} "
+                                 f"{number(ramp)} {number(stop)} {period}",
+                    turn=number(0.0), fast=number(fast))
+    if state not in ENABLE_STATES:
+        raise CharacteriseError(f"unknown internal state '{state}' at the enable edge")
+
+    # the driver is enabled from the start, turns off, and its data or the bus turns before the enable edge
+    disable = HISTORY_DISABLE
+    turn = disable + fast + HISTORY_GAP
+    if turn + fast + HISTORY_GAP > release:
+        raise CharacteriseError(f"the history of the {state} state does not fit before the release of Z")
+    width = start - disable - fast
+    return dict(enable_pulse=f"{number(enable_on)} {number(enable_off)} {number(disable)} {number(fast)} "
+                             f"{number(ramp)} {number(width)} {period}",
+                turn=number(turn), fast=number(fast))
+
+
+def enable_deck(setup, cell, points, name=None, state=None, edges=(True, False), probe=None, probes=()):
+    function = cell.function
+    state = state or enable_state(cell)
     enable_edge = edge(not function.active_low)
     steps, expects = [], []
     for index, (slew, total, external) in enumerate(points):
         ramp, span = window(setup, cell, slew, total)
-        for z_high in (True, False):
+        for z_high in edges:
             tag = f"{index}_{edge(z_high)}"
-            release = 0.1e-9
+            release = release_time(state)
             start = release + 0.02e-9
             stop = start + ramp + span
             slew_start, slew_end = setup.slew_points(z_high)
+            a_level = setup.level(function.a_for(z_high))
+            rest = setup.level(not z_high)
+            # reversed: the driver held the bus at its resting level, then its data turned
+            # reclaimed: the driver drove the level it drives again, then another driver moved the bus
+            a_before = setup.level(function.a_for(not z_high)) if state == "reversed" else a_level
+            hold_before = setup.level(z_high) if state == "reclaimed" else rest
             steps.append(spice.render(
                 "enable.sp", tag=tag, cload=number(external[edge(z_high)]), vdd=number(setup.vdd),
-                a_level=number(setup.level(function.a_for(z_high))), hold_level=number(setup.level(not z_high)),
-                release=number(release), start=number(start), ramp=number(ramp),
-                enable_on=number(enable_on), enable_off=number(enable_off), enable=function.enable.lower(),
-                period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop),
-                tmax=number(span / STEPS_PER_WINDOW),
+                a_before=number(a_before), a_level=number(a_level), hold_before=number(hold_before),
+                hold_level=number(rest), release=number(release), start=number(start), ramp=number(ramp),
+                enable=function.enable.lower(), period=number(4 * stop), tstep=number(ramp / 20),
+                tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
                 input_threshold=number(setup.threshold(f"input_threshold_pct_{enable_edge}")),
                 input_edge=enable_edge,
                 output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(z_high)}")),
                 output_edge=edge(z_high),
-                slew_start=number(slew_start), slew_end=number(slew_end), step_limit=setup.step_limit))
+                slew_start=number(slew_start), slew_end=number(slew_end), step_limit=setup.step_limit,
+                **enable_pulses(setup, cell, state, release, start, ramp, stop)))
+            if probe is not None:
+                steps.append(probe(tag))
             expects.extend(f"{name}_{tag}" for name in ("rest", "delay", "transition", "supply"))
     title = f"{cell.name} {function.enable} to Z enable at {setup.corner.name}"
-    return Deck(name or f"{cell.name}.enable", deck_text(setup, cell, title, steps), expects)
+    return Deck(name or f"{cell.name}.enable", deck_text(setup, cell, title, steps, probes=probes), expects)
 
 
 def disable_deck(setup, cell, points, name=None):
@@ -549,26 +602,62 @@ def on_grid(slews, loads, simulate, judged):
 def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
     simulate = Simulator(setup, cell, kind, own, run_root)
     judged = JUDGED[kind]
+    stepping = kind == "enable" and cell.arrangement == "close"
+    step = None
     if committed is None:
         slews, loads, _ = grid(setup, cell, own)
-        result = refine.refine(slews, loads, simulate, judged, limits.percent * limits.split_share,
+        first = None
+        if stepping:
+            step = step_domain(setup, cell, slews, own, run_root, loads[0])
+            first = step["first"]
+        light, domain = place_first(loads, first)
+        result = refine.refine(slews, domain, simulate, judged, limits.percent * limits.split_share,
                                limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
                                most_loads=limits.most_loads)
+        if stepping:
+            added = [slew for slew in result.slews if slew not in slews]
+            if added:
+                extra = step_domain(setup, cell, added, own, run_root, loads[0])
+                if extra["crossing"] is not None and (step["crossing"] is None or extra["crossing"] > step["crossing"]):
+                    raise CharacteriseError(f"{cell.name}: at a slew that refinement added the step crosses the slew "
+                                            f"threshold at {extra['crossing'] * 1e15:.4g} fF, above the "
+                                            f"{(step['crossing'] or 0) * 1e15:.4g} fF that placed the first index")
+                step["crossings"] += extra["crossings"]
+        result = with_light_loads(result, light, simulate)
     else:
         slews, loads = committed.slews, committed.loads
+        first = committed.first
+        if stepping:
+            # the release run placed the first index, and the crossing at the fastest slew must still lie below it
+            step = step_domain(setup, cell, slews[:1], own, run_root, loads[0])
+            written = first if first is not None else loads[0]
+            if step["crossing"] is not None and step["crossing"] > written:
+                raise CharacteriseError(f"{cell.name}: the step at {slews[0] * 1e12:.4g} ps crosses the slew threshold "
+                                        f"at {step['crossing'] * 1e15:.4g} fF, above the written first index of "
+                                        f"{written * 1e15:.4g} fF")
+        elif first is not None:
+            raise CharacteriseError(f"{cell.name}: the committed {kind} grid has a first index, which only a close "
+                                    f"cell's enable arc takes")
         result = on_grid(slews, loads, simulate, judged)
     record = {"grid": [len(slews), len(loads)], "refined": [len(result.slews), len(result.loads)],
               "points": result.record.points, "stop": result.record.stop,
               "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst),
               "index": {"slews": list(result.slews), "loads": list(result.loads)}}
+    if step is not None:
+        record["step"] = {key: step[key] for key in ("crossing", "crossings", "factor")}
+    light, domain = split_loads(result.loads, first)
+    values = {name: table[:, len(light):] for name, table in result.values.items()}
+    if first is not None:
+        record["domain"] = {"first": first, "factor": step["factor"],
+                            "below": below_domain(result.slews, light, domain, result.values, judged, limits)}
 
     # the disable arc's unseen points are judged by the disable check's own runs
     if kind != "disable":
         if committed is None:
-            points = refine.one_third_points(result.slews, result.loads)
+            points = refine.one_third_points(result.slews, domain)
         else:
-            points = refine.subset_points(result.slews, result.loads, committed.misses)
-        check = refine.unseen_check(result.slews, result.loads, result.values, points, simulate(points), judged,
+            points = refine.subset_points(result.slews, domain, committed.misses)
+        check = refine.unseen_check(result.slews, domain, values, points, simulate(points), judged,
                                     limits.percent, limits.floor)
         missed = sorted({(entry.slew, entry.load) for table in check.tables.values() for entry in table.misses})
         record["unseen"] = {"points": len(points), "passed": check.passed,
@@ -584,12 +673,73 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
     return result, record
 
 
+def step_domain(setup, cell, slews, own, run_root, first_grid_load):
+    from . import enablestep
+    try:
+        found = enablestep.domain(setup, cell, slews, own, run_root, first_grid_load)
+    except enablestep.StepError as error:
+        raise CharacteriseError(f"{cell.name}: {error}") from None
+    return {"first": found.first, "crossing": found.crossing, "factor": enablestep.DOMAIN_FACTOR,
+            "crossings": [[state, slew, load] for state, slew, load in found.crossings]}
+
+
+def split_loads(loads, first):
+    if first is None:
+        return [], list(loads)
+    light = [load for load in loads if load < first * (1 - 1e-9)]
+    domain = [load for load in loads if load >= first * (1 - 1e-9)]
+    if not domain or abs(domain[0] - first) > 1e-9 * first:
+        raise CharacteriseError(f"the first index {first * 1e15:.6g} fF is not a load of the grid")
+    return light, domain
+
+
+def place_first(loads, first):
+    if first is None:
+        return [], list(loads)
+    # a grid load just above the first index would only add a sliver of an interval
+    light = [load for load in loads if load < first]
+    domain = [first] + [load for load in loads if load > first * (1 + FIRST_CLEARANCE)]
+    if len(domain) < 2:
+        raise CharacteriseError(f"the first index {first * 1e15:.4g} fF leaves fewer than two loads of the grid")
+    return light, domain
+
+
+def with_light_loads(result, light, simulate):
+    if not light:
+        return result
+    points = [(slew, load) for slew in result.slews for load in light]
+    readings = simulate(points)
+    names = list(result.values)
+    found = {name: np.array([[reading[name] for reading in readings[index * len(light):(index + 1) * len(light)]]
+                             for index in range(len(result.slews))]) for name in names}
+    values = {name: np.concatenate([found[name], result.values[name]], axis=1) for name in names}
+    record = refine.Record(result.record.rounds, result.record.points + len(points), result.record.stop,
+                           result.record.worst)
+    return refine.Refinement(list(result.slews), list(light) + list(result.loads), values, record)
+
+
+def below_domain(slews, light, domain, values, judged, limits):
+    # OpenSTA extends a table past its first index along its first interval, as tables.bilinear does
+    comparisons = []
+    for name in judged:
+        table = np.asarray(values[name], dtype=float)
+        written = table[:, len(light):]
+        for row, slew in enumerate(slews):
+            for column, load in enumerate(light):
+                extended = tables.bilinear(slews, domain, written, slew, load)
+                comparisons.append(refine.compare(name, slew, load, extended, float(table[row, column]),
+                                                  limits.percent, limits.floor))
+    misses = [entry for entry in comparisons if not entry.passed]
+    return {"points": len(slews) * len(light), "misses": len(misses), "loads": list(light),
+            "worst": comparison(refine._worst(comparisons))}
+
+
 def comparison(entry):
     if entry is None:
         return None
-    return {"table": entry.table, "slew": entry.slew, "load": entry.load, "model": entry.model,
-            "reference": entry.reference, "percent": entry.percent, "fraction_of_bound": entry.fraction_of_bound,
-            "passed": entry.passed}
+    return {"table": entry.table, "slew": float(entry.slew), "load": float(entry.load), "model": float(entry.model),
+            "reference": float(entry.reference), "percent": float(entry.percent),
+            "fraction_of_bound": float(entry.fraction_of_bound), "passed": bool(entry.passed)}
 
 
 def stale(name, what):
@@ -697,6 +847,8 @@ def assemble(setup, cell, measured, arcs):
 
     def arc(kind, related_pin, timing_type, sense, when=None):
         result, record = arcs[kind]
+        if "domain" in record:
+            record["domain"]["first_index"] = record["domain"]["first"] / cap_scale
         return Arc(related_pin, timing_type, sense, tables(result, DELAY_NAMES, time_scale),
                    tables(result, ENERGY_NAMES, 1.0), when or {}, record)
 

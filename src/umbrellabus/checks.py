@@ -7,6 +7,9 @@ class ChecksError(Exception):
     pass
 
 
+JUDGED_DELAY = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def disable_path(build, set_name, corner):
     return Path(build) / "checks" / f"disable_{set_name}_{corner}.json"
 
@@ -78,6 +81,30 @@ def judged_models(models, disable):
         if arcs:
             kept[name] = replace(model, arcs=arcs)
     return kept, left_out
+
+
+def below_first_index(models):
+    # the loads under a close cell's first index stay in the record, and the written table extended there misses
+    found = []
+    for model in models.values():
+        for arc in model.arcs:
+            domain = arc.checks.get("domain")
+            if domain is None:
+                continue
+            below = domain.get("below")
+            if not isinstance(below, dict) or not isinstance(below.get("misses"), int):
+                raise ChecksError(f"{model.cell} {arc.timing_type} has a first index but no record of the loads "
+                                  f"below it")
+            if not below["misses"]:
+                continue
+            worst = below["worst"]
+            found.append((f"{arc_key(model, arc)}/below-first-index",
+                          f"below the first index of {domain['first'] * 1e15:.4g} fF the written table, extended "
+                          f"as OpenSTA extends it, misses the direct runs at {below['misses']} of "
+                          f"{below['points'] * len(JUDGED_DELAY)} table points, worst {worst['table']} "
+                          f"{worst['percent']:.2f} percent ({(worst['model'] - worst['reference']) * 1e12:+.2f} ps) "
+                          f"at {worst['slew'] * 1e12:.4g} ps and {worst['load'] * 1e15:.4g} fF"))
+    return found
 
 
 def refinement_text(models, percent, floor):

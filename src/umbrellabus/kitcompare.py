@@ -252,9 +252,16 @@ def interpolate(table, slew, load):
     return tables.bilinear(table.slews, table.loads, table.values, slew, load)
 
 
+class Skipped(dict):
+    # counts of kit points not compared per (timing_type, table), with the kit's point count of each table in totals
+    def __init__(self, counts=(), totals=()):
+        super().__init__(counts)
+        self.totals = dict(totals)
+
+
 def shipped_errors(model, kit_group, time_scale=1e-9, arcs=JUDGED_ARCS):
     entries = []
-    skipped = {}
+    skipped = Skipped()
     picoseconds = time_scale * 1e12
     for timing_type in arcs:
         arc = model_arc(model, timing_type)
@@ -271,6 +278,7 @@ def shipped_errors(model, kit_group, time_scale=1e-9, arcs=JUDGED_ARCS):
             # kit points below the own first load (off-state capacitance plus margin) are counted, not compared
             compared = 0
             skipped[timing_type, name] = 0
+            skipped.totals[timing_type, name] = len(kit.slews) * len(kit.loads)
             for i, slew in enumerate(kit.slews):
                 for j, load in enumerate(kit.loads):
                     if not inside(own, slew, load):
@@ -400,6 +408,27 @@ def disable_text(results, command):
         lines.append(f"{cell:20} {kit_name(cell):26} {len(entries):7d} {sum(skipped.values()):7d} "
                      f"{median(abs(entry.error_ps) for entry in entries):17.1f} {peak.error_ps:+14.1f} {peak.table}")
     return "\n".join(lines)
+
+
+def skipped_text(results):
+    if not results:
+        raise CompareError("no cells to report")
+    lines = []
+    for cell, (_, skipped) in results.items():
+        totals = getattr(skipped, "totals", {})
+        for (timing_type, name), count in skipped.items():
+            if not count:
+                continue
+            if (timing_type, name) not in totals:
+                raise CompareError(f"{cell} {timing_type} {name} skipped {count} kit points of an unknown total")
+            total = totals[timing_type, name]
+            if not 0 < count <= total:
+                raise CompareError(f"{cell} {timing_type} {name} skipped {count} of {total} kit points")
+            lines.append(f"{cell:20} {timing_type:19} {name:15} {count:9d} of {total:3d}")
+    if not lines:
+        return "kit points outside the own index, none in any table"
+    return "\n".join(["kit points outside the own index, not compared",
+                      f"{'cell':20} {'arc':19} {'table':15} {'skipped of total':>16}"] + lines)
 
 
 HISTOGRAM_CLASSES = (("combinational", "percent"), ("three_state_enable", "percent"), ("three_state_disable", "ps"))

@@ -1,3 +1,5 @@
+import dataclasses
+import math
 from pathlib import Path
 
 PG_PINS = (
@@ -9,6 +11,11 @@ PG_PINS = (
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
+INDEX_RELATIVE = 1e-9
+
+
+class LibertyError(Exception):
+    pass
 
 
 def fmt(value):
@@ -23,13 +30,53 @@ def template_name(kind, table):
     return f"{kind}_{len(table.slews)}x{len(table.loads)}"
 
 
+def first_index(cell, arc):
+    if "domain" not in arc.checks:
+        return None
+    where = f"{cell}: the {arc.related_pin} {arc.timing_type} arc"
+    domain = arc.checks["domain"]
+    if not isinstance(domain, dict) or "first_index" not in domain:
+        raise LibertyError(f"{where} has a load domain without a first index")
+    index = domain["first_index"]
+    if isinstance(index, bool) or not isinstance(index, (int, float)) or not math.isfinite(index) or index <= 0:
+        raise LibertyError(f"{where} has the load domain first index {index!r}, not a positive finite number")
+    return float(index)
+
+
+def cut(where, table, index):
+    if not any(math.isclose(load, index, rel_tol=INDEX_RELATIVE, abs_tol=0) for load in table.loads):
+        raise LibertyError(f"{where} has no index_2 load at the first index {fmt(index)}")
+    kept = [column for column, load in enumerate(table.loads)
+            if load >= index or math.isclose(load, index, rel_tol=INDEX_RELATIVE, abs_tol=0)]
+    if len(kept) < 2:
+        raise LibertyError(f"{where} has only one load column at and above the first index {fmt(index)}")
+    return dataclasses.replace(table, loads=[table.loads[column] for column in kept],
+                               values=[[values_row[column] for column in kept] for values_row in table.values])
+
+
+def arc_tables(cell, arc):
+    # every table of an arc with a load domain starts at the same first index
+    index = first_index(cell, arc)
+    if index is None:
+        return arc.tables, arc.energy
+    where = f"{cell}: the {arc.related_pin} {arc.timing_type} arc's"
+    return ({name: cut(f"{where} {name}", table, index) for name, table in arc.tables.items()},
+            {name: cut(f"{where} {name}", table, index) for name, table in arc.energy.items()})
+
+
+def min_capacitance(model):
+    indexes = [index for arc in model.arcs if (index := first_index(model.cell, arc)) is not None]
+    return max(indexes) if indexes else None
+
+
 def templates(models):
     names = {}
     for model in models:
         for arc in model.arcs:
-            for table in arc.tables.values():
+            delay, energy = arc_tables(model.cell, arc)
+            for table in delay.values():
                 names[template_name("delay", table)] = (len(table.slews), len(table.loads))
-            for table in arc.energy.values():
+            for table in energy.values():
                 names[template_name("energy", table)] = (len(table.slews), len(table.loads))
     lines = []
     for name, (rows, columns) in sorted(names.items()):
@@ -92,27 +139,31 @@ def cell_lines(model):
               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     loads = model.arcs[0].tables["cell_rise"].loads
     lines.append(f"      max_capacitance : {fmt(loads[-1])};")
-    for arc in model.arcs:
+    least = min_capacitance(model)
+    if least is not None:
+        lines.append(f"      min_capacitance : {fmt(least)};")
+    written = [arc_tables(model.cell, arc) for arc in model.arcs]
+    for arc, (delay, _) in zip(model.arcs, written):
         lines += ["      timing () {", f"        related_pin : \"{arc.related_pin}\";",
                   f"        timing_type : {arc.timing_type};", f"        timing_sense : {arc.timing_sense};"]
         for name in DELAY_TABLES:
-            if name in arc.tables:
-                lines += table_lines(name, "delay", arc.tables[name], 8)
+            if name in delay:
+                lines += table_lines(name, "delay", delay[name], 8)
             elif arc.timing_type == "three_state_disable" and name.endswith("_transition"):
                 # a driver turning off makes no edge of its own, and OpenSTA warns on a disable arc without slews
                 lines += [f"        {name} (scalar) {{", '          values ("0");', "        }"]
         lines.append("      }")
-    for arc in model.arcs:
+    for arc, (_, energy) in zip(model.arcs, written):
         groups = {}
         for name in ENERGY_TABLES:
-            if name in arc.energy:
+            if name in energy:
                 groups.setdefault(arc.when.get(name), []).append(name)
         for when, names in groups.items():
             lines += ["      internal_power () {", f"        related_pin : \"{arc.related_pin}\";"]
             if when:
                 lines.append(f"        when : \"{when}\";")
             for name in names:
-                lines += table_lines(name, "energy", arc.energy[name], 8)
+                lines += table_lines(name, "energy", energy[name], 8)
             lines.append("      }")
     lines += ["    }", "  }"]
     return lines

@@ -388,6 +388,30 @@ def stack_order(text, name, enable):
     return order
 
 
+def middle_nets(text, name):
+    # the nets between each device next to Z and its series device, per stack
+    ports, port_nets, transistors = read_subcircuit(text, name)
+    for port in ("z", "vpwr", "vgnd"):
+        if port not in port_nets:
+            raise StackError(f"{name} has no port {port.upper()}")
+    output, rails = port_nets["z"], {port_nets["vpwr"], port_nets["vgnd"]}
+    middles = {}
+    for stack, polarity in (("pull_up", "pfet"), ("pull_down", "nfet")):
+        found = []
+        for device in transistors:
+            if device.polarity != polarity or output not in (device.drain, device.source):
+                continue
+            middle = device.source if device.drain == output else device.drain
+            if middle in rails or middle == output:
+                raise StackError(f"{name}: {device.name} next to Z has no series device")
+            if middle not in found:
+                found.append(middle)
+        if not found:
+            raise StackError(f"{name}: no {polarity} touches Z")
+        middles[stack] = found
+    return middles
+
+
 def check_stack(cell):
     text = Path(cell.netlist).read_text()
     order = stack_order(text, cell.name, cell.function.enable)

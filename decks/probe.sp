@@ -1,0 +1,1 @@
+wrdata $file $vectors
