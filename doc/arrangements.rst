@@ -215,7 +215,7 @@ At the same net capacitance the far cell switches A to Z faster, because its ena
 Close enable edges
 ------------------
 
-In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a close einvp TE drives the nfet next to Z. The enable edge couples through that gate into Z, and the stack's middle node shares its charge with Z when the transistor turns on, before the inverted enable turns the other stack on. ``umbrellabus enable-step --set plain`` measures that step in each of the three internal states (Characterisation method, Internal state at the enable edge) at every slew of each arc's committed grid. For the close cells it also runs the stepping edge with every middle node of the stepping stack made to follow Z through a voltage-controlled source, so that the node can neither share charge with Z nor pass on what the gate couples into it. The step of that run is the part that comes through the gate to Z, and the rest comes through the middle node. The table gives the run of 2026-12-20 at 10 ps and the arc's first grid load, in mV, with the crossing load of each state at that slew. The far cells stay within 35 mV in every state and never cross.
+In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a close einvp TE drives the nfet next to Z. The enable edge couples through that gate into Z, and the stack's middle node shares its charge with Z when the transistor turns on, before the inverted enable turns the other stack on. ``umbrellabus enable-step --set plain`` measures that step in each of the three internal states (Characterisation method, Internal state at the enable edge) at every slew of each arc's committed grid. For the close cells it also runs the stepping edge with every middle node of the stepping stack made to follow Z through a voltage-controlled source, so that the node can neither share charge with Z nor pass on what the gate couples into it. The step of that run is the part that comes through the gate to Z, and the rest comes through the middle node. The table gives the run of 2026-12-20 at 10 ps and the arc's first grid load, in mV, with the crossing load of each state at that slew. The far cells' steps stay within 109 mV in every state, edge and slew, and never cross.
 
 .. list-table::
    :header-rows: 1
@@ -231,42 +231,42 @@ In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a 
      - 1.49 fF
      - 371.5, +18.5
      - 268.5, -84.5
-     - 508.6, +155.6
+     - 508.7, +155.7
      - 1.59, none, 3.29 fF
-     - 4.94 fF
+     - 4.93 fF
    * - ub_einvn_close_4
      - 3.27 fF
      - 502.0, -2.4
-     - 339.8, -164.6
-     - 631.5, +127.2
-     - 6.45, 2.83, 14.32 fF
+     - 340.0, -164.4
+     - 631.6, +127.3
+     - 6.45, 2.82, 14.31 fF
      - 21.47 fF
    * - ub_einvp_close_2
      - 1.89 fF
-     - 531.6, +30.2
-     - 398.2, -103.2
-     - 758.2, +256.8
+     - 531.6, +30.0
+     - 398.2, -103.4
+     - 758.2, +256.6
      - 4.11, 2.37, 8.00 fF
-     - 12.00 fF
+     - 11.99 fF
    * - ub_ebufn_close_1
      - 1.49 fF
      - 371.6, +18.6
-     - 314.2, -38.8
-     - 508.4, +155.5
-     - 1.60, 1.15, 3.30 fF
-     - 4.94 fF
+     - 314.1, -38.8
+     - 508.5, +155.5
+     - 1.60, 1.15, 3.28 fF
+     - 4.92 fF
    * - ub_ebufn_close_8
      - 6.04 fF
-     - 522.5, -4.3
-     - 449.8, -77.0
+     - 522.4, -4.3
+     - 449.5, -77.3
      - 682.9, +156.1
-     - 13.69, 9.76, 30.42 fF
+     - 13.69, 9.77, 30.42 fF
      - 45.63 fF
 
-In the settled state the middle node rests at the same rail as Z, and the step comes almost wholly through the gate. In the reversed state A's edge has pushed the node past the rail on the side away from the new level, so the node takes back 39 to 165 mV of the step. In the reclaimed state the node still holds the level that the driver drove before, and it adds 127 to 257 mV. The reclaimed state therefore sets every first index, at its fastest slews, and at 53 ps and slower no state crosses on any of the five cells. ``tests/test_enablestep.py`` compares the gate part on ub_einvn_close_1 at 10 ps and 10 fF external load with a hand calculation from ngspice's operating point of the pfet, its overlap capacitance over the whole swing and its channel's drain share past threshold, over the total load, and the two agree within 25 percent.
+In the settled state the middle node rests at the same rail as Z, and what it adds is the charge that the gate couples into the node's side of the transistor. In the reversed state A's edge has pushed the node past the rail on the side away from the new level, so the node takes back 39 to 165 mV of the step. In the reclaimed state the node still holds the level that the driver drove before, and it adds 127 to 257 mV. The reclaimed state therefore sets every first index, at 10 ps, and no state crosses on any of the five cells at a slew above 53 ps. On the other edge of each close cell the enable pin drives the stack that pulls Z, and Z first moves 39 to 254 mV away from its new level, which never crosses. ``tests/test_enablestep.py`` checks both parts on ub_einvn_close_1 in the settled state at 10 ps and 10 fF external load against a hand calculation from ngspice's operating point of the pfet: the overlap capacitance of a side times the whole swing, plus that side's channel capacitance times the swing past threshold, over the total load. With Z's side alone it gives 62.0 mV where the pinned run gives 66.2 mV, and with both sides 114.5 mV where the whole step is 98.8 mV. The test allows 25 percent.
 
 .. figure:: figures/step_ub_einvn_close_1_tt_025C_1v80.png
 
    Z of ub_einvn_close_1 in the reclaimed state at 10 ps, at 0.8 and 1.25 times the crossing load. Written by ``umbrellabus enable-step --set plain`` on 2026-12-20.
 
-At the lighter load the plateau lies under the 80 percent slew threshold, and the measured fall transition starts at the step. At the heavier one it starts on the main edge. A close cell's enable arc is written from 1.5 times its largest crossing, and Z carries that load as ``min_capacitance`` (Characterisation method, Enable domain of a close cell). So a close cell cannot serve a net lighter than 4.94 fF at einvn_1 and ebufn_1, 12.00 fF at einvp_2, 21.47 fF at einvn_4 and 45.63 fF at ebufn_8, which OpenSTA reports with ``report_check_types -min_capacitance``. Over those domains all five enable arcs pass the unseen-point check in ``make plain`` of 2026-12-20, and they are written. Below them the record keeps the lighter loads, and each arc stands on signoff/pending with the error of its written table extended there, up to 293 percent. The disable arcs pass the disable check on all ten cells, once the disable time takes the last crossing of a fifth of the driven current (Characterisation method, Disable time). With the first crossing, the same coupling made ub_einvp_close_2's 1 to Z table miss the check at 17 of 324 points, by up to 46 ps.
+At the lighter load the plateau lies under the 80 percent slew threshold, and the measured fall transition starts at the step. At the heavier one it starts on the main edge. A close cell's enable arc is written from 1.5 times its largest crossing, and Z carries that load as ``min_capacitance`` (Characterisation method, Enable domain of a close cell). So a close cell cannot serve a net lighter than 4.93 fF at einvn_1, 4.92 fF at ebufn_1, 11.99 fF at einvp_2, 21.47 fF at einvn_4 and 45.63 fF at ebufn_8, which OpenSTA reports with ``report_check_types -min_capacitance``. Over those domains all five enable arcs pass the unseen-point check in ``make plain`` of 2026-12-20, and they are written. Below them the record keeps the lighter loads, and each arc stands on signoff/pending with the error of its written table extended there, up to 293 percent. The disable arcs pass the disable check on all ten cells, once the disable time takes the last crossing of a fifth of the driven current (Characterisation method, Disable time). With the first crossing, the same coupling made ub_einvp_close_2's 1 to Z table miss the check at 17 of 324 points, by up to 46 ps.

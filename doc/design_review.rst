@@ -219,7 +219,7 @@ R4-1 and R4-2 were found in moving grid refinement out of CI onto committed grid
      - high
      - A close cell's enable arc written over loads where the step of its stepping edge reaches the near slew threshold. Its transition jumps between neighbouring loads there, and a table written from a lighter first index would give OpenSTA, on a lighter net, the linear extension of its first load interval with nothing to flag the net.
      - The arc is written from its first index, 1.5 times the largest crossing load, and Z carries that load as ``min_capacitance``, which ``report_check_types -min_capacitance`` reports on a lighter net. The record keeps the lighter loads, and the error of the extended table against the runs there stands on signoff/pending per arc (Characterisation method, Enable domain of a close cell).
-     - ``tests/test_liberty.py`` (the cut of every delay and energy table of the arc, ``min_capacitance``, garbled domains), ``tests/test_min_capacitance.py`` (OpenSTA on a net at half and at twice the first index), ``tests/test_enablestep.py`` (the extension error against a hand value), and the release run ``make plain`` on 2026-12-20.
+     - ``tests/test_liberty.py`` (the cut of every delay and energy table of the arc, ``min_capacitance``, garbled domains), ``tests/test_min_capacitance.py`` (OpenSTA on a net at half and at twice the first index), ``tests/test_extension.py`` (report_dcalc below the first index against the table's extension along its first interval), ``tests/test_enablestep.py`` (the extension error against a hand value, and the built library of the CI sample against its committed first indexes), and the release run ``make plain`` on 2026-12-20.
    * - R4-4
      - medium
      - Once the written enable tables start at the first index, a comparison with the kit that read the written Liberty would drop the kit's light-load points, or compare them with an extrapolation, and the close medians would rest on fewer points with no notice.
@@ -229,4 +229,4 @@ R4-1 and R4-2 were found in moving grid refinement out of CI onto committed grid
      - high
      - A domain chosen per table or per output edge would give one timing group two load indexes, an index placed at the crossing itself would leave the jump at the table's edge, and an index that no run checks again would go stale when the netlist or the models move.
      - One index per arc, from the stepping edge (fall for einvn and ebufn, rise for einvp), at 1.5 times the largest crossing over the arc's slews and the three internal states. The release run owns it and commits it with the grids as ``first_load``, and every run on the committed grid measures the crossing again at the fastest slew and fails the cell when it lies above the written first index.
-     - ``tests/test_enablestep.py`` (the rule with unequal crossings over the slews in both orders, a first index just either side of the grid's first load, a committed run just above and just below the written first index), ``tests/test_grids.py`` (``first_load`` written, read back, and refused off the grid, at the last load or on another arc), and every CI run.
+     - ``tests/test_enablestep.py`` (the rule with unequal crossings over the slews in both orders, a first index just either side of the grid's first load, the release path placing the first index and keeping the light loads, a slew that refinement adds crossing just above and just below the crossing that placed the index, a committed run just above and just below the written first index), ``tests/test_grids.py`` (``first_load`` written, read back, and refused off the grid, at the last load or on another arc), and every CI run.

@@ -60,7 +60,7 @@ Arcs
      - the enable held at its enabling level, A rising in one transient and falling in another, each with the external load of its own output edge
    * - TE_B or TE to Z
      - three_state_enable
-     - A held at the level that gives the measured edge, Z held at the opposite rail, the enable ramped to its enabling level
+     - A at the level that gives the measured edge, Z held at the opposite rail, the enable ramped to its enabling level after the history of the internal state below
    * - TE_B or TE to Z
      - three_state_disable
      - A held at the level that drives Z to the rail it leaves, Z held at the output threshold, the enable ramped to its disabling level
@@ -88,14 +88,116 @@ The nodes between the two series devices of each output stack float in a parked 
 
 The history edges are ramps of a 10 ps input transition. In both histories Z is released at 0.3 ns instead of 0.1 ns, so that a buffered cell's data inverter settles before Z floats. With release at 0.1 ns, ub_ebufn_far_8's Z lay 13.1 percent of the swing from its rail at the enable edge.
 
-A cell's enable arc is characterised in the state that gives the slowest enable delay. ``umbrellabus enable-state`` runs all three states at the first, middle and last slew and load of each arc's committed grid and prints, per arc and output edge, the median and the largest delay difference of each history against the settled state. It fails when the characterised state is not the slowest by median on every arc. In its run on the ``plain`` set on 2026-12-20 the reversed state was the slowest on both edges of all five close cells, by a median of 0.5 to 6.6 ps over the settled state (largest 16.2 ps, on ub_einvn_close_1's rise), and the settled state was the slowest on all ten edges of the five far cells, whose histories were faster by a median of 1.2 to 7.0 ps. Close cells are therefore characterised in the reversed state, and far cells and the kit's cells, which read as far, in the settled state. In a close cell, A's edge while the driver is off couples the floating node of the stack that will not drive past its rail, 2.34 V on ub_einvn_close_1's pull-up node, and the enable edge then shares that charge against the output's move.
+A cell's enable arc is characterised in the state that gives the slowest enable delay. ``umbrellabus enable-state`` runs all three states at the first, middle and last slew and load of each arc's committed grid and prints, per arc and output edge, the median and the largest delay difference of each history against the settled state. It fails when the characterised state is not the slowest by median on every arc. The table gives its runs on the ``plain`` and ``kit`` sets on 2026-12-20, the median difference of each history's enable delay from the settled state's in ps over nine points, and the slowest state of each arc on both edges. The reversed state is the slowest on both edges of all five close cells, by a median of 0.5 to 6.6 ps, and the settled state on both edges of every far cell and of the kit's five cells, whose histories are faster by a median of 1.2 to 10.2 ps. Close cells are therefore characterised in the reversed state, and far cells and the kit's cells, which read as far, in the settled state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rise, reversed
+     - rise, reclaimed
+     - fall, reversed
+     - fall, reclaimed
+     - slowest
+   * - ub_einvn_close_1
+     - +5.49
+     - -11.66
+     - +3.13
+     - -4.99
+     - reversed
+   * - ub_einvn_far_1
+     - -4.21
+     - -4.19
+     - -3.08
+     - -3.08
+     - settled
+   * - ub_einvn_close_4
+     - +6.57
+     - +0.03
+     - +4.12
+     - -5.47
+     - reversed
+   * - ub_einvn_far_4
+     - -4.01
+     - -4.39
+     - -4.24
+     - -4.26
+     - settled
+   * - ub_einvp_close_2
+     - +5.37
+     - -11.99
+     - +2.16
+     - +0.01
+     - reversed
+   * - ub_einvp_far_2
+     - -4.91
+     - -4.94
+     - -1.20
+     - -1.30
+     - settled
+   * - ub_ebufn_close_1
+     - +4.27
+     - -11.88
+     - +2.01
+     - -4.99
+     - reversed
+   * - ub_ebufn_far_1
+     - -4.07
+     - -4.22
+     - -2.52
+     - -2.21
+     - settled
+   * - ub_ebufn_close_8
+     - +0.48
+     - +0.01
+     - +2.31
+     - -8.02
+     - reversed
+   * - ub_ebufn_far_8
+     - -4.74
+     - -4.47
+     - -6.96
+     - -6.34
+     - settled
+   * - einvn_1
+     - -6.29
+     - -6.38
+     - -2.24
+     - -2.52
+     - settled
+   * - einvn_4
+     - -7.45
+     - -7.46
+     - -5.29
+     - -5.28
+     - settled
+   * - einvp_2
+     - -8.15
+     - -8.15
+     - -2.17
+     - -2.23
+     - settled
+   * - ebufn_1
+     - -7.46
+     - -7.10
+     - -2.74
+     - -2.80
+     - settled
+   * - ebufn_8
+     - -7.28
+     - -6.61
+     - -10.19
+     - -8.65
+     - settled
+
+In a close cell, A's edge while the driver is off couples the floating node of the stack that will not drive past its rail, and the enable edge then shares that charge against the output's move. At ub_einvn_close_1's falling enable edge its pull-up node lies at 2.30 V in the reversed state, 1.80 V in the settled state and 0.61 V in the reclaimed state, as ``umbrellabus enable-step`` reads them at the start of the ramp.
 
 Enable domain of a close cell
 -----------------------------
 
 In a close cell the enable pin drives the gate of a transistor next to Z directly, and its edge steps Z toward the new level before the inverted enable turns the other stack on. Where that step reaches the near slew threshold the measured transition jumps between neighbouring loads, and no table interpolates across the jump. The enable arc of every close cell is therefore written only over the loads where its transition is a function of load.
 
-The step is measured on Z's waveform between the enable input's threshold crossing and Z's far slew threshold, as the share of the swing that Z has covered at its first peak, or at its flattest point when it turns back nowhere. The near slew threshold lies 20 percent of the swing from the resting rail. The crossing load is the total load at which the step falls to that share. It is found by doubling from Z's own capacitance with no external load until the step falls below the share, by seven geometric halvings of that bracket, and by linear interpolation of the step within the last one. The stepping edge is the one that the enable pin's own edge pushes Z toward, fall for einvn and ebufn and rise for einvp.
+The step is read on Z's waveform from the start of the enable ramp to Z's far slew threshold, as the share of the swing that Z has covered. It is taken at Z's first peak, where Z turns back, because the slew measurement starts at the first crossing of the near threshold. Where Z does not turn back, it is taken at the bottom of the first shoulder, where Z slows to half its speed so far and then at least doubles that speed again. An edge with neither has no step, and Z that first moves away from its new level has a negative step, as far as it goes. The slope is a moving mean over 9 of 400 samples of the window, so that ngspice's time steps make no shoulders. The near slew threshold lies 20 percent of the swing from the resting rail. The crossing load is the total load at which the step falls to that share. It is found by doubling from Z's own capacitance with no external load until the step falls below the share, by seven geometric halvings of that bracket, and by linear interpolation of the step within the last one. The stepping edge is the one that the enable pin's own edge pushes Z toward, fall for einvn and ebufn and rise for einvp.
 
 The first index of a close cell's enable arc is 1.5 times the largest crossing load of its stepping edge over the arc's slews and the three internal states. The step falls roughly as one over the load, so at the first index it covers at most two thirds of the way to the threshold. When 1.5 times the largest crossing lies below the first load of the starting grid, or no state crosses, the arc keeps its whole index. Both output edges of the arc take the one index, and so do its energy tables.
 

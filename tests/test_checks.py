@@ -307,4 +307,13 @@ def test_cost_text_sums_every_arc_and_its_checked_points():
     chosen.arcs[2].checks["seconds"] = 2.0
     line = checks.cost_text([chosen]).splitlines()[-1].split()
     # 6 and 10 grid points with 2 unseen points each, and 6 disable points
-    assert line == [EINVN, "26", "6.0", "0.231"]
+    assert line == [EINVN, "26", "6.0", "0.231", "0", "0.0"]
+
+
+def test_cost_text_adds_the_step_runs_of_a_close_enable_arc():
+    timed = unseen()
+    timed["seconds"] = 3.0
+    timed["step"] = {"runs": 33, "seconds": 4.5}
+    chosen = model(enable=timed)
+    line = checks.cost_text([chosen]).splitlines()[-1].split()
+    assert line[-2:] == ["33", "4.5"]

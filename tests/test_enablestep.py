@@ -19,18 +19,21 @@ LIMITS = ch.Limits(5.0, 2e-12)
 
 # hand-written waveforms
 
-def falling_step(plateau, overshoot=0.0):
-    # Z rests at 1.8 V, the enable input falls through 0.9 V at 100 ps, the step settles by 130 ps and the
-    # driving stack takes Z to 0 V from 200 ps
+def falling(points):
+    # Z rests at 1.8 V and the enable ramp starts at 50 ps, and the points give the share of the swing covered
     times = np.linspace(0, 400e-12, 4001)
-    enable = np.interp(times, [0, 90e-12, 110e-12, 1], [1.8, 1.8, 0.0, 0.0])
-    moved = np.interp(times, [0, 95e-12, 120e-12, 130e-12, 200e-12, 300e-12, 1],
-                      [0, 0, plateau + overshoot, plateau, plateau + 0.01, 1.0, 1.0])
-    return times, 1.8 - 1.8 * moved, enable
+    moments, shares = zip(*points)
+    return times, 1.8 - 1.8 * np.interp(times, moments, shares)
 
 
-def height(times, z, enable):
-    return enablestep.step_height(times, z, enable, 50e-12, 1.8, 0.0, 0.9, False, 0.36)
+def falling_step(plateau, overshoot=0.0, creep=0.01):
+    # the step settles by 130 ps and the driving stack takes Z to 0 V from 200 ps
+    return falling([(0, 0), (95e-12, 0), (120e-12, plateau + overshoot), (130e-12, plateau),
+                    (200e-12, plateau + creep), (300e-12, 1.0), (1, 1.0)])
+
+
+def height(times, z):
+    return enablestep.step_height(times, z, 50e-12, 1.8, 0.0, 0.36)
 
 
 @pytest.mark.parametrize("plateau, crosses", [(0.19, False), (0.21, True)])
@@ -49,28 +52,49 @@ def test_a_peak_before_the_plateau_is_the_step(plateau, crosses):
     assert (step.fraction >= 0.2) is crosses
 
 
+def test_a_plateau_that_still_creeps_is_a_shoulder():
+    # Z covers 0.0076 of the swing per ps in the step, 0.00025 on the plateau and 0.0079 on the main edge
+    step = height(*falling([(0, 0), (95e-12, 0), (120e-12, 0.19), (200e-12, 0.21), (300e-12, 1.0), (1, 1.0)]))
+    assert 0.19 <= step.fraction <= 0.21
+    assert 120e-12 <= step.time <= 200e-12
+
+
+def test_a_slowing_edge_without_a_plateau_has_no_step():
+    # the speed halves once but never doubles again, which is the tail of an edge and not a step
+    step = height(*falling([(0, 0), (95e-12, 0), (200e-12, 0.6), (400e-12, 0.9), (1, 0.9)]))
+    assert step.fraction == 0.0
+
+
 def test_a_rising_step_reads_the_same_way():
-    times, z, enable = falling_step(0.21)
-    step = enablestep.step_height(times, 1.8 - z, 1.8 - enable, 50e-12, 0.0, 1.8, 0.9, True, 1.44)
+    times, z = falling_step(0.21)
+    step = enablestep.step_height(times, 1.8 - z, 50e-12, 0.0, 1.8, 1.44)
     assert step.fraction == pytest.approx(0.21, abs=0.002)
 
 
-def test_no_step_reads_near_zero():
-    times, z, enable = falling_step(0.0)
-    assert abs(height(times, z, enable).fraction) < 0.002
+def test_a_smooth_edge_has_no_step():
+    # an edge whose speed rises once and falls once, as where the enable pin drives the stack that pulls Z
+    times = np.linspace(0, 400e-12, 4001)
+    shares = 1 / (1 + np.exp(-(times - 200e-12) / 20e-12))
+    assert height(times, 1.8 - 1.8 * shares).fraction == 0.0
 
 
-def test_z_past_its_far_threshold_before_the_input_fails():
-    times, z, enable = falling_step(0.21)
-    late = np.interp(times, [0, 390e-12, 395e-12, 1], [1.8, 1.8, 0.0, 0.0])
-    with pytest.raises(enablestep.StepError, match="before the enable input"):
-        height(times, z, late)
+def test_a_step_away_from_the_new_level_reads_negative():
+    times, z = falling([(0, 0), (80e-12, 0), (100e-12, -0.05), (120e-12, -0.04), (250e-12, 1.0), (1, 1.0)])
+    step = height(times, z)
+    assert step.fraction == pytest.approx(-0.05, abs=0.002)
+    assert step.fraction < 0.2
 
 
-def test_an_input_that_never_switches_fails():
-    times, z, _ = falling_step(0.21)
+def test_z_that_never_reaches_its_far_threshold_fails():
+    times, z = falling([(0, 0), (120e-12, 0.5), (1, 0.5)])
     with pytest.raises(enablestep.StepError, match="never passes"):
-        height(times, z, np.full_like(times, 1.8))
+        height(times, z)
+
+
+def test_z_past_its_far_threshold_at_the_ramp_start_fails():
+    times, z = falling([(0, 0), (20e-12, 1.0), (1, 1.0)])
+    with pytest.raises(enablestep.StepError, match="when the enable ramp starts"):
+        height(times, z)
 
 
 # waveform files
@@ -268,21 +292,29 @@ def test_gate_step_against_a_hand_calculation(setup, tmp_path):
     external = 10e-15
     prober = enablestep.Prober(setup, cell, own, tmp_path / "step")
     measured = prober.step("settled", False, 10e-12, external + own["fall"], pinned=True).fraction * setup.vdd
+    whole = prober.step("settled", False, 10e-12, external + own["fall"]).fraction * setup.vdd
 
     # the enable pfet next to Z at its on bias, read from ngspice's operating point
     device = "@m.xcell.xpull_up_enable0.msky130_fd_pr__pfet_01v8_hvt"
+    names = {"drain_overlap": "cgdo", "source_overlap": "cgso", "drain_channel": "cgd", "source_channel": "cgs",
+             "threshold": "vth"}
     deck = spice.Deck("op", ch.deck_text(setup, cell, "ub_einvn_close_1 enable pfet capacitances", [
         "alter @va[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", "alter @ven[pulse] = [ 0 0 0 1p 1p 1 2 ]",
-        "alter @vhold[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", "alter @vcontrol[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", "op",
-        f"let overlap = {device}[cgdo]", f"let channel = {device}[cgd]", f"let threshold = {device}[vth]",
-        "print overlap channel threshold"]), ["overlap", "channel", "threshold"])
+        "alter @vhold[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", "alter @vcontrol[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", "op"]
+        + [f"let {name} = {device}[{parameter}]" for name, parameter in names.items()]
+        + [f"print {' '.join(names)}"]), list(names))
     found = spice.run(deck, tmp_path / "op")
+    total = external + own["fall"]
 
-    # the overlap couples the whole gate swing and the channel's drain share the swing past threshold
-    charge = found["overlap"] * setup.vdd + abs(found["channel"]) * (setup.vdd - found["threshold"])
-    expected = charge / (external + own["fall"])
-    assert 0.03 < expected < 0.12
-    assert measured == pytest.approx(expected, rel=0.25)
+    # an overlap couples the whole gate swing, a channel share only the swing past threshold
+    def coupled(side):
+        return (found[f"{side}_overlap"] * setup.vdd
+                + abs(found[f"{side}_channel"]) * (setup.vdd - found["threshold"]))
+
+    # the pinned run keeps only Z's side, and the whole step takes the middle node's side as well
+    assert 0.03 < coupled("drain") / total < 0.12
+    assert measured == pytest.approx(coupled("drain") / total, rel=0.25)
+    assert whole == pytest.approx((coupled("drain") + coupled("source")) / total, rel=0.25)
 
 
 @pytest.mark.spice
@@ -322,3 +354,127 @@ def test_a_first_index_on_another_arc_of_the_committed_grid_fails(tmp_path):
     committed = ch.gridsmod.ArcGrid([10e-12, 100e-12], [1.5e-15, 4e-15, 9e-15], True, [], 4e-15)
     with pytest.raises(ch.CharacteriseError, match="only a close cell's enable arc"):
         ch.measure_arc(None, cell, "combinational", {"rise": 1e-15, "fall": 1e-15}, tmp_path, LIMITS, committed)
+
+
+def test_built_library_writes_each_close_enable_arc_from_its_committed_first_index():
+    from liberty.parser import parse_liberty
+
+    library = ROOT / "build" / "lib" / f"plain-ci_{CORNER}.lib"
+    assert library.is_file(), f"no {library}; make liberty SET=plain-ci builds it"
+    grids = ch.gridsmod.read(ch.gridsmod.path("plain-ci", CORNER), "plain-ci", CORNER)
+    parsed = parse_liberty(library.read_text())
+    scale = 1e-12
+    checked = 0
+    for cell in parsed.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        first = grids[name].arcs["enable"].first
+        pin = cell.get_groups("pin", "Z")[0]
+        if "_close_" not in name:
+            assert first is None and pin["min_capacitance"] is None
+            continue
+        assert first is not None, f"{name} has no first index in its committed grid"
+        assert float(pin["min_capacitance"]) * scale == pytest.approx(first, rel=1e-6)
+        for timing in pin.get_groups("timing"):
+            loads = timing.get_groups("cell_rise")[0].get_array("index_2")[0] * scale
+            if str(timing["timing_type"]) == "three_state_enable":
+                assert loads[0] == pytest.approx(first, rel=1e-6)
+            else:
+                assert loads[0] < first
+        checked += 1
+    assert checked == 5
+
+
+# the release path of a close cell's enable arc
+
+class Smooth:
+    # delays and slews straight in load and in slew, so every table interpolates exactly and extends exactly
+    def __init__(self, setup, cell, kind, own, run_root):
+        self.seconds = 0.0
+
+    def __call__(self, pairs):
+        return [{"rest": 0.0, "cell_rise": 20e-12 + 0.3 * slew + 2e3 * load,
+                 "cell_fall": 15e-12 + 0.2 * slew + 1.5e3 * load, "rise_transition": 10e-12 + 0.1 * slew + 4e3 * load,
+                 "fall_transition": 8e-12 + 0.05 * slew + 3e3 * load, "rise_power": 1.0 + load * 1e14,
+                 "fall_power": 2.0 + load * 1e14} for slew, load in pairs]
+
+
+@pytest.fixture
+def released(monkeypatch):
+    slews, loads = [10e-12, 50e-12, 200e-12], [1.5e-15, 2.5e-15, 4e-15, 8e-15, 16e-15]
+    monkeypatch.setattr(ch, "grid", lambda setup, cell, own: (slews, loads, None))
+    monkeypatch.setattr(ch, "Simulator", Smooth)
+    calls = []
+
+    def domain(crossing, added_crossing=None):
+        def step_domain(setup, cell, chosen, own, run_root, first_grid_load):
+            calls.append(list(chosen))
+            found = crossing if len(calls) == 1 else added_crossing
+            first = None if found is None or 1.5 * found <= first_grid_load else 1.5 * found
+            return {"first": first, "crossing": found, "factor": 1.5, "runs": 10 * len(chosen), "seconds": 1.0,
+                    "crossings": [["settled", slew, found] for slew in chosen]}
+        monkeypatch.setattr(ch, "step_domain", step_domain)
+        return calls
+    return domain
+
+
+def test_release_places_the_first_index_and_keeps_the_light_loads(released, tmp_path):
+    calls = released(2e-15)
+    cell = cli.load_cell("build", "plain", "ub_einvn_close_1")
+    result, record = ch.measure_arc(None, cell, "enable", {"rise": 1e-15, "fall": 1e-15}, tmp_path, LIMITS)
+    assert calls == [[10e-12, 50e-12, 200e-12]]
+    assert result.loads == pytest.approx([1.5e-15, 2.5e-15, 3e-15, 4e-15, 8e-15, 16e-15], rel=1e-12, abs=0)
+    assert record["domain"]["first"] == near(3e-15)
+    assert record["domain"]["below"]["points"] == 3 * 2
+    assert record["domain"]["below"]["misses"] == 0
+    assert record["step"]["runs"] == 30
+    assert record["unseen"]["passed"]
+
+
+def test_release_without_a_crossing_keeps_the_whole_grid(released, tmp_path):
+    released(None)
+    cell = cli.load_cell("build", "plain", "ub_einvn_close_1")
+    result, record = ch.measure_arc(None, cell, "enable", {"rise": 1e-15, "fall": 1e-15}, tmp_path, LIMITS)
+    assert result.loads == [1.5e-15, 2.5e-15, 4e-15, 8e-15, 16e-15]
+    assert "domain" not in record
+    assert record["step"]["crossing"] is None
+
+
+def refined_with(slew):
+    original = ch.refine.refine
+
+    def refine(slews, loads, simulate, judged, *args, **kwargs):
+        found = original(slews, loads, simulate, judged, *args, **kwargs)
+        chosen = sorted(found.slews + [slew])
+        readings = simulate([(each, load) for each in chosen for load in found.loads])
+        values = {name: np.array([[readings[row * len(found.loads) + column][name]
+                                   for column in range(len(found.loads))] for row in range(len(chosen))])
+                  for name in readings[0]}
+        return ch.refine.Refinement(chosen, found.loads, values, found.record)
+    return refine
+
+
+@pytest.mark.parametrize("added, fails", [(2.01e-15, True), (1.99e-15, False)])
+def test_a_slew_that_refinement_adds_must_not_cross_higher(released, monkeypatch, tmp_path, added, fails):
+    calls = released(2e-15, added)
+    monkeypatch.setattr(ch.refine, "refine", refined_with(30e-12))
+    cell = cli.load_cell("build", "plain", "ub_einvn_close_1")
+    own = {"rise": 1e-15, "fall": 1e-15}
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="at a slew that refinement added"):
+            ch.measure_arc(None, cell, "enable", own, tmp_path, LIMITS)
+        return
+    result, record = ch.measure_arc(None, cell, "enable", own, tmp_path, LIMITS)
+    assert calls[1] == [30e-12]
+    assert record["step"]["runs"] == 40
+    assert len(record["step"]["crossings"]) == 4
+    assert result.slews == [10e-12, 30e-12, 50e-12, 200e-12]
+
+
+def test_step_table_prints_millivolts_and_the_node_level():
+    rows = [enablestep.Row("ub_einvn_close_1", "close", "reclaimed", "fall", 10e-12, 1.49e-15, 0.613, 0.25, 0.2,
+                           3.3e-15, 12),
+            enablestep.Row("ub_einvn_far_1", "far", "settled", "rise", 10e-12, 2.73e-15, 1.8, -0.01, None, None, 3)]
+    lines = enablestep.text(rows, 1.8, "umbrellabus enable-step --set plain").splitlines()
+    assert lines[2].split() == ["ub_einvn_close_1", "reclaimed", "fall", "10", "1.49", "0.613", "450.0", "360.0",
+                                "90.0", "3.3"]
+    assert lines[3].split()[-4:] == ["-18.0", "-", "-", "none"]

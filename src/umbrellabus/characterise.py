@@ -42,6 +42,7 @@ HISTORY_GAP = 0.01e-9
 ENABLE_RELEASE = 0.1e-9
 # a history state releases Z later, so that a buffered cell's data inverter has settled before Z floats
 HISTORY_RELEASE = 0.3e-9
+ENABLE_LEAD = 0.02e-9
 ARC_KINDS = gridsmod.KINDS
 TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
 JUDGED = {
@@ -430,7 +431,7 @@ def enable_deck(setup, cell, points, name=None, state=None, edges=(True, False),
         for z_high in edges:
             tag = f"{index}_{edge(z_high)}"
             release = release_time(state)
-            start = release + 0.02e-9
+            start = release + ENABLE_LEAD
             stop = start + ramp + span
             slew_start, slew_end = setup.slew_points(z_high)
             a_level = setup.level(function.a_for(z_high))
@@ -618,11 +619,13 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
             added = [slew for slew in result.slews if slew not in slews]
             if added:
                 extra = step_domain(setup, cell, added, own, run_root, loads[0])
-                if extra["crossing"] is not None and (step["crossing"] is None or extra["crossing"] > step["crossing"]):
+                placed = step["crossing"]
+                if extra["crossing"] is not None and (placed is None or extra["crossing"] > placed):
                     raise CharacteriseError(f"{cell.name}: at a slew that refinement added the step crosses the slew "
                                             f"threshold at {extra['crossing'] * 1e15:.4g} fF, above the "
-                                            f"{(step['crossing'] or 0) * 1e15:.4g} fF that placed the first index")
-                step["crossings"] += extra["crossings"]
+                                            f"{(placed or 0) * 1e15:.4g} fF that placed the first index")
+                for key in ("crossings", "runs", "seconds"):
+                    step[key] += extra[key]
         result = with_light_loads(result, light, simulate)
     else:
         slews, loads = committed.slews, committed.loads
@@ -644,7 +647,7 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
               "rounds": len(result.record.rounds), "worst_mid": comparison(result.record.worst),
               "index": {"slews": list(result.slews), "loads": list(result.loads)}}
     if step is not None:
-        record["step"] = {key: step[key] for key in ("crossing", "crossings", "factor")}
+        record["step"] = {key: step[key] for key in ("crossing", "crossings", "factor", "runs", "seconds")}
     light, domain = split_loads(result.loads, first)
     values = {name: table[:, len(light):] for name, table in result.values.items()}
     if first is not None:
@@ -675,12 +678,14 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
 
 def step_domain(setup, cell, slews, own, run_root, first_grid_load):
     from . import enablestep
+    started = time.monotonic()
     try:
         found = enablestep.domain(setup, cell, slews, own, run_root, first_grid_load)
     except enablestep.StepError as error:
         raise CharacteriseError(f"{cell.name}: {error}") from None
     return {"first": found.first, "crossing": found.crossing, "factor": enablestep.DOMAIN_FACTOR,
-            "crossings": [[state, slew, load] for state, slew, load in found.crossings]}
+            "crossings": [[state, slew, load] for state, slew, load in found.crossings], "runs": found.runs,
+            "seconds": time.monotonic() - started}
 
 
 def split_loads(loads, first):

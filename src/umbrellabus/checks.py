@@ -83,6 +83,10 @@ def judged_models(models, disable):
     return kept, left_out
 
 
+def below_key(model, arc):
+    return f"{arc_key(model, arc)}/below-first-index"
+
+
 def below_first_index(models):
     # the loads under a close cell's first index stay in the record, and the written table extended there misses
     found = []
@@ -98,7 +102,7 @@ def below_first_index(models):
             if not below["misses"]:
                 continue
             worst = below["worst"]
-            found.append((f"{arc_key(model, arc)}/below-first-index",
+            found.append((below_key(model, arc),
                           f"below the first index of {domain['first'] * 1e15:.4g} fF the written table, extended "
                           f"as OpenSTA extends it, misses the direct runs at {below['misses']} of "
                           f"{below['points'] * len(JUDGED_DELAY)} table points, worst {worst['table']} "
@@ -130,10 +134,14 @@ def refinement_text(models, percent, floor):
 
 
 def cost_text(models):
-    lines = ["ngspice time per cell, the sum over its decks of one thread each",
-             f"{'cell':28} {'points':>7} {'seconds':>8} {'per point':>9}"]
+    lines = ["ngspice time per cell, the sum over its decks of one thread each, and the runs that place and check "
+             "a close cell's first index",
+             f"{'cell':28} {'points':>7} {'seconds':>8} {'per point':>9} {'step runs':>9} {'seconds':>8}"]
     for model in models:
         points = sum(arc.checks["points"] + arc.checks.get("unseen", {}).get("points", 0) for arc in model.arcs)
         seconds = sum(arc.checks.get("seconds", 0.0) for arc in model.arcs)
-        lines.append(f"{model.cell:28} {points:7d} {seconds:8.1f} {seconds / max(points, 1):9.3f}")
+        step_runs = sum(arc.checks.get("step", {}).get("runs", 0) for arc in model.arcs)
+        step_seconds = sum(arc.checks.get("step", {}).get("seconds", 0.0) for arc in model.arcs)
+        lines.append(f"{model.cell:28} {points:7d} {seconds:8.1f} {seconds / max(points, 1):9.3f} {step_runs:9d} "
+                     f"{step_seconds:8.1f}")
     return "\n".join(lines)

@@ -238,7 +238,10 @@ def write_liberty(args):
     for key, reason in below:
         print(f"below the first index {key}: {reason}")
     for key in unlisted:
-        print(f"{key}: left out of the library and not listed in {args.pending}")
+        if key.endswith("/below-first-index"):
+            print(f"{key}: the loads below the first index miss and are not listed in {args.pending}")
+        else:
+            print(f"{key}: left out of the library and not listed in {args.pending}")
     return 1 if unlisted or not names else 0
 
 
@@ -571,7 +574,7 @@ def main(argv=None):
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
             disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError,
             firstindex.FirstIndexError, firstindex.sta.StaError, gridsmod.GridError,
-            enablestep.StepError) as error:
+            enablestep.StepError, liberty.LibertyError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

@@ -14,6 +14,10 @@ from . import spice
 # covers at most two thirds of the way to the slew threshold
 DOMAIN_FACTOR = 1.5
 WINDOW_SAMPLES = 400
+# a moving mean over this many samples of the slope, so that ngspice's time steps make no shoulders
+SMOOTHING = 9
+LEAVE = 0.01
+SHOULDER = 0.5
 DOUBLINGS = 6
 HALVINGS = 7
 
@@ -39,6 +43,7 @@ class Domain:
     first: float | None
     crossing: float | None
     crossings: list
+    runs: int = 0
 
 
 def stepping_edge(function):
@@ -88,28 +93,43 @@ def crossing_time(times, values, level, rising, after):
     return float(times[index - 1] + share * (times[index] - times[index - 1]))
 
 
-def step_height(times, z, enable, start, rest, final, input_threshold, input_rising, slew_end):
-    # Z is read as the share of its swing covered between the enable input's threshold and Z's far slew
-    # threshold. The step is the first peak where Z turns back, because the slew measurement starts at the first
-    # crossing, or else the flattest point.
+def step_height(times, z, start, rest, final, slew_end):
+    # Z is read as the share of its swing covered, from the start of the enable ramp to Z's far slew threshold
     if final == rest:
         raise StepError("Z's resting and final levels are equal")
     times = np.asarray(times, dtype=float)
     moved = (np.asarray(z, dtype=float) - rest) / (final - rest)
-    begin = crossing_time(times, enable, input_threshold, input_rising, start)
     end = crossing_time(times, moved, (slew_end - rest) / (final - rest), True, start)
-    if end <= begin:
-        raise StepError(f"Z reaches its far slew threshold at {end * 1e12:.4g} ps, before the enable input "
-                        f"passes its threshold at {begin * 1e12:.4g} ps")
-    grid = np.linspace(begin, end, WINDOW_SAMPLES)
+    if end <= start:
+        raise StepError(f"Z lies past its far slew threshold when the enable ramp starts at {start * 1e12:.4g} ps")
+    grid = np.linspace(start, end, WINDOW_SAMPLES)
     sampled = np.interp(grid, times, moved)
-    slope = np.gradient(sampled, grid)
-    turning = np.flatnonzero(slope <= 0)
-    if turning.size:
-        peak = int(np.argmax(sampled[:turning[0] + 1]))
+    slope = np.convolve(np.gradient(sampled, grid), np.ones(SMOOTHING) / SMOOTHING, mode="same")
+    first = int(np.flatnonzero(np.abs(sampled) >= LEAVE)[0])
+
+    # Z that first moves away from its new level steps against the edge, as far as it goes before turning
+    if sampled[first] < 0:
+        back = np.flatnonzero(slope[first:] >= 0)
+        last = first + (int(back[0]) if back.size else len(grid) - 1 - first)
+        lowest = first + int(np.argmin(sampled[first:last + 1]))
+        return Step(float(sampled[lowest]), float(grid[lowest]))
+
+    # the first peak where Z turns back, because the slew measurement starts at the first crossing
+    turned = np.flatnonzero(slope[first:] <= 0)
+    if turned.size:
+        peak = first + int(np.argmax(sampled[first:first + int(turned[0]) + 1]))
         return Step(float(sampled[peak]), float(grid[peak]))
-    flat = int(np.argmin(np.abs(slope)))
-    return Step(float(sampled[flat]), float(grid[flat]))
+
+    # else a shoulder, where Z slows to half its speed so far and then at least doubles it again
+    before = np.maximum.accumulate(slope[first:])
+    after = np.maximum.accumulate(slope[first:][::-1])[::-1]
+    shoulder = np.flatnonzero((slope[first:] <= SHOULDER * before) & (after >= slope[first:] / SHOULDER))
+    if not shoulder.size:
+        return Step(0.0, float(grid[first]))
+    breaks = np.flatnonzero(np.diff(shoulder) > 1)
+    run = shoulder[:int(breaks[0]) + 1] if breaks.size else shoulder
+    bottom = first + int(run[np.argmin(slope[first:][run])])
+    return Step(float(sampled[bottom]), float(grid[bottom]))
 
 
 # crossing load
@@ -177,6 +197,7 @@ class Prober:
         self.vectors = ["v(z)", f"v({cell.function.enable.lower()})"] + [
             f"v(xcell.{self.middles[stack][0]})" for stack in netlistmod.STACKS]
         self.runs = 0
+        self.middle = None
 
     def pins(self):
         # every middle net of the stepping stack follows Z, so it can neither share charge with Z nor pass on
@@ -198,13 +219,10 @@ class Prober:
     def step(self, state, z_high, slew, total, pinned=False):
         setup = self.setup
         times, waves = self.run(state, z_high, slew, total, pinned)
-        function = self.cell.function
-        enable_edge = ch.edge(not function.active_low)
-        start = ch.release_time(state) + 0.02e-9
+        start = ch.release_time(state) + ch.ENABLE_LEAD
         _, slew_end = setup.slew_points(z_high)
-        return step_height(times, waves["z"], waves[function.enable.lower()], start, setup.level(not z_high),
-                           setup.level(z_high), setup.threshold(f"input_threshold_pct_{enable_edge}"),
-                           not function.active_low, slew_end)
+        self.middle = float(np.interp(start, times, waves[f"{stepping_stack(self.cell.function)}_middle"]))
+        return step_height(times, waves["z"], start, setup.level(not z_high), setup.level(z_high), slew_end)
 
     def fraction(self, z_high):
         # the share of the swing from the resting rail to the near slew threshold
@@ -220,12 +238,13 @@ class Prober:
 
 def domain(setup, cell, slews, own, run_root, first_grid_load, factor=DOMAIN_FACTOR):
     z_high = stepping_edge(cell.function) == "rise"
-    crossings = []
+    crossings, runs = [], 0
     for state, (index, slew) in itertools.product(ch.ENABLE_STATES, enumerate(slews)):
         prober = Prober(setup, cell, own, Path(run_root) / f"{cell.name}.domain.{state}.{index}")
         crossings.append((state, slew, prober.search(state, z_high, slew).crossing))
+        runs += prober.runs
     first, crossing = first_index([load for _, _, load in crossings], first_grid_load, factor)
-    return Domain(first, crossing, crossings)
+    return Domain(first, crossing, crossings, runs)
 
 
 # the step table
@@ -238,6 +257,7 @@ class Row:
     edge: str
     slew: float
     load: float
+    middle: float
     step: float
     direct: float | None
     crossing: float | None
@@ -247,12 +267,13 @@ class Row:
 def table_row(setup, cell, own, state, z_high, slew, load, folder):
     prober = Prober(setup, cell, own, folder)
     step = prober.step(state, z_high, slew, load).fraction
+    middle = prober.middle
     # the pinned run holds the stepping stack's middle nets, so it stands only where that stack does not drive
     stepping = cell.arrangement == "close" and ch.edge(z_high) == stepping_edge(cell.function)
     direct = prober.step(state, z_high, slew, load, pinned=True).fraction if stepping else None
     search = prober.search(state, z_high, slew)
-    return Row(cell.name, cell.arrangement, state, ch.edge(z_high), slew, load, step, direct, search.crossing,
-               prober.runs)
+    return Row(cell.name, cell.arrangement, state, ch.edge(z_high), slew, load, middle, step, direct,
+               search.crossing, prober.runs)
 
 
 def table(setup, cells, owns, grids, run_root, jobs=None, fastest=False):
@@ -278,15 +299,16 @@ def table(setup, cells, owns, grids, run_root, jobs=None, fastest=False):
 def text(rows, vdd, command):
     lines = [f"the step on Z at each enable edge, in mV at the arc's lightest grid load, the part through the gate "
              f"to Z with the stepping stack's middle nets made to follow Z, and the total load at which the step "
-             f"reaches the near slew threshold ({command})",
-             f"{'cell':20} {'state':10} {'edge':5} {'slew ps':>8} {'load fF':>8} {'step':>7} {'gate':>7} "
+             f"reaches the near slew threshold, with the level of that stack's middle node at the start of the "
+             f"enable ramp ({command})",
+             f"{'cell':20} {'state':10} {'edge':5} {'slew ps':>8} {'load fF':>8} {'node V':>6} {'step':>7} {'gate':>7} "
              f"{'node':>7} {'crossing fF':>11}"]
     for row in rows:
         gate = "-" if row.direct is None else f"{1000 * vdd * row.direct:7.1f}"
         node = "-" if row.direct is None else f"{1000 * vdd * (row.step - row.direct):7.1f}"
         crossing = "none" if row.crossing is None else f"{row.crossing * 1e15:11.4g}"
         lines.append(f"{row.cell:20} {row.state:10} {row.edge:5} {row.slew * 1e12:8.4g} {row.load * 1e15:8.4g} "
-                     f"{1000 * vdd * row.step:7.1f} {gate:>7} {node:>7} {crossing:>11}")
+                     f"{row.middle:6.3f} {1000 * vdd * row.step:7.1f} {gate:>7} {node:>7} {crossing:>11}")
     return "\n".join(lines)
 
 
