@@ -3,7 +3,7 @@ Close and far cells against the kit
 
 The close and far versions of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8 are characterised from their schematics at tt_025C_1v80 by the method and checks of the kit's cells, and their delay and slew tables are compared with the kit's shipped tables of the same function and drive. The close cells must lie within a median error of 25 percent of the kit. The far cells and the difference between the arrangements are reported and not gated.
 
-The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the committed grids of the sample ``plain-ci``, which holds the five close cells and the far einvn_1, and ``.ci/run`` on a fresh clone of commit 449eaad gave the same five close medians and the same left-out arcs.
+The figures below come from ``make plain`` run on 2026-12-20 on this machine, which ends in ``umbrellabus compare-kit --set plain --corner tt_025C_1v80``. CI runs the same stages on the committed grids of the sample ``plain-ci``, which holds the five close cells and the far einvn_1, and ``.ci/run`` on a fresh clone of commit 8154376 gave the same five close medians and wrote every arc of the six cells, each close enable arc from the first index of the committed grid.
 
 Comparison
 ----------
@@ -263,7 +263,7 @@ In a close einvn or ebufn, TE_B drives the gate of the pfet next to Z, and in a 
      - 13.69, 9.77, 30.42 fF
      - 45.63 fF
 
-In the settled state the middle node rests at the same rail as Z, and what it adds is the charge that the gate couples into the node's side of the transistor. In the reversed state A's edge has pushed the node past the rail on the side away from the new level, so the node takes back 39 to 165 mV of the step. In the reclaimed state the node still holds the level that the driver drove before, and it adds 127 to 257 mV. The reclaimed state therefore sets every first index, at 10 ps, and no state crosses on any of the five cells at a slew above 53 ps. On the other edge of each close cell the enable pin drives the stack that pulls Z, and Z first moves 39 to 254 mV away from its new level, which never crosses. ``tests/test_enablestep.py`` checks both parts on ub_einvn_close_1 in the settled state at 10 ps and 10 fF external load against a hand calculation from ngspice's operating point of the pfet: the overlap capacitance of a side times the whole swing, plus that side's channel capacitance times the swing past threshold, over the total load. With Z's side alone it gives 62.0 mV where the pinned run gives 66.2 mV, and with both sides 114.5 mV where the whole step is 98.8 mV. The test allows 25 percent.
+In the settled state the middle node rests at the same rail as Z, and what it adds is the charge that the gate couples into the node's side of the transistor. In the reversed state A's edge has pushed the node past the rail on the side away from the new level, so the node takes back 39 to 165 mV of the step. In the reclaimed state the node still holds the level that the driver drove before, and it adds 127 to 257 mV. The reclaimed state therefore sets every first index, at 10 ps, and no state crosses on any of the five cells at a slew above 53 ps. On the other edge of each close cell the enable pin drives the stack that pulls Z, and Z first moves 39 to 254 mV away from its new level, which never crosses. ``tests/test_enablestep.py`` checks both parts on ub_einvn_close_1 in the settled state at 10 ps and 10 fF external load against a hand calculation from ngspice's operating point of the pfet, which takes the overlap capacitance of a side times the whole swing, adds that side's channel capacitance times the swing past threshold, and divides by the total load. With Z's side alone it gives 62.0 mV where the pinned run gives 66.2 mV, and with both sides 114.5 mV where the whole step is 98.8 mV. The test allows 25 percent.
 
 .. figure:: figures/step_ub_einvn_close_1_tt_025C_1v80.png
 

@@ -64,7 +64,7 @@ Design review of the architecture
      - high
      - By the plan's own figures CI needed about 240 core-minutes, about 2 hours on a 2-core machine. The budgets of 0.5 s per deck and 5 minutes per library contradicted each other.
      - Budgets are in core-seconds from measured costs, and the CI sample is chosen by count to fit 60 minutes on 2 cores. A release run outside CI signs off the whole library and commits a short report.
-     - ``.ci/run`` prints each stage's wall time and core-seconds, and the method document gives those of a whole run on two cores, 2734 s for the kit sample and the own schematic sample on commit e273a87.
+     - ``.ci/run`` prints each stage's wall time and core-seconds, and the method document gives those of a whole run on two cores, 788 s for the kit sample and the own schematic sample on commit 8154376.
    * - DR-11
      - medium
      - abc skips three-state cells ("3 tri-state" skipped, then no library), so Yosys cannot map a bus design through the planned flow. Even a mapped design prints two three-state warnings.
@@ -178,8 +178,8 @@ These cases were found in building the close and far cells and characterising th
    * - CF-1
      - high
      - In a close cell the enable pin drives the gate of the transistor next to Z, and its edge couples Z to a plateau at the 80 percent slew threshold on a falling enable edge of einvn and ebufn, and at 20 percent on einvp's rising one, before the other stack turns on. The measured transition jumps by up to 18 ps between neighbouring light loads, and the unseen-point check of every close cell's enable arc misses by 8.8 to 41.6 percent at 3 to 7 points.
-     - None in the method, because the waveform is real and the thresholds are the library's. The enable arcs of the close cells are left out of the written Liberty and each stands on ``signoff/pending`` with its error.
-     - The unseen-point check of ``umbrellabus characterise --set plain``, and the rows ``arc:ub_*_close_*/tt_025C_1v80/*-Z/three_state_enable``.
+     - None in the measurement, because the waveform is real and the thresholds are the library's. The step is measured with ``umbrellabus enable-step``, and each close enable arc is written from 1.5 times its largest crossing load, with ``min_capacitance`` on Z (R4-3 to R4-5). The loads below stand on ``signoff/pending`` with the error of the extended table.
+     - The unseen-point check of ``umbrellabus characterise --set plain`` over each arc's domain, and the rows ``arc:ub_*_close_*/tt_025C_1v80/*-Z/three_state_enable/below-first-index``.
    * - CF-2
      - high
      - The same coupling dips the current that a close einvp drives into the held Z to 0.17 of its driven value at the start of TE's fall, before the stack stops. With the first crossing of a fifth, the characteriser's deck and the disable check caught the dip at different points, and ub_einvp_close_2's 1 to Z table missed the check at 17 of 324 points, by up to 46 ps.

@@ -327,7 +327,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 449eaad on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 817 s of the 60 minutes allowed on two cores, and 1452 of the 7200 core-seconds.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 8154376 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 788 s of the 60 minutes allowed on two cores, and 1377 of the 7200 core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -336,64 +336,64 @@ CI budget
      - wall time (s)
      - core-seconds
    * - packages
-     - 4
+     - 3
      - 3
    * - install
-     - 43
-     - 41
+     - 35
+     - 34
    * - extract
-     - 2
+     - 3
      - 3
    * - characterise
-     - 156
-     - 304
+     - 168
+     - 333
    * - leakage
      - 2
-     - 3
+     - 2
    * - first-index
      - 4
-     - 6
+     - 5
    * - check-disable
-     - 68
-     - 130
+     - 64
+     - 126
    * - liberty
      - 1
      - 1
    * - compare
      - 3
-     - 3
+     - 2
    * - signoff, with the three faults
-     - 56
+     - 59
      - 102
    * - standin
-     - 9
-     - 17
+     - 10
+     - 18
    * - stack-order
      - 0
      - 0
    * - characterise plain-ci
-     - 322
-     - 638
+     - 241
+     - 474
    * - leakage plain-ci
      - 2
-     - 2
+     - 3
    * - check-disable plain-ci
-     - 67
-     - 129
+     - 91
+     - 175
    * - liberty plain-ci
-     - 0
-     - 0
+     - 1
+     - 1
    * - compare-kit
-     - 2
-     - 2
+     - 3
+     - 3
    * - pending
      - 0
      - 0
    * - test
-     - 65
-     - 68
+     - 88
+     - 92
 
-CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. The table gives each cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables. A cell-corner is the two together.
+CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables. A cell-corner is the three together.
 
 .. list-table::
    :header-rows: 1
@@ -402,88 +402,112 @@ CI characterises on the committed grids and checks their subset, so a cell costs
      - cell
      - characterise points
      - s per point
+     - crossing runs
+     - s
      - disable points
      - s per point
      - core-s per cell-corner
    * - 1
      - sky130_fd_sc_hd__einvn_1
      - 270
-     - 0.111
+     - 0.128
+     - 0
+     - 0.0
      - 56
-     - 0.264
-     - 45
+     - 0.304
+     - 52
    * - 1
      - sky130_fd_sc_hd__ebufn_1
      - 228
-     - 0.145
+     - 0.172
+     - 0
+     - 0.0
      - 56
-     - 0.345
-     - 52
+     - 0.314
+     - 57
    * - 1
      - ub_einvn_close_1
-     - 386
-     - 0.115
+     - 315
+     - 0.112
+     - 20
+     - 7.8
      - 68
-     - 0.174
-     - 56
+     - 0.251
+     - 60
    * - 1
      - ub_einvn_far_1
      - 321
-     - 0.105
+     - 0.128
+     - 0
+     - 0.0
      - 60
-     - 0.193
-     - 45
+     - 0.277
+     - 58
    * - 1
      - ub_ebufn_close_1
-     - 377
-     - 0.131
+     - 284
+     - 0.167
+     - 28
+     - 12.4
      - 68
-     - 0.263
-     - 67
+     - 0.325
+     - 82
    * - 2
      - sky130_fd_sc_hd__einvp_2
      - 362
-     - 0.172
+     - 0.198
+     - 0
+     - 0.0
      - 44
-     - 0.393
-     - 80
+     - 0.402
+     - 89
    * - 2
      - ub_einvp_close_2
-     - 409
-     - 0.163
+     - 302
+     - 0.181
+     - 30
+     - 12.4
      - 56
-     - 0.241
-     - 80
+     - 0.346
+     - 87
    * - 4
      - sky130_fd_sc_hd__einvn_4
      - 274
-     - 0.300
+     - 0.325
+     - 0
+     - 0.0
      - 44
-     - 0.600
-     - 109
+     - 0.573
+     - 114
    * - 4
      - ub_einvn_close_4
-     - 395
-     - 0.374
+     - 264
+     - 0.309
+     - 30
+     - 15.2
      - 60
-     - 0.415
-     - 172
+     - 0.518
+     - 128
    * - 8
      - sky130_fd_sc_hd__ebufn_8
      - 152
-     - 0.601
+     - 0.615
+     - 0
+     - 0.0
      - 40
-     - 1.262
-     - 142
+     - 1.155
+     - 140
    * - 8
      - ub_ebufn_close_8
-     - 398
-     - 0.735
+     - 247
+     - 0.554
+     - 30
+     - 25.2
      - 56
-     - 0.843
-     - 340
+     - 1.154
+     - 227
 
-A point costs about 0.10 to 0.15 s at drive 1, 0.16 to 0.17 s at drive 2, 0.30 to 0.37 s at drive 4 and 0.60 to 0.74 s at drive 8, and a cell-corner 45 to 67, 80, 109 to 172 and 142 to 340 core-seconds. A close cell costs more than its far partner because its enable arc keeps the large grid that the release run refined toward the step on Z at light load. The three faults take 50 s of the signoff stage.
+A point costs about 0.11 to 0.17 s at drive 1, 0.18 to 0.20 s at drive 2, 0.31 to 0.33 s at drive 4 and 0.55 to 0.62 s at drive 8, and a cell-corner 52 to 82, 87 to 89, 114 to 128 and 140 to 227 core-seconds. The crossing runs of a close cell take 20 to 30 runs and 8 to 25 s. A close cell costs more than the kit's cell of its function and drive because its grids are larger and it adds the crossing runs. The three faults take 53 s of the signoff stage.
 
 The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of this run or of the architecture's budgets, and none has run yet. The drawn cells will be simulated on RC extractions with more nodes than the schematics, and the ss_125C_1v60 corner's settling windows are twice as long, so the drawn-cell figure is a lower bound.
 
@@ -496,8 +520,8 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - core-seconds
    * - drawn close and far einvn_1, einvp_2 and ebufn_2
      - 12 cell-corners at tt_025C_1v80 and ss_125C_1v60
-     - 56, 80 and 67 core-seconds per cell-corner of ub_einvn_close_1, ub_einvp_close_2 and ub_ebufn_close_1 above
-     - 812
+     - 60, 87 and 82 core-seconds per cell-corner of ub_einvn_close_1, ub_einvp_close_2 and ub_ebufn_close_1 above
+     - 916
    * - signoff of the drawn sample
      - 12 cell-corners
      - 7 core-seconds per cell-corner of signoff's own runs, from the architecture's budgets
@@ -511,4 +535,4 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 950 core-seconds, or 480 s on two cores, beside the 2783 s and 5748 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 1060 core-seconds, or 530 s on two cores, beside the 2812 s and 5823 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.

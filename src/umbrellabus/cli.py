@@ -454,9 +454,8 @@ def enable_state(args):
     (folder / f"state_{args.set}_{args.corner}.txt").write_text(text + "\n")
     print(text)
     mismatches = enablestep.state_mismatches(rows)
-    for cell, edge, slower in mismatches:
-        print(f"{cell} {edge}: the slowest state is {slower}, not the characterised "
-              f"{ch.CHARACTERISED_STATE[load_cell(build, args.set, cell).arrangement]}")
+    for cell, edge, slower, characterised in mismatches:
+        print(f"{cell} {edge}: the slowest state is {slower}, not the characterised {characterised}")
     return 1 if mismatches else 0
 
 

@@ -411,5 +411,5 @@ def state_text(rows, command):
 
 def state_mismatches(rows):
     # the characterised state must be the slowest one measured on every arc
-    return sorted({(row.cell, row.edge, row.slower) for row in rows
+    return sorted({(row.cell, row.edge, row.slower, ch.CHARACTERISED_STATE[row.arrangement]) for row in rows
                    if row.slower != ch.CHARACTERISED_STATE[row.arrangement]})
