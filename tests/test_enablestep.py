@@ -280,9 +280,7 @@ def setup():
 
 
 def own_of(setup, cell, folder):
-    deck, biases, states = ch.static_deck(setup, cell)
-    capacitance, _ = ch.read_static(setup, cell, spice.run(deck, folder), biases, states)
-    return ch.own_capacitance(ch.off_state_capacitance(capacitance))
+    return ch.measure_owns(setup, [cell], folder, jobs=1)[cell.name]
 
 
 @pytest.mark.spice

@@ -30,10 +30,10 @@ def pin(value):
     return {"capacitance": value, "rise_capacitance": value * 0.9, "fall_capacitance": value * 1.1}
 
 
-@pytest.fixture(scope="module")
-def model():
+def einvn_model(cell, arcs, z=None):
+    # the einvn pins, leakage and area that every hand-built model here shares
     return CellModel(
-        cell=CELL,
+        cell=cell,
         corner="tt_025C_1v80",
         area=6.256,
         function="(!A)",
@@ -42,12 +42,20 @@ def model():
         capacitance={
             "A": pin(0.0024),
             "TE_B": pin(0.0031),
-            "Z": {"capacitance": 0.0019, "rise_capacitance": 0.0018, "fall_capacitance": 0.0019,
-                  "rise_capacitance_range": [0.0017, 0.0018], "fall_capacitance_range": [0.0016, 0.0019]},
+            "Z": z or {"capacitance": 0.0019, "rise_capacitance": 0.0018, "fall_capacitance": 0.0019,
+                       "rise_capacitance_range": [0.0017, 0.0018], "fall_capacitance_range": [0.0016, 0.0019]},
         },
         bias={},
         leakage={"when": {"!A&!TE_B": 0.0123, "!A&TE_B": 0.0234, "A&!TE_B": 0.0345, "A&TE_B": 0.0456}},
-        arcs=[
+        arcs=arcs,
+    )
+
+
+@pytest.fixture(scope="module")
+def model():
+    return einvn_model(
+        CELL,
+        [
             Arc("A", "combinational", "negative_unate", tables(1.0), energies(1.0)),
             Arc("TE_B", "three_state_enable", "negative_unate", tables(2.0), energies(2.0),
                 when={"rise_power": "!A", "fall_power": "A"}),
@@ -246,22 +254,9 @@ def domain(first_index):
 
 def close_model(enable_checks=None, combinational_checks=None, loads=None):
     enable_checks = domain(FIRST) if enable_checks is None else enable_checks
-    return CellModel(
-        cell=CLOSE,
-        corner="tt_025C_1v80",
-        area=6.256,
-        function="(!A)",
-        three_state="(TE_B)",
-        enable="TE_B",
-        capacitance={
-            "A": pin(0.0024),
-            "TE_B": pin(0.0031),
-            "Z": {"capacitance": 0.0019, "rise_capacitance": 0.0018, "fall_capacitance": 0.0019,
-                  "rise_capacitance_range": [0.0017, 0.0018], "fall_capacitance_range": [0.0016, 0.0019]},
-        },
-        bias={},
-        leakage={"when": {"!A&!TE_B": 0.0123, "!A&TE_B": 0.0234, "A&!TE_B": 0.0345, "A&TE_B": 0.0456}},
-        arcs=[
+    return einvn_model(
+        CLOSE,
+        [
             close_arc("A", "combinational", "negative_unate", 10.0, combinational_checks or {}),
             close_arc("TE_B", "three_state_enable", "negative_unate", 20.0, enable_checks, loads,
                       when={"rise_power": "!A", "fall_power": "A"}),

@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 from umbrellabus import kit, liberty
-from umbrellabus.characterise import Arc, CellModel, Setup, Table
+from umbrellabus.characterise import Arc, Setup, Table
+
+from test_liberty import einvn_model
 
 SCRIPT = Path(__file__).resolve().parent / "cases" / "mincap" / "min_capacitance.tcl"
 CELL = "ub_einvn_close_1"
@@ -101,23 +103,11 @@ def arc(related_pin, timing_type, timing_sense, offset, checks=None, when=None):
 
 
 def model(checks):
-    pin = {"capacitance": 0.0024, "rise_capacitance": 0.0022, "fall_capacitance": 0.0026}
-    return CellModel(
-        cell=CELL,
-        corner="tt_025C_1v80",
-        area=6.256,
-        function="(!A)",
-        three_state="(TE_B)",
-        enable="TE_B",
-        capacitance={"A": pin, "TE_B": pin, "Z": Z},
-        bias={},
-        leakage={"when": {"!A&!TE_B": 0.0123, "!A&TE_B": 0.0234, "A&!TE_B": 0.0345, "A&TE_B": 0.0456}},
-        arcs=[
-            arc("A", "combinational", "negative_unate", 10.0),
-            arc("TE_B", "three_state_enable", "negative_unate", 20.0, checks, {"rise_power": "!A", "fall_power": "A"}),
-            Arc("TE_B", "three_state_disable", "positive_unate", {"cell_rise": table(30.0), "cell_fall": table(30.25)}),
-        ],
-    )
+    return einvn_model(CELL, [
+        arc("A", "combinational", "negative_unate", 10.0),
+        arc("TE_B", "three_state_enable", "negative_unate", 20.0, checks, {"rise_power": "!A", "fall_power": "A"}),
+        Arc("TE_B", "three_state_disable", "positive_unate", {"cell_rise": table(30.0), "cell_fall": table(30.25)}),
+    ], Z)
 
 
 def write(folder, checks):

@@ -322,6 +322,20 @@ def externals(total, own):
     return {edge: total - value for edge, value in own.items()}
 
 
+def measure_owns(setup, cells, run_root, jobs=None):
+    # Z's counted capacitance of each edge, from the static deck alone
+    decks = {cell.name: static_deck(setup, cell) for cell in cells}
+    results = spice.run_all([entry[0] for entry in decks.values()], run_root, jobs)
+    owns = {}
+    for cell, result in zip(cells, results):
+        if isinstance(result, SpiceError):
+            raise CharacteriseError(f"{cell.name}: {result.reason}")
+        _, biases, states = decks[cell.name]
+        capacitance, _ = read_static(setup, cell, result, biases, states)
+        owns[cell.name] = own_capacitance(off_state_capacitance(capacitance))
+    return owns
+
+
 # grid
 
 def load_grid(kit_loads, pin_capacitance, strap_load=STRAP_LOAD):

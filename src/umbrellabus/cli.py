@@ -390,20 +390,6 @@ def first_index(args):
     return 1 if firstindex.failed(rows, found) else 0
 
 
-def measured_owns(setup, cells, build, run_root, jobs):
-    # Z's counted capacitance of each edge, from the static deck as characterise measures it
-    decks = {cell.name: ch.static_deck(setup, cell) for cell in cells}
-    results = ch.spice.run_all([entry[0] for entry in decks.values()], run_root, jobs)
-    owns = {}
-    for cell, result in zip(cells, results):
-        if isinstance(result, ch.SpiceError):
-            raise ch.CharacteriseError(f"{cell.name}: {result.reason}")
-        _, biases, states = decks[cell.name]
-        capacitance, _ = ch.read_static(setup, cell, result, biases, states)
-        owns[cell.name] = ch.own_capacitance(ch.off_state_capacitance(capacitance))
-    return owns
-
-
 def enable_step(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
@@ -411,7 +397,7 @@ def enable_step(args):
     cells = [load_cell(build, args.set, name) for name in names]
     _, grids = committed_grids(args, names, verdicts=False)
     root = build / "run" / f"enablestep_{args.set}_{args.corner}"
-    owns = measured_owns(setup, cells, build, root, args.jobs)
+    owns = ch.measure_owns(setup, cells, root, args.jobs)
     command = f"umbrellabus enable-step --set {args.set} --corner {args.corner}" + (" --fastest" * args.fastest)
     found = enablestep.table(setup, cells, owns, grids, root, args.jobs, args.fastest)
     failed = [entry for entry in found if isinstance(entry, Exception)]
@@ -445,7 +431,7 @@ def enable_state(args):
     cells = [load_cell(build, args.set, name) for name in names]
     _, grids = committed_grids(args, names, verdicts=False)
     root = build / "run" / f"enablestate_{args.set}_{args.corner}"
-    owns = measured_owns(setup, cells, build, root, args.jobs)
+    owns = ch.measure_owns(setup, cells, root, args.jobs)
     found = enablestep.state_runs(setup, cells, owns, grids, root, args.jobs)
     rows = enablestep.state_rows(cells, found)
     text = enablestep.state_text(rows, f"umbrellabus enable-state --set {args.set} --corner {args.corner}")
