@@ -86,7 +86,7 @@ The nodes between the two series devices of each output stack float in a parked 
    * - reclaimed
      - the driver is enabled from the start and drives the level it will drive again, is disabled at 10 ps, and the hold source then takes Z to the opposite rail, as another driver on the bus would
 
-The history edges are ramps of a 10 ps input transition. In both histories Z is released at 0.3 ns instead of 0.1 ns, so that a buffered cell's data inverter settles before Z floats. With release at 0.1 ns, ub_ebufn_far_8's Z lay 13.1 percent of the swing from its rail at the enable edge.
+The history edges are ramps of a 10 ps input transition. In both histories Z is released at 0.3 ns instead of 0.1 ns, so that a buffered cell's data inverter settles before Z floats. With release at 0.1 ns, in a run of ``umbrellabus enable-state --set plain`` on 2026-12-20, ub_ebufn_far_8's Z lay 13.1 percent of the swing from its rail at the enable edge.
 
 A cell's enable arc is characterised in the state that gives the slowest enable delay. ``umbrellabus enable-state`` runs all three states at the first, middle and last slew and load of each arc's committed grid and prints, per arc and output edge, the median and the largest delay difference of each history against the settled state. It fails when the characterised state is not the slowest by median on every arc. The table gives its runs on the ``plain`` and ``kit`` sets on 2026-12-20, the median difference of each history's enable delay from the settled state's in ps over nine points, and the slowest state of each arc on both edges. The reversed state is the slowest on both edges of all five close cells, by a median of 0.5 to 6.6 ps, and the settled state on both edges of every far cell and of the kit's five cells, whose histories are faster by a median of 1.2 to 10.2 ps. Close cells are therefore characterised in the reversed state, and far cells and the kit's cells, which read as far, in the settled state.
 
@@ -190,7 +190,7 @@ A cell's enable arc is characterised in the state that gives the slowest enable 
      - -8.65
      - settled
 
-In a close cell, A's edge while the driver is off couples the floating node of the stack that will not drive past its rail, and the enable edge then shares that charge against the output's move. At ub_einvn_close_1's falling enable edge its pull-up node lies at 2.30 V in the reversed state, 1.80 V in the settled state and 0.61 V in the reclaimed state, as ``umbrellabus enable-step`` reads them at the start of the ramp.
+In a close cell, A's edge while the driver is off couples the floating node of the stack that will not drive past its rail, and the enable edge then shares that charge against the output's move. At ub_einvn_close_1's falling enable edge its pull-up node lies at 2.30 V in the reversed state, 1.80 V in the settled state and 0.61 V in the reclaimed state, as ``umbrellabus enable-step --set plain`` read them at the start of the ramp in its run on 2026-12-20.
 
 Enable domain of a close cell
 -----------------------------
