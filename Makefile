@@ -10,14 +10,25 @@ MODE = $(if $(RELEASE),--release)
 
 KIT_CELLS := einvn_1 einvn_4 einvp_2 ebufn_1 ebufn_8
 EXTRACTED := $(patsubst %,build/extracted/sky130_fd_sc_hd__%.spice,$(KIT_CELLS))
-NETLISTS = $(if $(filter kit,$(SET)),$(EXTRACTED))
+
+# the drawn cells: CI's sample, and every drawn cell in the release variant of signoff/umbrellabus.toml
+DRAWN_CI := ub_einvn_close_1 ub_einvn_far_1 ub_einvp_close_2 ub_einvp_far_2
+DRAWN_ALL := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,$(foreach arrangement,close far,ub_$(kind)_$(arrangement)_$(drive))))
+DRAWN_CORNERS := tt_025C_1v80 ss_125C_1v60
+SAMPLE = $(if $(filter drawn,$(SET)),release,ci)
+DRAWN_SET = $(if $(filter drawn,$(SET)),drawn,drawn-ci)
+DRAWN_EXTRACTED = $(patsubst %,build/extracted/%.spice,$(if $(filter drawn,$(SET)),$(DRAWN_ALL),$(DRAWN_CI)))
+DRAWN_LIBS = $(foreach corner,$(DRAWN_CORNERS),build/lib/$(DRAWN_SET)_$(corner).lib)
+NETLISTS = $(if $(filter kit,$(SET)),$(EXTRACTED),$(if $(filter drawn drawn-ci,$(SET)),$(DRAWN_EXTRACTED)))
+STACKS = $(if $(filter kit,$(SET)),plain,$(SET))
 RECORD = build/characterise/$(SET)_$(CORNER).json
 DISABLE = build/checks/disable_$(SET)_$(CORNER).json
 LIBRARY = build/lib/$(SET)_$(CORNER).lib
 REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable liberty compare \
-	compare-kit signoff standin pending kit plain all test
+	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
+	compare-drawn drawn
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +42,10 @@ install: $(VENV)/.installed
 $(EXTRACTED) &:
 	signoff extract signoff/kitcheck.toml
 
+$(DRAWN_EXTRACTED) &:
+	$(BIN)/umbrellabus draw
+	signoff extract signoff/umbrellabus.toml -D sample=$(SAMPLE)
+
 build/characterise/%_$(CORNER).json:
 	$(MAKE) characterise SET=$* CORNER=$(CORNER) RELEASE=$(RELEASE)
 
@@ -42,6 +57,12 @@ build/lib/%_$(CORNER).lib:
 
 $(REPORT):
 	$(MAKE) signoff RELEASE=$(RELEASE)
+
+build/lib/drawn-ci_%.lib:
+	$(MAKE) liberty SET=drawn-ci CORNER=$* RELEASE=$(RELEASE)
+
+build/lib/drawn_%.lib:
+	$(MAKE) liberty SET=drawn CORNER=$* RELEASE=$(RELEASE)
 
 extract:
 	signoff extract signoff/kitcheck.toml
@@ -73,8 +94,31 @@ compare: install build/characterise/kit_$(CORNER).json
 netlist: install
 	$(BIN)/umbrellabus netlist
 
-stack-order: install
-	$(BIN)/umbrellabus stack-order --set plain
+stack-order: install $(NETLISTS)
+	$(BIN)/umbrellabus stack-order --set $(STACKS)
+
+draw: install
+	$(BIN)/umbrellabus draw
+
+extract-drawn: draw
+	signoff extract signoff/umbrellabus.toml -D sample=$(SAMPLE)
+
+signoff-drawn: install $(DRAWN_EXTRACTED) $(DRAWN_LIBS)
+	mkdir -p build
+	signoff run signoff/umbrellabus.toml -D sample=$(SAMPLE) | tee build/umbrellabus-$(SAMPLE).verdict
+	tail -n 1 build/umbrellabus-$(SAMPLE).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+standin-drawn: install build/signoff/umbrellabus-$(SAMPLE)/report.json
+	$(BIN)/umbrellabus standin signoff/umbrellabus.toml --define sample=$(SAMPLE)
+
+build/signoff/umbrellabus-%/report.json:
+	$(MAKE) signoff-drawn SET=$(if $(filter release,$*),drawn,drawn-ci) RELEASE=$(RELEASE)
+
+# the extracted cells against their schematics at the typical corner, and far against close at both
+compare-drawn: install
+	$(BIN)/umbrellabus compare-views --set $(DRAWN_SET) --against $(if $(filter drawn,$(SET)),plain,plain-ci) \
+		--corner tt_025C_1v80
+	$(foreach corner,$(DRAWN_CORNERS),$(BIN)/umbrellabus compare-arrangements --set $(DRAWN_SET) --corner $(corner);)
 
 compare-kit: install build/characterise/$(PLAIN)_$(CORNER).json
 	$(BIN)/umbrellabus compare-kit --set $(PLAIN) --corner $(CORNER)
@@ -85,7 +129,7 @@ standin: install $(EXTRACTED) build/characterise/kit_$(CORNER).json $(REPORT)
 pending: install
 	$(BIN)/umbrellabus pending
 
-kit plain all: RELEASE := yes
+kit plain drawn all: RELEASE := yes
 
 kit: install extract characterise leakage first-index check-disable liberty compare signoff standin pending
 
@@ -94,7 +138,15 @@ plain: install stack-order
 	$(MAKE) characterise leakage check-disable liberty SET=$(PLAIN) RELEASE=$(RELEASE)
 	$(MAKE) compare-kit PLAIN=$(PLAIN) RELEASE=$(RELEASE)
 
-all: kit plain
+# the drawn einvn and einvp cells from their RC extraction at both locked corners, signed off as a library
+drawn: install
+	$(MAKE) draw
+	$(MAKE) stack-order SET=drawn
+	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable liberty SET=drawn \
+		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
+	$(MAKE) signoff-drawn standin-drawn compare-drawn SET=drawn RELEASE=$(RELEASE)
+
+all: kit plain drawn
 
 # the tests read the kit's and the own sample's built models, the extracted netlists and signoff's report
 test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORNER).lib $(REPORT)

@@ -279,3 +279,32 @@ def test_verilog_function(tmp_path, name, pin, active, inverting):
     found = {(int(line.split()[0]), int(line.split()[1])): line.split()[2] for line in lines
              if re.match(r"^\d \d [01xz]$", line)}
     assert found == {(0, 0): "z", (0, 1): "z", (1, 0): "1" if inverting else "0", (1, 1): "0" if inverting else "1"}
+
+
+# the drawn cells as signoff extract writes them, with C only and with RC
+
+EXTRACTED = ROOT / "tests" / "cases" / "extracted"
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+@pytest.mark.parametrize("name, near", [("ub_einvn_close_1", "enable"), ("ub_einvn_far_1", "data")])
+def test_extracted_layouts_keep_their_order(parasitics, name, near):
+    path = EXTRACTED / f"{name}.{parasitics}.spice"
+    assert netlist.stack_order(path.read_text(), name, "TE_B") == {"pull_up": near, "pull_down": near}
+    assert netlist.check_stack(cellsmod.load(name, path)) == {"pull_up": near, "pull_down": near}
+
+
+def test_rc_extraction_leaves_z_to_resistors():
+    text = (EXTRACTED / "ub_einvn_close_1.rc.spice").read_text()
+    terminals = [line.split()[1:5] for line in text.splitlines() if line.startswith("X")]
+    assert terminals and not any("Z" in device for device in terminals)
+    assert any(line.startswith("Rw") and " Z " in f" {line} " for line in text.splitlines())
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+def test_exchanged_extractions_are_refused(tmp_path, parasitics):
+    for name, other in (("ub_einvn_close_1", "ub_einvn_far_1"), ("ub_einvn_far_1", "ub_einvn_close_1")):
+        path = tmp_path / f"{name}.spice"
+        path.write_text((EXTRACTED / f"{other}.{parasitics}.spice").read_text().replace(other, name))
+        with pytest.raises(StackError, match="stack order does not match"):
+            netlist.check_stack(cellsmod.load(name, path))

@@ -36,8 +36,9 @@ def disable_arc(model):
     raise ChecksError(f"{model.cell} has no three_state_disable arc")
 
 
-def arc_key(model, arc):
-    return f"arc:{model.cell}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
+def arc_key(model, arc, view=None):
+    cell = f"{model.cell}/{view}" if view else model.cell
+    return f"arc:{cell}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
 
 
 def miss(model, arc, disable):
@@ -68,7 +69,7 @@ def miss(model, arc, disable):
             f"at {worst['slew'] * 1e12:.4g} ps and {worst['load'] * 1e15:.4g} fF")
 
 
-def judged_models(models, disable):
+def judged_models(models, disable, view=None):
     kept, left_out = {}, []
     for name, model in models.items():
         arcs = []
@@ -77,17 +78,17 @@ def judged_models(models, disable):
             if reason is None:
                 arcs.append(arc)
             else:
-                left_out.append((arc_key(model, arc), reason))
+                left_out.append((arc_key(model, arc, view), reason))
         if arcs:
             kept[name] = replace(model, arcs=arcs)
     return kept, left_out
 
 
-def below_key(model, arc):
-    return f"{arc_key(model, arc)}/below-first-index"
+def below_key(model, arc, view=None):
+    return f"{arc_key(model, arc, view)}/below-first-index"
 
 
-def below_first_index(models):
+def below_first_index(models, view=None):
     # the loads under a close cell's first index stay in the record, and the written table extended there misses
     found = []
     for model in models.values():
@@ -102,7 +103,7 @@ def below_first_index(models):
             if not below["misses"]:
                 continue
             worst = below["worst"]
-            found.append((below_key(model, arc),
+            found.append((below_key(model, arc, view),
                           f"below the first index of {domain['first'] * 1e15:.4g} fF the written table, extended "
                           f"as OpenSTA extends it, misses the direct runs at {below['misses']} of "
                           f"{below['points'] * len(JUDGED_DELAY)} table points, worst {worst['table']} "

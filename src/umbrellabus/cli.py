@@ -1,7 +1,9 @@
 import argparse
 import json
 import sys
+import os
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from . import candidates as candidatesmod
@@ -9,6 +11,7 @@ from . import cells as cellsmod
 from . import characterise as ch
 from . import checks
 from . import disablecheck
+from . import draw as drawmod
 from . import enablestep
 from . import firstindex
 from . import grids as gridsmod
@@ -19,6 +22,7 @@ from . import netlist as netlistmod
 from . import pending as pendingmod
 from . import refine
 from . import standin as standinmod
+from . import viewcompare
 
 KIT_SAMPLE = ("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvn_4", "sky130_fd_sc_hd__einvp_2",
               "sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8")
@@ -27,10 +31,17 @@ PLAIN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
                      for arrangement in ("close", "far"))
 # CI takes the close cells, whose kit comparison is gated, and the cheapest far cell for the arrangement difference
 PLAIN_CI_SAMPLE = tuple(name for name in PLAIN_SAMPLE if "_close_" in name or name == "ub_einvn_far_1")
-SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE}
+DRAWN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}" for kind in ("einvn", "einvp") for drive in (1, 2, 4)
+                     for arrangement in ("close", "far"))
+DRAWN_CI_SAMPLE = ("ub_einvn_close_1", "ub_einvn_far_1", "ub_einvp_close_2", "ub_einvp_far_2")
+SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE, "drawn": DRAWN_SAMPLE,
+        "drawn-ci": DRAWN_CI_SAMPLE}
 
-# the kit's cells are simulated from their extracted layouts, the own cells from their schematics
-SOURCES = {"kit": "extracted", "plain": "schematic", "plain-ci": "schematic"}
+# the kit's and the drawn cells are simulated from their extracted layouts, the plain cells from their schematics
+SOURCES = {"kit": "extracted", "plain": "schematic", "plain-ci": "schematic", "drawn": "extracted",
+           "drawn-ci": "extracted"}
+# the drawn cells share their names with the plain ones, so their pending keys name the view
+VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
 
 
 def netlist_path(build, set_name, name):
@@ -121,7 +132,8 @@ def characterise(args):
     regressed = [(name, arc) for name, model in models.items() for arc in model.arcs
                  if arc.checks.get("unseen", {}).get("release_passed") and not arc.checks["unseen"]["passed"]]
     for name, arc in regressed:
-        print(f"{checks.arc_key(models[name], arc)}: passed the release run's unseen-point check and misses its "
+        print(f"{checks.arc_key(models[name], arc, VIEWS.get(args.set))}: passed the release run's unseen-point "
+              f"check and misses its "
               f"subset here")
     if any("is stale" in reason for reason in failures.values()):
         print(f"{file} is stale, and {gridsmod.repair(args.set)} rewrites it")
@@ -181,7 +193,7 @@ def check_disable(args):
     for name, entry in report.items():
         if entry["passed"]:
             continue
-        key = checks.arc_key(models[name], checks.disable_arc(models[name]))
+        key = checks.arc_key(models[name], checks.disable_arc(models[name]), VIEWS.get(args.set))
         if entry.get("release_passed") is False:
             print(f"{name}: the disable arc missed the release run's check, and misses at {entry['misses']} of "
                   f"{entry['points']} points here")
@@ -202,7 +214,10 @@ def write_liberty(args):
     _, models = restore_record(build, args.set, args.corner)
     disable = checks.read_disable(checks.disable_path(build, args.set, args.corner), models)
     rows = pendingmod.read(args.pending)
-    kept, left_out = checks.judged_models(models, disable)
+    kept, left_out = checks.judged_models(models, disable, VIEWS.get(args.set))
+    if SOURCES[args.set] == "extracted" and args.set != "kit":
+        kept = {cell: replace(model, area=drawmod.lef_area(build / "lef" / f"{cell}.lef", cell))
+                for cell, model in kept.items()}
 
     # a kit cell far from its shipped tables would fail signoff's median for the corner
     config, _, limits_path = standinmod.configuration(args.config)
@@ -216,7 +231,7 @@ def write_liberty(args):
                 left_out.append((f"{config}:liberty:{cell}/{args.corner}/present",
                                  f"its median error against the kit's tables is {value:.2f} percent, over the "
                                  f"{limit:g} percent of signoff's reference check"))
-    below = checks.below_first_index(kept)
+    below = checks.below_first_index(kept, VIEWS.get(args.set))
     unlisted = [key for key, _ in left_out + below if not any(row.covers(key) for row in rows)]
 
     source = "build/extracted" if SOURCES[args.set] == "extracted" else "the cells/ schematic"
@@ -330,6 +345,51 @@ def compare_kit(args):
     return 1 if missed else 0
 
 
+def compare_views(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    record, models = restore_record(build, args.set, args.corner)
+    other_record, others = restore_record(build, args.against, args.corner)
+    if not models:
+        raise checks.ChecksError(f"{record} holds no cell to compare")
+    absent = [name for name in models if name not in others]
+    if absent:
+        raise checks.ChecksError(f"{other_record} has no model of {', '.join(absent)}")
+    differences = []
+    for name, model in models.items():
+        differences += viewcompare.view_difference(model, others[name], setup.header.time_scale)
+
+    command = f"umbrellabus compare-views --set {args.set} --against {args.against} --corner {args.corner}"
+    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    text = viewcompare.view_text(differences, args.set, args.against, command)
+    folder = build / "viewcompare"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{args.set}_against_{args.against}_{args.corner}.txt").write_text(text + "\n")
+    print(text)
+    return 0
+
+
+def compare_arrangements(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    record, models = restore_record(build, args.set, args.corner)
+    found, unpaired = viewcompare.pairs(models)
+    if not found:
+        raise kitcompare.CompareError(f"{record} holds no close cell with its far cell")
+    differences = []
+    for close, far in found:
+        differences += viewcompare.own_arrangement_difference(models[close], models[far], setup.header.time_scale)
+
+    command = f"umbrellabus compare-arrangements --set {args.set} --corner {args.corner}"
+    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    text = viewcompare.arrangement_text(differences, unpaired, command)
+    folder = build / "viewcompare"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"arrangements_{args.set}_{args.corner}.txt").write_text(text + "\n")
+    print(text)
+    return 0
+
+
 def disable_fractions(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
@@ -346,14 +406,14 @@ def disable_fractions(args):
 
 
 def standin(args):
-    name, outcomes, others = standinmod.run(args.config, args.build, args.jobs)
-    _, _, limits_path = standinmod.configuration(args.config)
+    name, outcomes, others = standinmod.run(args.config, args.build, args.jobs, args.define)
+    _, data, limits_path = standinmod.configuration(args.config, args.define)
     percent, floor = pendingmod.limits(limits_path)
-    text = standinmod.summary(name, outcomes, others, percent, floor)
+    text = standinmod.summary(data["name"], outcomes, others, percent, floor)
     folder = Path(args.build) / "standin"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.txt").write_text(text + "\n")
-    (folder / f"{name}.rows").write_text("".join(standinmod.row(name, outcome) + "\n" for outcome in outcomes))
+    (folder / f"{data['name']}.txt").write_text(text + "\n")
+    (folder / f"{data['name']}.rows").write_text("".join(standinmod.row(name, outcome) + "\n" for outcome in outcomes))
     print(text)
     rows = pendingmod.read(args.pending)
     unlisted = [outcome.item.name for outcome in outcomes
@@ -466,6 +526,29 @@ def write_netlists(args):
     return 0
 
 
+def draw(args):
+    table = netlistmod.read_table(Path(args.table))
+    entries = {entry.name: entry for entry in table.cells}
+    names = args.cells or [name for name in entries if entries[name].kind in drawmod.DRAWN_KINDS]
+    unknown = [name for name in names if name not in entries]
+    if unknown:
+        raise drawmod.DrawError(f"{', '.join(unknown)} not in {args.table}")
+    rcfile = drawmod.magicrc(os.environ.get("PDK_ROOT", ""), args.kit)
+    failed = 0
+    for name in names:
+        layout = drawmod.plan(table, entries[name])
+        errors = drawmod.draw(layout, args.build, rcfile)
+        width = layout.width / 1000
+        if errors:
+            failed += 1
+            listed = ", ".join(f"{rule} {count}" for rule, count in errors.items())
+            print(f"{name}: {width:.2f} by {drawmod.HEIGHT / 1000:.2f} um, Magic finds {listed}")
+        else:
+            print(f"{name}: {width:.2f} by {drawmod.HEIGHT / 1000:.2f} um, clean in Magic's full rules but the "
+                  f"tap rules, written to {args.build}/gds and {args.build}/lef")
+    return 1 if failed else 0
+
+
 def stack_order(args):
     build = Path(args.build)
     refused = 0
@@ -496,6 +579,7 @@ def pending(args):
 OPTIONS = {
     "corner": dict(default="tt_025C_1v80"),
     "set": dict(default="kit", choices=sorted(SETS)),
+    "against": dict(required=True, choices=sorted(SETS)),
     "cells": dict(nargs="*"),
     "kit": dict(default="sky130A"),
     "jobs": dict(type=int),
@@ -508,6 +592,8 @@ OPTIONS = {
                     help="refine the grids, run every check point and rewrite the committed grid file"),
     "grids": dict(default=str(gridsmod.FOLDER)),
     "fastest": dict(action="store_true", help="measure at the fastest slew of each grid only"),
+    "define": dict(action="append", default=[], metavar="NAME=VALUE",
+                   help="set an entry of the configuration's [vars], as signoff's -D does"),
 }
 
 COMMANDS = (
@@ -521,16 +607,21 @@ COMMANDS = (
      ("corner", "set", "kit", "build", "limits")),
     ("compare-kit", compare_kit, "the own cells' delay and slew tables against the kit's, close cells gated",
      None, ("corner", "set", "kit", "build")),
+    ("compare-views", compare_views, "each cell of one set against the same cell of another, not gated", None,
+     ("corner", "set", "against", "kit", "build")),
+    ("compare-arrangements", compare_arrangements, "far cells against close cells at the close cells' index "
+     "points, not gated", None, ("corner", "set", "kit", "build")),
     ("disable-candidates", disable_candidates, "the candidate disable definitions on one cell",
      ("cell", dict(nargs="?", default="sky130_fd_sc_hd__einvn_1")), ("corner", "kit", "build")),
     ("disable-fractions", disable_fractions, "how smooth each stopping fraction is over slew",
      ("cells", dict(nargs="*")), ("corner", "kit", "build")),
     ("standin", standin, "direct runs for signoff's three-state arcs items", ("config", {}),
-     ("pending", "jobs", "build")),
+     ("pending", "jobs", "build", "define")),
     ("pending", pending, "print the pending list and refuse accuracy gates on it", None, ("pending",)),
     ("first-index", first_index, "report_dcalc and direct runs at each table's first index", None,
      ("corner", "set", "cells", "kit", "jobs", "build", "limits")),
     ("netlist", write_netlists, "write the schematics and Verilog models of the cell table", None, ("table",)),
+    ("draw", draw, "draw the cells in Magic and write their GDS and LEF", None, ("cells", "kit", "build", "table")),
     ("stack-order", stack_order, "check which gates sit next to Z in every output stack", None,
      ("set", "cells", "build")),
     ("leakage", leakage, "leakage of every state at the default, written and tighter abstol", None,
@@ -559,7 +650,7 @@ def main(argv=None):
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
             disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError,
             firstindex.FirstIndexError, firstindex.sta.StaError, gridsmod.GridError,
-            enablestep.StepError, liberty.LibertyError) as error:
+            enablestep.StepError, liberty.LibertyError, drawmod.DrawError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

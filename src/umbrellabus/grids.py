@@ -15,8 +15,8 @@ KINDS = ("combinational", "enable", "disable")
 TEMPLATES = ("cell.sp", "capacitance.sp", "leakage.sp", "combinational.sp", "enable.sp", "disable.sp", "probe.sp")
 DIGESTS = ("netlist", "decks", "models")
 # a sample set reads the grids of the release set that it samples
-OWNERS = {"kit": "kit", "plain": "plain", "plain-ci": "plain"}
-RELEASE_COMMANDS = {"kit": "make kit", "plain": "make plain"}
+OWNERS = {"kit": "kit", "plain": "plain", "plain-ci": "plain", "drawn": "drawn", "drawn-ci": "drawn"}
+RELEASE_COMMANDS = {"kit": "make kit", "plain": "make plain", "drawn": "make drawn"}
 # the same netlist, decks and models give the same printed charge, so any larger move is a changed cell
 CAPACITANCE_AGREEMENT = 1e-6
 HEX = re.compile(r"^[0-9a-f]{64}$")

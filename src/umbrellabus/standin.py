@@ -95,22 +95,52 @@ def own_capacitance(model, item, setup):
     return ch.counted_capacitance(model.capacitance["Z"], edge) * setup.header.capacitance_scale
 
 
-def configuration(path):
+VARIABLE = re.compile(r"\$(\w+)")
+
+
+def substitute(text, variables, path):
+    def value(match):
+        if match.group(1) not in variables:
+            raise StandinError(f"{path.name} uses ${match.group(1)}, which its [vars] do not set")
+        return variables[match.group(1)]
+    return VARIABLE.sub(value, text)
+
+
+def configuration(path, defines=()):
+    # the included files add their corners, and [vars] with any -D entries fill in names and paths
     path = Path(path)
     if not path.is_file():
         raise StandinError(f"no signoff configuration at {path}")
     data = tomllib.loads(path.read_text())
+    variables = dict(data.get("vars", {}))
+    for define in defines:
+        name, equals, value = define.partition("=")
+        if not equals or name not in variables:
+            raise StandinError(f"{define} does not set an entry of the [vars] of {path.name}")
+        variables[name] = value
     include = data.get("include")
     if not include:
         raise StandinError(f"{path.name} includes no locked limits")
-    return path.stem, data, Path(include)
+    includes = [Path(substitute(item, variables, path)) for item in ([include] if isinstance(include, str)
+                                                                     else include)]
+    locked = [item for item in includes if item.name == f"{path.stem}.limits.toml"]
+    if not locked:
+        raise StandinError(f"{path.name} does not include its locked limits {path.stem}.limits.toml")
+    limits = locked[0]
+    merged = {**data, "name": substitute(data.get("name", path.stem), variables, path),
+              "corner": list(data.get("corner", []))}
+    for included in includes:
+        if not included.is_file():
+            raise StandinError(f"{path.name} includes {included}, which does not exist")
+        merged["corner"] += tomllib.loads(included.read_text()).get("corner", [])
+    return path.stem, merged, limits
 
 
-def run(config, build="build", jobs=None):
+def run(config, build="build", jobs=None, defines=()):
     build = Path(build)
-    name, data, limits_path = configuration(config)
+    name, data, limits_path = configuration(config, defines)
     percent, floor = pendingmod.limits(limits_path)
-    report_path = build / "signoff" / name / "report.json"
+    report_path = build / "signoff" / data["name"] / "report.json"
     if not report_path.is_file():
         raise StandinError(f"no signoff report at {report_path}; run signoff first")
     report = json.loads(report_path.read_text())
@@ -144,7 +174,7 @@ def run(config, build="build", jobs=None):
             pin_capacitance = own_capacitance(model, item, setup)
             for external in (item.load - pin_capacitance, item.load):
                 points.append(direct.Point(item.cell, item.pin, item.output_rises, item.slew, external))
-        measured = direct.run_points(setup, cells, points, build / "standin" / name / corner, jobs)
+        measured = direct.run_points(setup, cells, points, build / "standin" / data["name"] / corner, jobs)
         for index, item in enumerate(group):
             model = models[(item.cell, corner)]
             table = table_for(model, item)

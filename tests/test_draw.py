@@ -1,0 +1,167 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umbrellabus import draw, netlist
+from umbrellabus.draw import DrawError
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN = [entry for entry in netlist.read_table(ROOT / "cells" / "cells.toml").cells if entry.kind in draw.DRAWN_KINDS]
+
+
+@pytest.fixture(scope="module")
+def table():
+    return netlist.read_table(ROOT / "cells" / "cells.toml")
+
+
+def entry_of(table, name):
+    return next(entry for entry in table.cells if entry.name == name)
+
+
+def shapes(layout, layer):
+    return [shape for shape in layout.shapes if shape.layer == layer]
+
+
+@pytest.mark.parametrize("entry", DRAWN, ids=lambda entry: entry.name)
+def test_cells_sit_on_the_site(table, entry):
+    layout = draw.plan(table, entry)
+    assert layout.width % draw.SITE == 0
+    for shape in layout.shapes:
+        if shape.layer in ("pdiff", "ndiff", "pfethvt", "nfet", "pc"):
+            assert 0 < shape.x0 and shape.x1 < layout.width, shape
+            assert 0 < shape.y0 and shape.y1 < draw.HEIGHT, shape
+    assert [label.name for label in layout.labels] == list(netlist.ports(entry))
+    assert [label.index for label in layout.labels] == list(range(1, 8))
+
+
+def test_width_by_hand(table):
+    # margin, p stack, break, inverter, break, n stack, margin, rounded up to the site
+    stack = 265 + 150 + 250 + 150 + 265
+    inverter = 265 + 150 + 265
+    right = 330 + stack + 270 + inverter + 270 + stack + 330
+    assert right == 4040
+    assert draw.plan(table, entry_of(table, "ub_einvn_close_1")).width == 4140
+
+
+@pytest.mark.parametrize("kind, drive", [("einvn", 1), ("einvn", 4), ("einvp", 2)])
+def test_close_and_far_share_their_devices(table, kind, drive):
+    close = draw.plan(table, entry_of(table, f"ub_{kind}_close_{drive}"))
+    far = draw.plan(table, entry_of(table, f"ub_{kind}_far_{drive}"))
+    for layer in ("pfethvt", "nfet"):
+        places = lambda layout: sorted((shape.x0, shape.x1) for shape in shapes(layout, layer))
+        assert places(close) == places(far)
+    fingers = entry_of(table, f"ub_{kind}_close_{drive}").fingers
+    assert len(shapes(close, "pfethvt")) == 2 * fingers + 1
+    assert len(shapes(close, "nfet")) == 2 * fingers + 1
+
+
+def test_gate_widths_follow_the_table(table):
+    entry = entry_of(table, "ub_einvn_close_4")
+    layout = draw.plan(table, entry)
+    heights = sorted(shape.y1 - shape.y0 for shape in shapes(layout, "pfethvt"))
+    assert heights == sorted([940] * 4 + [1000] * 4 + [1000])
+    heights = sorted(shape.y1 - shape.y0 for shape in shapes(layout, "nfet"))
+    assert heights == [650] * 9
+
+
+def test_mid_diffusion_keeps_the_gate_overhang(table):
+    layout = draw.plan(table, entry_of(table, "ub_einvp_far_2"))
+    gates = sorted(shape.x0 for shape in shapes(layout, "pfethvt"))
+    gaps = [right - left - 150 for left, right in zip(gates, gates[1:])]
+    assert draw.MIDDLE in gaps and min(gaps) >= 250
+
+
+def test_only_drawn_kinds(table):
+    with pytest.raises(DrawError, match="no layout plan for ebufn"):
+        draw.plan(table, entry_of(table, "ub_ebufn_close_1"))
+
+
+def test_one_finger_inverter(table):
+    entry = entry_of(table, "ub_einvn_close_1")
+    wide = type(entry.enable_inverter)(entry.enable_inverter.pfet, entry.enable_inverter.nfet, 2)
+    with pytest.raises(DrawError, match="one finger"):
+        draw.plan(table, entry.__class__(**{**entry.__dict__, "enable_inverter": wide}))
+
+
+def test_empty_rectangle():
+    with pytest.raises(DrawError, match="empty poly"):
+        draw.Shape("poly", 10, 0, 10, 100)
+
+
+# Magic's DRC lines
+
+def test_read_drc_drops_only_the_tap_rules():
+    text = ("umbrellabus drc All_nwells_must_contain_metal-connected_N+_taps_(nwell.4) 1\n"
+            "umbrellabus drc P-diff_distance_to_N-tap_must_be_<_15.0um_(LU.3) 5\n"
+            "umbrellabus drc N-diff_distance_to_P-tap_must_be_<_15.0um_(LU.2) 5\n"
+            "umbrellabus drc poly_spacing_<_0.21um_(poly.2) 2\n"
+            "umbrellabus drc total 13\n")
+    assert draw.read_drc(text, "cell") == {"poly_spacing_<_0.21um_(poly.2)": 2}
+    assert draw.read_drc("umbrellabus drc total 0\n", "cell") == {}
+
+
+@pytest.mark.parametrize("text", ["", "umbrellabus drc total many\n", "drc total 0\n"])
+def test_read_drc_needs_its_lines(text):
+    with pytest.raises(DrawError, match="no DRC result"):
+        draw.read_drc(text, "cell")
+
+
+# LEF size
+
+LEF = """MACRO ub_einvn_close_1
+  CLASS CORE ;
+  SIZE 4.140 BY 2.720 ;
+END ub_einvn_close_1
+"""
+
+
+def test_lef_area(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text(LEF)
+    assert draw.lef_area(path, "ub_einvn_close_1") == pytest.approx(4.14 * 2.72, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, says", [(LEF.replace("SIZE", "SITE"), "no SIZE"),
+                                        (LEF.replace("close", "far"), "has no macro")])
+def test_lef_area_refuses(tmp_path, text, says):
+    path = tmp_path / "cell.lef"
+    path.write_text(text)
+    with pytest.raises(DrawError, match=says):
+        draw.lef_area(path, "ub_einvn_close_1")
+    with pytest.raises(DrawError, match="no LEF"):
+        draw.lef_area(tmp_path / "missing.lef", "ub_einvn_close_1")
+
+
+# the Magic script and a run
+
+def test_script_paints_every_shape(table, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    layout = draw.plan(table, entry_of(table, "ub_einvp_close_1"))
+    text = draw.script(layout, Path("a.gds"), Path("a.lef"))
+    assert text.count("\npaint ") == len(layout.shapes)
+    assert "port make 7" in text and "MASKHINTS_PSDM" in text
+    with pytest.raises(DrawError, match="no layout template"):
+        draw.script(layout, Path("a.gds"), Path("a.lef"), template=ROOT / "layout" / "missing.tcl")
+
+
+def test_magic_draws_a_clean_cell(table, tmp_path, monkeypatch):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on the PATH")
+    monkeypatch.chdir(ROOT)
+    layout = draw.plan(table, entry_of(table, "ub_einvn_far_1"))
+    errors = draw.draw(layout, tmp_path, draw.magicrc(os.environ["PDK_ROOT"]))
+    assert errors == {}
+    assert (tmp_path / "gds" / "ub_einvn_far_1.gds").stat().st_size > 0
+    assert draw.lef_area(tmp_path / "lef" / "ub_einvn_far_1.lef", "ub_einvn_far_1") == pytest.approx(
+        layout.width / 1000 * 2.72, abs=1e-6)
+
+
+def test_missing_magic(table, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    layout = draw.plan(table, entry_of(table, "ub_einvn_far_1"))
+    with pytest.raises(DrawError, match="not on the PATH"):
+        draw.draw(layout, tmp_path, draw.magicrc(os.environ["PDK_ROOT"]), magic="nomagic")
+    with pytest.raises(DrawError, match="no Magic startup file"):
+        draw.magicrc(tmp_path)
