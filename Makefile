@@ -28,7 +28,7 @@ REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
-	compare-drawn drawn
+	compare-drawn drawn layout-table
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -104,6 +104,7 @@ extract-drawn: draw
 	signoff extract signoff/umbrellabus.toml -D sample=$(SAMPLE)
 
 signoff-drawn: install $(DRAWN_EXTRACTED) $(DRAWN_LIBS)
+	$(BIN)/umbrellabus verilog --set $(DRAWN_SET)
 	mkdir -p build
 	signoff run signoff/umbrellabus.toml -D sample=$(SAMPLE) | tee build/umbrellabus-$(SAMPLE).verdict
 	tail -n 1 build/umbrellabus-$(SAMPLE).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
@@ -115,9 +116,12 @@ build/signoff/umbrellabus-%/report.json:
 	$(MAKE) signoff-drawn SET=$(if $(filter release,$*),drawn,drawn-ci) RELEASE=$(RELEASE)
 
 # the extracted cells against their schematics at the typical corner, and far against close at both
+VIEW_CELLS = $(if $(filter drawn,$(SET)),$(foreach cell,einvn_close_1 einvn_far_1 einvn_close_4 einvn_far_4 \
+	einvp_close_2 einvp_far_2,ub_$(cell)),ub_einvn_close_1 ub_einvn_far_1 ub_einvp_close_2)
+
 compare-drawn: install
-	$(BIN)/umbrellabus compare-views --set $(DRAWN_SET) --against $(if $(filter drawn,$(SET)),plain,plain-ci) \
-		--corner tt_025C_1v80
+	$(BIN)/umbrellabus compare-views --set $(if $(filter drawn,$(SET)),plain,plain-ci) --against $(DRAWN_SET) \
+		--corner tt_025C_1v80 --cells $(VIEW_CELLS)
 	$(foreach corner,$(DRAWN_CORNERS),$(BIN)/umbrellabus compare-arrangements --set $(DRAWN_SET) --corner $(corner);)
 
 compare-kit: install build/characterise/$(PLAIN)_$(CORNER).json
@@ -151,3 +155,10 @@ all: kit plain drawn
 # the tests read the kit's and the own sample's built models, the extracted netlists and signoff's report
 test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORNER).lib $(REPORT)
 	$(BIN)/python -m pytest -q
+
+# the kit's cells of the drawn functions and drives, extracted as the drawn cells are, for the size table
+KIT_DRAWN := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,sky130_fd_sc_hd__$(kind)_$(drive)))
+
+layout-table: install build/signoff/umbrellabus-$(SAMPLE)/report.json
+	signoff extract signoff/umbrellabus.toml $(KIT_DRAWN) --to build/kitwiring --out build/kitwiring/log
+	$(BIN)/umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=$(SAMPLE)

@@ -134,7 +134,7 @@ These cases were found by reading the plan for the parts that come after the kit
      - high
      - In an RC extraction no device terminal sits on Z. The kit's einvn_4 has its eight devices on the pieces ``Z__label1xt0`` to ``xt7``, and gates and internal nodes are split the same way, so a stack-order check that asks which gate touches Z finds none.
      - Resistor-connected pieces are merged into their net before adjacency or device roles are read. Tests cover a close and a far cell extracted with ``c`` and with ``rc``, and the exchanged-netlist patch is applied to extracted netlists too.
-     - The merge is built, and ``tests/test_netlist.py`` reads a hand-written RC netlist of a far cell whose Z and enable net are split by resistors, and fails it once a resistor is cut. The tests on extracted close and far cells wait for the layouts, pending row ``spec:stack-order-extracted``.
+     - ``tests/test_netlist.py`` reads ub_einvn_close_1 and ub_einvn_far_1 as ``signoff extract`` wrote them from their layouts with ``c`` and with ``rc`` (``tests/cases/extracted``), refuses each under the other's name, and reads a hand-written RC netlist that fails once a resistor is cut. The fault ``exchanged_extracted`` of ``signoff/umbrellabus.toml`` exchanges the two extracted netlists in a copy of the build, and the stack-order check refuses them in every signoff run.
    * - R3-2
      - high
      - A strap resistance check against sheet resistance times squares repeats Magic's arithmetic and cannot fail. The kit's resistor model gives 2440 ohm for 2000 um of 0.14 um met2 at 25 C, where Magic gives 1786 ohm, and 3199 ohm at 125 C, where Magic's value scaled about 25 C gives 2337 ohm.
@@ -230,3 +230,44 @@ R4-1 and R4-2 were found in moving grid refinement out of CI onto committed grid
      - A domain chosen per table or per output edge would give one timing group two load indexes, an index placed at the crossing itself would leave the jump at the table's edge, and an index that no run checks again would go stale when the netlist or the models move.
      - One index per arc, from the stepping edge (fall for einvn and ebufn, rise for einvp), at 1.5 times the largest crossing over the arc's slews and the three internal states. The release run owns it and commits it with the grids as ``first_load``, and every run on the committed grid measures the crossing again at the fastest slew and fails the cell when it lies above the written first index.
      - ``tests/test_enablestep.py`` (the rule with unequal crossings over the slews in both orders, a first index just either side of the grid's first load, the release path placing the first index and keeping the light loads, a slew that refinement adds crossing just above and just below the crossing that placed the index, a committed run just above and just below the written first index), ``tests/test_grids.py`` (``first_load`` written, read back, and refused off the grid, at the last load or on another arc), and every CI run.
+
+Review of the drawn cells
+-------------------------
+
+These cases were found in drawing the einvn and einvp cells and running signoff's drawn checks on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L-1
+     - medium
+     - The schematic's middle node between two series gates is 0.21 um long, the poly spacing of poly.2, but poly.7 asks for 0.25 um of diffusion beyond each gate. Drawn to the schematic, every cell would fail Magic's rules, and drawn to the rule its middle nodes are about 19 percent larger than the schematic says.
+     - The cells are drawn at 0.25 um. The schematics keep 0.21 um, since they are the plain view whose committed grids and kit comparison rest on them, and the extracted netlists carry the drawn junctions.
+     - ``tests/test_draw.py`` (every gap between two series gates at least 0.25 um), and the comparison of the extracted cells with their schematics (Characterisation from extraction).
+   * - L-2
+     - high
+     - licon.9 keeps poly contacts 0.11 um from psdm. The kit's KLayout deck does not code it, and Magic checks it against p diffusion, not against the implant. A psdm band across the whole top half, as the kit's cells have, would cover the n stacks' A contacts with both decks passing.
+     - psdm covers the top band over the p stacks and the inverter and, beyond them, only the part above the n stacks' A pads.
+     - ``tests/test_draw.py`` holds every poly contact of every drawn cell 0.11 um from psdm, the hint's and the one grown from p diffusion.
+   * - L-3
+     - medium
+     - Magic's mask hints set before the labels and ports reached the GDS with their first rectangle only. psdm then stopped over the inverter, and signoff's abutment check found psdm.1 where a row above met it.
+     - The template sets the hints after the labels, ports and LEF properties.
+     - signoff's abutment check in every run of ``signoff/umbrellabus.toml``.
+   * - L-4
+     - medium
+     - The kit's cells carry npc to their edges. A pad 0.07 um inside a drawn cell's edge failed npc.2 against its neighbour, and in the drive 4 cells Magic's npc bridging joined an A pad and the inverter's pad near the inverter's n contact and failed licon.4.
+     - The stacks start 0.33 um inside the edges, and the inverter stands 0.40 um off each stack.
+     - signoff's drc and abutment checks in the release variant, run on 2026-12-20.
+   * - L-5
+     - low
+     - ``signoff extract`` empties signoff's output folder of its configuration, so extracting after a signoff run deletes that run's report, and the stand-in or size table that reads it then fails.
+     - The Makefile extracts before it signs off, and the kit cells for the size table are extracted into their own output folder.
+     - The order of the stages in ``.ci/run`` and ``make drawn``.
+

@@ -6,13 +6,13 @@ This document states each measurement that umbrellabus writes into Liberty, once
 Inputs
 ------
 
-Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``). For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, the same netlist that signoff simulates. The own close and far cells are simulated on their schematics, ``cells/CELL.spice``, until their layouts exist. The schematics carry junction areas and perimeters from the kit's design rules, as the cell set document states.
+Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``), the same netlist that signoff simulates. For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, and for the drawn einvn and einvp cells (sets ``drawn`` and ``drawn-ci``) Magic's extraction of their own layout with ``parasitics = "rc"``, where each net is split into pieces joined by resistors. The own cells of the sets ``plain`` and ``plain-ci`` are simulated on their schematics, ``cells/CELL.spice``, which carry junction areas and perimeters from the kit's design rules, as the cell set document states. A drawn cell and its plain namesake share a name, so the pending keys of a drawn cell's arcs name the view, ``arc:CELL/extracted/CORNER/PIN-Z/TIMING_TYPE``.
 
-Before any run the characteriser checks that the order of every output stack matches the cell's name, and refuses the cell otherwise.
+Before any run the characteriser checks that the order of every output stack matches the cell's name, and refuses the cell otherwise. In an RC extraction no device terminal lies on Z itself, so the check first merges every piece that a resistor joins into its net, and then reads which gate of each stack touches Z.
 
 The device models are the kit's ``libs.tech/combined`` files. A deck carries the ``.param`` and ``.include`` lines of the corner's ``.lib`` section of ``sky130.lib.spice`` rather than the ``.lib`` statement itself, which parses in a fraction of the time and gives the same numbers.
 
-Thresholds, slew thresholds, the slew derate and the units come from the header of the kit's Liberty file of the same corner, read with liberty-parser. A corner that the kit does not ship takes them from the kit's files of the same process, after a check that those files agree. A missing header attribute stops the run.
+Thresholds, slew thresholds, the slew derate and the units come from the header of the kit's Liberty file of the same corner, read with liberty-parser. A corner that the kit does not ship takes them from the kit's files of the same process, after a check that those files agree in thresholds, slew derate and units, and takes its voltage and temperature from the corner. ss_125C_1v60 reads the eight shipped ss files that are not ccsnoise files this way and takes its header from the first by name, ``sky130_fd_sc_hd__ss_100C_1v40.lib``. A missing header attribute stops the run.
 
 Every deck sets ``num_threads=1`` and ``gmin=1e-15``. The low ``gmin`` matters for leakage, where the default of 1e-12 S across every junction would add several picowatts to states that draw less than one.
 

@@ -40,9 +40,9 @@ def test_width_by_hand(table):
     # margin, p stack, break, inverter, break, n stack, margin, rounded up to the site
     stack = 265 + 150 + 250 + 150 + 265
     inverter = 265 + 150 + 265
-    right = 330 + stack + 270 + inverter + 270 + stack + 330
-    assert right == 4040
-    assert draw.plan(table, entry_of(table, "ub_einvn_close_1")).width == 4140
+    right = 330 + stack + 400 + inverter + 400 + stack + 330
+    assert right == 4300
+    assert draw.plan(table, entry_of(table, "ub_einvn_close_1")).width == 4600
 
 
 @pytest.mark.parametrize("kind, drive", [("einvn", 1), ("einvn", 4), ("einvp", 2)])
@@ -165,3 +165,56 @@ def test_missing_magic(table, tmp_path, monkeypatch):
         draw.draw(layout, tmp_path, draw.magicrc(os.environ["PDK_ROOT"]), magic="nomagic")
     with pytest.raises(DrawError, match="no Magic startup file"):
         draw.magicrc(tmp_path)
+
+
+# wiring and the size table
+
+EXTRACTED = ROOT / "tests" / "cases" / "extracted"
+
+
+def test_wiring_matches_signoffs_pex_figure():
+    # signoff's pex figure of ub_einvn_close_1 in its run of the release variant on these layouts was 5.2543 fF
+    assert draw.wiring(EXTRACTED / "ub_einvn_close_1.rc.spice") * 1e15 == pytest.approx(5.2543, abs=1e-4)
+    for cell in ("ub_einvn_close_1", "ub_einvn_far_1"):
+        c_only = draw.wiring(EXTRACTED / f"{cell}.c.spice") * 1e15
+        assert c_only == pytest.approx(draw.wiring(EXTRACTED / f"{cell}.rc.spice") * 1e15, abs=1e-4)
+
+
+def test_wiring_by_hand(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Z\nC0 A Z 1e-15\nRw0 A A1 10\nCw1 A1 0 2.5e-16\n.ends cell\n")
+    assert draw.wiring(path) == pytest.approx(1.25e-15)
+
+
+@pytest.mark.parametrize("text, says", [(".subckt cell A Z\nC0 A Z one\n.ends cell\n", "cannot read"),
+                                        (".subckt cell A Z\nR0 A Z 1\n.ends cell\n", "no capacitor")])
+def test_wiring_refuses(tmp_path, text, says):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(DrawError, match=says):
+        draw.wiring(path)
+    with pytest.raises(DrawError, match="no extracted netlist"):
+        draw.wiring(tmp_path / "missing.spice")
+
+
+def test_size_text():
+    sizes = [draw.Size("ub_einvn_close_1", 11.2608, 4.9706, "sky130_fd_sc_hd__einvn_1", 6.256, 3.186)]
+    text = draw.size_text(sizes, "command")
+    assert text.splitlines()[-1].split()[-1] == "1.80"
+    with pytest.raises(DrawError, match="no cells"):
+        draw.size_text([], "command")
+
+
+@pytest.mark.parametrize("entry", DRAWN, ids=lambda entry: entry.name)
+def test_poly_contacts_keep_clear_of_psdm(table, entry):
+    # licon.9 is in neither deck that signoff runs, so the plan is held to it here
+    layout = draw.plan(table, entry)
+    implants = list(layout.hints["PSDM"])
+    implants += [(shape.x0 - draw.IMPLANT_ENCLOSURE, shape.y0 - draw.IMPLANT_ENCLOSURE,
+                  shape.x1 + draw.IMPLANT_ENCLOSURE, shape.y1 + draw.IMPLANT_ENCLOSURE)
+                 for shape in layout.shapes if shape.layer in ("pdiff", "pfethvt", "pdc")]
+    for contact in shapes(layout, "pc"):
+        for x0, y0, x1, y1 in implants:
+            gap = max(x0 - contact.x1, contact.x0 - x1, y0 - contact.y1, contact.y0 - y1)
+            assert gap >= draw.PAD_CLEARANCE, (contact, (x0, y0, x1, y1))
+

@@ -77,16 +77,26 @@ def sense_model():
     return CellModel(EINVN, CORNER, 0.0, "(!A)", "(TE_B)", "TE_B", {}, {}, {}, arcs)
 
 
-@pytest.mark.parametrize("suffix, first", [("~neg", 0.1), ("~pos", 0.05)])
-def test_table_for_picks_the_arc_by_sense(suffix, first):
-    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z{suffix}/rise"))
-    assert standin.table_for(sense_model(), item).values[0][0] == first
+def test_table_for_picks_the_arc_by_sense():
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z~neg/rise"))
+    assert standin.table_for(sense_model(), item).values[0][0] == 0.1
+
+
+def test_table_for_never_reads_a_disable_arc():
+    # signoff simulates no disable entry, and drops the sense where the library holds one arc from the pin
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z/rise"))
+    assert standin.table_for(sense_model(), item).values[0][0] == 0.1
+    item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z~pos/rise"))
+    with pytest.raises(StandinError, match="no arc of positive_unate from TE_B"):
+        standin.table_for(sense_model(), item)
 
 
 def test_table_for_refuses_two_arcs_without_sense():
+    model = sense_model()
+    model.arcs.append(model.arcs[0])
     item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/TE_B-Z/rise"))
     with pytest.raises(StandinError, match="2 arcs from TE_B"):
-        standin.table_for(sense_model(), item)
+        standin.table_for(model, item)
 
 
 def test_parse_item_without_point():
@@ -212,3 +222,54 @@ def test_own_capacitance_follows_the_item_edge(rise, fall, edge):
     item = standin.parse_item(entry(name=f"{EINVN}/{CORNER}/delay/A-Z/{edge}"))
     expected = rise if edge == "rise" else fall
     assert standin.own_capacitance(Model(rise, fall), item, Setup()) == near(expected * 1e-12)
+
+
+# a cell library's items, whose figures stand in their text
+
+CELL_ENTRY = {"name": "ub_einvn_close_1/tt_025C_1v80/delay/A-Z/fall", "status": "fail",
+              "text": "the table gives 165.3 ps at slew 1075 ps (a straight ramp), load 4.64 fF; ngspice 198.3 ps "
+                      "(-16.6%, allowed 9.91 ps) from A=0 TE_B=0"}
+
+
+def test_parse_item_from_text():
+    item = standin.parse_item(CELL_ENTRY)
+    assert (item.table_ps, item.signoff_ps) == (165.3, 198.3)
+    assert item.slew == pytest.approx(1075e-12) and item.load == pytest.approx(4.64e-15)
+    assert not item.output_rises
+
+
+@pytest.mark.parametrize("text", ["the table gives 165.3 ps at slew 1075 ps, load 4.64 fF; spice 198.3 ps",
+                                  "the table gives many ps at slew 1075 ps, load 4.64 fF; ngspice 198.3 ps"])
+def test_parse_item_from_garbled_text(text):
+    with pytest.raises(StandinError, match="carries no ngspice or table figure"):
+        standin.parse_item({**CELL_ENTRY, "text": text})
+
+
+# rows and verdicts of items whose whole-index run misses signoff's figure
+
+def outcome(whole_ps, direct_ps=160.44):
+    item = standin.parse_item(CELL_ENTRY)
+    stands_in = abs(item.table_ps - direct_ps) <= max(0.05 * direct_ps, 2.0)
+    explained = abs(whole_ps - item.signoff_ps) <= max(0.05 * item.signoff_ps, 2.0)
+    return standin.Outcome(item, 3.22e-15, item.table_ps, direct_ps, whole_ps, stands_in, explained)
+
+
+def test_row_says_when_the_whole_index_run_misses():
+    explained = standin.row("umbrellabus", outcome(198.0, 165.0))
+    assert standin.UNEXPLAINED not in explained and explained.endswith("(umbrellabus standin).")
+    missed = standin.row("umbrellabus", outcome(218.3, 165.0))
+    assert standin.UNEXPLAINED in missed
+    # 218.3 against signoff's 198.3 ps
+    assert "+10.1 percent from signoff's" in missed
+
+
+def test_failures_need_a_row_that_owns_the_miss(tmp_path):
+    unexplained = outcome(218.3, 165.0)
+    stray = outcome(198.0, 120.0)
+    fine = outcome(198.0, 165.0)
+    path = tmp_path / "pending"
+    path.write_text(standin.row("umbrellabus", unexplained) + "\n")
+    rows = pending.read(path)
+    assert standin.failures("umbrellabus", [fine, unexplained, stray], rows) == [stray]
+    path.write_text(f"umbrellabus:arcs:{CELL_ENTRY['name']}  tool: signoff loads Z with the whole index\n")
+    assert standin.failures("umbrellabus", [unexplained, fine], pending.read(path)) == [unexplained]

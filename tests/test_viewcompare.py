@@ -71,8 +71,11 @@ def test_worst_keeps_its_sign_in_either_order(shares, worst_pct, median_ps, wors
         assert difference.points == 4
         if arc == "three_state_disable":
             assert (difference.median, difference.worst) == (near(median_ps), near(worst_ps))
+            assert difference.worst_ps == near(worst_ps)
         else:
             assert (difference.median, difference.worst) == (near(0.5), near(worst_pct))
+            # the worst in ps may lie at another point than the worst in percent
+            assert difference.worst_ps == near(worst_ps)
 
 
 def test_disable_in_ps_takes_a_zero_reference():
@@ -179,9 +182,11 @@ def test_texts():
     lines = viewcompare.view_text(differences, "plain", "extracted", "umbrellabus compare-views").splitlines()
     assert "(umbrellabus compare-views)" in lines[0]
     assert len(lines) == 2 + 10
-    assert lines[2].split() == ["ub_einvn_close_1", "combinational", "cell_rise", "4", "+0.5", "-5.0", "%"]
-    assert lines[-1].split()[:4] + lines[-1].split()[-2:] == ["ub_einvn_close_1", "three_state_disable", "cell_fall",
-                                                              "4", "+2.7", "ps"]
+    row = lines[2].split()
+    assert row[:7] == ["ub_einvn_close_1", "combinational", "cell_rise", "4", "+0.5", "-5.0", "%"]
+    assert row[7] == "+2.7"
+    assert lines[-1].split()[:4] + lines[-1].split()[-3:-1] == ["ub_einvn_close_1", "three_state_disable",
+                                                                "cell_fall", "4", "+2.7", "ps"]
 
     pair = viewcompare.own_arrangement_difference(cell("ub_einvn_close_1"), cell("ub_einvn_far_1"))
     lines = viewcompare.arrangement_text(pair, ["ub_einvn_close_4"], "umbrellabus compare-arrangements").splitlines()

@@ -21,6 +21,7 @@ from . import liberty
 from . import netlist as netlistmod
 from . import pending as pendingmod
 from . import refine
+from . import verilog as verilogmod
 from . import standin as standinmod
 from . import viewcompare
 
@@ -40,6 +41,8 @@ SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE, "
 # the kit's and the drawn cells are simulated from their extracted layouts, the plain cells from their schematics
 SOURCES = {"kit": "extracted", "plain": "schematic", "plain-ci": "schematic", "drawn": "extracted",
            "drawn-ci": "extracted"}
+# the locked corners of the drawn library, the typical one first
+DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 # the drawn cells share their names with the plain ones, so their pending keys name the view
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
 
@@ -241,9 +244,11 @@ def write_liberty(args):
         notes.append("extrapolated: the temperature lies beyond the range of the device models")
     suffix = "_extrapolated" if setup.corner.extrapolated else ""
     names = [cell for cell in SETS[args.set] if cell in kept] + [cell for cell in kept if cell not in SETS[args.set]]
+    # the plain cells share their names with the drawn ones, whose files are the library's
+    folder = build / "lib" / f"{args.corner}{suffix}"
+    folder = folder / "schematic" if SOURCES[args.set] == "schematic" else folder
     for cell in names:
-        liberty.write(build / "lib" / f"{args.corner}{suffix}" / f"{cell}.lib", f"{cell}_{args.corner}{suffix}",
-                      setup, [kept[cell]], notes)
+        liberty.write(folder / f"{cell}.lib", f"{cell}_{args.corner}{suffix}", setup, [kept[cell]], notes)
     if names:
         liberty.write(build / "lib" / f"{name}{suffix}.lib", f"umbrellabus_{name}{suffix}", setup,
                       [kept[cell] for cell in names], notes)
@@ -352,14 +357,17 @@ def compare_views(args):
     other_record, others = restore_record(build, args.against, args.corner)
     if not models:
         raise checks.ChecksError(f"{record} holds no cell to compare")
-    absent = [name for name in models if name not in others]
-    if absent:
-        raise checks.ChecksError(f"{other_record} has no model of {', '.join(absent)}")
+    names = args.cells or list(models)
+    for folder, found in ((record, models), (other_record, others)):
+        absent = [name for name in names if name not in found]
+        if absent:
+            raise checks.ChecksError(f"{folder} has no model of {', '.join(absent)}")
     differences = []
-    for name, model in models.items():
-        differences += viewcompare.view_difference(model, others[name], setup.header.time_scale)
+    for name in names:
+        differences += viewcompare.view_difference(models[name], others[name], setup.header.time_scale)
 
     command = f"umbrellabus compare-views --set {args.set} --against {args.against} --corner {args.corner}"
+    command += f" --cells {' '.join(args.cells)}" if args.cells else ""
     command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
     text = viewcompare.view_text(differences, args.set, args.against, command)
     folder = build / "viewcompare"
@@ -420,7 +428,12 @@ def standin(args):
                 if not any(row.tool and row.covers(f"{name}:arcs:{outcome.item.name}") for row in rows)]
     for item in unlisted:
         print(f"{item}: no 'tool:' row in {args.pending} covers it")
-    failed = [outcome for outcome in outcomes if not outcome.passed]
+
+    failed = standinmod.failures(name, outcomes, rows)
+    for outcome in failed:
+        if outcome.stands_in:
+            print(f"{outcome.item.name}: the whole-index run does not reproduce signoff's figure, and its row does "
+                  f"not say so")
     return 1 if failed or others or unlisted else 0
 
 
@@ -549,6 +562,60 @@ def draw(args):
     return 1 if failed else 0
 
 
+def write_verilog(args):
+    # the committed models with path delays from the slow corner's tables, which the fast inputs of the typical
+    # corner's tables reach but not the other way round
+    build = Path(args.build)
+    records = {corner: restore_record(build, args.set, corner) for corner in reversed(DRAWN_CORNERS)}
+    setup = ch.make_setup(DRAWN_CORNERS[-1], args.kit)
+    names = args.cells or list(SETS[args.set])
+    for name in names:
+        absent = [str(record) for record, models in records.values() if name not in models]
+        if absent:
+            raise verilogmod.VerilogError(f"{', '.join(absent)} holds no model of {name}")
+        slow, *others = (models[name] for _, models in records.values())
+        paths = verilogmod.path_delays(slow, others, setup.header.time_scale / 1e-9)
+        source = netlistmod.TABLE.parent / f"{name}.v"
+        if not source.is_file():
+            raise verilogmod.VerilogError(f"no Verilog model at {source}")
+        text = verilogmod.timed(source.read_text(), name, paths,
+                                f"{source} and the {args.set} tables at {DRAWN_CORNERS[-1]}, fastest slew and middle load")
+        path = verilogmod.write(build / "verilog" / f"{name}.v", text)
+        print(f"{name}: path delays from A and {slow.enable} written to {path}")
+    return 0
+
+
+def layout_table(args):
+    # signoff's figures of the drawn cells, and the kit's cells extracted the same way into build/kitwiring
+    build = Path(args.build)
+    _, data, _ = standinmod.configuration(args.config, args.define)
+    report_path = build / "signoff" / data["name"] / "report.json"
+    if not report_path.is_file():
+        raise drawmod.DrawError(f"no signoff report at {report_path}; run signoff first")
+    figures = json.loads(report_path.read_text()).get("figures", {})
+    kit = kitmod.open_kit(args.kit)
+    cells = sorted({key.split(".")[0] for key in figures if key.endswith(".area_um2")},
+                   key=lambda name: (name.split("_")[1], int(name.split("_")[3]), name.split("_")[2]))
+    if not cells:
+        raise drawmod.DrawError(f"{report_path} holds no area figure")
+    sizes = []
+    for cell in cells:
+        if f"{cell}.wiring_fF" not in figures:
+            raise drawmod.DrawError(f"{report_path} holds no wiring figure of {cell}")
+        model = cellsmod.load(cell, netlist_path(build, "drawn", cell))
+        kit_cell = model.kit_equivalent
+        width, height = kitmod.cell_size(kit, kit_cell)
+        sizes.append(drawmod.Size(cell, figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"], kit_cell,
+                                  width * height, drawmod.wiring(build / "kitwiring" / f"{kit_cell}.spice") * 1e15))
+    command = f"umbrellabus layout-table" + "".join(f" --define {item}" for item in args.define)
+    text = drawmod.size_text(sizes, command)
+    folder = build / "layout"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"sizes_{data['name']}.txt").write_text(text + "\n")
+    print(text)
+    return 0
+
+
 def stack_order(args):
     build = Path(args.build)
     refused = 0
@@ -608,7 +675,7 @@ COMMANDS = (
     ("compare-kit", compare_kit, "the own cells' delay and slew tables against the kit's, close cells gated",
      None, ("corner", "set", "kit", "build")),
     ("compare-views", compare_views, "each cell of one set against the same cell of another, not gated", None,
-     ("corner", "set", "against", "kit", "build")),
+     ("corner", "set", "against", "cells", "kit", "build")),
     ("compare-arrangements", compare_arrangements, "far cells against close cells at the close cells' index "
      "points, not gated", None, ("corner", "set", "kit", "build")),
     ("disable-candidates", disable_candidates, "the candidate disable definitions on one cell",
@@ -622,6 +689,10 @@ COMMANDS = (
      ("corner", "set", "cells", "kit", "jobs", "build", "limits")),
     ("netlist", write_netlists, "write the schematics and Verilog models of the cell table", None, ("table",)),
     ("draw", draw, "draw the cells in Magic and write their GDS and LEF", None, ("cells", "kit", "build", "table")),
+    ("verilog", write_verilog, "the Verilog models with path delays from the slow corner's tables", None,
+     ("set", "cells", "kit", "build")),
+    ("layout-table", layout_table, "area and wiring of the drawn cells beside the kit's cells", None,
+     ("config", "define", "kit", "build")),
     ("stack-order", stack_order, "check which gates sit next to Z in every output stack", None,
      ("set", "cells", "build")),
     ("leakage", leakage, "leakage of every state at the default, written and tighter abstol", None,

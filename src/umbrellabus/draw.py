@@ -32,6 +32,9 @@ SHARED = 2 * GATE_SPACE + CONTACT
 MIDDLE = 250
 BREAK = 270
 JOG_SPACE = 75
+# the inverter stands further off, so that its pad's npc and a stack's end pad in the other band are not bridged
+# by Magic's npc rules toward the inverter's contacts (licon.4)
+INVERTER_BREAK = 400
 
 # contacts across the channel, from licon.5c, li.5 and li.3 against the rail
 CONTACT_ENCLOSURE = 60
@@ -335,7 +338,7 @@ def plan(table, entry):
     # p fingers, the enable inverter, n fingers from left to right
     up = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_up), strip_nets("VPWR", up_nets))
     up_end = place(up, STRIP_MARGIN)
-    inverter_start = up_end + BREAK
+    inverter_start = up_end + INVERTER_BREAK
     # the inverter's output faces the stack whose enable gate it drives
     output_right = function.active_low
     p_inverter = [Segment("contact", "VPWR"), Segment("gate", enable, nm(entry.enable_inverter.pfet)),
@@ -348,7 +351,7 @@ def plan(table, entry):
     inverter_end = place(p_inverter, inverter_start)
     place(n_inverter, inverter_start)
     down = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_down), strip_nets("VGND", down_nets))
-    down_end = place(down, inverter_end + BREAK)
+    down_end = place(down, inverter_end + INVERTER_BREAK)
 
     up_gates, up_contacts = paint_row(layout, "p", up, "VPWR")
     down_gates, down_contacts = paint_row(layout, "n", down, "VGND")
@@ -560,3 +563,46 @@ def lef_area(path, cell):
     if not size:
         raise DrawError(f"macro {cell} in {path} has no SIZE")
     return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+# sizes beside the kit's cells
+
+def wiring(path):
+    # the extracted netlist's capacitors are its wiring, as signoff's pex figure counts them
+    path = Path(path)
+    if not path.is_file():
+        raise DrawError(f"no extracted netlist at {path}")
+    total = 0.0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        try:
+            total += float(fields[3])
+        except (IndexError, ValueError):
+            raise DrawError(f"{path}:{number}: cannot read the capacitor '{line}'") from None
+    if total <= 0:
+        raise DrawError(f"{path} holds no capacitor")
+    return total
+
+
+@dataclass
+class Size:
+    cell: str
+    area: float
+    wiring: float
+    kit_cell: str
+    kit_area: float
+    kit_wiring: float
+
+
+def size_text(sizes, command):
+    if not sizes:
+        raise DrawError("no cells to report")
+    lines = [f"drawn cells beside the kit's cell of the same function and drive ({command})",
+             f"{'cell':18} {'area um2':>8} {'wiring fF':>9} {'kit cell':26} {'area um2':>8} {'wiring fF':>9} "
+             f"{'area ratio':>10}"]
+    for size in sizes:
+        lines.append(f"{size.cell:18} {size.area:8.3f} {size.wiring:9.3f} {size.kit_cell:26} {size.kit_area:8.3f} "
+                     f"{size.kit_wiring:9.3f} {size.area / size.kit_area:10.2f}")
+    return "\n".join(lines)

@@ -17,6 +17,8 @@ SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
 POINT = re.compile(r"at slew (?P<slew>[-0-9.eE+]+) (?P<slew_unit>ps|ns)\b.*?load (?P<load>[-0-9.eE+]+) "
                    r"(?P<load_unit>fF|pF)\b")
 SCALE = {"ps": 1e-12, "ns": 1e-9, "fF": 1e-15, "pF": 1e-12}
+# a cell library's items carry both figures in their text only
+FIGURES = re.compile(r"the table gives (?P<table>[-0-9.eE+]+) ps\b.*?; ngspice (?P<ngspice>[-0-9.eE+]+) ps\b")
 
 
 class StandinError(Exception):
@@ -63,12 +65,16 @@ def parse_item(entry):
     ngspice = entry.get("ngspice_ps")
     if isinstance(ngspice, list):
         ngspice = sum(ngspice) / len(ngspice) if ngspice else None
-    if ngspice is None or entry.get("table_ps") is None:
+    table = entry.get("table_ps")
+    figures = FIGURES.search(entry.get("text", ""))
+    if ngspice is None and table is None and figures:
+        ngspice, table = figures["ngspice"], figures["table"]
+    if ngspice is None or table is None:
         raise StandinError(f"{entry['name']} carries no ngspice or table figure")
     return Item(entry["name"], match["cell"], match["corner"], match["kind"], match["pin"],
                 SENSES.get(match["sense"]), match["edge"] == "rise",
                 float(point["slew"]) * SCALE[point["slew_unit"]], float(point["load"]) * SCALE[point["load_unit"]],
-                float(ngspice), float(entry["table_ps"]))
+                float(ngspice), float(table))
 
 
 def failing_arcs(report):
@@ -79,7 +85,9 @@ def failing_arcs(report):
 
 
 def table_for(model, item):
-    arcs = [arc for arc in model.arcs if arc.related_pin == item.pin
+    # signoff simulates no disable entry, and names an item without its sense when the library it read holds one
+    # arc from the pin, as where the disable arc was left out
+    arcs = [arc for arc in model.arcs if arc.related_pin == item.pin and arc.timing_type != "three_state_disable"
             and (item.sense is None or arc.timing_sense == item.sense)]
     if len(arcs) != 1:
         sense = f" of {item.sense}" if item.sense else ""
@@ -191,14 +199,31 @@ def run(config, build="build", jobs=None, defines=()):
     return name, outcomes, others
 
 
+UNEXPLAINED = "does not reproduce signoff's figure"
+
+
 def row(name, outcome):
     item = outcome.item
-    return (f"{name}:arcs:{item.name}  tool: signoff loads the three-state output Z with the whole "
+    text = (f"{name}:arcs:{item.name}  tool: signoff loads the three-state output Z with the whole "
             f"{item.load * 1e15:.4g} fF index as an external capacitor, so the {outcome.pin_capacitance * 1e15:.3g} fF "
             f"off-state pin capacitance counts twice, and its ngspice gives {item.signoff_ps:.4g} ps against the "
             f"table's {item.table_ps:.4g} ps. The project's direct run with the external load "
             f"{(item.load - outcome.pin_capacitance) * 1e15:.3g} fF gives {outcome.direct_ps:.4g} ps, and with the "
-            f"whole index {outcome.whole_index_ps:.4g} ps (umbrellabus standin).")
+            f"whole index {outcome.whole_index_ps:.4g} ps (umbrellabus standin)")
+    if outcome.explained:
+        return text + "."
+    apart = 100 * (outcome.whole_index_ps - item.signoff_ps) / item.signoff_ps
+    return (f"{text}, which {UNEXPLAINED}: the doubled capacitance covers the miss, but the whole-index run lies "
+            f"{apart:+.1f} percent from signoff's.")
+
+
+def failures(name, outcomes, rows):
+    # an item whose whole-index run does not reproduce signoff's figure passes only where its tool row says so
+    def owned(outcome):
+        key = f"{name}:arcs:{outcome.item.name}"
+        return any(row.tool and row.covers(key) and UNEXPLAINED in row.reason for row in rows)
+
+    return [outcome for outcome in outcomes if not outcome.stands_in or not (outcome.explained or owned(outcome))]
 
 
 def summary(name, outcomes, others, percent, floor):

@@ -20,26 +20,30 @@ class TableDifference:
     median: float
     worst: float
     unit: str
+    worst_ps: float = 0.0
 
 
 def table_difference(reference, other, label, unit, time_scale):
-    # at the reference's own index points that lie inside the other's index
+    # at the reference's own index points that lie inside the other's index, with the worst also in ps, since a
+    # percentage of a delay near zero says little
     found = []
+    picoseconds = []
     for i, slew in enumerate(reference.slews):
         for j, load in enumerate(reference.loads):
             if not inside(other, slew, load):
                 continue
             base = reference.values[i][j]
             value = interpolate(other, slew, load)
+            picoseconds.append((value - base) * time_scale * 1e12)
             if unit == PICOSECONDS:
-                found.append((value - base) * time_scale * 1e12)
+                found.append(picoseconds[-1])
                 continue
             if base == 0:
                 raise CompareError(f"{label} is zero at {slew:g}, {load:g}")
             found.append(100 * (value - base) / abs(base))
     if not found:
         raise CompareError(f"{label} has no index point inside the other table's index")
-    return len(found), median(found), max(found, key=abs)
+    return len(found), median(found), max(found, key=abs), max(picoseconds, key=abs)
 
 
 def arcs_difference(reference, other, time_scale):
@@ -58,10 +62,10 @@ def arcs_difference(reference, other, time_scale):
         for name in JUDGED[kind]:
             base = own_table(reference, reference_arc, name)
             value = own_table(other, other_arc, name)
-            points, middle, worst = table_difference(base, value, f"{reference.cell} {timing_type} {name}",
-                                                     UNITS[timing_type], time_scale)
+            points, middle, worst, worst_ps = table_difference(
+                base, value, f"{reference.cell} {timing_type} {name}", UNITS[timing_type], time_scale)
             differences.append(TableDifference(reference.cell, other.cell, timing_type, name, points, middle, worst,
-                                               UNITS[timing_type]))
+                                               UNITS[timing_type], worst_ps))
     return differences
 
 
@@ -97,10 +101,11 @@ def pairs(names):
 
 
 def rows(differences, heading, label):
-    lines = [f"{heading:34} {'arc':19} {'table':15} {'points':>6} {'median':>8} {'worst':>8} unit"]
+    lines = [f"{heading:34} {'arc':19} {'table':15} {'points':>6} {'median':>8} {'worst':>8} unit {'worst ps':>8}"]
     for difference in differences:
         lines.append(f"{label(difference):34} {difference.arc:19} {difference.table:15} {difference.points:6d} "
-                     f"{difference.median:+8.1f} {difference.worst:+8.1f} {difference.unit}")
+                     f"{difference.median:+8.1f} {difference.worst:+8.1f} {difference.unit:4} "
+                     f"{difference.worst_ps:+8.1f}")
     return lines
 
 

@@ -1,0 +1,196 @@
+Characterisation from extraction
+================================
+
+The drawn einvn and einvp cells are characterised from the netlists that ``signoff extract`` writes from their layouts with ``parasitics = "rc"``, the netlists that signoff simulates, by the method of the kit's cells (Characterisation method). The set ``drawn`` holds all twelve cells and owns the committed grids ``cells/grids/drawn_tt_025C_1v80.toml`` and ``cells/grids/drawn_ss_125C_1v60.toml``. CI characterises the sample ``drawn-ci``, the close and far einvn_1 and einvp_2, on those grids at both corners.
+
+ss_125C_1v60 is not a corner that the kit ships. Its thresholds, slew derate and units come from the kit's ss files after the check that they agree, and its voltage and temperature from the corner (Characterisation method, Inputs).
+
+Release run
+-----------
+
+The figures below come from the release stages of ``make drawn``, run one by one on 2026-12-20 with the commands that it calls: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage`` and ``umbrellabus liberty`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wall time of characterise on 8 cores
+     - ngspice core-seconds
+     - worst unseen point
+     - disable check
+   * - tt_025C_1v80
+     - 595.6 s
+     - 4198
+     - 4.56 percent
+     - 11 cells pass, ub_einvp_far_4 misses at 4 of 118 points
+   * - ss_125C_1v60
+     - 362.6 s
+     - 2429
+     - 4.52 percent
+     - all 12 cells pass
+
+Every A to Z and enable arc passed its unseen points at both corners and was written. ub_einvp_far_4's disable arc at tt_025C_1v80 misses at the one-third slew of 14.35 ps at four loads, by up to 2.13 ps where the direct run gives 11.1 ps, so it is left out of the written library and stands on signoff/pending with its error. The architecture's budget of 80 core-minutes for 20 cells at one corner allows 48 for twelve, and the typical corner took 70 without the disable check (pending row ``spec:budget-library``).
+
+The close cells' enable arcs are written from their first index (Characterisation method, Enable domain of a close cell). Each below-first-index row of signoff/pending gives the error of the extended table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - first index at tt_025C_1v80, fF
+     - first index at ss_125C_1v60, fF
+   * - ub_einvn_close_1
+     - 5.444
+     - 5.81
+   * - ub_einvn_close_2
+     - 11.07
+     - 11.77
+   * - ub_einvn_close_4
+     - 22.15
+     - 23.28
+   * - ub_einvp_close_1
+     - 6.126
+     - 5.966
+   * - ub_einvp_close_2
+     - 12.52
+     - 12.27
+   * - ub_einvp_close_4
+     - 25.34
+     - 24.74
+
+Extracted against plain
+-----------------------
+
+``umbrellabus compare-views --set plain --against drawn`` evaluates each extracted cell's tables at the index points of the same cell's schematic tables that lie inside both, at tt_025C_1v80. Each entry is the median of (extracted - plain), in percent of the plain value for the A to Z and enable tables and in ps for the disable tables, whose values cross zero, and in brackets the largest difference in ps. The figures are from its run on 2026-12-20 on the records of the release run above and of ``make plain``. They are reported and not gated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ub_einvn_close_1
+     - ub_einvn_far_1
+     - ub_einvp_close_2
+     - ub_einvp_far_2
+   * - A to Z cell_rise
+     - +4.1 % (+155 ps)
+     - +4.1 % (+153 ps)
+     - +4.1 % (+86 ps)
+     - +4.7 % (+109 ps)
+   * - A to Z cell_fall
+     - +6.3 % (+81 ps)
+     - +5.9 % (+78 ps)
+     - +7.5 % (+47 ps)
+     - +5.4 % (+41 ps)
+   * - A to Z rise_transition
+     - +4.6 % (+228 ps)
+     - +4.5 % (+225 ps)
+     - +5.3 % (+135 ps)
+     - +5.9 % (+169 ps)
+   * - A to Z fall_transition
+     - +7.4 % (+128 ps)
+     - +6.7 % (+127 ps)
+     - +9.1 % (+80 ps)
+     - +4.5 % (+78 ps)
+   * - enable cell_rise
+     - +2.3 % (+144 ps)
+     - +3.7 % (+146 ps)
+     - +11.3 % (+130 ps)
+     - +14.1 % (+164 ps)
+   * - enable cell_fall
+     - +18.7 % (+148 ps)
+     - +12.7 % (+133 ps)
+     - +3.6 % (+40 ps)
+     - +7.0 % (+45 ps)
+   * - enable rise_transition
+     - +4.6 % (+228 ps)
+     - +4.5 % (+225 ps)
+     - +6.5 % (+136 ps)
+     - +6.6 % (+169 ps)
+   * - enable fall_transition
+     - +11.7 % (+128 ps)
+     - +7.7 % (+126 ps)
+     - +4.7 % (+80 ps)
+     - +7.0 % (+78 ps)
+   * - disable cell_rise
+     - +19.3 ps (+44 ps)
+     - +16.6 ps (+36 ps)
+     - +1.2 ps (+6 ps)
+     - +2.9 ps (+8 ps)
+   * - disable cell_fall
+     - +2.2 ps (+6 ps)
+     - +3.2 ps (+6 ps)
+     - +14.6 ps (+49 ps)
+     - +18.4 ps (+54 ps)
+
+The extracted cells are 4.1 to 9.1 percent slower on A to Z in the median. They carry 5.25 to 7.08 fF of wiring (Layouts, Sizes), and their middle nodes are drawn 0.25 um long where the schematic assumes 0.21 um (design review, L-1). The enable fall of einvn and the enable rise of einvp move most, by 11.3 to 18.7 percent. The disable time grows by 14.6 to 19.3 ps in einvn's 0 to Z table and einvp's 1 to Z table, and by 1.2 to 3.2 ps in the other.
+
+Far against close
+-----------------
+
+``umbrellabus compare-arrangements --set drawn`` evaluates each far cell's tables at the close cell's own index points that lie inside both, in the same units, at both corners, from its runs on 2026-12-20 on the records of the release run. They are reported and not gated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - einvn_1 tt_025C_1v80
+     - einvn_1 ss_125C_1v60
+     - einvp_2 tt_025C_1v80
+     - einvp_2 ss_125C_1v60
+   * - A to Z cell_rise
+     - -4.1 % (-113 ps)
+     - -7.8 % (-143 ps)
+     - -5.1 % (-95 ps)
+     - -8.3 % (-116 ps)
+   * - A to Z cell_fall
+     - -5.1 % (-98 ps)
+     - -5.5 % (-122 ps)
+     - -5.7 % (-88 ps)
+     - -6.9 % (-105 ps)
+   * - A to Z rise_transition
+     - -2.7 % (-47 ps)
+     - -6.0 % (-65 ps)
+     - -1.2 % (-46 ps)
+     - -6.0 % (-65 ps)
+   * - A to Z fall_transition
+     - -1.4 % (+64 ps)
+     - -3.2 % (+51 ps)
+     - -1.7 % (+59 ps)
+     - -3.2 % (+53 ps)
+   * - enable cell_rise
+     - -3.2 % (-75 ps)
+     - -3.5 % (-88 ps)
+     - +1.9 % (+53 ps)
+     - +1.2 % (+59 ps)
+   * - enable cell_fall
+     - -3.1 % (-16 ps)
+     - -3.7 % (-26 ps)
+     - -5.8 % (-92 ps)
+     - -4.1 % (-97 ps)
+   * - enable rise_transition
+     - -10.9 % (-128 ps)
+     - -9.9 % (-153 ps)
+     - -13.2 % (-44 ps)
+     - -9.0 % (-62 ps)
+   * - enable fall_transition
+     - -9.4 % (-21 ps)
+     - -9.5 % (-33 ps)
+     - -16.4 % (-96 ps)
+     - -13.2 % (-107 ps)
+   * - disable cell_rise
+     - +9.1 ps (+17 ps)
+     - +14.7 ps (+26 ps)
+     - +11.2 ps (+65 ps)
+     - +14.1 ps (+71 ps)
+   * - disable cell_fall
+     - +23.8 ps (+70 ps)
+     - +27.8 ps (+84 ps)
+     - +35.1 ps (+66 ps)
+     - +43.9 ps (+90 ps)
+
+As on the schematics (Close and far cells against the kit), the far cells switch A to Z faster and give sharper enable edges, and the close cells stop driving earlier. The slow corner moves no median in percent by more than 5 points, and the disable medians by up to 8.8 ps.
+
+Stand-in for signoff's three-state arcs
+---------------------------------------
+
+signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 123 failing items of 336, 122 stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, and the whole-index run within the same of signoff's figure. ub_einvn_close_2's enable rise slew at tt_025C_1v80 stands in (table 164.4 ps, direct run 160.4 ps), but its whole-index run gives 186.7 ps against signoff's 173.7 ps. Its row says so, and the command passes it only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's items are listed in Sign-off of the drawn cells (Layouts).

@@ -1,0 +1,151 @@
+Layouts
+=======
+
+The einvn and einvp cells are drawn in Magic by ``umbrellabus draw``, which writes one Tcl script per cell from the cell table and the template ``layout/cell.tcl`` and runs Magic in batch with the kit's startup file. Every shape is placed by ``src/umbrellabus/draw.py``, and no shape is taken from a kit cell. The ebufn cells are not drawn yet.
+
+Design
+------
+
+The cells sit on the unithd site, 2.72 um high and a whole number of 0.46 um sites wide, and carry no well tap. The met1 and li1 rails, the nwell from 1.305 um up and the nsdm, psdm and hvtp bands lie where the kit's cells have them, so a cell abuts the kit's cells and itself in every flip.
+
+From left to right a cell holds the p stacks, the enable inverter and the n stacks. The p stacks hang from the top rail, the n stacks stand on the bottom rail, and the inverter's gate crosses the cell between its two devices. Each row of stacks is one strip of diffusion in which the fingers are mirrored, so a contact between two fingers serves both, as in the schematic. Every finger keeps its own middle node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - one finger, rail to Z
+   * - close
+     - rail contact, A gate, middle node, enable gate, Z contact
+   * - far
+     - rail contact, enable gate, middle node, A gate, Z contact
+
+The close and far cells of one function and drive place their devices at the same positions and differ in the order of the series devices and in the wiring of their end contacts. Widths and lengths come from the cell table.
+
+Because the p and n stacks lie side by side, each gate runs out of its row into the half of the cell that the other row leaves free, and reaches a poly contact under the contact next to it. A pair of gates on either side of one contact shares that contact's pad. The enable gates have their pads in the band next to their row, and the A gates in the band beyond, so the A gates pass the enable pads and each band carries one li1 track. The A tracks of the two halves join over the inverter in met1. Z joins the p contacts over the top and the n contacts over the bottom in met1, with one vertical at the right end.
+
+This arrangement needs no crossing in li1 and one layer of metal, at 1.86 to 2.00 times the kit's area (Sizes). Placing a p and an n gate of different nets one above the other, as the kit does, would leave room for one poly contact between the rows (0.60 um) where two are needed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - where
+   * - A
+     - met1
+     - the vertical over the inverter, with its li1 tracks in the pin
+   * - TE_B, TE
+     - li1
+     - the inverter's pad and the enable track of its half
+   * - Z
+     - met1
+     - the vertical at the right end, with both horizontals
+   * - VPWR, VGND
+     - met1
+     - the rails
+   * - VPB, VNB
+     - nwell, pwell
+     - the wells
+
+Sizes
+-----
+
+``umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=release`` sets signoff's figures of each drawn cell beside the kit's cell of the same function and drive. The area and the wiring capacitance, the sum of the extracted netlist's capacitors, are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` from its run of the release variant on 2026-12-20. The kit's areas come from its LEF, and its wiring from the same sum over the netlists that ``signoff extract`` writes for the kit's cells, which hold no resistors. For ub_einvn_close_1 and ub_einvn_far_1 the sums with ``c`` and with ``rc`` agree within 0.0001 fF (``tests/test_draw.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area, um2
+     - wiring, fF
+     - kit cell
+     - area, um2
+     - wiring, fF
+   * - ub_einvn_close_1
+     - 12.512
+     - 5.254
+     - sky130_fd_sc_hd__einvn_1
+     - 6.256
+     - 3.186
+   * - ub_einvn_far_1
+     - 12.512
+     - 5.356
+     - sky130_fd_sc_hd__einvn_1
+     - 6.256
+     - 3.186
+   * - ub_einvn_close_2
+     - 16.266
+     - 7.061
+     - sky130_fd_sc_hd__einvn_2
+     - 8.758
+     - 4.479
+   * - ub_einvn_far_2
+     - 16.266
+     - 7.069
+     - sky130_fd_sc_hd__einvn_2
+     - 8.758
+     - 4.479
+   * - ub_einvn_close_4
+     - 26.275
+     - 11.166
+     - sky130_fd_sc_hd__einvn_4
+     - 13.763
+     - 6.963
+   * - ub_einvn_far_4
+     - 26.275
+     - 11.160
+     - sky130_fd_sc_hd__einvn_4
+     - 13.763
+     - 6.963
+   * - ub_einvp_close_1
+     - 12.512
+     - 5.255
+     - sky130_fd_sc_hd__einvp_1
+     - 6.256
+     - 3.187
+   * - ub_einvp_far_1
+     - 12.512
+     - 5.330
+     - sky130_fd_sc_hd__einvp_1
+     - 6.256
+     - 3.187
+   * - ub_einvp_close_2
+     - 16.266
+     - 7.070
+     - sky130_fd_sc_hd__einvp_2
+     - 8.758
+     - 4.553
+   * - ub_einvp_far_2
+     - 16.266
+     - 7.079
+     - sky130_fd_sc_hd__einvp_2
+     - 8.758
+     - 4.553
+   * - ub_einvp_close_4
+     - 26.275
+     - 11.177
+     - sky130_fd_sc_hd__einvp_4
+     - 13.763
+     - 6.972
+   * - ub_einvp_far_4
+     - 26.275
+     - 11.169
+     - sky130_fd_sc_hd__einvp_4
+     - 13.763
+     - 6.972
+
+The close and far cells of one drive have the same area, and their wiring differs by at most 0.1 fF.
+
+Rules kept by construction
+--------------------------
+
+Magic's full rules are run by ``umbrellabus draw`` on every cell, and a cell with any error but the three tap rules (nwell.4, LU.2 and LU.3, which the row's tap cells meet) fails the command. The kit's KLayout deck and Magic's rules run again in signoff's drc and abutment checks. Some rules are met by the plan itself.
+
+- The middle node between two gates is 0.25 um long, the diffusion overhang of poly.7. The schematic's junction areas assume 0.21 um, so the extracted middle nodes are about 19 percent larger (design review, L-1).
+- Poly contacts keep 0.11 um from psdm (licon.9), which neither deck codes. psdm covers the top band as in the kit's cells but stops short of the n stacks' A pads, and ``tests/test_draw.py`` holds every poly contact of every cell to the clearance.
+- Pads near the cell's ends keep their npc 0.27 um inside the boundary (npc.2), since the kit's cells carry npc to their edges.
+- Implants are written as Magic's mask hints. Hints set before the labels and ports reach the GDS with their first rectangle only, so the template sets them last.
