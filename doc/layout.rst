@@ -140,6 +140,95 @@ Sizes
 
 The close and far cells of one drive have the same area, and their wiring differs by at most 0.1 fF.
 
+Sign-off of the drawn cells
+---------------------------
+
+``signoff/umbrellabus.toml`` signs the drawn cells off as a cell library (kind cells, kit sky130). It includes the locked ``signoff/umbrellabus.limits.toml``, with the corners tt_025C_1v80 and ss_125C_1v60 and the arc bound of 5 percent or 2 ps, and one of two sample files by its ``[vars]`` entry ``sample``. ``signoff/umbrellabus.ci.toml`` holds CI's sample, the close and far einvn_1 and einvp_2, and ``signoff/umbrellabus.release.toml`` all twelve cells. Each names the merged Liberty of its set at both corners. signoff simulates the netlists that it extracts with ``parasitics = "rc"``, and reads the Verilog models with path delays that ``umbrellabus verilog`` writes into build/verilog (Characterisation method, Verilog path delays).
+
+Pending rows keyed ``umbrellabus:`` hold in both variants and rows keyed ``umbrellabus-release:`` in the release variant only, so that a row of a cell outside CI's sample does not stand empty there.
+
+The runs of 2026-12-20 on the built sets gave these verdicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - verdict
+   * - ``signoff run signoff/umbrellabus.toml -D sample=ci``
+     - ``SIGNOFF OPEN umbrellabus-ci (not signed off): 10 passed; open: routed, arcs; not applicable: spec, rebuilt, goals``
+   * - ``signoff run signoff/umbrellabus.toml -D sample=release``
+     - ``SIGNOFF OPEN umbrellabus-release (not signed off): 9 passed; open: routed, liberty, arcs; not applicable: spec, rebuilt, goals``
+
+.. list-table::
+   :header-rows: 1
+
+   * - group line
+     - CI sample
+     - release variant
+   * - lock
+     - PASS, 2 of 2
+     - PASS, 2 of 2
+   * - drc
+     - PASS, 4 of 4
+     - PASS, 12 of 12
+   * - abutment
+     - PASS, 1 of 1
+     - PASS, 1 of 1
+   * - lvs
+     - PASS, 8 of 8
+     - PASS, 24 of 24
+   * - pex
+     - PASS, 4 of 4
+     - PASS, 12 of 12
+   * - lef
+     - PASS, 12 of 12
+     - PASS, 36 of 36
+   * - original
+     - PASS, 4 of 4
+     - PASS, 12 of 12
+   * - routed
+     - OPEN, 0 of 1
+     - OPEN, 0 of 1
+   * - logic
+     - PASS, 17 of 17
+     - PASS, 49 of 49
+   * - liberty
+     - PASS, 52 of 52
+     - OPEN, 139 of 140
+   * - arcs
+     - OPEN, 70 of 112
+     - OPEN, 213 of 336
+   * - faults
+     - PASS, 3 of 3
+     - PASS, 3 of 3
+
+The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's liberty item is ub_einvp_far_4's missing disable arc at tt_025C_1v80, which the disable check left out (Characterisation from extraction). Every failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
+
+In the CI sample each cell has 14 arcs items at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80 passed
+     - ss_125C_1v60 passed
+   * - ub_einvn_close_1
+     - 11 of 14
+     - 9 of 14
+   * - ub_einvn_far_1
+     - 10 of 14
+     - 8 of 14
+   * - ub_einvp_close_2
+     - 11 of 14
+     - 9 of 14
+   * - ub_einvp_far_2
+     - 6 of 14
+     - 6 of 14
+
+In its 42 failing items the tables lie 5.8 to 56.0 percent below signoff's figures, and the direct runs at the index less Z's counted capacitance lie within 1.7 percent of the tables (``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` on 2026-12-20).
+
+The faults of ``signoff/umbrellabus.toml`` are planted in a copy. ``exchanged_netlists`` exchanges the schematics of ub_einvn_close_1 and ub_einvn_far_1, and the stack-order check refuses them. ``exchanged_netlists_lvs`` plants the same patch, and signoff's lvs check finds the layout wired differently from the schematic. ``exchanged_extracted`` exchanges the two cells' extracted netlists in the copy's build, and the stack-order check refuses them.
+
 Rules kept by construction
 --------------------------
 

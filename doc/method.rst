@@ -319,10 +319,17 @@ A cell fails when its netlist's stack order does not match its name, when its co
 
 ``umbrellabus characterise`` writes its measurements and the records of refinement and unseen points to ``build/characterise/SET_CORNER.json``, and ``umbrellabus liberty`` writes Liberty from that record once ``umbrellabus check-disable`` has judged the disable arcs. The Liberty step leaves out an arc that missed the unseen-point check or the disable check. For the kit's own cells at a corner that the kit ships, it also leaves out a cell whose median error against the shipped tables exceeds the bound of signoff's reference check, computed as that check does at the cell's own index points within the kit's index. Every part left out must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE`` for an arc and ``kitcheck:liberty:CELL/CORNER/present`` for a cell, or the step fails.
 
+Verilog path delays
+-------------------
+
+A cell library's Verilog models must carry a delay for every arc that lies within its Liberty tables' range. ``umbrellabus verilog`` writes the committed model of each drawn cell into build/verilog with ``timescale 1ns / 1ps`` and a specify block, ``(A => Z)`` with the rise and fall delay and the enable pin's path with six delays, 01 and 10, 0 to Z, Z to 1, 1 to Z and Z to 0. Z to 1 and Z to 0, and 01 and 10, read the enable arc's cell_rise and cell_fall. 0 to Z reads the disable arc's cell_rise and 1 to Z its cell_fall, as report_dcalc does. Each delay is the entry of ss_125C_1v60's table at the fastest slew and the middle load. Where it lies outside the range of the same table at another corner it moves to the nearest bound of the range that every corner covers, since the two corners' disable tables overlap by a few picoseconds only. The bounds are the entries as the Liberty file prints them, and a table set with no positive common range stops the command. The delays describe one typical edge for a gate-level simulation, and SDF replaces them.
+
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check loads Z with the whole index as an external capacitor, which counts Z's off-state capacitance twice. Each arcs item that misses for that reason stands on signoff/pending as a 'tool:' row. ``umbrellabus standin`` reads signoff's report, and for every such item runs a direct simulation at the same input transition with the index minus the off-state capacitance as external load, and a second with the whole index. The item stands in when the table lies within the locked arc bound of the first run and the second reproduces signoff's ngspice figure within the same bound. The direct runs use their own decks and measure the written waveform in Python, apart from the characteriser's decks and measurements. signoff names the items of a pin with two arcs to Z by the sense of the arc it simulates, as in ``TE_B-Z~neg``, and the stand-in reads the table of the arc with that sense, which is the enable arc.
+signoff's arcs check loads Z with the whole index as an external capacitor, which counts Z's off-state capacitance twice. Each arcs item that misses for that reason stands on signoff/pending as a 'tool:' row. ``umbrellabus standin`` reads signoff's report, and for every such item runs a direct simulation at the same input transition with the index minus the off-state capacitance as external load, and a second with the whole index. The item stands in when the table lies within the locked arc bound of the first run and the second reproduces signoff's ngspice figure within the same bound. The direct runs use their own decks and measure the written waveform in Python, apart from the characteriser's decks and measurements. signoff names the items of a pin with two arcs to Z by the sense of the arc it simulates, as in ``TE_B-Z~neg``, and the stand-in reads the table of the arc with that sense, which is the enable arc. signoff simulates no disable entry, and where a library holds one arc from the pin, as where a disable arc was left out, it drops the sense from the name, so the stand-in never reads a disable arc's table. signoff's items of a cell library carry the table's and ngspice's figures in their text only, and the stand-in reads them from there. The runs start from the operating point of the disabled driver, and a close cell's enable table is characterised in the reversed state (Internal state at the enable edge), so where the whole-index run does not reproduce signoff's figure while the table stands in, the item fails unless its row says that the run does not reproduce signoff's figure.
+
+``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` reads the drawn library's configuration with the ``[vars]`` entry given, as signoff's ``-D`` does, and its report in build/signoff/umbrellabus-ci.
 
 CI budget
 ---------

@@ -270,6 +270,10 @@ def test_failures_need_a_row_that_owns_the_miss(tmp_path):
     path = tmp_path / "pending"
     path.write_text(standin.row("umbrellabus", unexplained) + "\n")
     rows = pending.read(path)
-    assert standin.failures("umbrellabus", [fine, unexplained, stray], rows) == [stray]
+    names = ("umbrellabus", "umbrellabus-release")
+    assert standin.failures(names, [fine, unexplained, stray], rows) == [stray]
+    path.write_text(standin.row("umbrellabus-release", unexplained) + "\n")
+    assert standin.failures(names, [fine, unexplained, stray], pending.read(path)) == [stray]
+    assert standin.failures(("umbrellabus", "umbrellabus-ci"), [unexplained], pending.read(path)) == [unexplained]
     path.write_text(f"umbrellabus:arcs:{CELL_ENTRY['name']}  tool: signoff loads Z with the whole index\n")
-    assert standin.failures("umbrellabus", [unexplained, fine], pending.read(path)) == [unexplained]
+    assert standin.failures(names, [unexplained, fine], pending.read(path)) == [unexplained]

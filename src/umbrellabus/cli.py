@@ -424,12 +424,15 @@ def standin(args):
     (folder / f"{data['name']}.rows").write_text("".join(standinmod.row(name, outcome) + "\n" for outcome in outcomes))
     print(text)
     rows = pendingmod.read(args.pending)
+    # a row keyed by the file's name covers every variant, and one keyed by the variant's name that variant
+    names = (name, data["name"])
     unlisted = [outcome.item.name for outcome in outcomes
-                if not any(row.tool and row.covers(f"{name}:arcs:{outcome.item.name}") for row in rows)]
+                if not any(row.tool and row.covers(f"{each}:arcs:{outcome.item.name}") for row in rows
+                           for each in names)]
     for item in unlisted:
         print(f"{item}: no 'tool:' row in {args.pending} covers it")
 
-    failed = standinmod.failures(name, outcomes, rows)
+    failed = standinmod.failures(names, outcomes, rows)
     for outcome in failed:
         if outcome.stands_in:
             print(f"{outcome.item.name}: the whole-index run does not reproduce signoff's figure, and its row does "

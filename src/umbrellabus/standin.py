@@ -217,11 +217,11 @@ def row(name, outcome):
             f"{apart:+.1f} percent from signoff's.")
 
 
-def failures(name, outcomes, rows):
+def failures(names, outcomes, rows):
     # an item whose whole-index run does not reproduce signoff's figure passes only where its tool row says so
     def owned(outcome):
-        key = f"{name}:arcs:{outcome.item.name}"
-        return any(row.tool and row.covers(key) and UNEXPLAINED in row.reason for row in rows)
+        keys = [f"{name}:arcs:{outcome.item.name}" for name in names]
+        return any(row.tool and row.covers(key) and UNEXPLAINED in row.reason for row in rows for key in keys)
 
     return [outcome for outcome in outcomes if not outcome.stands_in or not (outcome.explained or owned(outcome))]
 
