@@ -148,7 +148,7 @@ drawn: install
 	$(MAKE) stack-order SET=drawn
 	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable liberty SET=drawn \
 		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
-	$(MAKE) signoff-drawn standin-drawn compare-drawn SET=drawn RELEASE=$(RELEASE)
+	$(MAKE) signoff-drawn standin-drawn compare-drawn layout-table SET=drawn RELEASE=$(RELEASE)
 
 all: kit plain drawn
 

@@ -64,7 +64,7 @@ Design review of the architecture
      - high
      - By the plan's own figures CI needed about 240 core-minutes, about 2 hours on a 2-core machine. The budgets of 0.5 s per deck and 5 minutes per library contradicted each other.
      - Budgets are in core-seconds from measured costs, and the CI sample is chosen by count to fit 60 minutes on 2 cores. A release run outside CI signs off the whole library and commits a short report.
-     - ``.ci/run`` prints each stage's wall time and core-seconds, and the method document gives those of a whole run on two cores, 788 s for the kit sample and the own schematic sample on commit 8154376.
+     - ``.ci/run`` prints each stage's wall time and core-seconds, and the method document gives those of a whole run on two cores, 1320 s for the kit sample, the own schematic sample and the drawn sample at both corners on commit 5bf26ae.
    * - DR-11
      - medium
      - abc skips three-state cells ("3 tri-state" skipped, then no library), so Yosys cannot map a bus design through the planned flow. Even a mapped design prints two three-state warnings.

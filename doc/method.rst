@@ -40,7 +40,7 @@ The unseen-point check then simulates every point that lies one third of the way
 Committed grids
 ---------------
 
-Refinement runs only in a release run, ``make kit`` or ``make plain``, which calls ``umbrellabus characterise --release`` and ``umbrellabus check-disable --release``. The release characterisation writes the refined index of every cell and arc to ``cells/grids/SET_CORNER.toml``, one file per set and corner, whose first line names its generators. With each cell it records what its indexes were made from, which is Z's counted capacitance per output edge, the source of the first load, and sha256 digests of the cell's netlist, of the characteriser's deck templates and of the corner's model lines with the kit's install folder taken out. With each arc it records the verdict of the release run's check and every point at which that check missed, from the unseen-point check for the A to Z and enable arcs and from the release disable check for the disable arc. The CI sample ``plain-ci`` reads the file of ``plain``.
+Refinement runs only in a release run, ``make kit`` or ``make plain``, which calls ``umbrellabus characterise --release`` and ``umbrellabus check-disable --release``. The release characterisation writes the refined index of every cell and arc to ``cells/grids/SET_CORNER.toml``, one file per set and corner, whose first line names its generators. With each cell it records what its indexes were made from, which is Z's counted capacitance per output edge, the source of the first load, and sha256 digests of the cell's netlist, of the characteriser's deck templates and of the corner's model lines with the kit's install folder taken out. With each arc it records the verdict of the release run's check and every point at which that check missed, from the unseen-point check for the A to Z and enable arcs and from the release disable check for the disable arc. The CI sample ``plain-ci`` reads the file of ``plain``, and ``drawn-ci`` the files of ``drawn``.
 
 Every other run, CI's included, characterises on the committed grid with no refinement round and writes its models afresh. A cell fails by name as stale when one of its digests differs from the file, which is found before any run, or when Z's counted capacitance of either edge moves from the recorded value by more than one part in a million, which is found after the static deck. A missing or garbled file, or one that lacks a cell or an arc, stops the command. No default grid stands in for a stale one, and the repair is the release run.
 
@@ -334,7 +334,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 8154376 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 788 s of the 60 minutes allowed on two cores, and 1377 of the 7200 core-seconds.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 5bf26ae on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1320 s of the 60 minutes allowed on two cores, and 2329 of the 7200 core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -346,13 +346,13 @@ CI budget
      - 3
      - 3
    * - install
-     - 35
+     - 36
      - 34
    * - extract
-     - 3
+     - 2
      - 3
    * - characterise
-     - 168
+     - 169
      - 333
    * - leakage
      - 2
@@ -361,162 +361,168 @@ CI budget
      - 4
      - 5
    * - check-disable
-     - 64
-     - 126
+     - 60
+     - 117
    * - liberty
      - 1
      - 1
    * - compare
      - 3
      - 2
-   * - signoff, with the three faults
-     - 59
-     - 102
+   * - signoff, with the two faults
+     - 56
+     - 92
    * - standin
-     - 10
-     - 18
+     - 11
+     - 19
    * - stack-order
-     - 0
-     - 0
+     - 1
+     - 1
    * - characterise plain-ci
-     - 241
-     - 474
+     - 250
+     - 496
    * - leakage plain-ci
      - 2
      - 3
    * - check-disable plain-ci
-     - 91
-     - 175
+     - 85
+     - 163
    * - liberty plain-ci
      - 1
      - 1
    * - compare-kit
      - 3
      - 3
+   * - draw
+     - 16
+     - 16
+   * - extract drawn-ci
+     - 20
+     - 22
+   * - stack-order drawn-ci
+     - 1
+     - 0
+   * - characterise drawn-ci tt_025C_1v80
+     - 178
+     - 347
+   * - leakage drawn-ci tt_025C_1v80
+     - 1
+     - 2
+   * - check-disable drawn-ci tt_025C_1v80
+     - 46
+     - 88
+   * - liberty drawn-ci tt_025C_1v80
+     - 0
+     - 0
+   * - characterise drawn-ci ss_125C_1v60
+     - 134
+     - 255
+   * - leakage drawn-ci ss_125C_1v60
+     - 2
+     - 2
+   * - check-disable drawn-ci ss_125C_1v60
+     - 47
+     - 90
+   * - liberty drawn-ci ss_125C_1v60
+     - 1
+     - 0
+   * - signoff drawn-ci, with the three faults
+     - 39
+     - 67
+   * - standin drawn-ci
+     - 34
+     - 64
+   * - compare drawn-ci
+     - 3
+     - 2
    * - pending
      - 0
      - 0
    * - test
-     - 88
      - 92
+     - 96
 
-CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables. A cell-corner is the three together.
+CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
 
 .. list-table::
    :header-rows: 1
 
-   * - drive
-     - cell
+   * - cell
+     - corner
      - characterise points
-     - s per point
-     - crossing runs
      - s
+     - crossing runs, s
      - disable points
-     - s per point
+     - s
      - core-s per cell-corner
-   * - 1
-     - sky130_fd_sc_hd__einvn_1
-     - 270
-     - 0.128
+   * - ub_einvn_close_1
+     - tt_025C_1v80
+     - 286
+     - 45.2
+     - 3.9
+     - 68
+     - 23.0
+     - 72
+   * - ub_einvn_far_1
+     - tt_025C_1v80
+     - 260
+     - 42.4
      - 0
-     - 0.0
-     - 56
-     - 0.304
      - 52
-   * - 1
-     - sky130_fd_sc_hd__ebufn_1
-     - 228
-     - 0.172
-     - 0
-     - 0.0
-     - 56
-     - 0.314
-     - 57
-   * - 1
-     - ub_einvn_close_1
-     - 315
-     - 0.112
-     - 20
-     - 7.8
-     - 68
-     - 0.251
+     - 17.2
      - 60
-   * - 1
-     - ub_einvn_far_1
-     - 321
-     - 0.128
+   * - ub_einvp_close_2
+     - tt_025C_1v80
+     - 258
+     - 105.4
+     - 16.2
+     - 48
+     - 23.4
+     - 145
+   * - ub_einvp_far_2
+     - tt_025C_1v80
+     - 350
+     - 130.5
      - 0
-     - 0.0
-     - 60
-     - 0.277
-     - 58
-   * - 1
-     - ub_ebufn_close_1
-     - 284
-     - 0.167
-     - 28
-     - 12.4
-     - 68
-     - 0.325
-     - 82
-   * - 2
-     - sky130_fd_sc_hd__einvp_2
-     - 362
-     - 0.198
-     - 0
-     - 0.0
      - 44
-     - 0.402
-     - 89
-   * - 2
-     - ub_einvp_close_2
-     - 302
-     - 0.181
-     - 30
-     - 12.4
+     - 22.9
+     - 153
+   * - ub_einvn_close_1
+     - ss_125C_1v60
+     - 248
+     - 48.2
+     - 5.3
      - 56
-     - 0.346
-     - 87
-   * - 4
-     - sky130_fd_sc_hd__einvn_4
-     - 274
-     - 0.325
+     - 15.9
+     - 69
+   * - ub_einvn_far_1
+     - ss_125C_1v60
+     - 245
+     - 42.5
      - 0
-     - 0.0
-     - 44
-     - 0.573
-     - 114
-   * - 4
-     - ub_einvn_close_4
-     - 264
-     - 0.309
-     - 30
-     - 15.2
+     - 56
+     - 17.6
      - 60
-     - 0.518
-     - 128
-   * - 8
-     - sky130_fd_sc_hd__ebufn_8
-     - 152
-     - 0.615
+   * - ub_einvp_close_2
+     - ss_125C_1v60
+     - 225
+     - 69.2
+     - 13.7
+     - 52
+     - 29.0
+     - 112
+   * - ub_einvp_far_2
+     - ss_125C_1v60
+     - 216
+     - 73.5
      - 0
-     - 0.0
-     - 40
-     - 1.155
-     - 140
-   * - 8
-     - ub_ebufn_close_8
-     - 247
-     - 0.554
-     - 30
-     - 25.2
-     - 56
-     - 1.154
-     - 227
+     - 48
+     - 25.0
+     - 98
 
-A point costs about 0.11 to 0.17 s at drive 1, 0.18 to 0.20 s at drive 2, 0.31 to 0.33 s at drive 4 and 0.55 to 0.62 s at drive 8, and a cell-corner 52 to 82, 87 to 89, 114 to 128 and 140 to 227 core-seconds. The crossing runs of a close cell take 20 to 30 runs and 8 to 25 s. A close cell costs more than the kit's cell of its function and drive because its grids are larger and it adds the crossing runs. The three faults take 53 s of the signoff stage.
+The drawn einvp_2 cells cost 1.4 to 2.6 times the drawn einvn_1 cells of the same corner, and the drawn sample's eight cell-corners took 770 core-seconds of ngspice. The three faults of ``signoff/umbrellabus.toml`` take 17 s of its stage, and the two of ``signoff/kitcheck.toml`` 50 s of theirs.
 
-The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of this run or of the architecture's budgets, and none has run yet. The drawn cells will be simulated on RC extractions with more nodes than the schematics, and the ss_125C_1v60 corner's settling windows are twice as long, so the drawn-cell figure is a lower bound.
+The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of this run or of the architecture's budgets, and none has run yet.
 
 .. list-table::
    :header-rows: 1
@@ -525,14 +531,10 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - count
      - basis
      - core-seconds
-   * - drawn close and far einvn_1, einvp_2 and ebufn_2
-     - 12 cell-corners at tt_025C_1v80 and ss_125C_1v60
-     - 60, 87 and 82 core-seconds per cell-corner of ub_einvn_close_1, ub_einvp_close_2 and ub_ebufn_close_1 above
-     - 916
-   * - signoff of the drawn sample
-     - 12 cell-corners
-     - 7 core-seconds per cell-corner of signoff's own runs, from the architecture's budgets
-     - 84
+   * - drawn close and far ebufn_2
+     - 4 cell-corners at tt_025C_1v80 and ss_125C_1v60
+     - 153 core-seconds per cell-corner, the largest of the drawn einvp_2 cells above
+     - 612
    * - straps and playback
      - m1_200 with one driver, m2_2000 with one and with eight drive-1 drivers, six arc edges each
      - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 18 decks
@@ -542,4 +544,4 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 1060 core-seconds, or 530 s on two cores, beside the 2812 s and 5823 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 670 core-seconds, or 335 s on two cores, beside the 2280 s and 4871 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.

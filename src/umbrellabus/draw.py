@@ -108,6 +108,7 @@ class Gate:
     net: str
     width: int
     x0: int
+    x1: int
     outer: int = None
 
 
@@ -154,13 +155,13 @@ def strip_nets(rail, role_nets):
     return {**role_nets, "rail": rail}
 
 
-def place(segments, x0):
+def place(segments, x0, gate_length):
     position = x0
     for index, segment in enumerate(segments):
         if segment.kind == "contact":
             length = END if index in (0, len(segments) - 1) else SHARED
         elif segment.kind == "gate":
-            length = nm(0.15)
+            length = gate_length
         else:
             length = MIDDLE
         segment.x0, segment.x1 = position, position + length
@@ -194,7 +195,7 @@ def paint_row(layout, side, segments, rail):
         if segment.kind == "gate":
             y0, y1 = row_span(side, segment.width)
             layout.add(fet, segment.x0, y0, segment.x1, y1)
-            gates.append(Gate(segment.net, segment.width, segment.x0))
+            gates.append(Gate(segment.net, segment.width, segment.x0, segment.x1))
             continue
 
         # a wider neighbour's diffusion stops short of the narrower gate
@@ -264,14 +265,14 @@ def paint_pads(layout, side, gates, bands):
         band = bands[net]
         low, high = band_span(side, band)
         x0 = min([gate.x0 for gate in members] + [centre - PAD_HALF])
-        x1 = max([gate.x0 + nm(0.15) for gate in members] + [centre + PAD_HALF])
+        x1 = max([gate.x1 for gate in members] + [centre + PAD_HALF])
         polys.append((band, net, x0, x1))
         for gate in members:
             y0, y1 = row_span(side, gate.width)
             if side == "p":
-                layout.add("poly", gate.x0, low, gate.x0 + nm(0.15), y0)
+                layout.add("poly", gate.x0, low, gate.x1, y0)
             else:
-                layout.add("poly", gate.x0, y1, gate.x0 + nm(0.15), high)
+                layout.add("poly", gate.x0, y1, gate.x1, high)
         layout.add("pc", centre - CONTACT // 2, low + PAD_ENCLOSURE, centre + CONTACT // 2,
                    low + PAD_ENCLOSURE + CONTACT)
         centres.setdefault((band, net), []).append(centre)
@@ -282,9 +283,9 @@ def endcaps(layout, side, gates):
     for gate in gates:
         y0, y1 = row_span(side, gate.width)
         if side == "p":
-            layout.add("poly", gate.x0, y1, gate.x0 + nm(0.15), y1 + ENDCAP)
+            layout.add("poly", gate.x0, y1, gate.x1, y1 + ENDCAP)
         else:
-            layout.add("poly", gate.x0, y0 - ENDCAP, gate.x0 + nm(0.15), y0)
+            layout.add("poly", gate.x0, y0 - ENDCAP, gate.x1, y0)
 
 
 def join_polys(layout, polys):
@@ -334,10 +335,11 @@ def plan(table, entry):
     width_of = lambda widths: {role: nm(value) for role, value in widths.items()}
 
     layout = Layout(entry.name, 0)
+    length = nm(table.length)
 
     # p fingers, the enable inverter, n fingers from left to right
     up = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_up), strip_nets("VPWR", up_nets))
-    up_end = place(up, STRIP_MARGIN)
+    up_end = place(up, STRIP_MARGIN, length)
     inverter_start = up_end + INVERTER_BREAK
     # the inverter's output faces the stack whose enable gate it drives
     output_right = function.active_low
@@ -348,10 +350,10 @@ def plan(table, entry):
     if not output_right:
         p_inverter.reverse()
         n_inverter.reverse()
-    inverter_end = place(p_inverter, inverter_start)
-    place(n_inverter, inverter_start)
+    inverter_end = place(p_inverter, inverter_start, length)
+    place(n_inverter, inverter_start, length)
     down = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_down), strip_nets("VGND", down_nets))
-    down_end = place(down, inverter_end + INVERTER_BREAK)
+    down_end = place(down, inverter_end + INVERTER_BREAK, length)
 
     up_gates, up_contacts = paint_row(layout, "p", up, "VPWR")
     down_gates, down_contacts = paint_row(layout, "n", down, "VGND")
@@ -365,8 +367,8 @@ def plan(table, entry):
     p_low, _ = row_span("p", gate.width)
     _, n_high = row_span("n", n_inverter[1].width)
     layout.add("poly", gate.x0, n_high, gate.x1, p_low)
-    endcaps(layout, "p", [Gate(enable, gate.width, gate.x0)])
-    endcaps(layout, "n", [Gate(enable, n_inverter[1].width, gate.x0)])
+    endcaps(layout, "p", [Gate(enable, gate.width, gate.x0, gate.x1)])
+    endcaps(layout, "n", [Gate(enable, n_inverter[1].width, gate.x0, gate.x1)])
     pad_low, pad_high = band_span("p", 1)
     inverter_poly = (1, enable, min(gate.x0, rail_centre - PAD_HALF), max(gate.x1, rail_centre + PAD_HALF))
     layout.add("pc", rail_centre - CONTACT // 2, pad_low + PAD_ENCLOSURE, rail_centre + CONTACT // 2,
@@ -403,7 +405,7 @@ def plan(table, entry):
     # A joins its two tracks over the inverter
     a_up = max(up_centres[(2, "A")])
     a_down = min(down_centres[(2, "A")])
-    middle = gate.x0 + nm(0.15) // 2
+    middle = (gate.x0 + gate.x1) // 2
     a_low = band_span("p", 2)[0] + PAD_ENCLOSURE
     a_high = band_span("n", 2)[0] + PAD_ENCLOSURE
     mcon(layout, a_up, a_low)
@@ -415,7 +417,6 @@ def plan(table, entry):
     # Z joins the p contacts over the top and the n contacts over the bottom
     z_up = [centre for net, centre, _, _ in up_contacts if net == "Z"]
     z_down = [centre for net, centre, _, _ in down_contacts if net == "Z"]
-    last = down[-1]
     x0, x1 = contact_span(down, len(down) - 1)
     z_x = max((x0 + x1) // 2, a_down + METAL_END + METAL_SPACE + METAL_HALF)
     for x in z_up:
