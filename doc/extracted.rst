@@ -193,4 +193,51 @@ As on the schematics (Close and far cells against the kit), the far cells switch
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 123 failing items of 336, 122 stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, and the whole-index run within the same of signoff's figure. ub_einvn_close_2's enable rise slew at tt_025C_1v80 stands in (table 164.4 ps, direct run 160.4 ps), but its whole-index run gives 186.7 ps against signoff's 173.7 ps. Its row says so, and the command passes it only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's items are listed in Sign-off of the drawn cells (Layouts).
+signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 123 failing items of 336, 122 stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, and the whole-index run within the same of signoff's figure. ub_einvn_close_2's enable rise slew at tt_025C_1v80 stands in (table 164.4 ps, direct run 160.4 ps), but its whole-index run gives 186.7 ps against signoff's 173.7 ps. Its row says so, and the command passes it only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 42 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit aa3e622. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
+
+::
+
+   item                                                           table    direct   error     whole   signoff  verdict
+   ub_einvn_close_1/ss_125C_1v60/delay/A-Z/fall                  111.87    111.85    0.0%    133.78    131.30  stands in
+   ub_einvn_close_1/ss_125C_1v60/slew/A-Z/fall                    60.83     60.82    0.0%     86.84     86.99  stands in
+   ub_einvn_close_1/ss_125C_1v60/delay/A-Z/rise                  256.40    256.40    0.0%    301.38    299.60  stands in
+   ub_einvn_close_1/ss_125C_1v60/slew/A-Z/rise                   271.61    271.59    0.0%    332.09    333.90  stands in
+   ub_einvn_close_1/ss_125C_1v60/slew/TE_B-Z~neg/fall             98.81    100.47   -1.7%    125.56    125.20  stands in
+   ub_einvn_far_1/ss_125C_1v60/delay/A-Z/fall                    179.00    179.02   -0.0%    296.12    295.70  stands in
+   ub_einvn_far_1/ss_125C_1v60/slew/A-Z/fall                     178.76    178.72    0.0%    247.81    249.00  stands in
+   ub_einvn_far_1/ss_125C_1v60/delay/TE_B-Z~neg/fall             273.31    273.22    0.0%    307.01    303.80  stands in
+   ub_einvn_far_1/ss_125C_1v60/slew/TE_B-Z~neg/fall               96.06     96.02    0.0%    139.31    139.70  stands in
+   ub_einvn_far_1/ss_125C_1v60/delay/TE_B-Z~neg/rise             760.64    760.70   -0.0%    836.94    838.50  stands in
+   ub_einvn_far_1/ss_125C_1v60/slew/TE_B-Z~neg/rise              974.54    974.47    0.0%   1078.65   1085.00  stands in
+   ub_einvp_close_2/ss_125C_1v60/delay/A-Z/fall                   81.45     81.45   -0.0%     97.14     94.80  stands in
+   ub_einvp_close_2/ss_125C_1v60/slew/A-Z/fall                    55.72     55.75   -0.1%     74.63     74.37  stands in
+   ub_einvp_close_2/ss_125C_1v60/delay/A-Z/rise                  353.93    353.74    0.1%    398.35    393.20  stands in
+   ub_einvp_close_2/ss_125C_1v60/slew/A-Z/rise                   173.15    173.14    0.0%    213.64    214.60  stands in
+   ub_einvp_close_2/ss_125C_1v60/slew/TE-Z~pos/rise              391.24    391.11    0.0%    435.15    436.20  stands in
+   ub_einvp_far_2/ss_125C_1v60/delay/A-Z/fall                     68.17     68.19   -0.0%    103.15    103.10  stands in
+   ub_einvp_far_2/ss_125C_1v60/slew/A-Z/fall                      39.19     39.15    0.1%     67.05     67.29  stands in
+   ub_einvp_far_2/ss_125C_1v60/delay/A-Z/rise                   1074.72   1074.73   -0.0%   1138.33   1141.00  stands in
+   ub_einvp_far_2/ss_125C_1v60/slew/A-Z/rise                     859.31    859.22    0.0%    937.84    941.90  stands in
+   ub_einvp_far_2/ss_125C_1v60/delay/TE-Z~pos/fall                50.10     50.05    0.1%     77.84     75.50  stands in
+   ub_einvp_far_2/ss_125C_1v60/slew/TE-Z~pos/fall                 28.16     28.15    0.0%     64.40     64.07  stands in
+   ub_einvp_far_2/ss_125C_1v60/delay/TE-Z~pos/rise               698.28    698.61   -0.0%    762.14    760.40  stands in
+   ub_einvp_far_2/ss_125C_1v60/slew/TE-Z~pos/rise                829.35    829.30    0.0%    916.25    919.70  stands in
+   ub_einvn_close_1/tt_025C_1v80/delay/A-Z/fall                  165.29    164.62    0.4%    200.28    198.30  stands in
+   ub_einvn_close_1/tt_025C_1v80/slew/A-Z/fall                   156.94    157.54   -0.4%    179.44    180.00  stands in
+   ub_einvn_close_1/tt_025C_1v80/slew/TE_B-Z~neg/rise            371.96    371.42    0.1%    414.65    413.90  stands in
+   ub_einvn_far_1/tt_025C_1v80/delay/A-Z/fall                    201.27    201.42   -0.1%    219.97    220.00  stands in
+   ub_einvn_far_1/tt_025C_1v80/slew/A-Z/fall                     256.51    256.49    0.0%    281.64    281.90  stands in
+   ub_einvn_far_1/tt_025C_1v80/delay/A-Z/rise                    567.15    567.20   -0.0%    620.58    621.50  stands in
+   ub_einvn_far_1/tt_025C_1v80/slew/A-Z/rise                     722.77    722.73    0.0%    796.12    797.10  stands in
+   ub_einvp_close_2/tt_025C_1v80/delay/A-Z/fall                   55.94     55.64    0.5%     64.10     63.16  stands in
+   ub_einvp_close_2/tt_025C_1v80/slew/A-Z/fall                    52.89     52.82    0.1%     63.54     63.41  stands in
+   ub_einvp_close_2/tt_025C_1v80/slew/TE-Z~pos/rise              167.01    166.70    0.2%    198.10    197.40  stands in
+   ub_einvp_far_2/tt_025C_1v80/delay/A-Z/fall                     57.96     57.97   -0.0%     80.45     80.40  stands in
+   ub_einvp_far_2/tt_025C_1v80/slew/A-Z/fall                      40.86     40.83    0.1%     57.64     57.79  stands in
+   ub_einvp_far_2/tt_025C_1v80/delay/A-Z/rise                    240.03    240.02    0.0%    285.56    285.60  stands in
+   ub_einvp_far_2/tt_025C_1v80/slew/A-Z/rise                     247.07    247.02    0.0%    308.74    309.20  stands in
+   ub_einvp_far_2/tt_025C_1v80/delay/TE-Z~pos/fall                69.36     68.67    1.0%     93.28     91.48  stands in
+   ub_einvp_far_2/tt_025C_1v80/slew/TE-Z~pos/fall                 47.82     48.19   -0.8%     66.61     67.74  stands in
+   ub_einvp_far_2/tt_025C_1v80/delay/TE-Z~pos/rise               292.94    292.24    0.2%    336.80    333.40  stands in
+   ub_einvp_far_2/tt_025C_1v80/slew/TE-Z~pos/rise                247.24    247.20    0.0%    308.80    309.20  stands in
+
