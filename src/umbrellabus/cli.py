@@ -47,6 +47,20 @@ DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
 
 
+def publish(folder, name, text):
+    # a command's report is printed and kept in its stage's folder
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text + "\n")
+    print(text)
+    return folder
+
+
+def invocation(command, args):
+    # the command as run, naming the build folder where it is not the default
+    return command + (f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else "")
+
+
 def netlist_path(build, set_name, name):
     if SOURCES[set_name] == "schematic":
         return netlistmod.TABLE.parent / f"{name}.spice"
@@ -271,10 +285,7 @@ def disable_candidates(args):
     cell = cellsmod.load(args.cell, build / "extracted" / f"{args.cell}.spice")
     rows = candidatesmod.measure(setup, cell, build / "run" / "candidates")
     text = candidatesmod.text(cell.name, rows)
-    folder = build / "disable"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"candidates_{cell.name}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "disable", f"candidates_{cell.name}.txt", text)
     return 0
 
 
@@ -366,14 +377,10 @@ def compare_views(args):
     for name in names:
         differences += viewcompare.view_difference(models[name], others[name], setup.header.time_scale)
 
-    command = f"umbrellabus compare-views --set {args.set} --against {args.against} --corner {args.corner}"
-    command += f" --cells {' '.join(args.cells)}" if args.cells else ""
-    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    command = invocation(f"umbrellabus compare-views --set {args.set} --against {args.against} --corner {args.corner}"
+                         + (f" --cells {' '.join(args.cells)}" if args.cells else ""), args)
     text = viewcompare.view_text(differences, args.set, args.against, command)
-    folder = build / "viewcompare"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{args.set}_against_{args.against}_{args.corner}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "viewcompare", f"{args.set}_against_{args.against}_{args.corner}.txt", text)
     return 0
 
 
@@ -388,13 +395,9 @@ def compare_arrangements(args):
     for close, far in found:
         differences += viewcompare.own_arrangement_difference(models[close], models[far], setup.header.time_scale)
 
-    command = f"umbrellabus compare-arrangements --set {args.set} --corner {args.corner}"
-    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    command = invocation(f"umbrellabus compare-arrangements --set {args.set} --corner {args.corner}", args)
     text = viewcompare.arrangement_text(differences, unpaired, command)
-    folder = build / "viewcompare"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"arrangements_{args.set}_{args.corner}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "viewcompare", f"arrangements_{args.set}_{args.corner}.txt", text)
     return 0
 
 
@@ -406,10 +409,7 @@ def disable_fractions(args):
         cell = cellsmod.load(name, build / "extracted" / f"{name}.spice")
         found[name] = candidatesmod.scan(setup, cell, build / "run" / "fractions")
     text = candidatesmod.scan_text(found)
-    folder = build / "disable"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "fractions.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "disable", "fractions.txt", text)
     return 0
 
 
@@ -443,9 +443,8 @@ def standin(args):
 def first_index(args):
     build = Path(args.build)
     name = f"{args.set}_{args.corner}"
-    command = f"umbrellabus first-index --set {args.set} --corner {args.corner}"
-    command += f" --cells {' '.join(args.cells)}" if args.cells else ""
-    command += f" --build {args.build}" if args.build != OPTIONS["build"]["default"] else ""
+    command = invocation(f"umbrellabus first-index --set {args.set} --corner {args.corner}"
+                         + (f" --cells {' '.join(args.cells)}" if args.cells else ""), args)
     setup = ch.make_setup(args.corner, args.kit)
     percent, floor = pendingmod.limits(args.limits)
     record, models = restore_record(build, args.set, args.corner)
@@ -459,10 +458,7 @@ def first_index(args):
     rows = firstindex.run(setup, cells, chosen, root, percent, floor, args.jobs)
     found = firstindex.loads(setup, chosen, root)
     text = firstindex.text(rows, found, percent, floor, command)
-    folder = build / "firstindex"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "firstindex", f"{name}.txt", text)
     return 1 if firstindex.failed(rows, found) else 0
 
 
@@ -479,10 +475,7 @@ def enable_step(args):
     failed = [entry for entry in found if isinstance(entry, Exception)]
     rows = [entry for entry in found if not isinstance(entry, Exception)]
     text = enablestep.text(rows, setup.vdd, command)
-    folder = build / "enablestep"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{args.set}_{args.corner}.txt").write_text(text + "\n")
-    print(text)
+    folder = publish(build / "enablestep", f"{args.set}_{args.corner}.txt", text)
     for error in failed:
         print(f"failed {error}")
 
@@ -511,10 +504,7 @@ def enable_state(args):
     found = enablestep.state_runs(setup, cells, owns, grids, root, args.jobs)
     rows = enablestep.state_rows(cells, found)
     text = enablestep.state_text(rows, f"umbrellabus enable-state --set {args.set} --corner {args.corner}")
-    folder = build / "enablestep"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"state_{args.set}_{args.corner}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "enablestep", f"state_{args.set}_{args.corner}.txt", text)
     mismatches = enablestep.state_mismatches(rows)
     for cell, edge, slower, characterised in mismatches:
         print(f"{cell} {edge}: the slowest state is {slower}, not the characterised {characterised}")
@@ -528,10 +518,7 @@ def leakage(args):
     cells = [load_cell(build, args.set, name) for name in names]
     rows = ch.leakage_convergence(setup, cells, build / "run" / f"leakage_{args.set}_{args.corner}", args.jobs)
     text = ch.leakage_text(rows, f"umbrellabus leakage --set {args.set} --corner {args.corner}")
-    folder = build / "leakage"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{args.set}_{args.corner}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "leakage", f"{args.set}_{args.corner}.txt", text)
     return 1 if any(row["move"] >= ch.LEAKAGE_AGREEMENT for row in rows) else 0
 
 
@@ -612,10 +599,7 @@ def layout_table(args):
                                   width * height, drawmod.wiring(build / "kitwiring" / f"{kit_cell}.spice") * 1e15))
     command = f"umbrellabus layout-table" + "".join(f" --define {item}" for item in args.define)
     text = drawmod.size_text(sizes, command)
-    folder = build / "layout"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"sizes_{data['name']}.txt").write_text(text + "\n")
-    print(text)
+    publish(build / "layout", f"sizes_{data['name']}.txt", text)
     return 0
 
 
