@@ -12,8 +12,9 @@ KIT_CELLS := einvn_1 einvn_4 einvp_2 ebufn_1 ebufn_8
 EXTRACTED := $(patsubst %,build/extracted/sky130_fd_sc_hd__%.spice,$(KIT_CELLS))
 
 # the drawn cells: CI's sample, and every drawn cell in the release variant of signoff/umbrellabus.toml
-DRAWN_CI := ub_einvn_close_1 ub_einvn_far_1 ub_einvp_close_2 ub_einvp_far_2
-DRAWN_ALL := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,$(foreach arrangement,close far,ub_$(kind)_$(arrangement)_$(drive))))
+DRAWN_CI := ub_einvn_close_1 ub_einvn_far_1 ub_einvp_close_2 ub_einvp_far_2 ub_ebufn_close_2 ub_ebufn_far_2
+DRAWN_ALL := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,$(foreach arrangement,close far,ub_$(kind)_$(arrangement)_$(drive)))) \
+	$(foreach drive,1 2 4 8,$(foreach arrangement,close far,ub_ebufn_$(arrangement)_$(drive)))
 DRAWN_CORNERS := tt_025C_1v80 ss_125C_1v60
 SAMPLE = $(if $(filter drawn,$(SET)),release,ci)
 DRAWN_SET = $(if $(filter drawn,$(SET)),drawn,drawn-ci)
@@ -23,10 +24,11 @@ NETLISTS = $(if $(filter kit,$(SET)),$(EXTRACTED),$(if $(filter drawn drawn-ci,$
 STACKS = $(if $(filter kit,$(SET)),plain,$(SET))
 RECORD = build/characterise/$(SET)_$(CORNER).json
 DISABLE = build/checks/disable_$(SET)_$(CORNER).json
+CAPACITANCE = $(if $(filter kit,$(SET)),,build/checks/capacitance_$(SET)_$(CORNER).json)
 LIBRARY = build/lib/$(SET)_$(CORNER).lib
 REPORT := build/signoff/kitcheck/report.json
 
-.PHONY: install netlist stack-order extract characterise leakage first-index check-disable liberty compare \
+.PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
 	compare-drawn drawn layout-table
 
@@ -51,6 +53,9 @@ build/characterise/%_$(CORNER).json:
 
 build/checks/disable_%_$(CORNER).json:
 	$(MAKE) check-disable SET=$* CORNER=$(CORNER) RELEASE=$(RELEASE)
+
+build/checks/capacitance_%_$(CORNER).json:
+	$(MAKE) check-capacitance SET=$* CORNER=$(CORNER) RELEASE=$(RELEASE)
 
 build/lib/%_$(CORNER).lib:
 	$(MAKE) liberty SET=$* CORNER=$(CORNER) RELEASE=$(RELEASE)
@@ -79,7 +84,10 @@ first-index: install $(NETLISTS) $(RECORD)
 check-disable: install $(NETLISTS) $(RECORD)
 	$(BIN)/umbrellabus check-disable --set $(SET) --corner $(CORNER) $(MODE)
 
-liberty: install $(RECORD) $(DISABLE)
+check-capacitance: install $(NETLISTS) $(RECORD)
+	$(BIN)/umbrellabus check-capacitance --set $(SET) --corner $(CORNER)
+
+liberty: install $(RECORD) $(DISABLE) $(CAPACITANCE)
 	$(BIN)/umbrellabus liberty --set $(SET) --corner $(CORNER)
 
 # signoff's verdict is its last line, and only PASS or OPEN lets the run go on
@@ -117,7 +125,8 @@ build/signoff/umbrellabus-%/report.json:
 
 # the extracted cells against their schematics at the typical corner, and far against close at both
 VIEW_CELLS = $(if $(filter drawn,$(SET)),$(foreach cell,einvn_close_1 einvn_far_1 einvn_close_4 einvn_far_4 \
-	einvp_close_2 einvp_far_2,ub_$(cell)),ub_einvn_close_1 ub_einvn_far_1 ub_einvp_close_2)
+	einvp_close_2 einvp_far_2 ebufn_close_1 ebufn_far_1 ebufn_close_8 ebufn_far_8,ub_$(cell)),ub_einvn_close_1 \
+	ub_einvn_far_1 ub_einvp_close_2)
 
 compare-drawn: install
 	$(BIN)/umbrellabus compare-views --set $(if $(filter drawn,$(SET)),plain,plain-ci) --against $(DRAWN_SET) \
@@ -135,18 +144,18 @@ pending: install
 
 kit plain drawn all: RELEASE := yes
 
-kit: install extract characterise leakage first-index check-disable liberty compare signoff standin pending
+kit: install extract characterise leakage first-index check-disable check-capacitance liberty compare signoff standin pending
 
 # the own close and far cells from their schematics, which netlist rewrites from the cell table
 plain: install stack-order
-	$(MAKE) characterise leakage check-disable liberty SET=$(PLAIN) RELEASE=$(RELEASE)
+	$(MAKE) characterise leakage check-disable check-capacitance liberty SET=$(PLAIN) RELEASE=$(RELEASE)
 	$(MAKE) compare-kit PLAIN=$(PLAIN) RELEASE=$(RELEASE)
 
 # the drawn einvn and einvp cells from their RC extraction at both locked corners, signed off as a library
 drawn: install
 	$(MAKE) draw
 	$(MAKE) stack-order SET=drawn
-	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable liberty SET=drawn \
+	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable check-capacitance liberty SET=drawn \
 		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
 	$(MAKE) signoff-drawn standin-drawn compare-drawn layout-table SET=drawn RELEASE=$(RELEASE)
 
@@ -157,8 +166,10 @@ test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORN
 	$(BIN)/python -m pytest -q
 
 # the kit's cells of the drawn functions and drives, extracted as the drawn cells are, for the size table
-KIT_DRAWN := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,sky130_fd_sc_hd__$(kind)_$(drive)))
+KIT_DRAWN := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,sky130_fd_sc_hd__$(kind)_$(drive))) \
+	$(foreach drive,1 2 4 8,sky130_fd_sc_hd__ebufn_$(drive))
 
 layout-table: install build/signoff/umbrellabus-$(SAMPLE)/report.json
 	signoff extract signoff/umbrellabus.toml $(KIT_DRAWN) --to build/kitwiring --out build/kitwiring/log
 	$(BIN)/umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=$(SAMPLE)
+	$(BIN)/umbrellabus offstate-table --set $(DRAWN_SET) --corner tt_025C_1v80

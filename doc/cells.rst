@@ -64,4 +64,4 @@ Stack order
 
 The schematic's second line records which role sits next to Z in the pull-up and pull-down stacks. The characteriser does not trust that line. Before any run it reads the netlist's devices, merges every net that resistors join, as an RC extraction splits a net into pieces, and classifies the gate of every transistor that touches Z. A gate is a data gate when it is A or the output of an inverter whose input is A, and an enable gate when the same holds for the enable pin. Every transistor on Z of one polarity must have gates of one role, and each must reach its rail through a series transistor of the other role. A close cell must show enable gates next to Z in both stacks and a far cell data gates. A netlist that differs from its name, or from its own recorded line, is refused and its cell fails with the reason. The kit's cells count as far, and their extracted netlists pass the same check.
 
-``umbrellabus stack-order --set plain`` runs the check alone on every schematic of the sample, and ``--set drawn`` or ``--set drawn-ci`` on the RC extractions of the drawn cells. The [[fault]] ``exchanged_netlists`` of ``signoff/umbrellabus.toml`` exchanges the close and far schematics of einvn drive 1 under their own names, and the check must refuse both. ``exchanged_netlists_lvs`` plants the same patch for signoff's lvs check, and ``exchanged_extracted`` exchanges the two cells' extracted netlists in the build.
+``umbrellabus stack-order --set plain`` runs the check alone on every schematic of the sample, and ``--set drawn`` or ``--set drawn-ci`` on the RC extractions of the drawn cells. The [[fault]] ``exchanged_netlists`` of ``signoff/umbrellabus.toml`` exchanges the close and far schematics of einvn drive 1 under their own names, and the check must refuse both. ``exchanged_netlists_lvs`` plants the same patch for signoff's lvs check, ``exchanged_ebufn_netlists_lvs`` exchanges the close and far schematics of ebufn drive 2 for the same check, and ``exchanged_extracted`` exchanges the extracted netlists of the einvn drive 1 cells in the build.

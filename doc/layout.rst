@@ -1,14 +1,14 @@
 Layouts
 =======
 
-The einvn and einvp cells are drawn in Magic by ``umbrellabus draw``, which writes one Tcl script per cell from the cell table and the template ``layout/cell.tcl`` and runs Magic in batch with the kit's startup file. Every shape is placed by ``src/umbrellabus/draw.py``, and no shape is taken from a kit cell. The ebufn cells are not drawn yet.
+The einvn, einvp and ebufn cells are drawn in Magic by ``umbrellabus draw``, which writes one Tcl script per cell from the cell table and the template ``layout/cell.tcl`` and runs Magic in batch with the kit's startup file. Every shape is placed by ``src/umbrellabus/draw.py``, and no shape is taken from a kit cell.
 
 Design
 ------
 
 The cells sit on the unithd site, 2.72 um high and a whole number of 0.46 um sites wide, and carry no well tap. The met1 and li1 rails, the nwell from 1.305 um up and the nsdm, psdm and hvtp bands lie where the kit's cells have them, so a cell abuts the kit's cells and itself in every flip.
 
-From left to right a cell holds the p stacks, the enable inverter and the n stacks. The p stacks hang from the top rail, the n stacks stand on the bottom rail, and the inverter's gate crosses the cell between its two devices. Each row of stacks is one strip of diffusion in which the fingers are mirrored, so a contact between two fingers serves both, as in the schematic. Every finger keeps its own middle node.
+From left to right a cell holds the p stacks, the enable inverter and the n stacks. An ebufn cell has its data inverter in front of them, at the left end. The p stacks hang from the top rail, the n stacks stand on the bottom rail, and the inverter's gate crosses the cell between its two devices. Each row of stacks is one strip of diffusion in which the fingers are mirrored, so a contact between two fingers serves both, as in the schematic. Every finger keeps its own middle node.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,16 @@ From left to right a cell holds the p stacks, the enable inverter and the n stac
 
 The close and far cells of one function and drive place their devices at the same positions and differ in the order of the series devices and in the wiring of their end contacts. Widths and lengths come from the cell table.
 
-Because the p and n stacks lie side by side, each gate runs out of its row into the half of the cell that the other row leaves free, and reaches a poly contact under the contact next to it. A pair of gates on either side of one contact shares that contact's pad. The enable gates have their pads in the band next to their row, and the A gates in the band beyond, so the A gates pass the enable pads and each band carries one li1 track. The A tracks of the two halves join over the inverter in met1. Z joins the p contacts over the top and the n contacts over the bottom in met1, with one vertical at the right end.
+Because the p and n stacks lie side by side, each gate runs out of its row into the half of the cell that the other row leaves free, and reaches a poly contact under the contact next to it. A pair of gates on either side of one contact shares that contact's pad. The enable gates have their pads in the band next to their row, and the A gates in the band beyond, so the A gates pass the enable pads and each band carries one li1 track. The A tracks of the two halves join over the inverter in met1. In an ebufn cell the stacks' data gates carry the data inverter's output in place of A, and the same met1 track runs on to the left over the p stacks to the data inverter's output. Z joins the p contacts over the top and the n contacts over the bottom in met1, with one vertical at the right end.
 
-This arrangement needs no crossing in li1 and one layer of metal, at 1.86 to 2.00 times the kit's area (Sizes). Placing a p and an n gate of different nets one above the other, as the kit does, would leave room for one poly contact between the rows (0.60 um) where two are needed.
+Both inverters stand with their p device over their n device and one gate crossing between them. The gate's pad lies in the band next to the p row under the rail contact, and the output's two contacts join in li1 through the gap between the rows. The enable inverter faces its output toward the stacks whose enable gates it drives, the n stacks in einvn and ebufn and the p stacks in einvp. An inverter of two fingers, as ebufn_8's data inverter is, mirrors its fingers about one shared output contact, keeps the rail contacts outside, and joins its two gates with a poly bar in the pad band.
+
+This arrangement needs no crossing in li1 and one layer of metal. Placing a p and an n gate of different nets one above the other, as the kit does, would leave room for one poly contact between the rows (0.60 um) where two are needed.
+
+Drive 8
+-------
+
+The ebufn_8 cells keep one row of fingers in each half and are 17.48 um wide, 1.81 times the kit's 9.66 um. Each of their output stacks holds eight fingers in a row, 6.9 um of diffusion, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
 
 Pins
 ----
@@ -35,9 +42,12 @@ Pins
    * - pin
      - layer
      - where
-   * - A
+   * - A of einvn and einvp
      - met1
      - the vertical over the inverter, with its li1 tracks in the pin
+   * - A of ebufn
+     - li1
+     - the data inverter's pad
    * - TE_B, TE
      - li1
      - the inverter's pad and the enable track of its half

@@ -285,6 +285,25 @@ Each capacitance is charge over swing. A source ramps the pin from 0 V to VDD in
 
 Z's capacitance depends on A in the far arrangement, because the A-gated devices next to Z join it to the inner node of the stack that A turns on. The larger value is written so that a parked driver never loads a bus less than it does in silicon.
 
+Capacitance against AC sweeps
+-----------------------------
+
+``umbrellabus check-capacitance`` compares every capacitance that the Liberty step writes with a small-signal value at the same bias. Its decks share the netlist, the device models and the bias table of the capacitance decks above and nothing else. They hold every pin with a DC source, step the measured pin's source from 0 V to VDD in 180 equal steps, and run an AC analysis at 1 MHz at each level. The capacitance at a level is the imaginary part of the current into the pin over 2 pi f, and its mean over the swing by the trapezoid rule is the charge over swing that a quasi-static ramp would deliver. The same mean over every other level must lie within a tenth of the bound of the fine one, or the sweep counts as too coarse and the figure misses.
+
+The rise and the fall value of A and of the enable pin are each compared with the sweep at their bias, and so are Z's rise and fall values at each level of A. These cover every capacitance in the Liberty pin groups, since an input's ``capacitance`` is the mean of its rise and fall values and Z's ``capacitance`` and ranges are taken from its two levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - bound on the difference
+   * - A and the enable pin
+     - 0.1 fF
+   * - Z, off
+     - 0.1 fF for each unit of drive
+
+A cell with a figure past its bound is left out of the written library, and its key ``capacitance:CELL/CORNER/PIN`` (``CELL/extracted`` for the drawn sets) must stand on signoff/pending, or the Liberty step fails. The report is ``build/checks/capacitance_SET_CORNER.txt``. ``tests/test_pinac.py`` sweeps reverse-biased junctions of three sizes on A, TE_B and Z, whose charge over the swing has a closed form, and holds the sweep's means to it within 0.2 percent.
+
 Leakage
 -------
 

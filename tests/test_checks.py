@@ -7,6 +7,7 @@ from umbrellabus import characterise as ch
 from umbrellabus import checks
 from umbrellabus import cli
 from umbrellabus import disablecheck
+from umbrellabus import pinac
 from umbrellabus.characterise import Arc, CellModel, Table
 from umbrellabus.checks import ChecksError
 from umbrellabus.disablecheck import Outcome, Point
@@ -206,7 +207,21 @@ def build(tmp_path, monkeypatch):
     ch.save({EINVN: model(), EINVP: model(EINVP)}, folder / "characterise" / f"kit_{CORNER}.json")
     report = {**disable_report(grid=(-6.0, 100.0)), **disable_report(cells=(EINVP,))}
     disablecheck.save(report, checks.disable_path(folder, "kit", CORNER))
+    pinac.save(capacitance_report(), cli.capacitance_path(folder, "kit", CORNER))
     return folder
+
+
+def capacitance_report(errors=None):
+    # every pin of both cells within its bound unless an error in fF is given for a cell and pin
+    errors = errors or {}
+    figures = []
+    for cell in (EINVN, EINVP):
+        enable = "TE_B" if cell == EINVN else "TE"
+        for pin, tag in (("A", "a"), (enable, "enable"), ("Z", "z_a_low")):
+            error = errors.get((cell, pin), 0.01) * FEMTO
+            figures.append(pinac.Figure(cell, tag, pin, "rise", 2 * FEMTO + error, 2 * FEMTO, 2 * FEMTO,
+                                        pinac.bound(pin, 1)))
+    return pinac.summary(figures)
 
 
 def pending_list(tmp_path, *rows):
@@ -258,6 +273,57 @@ def test_liberty_without_a_cell_verdict(build, tmp_path, capsys):
     disablecheck.save(disable_report(cells=(EINVP,)), checks.disable_path(build, "kit", CORNER))
     assert liberty(build, "--pending", str(pending_list(tmp_path))) == 2
     assert f"holds no verdict for {EINVN}" in capsys.readouterr().err
+
+
+CAPACITANCE_KEY = f"capacitance:{EINVP}/{CORNER}/TE"
+
+
+@pytest.fixture
+def plain_build(build):
+    # the same records under the plain set, whose libraries the AC check gates
+    for path in (build / "characterise" / f"kit_{CORNER}.json", checks.disable_path(build, "kit", CORNER),
+                 cli.capacitance_path(build, "kit", CORNER)):
+        path.rename(path.with_name(path.name.replace("kit_", "plain_")))
+    return build
+
+
+def plain_liberty(build, *arguments):
+    return cli.main(["liberty", "--build", str(build), "--corner", CORNER, "--set", "plain", *arguments])
+
+
+@pytest.mark.parametrize("error, kept", [(0.0999, True), (0.1001, False), (-0.1001, False)])
+def test_liberty_leaves_out_a_cell_whose_pin_misses(plain_build, tmp_path, capsys, error, kept):
+    pinac.save(capacitance_report({(EINVP, "TE"): error}), cli.capacitance_path(plain_build, "plain", CORNER))
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet: the disable check misses on this cell",
+                           f"{CAPACITANCE_KEY}  its enable pin misses the AC sweep")
+    assert plain_liberty(plain_build, "--pending", str(pending)) == 0
+    out = capsys.readouterr().out
+    library = parse_liberty((plain_build / "lib" / f"plain_{CORNER}.lib").read_text())
+    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+    assert names == ([EINVN, EINVP] if kept else [EINVN])
+    assert (f"left out {CAPACITANCE_KEY}: the rise capacitance at enable is" in out) is not kept
+
+
+def test_liberty_needs_a_row_for_a_pin_that_misses(plain_build, tmp_path, capsys):
+    pinac.save(capacitance_report({(EINVP, "Z"): 0.2}), cli.capacitance_path(plain_build, "plain", CORNER))
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet: the disable check misses on this cell")
+    assert plain_liberty(plain_build, "--pending", str(pending)) == 1
+    assert f"capacitance:{EINVP}/{CORNER}/Z: left out of the library and not listed" in capsys.readouterr().out
+
+
+def test_liberty_without_capacitance_report(plain_build, tmp_path, capsys):
+    cli.capacitance_path(plain_build, "plain", CORNER).unlink()
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet")
+    assert plain_liberty(plain_build, "--pending", str(pending)) == 2
+    assert "no pin capacitance report" in capsys.readouterr().err
+    assert not (plain_build / "lib").exists()
+
+
+def test_kit_library_is_not_gated_by_the_capacitance_check(build, tmp_path, capsys):
+    pinac.save(capacitance_report({(EINVP, "Z"): 0.2}), cli.capacitance_path(build, "kit", CORNER))
+    pending = pending_list(tmp_path, f"{DISABLE_KEY}  not built yet: the disable check misses on this cell")
+    assert liberty(build, "--pending", str(pending)) == 0
+    assert "capacitance:" not in capsys.readouterr().out
 
 
 def test_liberty_on_a_wrong_kit(build, tmp_path, capsys):

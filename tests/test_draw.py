@@ -45,16 +45,46 @@ def test_width_by_hand(table):
     assert draw.plan(table, entry_of(table, "ub_einvn_close_1")).width == 4600
 
 
-@pytest.mark.parametrize("kind, drive", [("einvn", 1), ("einvn", 4), ("einvp", 2)])
+def test_width_of_a_buffer_by_hand(table):
+    # the data inverter and its break stand in front of the inverting cell's plan
+    stack = 265 + 150 + 250 + 150 + 265
+    inverter = 265 + 150 + 265
+    right = 330 + inverter + 400 + stack + 400 + inverter + 400 + stack + 330
+    assert right == 5380
+    assert draw.plan(table, entry_of(table, "ub_ebufn_close_1")).width == 5520
+
+
+@pytest.mark.parametrize("kind, drive", [("einvn", 1), ("einvn", 4), ("einvp", 2), ("ebufn", 2), ("ebufn", 8)])
 def test_close_and_far_share_their_devices(table, kind, drive):
     close = draw.plan(table, entry_of(table, f"ub_{kind}_close_{drive}"))
     far = draw.plan(table, entry_of(table, f"ub_{kind}_far_{drive}"))
     for layer in ("pfethvt", "nfet"):
         places = lambda layout: sorted((shape.x0, shape.x1) for shape in shapes(layout, layer))
         assert places(close) == places(far)
-    fingers = entry_of(table, f"ub_{kind}_close_{drive}").fingers
-    assert len(shapes(close, "pfethvt")) == 2 * fingers + 1
-    assert len(shapes(close, "nfet")) == 2 * fingers + 1
+    entry = entry_of(table, f"ub_{kind}_close_{drive}")
+    inverters = 1 + (entry.data_inverter.fingers if entry.data_inverter else 0)
+    assert len(shapes(close, "pfethvt")) == 2 * entry.fingers + inverters
+    assert len(shapes(close, "nfet")) == 2 * entry.fingers + inverters
+
+
+def test_two_finger_data_inverter_shares_its_output(table):
+    layout = draw.plan(table, entry_of(table, "ub_ebufn_far_8"))
+    gates = sorted(shape.x0 for shape in shapes(layout, "pfethvt"))[:2]
+    # both gates of the first inverter stand on either side of one output contact, under one poly bar
+    assert gates[1] - gates[0] == 150 + 2 * 55 + 170
+    bars = [shape for shape in shapes(layout, "poly") if shape.y0 == draw.BANDS[("p", 1)] and shape.x0 < gates[0]]
+    assert len(bars) == 1 and bars[0].x1 >= gates[1] + 150
+    output = [shape for shape in shapes(layout, "mcon") if gates[0] < shape.x0 < gates[1] and shape.y0 > 0
+              and shape.y1 < draw.HEIGHT]
+    assert len(output) == 1 and output[0].y0 == draw.A_LOW + 30
+
+
+def test_buffer_pins(table):
+    layout = draw.plan(table, entry_of(table, "ub_ebufn_close_2"))
+    pins = {label.name: label for label in layout.labels}
+    # A reaches the data inverter's pad on the left, and the enable the inverter's pad between the strips
+    assert pins["A"].layer == "locali" and pins["A"].shape.x1 < 1000
+    assert pins["TE_B"].layer == "locali" and pins["TE_B"].shape.x0 > pins["A"].shape.x1
 
 
 def test_gate_widths_follow_the_table(table):
@@ -73,7 +103,8 @@ def test_mid_diffusion_keeps_the_gate_overhang(table):
     assert draw.MIDDLE in gaps and min(gaps) >= 250
 
 
-def test_only_drawn_kinds(table):
+def test_only_drawn_kinds(table, monkeypatch):
+    monkeypatch.setattr(draw, "DRAWN_KINDS", ("einvn", "einvp"))
     with pytest.raises(DrawError, match="no layout plan for ebufn"):
         draw.plan(table, entry_of(table, "ub_ebufn_close_1"))
 
@@ -146,15 +177,16 @@ def test_script_paints_every_shape(table, monkeypatch):
         draw.script(layout, Path("a.gds"), Path("a.lef"), template=ROOT / "layout" / "missing.tcl")
 
 
-def test_magic_draws_a_clean_cell(table, tmp_path, monkeypatch):
+@pytest.mark.parametrize("cell", ["ub_einvn_far_1", "ub_ebufn_close_1"])
+def test_magic_draws_a_clean_cell(table, tmp_path, monkeypatch, cell):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on the PATH")
     monkeypatch.chdir(ROOT)
-    layout = draw.plan(table, entry_of(table, "ub_einvn_far_1"))
+    layout = draw.plan(table, entry_of(table, cell))
     errors = draw.draw(layout, tmp_path, draw.magicrc(os.environ["PDK_ROOT"]))
     assert errors == {}
-    assert (tmp_path / "gds" / "ub_einvn_far_1.gds").stat().st_size > 0
-    assert draw.lef_area(tmp_path / "lef" / "ub_einvn_far_1.lef", "ub_einvn_far_1") == pytest.approx(
+    assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
+    assert draw.lef_area(tmp_path / "lef" / f"{cell}.lef", cell) == pytest.approx(
         layout.width / 1000 * 2.72, abs=1e-6)
 
 

@@ -36,10 +36,12 @@ def made(folder, *paths):
 def test_liberty_on_a_fresh_clone_characterises_and_checks_first(project):
     commands = planned(project, "liberty", "SET=plain-ci")
     assert commands.index("characterise") < commands.index("check-disable") < commands.index("liberty")
+    assert commands.index("characterise") < commands.index("check-capacitance") < commands.index("liberty")
 
 
 def test_liberty_reuses_the_files_it_finds(project):
-    made(project, f"build/characterise/plain-ci_{CORNER}.json", f"build/checks/disable_plain-ci_{CORNER}.json")
+    made(project, f"build/characterise/plain-ci_{CORNER}.json", f"build/checks/disable_plain-ci_{CORNER}.json",
+         f"build/checks/capacitance_plain-ci_{CORNER}.json")
     assert planned(project, "liberty", "SET=plain-ci") == ["liberty"]
 
 

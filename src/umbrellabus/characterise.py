@@ -160,11 +160,23 @@ def deck_text(setup, cell, title, steps, cload=1e-15, probes=()):
 
 # static deck: capacitances and leakage
 
+def capacitance_biases(setup, function):
+    # each capacitance by its tag, as the swept pin, the other pins' levels and the bias that Liberty states;
+    # Z is held at 0 V while an input is swept
+    enable_off = setup.level(function.active_low)
+    z_low_a = setup.level(function.a_for(False))
+    return {
+        "a": ("A", 0.0, enable_off, f"{function.enable} disabling, Z held at 0 V"),
+        "enable": (function.enable, z_low_a, 0.0,
+                   f"A {'high' if function.a_for(False) else 'low'} so that the enabled output is low, Z held at 0 V"),
+        "z_a_low": ("Z", 0.0, enable_off, f"{function.enable} disabling, A low"),
+        "z_a_high": ("Z", setup.vdd, enable_off, f"{function.enable} disabling, A high"),
+    }
+
+
 def static_deck(setup, cell):
     vdd = setup.vdd
     function = cell.function
-    enable_off = setup.level(function.active_low)
-    enable_on = setup.level(not function.active_low)
     ramp = CAPACITANCE_RAMP
     first = ramp / 5
     width = 2 * ramp
@@ -175,20 +187,13 @@ def static_deck(setup, cell):
     steps = []
     expects = []
     biases = {}
-
-    def capacitance(tag, source, a_level, enable_level, hold_level, control_level, bias):
-        steps.append(spice.render("capacitance.sp", tag=tag, source=source, a_level=number(a_level),
-                                  enable_level=number(enable_level), hold_level=number(hold_level),
-                                  control_level=number(control_level), cload=number(1e-18), **timing))
+    sources = {"A": "va", function.enable: "ven", "Z": "vhold"}
+    for tag, (pin, a_level, enable_level, bias) in capacitance_biases(setup, function).items():
+        steps.append(spice.render("capacitance.sp", tag=tag, source=sources[pin], a_level=number(a_level),
+                                  enable_level=number(enable_level), hold_level=number(0.0),
+                                  control_level=number(vdd), cload=number(1e-18), **timing))
         expects.extend([f"charge_{tag}_rise", f"charge_{tag}_fall"])
         biases[tag] = bias
-
-    z_low_a = setup.level(function.a_for(False))
-    capacitance("a", "va", 0.0, enable_off, 0.0, vdd, f"{function.enable} disabling, Z held at 0 V")
-    capacitance("enable", "ven", z_low_a, 0.0, 0.0, vdd,
-                f"A {'high' if function.a_for(False) else 'low'} so that the enabled output is low, Z held at 0 V")
-    capacitance("z_a_low", "vhold", 0.0, enable_off, 0.0, vdd, f"{function.enable} disabling, A low")
-    capacitance("z_a_high", "vhold", vdd, enable_off, 0.0, vdd, f"{function.enable} disabling, A high")
 
     leakage, leakage_expects, states = leakage_steps(setup, cell)
     steps += leakage
@@ -295,6 +300,7 @@ def off_state_capacitance(capacitance):
         "fall_capacitance": entry["fall"],
         "rise_capacitance_range": (min(low["rise"], high["rise"]), max(low["rise"], high["rise"])),
         "fall_capacitance_range": (min(low["fall"], high["fall"]), max(low["fall"], high["fall"])),
+        "levels": {"z_a_low": dict(low), "z_a_high": dict(high)},
         "bias": worst,
     }
 
@@ -322,18 +328,22 @@ def externals(total, own):
     return {edge: total - value for edge, value in own.items()}
 
 
-def measure_owns(setup, cells, run_root, jobs=None):
-    # Z's counted capacitance of each edge, from the static deck alone
+def measure_static(setup, cells, run_root, jobs=None):
     decks = {cell.name: static_deck(setup, cell) for cell in cells}
     results = spice.run_all([entry[0] for entry in decks.values()], run_root, jobs)
-    owns = {}
+    found = {}
     for cell, result in zip(cells, results):
         if isinstance(result, SpiceError):
             raise CharacteriseError(f"{cell.name}: {result.reason}")
         _, biases, states = decks[cell.name]
-        capacitance, _ = read_static(setup, cell, result, biases, states)
-        owns[cell.name] = own_capacitance(off_state_capacitance(capacitance))
-    return owns
+        found[cell.name], _ = read_static(setup, cell, result, biases, states)
+    return found
+
+
+def measure_owns(setup, cells, run_root, jobs=None):
+    # Z's counted capacitance of each edge, from the static deck alone
+    found = measure_static(setup, cells, run_root, jobs)
+    return {name: own_capacitance(off_state_capacitance(capacitance)) for name, capacitance in found.items()}
 
 
 # grid
@@ -895,8 +905,10 @@ def assemble(setup, cell, measured, arcs):
         capacitance={
             "A": pin("a"),
             function.enable: pin("enable"),
-            "Z": {name: [entry / cap_scale for entry in value] if isinstance(value, tuple) else value / cap_scale
-                  for name, value in z.items() if name != "bias"},
+            "Z": {**{name: [entry / cap_scale for entry in value] if isinstance(value, tuple) else value / cap_scale
+                     for name, value in z.items() if name not in ("bias", "levels")},
+                  "levels": {tag: {edge: value / cap_scale for edge, value in entry.items()}
+                             for tag, entry in z["levels"].items()}},
         },
         bias={"A": biases["a"], function.enable: biases["enable"], "Z": biases[z["bias"]],
               "enable_rest_worst": float(arcs["enable"][0].values["rest"].max())},

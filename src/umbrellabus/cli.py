@@ -20,6 +20,7 @@ from . import kit as kitmod
 from . import liberty
 from . import netlist as netlistmod
 from . import pending as pendingmod
+from . import pinac
 from . import refine
 from . import verilog as verilogmod
 from . import standin as standinmod
@@ -32,9 +33,11 @@ PLAIN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
                      for arrangement in ("close", "far"))
 # CI takes the close cells, whose kit comparison is gated, and the cheapest far cell for the arrangement difference
 PLAIN_CI_SAMPLE = tuple(name for name in PLAIN_SAMPLE if "_close_" in name or name == "ub_einvn_far_1")
-DRAWN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}" for kind in ("einvn", "einvp") for drive in (1, 2, 4)
-                     for arrangement in ("close", "far"))
-DRAWN_CI_SAMPLE = ("ub_einvn_close_1", "ub_einvn_far_1", "ub_einvp_close_2", "ub_einvp_far_2")
+DRAWN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
+                     for kind, drives in (("einvn", (1, 2, 4)), ("einvp", (1, 2, 4)), ("ebufn", (1, 2, 4, 8)))
+                     for drive in drives for arrangement in ("close", "far"))
+DRAWN_CI_SAMPLE = ("ub_einvn_close_1", "ub_einvn_far_1", "ub_einvp_close_2", "ub_einvp_far_2", "ub_ebufn_close_2",
+                   "ub_ebufn_far_2")
 SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE, "drawn": DRAWN_SAMPLE,
         "drawn-ci": DRAWN_CI_SAMPLE}
 
@@ -43,6 +46,8 @@ SOURCES = {"kit": "extracted", "plain": "schematic", "plain-ci": "schematic", "d
            "drawn-ci": "extracted"}
 # the locked corners of the drawn library, the typical one first
 DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
+# the AC check of the pin capacitances gates the own cells' libraries; the kit sample's misses are listed
+CAPACITANCE_GATED = ("plain", "plain-ci", "drawn", "drawn-ci")
 # the drawn cells share their names with the plain ones, so their pending keys name the view
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
 
@@ -224,6 +229,41 @@ def check_disable(args):
     return 1 if unlisted or regressed else 0
 
 
+def capacitance_path(build, set_name, corner):
+    return Path(build) / "checks" / f"capacitance_{set_name}_{corner}.json"
+
+
+def capacitance_key(cell, corner, pin, view=None):
+    return f"capacitance:{cell}/{view}/{corner}/{pin}" if view else f"capacitance:{cell}/{corner}/{pin}"
+
+
+def check_capacitance(args):
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    record, models = restore_record(build, args.set, args.corner)
+    names = args.cells or list(models)
+    absent = [name for name in names if name not in models]
+    if absent:
+        raise checks.ChecksError(f"{record} has no model of {', '.join(absent)}")
+    cells = [load_cell(build, args.set, name) for name in names]
+    figures = pinac.run(setup, cells, models, build / "run" / f"capacitance_{args.set}_{args.corner}", args.jobs)
+    report = pinac.summary(figures)
+    pinac.save(report, capacitance_path(build, args.set, args.corner))
+    command = invocation(f"umbrellabus check-capacitance --set {args.set} --corner {args.corner}", args)
+    publish(build / "checks", f"capacitance_{args.set}_{args.corner}.txt", pinac.text(figures, command))
+
+    rows = pendingmod.read(args.pending)
+    unlisted = []
+    for name in names:
+        for pin, figure in pinac.misses(report, name).items():
+            key = capacitance_key(name, args.corner, pin, VIEWS.get(args.set))
+            print(f"{key}: {pinac.miss_text(figure)}")
+            if not any(row.covers(key) for row in rows):
+                print(f"{key}: not listed in {args.pending}")
+                unlisted.append(key)
+    return 1 if unlisted else 0
+
+
 def write_liberty(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
@@ -232,6 +272,15 @@ def write_liberty(args):
     disable = checks.read_disable(checks.disable_path(build, args.set, args.corner), models)
     rows = pendingmod.read(args.pending)
     kept, left_out = checks.judged_models(models, disable, VIEWS.get(args.set))
+
+    # a cell whose pin capacitance misses its AC sweep is left out whole
+    if args.set in CAPACITANCE_GATED:
+        capacitance = pinac.load(capacitance_path(build, args.set, args.corner), models)
+        for cell in list(kept):
+            for pin, figure in pinac.misses(capacitance, cell).items():
+                left_out.append((capacitance_key(cell, args.corner, pin, VIEWS.get(args.set)),
+                                 pinac.miss_text(figure)))
+                kept.pop(cell, None)
     if SOURCES[args.set] == "extracted" and args.set != "kit":
         kept = {cell: replace(model, area=drawmod.lef_area(build / "lef" / f"{cell}.lef", cell))
                 for cell, model in kept.items()}
@@ -597,9 +646,32 @@ def layout_table(args):
         width, height = kitmod.cell_size(kit, kit_cell)
         sizes.append(drawmod.Size(cell, figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"], kit_cell,
                                   width * height, drawmod.wiring(build / "kitwiring" / f"{kit_cell}.spice") * 1e15))
-    command = f"umbrellabus layout-table" + "".join(f" --define {item}" for item in args.define)
+    command = "umbrellabus layout-table" + "".join(f" --define {item}" for item in args.define)
     text = drawmod.size_text(sizes, command)
     publish(build / "layout", f"sizes_{data['name']}.txt", text)
+    return 0
+
+
+def offstate_table(args):
+    # the drawn cells' written levels, and the kit's cells measured by the same deck from build/kitwiring
+    build = Path(args.build)
+    setup = ch.make_setup(args.corner, args.kit)
+    record, models = restore_record(build, args.set, args.corner)
+    scale = setup.header.capacitance_scale
+    names = [name for name in SETS[args.set] if name in models]
+    if not names:
+        raise checks.ChecksError(f"{record} holds no cell of the {args.set} set")
+    drawn = {name: load_cell(build, args.set, name) for name in names}
+    kit_names = sorted({cell.kit_equivalent for cell in drawn.values()})
+    kit_cells = [cellsmod.load(name, build / "kitwiring" / f"{name}.spice") for name in kit_names]
+    kit_found = ch.measure_static(setup, kit_cells, build / "run" / f"offstate_kit_{args.corner}", args.jobs)
+    rows = []
+    for name, cell in drawn.items():
+        levels = {tag: pinac.written(models[name], tag, scale) for tag in pinac.LEVELS}
+        kit_levels = {tag: kit_found[cell.kit_equivalent][tag] for tag in pinac.LEVELS}
+        rows.append(pinac.OffState(name, levels, cell.kit_equivalent, kit_levels))
+    command = invocation(f"umbrellabus offstate-table --set {args.set} --corner {args.corner}", args)
+    publish(build / "layout", f"offstate_{args.set}_{args.corner}.txt", pinac.offstate_text(rows, command))
     return 0
 
 
@@ -655,6 +727,8 @@ COMMANDS = (
      None, ("corner", "set", "cells", "kit", "jobs", "build", "limits", "release", "grids")),
     ("check-disable", check_disable, "direct runs against the written disable tables", None,
      ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending", "release", "grids")),
+    ("check-capacitance", check_capacitance, "pin capacitances against AC sweeps at the same bias", None,
+     ("corner", "set", "cells", "kit", "jobs", "build", "pending")),
     ("liberty", write_liberty, "write Liberty of the parts that passed their checks", None,
      ("corner", "set", "kit", "build", "pending", "config")),
     ("compare-disable", compare_disable, "the disable tables against the kit's, not gated", None,
@@ -680,6 +754,8 @@ COMMANDS = (
      ("set", "cells", "kit", "build")),
     ("layout-table", layout_table, "area and wiring of the drawn cells beside the kit's cells", None,
      ("config", "define", "kit", "build")),
+    ("offstate-table", offstate_table, "off-state Z capacitance at both levels of A beside the kit's cells", None,
+     ("corner", "set", "kit", "jobs", "build")),
     ("stack-order", stack_order, "check which gates sit next to Z in every output stack", None,
      ("set", "cells", "build")),
     ("leakage", leakage, "leakage of every state at the default, written and tighter abstol", None,
@@ -708,7 +784,7 @@ def main(argv=None):
             pendingmod.PendingError, standinmod.direct.DirectError, checks.ChecksError,
             disablecheck.DisableCheckError, kitcompare.CompareError, candidatesmod.CandidateError,
             firstindex.FirstIndexError, firstindex.sta.StaError, gridsmod.GridError,
-            enablestep.StepError, liberty.LibertyError, drawmod.DrawError) as error:
+            enablestep.StepError, liberty.LibertyError, drawmod.DrawError, pinac.PinError) as error:
         print(f"umbrellabus: {error}", file=sys.stderr)
         return 2
 

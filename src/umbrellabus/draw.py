@@ -70,7 +70,7 @@ HVTP = (1250, 2720)
 IMPLANT_ENCLOSURE = 125
 PAD_CLEARANCE = 110
 
-DRAWN_KINDS = ("einvn", "einvp")
+DRAWN_KINDS = ("einvn", "einvp", "ebufn")
 
 # tapless cells carry no well tie, so the tap rules are left to the row
 TAP_RULES = ("nwell.4", "LU.2", "LU.3")
@@ -320,6 +320,52 @@ def mcon(layout, x, y0):
     layout.add("mcon", x - CONTACT // 2, y0, x + CONTACT // 2, y0 + CONTACT)
 
 
+# inverters
+
+def inverter_rows(inverter, gate_net, output, output_right, x0, length):
+    # fingers share the output contact between them and keep the rail contacts outside
+    rows = []
+    for side, rail, width in (("p", "VPWR", inverter.pfet), ("n", "VGND", inverter.nfet)):
+        items = []
+        for finger in range(inverter.fingers):
+            forward = [Segment("contact", rail), Segment("gate", gate_net, nm(width)), Segment("contact", output)]
+            if finger % 2:
+                forward.reverse()
+            items += forward if finger == 0 else forward[1:]
+        if not output_right:
+            items.reverse()
+        end = place(items, x0, length)
+        rows.append(items)
+    return rows[0], rows[1], end
+
+
+def paint_inverter(layout, p_row, n_row, gate_net, output):
+    _, p_contacts = paint_row(layout, "p", p_row, "VPWR")
+    _, n_contacts = paint_row(layout, "n", n_row, "VGND")
+
+    # gates run from row to row and join in the first band, where the first rail contact carries the pad
+    gates = [(p, n) for p, n in zip(p_row, n_row) if p.kind == "gate"]
+    for p_gate, n_gate in gates:
+        p_low, _ = row_span("p", p_gate.width)
+        _, n_high = row_span("n", n_gate.width)
+        layout.add("poly", p_gate.x0, n_high, p_gate.x1, p_low)
+        endcaps(layout, "p", [Gate(gate_net, p_gate.width, p_gate.x0, p_gate.x1)])
+        endcaps(layout, "n", [Gate(gate_net, n_gate.width, n_gate.x0, n_gate.x1)])
+    rail_centre = [centre for net, centre, _, _ in p_contacts if net == "VPWR"][0]
+    pad_low, _ = band_span("p", 1)
+    bar = (1, gate_net, min(gates[0][0].x0, rail_centre - PAD_HALF), max(gates[-1][0].x1, rail_centre + PAD_HALF))
+    layout.add("pc", rail_centre - CONTACT // 2, pad_low + PAD_ENCLOSURE, rail_centre + CONTACT // 2,
+               pad_low + PAD_ENCLOSURE + CONTACT)
+
+    # each output joins its two contacts through the gap
+    outputs = []
+    for (_, centre, p_low, _), (_, _, _, n_high) in zip(
+            [item for item in p_contacts if item[0] == output], [item for item in n_contacts if item[0] == output]):
+        layout.add("locali", centre - CONTACT // 2, n_high, centre + CONTACT // 2, p_low)
+        outputs.append(centre)
+    return bar, rail_centre, outputs
+
+
 # cell
 
 def plan(table, entry):
@@ -330,56 +376,37 @@ def plan(table, entry):
     function = FUNCTIONS[entry.kind]
     enable = function.enable
     internal = "enable" if function.active_low else "enable_b"
-    up_nets = {"data": "A", "enable": enable if function.active_low else internal}
-    down_nets = {"data": "A", "enable": internal if function.active_low else enable}
+    buffered = not function.inverting
+    data = "data_b" if buffered else "A"
+    up_nets = {"data": data, "enable": enable if function.active_low else internal}
+    down_nets = {"data": data, "enable": internal if function.active_low else enable}
     width_of = lambda widths: {role: nm(value) for role, value in widths.items()}
 
     layout = Layout(entry.name, 0)
     length = nm(table.length)
 
+    # a buffer's data inverter stands first, with its output toward the p fingers
+    start = STRIP_MARGIN
+    if buffered:
+        data_p, data_n, data_end = inverter_rows(entry.data_inverter, "A", data, True, start, length)
+        start = data_end + INVERTER_BREAK
+
     # p fingers, the enable inverter, n fingers from left to right
     up = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_up), strip_nets("VPWR", up_nets))
-    up_end = place(up, STRIP_MARGIN, length)
-    inverter_start = up_end + INVERTER_BREAK
+    up_end = place(up, start, length)
     # the inverter's output faces the stack whose enable gate it drives
     output_right = function.active_low
-    p_inverter = [Segment("contact", "VPWR"), Segment("gate", enable, nm(entry.enable_inverter.pfet)),
-                  Segment("contact", internal)]
-    n_inverter = [Segment("contact", "VGND"), Segment("gate", enable, nm(entry.enable_inverter.nfet)),
-                  Segment("contact", internal)]
-    if not output_right:
-        p_inverter.reverse()
-        n_inverter.reverse()
-    inverter_end = place(p_inverter, inverter_start, length)
-    place(n_inverter, inverter_start, length)
+    p_inverter, n_inverter, inverter_end = inverter_rows(entry.enable_inverter, enable, internal, output_right,
+                                                         up_end + INVERTER_BREAK, length)
     down = finger_items(entry.arrangement, entry.fingers, width_of(entry.pull_down), strip_nets("VGND", down_nets))
     down_end = place(down, inverter_end + INVERTER_BREAK, length)
 
     up_gates, up_contacts = paint_row(layout, "p", up, "VPWR")
     down_gates, down_contacts = paint_row(layout, "n", down, "VGND")
-    _, p_inverter_contacts = paint_row(layout, "p", p_inverter, "VPWR")
-    _, n_inverter_contacts = paint_row(layout, "n", n_inverter, "VGND")
-
-    # inverter gate, shared by both rows, with its pad over its rail contact
+    inverter_poly, rail_centre, (output_centre,) = paint_inverter(layout, p_inverter, n_inverter, enable, internal)
     gate = p_inverter[1]
-    rail_centre = [centre for net, centre, _, _ in p_inverter_contacts if net == "VPWR"][0]
-    output_centre = [centre for net, centre, _, _ in p_inverter_contacts if net == internal][0]
-    p_low, _ = row_span("p", gate.width)
-    _, n_high = row_span("n", n_inverter[1].width)
-    layout.add("poly", gate.x0, n_high, gate.x1, p_low)
-    endcaps(layout, "p", [Gate(enable, gate.width, gate.x0, gate.x1)])
-    endcaps(layout, "n", [Gate(enable, n_inverter[1].width, gate.x0, gate.x1)])
-    pad_low, pad_high = band_span("p", 1)
-    inverter_poly = (1, enable, min(gate.x0, rail_centre - PAD_HALF), max(gate.x1, rail_centre + PAD_HALF))
-    layout.add("pc", rail_centre - CONTACT // 2, pad_low + PAD_ENCLOSURE, rail_centre + CONTACT // 2,
-               pad_low + PAD_ENCLOSURE + CONTACT)
 
-    # inverter output joins its two contacts through the gap
-    p_output = [item for item in p_inverter_contacts if item[0] == internal][0]
-    n_output = [item for item in n_inverter_contacts if item[0] == internal][0]
-    layout.add("locali", output_centre - CONTACT // 2, n_output[3], output_centre + CONTACT // 2, p_output[2])
-
-    bands = {"A": 2, up_nets["enable"]: 1, down_nets["enable"]: 1}
+    bands = {data: 2, up_nets["enable"]: 1, down_nets["enable"]: 1}
     endcaps(layout, "p", up_gates)
     endcaps(layout, "n", down_gates)
     up_polys, up_centres = paint_pads(layout, "p", up_gates, bands)
@@ -387,6 +414,10 @@ def plan(table, entry):
 
     # the enable nets' tracks reach the inverter's pad or its output
     up_polys.append(inverter_poly) if output_right else down_polys.append(inverter_poly)
+    if buffered:
+        data_poly, data_rail, data_outputs = paint_inverter(layout, data_p, data_n, "A", data)
+        up_polys.append(data_poly)
+        li_track(layout, "p", 1, [(data_rail - PAD_HALF, data_rail + PAD_HALF)])
     for side, polys in (("p", up_polys), ("n", down_polys)):
         for band, net, x0, x1 in join_polys(layout, polys):
             low, high = band_span(side, band)
@@ -402,15 +433,20 @@ def plan(table, entry):
                 spans.append(output_span)
             li_track(layout, side, band, spans)
 
-    # A joins its two tracks over the inverter
-    a_up = max(up_centres[(2, "A")])
-    a_down = min(down_centres[(2, "A")])
+    # the data net joins its two tracks over the inverter, and a buffer's data inverter on the same metal
+    a_up = max(up_centres[(2, data)])
+    a_down = min(down_centres[(2, data)])
     middle = (gate.x0 + gate.x1) // 2
     a_low = band_span("p", 2)[0] + PAD_ENCLOSURE
     a_high = band_span("n", 2)[0] + PAD_ENCLOSURE
+    a_start = a_up
+    if buffered:
+        for x in data_outputs:
+            mcon(layout, x, a_low)
+        a_start = min(data_outputs)
     mcon(layout, a_up, a_low)
     mcon(layout, a_down, a_high)
-    metal(layout, a_up - METAL_END, A_LOW, middle + METAL_HALF, A_LOW + 2 * METAL_HALF)
+    metal(layout, a_start - METAL_END, A_LOW, middle + METAL_HALF, A_LOW + 2 * METAL_HALF)
     metal(layout, middle - METAL_HALF, A_LOW, middle + METAL_HALF, A_HIGH + 2 * METAL_HALF)
     metal(layout, middle - METAL_HALF, A_HIGH, a_down + METAL_END, A_HIGH + 2 * METAL_HALF)
 
@@ -448,10 +484,12 @@ def plan(table, entry):
                   "VGND": ("inout", "ground"), "VNB": ("inout", "ground"), "VPB": ("inout", "power"),
                   "VPWR": ("inout", "power")}
     pad_y = band_span("p", 1)[0] + PAD_ENCLOSURE
+    pad = lambda centre: ("locali", Shape("locali", centre - CONTACT // 2, pad_y, centre + CONTACT // 2,
+                                          pad_y + CONTACT))
     where = {
-        "A": ("metal1", Shape("metal1", middle - METAL_HALF, A_LOW, middle + METAL_HALF, A_HIGH + 2 * METAL_HALF)),
-        enable: ("locali", Shape("locali", rail_centre - CONTACT // 2, pad_y, rail_centre + CONTACT // 2,
-                                 pad_y + CONTACT)),
+        "A": pad(data_rail) if buffered else
+        ("metal1", Shape("metal1", middle - METAL_HALF, A_LOW, middle + METAL_HALF, A_HIGH + 2 * METAL_HALF)),
+        enable: pad(rail_centre),
         "Z": ("metal1", Shape("metal1", z_x - METAL_HALF, Z_BOTTOM, z_x + METAL_HALF, Z_TOP + 2 * METAL_HALF)),
         "VGND": ("metal1", Shape("metal1", 0, -RAIL_METAL, layout.width, RAIL_METAL)),
         "VNB": ("pwell", Shape("pwell", 0, 0, layout.width, WELL_EDGE - 305)),

@@ -2,7 +2,7 @@
 
 umbrellabus characterises sky130 three-state bus drivers and the bus straps that they share, and writes Liberty that OpenSTA and Yosys read. It builds its decks from the templates in `decks/`, runs them in ngspice with one thread each, and measures every figure that it writes. No table value comes from the kit's shipped Liberty, which serves only as a reference and as the source of the header's thresholds and units.
 
-The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn and einvp cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the design review in doc/design_review.rst.
+The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn, einvp and ebufn cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the design review in doc/design_review.rst.
 
 ## Running
 
@@ -13,7 +13,7 @@ make all
 make test
 ```
 
-`make all` runs `make kit`, `make plain` and `make drawn`, the three release runs. A release run refines every cell's grid, runs every point of its checks and rewrites the committed grid file cells/grids/SET_CORNER.toml. Every other run, CI's included, characterises on the committed grids and checks a fixed subset of their points, as doc/method.rst describes, and fails when a grid is stale. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. `make drawn` draws the twelve einvn and einvp cells, extracts them with `signoff extract`, checks their stack order, characterises them at both locked corners, runs the release variant of `signoff/umbrellabus.toml` on them with its stand-in runs, and compares the extracted cells with their schematics and the far cells with the close ones. CI runs `.ci/run`, which installs its packages and runs the same stages on the committed grids, with smaller samples of own cells, `plain-ci` and `drawn-ci`, each stage with its wall time and its user and system time. Each make target names the files it reads and makes a missing one with the stage that writes it, so `make liberty SET=plain-ci` on a fresh clone characterises and checks that sample first, and `make test` builds what the tests read.
+`make all` runs `make kit`, `make plain` and `make drawn`, the three release runs. A release run refines every cell's grid, runs every point of its checks and rewrites the committed grid file cells/grids/SET_CORNER.toml. Every other run, CI's included, characterises on the committed grids and checks a fixed subset of their points, as doc/method.rst describes, and fails when a grid is stale. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. `make drawn` draws the twenty einvn, einvp and ebufn cells, extracts them with `signoff extract`, checks their stack order, characterises them at both locked corners, checks their pin capacitances against AC sweeps, runs the release variant of `signoff/umbrellabus.toml` on them with its stand-in runs, compares the extracted cells with their schematics and the far cells with the close ones, and tabulates their sizes and off-state Z capacitance beside the kit's cells. CI runs `.ci/run`, which installs its packages and runs the same stages on the committed grids, with smaller samples of own cells, `plain-ci` and `drawn-ci`, each stage with its wall time and its user and system time. Each make target names the files it reads and makes a missing one with the stage that writes it, so `make liberty SET=plain-ci` on a fresh clone characterises and checks that sample first, and `make test` builds what the tests read.
 
 | stage | command | writes |
 | --- | --- | --- |
@@ -22,7 +22,8 @@ make test
 | leakage | `umbrellabus leakage --set kit --corner tt_025C_1v80` | build/leakage/kit_CORNER.txt, every leakage state at the default, written and ten times tighter abstol |
 | first-index | `umbrellabus first-index --set kit --corner tt_025C_1v80` | build/firstindex/kit_CORNER.txt, report_dcalc against direct runs at each table's first index, and the load that OpenSTA counts per edge |
 | check-disable | `umbrellabus check-disable --set kit --corner tt_025C_1v80`, with `--release` in a release run | build/checks/disable_kit_CORNER.json, and in a release run the disable verdicts in cells/grids/kit_CORNER.toml |
-| liberty | `umbrellabus liberty --set kit --corner tt_025C_1v80` | build/lib/CORNER/CELL.lib and build/lib/kit_CORNER.lib, leaving out any arc that missed a check, with the plain cells' files in build/lib/CORNER/schematic |
+| check-capacitance | `umbrellabus check-capacitance --set kit --corner tt_025C_1v80` | build/checks/capacitance_kit_CORNER.json and .txt, every pin capacitance against an AC sweep at its bias |
+| liberty | `umbrellabus liberty --set kit --corner tt_025C_1v80` | build/lib/CORNER/CELL.lib and build/lib/kit_CORNER.lib, leaving out any arc and any cell that missed a check, with the plain cells' files in build/lib/CORNER/schematic |
 | compare | `umbrellabus compare-disable --set kit --corner tt_025C_1v80` | build/disable/against_kit_kit_CORNER.txt and .png, not gated |
 | signoff | `signoff run signoff/kitcheck.toml` | build/signoff/kitcheck/report.json |
 | draw | `umbrellabus draw` | build/gds/CELL.gds, build/lef/CELL.lef and the Magic script and log in build/draw |
@@ -30,11 +31,11 @@ make test
 | signoff-drawn | `signoff run signoff/umbrellabus.toml -D sample=ci` | build/signoff/umbrellabus-ci/report.json |
 | standin-drawn | `umbrellabus standin signoff/umbrellabus.toml --define sample=ci` | build/standin/umbrellabus-ci.txt |
 | compare-drawn | `umbrellabus compare-views --set plain-ci --against drawn-ci` and `umbrellabus compare-arrangements --set drawn-ci` | build/viewcompare, not gated |
-| layout-table | `umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=ci` | build/layout/sizes_umbrellabus-ci.txt, area and wiring beside the kit's cells |
+| layout-table | `umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=ci` and `umbrellabus offstate-table --set drawn-ci` | build/layout/sizes_umbrellabus-ci.txt and offstate_drawn-ci_CORNER.txt, area, wiring and off-state Z capacitance beside the kit's cells |
 | stand-in | `umbrellabus standin signoff/kitcheck.toml` | build/standin/kitcheck.txt |
 | pending | `umbrellabus pending` | nothing, it prints signoff/pending |
 | stack-order | `umbrellabus stack-order --set plain` | nothing, it refuses a schematic whose output stacks do not match its name |
-| characterise, leakage, check-disable, liberty | as above with `--set plain`, `--set drawn` or `--set drawn-ci`, and `--corner ss_125C_1v60` for the drawn sets | the same files under the set's name, SET_CORNER |
+| characterise, leakage, check-disable, check-capacitance, liberty | as above with `--set plain`, `--set drawn` or `--set drawn-ci`, and `--corner ss_125C_1v60` for the drawn sets | the same files under the set's name, SET_CORNER |
 | compare-kit | `umbrellabus compare-kit --set plain --corner tt_025C_1v80` | build/kitcompare/plain_CORNER.txt and .png, failing when a close cell's median error against the kit exceeds 25 percent |
 
 `umbrellabus netlist` rewrites the committed schematics and Verilog models in cells/ from cells/cells.toml, and a test fails when the two differ.
