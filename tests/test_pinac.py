@@ -108,7 +108,7 @@ def test_misses_name_the_worst_figure_of_a_pin(first, second):
     found = pinac.misses(report, "cell")
     assert list(found) == ["A"]
     assert found["A"]["edge"] == ("fall" if second == -0.3 else "rise")
-    assert "-0.3000 fF over the 0.1 fF bound" in pinac.miss_text(found["A"])
+    assert "a difference of -0.3000 fF past the 0.1 fF bound" in pinac.miss_text(found["A"])
 
 
 def test_miss_text_of_a_coarse_sweep():

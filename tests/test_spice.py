@@ -45,6 +45,25 @@ def test_parse_values_skips_words():
     assert spice.parse_values("delay = failed\nnote = nan\n") == {}
 
 
+@pytest.mark.parametrize("line", ["c_a_071 = 5.74976E", "c_a_071 = 5.74976E-", "c_a_071 = 5.7.4"])
+def test_parse_values_skips_a_number_cut_short(line):
+    assert spice.parse_values(line + "\n") == {}
+
+
+def test_run_reads_values_from_stdout_and_errors_from_both(tmp_path):
+    # stderr text never counts as a value, but an error there still fails the deck
+    def fake(name, stderr):
+        path = tmp_path / name
+        path.write_text(f"#!/bin/sh\necho 'delay = 1e-9'\necho '{stderr}' >&2\n")
+        path.chmod(0o755)
+        return str(path)
+
+    values = spice.run(rc_deck("quiet"), tmp_path / "quiet", ngspice=fake("quiet.sh", "shadow = 7"))
+    assert values == {"delay": 1e-9}
+    with pytest.raises(SpiceError, match="no such vector out"):
+        spice.run(rc_deck("loud"), tmp_path / "loud", ngspice=fake("loud.sh", "Error: no such vector out"))
+
+
 # single runs
 
 def test_run_clean(tmp_path):

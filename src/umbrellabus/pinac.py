@@ -70,7 +70,8 @@ def deck(setup, cell, tag, bias, name, intervals=INTERVALS):
                   f"ac lin 1 {spice.number(FREQUENCY)} {spice.number(FREQUENCY)}",
                   # current into the pin is minus the source's branch current
                   f"let {value} = -imag(i({driven})) / (2 * pi * {spice.number(FREQUENCY)})",
-                  f"print {value}"]
+                  # print wraps a line now and then in an AC plot, echo never does
+                  f'echo "{value} = $&{value}"']
     ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
     text = spice.render(
         "checks/pinac.sp", title=f"{cell.name} small-signal capacitance of {pin} at {setup.corner.name}, {tag}",
@@ -183,7 +184,7 @@ def miss_text(figure):
         return (f"the sweep is too coarse at {figure['tag']}, {figure['ac'] * 1e15:.4f} fF against "
                 f"{figure['coarse'] * 1e15:.4f} fF over every other level")
     return (f"the {figure['edge']} capacitance at {figure['tag']} is {figure['ramp'] * 1e15:.4f} fF against "
-            f"{figure['ac'] * 1e15:.4f} fF from the AC sweep, {figure['error'] * 1e15:+.4f} fF over the "
+            f"{figure['ac'] * 1e15:.4f} fF from the AC sweep, a difference of {figure['error'] * 1e15:+.4f} fF past the "
             f"{figure['bound'] * 1e15:.2g} fF bound")
 
 

@@ -14,7 +14,8 @@ DECKS = ROOT / "decks"
 STEP_LIMIT = 200000
 LIMIT_EXIT = 3
 
-VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+# a number cut short, as "5.74976E", matches nothing rather than its first digits
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
 FAILED = re.compile(r"^\s*(?:Error|.*\bfailed!|.*\bignored!|.*: no such command available)"
                     r"|^\s*(?:Fatal|doAnalyses:|Too many iterations|Timestep too small)", re.IGNORECASE)
 MEASURE_FAILED = re.compile(r"^\s*(?:meas\w*\s.*\bfailed!|Error: measure\s)", re.IGNORECASE)
@@ -78,15 +79,17 @@ def run(deck, folder, ngspice="ngspice"):
     if shutil.which(ngspice) is None:
         raise SpiceError(deck.name, f"{ngspice} is not on PATH")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "deck.log", "w") as log:
-        code = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    # stderr goes to a file of its own, since its unbuffered lines can land inside a buffered line of stdout
+    with open(folder / "deck.log", "w") as log, open(folder / "deck.err", "w") as err:
+        code = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                               stdin=subprocess.DEVNULL, env=env).returncode
     text = (folder / "deck.log").read_text(errors="replace")
+    messages = (folder / "deck.err").read_text(errors="replace")
     if code == LIMIT_EXIT and "step_limit" in text:
         raise SpiceError(deck.name, "hit its limit on simulation steps")
     if code != 0:
         raise SpiceError(deck.name, f"ngspice exited with {code}")
-    lines = text.splitlines()
+    lines = text.splitlines() + messages.splitlines()
     errors = [line.strip() for line in lines if FAILED.match(line) and not MEASURE_FAILED.match(line)]
     if errors:
         raise SpiceError(deck.name, f"ngspice reported: {errors[0]}")
