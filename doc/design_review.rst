@@ -59,7 +59,7 @@ Design review of the architecture
      - high
      - No capacitance bound stated its bias. The off-state Z capacitance of ebufn_8 moves by 2 fF with the level of A, the on and off input capacitances of einvn_1 differ by up to 0.92 fF, and the ramp and AC values of ebufn_8 Z differ by 0.34 and 0.65 fF with direction.
      - Each Liberty capacitance states its bias, the ramp is slow, and the AC run integrates over the same swing at the same bias. Off-state outputs are bounded at 0.1 fF per unit of drive and inputs at 0.1 fF.
-     - ``doc/method.rst`` states the bias of each Liberty capacitance, and the characteriser measures the off-state Z capacitance at both levels of A. The AC comparison is not yet covered, pending row ``spec:capacitance-ac``.
+     - ``doc/method.rst`` states the bias of each Liberty capacitance, and the characteriser measures the off-state Z capacitance at both levels of A. ``umbrellabus check-capacitance`` compares each with an AC sweep at its bias and gates the plain and drawn libraries. The kit sample is not gated (L-6, pending row ``spec:capacitance-ac``).
    * - DR-10
      - high
      - By the plan's own figures CI needed about 240 core-minutes, about 2 hours on a 2-core machine. The budgets of 0.5 s per deck and 5 minutes per library contradicted each other.
@@ -234,7 +234,7 @@ R4-1 and R4-2 were found in moving grid refinement out of CI onto committed grid
 Review of the drawn cells
 -------------------------
 
-These cases were found in drawing the einvn and einvp cells and running signoff's drawn checks on them.
+These cases were found in drawing the einvn, einvp and ebufn cells, running signoff's drawn checks on them and checking their pin capacitances.
 
 .. list-table::
    :header-rows: 1
@@ -270,4 +270,8 @@ These cases were found in drawing the einvn and einvp cells and running signoff'
      - ``signoff extract`` empties signoff's output folder of its configuration, so extracting after a signoff run deletes that run's report, and the stand-in or size table that reads it then fails.
      - The Makefile extracts before it signs off, and the kit cells for the size table are extracted into their own output folder.
      - The order of the stages in ``.ci/run`` and ``make drawn``.
-
+   * - L-6
+     - medium
+     - In a far cell the device next to Z whose gate A turns on joins Z to its stack's middle node, and at low Z that device conducts in subthreshold only. A 10 ns ramp from rest charges the node fully on the rise and leaves it charged on the fall, so Z's rise and fall capacitance at that level of A differ, by 0.16 fF on the kit's einvn_1 and by 1.12 fF on its ebufn_8 at tt_025C_1v80. The AC value moves with frequency for the same reason. In a probe (not committed) of the kit's einvn_1 at that level, the sweep's mean fell from 3.24 fF at 1 Hz through 3.10 fF at 1 MHz to 2.92 fF at 1 GHz, against the ramp's 3.22 fF rise and 3.06 fF fall. At the check's 1 MHz the rise values of the kit's einvn_1, einvn_4, einvp_2 and ebufn_1 differ from the sweep by 108 to 129 percent of the bound. The enable pin of the drawn ub_ebufn_close_8 at ss_125C_1v60 has eight pull-up middle nodes that float while it is swept, and its sweep gave 7.97 fF at 100 MHz, 8.12 fF at 1 MHz and 7.57 fF at 100 Hz against the ramp's 7.98 fF, so at 1 MHz it misses the input bound.
+     - The sweep's frequency of 1 MHz was chosen before any run and stays, and so does the bound. The plain and drawn libraries are gated by the check, and ub_ebufn_close_8 is left out at ss_125C_1v60 and listed. The kit sample's misses stand on signoff/pending by cell, and its library is not gated until Z is measured from the history that a parked driver on a switching bus has.
+     - ``umbrellabus check-capacitance`` on every set in ``.ci/run`` and in the release runs (Characterisation method, Capacitance against AC sweeps), and the rows ``capacitance:`` and ``spec:capacitance-ac`` of signoff/pending.

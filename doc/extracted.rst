@@ -1,37 +1,52 @@
 Characterisation from extraction
 ================================
 
-The drawn einvn and einvp cells are characterised from the netlists that ``signoff extract`` writes from their layouts with ``parasitics = "rc"``, the netlists that signoff simulates, by the method of the kit's cells (Characterisation method). The set ``drawn`` holds all twelve cells and owns the committed grids ``cells/grids/drawn_tt_025C_1v80.toml`` and ``cells/grids/drawn_ss_125C_1v60.toml``. CI characterises the sample ``drawn-ci``, the close and far einvn_1 and einvp_2, on those grids at both corners.
+The drawn einvn, einvp and ebufn cells are characterised from the netlists that ``signoff extract`` writes from their layouts with ``parasitics = "rc"``, the netlists that signoff simulates, by the method of the kit's cells (Characterisation method). The set ``drawn`` holds all twenty cells and owns the committed grids ``cells/grids/drawn_tt_025C_1v80.toml`` and ``cells/grids/drawn_ss_125C_1v60.toml``. CI characterises the sample ``drawn-ci``, the close and far einvn_1, einvp_2 and ebufn_2, on those grids at both corners.
 
 ss_125C_1v60 is not a corner that the kit ships. Its thresholds, slew derate and units come from the kit's ss files after the check that they agree, and its voltage and temperature from the corner (Characterisation method, Inputs).
 
 Release run
 -----------
 
-The figures below come from the release stages of ``make drawn``, run one by one on 2026-12-20 with the commands that it calls: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage`` and ``umbrellabus liberty`` at each corner.
+The figures below come from the release stages of ``make drawn``, run one by one on 2026-12-20 with the commands that it calls: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage``, ``umbrellabus check-capacitance`` and ``umbrellabus liberty`` at each corner. The einvn and einvp cells were refined in one run and the ebufn cells in a second run with ``--cells``, which keeps the other cells' entries of the grid files. The written libraries then come from a run of all twenty cells on the committed grids.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - cells
      - wall time of characterise on 8 cores
      - ngspice core-seconds
      - worst unseen point
      - disable check
    * - tt_025C_1v80
+     - einvn, einvp
      - 595.6 s
      - 4198
      - 4.56 percent
      - 11 cells pass, ub_einvp_far_4 misses at 4 of 118 points
+   * - tt_025C_1v80
+     - ebufn
+     - 902.5 s
+     - 6734
+     - 3.79 percent
+     - all 8 cells pass
    * - ss_125C_1v60
+     - einvn, einvp
      - 362.6 s
      - 2429
      - 4.52 percent
      - all 12 cells pass
+   * - ss_125C_1v60
+     - ebufn
+     - 1021.5 s
+     - 7701
+     - 3.97 percent
+     - all 8 cells pass
 
-Every A to Z and enable arc passed its unseen points at both corners and was written. ub_einvp_far_4's disable arc at tt_025C_1v80 misses at the one-third slew of 14.35 ps at four loads, by up to 2.13 ps where the direct run gives 11.1 ps, so it is left out of the written library and stands on signoff/pending with its error. The architecture's budget of 80 core-minutes for 20 cells at one corner allows 48 for twelve, and the typical corner took 70 without the disable check (pending row ``spec:budget-library``).
+Every A to Z and enable arc passed its unseen points at both corners and was written. ub_einvp_far_4's disable arc at tt_025C_1v80 misses at the one-third slew of 14.35 ps at four loads, by up to 2.13 ps where the direct run gives 11.1 ps, so it is left out of the written library and stands on signoff/pending with its error. The ebufn cells cost 0.40 to 3.65 ngspice seconds a point at tt_025C_1v80 and 0.47 to 4.10 at ss_125C_1v60, drive 1 to drive 8. The architecture's budget of 80 core-minutes for 20 cells at one corner was spent more than twice over at each corner without the disable check, 182 core-minutes at tt_025C_1v80 and 169 at ss_125C_1v60 (pending row ``spec:budget-library``).
 
-The close cells' enable arcs are written from their first index (Characterisation method, Enable domain of a close cell). Each below-first-index row of signoff/pending gives the error of the extended table.
+The close cells' enable arcs are written from their first index (Characterisation method, Enable domain of a close cell). Each below-first-index row of signoff/pending gives the error of the extended table. ub_ebufn_close_8 is left out of the library at ss_125C_1v60 by the capacitance check below, so its first index there stands in the grid file only.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +72,18 @@ The close cells' enable arcs are written from their first index (Characterisatio
    * - ub_einvp_close_4
      - 25.34
      - 24.74
+   * - ub_ebufn_close_1
+     - 5.305
+     - 5.685
+   * - ub_ebufn_close_2
+     - 10.9
+     - 11.61
+   * - ub_ebufn_close_4
+     - 21.98
+     - 22.98
+   * - ub_ebufn_close_8
+     - 47.83
+     - 49.70
 
 Extracted against plain
 -----------------------
@@ -122,7 +149,70 @@ Extracted against plain
      - +14.6 ps (+49 ps)
      - +18.4 ps (+54 ps)
 
-The extracted cells are 4.1 to 9.1 percent slower on A to Z in the median. They carry 5.25 to 7.08 fF of wiring (Layouts, Sizes), and their middle nodes are drawn 0.25 um long where the schematic assumes 0.21 um (design review, L-1). The enable fall of einvn and the enable rise of einvp move most, by 11.3 to 18.7 percent. The disable time grows by 14.6 to 19.3 ps in einvn's 0 to Z table and einvp's 1 to Z table, and by 1.2 to 3.2 ps in the other.
+The ebufn sample of the same run follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ub_ebufn_close_1
+     - ub_ebufn_far_1
+     - ub_ebufn_close_8
+     - ub_ebufn_far_8
+   * - A to Z cell_rise
+     - +13.8 % (+232 ps)
+     - +10.9 % (+240 ps)
+     - +19.1 % (+141 ps)
+     - +19.1 % (+145 ps)
+   * - A to Z cell_fall
+     - +21.0 % (+184 ps)
+     - +21.1 % (+198 ps)
+     - +23.0 % (+148 ps)
+     - +17.2 % (+119 ps)
+   * - A to Z rise_transition
+     - +5.0 % (+227 ps)
+     - +4.6 % (+224 ps)
+     - +10.9 % (+84 ps)
+     - +9.7 % (+100 ps)
+   * - A to Z fall_transition
+     - +10.6 % (+131 ps)
+     - +9.1 % (+131 ps)
+     - +29.4 % (+62 ps)
+     - +18.8 % (+45 ps)
+   * - enable cell_rise
+     - +1.9 % (+141 ps)
+     - +4.0 % (+146 ps)
+     - -0.5 % (+45 ps)
+     - +8.2 % (+75 ps)
+   * - enable cell_fall
+     - +17.3 % (+149 ps)
+     - +13.0 % (+138 ps)
+     - +13.3 % (+94 ps)
+     - +17.8 % (+126 ps)
+   * - enable rise_transition
+     - +4.5 % (+227 ps)
+     - +4.5 % (+224 ps)
+     - +1.1 % (+85 ps)
+     - +9.7 % (+100 ps)
+   * - enable fall_transition
+     - +9.7 % (+131 ps)
+     - +8.9 % (+131 ps)
+     - +19.1 % (+86 ps)
+     - +21.1 % (+59 ps)
+   * - disable cell_rise
+     - +19.2 ps (+45 ps)
+     - +16.6 ps (+36 ps)
+     - +16.0 ps (+52 ps)
+     - +19.5 ps (+50 ps)
+   * - disable cell_fall
+     - +2.0 ps (+5 ps)
+     - +3.1 ps (+6 ps)
+     - +3.7 ps (+8 ps)
+     - +8.1 ps (+13 ps)
+
+The extracted einvn and einvp cells are 4.1 to 9.1 percent slower on A to Z in the median. They carry 5.25 to 7.08 fF of wiring (Layouts, Sizes), and their middle nodes are drawn 0.25 um long where the schematic assumes 0.21 um (design review, L-1). The enable fall of einvn and the enable rise of einvp move most, by 11.3 to 18.7 percent. The disable time grows by 14.6 to 19.3 ps in einvn's 0 to Z table and einvp's 1 to Z table, and by 1.2 to 3.2 ps in the other.
+
+The ebufn cells are 4.6 to 29.4 percent slower on A to Z in the median, the delays by 10.9 to 23.0 percent. Their A passes the data inverter, whose output runs the length of the cell in met1 to the data gates of both halves, a net that the schematic holds without wiring. How much of the difference that net carries was not measured. Their enable arcs move by up to 21.1 percent and their 0 to Z disable time by 16.0 to 19.5 ps, as in einvn.
 
 Far against close
 -----------------
@@ -188,7 +278,130 @@ Far against close
      - +35.1 ps (+66 ps)
      - +43.9 ps (+90 ps)
 
+The ebufn cells of CI's sample and of drive 8 follow, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ebufn_2 tt_025C_1v80
+     - ebufn_2 ss_125C_1v60
+     - ebufn_8 tt_025C_1v80
+     - ebufn_8 ss_125C_1v60
+   * - A to Z cell_rise
+     - -11.1 % (-80 ps)
+     - -9.1 % (-101 ps)
+     - -13.8 % (-76 ps)
+     - -13.7 % (-102 ps)
+   * - A to Z cell_fall
+     - -8.6 % (-69 ps)
+     - -8.0 % (-73 ps)
+     - -12.2 % (-75 ps)
+     - -14.4 % (-98 ps)
+   * - A to Z rise_transition
+     - -9.5 % (-47 ps)
+     - -5.9 % (-62 ps)
+     - -15.2 % (-52 ps)
+     - -16.4 % (-70 ps)
+   * - A to Z fall_transition
+     - -5.6 % (-14 ps)
+     - -6.9 % (-26 ps)
+     - -15.8 % (-38 ps)
+     - -18.0 % (-62 ps)
+   * - enable cell_rise
+     - +1.3 % (-59 ps)
+     - +1.6 % (-67 ps)
+     - +3.1 % (-39 ps)
+     - +3.2 % (-58 ps)
+   * - enable cell_fall
+     - +4.1 % (+29 ps)
+     - +3.6 % (+32 ps)
+     - +6.4 % (+58 ps)
+     - +6.0 % (+78 ps)
+   * - enable rise_transition
+     - -12.9 % (-118 ps)
+     - -10.9 % (-145 ps)
+     - -15.6 % (-110 ps)
+     - -16.8 % (-133 ps)
+   * - enable fall_transition
+     - -11.2 % (-25 ps)
+     - -9.3 % (-31 ps)
+     - -22.9 % (-32 ps)
+     - -21.7 % (-44 ps)
+   * - disable cell_rise
+     - +17.0 ps (+38 ps)
+     - +23.8 ps (+54 ps)
+     - +24.6 ps (+57 ps)
+     - +27.3 ps (+75 ps)
+   * - disable cell_fall
+     - +24.7 ps (+71 ps)
+     - +30.1 ps (+84 ps)
+     - +27.5 ps (+73 ps)
+     - +35.7 ps (+88 ps)
+
 As on the schematics (Close and far cells against the kit), the far cells switch A to Z faster and give sharper enable edges, and the close cells stop driving earlier. The slow corner moves no median in percent by more than 5 points, and the disable medians by up to 8.8 ps.
+
+Pin capacitance against AC sweeps
+---------------------------------
+
+``umbrellabus check-capacitance`` (Characterisation method, Capacitance against AC sweeps) ran on 2026-12-20 on the records of the runs above and of ``make kit`` and ``make plain``. Each entry gives the figure whose difference from the sweep is the largest share of its bound, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set and corner
+     - worst input
+     - worst off-state output
+     - misses
+   * - drawn, tt_025C_1v80
+     - ub_einvn_far_4 A fall, -0.0407 of 0.1
+     - ub_einvp_far_1 Z rise with A low, +0.0818 of 0.1
+     - none
+   * - drawn, ss_125C_1v60
+     - ub_ebufn_close_8 TE_B fall, -0.1433 of 0.1
+     - ub_ebufn_far_1 Z rise with A high, +0.0535 of 0.1
+     - ub_ebufn_close_8 TE_B, left out
+   * - plain, tt_025C_1v80
+     - ub_ebufn_close_8 TE_B rise, -0.0549 of 0.1
+     - ub_ebufn_far_1 Z rise with A high, +0.0768 of 0.1
+     - none
+   * - kit, tt_025C_1v80
+     - sky130_fd_sc_hd__einvn_4 A fall, -0.0420 of 0.1
+     - sky130_fd_sc_hd__ebufn_1 Z rise with A high, +0.1292 of 0.1
+     - Z of einvn_1, einvn_4, einvp_2 and ebufn_1, listed and not gated
+
+Apart from ub_ebufn_close_8 at ss_125C_1v60, the largest input difference of the drawn cells is -0.0954 fF, on ub_einvn_far_4's A at ss_125C_1v60. Each miss lies where a middle node of an output stack floats between two devices that are off or in subthreshold, and there the sweep's value depends on its frequency (design review, L-6). The near miss on ub_einvn_far_4's A was not examined.
+
+Off-state capacitance of Z
+--------------------------
+
+``umbrellabus offstate-table --set drawn --corner tt_025C_1v80`` sets each drawn cell's written off-state Z capacitance, rise and fall at each level of A, beside the kit's cell of the same function and drive measured by the same capacitance deck from the netlist that ``signoff extract`` writes for it. The ratio is that of the largest of the four values. The table is from its run on 2026-12-20 in ``make layout-table SET=drawn``.
+
+::
+
+   cell                         A low          A high  kit cell                             A low          A high  ratio
+   ub_einvn_close_1     1.965   1.965   1.965   1.965  sky130_fd_sc_hd__einvn_1     3.218   3.062   2.647   2.655   0.61
+   ub_einvn_far_1       3.381   3.274   3.025   3.032  sky130_fd_sc_hd__einvn_1     3.218   3.062   2.647   2.655   1.05
+   ub_einvn_close_2     2.768   2.768   2.768   2.768  sky130_fd_sc_hd__einvn_2     4.968   4.696   4.550   4.579   0.56
+   ub_einvn_far_2       5.381   5.173   4.696   4.711  sky130_fd_sc_hd__einvn_2     4.968   4.696   4.550   4.579   1.08
+   ub_einvn_close_4     5.167   5.167   5.167   5.167  sky130_fd_sc_hd__einvn_4     9.410   8.776   7.810   7.863   0.55
+   ub_einvn_far_4      10.328   9.913   8.960   8.989  sky130_fd_sc_hd__einvn_4     9.410   8.776   7.810   7.863   1.10
+   ub_einvp_close_1     1.967   1.967   1.967   1.967  sky130_fd_sc_hd__einvp_1     2.907   2.788   2.735   2.749   0.68
+   ub_einvp_far_1       3.384   3.277   3.027   3.035  sky130_fd_sc_hd__einvp_1     2.907   2.788   2.735   2.749   1.16
+   ub_einvp_close_2     2.770   2.770   2.770   2.770  sky130_fd_sc_hd__einvp_2     4.947   4.590   4.047   4.077   0.56
+   ub_einvp_far_2       5.384   5.176   4.698   4.713  sky130_fd_sc_hd__einvp_2     4.947   4.590   4.047   4.077   1.09
+   ub_einvp_close_4     5.168   5.168   5.168   5.167  sky130_fd_sc_hd__einvp_4     9.549   8.918   7.872   7.921   0.54
+   ub_einvp_far_4      10.328   9.914   8.960   8.989  sky130_fd_sc_hd__einvp_4     9.549   8.918   7.872   7.921   1.08
+   ub_ebufn_close_1     1.964   1.964   1.964   1.964  sky130_fd_sc_hd__ebufn_1     2.804   2.811   3.530   3.351   0.56
+   ub_ebufn_far_1       3.024   3.032   3.381   3.275  sky130_fd_sc_hd__ebufn_1     2.804   2.811   3.530   3.351   0.96
+   ub_ebufn_close_2     2.771   2.771   2.771   2.771  sky130_fd_sc_hd__ebufn_2     4.449   4.476   5.367   4.984   0.52
+   ub_ebufn_far_2       4.695   4.711   5.380   5.174  sky130_fd_sc_hd__ebufn_2     4.449   4.476   5.367   4.984   1.00
+   ub_ebufn_close_4     5.178   5.178   5.178   5.178  sky130_fd_sc_hd__ebufn_4     8.402   8.452   9.958   9.324   0.52
+   ub_ebufn_far_4       8.967   8.997  10.334   9.922  sky130_fd_sc_hd__ebufn_4     8.402   8.452   9.958   9.324   1.04
+   ub_ebufn_close_8     9.990   9.989   9.990   9.990  sky130_fd_sc_hd__ebufn_8    16.401  16.496  19.025  17.902   0.53
+   ub_ebufn_far_8      17.514  17.574  20.242  19.424  sky130_fd_sc_hd__ebufn_8    16.401  16.496  19.025  17.902   1.06
+
+The close cells load a bus with 0.52 to 0.68 times the kit cell's capacitance and no dependence on A, since only the off enable device next to Z joins it to its stacks. The far cells, arranged as the kit's cells are, load it with 0.96 to 1.16 times, and their rise value moves with A by up to 2.73 fF (ub_ebufn_far_8).
 
 Stand-in for signoff's three-state arcs
 ---------------------------------------

@@ -26,7 +26,7 @@ Because the p and n stacks lie side by side, each gate runs out of its row into 
 
 Both inverters stand with their p device over their n device and one gate crossing between them. The gate's pad lies in the band next to the p row under the rail contact, and the output's two contacts join in li1 through the gap between the rows. The enable inverter faces its output toward the stacks whose enable gates it drives, the n stacks in einvn and ebufn and the p stacks in einvp. An inverter of two fingers, as ebufn_8's data inverter is, mirrors its fingers about one shared output contact, keeps the rail contacts outside, and joins its two gates with a poly bar in the pad band.
 
-This arrangement needs no crossing in li1 and one layer of metal. Placing a p and an n gate of different nets one above the other, as the kit does, would leave room for one poly contact between the rows (0.60 um) where two are needed.
+This arrangement needs no crossing in li1 and one layer of metal, at 1.50 to 2.00 times the kit's area (Sizes). Placing a p and an n gate of different nets one above the other, as the kit does, would leave room for one poly contact between the rows (0.60 um) where two are needed.
 
 Drive 8
 -------
@@ -147,8 +147,56 @@ Sizes
      - sky130_fd_sc_hd__einvp_4
      - 13.763
      - 6.972
+   * - ub_ebufn_close_1
+     - 15.014
+     - 6.327
+     - sky130_fd_sc_hd__ebufn_1
+     - 10.010
+     - 4.870
+   * - ub_ebufn_far_1
+     - 16.266
+     - 6.759
+     - sky130_fd_sc_hd__ebufn_1
+     - 10.010
+     - 4.870
+   * - ub_ebufn_close_2
+     - 20.019
+     - 8.515
+     - sky130_fd_sc_hd__ebufn_2
+     - 11.261
+     - 6.123
+   * - ub_ebufn_far_2
+     - 20.019
+     - 8.476
+     - sky130_fd_sc_hd__ebufn_2
+     - 11.261
+     - 6.123
+   * - ub_ebufn_close_4
+     - 28.778
+     - 12.518
+     - sky130_fd_sc_hd__ebufn_4
+     - 16.266
+     - 8.545
+   * - ub_ebufn_far_4
+     - 28.778
+     - 12.465
+     - sky130_fd_sc_hd__ebufn_4
+     - 16.266
+     - 8.545
+   * - ub_ebufn_close_8
+     - 47.546
+     - 21.109
+     - sky130_fd_sc_hd__ebufn_8
+     - 26.275
+     - 14.013
+   * - ub_ebufn_far_8
+     - 47.546
+     - 21.041
+     - sky130_fd_sc_hd__ebufn_8
+     - 26.275
+     - 14.013
 
-The close and far cells of one drive have the same area, and their wiring differs by at most 0.1 fF.
+The close and far cells of one drive have the same area but for ebufn_1, whose far cell is one site wider. In a far cell the data net's met1 ends over the n stacks' last contact, and Z's vertical must keep its spacing from it. The wiring of a close and far pair differs by at most 0.43 fF, in ebufn_1. The einvn and einvp cells take 1.86 to 2.00 times the kit's area and the ebufn cells 1.50 to 1.81 times.
 
 Sign-off of the drawn cells
 ---------------------------

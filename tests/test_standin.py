@@ -277,3 +277,15 @@ def test_failures_need_a_row_that_owns_the_miss(tmp_path):
     assert standin.failures(("umbrellabus", "umbrellabus-ci"), [unexplained], pending.read(path)) == [unexplained]
     path.write_text(f"umbrellabus:arcs:{CELL_ENTRY['name']}  tool: signoff loads Z with the whole index\n")
     assert standin.failures(names, [unexplained, fine], pending.read(path)) == [unexplained]
+
+
+def test_other_items_need_a_row_that_is_not_a_tool_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("umbrellabus-release:arcs:ub_ebufn_close_8/ss_125C_1v60/run  left out of the library\n"
+                    "umbrellabus:arcs:ub_einvn_far_1/tt_025C_1v80/run  tool: a row of another kind\n")
+    rows = pending.read(path)
+    others = ["ub_ebufn_close_8/ss_125C_1v60/run", "ub_einvn_far_1/tt_025C_1v80/run", "ub_einvn_close_1/tt_025C_1v80/run"]
+    names = ("umbrellabus", "umbrellabus-release")
+    assert standin.unlisted_others(names, others, rows) == others[1:]
+    assert standin.unlisted_others(names, list(reversed(others)), rows) == list(reversed(others[1:]))
+    assert standin.unlisted_others(("umbrellabus", "umbrellabus-ci"), others, rows) == others

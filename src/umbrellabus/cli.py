@@ -486,7 +486,10 @@ def standin(args):
         if outcome.stands_in:
             print(f"{outcome.item.name}: the whole-index run does not reproduce signoff's figure, and its row does "
                   f"not say so")
-    return 1 if failed or others or unlisted else 0
+    strays = standinmod.unlisted_others(names, others, rows)
+    for item in strays:
+        print(f"{item}: not a delay or slew item, and no row in {args.pending} lists it")
+    return 1 if failed or strays or unlisted else 0
 
 
 def first_index(args):

@@ -226,6 +226,12 @@ def failures(names, outcomes, rows):
     return [outcome for outcome in outcomes if not outcome.stands_in or not (outcome.explained or owned(outcome))]
 
 
+def unlisted_others(names, others, rows):
+    # an item with no stand-in, such as the run of a cell that the library leaves out, needs a row of its own
+    return [other for other in others
+            if not any(not row.tool and row.covers(f"{name}:arcs:{other}") for row in rows for name in names)]
+
+
 def summary(name, outcomes, others, percent, floor):
     lines = [f"stand-in runs for {name}: {len(outcomes)} arcs items, limit {percent:g} percent or {floor:g} ps",
              f"{'item':58} {'table':>9} {'direct':>9} {'error':>7} {'whole':>9} {'signoff':>9}  verdict"]
