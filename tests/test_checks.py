@@ -235,6 +235,11 @@ def liberty(build, *arguments):
     return cli.main(["liberty", "--build", str(build), "--corner", CORNER, "--set", "kit", *arguments])
 
 
+def cell_names(path):
+    library = parse_liberty(path.read_text())
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+
+
 def timing_types(path, cell):
     library = parse_liberty(path.read_text())
     pin = library.get_groups("cell", cell)[0].get_groups("pin", "Z")[0]
@@ -298,9 +303,7 @@ def test_liberty_leaves_out_a_cell_whose_pin_misses(plain_build, tmp_path, capsy
                            f"{CAPACITANCE_KEY}  its enable pin misses the AC sweep")
     assert plain_liberty(plain_build, "--pending", str(pending)) == 0
     out = capsys.readouterr().out
-    library = parse_liberty((plain_build / "lib" / f"plain_{CORNER}.lib").read_text())
-    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
-    assert names == ([EINVN, EINVP] if kept else [EINVN])
+    assert cell_names(plain_build / "lib" / f"plain_{CORNER}.lib") == ([EINVN, EINVP] if kept else [EINVN])
     assert (f"left out {CAPACITANCE_KEY}: the rise capacitance at enable is" in out) is not kept
 
 
@@ -344,9 +347,7 @@ def test_liberty_leaves_out_a_cell_past_the_kit_median(build, tmp_path, capsys, 
                            f"{CELL_KEY}  its median lies over the bound")
     assert liberty(build, "--pending", str(pending)) == 0
     out = capsys.readouterr().out
-    library = parse_liberty((build / "lib" / f"kit_{CORNER}.lib").read_text())
-    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
-    assert names == ([EINVN, EINVP] if kept else [EINVN])
+    assert cell_names(build / "lib" / f"kit_{CORNER}.lib") == ([EINVN, EINVP] if kept else [EINVN])
     assert (f"left out {CELL_KEY}: its median error against the kit's tables is 10.00 percent" in out) is not kept
     assert f"median error of {EINVP} against the kit's tables: {median:.2f} percent (limit 10)" in out
 

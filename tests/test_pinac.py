@@ -126,6 +126,9 @@ def test_load_refuses(tmp_path):
     path.write_text(json.dumps({"other": {"passed": True, "figures": [{}]}}))
     with pytest.raises(PinError, match="no verdict for cell"):
         pinac.load(path, ["cell"])
+    path.write_text(json.dumps({"cell": {"passed": True, "figures": []}}))
+    with pytest.raises(PinError, match="no figures for cell"):
+        pinac.load(path, ["cell"])
     pinac.save(pinac.summary([figure(0.0)]), path)
     assert pinac.load(path, ["cell"])["cell"]["passed"] is True
 

@@ -14,19 +14,24 @@ def disable_path(build, set_name, corner):
     return Path(build) / "checks" / f"disable_{set_name}_{corner}.json"
 
 
-def read_disable(path, models):
+def read_verdicts(path, cells, report_name, command, error=ChecksError):
+    # a check's report holds a verdict for every cell it judged
     path = Path(path)
     if not path.is_file():
-        raise ChecksError(f"no disable check report at {path}; run umbrellabus check-disable first")
+        raise error(f"no {report_name} at {path}; run umbrellabus {command} first")
     try:
         report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ChecksError(f"cannot read {path.name}: {error}") from None
-    for cell in models:
-        entry = report.get(cell)
+    except json.JSONDecodeError as problem:
+        raise error(f"cannot read {path.name}: {problem}") from None
+    for cell in cells:
+        entry = report.get(cell) if isinstance(report, dict) else None
         if not isinstance(entry, dict) or not isinstance(entry.get("passed"), bool):
-            raise ChecksError(f"{path.name} holds no verdict for {cell}")
+            raise error(f"{path.name} holds no verdict for {cell}")
     return report
+
+
+def read_disable(path, models):
+    return read_verdicts(path, models, "disable check report", "check-disable")
 
 
 def disable_arc(model):

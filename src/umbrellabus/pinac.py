@@ -3,6 +3,7 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from . import checks
 from . import spice
 from .characterise import capacitance_biases
 from .spice import Deck, SpiceError
@@ -153,17 +154,10 @@ def save(report, path):
 
 
 def load(path, cells):
-    path = Path(path)
-    if not path.is_file():
-        raise PinError(f"no pin capacitance report at {path}; run umbrellabus check-capacitance first")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise PinError(f"cannot read {path.name}: {error}") from None
+    report = checks.read_verdicts(path, cells, "pin capacitance report", "check-capacitance", PinError)
     for cell in cells:
-        entry = report.get(cell) if isinstance(report, dict) else None
-        if not isinstance(entry, dict) or not isinstance(entry.get("passed"), bool) or not entry.get("figures"):
-            raise PinError(f"{path.name} holds no verdict for {cell}")
+        if not report[cell].get("figures"):
+            raise PinError(f"{Path(path).name} holds no figures for {cell}")
     return report
 
 
