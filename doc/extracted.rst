@@ -406,7 +406,7 @@ The close cells load a bus with 0.52 to 0.68 times the kit cell's capacitance an
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 123 failing items of 336, 122 stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, and the whole-index run within the same of signoff's figure. ub_einvn_close_2's enable rise slew at tt_025C_1v80 stands in (table 164.4 ps, direct run 160.4 ps), but its whole-index run gives 186.7 ps against signoff's 173.7 ps. Its row says so, and the command passes it only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 42 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit aa3e622. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
+signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 190 failing items of 547 in the run of 2026-12-20, 189 are delays or slews on Z, and 188 of them stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, 4.7 percent at worst, and the whole-index run within the same of signoff's figure. The tables lie 5.1 to 56.1 percent below signoff's figures. The last item is the run of ub_ebufn_close_8 at ss_125C_1v60, which the library leaves out, and the command passes it only because a row that is not a ``tool:`` row lists it. ub_einvn_close_2's enable rise slew at tt_025C_1v80 stands in (table 164.4 ps, direct run 160.4 ps), but its whole-index run gives 186.7 ps against signoff's 173.7 ps. Its row says so, and the command passes it only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 56 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit b47e492. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
 
 ::
 
@@ -435,6 +435,16 @@ signoff's arcs check puts a three-state output's whole index on Z as an external
    ub_einvp_far_2/ss_125C_1v60/slew/TE-Z~pos/fall                 28.16     28.15    0.0%     64.40     64.07  stands in
    ub_einvp_far_2/ss_125C_1v60/delay/TE-Z~pos/rise               698.28    698.61   -0.0%    762.14    760.40  stands in
    ub_einvp_far_2/ss_125C_1v60/slew/TE-Z~pos/rise                829.35    829.30    0.0%    916.25    919.70  stands in
+   ub_ebufn_close_2/ss_125C_1v60/slew/A-Z/rise                   381.83    381.83    0.0%    425.55    426.90  stands in
+   ub_ebufn_close_2/ss_125C_1v60/slew/TE_B-Z~neg/fall            103.00    103.67   -0.7%    121.18    120.80  stands in
+   ub_ebufn_close_2/ss_125C_1v60/slew/TE_B-Z~neg/rise            836.91    836.71    0.0%    880.71    882.30  stands in
+   ub_ebufn_far_2/ss_125C_1v60/delay/A-Z/fall                    521.14    521.15   -0.0%    549.70    549.60  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/A-Z/fall                     157.09    157.02    0.0%    190.78    191.20  stands in
+   ub_ebufn_far_2/ss_125C_1v60/delay/A-Z/rise                    712.53    712.82   -0.0%    776.62    778.80  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/A-Z/rise                     787.87    787.85    0.0%    874.81    878.00  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z~neg/fall              348.83    348.75    0.0%    383.70    384.40  stands in
+   ub_ebufn_far_2/ss_125C_1v60/delay/TE_B-Z~neg/rise             609.13    609.52   -0.1%    673.05    671.70  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z~neg/rise              787.92    787.91    0.0%    874.84    878.30  stands in
    ub_einvn_close_1/tt_025C_1v80/delay/A-Z/fall                  165.29    164.62    0.4%    200.28    198.30  stands in
    ub_einvn_close_1/tt_025C_1v80/slew/A-Z/fall                   156.94    157.54   -0.4%    179.44    180.00  stands in
    ub_einvn_close_1/tt_025C_1v80/slew/TE_B-Z~neg/rise            371.96    371.42    0.1%    414.65    413.90  stands in
@@ -453,4 +463,8 @@ signoff's arcs check puts a three-state output's whole index on Z as an external
    ub_einvp_far_2/tt_025C_1v80/slew/TE-Z~pos/fall                 47.82     48.19   -0.8%     66.61     67.74  stands in
    ub_einvp_far_2/tt_025C_1v80/delay/TE-Z~pos/rise               292.94    292.24    0.2%    336.80    333.40  stands in
    ub_einvp_far_2/tt_025C_1v80/slew/TE-Z~pos/rise                247.24    247.20    0.0%    308.80    309.20  stands in
+   ub_ebufn_close_2/tt_025C_1v80/slew/A-Z/fall                   110.49    110.53   -0.0%    120.98    121.30  stands in
+   ub_ebufn_close_2/tt_025C_1v80/slew/TE_B-Z~neg/fall             61.84     62.55   -1.1%     72.24     71.81  stands in
+   ub_ebufn_far_2/tt_025C_1v80/delay/TE_B-Z~neg/rise              64.25     63.71    0.8%    109.69    107.30  stands in
+   ub_ebufn_far_2/tt_025C_1v80/slew/TE_B-Z~neg/rise               49.42     49.42    0.0%    110.71    110.80  stands in
 

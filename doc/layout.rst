@@ -201,11 +201,11 @@ The close and far cells of one drive have the same area but for ebufn_1, whose f
 Sign-off of the drawn cells
 ---------------------------
 
-``signoff/umbrellabus.toml`` signs the drawn cells off as a cell library (kind cells, kit sky130). It includes the locked ``signoff/umbrellabus.limits.toml``, with the corners tt_025C_1v80 and ss_125C_1v60 and the arc bound of 5 percent or 2 ps, and one of two sample files by its ``[vars]`` entry ``sample``. ``signoff/umbrellabus.ci.toml`` holds CI's sample, the close and far einvn_1 and einvp_2, and ``signoff/umbrellabus.release.toml`` all twelve cells. Each names the merged Liberty of its set at both corners. signoff simulates the netlists that it extracts with ``parasitics = "rc"``, and reads the Verilog models with path delays that ``umbrellabus verilog`` writes into build/verilog (Characterisation method, Verilog path delays).
+``signoff/umbrellabus.toml`` signs the drawn cells off as a cell library (kind cells, kit sky130). It includes the locked ``signoff/umbrellabus.limits.toml``, with the corners tt_025C_1v80 and ss_125C_1v60 and the arc bound of 5 percent or 2 ps, and one of two sample files by its ``[vars]`` entry ``sample``. ``signoff/umbrellabus.ci.toml`` holds CI's sample, the close and far einvn_1, einvp_2 and ebufn_2, and ``signoff/umbrellabus.release.toml`` all twenty cells. Each names the merged Liberty of its set at both corners. signoff simulates the netlists that it extracts with ``parasitics = "rc"``, and reads the Verilog models with path delays that ``umbrellabus verilog`` writes into build/verilog (Characterisation method, Verilog path delays).
 
 Pending rows keyed ``umbrellabus:`` hold in both variants and rows keyed ``umbrellabus-release:`` in the release variant only, so that a row of a cell outside CI's sample does not stand empty there.
 
-The runs of 2026-12-20 on the built sets gave these verdicts.
+The runs of 2026-12-20 gave these verdicts, the CI sample's in ``.ci/run`` on a fresh clone of commit b47e492 and the release variant's on the release libraries of Characterisation from extraction.
 
 .. list-table::
    :header-rows: 1
@@ -227,40 +227,40 @@ The runs of 2026-12-20 on the built sets gave these verdicts.
      - PASS, 2 of 2
      - PASS, 2 of 2
    * - drc
-     - PASS, 4 of 4
-     - PASS, 12 of 12
+     - PASS, 6 of 6
+     - PASS, 20 of 20
    * - abutment
      - PASS, 1 of 1
      - PASS, 1 of 1
    * - lvs
-     - PASS, 8 of 8
-     - PASS, 24 of 24
+     - PASS, 12 of 12
+     - PASS, 40 of 40
    * - pex
-     - PASS, 4 of 4
-     - PASS, 12 of 12
+     - PASS, 6 of 6
+     - PASS, 20 of 20
    * - lef
-     - PASS, 12 of 12
-     - PASS, 36 of 36
+     - PASS, 18 of 18
+     - PASS, 60 of 60
    * - original
-     - PASS, 4 of 4
-     - PASS, 12 of 12
+     - PASS, 6 of 6
+     - PASS, 20 of 20
    * - routed
      - OPEN, 0 of 1
      - OPEN, 0 of 1
    * - logic
-     - PASS, 17 of 17
-     - PASS, 49 of 49
+     - PASS, 25 of 25
+     - PASS, 80 of 80
    * - liberty
-     - PASS, 52 of 52
-     - OPEN, 139 of 140
+     - PASS, 74 of 74
+     - OPEN, 222 of 224
    * - arcs
-     - OPEN, 70 of 112
-     - OPEN, 213 of 336
+     - OPEN, 112 of 168
+     - OPEN, 357 of 547
    * - faults
-     - PASS, 3 of 3
-     - PASS, 3 of 3
+     - PASS, 4 of 4
+     - PASS, 4 of 4
 
-The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's liberty item is ub_einvp_far_4's missing disable arc at tt_025C_1v80, which the disable check left out (Characterisation from extraction). Every failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
+The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's two liberty items are ub_einvp_far_4's missing disable arc at tt_025C_1v80, which the disable check left out, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The second also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
 
 In the CI sample each cell has 14 arcs items at each corner.
 
@@ -282,10 +282,16 @@ In the CI sample each cell has 14 arcs items at each corner.
    * - ub_einvp_far_2
      - 6 of 14
      - 6 of 14
+   * - ub_ebufn_close_2
+     - 12 of 14
+     - 11 of 14
+   * - ub_ebufn_far_2
+     - 12 of 14
+     - 7 of 14
 
-In its 42 failing items the tables lie 5.8 to 56.0 percent below signoff's figures, and the direct runs at the index less Z's counted capacitance lie within 1.7 percent of the tables (``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` on 2026-12-20).
+In its 56 failing items the tables lie 5.1 to 56.0 percent below signoff's figures, and the direct runs at the index less Z's counted capacitance lie within 1.7 percent of the tables (``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in the same CI run).
 
-The faults of ``signoff/umbrellabus.toml`` are planted in a copy. ``exchanged_netlists`` exchanges the schematics of ub_einvn_close_1 and ub_einvn_far_1, and the stack-order check refuses them. ``exchanged_netlists_lvs`` plants the same patch, and signoff's lvs check finds the layout wired differently from the schematic. ``exchanged_extracted`` exchanges the two cells' extracted netlists in the copy's build, and the stack-order check refuses them.
+The faults of ``signoff/umbrellabus.toml`` are planted in a copy. ``exchanged_netlists`` exchanges the schematics of ub_einvn_close_1 and ub_einvn_far_1, and the stack-order check refuses them. ``exchanged_netlists_lvs`` plants the same patch, and signoff's lvs check finds the layout wired differently from the schematic. ``exchanged_ebufn_netlists_lvs`` exchanges the schematics of ub_ebufn_close_2 and ub_ebufn_far_2 and nothing else, and signoff's lvs check finds both cells wired differently. ``exchanged_extracted`` exchanges the extracted netlists of the einvn drive 1 cells in the copy's build, and the stack-order check refuses them. All four are caught in both variants, and the clean project passes lvs.
 
 Rules kept by construction
 --------------------------

@@ -6,7 +6,7 @@ This document states each measurement that umbrellabus writes into Liberty, once
 Inputs
 ------
 
-Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``), the same netlist that signoff simulates. For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, and for the drawn einvn and einvp cells (sets ``drawn`` and ``drawn-ci``) Magic's extraction of their own layout with ``parasitics = "rc"``, where each net is split into pieces joined by resistors. The own cells of the sets ``plain`` and ``plain-ci`` are simulated on their schematics, ``cells/CELL.spice``, which carry junction areas and perimeters from the kit's design rules, as the cell set document states. A drawn cell and its plain namesake share a name, so the pending keys of a drawn cell's arcs name the view, ``arc:CELL/extracted/CORNER/PIN-Z/TIMING_TYPE``.
+Each cell is simulated on the netlist that ``signoff extract`` writes for it (``build/extracted/CELL.spice``), the same netlist that signoff simulates. For the kit's cells that is Magic's extraction of the kit layout with ``parasitics = "c"``, and for the drawn cells (sets ``drawn`` and ``drawn-ci``) Magic's extraction of their own layout with ``parasitics = "rc"``, where each net is split into pieces joined by resistors. The own cells of the sets ``plain`` and ``plain-ci`` are simulated on their schematics, ``cells/CELL.spice``, which carry junction areas and perimeters from the kit's design rules, as the cell set document states. A drawn cell and its plain namesake share a name, so the pending keys of a drawn cell's arcs name the view, ``arc:CELL/extracted/CORNER/PIN-Z/TIMING_TYPE``.
 
 Before any run the characteriser checks that the order of every output stack matches the cell's name, and refuses the cell otherwise. In an RC extraction no device terminal lies on Z itself, so the check first merges every piece that a resistor joins into its net, and then reads which gate of each stack touches Z.
 
@@ -302,7 +302,7 @@ The rise and the fall value of A and of the enable pin are each compared with th
    * - Z, off
      - 0.1 fF for each unit of drive
 
-A cell with a figure past its bound is left out of the written library, and its key ``capacitance:CELL/CORNER/PIN`` (``CELL/extracted`` for the drawn sets) must stand on signoff/pending, or the Liberty step fails. The report is ``build/checks/capacitance_SET_CORNER.txt``. ``tests/test_pinac.py`` sweeps reverse-biased junctions of three sizes on A, TE_B and Z, whose charge over the swing has a closed form, and holds the sweep's means to it within 0.2 percent.
+The check gates the libraries of the plain and drawn sets. A cell of them with a figure past its bound is left out of the written library, and its key ``capacitance:CELL/CORNER/PIN`` (``CELL/extracted`` for the drawn sets) must stand on signoff/pending, or the Liberty step fails. The kit sample is checked and its misses listed under the same keys, but its library is not gated yet (design review, L-6). The report is ``build/checks/capacitance_SET_CORNER.txt``. ``tests/test_pinac.py`` sweeps reverse-biased junctions of three sizes on A, TE_B and Z, whose charge over the swing has a closed form, and holds the sweep's means to it within 0.2 percent.
 
 Leakage
 -------
@@ -353,7 +353,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit 5bf26ae on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 1320 s of the 60 minutes allowed on two cores, and 2329 of the 7200 core-seconds.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit b47e492 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 2681 s of the 60 minutes allowed on two cores, and 4853 of the 7200 core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -362,104 +362,116 @@ CI budget
      - wall time (s)
      - core-seconds
    * - packages
-     - 3
-     - 3
+     - 4
+     - 4
    * - install
-     - 36
-     - 34
+     - 58
+     - 56
    * - extract
-     - 2
      - 3
+     - 4
    * - characterise
-     - 169
-     - 333
+     - 227
+     - 446
    * - leakage
      - 2
-     - 2
+     - 3
    * - first-index
      - 4
-     - 5
+     - 6
    * - check-disable
-     - 60
-     - 117
+     - 75
+     - 144
+   * - check-capacitance
+     - 14
+     - 27
    * - liberty
-     - 1
-     - 1
+     - 2
+     - 2
    * - compare
      - 3
-     - 2
-   * - signoff, with the two faults
-     - 56
-     - 92
+     - 3
+   * - signoff
+     - 87
+     - 142
    * - standin
-     - 11
-     - 19
+     - 16
+     - 30
    * - stack-order
      - 1
      - 1
    * - characterise plain-ci
-     - 250
-     - 496
+     - 378
+     - 748
    * - leakage plain-ci
-     - 2
      - 3
+     - 4
    * - check-disable plain-ci
-     - 85
-     - 163
+     - 129
+     - 247
+   * - check-capacitance plain-ci
+     - 20
+     - 38
    * - liberty plain-ci
      - 1
      - 1
    * - compare-kit
-     - 3
-     - 3
+     - 5
+     - 5
    * - draw
-     - 16
-     - 16
+     - 38
+     - 38
    * - extract drawn-ci
-     - 20
-     - 22
+     - 45
+     - 49
    * - stack-order drawn-ci
      - 1
-     - 0
-   * - characterise drawn-ci tt_025C_1v80
-     - 178
-     - 347
-   * - leakage drawn-ci tt_025C_1v80
      - 1
-     - 2
+   * - characterise drawn-ci tt_025C_1v80
+     - 479
+     - 939
+   * - leakage drawn-ci tt_025C_1v80
+     - 4
+     - 5
    * - check-disable drawn-ci tt_025C_1v80
-     - 46
-     - 88
+     - 155
+     - 300
+   * - check-capacitance drawn-ci tt_025C_1v80
+     - 23
+     - 43
    * - liberty drawn-ci tt_025C_1v80
-     - 0
-     - 0
+     - 1
+     - 1
    * - characterise drawn-ci ss_125C_1v60
-     - 134
-     - 255
+     - 400
+     - 784
    * - leakage drawn-ci ss_125C_1v60
-     - 2
-     - 2
+     - 4
+     - 5
    * - check-disable drawn-ci ss_125C_1v60
-     - 47
-     - 90
+     - 144
+     - 277
+   * - check-capacitance drawn-ci ss_125C_1v60
+     - 28
+     - 51
    * - liberty drawn-ci ss_125C_1v60
      - 1
-     - 0
-   * - signoff drawn-ci, with the three faults
-     - 39
-     - 67
+     - 1
+   * - signoff drawn-ci
+     - 80
+     - 146
    * - standin drawn-ci
-     - 34
-     - 64
+     - 76
+     - 146
    * - compare drawn-ci
-     - 3
-     - 2
+     - 5
+     - 5
    * - pending
-     - 0
-     - 0
+     - 1
+     - 1
    * - test
-     - 92
-     - 96
+     - 145
+     - 150
 
 CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
 
@@ -477,71 +489,103 @@ CI characterises on the committed grids and checks their subset, so a cell costs
    * - ub_einvn_close_1
      - tt_025C_1v80
      - 286
-     - 45.2
-     - 3.9
+     - 86.3
+     - 7.8
      - 68
-     - 23.0
-     - 72
+     - 37.7
+     - 132
    * - ub_einvn_far_1
      - tt_025C_1v80
      - 260
-     - 42.4
+     - 76.9
      - 0
      - 52
-     - 17.2
-     - 60
+     - 29.4
+     - 106
    * - ub_einvp_close_2
      - tt_025C_1v80
      - 258
-     - 105.4
-     - 16.2
+     - 158.4
+     - 26.2
      - 48
-     - 23.4
-     - 145
+     - 44.7
+     - 229
    * - ub_einvp_far_2
      - tt_025C_1v80
      - 350
-     - 130.5
+     - 195.8
      - 0
      - 44
-     - 22.9
-     - 153
+     - 37.2
+     - 233
+   * - ub_ebufn_close_2
+     - tt_025C_1v80
+     - 240
+     - 194.1
+     - 27.1
+     - 56
+     - 76.1
+     - 297
+   * - ub_ebufn_far_2
+     - tt_025C_1v80
+     - 196
+     - 160.2
+     - 0
+     - 56
+     - 69.5
+     - 230
    * - ub_einvn_close_1
      - ss_125C_1v60
      - 248
-     - 48.2
-     - 5.3
+     - 71.8
+     - 6.8
      - 56
-     - 15.9
-     - 69
+     - 26.9
+     - 106
    * - ub_einvn_far_1
      - ss_125C_1v60
      - 245
-     - 42.5
+     - 66.7
      - 0
      - 56
-     - 17.6
-     - 60
+     - 27.7
+     - 94
    * - ub_einvp_close_2
      - ss_125C_1v60
      - 225
-     - 69.2
-     - 13.7
+     - 126.1
+     - 22.8
      - 52
-     - 29.0
-     - 112
+     - 42.3
+     - 191
    * - ub_einvp_far_2
      - ss_125C_1v60
      - 216
-     - 73.5
+     - 119.3
      - 0
      - 48
-     - 25.0
-     - 98
+     - 45.1
+     - 164
+   * - ub_ebufn_close_2
+     - ss_125C_1v60
+     - 208
+     - 173.3
+     - 29.9
+     - 48
+     - 66.5
+     - 270
+   * - ub_ebufn_far_2
+     - ss_125C_1v60
+     - 198
+     - 162.2
+     - 0
+     - 52
+     - 62.0
+     - 224
 
-The drawn einvp_2 cells cost 1.4 to 2.6 times the drawn einvn_1 cells of the same corner, and the drawn sample's eight cell-corners took 770 core-seconds of ngspice. The three faults of ``signoff/umbrellabus.toml`` take 17 s of its stage, and the two of ``signoff/kitcheck.toml`` 50 s of theirs.
+The drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in this run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
 
-The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of this run or of the architecture's budgets, and none has run yet.
+The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of the architecture's budgets, and none has run yet.
 
 .. list-table::
    :header-rows: 1
@@ -550,10 +594,6 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - count
      - basis
      - core-seconds
-   * - drawn close and far ebufn_2
-     - 4 cell-corners at tt_025C_1v80 and ss_125C_1v60
-     - 153 core-seconds per cell-corner, the largest of the drawn einvp_2 cells above
-     - 612
    * - straps and playback
      - m1_200 with one driver, m2_2000 with one and with eight drive-1 drivers, six arc edges each
      - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 18 decks
@@ -563,4 +603,4 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 670 core-seconds, or 335 s on two cores, beside the 2280 s and 4871 core-seconds left of the hour. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 56 core-seconds, beside the 919 s and 2347 core-seconds left of the hour. The straps' extraction, SPEF and signoff runs are not counted. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
