@@ -45,6 +45,13 @@ def test_liberty_reuses_the_files_it_finds(project):
     assert planned(project, "liberty", "SET=plain-ci") == ["liberty"]
 
 
+def test_kit_liberty_needs_no_capacitance_report(project):
+    made(project, f"build/characterise/kit_{CORNER}.json", f"build/checks/disable_kit_{CORNER}.json")
+    assert planned(project, "liberty", "SET=kit") == ["liberty"]
+    made(project, f"build/characterise/plain-ci_{CORNER}.json", f"build/checks/disable_plain-ci_{CORNER}.json")
+    assert planned(project, "liberty", "SET=plain-ci") == ["check-capacitance", "liberty"]
+
+
 def test_disable_check_needs_only_the_record(project):
     made(project, f"build/characterise/plain-ci_{CORNER}.json")
     assert planned(project, "check-disable", "SET=plain-ci") == ["check-disable"]

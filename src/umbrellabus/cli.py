@@ -46,7 +46,7 @@ SOURCES = {"kit": "extracted", "plain": "schematic", "plain-ci": "schematic", "d
            "drawn-ci": "extracted"}
 # the locked corners of the drawn library, the typical one first
 DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
-# the AC check of the pin capacitances gates the own cells' libraries; the kit sample's misses are listed
+# the AC check of the pin capacitances gates the own cells' libraries, and the kit sample's misses are only listed
 CAPACITANCE_GATED = ("plain", "plain-ci", "drawn", "drawn-ci")
 # the drawn cells share their names with the plain ones, so their pending keys name the view
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
