@@ -272,11 +272,11 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - The order of the stages in ``.ci/run`` and ``make drawn``.
    * - L-6
      - medium
-     - In a far cell the device next to Z whose gate A turns on joins Z to its stack's middle node, and at low Z that device conducts in subthreshold only. A 10 ns ramp from rest charges the node fully on the rise and leaves it charged on the fall, so Z's rise and fall capacitance at that level of A differ, by 0.16 fF on the kit's einvn_1 and by 1.12 fF on its ebufn_8 at tt_025C_1v80. The AC value moves with frequency for the same reason. In a probe (not committed) of the kit's einvn_1 at that level, the sweep's mean fell from 3.24 fF at 1 Hz through 3.10 fF at 1 MHz to 2.92 fF at 1 GHz, against the ramp's 3.22 fF rise and 3.06 fF fall. At the check's 1 MHz the rise values of the kit's einvn_1, einvn_4, einvp_2 and ebufn_1 differ from the sweep by 108 to 129 percent of the bound. The enable pin of the drawn ub_ebufn_close_8 at ss_125C_1v60 has eight pull-up middle nodes that float while it is swept, and its sweep gave 7.97 fF at 100 MHz, 8.12 fF at 1 MHz and 7.57 fF at 100 Hz against the ramp's 7.98 fF, so at 1 MHz it misses the input bound.
+     - In a far cell the device next to Z whose gate A turns on joins Z to its stack's middle node, and at low Z that device conducts in subthreshold only. A 10 ns ramp from rest charges the node fully on the rise and leaves it charged on the fall, so Z's rise and fall capacitance at that level of A differ, by 0.16 fF on the kit's einvn_1 and by 1.12 fF on its ebufn_8 at tt_025C_1v80 (``umbrellabus check-capacitance --set kit`` on 2026-12-20). The AC value moves with frequency for the same reason. In a probe (not committed) of the kit's einvn_1 at that level, the sweep's mean fell from 3.24 fF at 1 Hz through 3.10 fF at 1 MHz to 2.92 fF at 1 GHz, against the ramp's 3.22 fF rise and 3.06 fF fall. At the check's 1 MHz the rise values of the kit's einvn_1, einvn_4, einvp_2 and ebufn_1 differ from the sweep by 108 to 129 percent of the bound. The enable pin of the drawn ub_ebufn_close_8 at ss_125C_1v60 has eight pull-up middle nodes that float while it is swept, and its sweep gave 7.97 fF at 100 MHz, 8.12 fF at 1 MHz and 7.57 fF at 100 Hz against the ramp's 7.98 fF, so at 1 MHz it misses the input bound.
      - The sweep's frequency of 1 MHz was chosen before any run and stays, and so does the bound. The plain and drawn libraries are gated by the check, and ub_ebufn_close_8 is left out at ss_125C_1v60 and listed. The kit sample's misses stand on signoff/pending by cell, and its library is not gated until Z is measured from the history that a parked driver on a switching bus has.
      - ``umbrellabus check-capacitance`` on every set in ``.ci/run`` and in the release runs (Characterisation method, Capacitance against AC sweeps), and the rows ``capacitance:`` and ``spec:capacitance-ac`` of signoff/pending.
    * - L-7
      - high
-     - ngspice wrote its warnings unbuffered into the same file as its buffered values, so a warning could land inside a value's line. In the AC sweep of ub_einvn_far_2 at ss_125C_1v60 a line read ``5.74976E``, the parser took its first digits, and the sweep's mean came out at 6.7e-2 F. Any deck could be hit where the models warn at every analysis.
+     - ngspice wrote its warnings unbuffered into the same file as its buffered values, so a warning could land inside a value's line. In the AC sweep of ub_einvn_far_2 in ``umbrellabus check-capacitance --set drawn --corner ss_125C_1v60`` on 2026-12-20, before the fix, a line read ``5.74976E``, the parser took its first digits, and the sweep's mean came out at 6.7e-2 F. Any deck could be hit where the models warn at every analysis.
      - ngspice's stderr goes to a file of its own, which is searched for errors and never for values, and the parser refuses a number cut short.
      - ``tests/test_spice.py`` (a number cut short, and a fake ngspice with a value on stdout and noise or an error on stderr).

@@ -31,7 +31,7 @@ This arrangement needs no crossing in li1 and one layer of metal, at 1.50 to 2.0
 Drive 8
 -------
 
-The ebufn_8 cells keep one row of fingers in each half and are 17.48 um wide, 1.81 times the kit's 9.66 um. Each of their output stacks holds eight fingers in a row, 6.9 um of diffusion, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
+The ebufn_8 cells keep one row of fingers in each half and are 17.48 um wide, 1.81 times the kit's 9.66 um, as ``umbrellabus draw`` wrote them on 2026-12-20. Each of their output stacks holds eight fingers in a row, 6.9 um of diffusion, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
 
 Pins
 ----

@@ -384,3 +384,9 @@ def test_cost_text_adds_the_step_runs_of_a_close_enable_arc():
     chosen = model(enable=timed)
     line = checks.cost_text([chosen]).splitlines()[-1].split()
     assert line[-2:] == ["33", "4.5"]
+
+
+@pytest.mark.parametrize("view, key", [(None, f"capacitance:{EINVN}/{CORNER}/Z"),
+                                       ("extracted", f"capacitance:{EINVN}/extracted/{CORNER}/Z")])
+def test_capacitance_key_names_the_view(view, key):
+    assert checks.capacitance_key(EINVN, CORNER, "Z", view) == key

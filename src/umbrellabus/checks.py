@@ -41,9 +41,17 @@ def disable_arc(model):
     raise ChecksError(f"{model.cell} has no three_state_disable arc")
 
 
+def cell_key(cell, view=None):
+    # a drawn cell shares its name with a plain one, so its keys name the view
+    return f"{cell}/{view}" if view else cell
+
+
 def arc_key(model, arc, view=None):
-    cell = f"{model.cell}/{view}" if view else model.cell
-    return f"arc:{cell}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
+    return f"arc:{cell_key(model.cell, view)}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
+
+
+def capacitance_key(cell, corner, pin, view=None):
+    return f"capacitance:{cell_key(cell, view)}/{corner}/{pin}"
 
 
 def miss(model, arc, disable):

@@ -233,10 +233,6 @@ def capacitance_path(build, set_name, corner):
     return Path(build) / "checks" / f"capacitance_{set_name}_{corner}.json"
 
 
-def capacitance_key(cell, corner, pin, view=None):
-    return f"capacitance:{cell}/{view}/{corner}/{pin}" if view else f"capacitance:{cell}/{corner}/{pin}"
-
-
 def check_capacitance(args):
     build = Path(args.build)
     setup = ch.make_setup(args.corner, args.kit)
@@ -256,7 +252,7 @@ def check_capacitance(args):
     unlisted = []
     for name in names:
         for pin, figure in pinac.misses(report, name).items():
-            key = capacitance_key(name, args.corner, pin, VIEWS.get(args.set))
+            key = checks.capacitance_key(name, args.corner, pin, VIEWS.get(args.set))
             print(f"{key}: {pinac.miss_text(figure)}")
             if not any(row.covers(key) for row in rows):
                 print(f"{key}: not listed in {args.pending}")
@@ -278,7 +274,7 @@ def write_liberty(args):
         capacitance = pinac.load(capacitance_path(build, args.set, args.corner), models)
         for cell in list(kept):
             for pin, figure in pinac.misses(capacitance, cell).items():
-                left_out.append((capacitance_key(cell, args.corner, pin, VIEWS.get(args.set)),
+                left_out.append((checks.capacitance_key(cell, args.corner, pin, VIEWS.get(args.set)),
                                  pinac.miss_text(figure)))
                 kept.pop(cell, None)
     if SOURCES[args.set] == "extracted" and args.set != "kit":
