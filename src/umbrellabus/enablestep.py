@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise as ch
+from . import enabledeck
 from . import netlist as netlistmod
 from . import spice
 
@@ -206,10 +206,10 @@ class Prober:
         return [f"epin{index} xcell.{net} 0 z 0 1" for index, net in enumerate(self.middles[stack])]
 
     def run(self, state, z_high, slew, total, pinned=False):
-        edge = ch.edge(z_high)
+        edge = enabledeck.edge(z_high)
         external = max(total - self.own[edge], 0.0)
         probe = lambda tag: spice.render("probe.sp", file=f"{tag}.txt", vectors=" ".join(self.vectors))
-        deck = ch.enable_deck(self.setup, self.cell, [(slew, total, {edge: external})], self.folder.name,
+        deck = enabledeck.enable_deck(self.setup, self.cell, [(slew, total, {edge: external})], self.folder.name,
                               state=state, edges=(z_high,), probe=probe, probes=self.pins() if pinned else ())
         spice.run(deck, self.folder)
         self.runs += 1
@@ -219,7 +219,7 @@ class Prober:
     def step(self, state, z_high, slew, total, pinned=False):
         setup = self.setup
         times, waves = self.run(state, z_high, slew, total, pinned)
-        start = ch.release_time(state) + ch.ENABLE_LEAD
+        start = enabledeck.release_time(state) + enabledeck.ENABLE_LEAD
         _, slew_end = setup.slew_points(z_high)
         self.middle = float(np.interp(start, times, waves[f"{stepping_stack(self.cell.function)}_middle"]))
         return step_height(times, waves["z"], start, setup.level(not z_high), setup.level(z_high), slew_end)
@@ -231,7 +231,7 @@ class Prober:
         return abs(slew_start - rest) / self.setup.vdd
 
     def search(self, state, z_high, slew):
-        edge = ch.edge(z_high)
+        edge = enabledeck.edge(z_high)
         return crossing_load(lambda total: self.step(state, z_high, slew, total).fraction, self.own[edge],
                              self.fraction(z_high))
 
@@ -239,7 +239,7 @@ class Prober:
 def domain(setup, cell, slews, own, run_root, first_grid_load, factor=DOMAIN_FACTOR):
     z_high = stepping_edge(cell.function) == "rise"
     crossings, runs = [], 0
-    for state, (index, slew) in itertools.product(ch.ENABLE_STATES, enumerate(slews)):
+    for state, (index, slew) in itertools.product(enabledeck.ENABLE_STATES, enumerate(slews)):
         prober = Prober(setup, cell, own, Path(run_root) / f"{cell.name}.domain.{state}.{index}")
         crossings.append((state, slew, prober.search(state, z_high, slew).crossing))
         runs += prober.runs
@@ -269,10 +269,10 @@ def table_row(setup, cell, own, state, z_high, slew, load, folder):
     step = prober.step(state, z_high, slew, load).fraction
     middle = prober.middle
     # the pinned run holds the stepping stack's middle nets, so it stands only where that stack does not drive
-    stepping = cell.arrangement == "close" and ch.edge(z_high) == stepping_edge(cell.function)
+    stepping = cell.arrangement == "close" and enabledeck.edge(z_high) == stepping_edge(cell.function)
     direct = prober.step(state, z_high, slew, load, pinned=True).fraction if stepping else None
     search = prober.search(state, z_high, slew)
-    return Row(cell.name, cell.arrangement, state, ch.edge(z_high), slew, load, middle, step, direct,
+    return Row(cell.name, cell.arrangement, state, enabledeck.edge(z_high), slew, load, middle, step, direct,
                search.crossing, prober.runs)
 
 
@@ -281,16 +281,17 @@ def table(setup, cells, owns, grids, run_root, jobs=None, fastest=False):
     for cell in cells:
         arc = grids[cell.name].arcs["enable"]
         slews = arc.slews[:1] if fastest else arc.slews
-        for state, z_high, (index, slew) in itertools.product(ch.ENABLE_STATES, (False, True), enumerate(slews)):
-            folder = Path(run_root) / f"{cell.name}.step.{state}.{ch.edge(z_high)}.{index}"
+        for state, z_high, (index, slew) in itertools.product(enabledeck.ENABLE_STATES, (False, True),
+                                                              enumerate(slews)):
+            folder = Path(run_root) / f"{cell.name}.step.{state}.{enabledeck.edge(z_high)}.{index}"
             tasks.append((cell, state, z_high, slew, arc.loads[0], folder))
 
     def work(task):
         cell, state, z_high, slew, load, folder = task
         try:
             return table_row(setup, cell, owns[cell.name], state, z_high, slew, load, folder)
-        except (StepError, spice.SpiceError, ch.CharacteriseError, netlistmod.StackError) as error:
-            return StepError(f"{cell.name} {state} {ch.edge(z_high)} at {slew * 1e12:.4g} ps: {error}")
+        except (StepError, spice.SpiceError, enabledeck.CharacteriseError, netlistmod.StackError) as error:
+            return StepError(f"{cell.name} {state} {enabledeck.edge(z_high)} at {slew * 1e12:.4g} ps: {error}")
 
     with ThreadPoolExecutor(max_workers=jobs or spice.cores()) as pool:
         return list(pool.map(work, tasks))
@@ -324,7 +325,7 @@ def figure(setup, cell, own, state, slew, crossing, folder, path):
     for share, style in ((0.8, "-"), (1.25, "--")):
         load = share * crossing
         times, waves = prober.run(state, z_high, slew, load)
-        axes.plot((times - ch.release_time(state)) * 1e12, waves["z"], style, color="black",
+        axes.plot((times - enabledeck.release_time(state)) * 1e12, waves["z"], style, color="black",
                   label=f"{load * 1e15:.3g} fF, {share:g} of the crossing load")
     axes.axhline(slew_start, color="grey", linewidth=0.8, label="near slew threshold")
     axes.set_xlim(0, 200)
@@ -364,17 +365,17 @@ def sample_points(arc):
 def state_runs(setup, cells, owns, grids, run_root, jobs=None):
     decks = []
     for cell in cells:
-        points = [(slew, load, ch.externals(load, owns[cell.name]))
+        points = [(slew, load, enabledeck.externals(load, owns[cell.name]))
                   for slew, load in sample_points(grids[cell.name].arcs["enable"])]
-        for state in ch.ENABLE_STATES:
-            decks.append((cell, state, points, ch.enable_deck(setup, cell, points, f"{cell.name}.state.{state}",
-                                                               state=state)))
+        for state in enabledeck.ENABLE_STATES:
+            deck = enabledeck.enable_deck(setup, cell, points, f"{cell.name}.state.{state}", state=state)
+            decks.append((cell, state, points, deck))
     results = spice.run_all([deck for _, _, _, deck in decks], run_root, jobs)
     found = {}
     for (cell, state, points, deck), result in zip(decks, results):
         if isinstance(result, spice.SpiceError):
             raise StepError(f"{deck.name} failed: {result.reason}")
-        found[cell.name, state] = ch.read_enable(setup, cell, points, result)
+        found[cell.name, state] = enabledeck.read_enable(setup, cell, points, result)
     return found
 
 
@@ -384,7 +385,7 @@ def state_rows(cells, found):
         for direction in ("rise", "fall"):
             settled = [reading[f"cell_{direction}"] for reading in found[cell.name, "settled"]]
             group = []
-            for state in ch.ENABLE_STATES[1:]:
+            for state in enabledeck.ENABLE_STATES[1:]:
                 differences = [reading[f"cell_{direction}"] - base
                                for reading, base in zip(found[cell.name, state], settled)]
                 if not differences:
@@ -411,5 +412,5 @@ def state_text(rows, command):
 
 def state_mismatches(rows):
     # the characterised state must be the slowest one measured on every arc
-    return sorted({(row.cell, row.edge, row.slower, ch.CHARACTERISED_STATE[row.arrangement]) for row in rows
-                   if row.slower != ch.CHARACTERISED_STATE[row.arrangement]})
+    return sorted({(row.cell, row.edge, row.slower, enabledeck.CHARACTERISED_STATE[row.arrangement]) for row in rows
+                   if row.slower != enabledeck.CHARACTERISED_STATE[row.arrangement]})
