@@ -30,7 +30,7 @@ REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
-	compare-drawn drawn layout-table
+	compare-drawn drawn layout-table straps strap-config signoff-straps check-straps
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -158,12 +158,44 @@ drawn: install
 	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable check-capacitance liberty SET=drawn \
 		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
 	$(MAKE) signoff-drawn standin-drawn compare-drawn layout-table SET=drawn RELEASE=$(RELEASE)
+	$(MAKE) straps strap-config signoff-straps check-straps SET=drawn
 
 all: kit plain drawn
 
-# the tests read the kit's and the own sample's built models, the extracted netlists and signoff's report
-test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORNER).lib $(REPORT)
+# the tests read the kit's and the own sample's built models, the extracted netlists, signoff's report and the
+# CI sample's strap nets
+test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORNER).lib $(REPORT) \
+	build/checks/straps_ci.json
 	$(BIN)/python -m pytest -q
+
+# the strap designs of the drawn sample, their nets cut from Magic's flat extraction and signoff's flat netlists
+RECEIVER_EXTRACTED := build/extracted/sky130_fd_sc_hd__buf_1.spice
+
+$(RECEIVER_EXTRACTED):
+	signoff extract signoff/straps.toml sky130_fd_sc_hd__buf_1
+
+straps: install $(DRAWN_EXTRACTED) $(DRAWN_LIBS) $(RECEIVER_EXTRACTED)
+	$(BIN)/umbrellabus verilog --set $(DRAWN_SET)
+	$(BIN)/umbrellabus straps --sample $(SAMPLE)
+	$(BIN)/umbrellabus strap-spef --sample $(SAMPLE)
+	signoff extract signoff/straps.toml -D sample=$(SAMPLE)
+
+# a release run rewrites the committed configuration's steps from runs at the slow corner
+strap-config: install
+	$(BIN)/umbrellabus strap-config --sample $(SAMPLE)
+
+signoff-straps: install
+	mkdir -p build
+	signoff run signoff/straps.toml -D sample=$(SAMPLE) | tee build/straps-$(SAMPLE).verdict
+	tail -n 1 build/straps-$(SAMPLE).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+check-straps: install
+	$(BIN)/umbrellabus check-spef --sample $(SAMPLE)
+	$(BIN)/umbrellabus check-stacks --sample $(SAMPLE)
+	$(BIN)/umbrellabus strap-sta --sample $(SAMPLE)
+
+build/checks/straps_%.json:
+	$(MAKE) straps check-straps SET=$(if $(filter release,$*),drawn,drawn-ci)
 
 # the kit's cells of the drawn functions and drives, extracted as the drawn cells are, for the size table
 KIT_DRAWN := $(foreach kind,einvn einvp,$(foreach drive,1 2 4,sky130_fd_sc_hd__$(kind)_$(drive))) \

@@ -16,16 +16,7 @@ property LEFsymmetry "X Y R90"
 # only hints set after the labels reach the GDS whole
 $hints
 
-# full rules, every error counted by its rule
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "umbrellabus drc [string map {{ } _} $$why] [llength $$boxes]"
-}
-puts "umbrellabus drc total [drc list count total]"
+source $drc
 
 gds write $gds
 lef write $lef

@@ -25,6 +25,7 @@ from . import refine
 from . import verilog as verilogmod
 from . import standin as standinmod
 from . import viewcompare
+from .straps import commands as straps
 
 KIT_SAMPLE = ("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvn_4", "sky130_fd_sc_hd__einvp_2",
               "sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8")
@@ -717,6 +718,8 @@ OPTIONS = {
                     help="refine the grids, run every check point and rewrite the committed grid file"),
     "grids": dict(default=str(gridsmod.FOLDER)),
     "fastest": dict(action="store_true", help="measure at the fastest slew of each grid only"),
+    "sample": dict(default="ci", choices=sorted(straps.SAMPLES)),
+    "designs": dict(nargs="*"),
     "define": dict(action="append", default=[], metavar="NAME=VALUE",
                    help="set an entry of the configuration's [vars], as signoff's -D does"),
 }
@@ -763,6 +766,18 @@ COMMANDS = (
      "threshold", None, ("corner", "set", "cells", "kit", "jobs", "build", "grids", "fastest")),
     ("enable-state", enable_state, "the enable delay from each internal state against the settled one", None,
      ("corner", "set", "cells", "kit", "jobs", "build", "grids")),
+    ("straps", straps.draw, "lay out the strap designs in Magic and write their GDS, LEF, Verilog and schematic",
+     None, ("sample", "designs", "jobs", "build")),
+    ("strap-spef", straps.write_spef, "cut each bus net from Magic's flat RC extraction and write its SPEF", None,
+     ("sample", "designs", "jobs", "build")),
+    ("strap-config", straps.write_config, "write signoff's strap configuration with steps from slow-corner runs",
+     None, ("sample", "designs", "jobs", "build")),
+    ("check-spef", straps.check_spef, "the SPEF in ngspice against the flat extractions at every driver", None,
+     ("sample", "designs", "jobs", "build", "pending")),
+    ("check-stacks", straps.check_stacks, "eight drivers' wire capacitance against one driver's and the via stacks",
+     None, ("sample", "designs", "build", "pending")),
+    ("strap-sta", straps.check_annotation, "OpenSTA reads each design with its SPEF and annotates every net", None,
+     ("sample", "designs", "build")),
 )
 
 

@@ -9,6 +9,7 @@ from . import netlist as netlistmod
 from .cells import FUNCTIONS, CellError
 
 TEMPLATE = Path("layout/cell.tcl")
+DRC_SCRIPT = Path("layout/drc.tcl")
 
 # unithd site and rails, in nm
 SITE = 460
@@ -517,29 +518,40 @@ def um(value):
     return f"{value / 1000:.3f}um"
 
 
+def paint_lines(shapes):
+    lines = []
+    for shape in shapes:
+        lines.append(f"box {um(shape.x0)} {um(shape.y0)} {um(shape.x1)} {um(shape.y1)}")
+        lines.append(f"paint {shape.layer}")
+    return lines
+
+
+def port_lines(name, layer, shape, index, direction, use):
+    return [f"box {um(shape.x0)} {um(shape.y0)} {um(shape.x1)} {um(shape.y1)}", f"label {name} c {layer}",
+            f"port make {index}", f"port class {direction}", f"port use {use}"]
+
+
+def drc_script():
+    if not DRC_SCRIPT.is_file():
+        raise DrawError(f"no DRC script at {DRC_SCRIPT}")
+    return str(DRC_SCRIPT.resolve())
+
+
 def script(layout, gds, lef, template=TEMPLATE):
     if not template.is_file():
         raise DrawError(f"no layout template at {template}")
-    paint = []
-    for shape in layout.shapes:
-        paint.append(f"box {um(shape.x0)} {um(shape.y0)} {um(shape.x1)} {um(shape.y1)}")
-        paint.append(f"paint {shape.layer}")
+    paint = paint_lines(layout.shapes)
     hints = []
     for name, boxes in layout.hints.items():
         values = " ".join(f"{x0 // 5} {y0 // 5} {x1 // 5} {y1 // 5}" for x0, y0, x1, y1 in boxes)
         hints.append(f'property MASKHINTS_{name} "{values}"')
     labels = []
     for label in layout.labels:
-        shape = label.shape
-        labels.append(f"box {um(shape.x0)} {um(shape.y0)} {um(shape.x1)} {um(shape.y1)}")
-        labels.append(f"label {label.name} c {label.layer}")
-        labels.append(f"port make {label.index}")
-        labels.append(f"port class {label.direction}")
-        labels.append(f"port use {label.use}")
+        labels += port_lines(label.name, label.layer, label.shape, label.index, label.direction, label.use)
     return Template(template.read_text()).substitute(
         cell=layout.cell, paint="\n".join(paint), labels="\n".join(labels), hints="\n".join(hints),
         bbox=f"0 0 {layout.width // 5} {HEIGHT // 5}", width=um(layout.width), height=um(HEIGHT),
-        gds=gds, lef=lef)
+        gds=gds, lef=lef, drc=drc_script())
 
 
 DRC_LINE = re.compile(r"^umbrellabus drc (\S+) (\d+)$", re.MULTILINE)

@@ -1,0 +1,16 @@
+drc off
+gds readonly true
+gds read $gds
+load $design
+
+# the strap's own shapes with the rails, every cell taken out
+foreach instance [cellname list childinst $design] {
+    select cell $$instance
+    delete
+}
+select top cell
+extract do local
+extract no resistance
+extract all
+puts "umbrellabus extracted $design"
+quit -noprompt

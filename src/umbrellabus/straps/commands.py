@@ -1,0 +1,211 @@
+import json
+import os
+from pathlib import Path
+
+from .. import characterise as ch
+from .. import pending as pendingmod
+from . import annotation, compare, config, extract, layout, spef, stacks, stage
+from .designs import CI_DESIGNS, DRAWN_CELLS, RECEIVER, StrapError, design, release_designs
+
+SAMPLES = {"ci": CI_DESIGNS, "release": release_designs(DRAWN_CELLS)}
+TYPICAL = "tt_025C_1v80"
+LIBRARIES = {"ci": "drawn-ci", "release": "drawn"}
+# the kit extracted, without resistors, for the receiver's own netlist
+RECEIVER_NETLIST = f"{RECEIVER}.spice"
+# each pin's own capacitance, taken high, only to size how long a run lasts
+PIN_ALLOWANCE = 5e-15
+
+
+def publish(folder, name, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text + "\n")
+    print(text)
+
+
+def names_of(args):
+    names = list(args.designs or SAMPLES[args.sample])
+    for name in names:
+        design(name)
+    return names
+
+
+def report_name(stem, args):
+    # a run on named designs keeps its report apart from the whole sample's
+    return f"{stem}_{args.sample}" + ("_designs" if args.designs else "")
+
+
+def invocation(command, args):
+    text = f"umbrellabus {command} --sample {args.sample}"
+    if args.designs:
+        text += " --designs " + " ".join(args.designs)
+    return text
+
+
+def draw(args):
+    rcfile = stage.rcfile()
+    names = names_of(args)
+    generator = invocation("straps", args)
+    plans = stage.map_designs(lambda name: stage.build_one(name, args.build, rcfile, generator), names, args.jobs)
+    for name, plan in plans.items():
+        print(f"{name}: {plan.width / 1000:.2f} by {plan.height / 1000:.2f} um, clean in Magic's full rules, "
+              f"written to {Path(args.build) / 'straps'}")
+    return 0
+
+
+def write_spef(args):
+    rcfile = stage.rcfile()
+    names = names_of(args)
+    networks = stage.map_designs(lambda name: stage.spef_one(name, args.build, rcfile), names, args.jobs)
+    for name, network in networks.items():
+        resistance = sum(value for _, _, value in network.resistors)
+        print(f"{name}: {len(network.resistors)} resistors of {resistance:.1f} ohm in all, "
+              f"{len(network.capacitors)} capacitors of {network.total_capacitance() * 1e15:.3f} fF, "
+              f"{len(network.pins)} pins, written to {stage.Paths(Path(args.build)).spef(name)}")
+    return 0
+
+
+# comparison decks
+
+class Views:
+    def __init__(self, build, name):
+        self.paths = stage.Paths(Path(build))
+        self.name = name
+        self.design = design(name)
+        self.parasitics = spef.read(self.paths.spef(name), stage.design_pins(self.design))
+        cell = self.design.cell
+        self.driver = compare.read_subcircuit(Path(build) / "extracted" / f"{cell}.spice", cell)
+        self.receiver = compare.read_subcircuit(Path(build) / "extracted" / RECEIVER_NETLIST, RECEIVER)
+        self.rising = self.design.kind == "ebufn"
+        net = self.parasitics.nets[compare.BUS]
+        self.load = sum(value for _, value in net.capacitors) + (self.design.count + 1) * PIN_ALLOWANCE
+
+    def spef_builder(self, active):
+        return compare.spef_circuit(self.design, active, self.parasitics, self.driver, self.receiver, self.rising)
+
+    def own_builder(self):
+        folder = self.paths.rc(self.name)
+        flat = extract.read_flat(folder / "flat.ext", folder / "flat.res.ext", folder / "flat.spice")
+        whole = compare.read_subcircuit(folder / "flat.spice", "flat")
+        driver, receiver = stage.macros(self.design, self.paths.build)
+        plan = layout.plan(self.design, driver, receiver)
+        outlines = stage.outlines(plan, driver, receiver)
+        return lambda active: compare.own_flat_circuit(self.design, active, flat, whole, outlines, self.rising)
+
+    def flat_builder(self):
+        whole = compare.read_subcircuit(self.paths.flat(self.name), self.name)
+        return lambda active: compare.flat_circuit(self.design, active, whole, self.rising)
+
+
+def check_spef(args):
+    build = Path(args.build)
+    names = names_of(args)
+    setup = ch.make_setup(TYPICAL)
+    slow = ch.make_setup(config.SLOW_CORNER)
+    listed, steps = config.read(config.path(args.sample))
+    absent = [name for name in names if name not in steps]
+    if absent:
+        raise StrapError(f"{config.path(args.sample)} sets no step for {absent[0]}")
+    decks, views = [], {}
+    for name in names:
+        view = Views(build, name)
+        views[name] = view
+        builders = {"spef": view.spef_builder, "own": view.own_builder(), "flat": view.flat_builder()}
+        decks += compare.decks(setup, view.design, view.load, builders, range(1, view.design.count + 1))
+        ends = sorted({1, view.design.count})
+        for deck_ in compare.decks(slow, view.design, view.load, {"spef": view.spef_builder}, ends):
+            deck_.name = deck_.name.replace("_spef", "_slow")
+            decks.append(deck_)
+    results = compare.run(decks, build / "straps" / "runs", jobs=args.jobs)
+
+    rows = {"own": [], "flat": []}
+    for name in names:
+        for reference in rows:
+            rows[reference] += compare.rows(views[name].design, results, reference)
+    failed, verdicts = compare.judge(rows["own"], rows["flat"], pendingmod.read(args.pending))
+    step_rows = []
+    for name in names:
+        view = views[name]
+        settle = max(results[(name, active, "slow")]["x_settle"] for active in sorted({1, view.design.count}))
+        passed = steps[name] * 1e-9 > settle
+        failed += 0 if passed else 1
+        step_rows.append((name, settle, steps[name], passed))
+
+    command = invocation("check-spef", args)
+    text = "\n\n".join([compare.text(rows["own"], command, "own flat extraction"),
+                        compare.text(rows["flat"], command, "signoff's flat extraction", verdicts),
+                        compare.worst_text(rows["own"], rows["flat"]),
+                        compare.step_text(step_rows, config.SLOW_CORNER)])
+    report = {"command": command, "own": [compare.as_dict(row) for row in rows["own"]],
+              "flat": [dict(compare.as_dict(row), listed=bool(owner)) for row, owner in verdicts],
+              "steps": [{"design": name, "settle_s": settle, "step_ns": step, "passed": passed}
+                        for name, settle, step, passed in step_rows]}
+    folder = build / "checks"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{report_name('straps', args)}.json").write_text(json.dumps(report, indent=1) + "\n")
+    publish(folder, f"{report_name('straps', args)}.txt", text)
+    return 1 if failed else 0
+
+
+def write_config(args):
+    build = Path(args.build)
+    names = names_of(args)
+    slow = ch.make_setup(config.SLOW_CORNER)
+    decks = []
+    for name in names:
+        view = Views(build, name)
+        ends = sorted({1, view.design.count})
+        for deck_ in compare.decks(slow, view.design, view.load, {"spef": view.spef_builder}, ends):
+            deck_.name = deck_.name.replace("_spef", "_slow")
+            decks.append(deck_)
+    results = compare.run(decks, build / "straps" / "runs", jobs=args.jobs)
+    settles = {}
+    for name in names:
+        count = design(name).count
+        settles[name] = max(results[(name, active, "slow")]["x_settle"] for active in sorted({1, count}))
+    text = config.text(names, settles, invocation("strap-config", args))
+    config.path(args.sample).write_text(text)
+    print(f"{config.path(args.sample)}: {len(names)} designs, steps of "
+          f"{min(config.step_ns(value) for value in settles.values())} to "
+          f"{max(config.step_ns(value) for value in settles.values())} ns")
+    return 0
+
+
+def check_annotation(args):
+    build = Path(args.build)
+    names = names_of(args)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StrapError("PDK_ROOT is not set, so the kit's Liberty of the receiver cannot be found")
+    libraries = [build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib",
+                 Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{TYPICAL}.lib"]
+    paths = stage.Paths(build)
+    reports = []
+    for name in names:
+        result = annotation.run(name, paths.netlist(name), libraries, paths.spef(name), build / "straps" / "sta")
+        reports.append(annotation.text(result).rstrip())
+    publish(build / "checks", f"{report_name('strap_annotation', args)}.txt",
+            f"OpenSTA on each design's Verilog, Liberty and SPEF at {TYPICAL} ({invocation('strap-sta', args)})\n"
+            + "\n".join(reports))
+    return 0
+
+
+def check_stacks(args):
+    build = Path(args.build)
+    names = names_of(args)
+    rcfile = stage.rcfile()
+    paths = stage.Paths(build)
+    pending = pendingmod.read(args.pending)
+    found = []
+    for one, eight in stacks.pairs(names):
+        wires = {}
+        for name in (one, eight):
+            parasitics = spef.read(paths.spef(name), stage.design_pins(design(name)))
+            wires[name] = sum(value for _, value in parasitics.nets[compare.BUS].capacitors)
+        shapes = {name: extract.shapes(paths.gds(name), name, paths.folder("shapes") / name, rcfile)
+                  for name in (one, eight)}
+        found.append(stacks.Pair(one, eight, wires[one], wires[eight], shapes[one], shapes[eight]))
+    listed = {pair.eight: next((row for row in pending if row.covers(stacks.key(pair))), None) for pair in found}
+    publish(build / "checks", f"{report_name('strap_stacks', args)}.txt",
+            stacks.text(found, invocation("check-stacks", args), listed))
+    return 0 if all(pair.passed or listed[pair.eight] for pair in found) else 1

@@ -1,0 +1,35 @@
+# parameters
+foreach name {ANNOTATION_LIBERTIES ANNOTATION_VERILOG ANNOTATION_TOP ANNOTATION_SPEF ANNOTATION_NET} {
+  if {![info exists env($name)] || $env($name) eq ""} {
+    puts "Error: $name is not set"
+    exit 1
+  }
+}
+
+# design
+# Give one Liberty a line, since paths may hold spaces.
+foreach liberty [split $env(ANNOTATION_LIBERTIES) "\n"] {
+  read_liberty $liberty
+}
+read_verilog $env(ANNOTATION_VERILOG)
+link_design $env(ANNOTATION_TOP)
+
+# parasitics
+read_spef $env(ANNOTATION_SPEF)
+
+# annotation counts
+puts "### report_parasitic_annotation"
+report_parasitic_annotation
+puts "### report_parasitic_annotation -report_unannotated"
+report_parasitic_annotation -report_unannotated
+
+# pins on the annotated net
+# A missing net makes get_nets warn and print no pins.
+puts "### pins of net $env(ANNOTATION_NET)"
+set net [get_nets $env(ANNOTATION_NET)]
+foreach pin [get_pins -of_objects $net] {
+  puts "pin [get_full_name $pin] [get_property $pin direction]"
+}
+foreach port [get_ports -of_objects $net] {
+  puts "port [get_full_name $port] [get_property $port direction]"
+}
