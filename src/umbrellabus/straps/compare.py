@@ -156,7 +156,7 @@ def deck(setup, design, active, view, circuit, probes, load):
     tstop = START + ramp + SETTLE_OHMS * load / int(design.cell.rsplit("_", 1)[1])
     title = f"* {design.name} driver {active} A rise, {view} wiring"
     text = spice.render(
-        "strap.sp", title=title, models="\n".join(setup.models), temp=number(setup.corner.temp),
+        "straps/strap.sp", title=title, models="\n".join(setup.models), temp=number(setup.corner.temp),
         vdd=number(setup.vdd), sources="\n".join(sources(setup, design, active)), circuit="\n".join(circuit),
         probes="\n".join(probes), tstep=number(ramp / 20), tstop=number(tstop), tmax=number(ramp / 4),
         input=f"a{active}", input_threshold=number(setup.threshold("input_threshold_pct_rise")),
