@@ -23,7 +23,7 @@ Design review of the architecture
    * - DR-2
      - high
      - OpenSTA counts the active driver's own off-state Z capacitance in its load (ebufn_8 alone into buf_1 gives 11.941 fF, which is 9.75 plus 2.191 fF). The kit's index counts it too (einvn_1 starts at 2.4934 fF, which is 0.5 plus 1.993 fF). Tables indexed by external load alone would be read 8.6 to 33 percent slow by report_dcalc at light load and would lie 14 to 18 percent off the kit's tables.
-     - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. The CI sample is to include the m1_200 strap with one driver, where the effect is largest, once the straps are built (pending row ``spec:straps``).
+     - The index is the total net capacitance with the pin's off-state capacitance in it, and the characteriser simulates the index minus that capacitance as external load. The CI sample of straps holds the m1_200 strap with one driver, where the effect is largest, and its report_dcalc comparison comes with the playback (pending row ``spec:playback``).
      - ``tests/test_characterise.py`` checks that the first index point is the off-state capacitance plus 0.5 fF and that every simulated external load is the index minus the capacitance of its output edge (R3-6). The run ``umbrellabus standin signoff/kitcheck.toml``.
    * - DR-3
      - high
@@ -143,8 +143,8 @@ These cases were found by reading the plan for the parts that come after the kit
    * - R3-3
      - high
      - A flat extraction of strap, drivers and receiver puts each driver's internal Z wiring on the strap net, 0.7 fF for einvn_1 and 2.4 fF for ebufn_8, which the driver's netlist and Liberty capacitance already hold. Eight ebufn_8 on m1_200 count about 20 fF twice.
-     - Straps are extracted with the cells as abstract views, the geometry check covers the strap's own shapes, and a test holds the eight-driver wire capacitance to the one-driver value.
-     - Not yet built. Pending row ``spec:straps``.
+     - Superseded by R5-1 and R5-3, which found that abstract views leave no resistor on the bus net. The strap stage cuts the bus net out of the flat RC extraction at the cells' outlines, so the drivers' internal Z wiring stays in their own netlists, and a check holds the eight-driver wire capacitance to the one-driver value.
+     - ``umbrellabus check-stacks`` in ``.ci/run`` and in the release run of 2026-12-21 (Bus straps, Wire capacitance of one and eight drivers).
    * - R3-4
      - high
      - The kit ships no buf_1 Liberty at 125 C or 150 C, so the receiver has no model at ss_125C_1v60. Borrowing the 100 C tables costs about 7 percent of receiver delay at slow slews, out of the 10 percent path bound.
@@ -280,3 +280,63 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - ngspice wrote its warnings unbuffered into the same file as its buffered values, so a warning could land inside a value's line. In the AC sweep of ub_einvn_far_2 in ``umbrellabus check-capacitance --set drawn --corner ss_125C_1v60`` on 2026-12-20, before the fix, a line read ``5.74976E``, the parser took its first digits, and the sweep's mean came out at 6.7e-2 F. Any deck could be hit where the models warn at every analysis.
      - ngspice's stderr goes to a file of its own, which is searched for errors and never for values, and the parser refuses a number cut short.
      - ``tests/test_spice.py`` (a number cut short, and a fake ngspice with a value on stdout and noise or an error on stderr).
+
+Fifth review
+------------
+
+R5-1 to R5-5 were found by reading the strap plan against the specification, with Magic and ngspice probes of the drawn ub_einvn_far_1, the kit's tap and buf_1 cells and hand-painted straps. S-1 to S-4 were found in building the straps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R5-1
+     - critical
+     - With the cells read as LEF abstracts, Magic's resistance extraction finds no device terminal on the bus net. An eight-driver m1_200 probe gave no resistor on the bus, and with the bus made a port every capacitor was marked floating, so no SPEF could be written.
+     - The strap stage runs Magic's flat RC extraction itself, keeps the bus net's resistors outside every cell's outline, makes the first node inside an outline that instance's pin, and shares the net's capacitance over the kept nodes. A net that Magic did not extract, a capacitor marked floating and a pin with no node each stop the stage.
+     - ``tests/test_strap_extract.py`` (each refusal, and the cut on hand-made networks), ``tests/test_strap_spef.py`` (the m1_200 strap's resistance and capacitance by hand), and ``umbrellabus strap-spef`` in ``.ci/run`` and in the release run of 2026-12-21.
+   * - R5-2
+     - high
+     - The row's VPWR rail beside the strap adds same-layer coupling that the technology LEF's per-layer coefficients lack, 23.2 of 32.4 fF on an m1_200 probe with the strap on the track next to the rail.
+     - The strap stands 0.50 um from the rail (Bus straps, Design). The in-context network is judged against the flat extractions in ngspice, and the 10 percent check against the LEF applies to the strap's own shapes alone.
+     - The in-context network by ``umbrellabus check-spef``. The check of the strap's own shapes against the LEF is the geometry check, not yet built (pending row ``spec:straps``).
+   * - R5-3
+     - high
+     - A Magic-written LEF pin Z holds the cell's whole internal Z wiring, so an abstract extraction adds about 1.18 fF a driver beyond its via stack, and CI had no pair of one and eight drivers of one cell on one strap.
+     - The cut at the outlines of R5-1 leaves the internal wiring in the cells' own netlists. CI holds ub_einvn_close_1 at one and eight drivers on m1_200 and ub_einvn_far_1 on m2_2000.
+     - ``umbrellabus check-stacks``, which holds each eight-driver design's wire capacitance between its one-driver design's and that plus the seven more via stacks as Magic extracts the design's own shapes, in ``.ci/run`` and on the 60 pairs of the release set. ``tests/test_strap_stacks.py``.
+   * - R5-4
+     - high
+     - With only the raw network compared, exchanging the nodes of driver 1 and driver 8 in an eight-driver m2_2000 SPEF keeps every total and every row green while about 200 ps of driver 1's wire delay disappears.
+     - The network is written through the SPEF writer, read back by a reader kept apart from it, and driven in ngspice against the flat extractions at every driver position of every design.
+     - ``tests/test_strap_compare.py``, where driver 1 of m2_2000_ub_einvn_far_1_x8 with d1:Z and d8:Z exchanged misses the own flat extraction by 11.15 percent at the receiver, and ``umbrellabus check-spef`` in ``.ci/run`` and the release run.
+   * - R5-5
+     - high
+     - signoff's logic check runs every block at both corners. A strap block without Verilog fails outright, and without Liberty it steps 6 ns a vector, where a drive 1 driver on a hot m2_2000 bus may not settle within 10 percent of a rail.
+     - Each design gives its Verilog with the driver's model, vectors that enable each driver in turn at both levels of A with the others parked, and a step of twice the slowest settling of X at ss_125C_1v60, from runs of driver 1 and driver N. The stage's cost is measured (Bus straps, Sign-off).
+     - signoff's logic check in ``.ci/run`` and in the release run, ``umbrellabus check-spef``, which fails a committed step at or below the settling it measures again, and ``tests/test_strap_config.py``, which fails a committed configuration whose designs or vectors are stale.
+   * - S-1
+     - high
+     - signoff extract's flat netlist of a strap design puts the bus net's capacitance in two to four equal lumps, two of them at the ends of the strap. On m2_2000_ub_einvn_far_1_x1 the 179.1 fF lie in two lumps of 89.5 fF at the ends, where Magic's node records put 44.4, 89.3 and 43.7 fF at driver 1's via, the middle and the receiver's via. From driver 1 the flat netlist reads 1230.3 ps to the receiver, the SPEF 1145.2 ps and a 64-segment ladder of the same wire 1139.8 ps. In the release run of 2026-12-21 the SPEF missed signoff's flat netlist at 201 of the 900 driver positions, in 91 designs, by up to 29.81 percent (m2_2000_ub_einvn_far_4_x4, driver 1, Z), slower in the flat netlist at the ends and faster in the middle.
+     - None in signoff, which the project does not edit. Each design that misses has a ``tool:`` row of its own with what was seen, but m1_200_ub_ebufn_far_8_x8, whose row is a listed miss because the own flat extraction reads the SPEF 3.81 percent fast there too. The project's own flat extraction, Magic's network of the whole design with the bus net rebuilt from its node records and every coupling kept, stands in, and a miss against it fails the run.
+     - ``umbrellabus check-spef`` in ``.ci/run`` (two of the four CI designs listed) and in the release run, and ``tests/test_strap_compare.py``, which holds the SPEF of m2_2000_ub_einvn_far_1_x1 within 2 percent of the 64-segment ladder.
+   * - S-2
+     - high
+     - The ebufn_8 cells are 17.48 um wide, and with one tap on their left their far n diffusion lies more than 15 um from a p tap. signoff's drc failed all 24 ebufn_8 designs of the release set on LU.2 in the first release run of 2026-12-21, while the strap script's own check had passed them, because it left out the tap rules as a cell's check does.
+     - A driver wider than a tap reaches gets a second tap on its right, and the strap script counts the tap rules, since a design holds its own taps.
+     - Magic's full rules in ``umbrellabus straps``, which refused m1_200_ub_ebufn_close_8_x1 with one tap on LU.2 in a probe, and signoff's drc in the second release run of 2026-12-21.
+   * - S-3
+     - high
+     - ``ext2spice`` names the labels of the cells' pins after the net, so ``d1.Z`` and ``r.A`` inside the cells became the node ``bus`` at the strap's label, and its netlist joined the middle of the strap to both pins through resistors of 0.05 and 4.3 ohm.
+     - The stage reads Magic's node records and resistors from its ``.res.ext`` and ``.ext`` files, where the labels keep their own names, and not from ``ext2spice``'s netlist.
+     - ``tests/test_strap_extract.py`` reads the committed m1_200_ub_einvn_close_1_x1 extraction, and ``tests/test_strap_spef.py`` holds its series resistance from d1:Z to r:A to the hand sum.
+   * - S-4
+     - medium
+     - Magic's node weights follow all of a node's coupling, which inside a cell is mostly to the cell's own nets. Shared by those weights, the eight-driver designs' wire came out lighter than the one-driver designs', by 1.8 fF on m1_200 and 3.4 fF on m2_2000.
+     - The share inside the cells is taken from the cells' own extracted netlists, their pins' capacitance to the rails and wells, and only the rest is spread over the kept nodes by weight.
+     - ``umbrellabus check-stacks``, and ``umbrellabus check-spef --sample ci`` against the own flat extraction, within 0.55 percent at every driver of the CI sample on 2026-12-21, where before the fix driver 1 of m2_2000_ub_einvn_far_1_x8 read 2.3 percent fast.

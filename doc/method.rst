@@ -353,7 +353,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The figures below come from ``.ci/run`` on a fresh clone of commit b47e492 on 2026-12-20, under ``taskset -c 0,1`` with an empty HOME. The whole run took 2681 s of the 60 minutes allowed on two cores, and 4853 of the 7200 core-seconds.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 2761 s of the 60 minutes allowed on two cores, and 4953 of the 7200 core-seconds. That run failed two tests that hold every deck template at the top of ``decks/`` in the grids' digest, since the strap deck stood there. The next commit moved the deck into ``decks/straps``, and no other stage changed.
 
 .. list-table::
    :header-rows: 1
@@ -365,53 +365,53 @@ CI budget
      - 4
      - 4
    * - install
+     - 60
      - 58
-     - 56
    * - extract
-     - 3
      - 4
+     - 5
    * - characterise
-     - 227
-     - 446
+     - 254
+     - 497
    * - leakage
-     - 2
      - 3
-   * - first-index
      - 4
+   * - first-index
      - 6
+     - 9
    * - check-disable
-     - 75
-     - 144
+     - 103
+     - 197
    * - check-capacitance
-     - 14
-     - 27
+     - 19
+     - 33
    * - liberty
-     - 2
+     - 3
      - 2
    * - compare
-     - 3
-     - 3
+     - 5
+     - 4
    * - signoff
-     - 87
-     - 142
+     - 91
+     - 148
    * - standin
-     - 16
-     - 30
+     - 19
+     - 35
    * - stack-order
      - 1
      - 1
    * - characterise plain-ci
-     - 378
-     - 748
+     - 344
+     - 682
    * - leakage plain-ci
      - 3
      - 4
    * - check-disable plain-ci
-     - 129
-     - 247
+     - 125
+     - 237
    * - check-capacitance plain-ci
      - 20
-     - 38
+     - 36
    * - liberty plain-ci
      - 1
      - 1
@@ -419,61 +419,70 @@ CI budget
      - 5
      - 5
    * - draw
-     - 38
-     - 38
+     - 39
+     - 39
    * - extract drawn-ci
-     - 45
-     - 49
+     - 43
+     - 47
    * - stack-order drawn-ci
      - 1
      - 1
    * - characterise drawn-ci tt_025C_1v80
-     - 479
-     - 939
+     - 394
+     - 773
    * - leakage drawn-ci tt_025C_1v80
+     - 3
      - 4
-     - 5
    * - check-disable drawn-ci tt_025C_1v80
-     - 155
-     - 300
+     - 127
+     - 244
    * - check-capacitance drawn-ci tt_025C_1v80
-     - 23
-     - 43
+     - 19
+     - 36
    * - liberty drawn-ci tt_025C_1v80
      - 1
      - 1
    * - characterise drawn-ci ss_125C_1v60
-     - 400
-     - 784
+     - 376
+     - 729
    * - leakage drawn-ci ss_125C_1v60
      - 4
      - 5
    * - check-disable drawn-ci ss_125C_1v60
-     - 144
-     - 277
+     - 172
+     - 329
    * - check-capacitance drawn-ci ss_125C_1v60
-     - 28
-     - 51
+     - 41
+     - 66
    * - liberty drawn-ci ss_125C_1v60
-     - 1
+     - 2
      - 1
    * - signoff drawn-ci
-     - 80
-     - 146
+     - 98
+     - 167
    * - standin drawn-ci
      - 76
-     - 146
+     - 144
    * - compare drawn-ci
-     - 5
-     - 5
+     - 6
+     - 6
+   * - straps
+     - 22
+     - 31
+   * - signoff straps
+     - 28
+     - 51
+   * - check-straps
+     - 84
+     - 154
    * - pending
      - 1
      - 1
    * - test
-     - 145
-     - 150
+     - 154
+     - 162
 
-CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the same run, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
+CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the run on a fresh clone of commit b47e492 on 2026-12-20, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +592,7 @@ CI characterises on the committed grids and checks their subset, so a cell costs
      - 62.0
      - 224
 
-The drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in this run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
+In that run the drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in that run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
 
 The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of the architecture's budgets, and none has run yet.
 
@@ -594,13 +603,13 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - count
      - basis
      - core-seconds
-   * - straps and playback
-     - m1_200 with one driver, m2_2000 with one and with eight drive-1 drivers, six arc edges each
-     - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 18 decks
-     - 20
+   * - playback
+     - the four CI strap designs, six arc edges each
+     - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 24 decks
+     - 26
    * - study
      - 20 samples of one close and far pair
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 56 core-seconds, beside the 919 s and 2347 core-seconds left of the hour. The straps' extraction, SPEF and signoff runs are not counted. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 62 core-seconds, beside the 839 s and 2247 core-seconds left of the hour. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 134 s and 236 core-seconds of the run, within the 6 minutes on two cores that the architecture allows them. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.

@@ -1,0 +1,665 @@
+Bus straps
+==========
+
+A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. ``umbrellabus check-spef`` then drives the SPEF in ngspice against the flat extractions. The code lives in ``src/umbrellabus/straps``.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - strap
+     - layer
+     - length
+     - width
+   * - m1_200
+     - met1
+     - 200 um
+     - 0.14 um
+   * - m2_500
+     - met2
+     - 500 um
+     - 0.14 um
+   * - m2_2000
+     - met2
+     - 2000 um
+     - 0.14 um
+
+A design is named STRAP_CELL_xN, for example m2_2000_ub_einvn_far_1_x8, with N of 1, 2, 4 or 8. The release set is every drawn cell on every strap at every count, 240 designs. CI takes four of them, ub_einvn_close_1 at one and eight drivers on m1_200 and ub_einvn_far_1 at one and eight drivers on m2_2000.
+
+The drivers and the receiver stand in one row of the unithd site. Driver 1 sits at the near end and the drivers follow at the strap's length divided by N, so that their via stacks lie exactly that far apart. Each driver has the kit's tap cell on its left. The ebufn_8 cells, 17.48 um wide, have a second tap on their right, since LU.2 holds n diffusion within 15 um of a p tap. The receiver stands at the far end with its own tap. The met1 rails run the whole row, over the gaps between the cells too.
+
+The strap runs above the row on a track of its own. Its near edge lies 0.50 um above the outer edge of the VPWR rail, so its centre line is 3.53 um above the row's origin and it stays clear of every cell's outline. Its length is measured between the centres of driver 1's via stack and the receiver's, and the metal runs half a via further at each end. Each driver's Z reaches it through a via1 on the middle of Z's widest met1 track, moved along the track where another net's met1 would stand closer than 0.14 um to the via's met1 landing, and a 0.14 um met2 stub up to the strap. On m1_200 a second via1 at the top of the stub lands on the strap. The receiver's A is reached by an mcon and a via1 on its li1 pin and the same stub. The strap carries the label ``bus``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - on
+   * - A1 to AN
+     - input
+     - driver K's A
+   * - TE_B1 to TE_BN, or TE1 to TEN for einvp
+     - input
+     - driver K's enable
+   * - X
+     - output
+     - the receiver's X
+   * - VGND, VPWR
+     - inout
+     - the rails
+
+Each port is labelled on its cell's own pin shape in the top cell, so its net has no wiring outside the cell.
+
+Normal operation
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+     - writes
+   * - ``umbrellabus straps --sample ci``
+     - one Magic script per design from ``layout/strap.tcl``, run in batch with Magic's full rules, the tap rules included
+     - build/straps/gds, lef, spice (the schematic, instantiating the cells' own subcircuits) and verilog (DESIGN.netlist.v, and DESIGN.v with the driver's model and a buffer model of the receiver)
+   * - ``umbrellabus strap-spef --sample ci``
+     - Magic's flat RC extraction from ``layout/strap_rc.tcl``, the cut at the cells' outlines
+     - build/straps/rc/DESIGN and build/straps/spef/DESIGN_nominal.spef
+   * - ``signoff extract signoff/straps.toml -D sample=ci``
+     - signoff's flat extraction of every design
+     - build/extracted/DESIGN.spice
+   * - ``umbrellabus strap-config --sample release``
+     - runs driver 1 and driver N of each design at ss_125C_1v60, in a release run only
+     - signoff/straps.release.toml (and straps.ci.toml with ``--sample ci``), generated and committed
+   * - ``signoff run signoff/straps.toml -D sample=ci``
+     - signoff's drawn and logic checks of every design
+     - build/signoff/straps-ci/report.json
+   * - ``umbrellabus check-spef --sample ci``
+     - the SPEF in ngspice against both flat extractions at every driver, and each step against the settling at ss_125C_1v60
+     - build/checks/straps_ci.json and .txt
+   * - ``umbrellabus check-stacks --sample ci``
+     - eight drivers' wire capacitance against one driver's
+     - build/checks/strap_stacks_ci.txt
+   * - ``umbrellabus strap-sta --sample ci``
+     - OpenSTA reads each design with its SPEF
+     - build/checks/strap_annotation_ci.txt and the logs in build/straps/sta
+
+``make straps``, ``make signoff-straps`` and ``make check-straps`` run these for the sample that ``SET`` names, ``drawn-ci`` for CI's and ``drawn`` for the release set, and ``make drawn`` runs them on the release set with ``make strap-config``.
+
+The SPEF network
+----------------
+
+Magic's resistance extraction needs device terminals to start from, so the strap stage extracts each design flat with its cells (``layout/strap_rc.tcl``, ``extresist`` at a tolerance of 10) and reads the result from Magic's own files. The ``.res.ext`` file gives every node's position and weight and every resistor, and the ``.ext`` file gives each net's capacitance to the substrate and to every other net. ``ext2spice``'s netlist is read only for capacitors that Magic marks floating, because it names the labels of the cells' pins after their net and so joins the middle of the strap to the pins (design review S-3).
+
+The cut keeps every resistor of the bus net whose two ends lie outside all cell outlines. A node inside a driver's or the receiver's outline that a kept resistor reaches is where the wiring enters that cell, and it becomes the node of that instance's pin, d1:Z or r:A as the design's Verilog names them. Nodes deeper inside, and the resistors among them, are the cell's own and are dropped. The bus net's capacitance to the substrate and to the rails, less the capacitance of the cells' own Z and A pins to their rails and wells in the cells' own extracted netlists, is spread over the kept nodes in proportion to Magic's node weights (design review S-4). Couplings to nets that exist only inside the cells, such as a driver's A, are the cells' own. The stage stops on a net that Magic did not extract, a capacitor marked floating, a pin whose cell no wiring enters, and a cells' share larger than the net's capacitance.
+
+The SPEF writer writes the bus net as a ``*D_NET`` with ``*CONN``, ``*CAP`` and ``*RES`` at Magic's nominal values, in fF and ohm, Magic's internal nodes numbered ``bus:1`` onwards with their positions. Every port net follows as a net of no wiring, a zero resistor from the port to its cell's pin, so that OpenSTA finds every net of the design annotated. The SPEF reader is written apart from the writer. It refuses a node that is neither a pin nor one of the net's numbered nodes, a node that no resistor path joins to the pins, a pin or a net that the design does not have or lacks, a coupling capacitor, a net whose total differs from its capacitors, and any line that it cannot read.
+
+Sign-off
+--------
+
+``signoff/straps.toml`` is of kind cells on the kit sky130 and includes the locked ``signoff/straps.limits.toml``, which holds the two corners tt_025C_1v80 and ss_125C_1v60, and the variant's file, ``signoff/straps.ci.toml`` or ``signoff/straps.release.toml``. Every design is a block (``row = false``) with its GDS, LEF, schematic and Verilog from build/straps and ``parasitics = "rc"``. No corner has a Liberty file, so signoff's liberty and arcs checks have nothing to judge, and with no row cell neither have abutment and routed.
+
+The variant files are written by ``umbrellabus strap-config``. Each design lists its ports in order and vectors that enable each driver in turn at both levels of A with every other driver parked, two vectors a driver. Its ``step_ns`` is twice the slowest time that X takes to settle within a tenth of the swing of its final rail, from the input's threshold, over ngspice runs of driver 1 and driver N on the nominal SPEF at ss_125C_1v60, rounded up to a whole nanosecond. ``umbrellabus check-spef`` measures those settling times again in every run and fails a committed step at or below them. The steps of the release set run from 1 ns on m1_200 to 11 ns for m2_2000_ub_ebufn_far_1_x8.
+
+The release variant was run on 2026-12-21 with ``signoff run signoff/straps.toml -D sample=release`` after ``make straps SET=drawn``, in 511 s on 8 cores and 3315 core-seconds.
+
+.. code-block:: text
+
+   PASS  lock         2 of 2 items passed, 0 s
+   PASS  original     240 of 240 items passed, 27 s
+   PASS  lef          720 of 720 items passed, 52 s
+   PASS  lvs          480 of 480 items passed, 213 s
+   PASS  pex          240 of 240 items passed, 217 s
+   PASS  drc          240 of 240 items passed, 472 s
+   PASS  logic        481 of 481 items passed, 501 s
+   SIGNOFF PASS straps-release: 7 passed; not applicable: abutment, routed, liberty, arcs, spec, rebuilt, goals, faults
+
+Its first run on the same day failed drc on the 24 ebufn_8 designs, whose drivers then had one tap each (design review S-2).
+
+The CI variant runs whole in ``.ci/run`` as ``make signoff-straps SET=drawn-ci``. On a fresh clone of commit 4e1b80f on 2026-12-21 it took 28 s on two cores and 51 core-seconds.
+
+.. code-block:: text
+
+   PASS  lock         2 of 2 items passed, 0 s
+   PASS  lef          12 of 12 items passed, 0 s
+   PASS  original     4 of 4 items passed, 2 s
+   PASS  lvs          8 of 8 items passed, 8 s
+   PASS  pex          4 of 4 items passed, 12 s
+   PASS  drc          4 of 4 items passed, 15 s
+   PASS  logic        9 of 9 items passed, 27 s
+   SIGNOFF PASS straps-ci: 7 passed; not applicable: abutment, routed, liberty, arcs, spec, rebuilt, goals, faults
+
+SPEF against the flat extractions
+---------------------------------
+
+``umbrellabus check-spef`` reads each nominal SPEF back with the reader, puts each driver's and the receiver's own extracted netlist (``signoff extract``'s, the receiver's without resistors) at the pins, and drives one A to Z edge of every driver position in ngspice at tt_025C_1v80, A rising in 100 ps with the other drivers parked and their A low. The same edge is run on two flat extractions of the whole design. One is signoff's flat netlist. The other is the project's own, Magic's flat extraction that the SPEF was cut from, with every device and net as ``ext2spice`` writes them but the bus net rebuilt from the node records, its labels kept apart (design review S-3) and each of its couplings kept as a coupling to the other net's heaviest node. Delay and slew are read at the active driver's Z, the mean of the drain terminals of its output devices of the switching kind, and at the receiver's input, the mean of its gate terminals, by the library's thresholds. They agree within 5 percent or 2 ps, the arc bound of ``signoff/straps.limits.toml``.
+
+A miss against the own flat extraction fails the command. A miss against signoff's flat netlist fails it unless a row of signoff/pending lists the design. signoff's flat netlist puts the bus net's capacitance in two to four equal lumps, two of them at the strap's ends, and so reads an end driver slow and a middle one fast on the long straps (design review S-1). Each design that misses for this reason has a ``tool:`` row with its lumps and its worst point. A test drives the SPEF of m2_2000_ub_einvn_far_1_x1 against a 64-segment ladder of the same wire, and a test that exchanges d1:Z and d8:Z in the SPEF of m2_2000_ub_einvn_far_1_x8 misses the own flat extraction by 11.15 percent at the receiver.
+
+The CI designs, from ``umbrellabus check-spef --sample ci`` on 2026-12-21, give the SPEF's delays and its errors against each flat extraction in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - driver
+     - Z delay ps
+     - against signoff's
+     - against own
+     - receiver delay ps
+     - against signoff's
+     - against own
+     - worst slew against signoff's
+     - worst slew against own
+   * - m1_200_ub_einvn_close_1_x1
+     - 1
+     - 200.4
+     - -0.64
+     - -0.33
+     - 209.0
+     - -0.81
+     - -0.54
+     - -1.10
+     - -0.38
+   * - m1_200_ub_einvn_close_1_x8
+     - 1
+     - 283.6
+     - -0.48
+     - -0.38
+     - 297.1
+     - -0.44
+     - -0.54
+     - -1.07
+     - -0.55
+   * - m1_200_ub_einvn_close_1_x8
+     - 2
+     - 284.2
+     - -0.35
+     - -0.34
+     - 296.9
+     - -0.29
+     - -0.50
+     - -0.82
+     - -0.52
+   * - m1_200_ub_einvn_close_1_x8
+     - 3
+     - 284.7
+     - -0.19
+     - -0.34
+     - 296.7
+     - -0.14
+     - -0.50
+     - -0.65
+     - -0.53
+   * - m1_200_ub_einvn_close_1_x8
+     - 4
+     - 285.0
+     - +0.04
+     - -0.34
+     - 296.3
+     - +0.03
+     - -0.50
+     - -0.51
+     - -0.53
+   * - m1_200_ub_einvn_close_1_x8
+     - 5
+     - 285.1
+     - +0.15
+     - -0.34
+     - 295.9
+     - +0.15
+     - -0.50
+     - -0.32
+     - -0.54
+   * - m1_200_ub_einvn_close_1_x8
+     - 6
+     - 285.0
+     - +0.08
+     - -0.33
+     - 295.4
+     - +0.05
+     - -0.50
+     - -0.55
+     - -0.54
+   * - m1_200_ub_einvn_close_1_x8
+     - 7
+     - 284.7
+     - +0.13
+     - -0.33
+     - 294.8
+     - -0.01
+     - -0.50
+     - -0.83
+     - -0.55
+   * - m1_200_ub_einvn_close_1_x8
+     - 8
+     - 284.2
+     - +0.08
+     - -0.33
+     - 294.2
+     - -0.11
+     - -0.50
+     - -1.02
+     - -0.53
+   * - m2_2000_ub_einvn_far_1_x1
+     - 1
+     - 939.3
+     - -6.79
+     - -0.08
+     - 1145.2
+     - -6.91
+     - -0.08
+     - -5.50
+     - -0.07
+   * - m2_2000_ub_einvn_far_1_x8
+     - 1
+     - 1081.1
+     - -5.69
+     - -0.19
+     - 1314.3
+     - -4.85
+     - -0.19
+     - -5.87
+     - -0.18
+   * - m2_2000_ub_einvn_far_1_x8
+     - 2
+     - 1117.9
+     - -4.55
+     - -0.19
+     - 1306.8
+     - -3.84
+     - -0.19
+     - -4.40
+     - -0.17
+   * - m2_2000_ub_einvn_far_1_x8
+     - 3
+     - 1144.0
+     - -2.69
+     - -0.18
+     - 1295.1
+     - -2.49
+     - -0.19
+     - -3.22
+     - -0.17
+   * - m2_2000_ub_einvn_far_1_x8
+     - 4
+     - 1159.7
+     - -1.63
+     - -0.17
+     - 1278.9
+     - -1.38
+     - -0.19
+     - -1.63
+     - -0.18
+   * - m2_2000_ub_einvn_far_1_x8
+     - 5
+     - 1164.7
+     - +0.24
+     - -0.16
+     - 1258.1
+     - +0.13
+     - -0.18
+     - -0.33
+     - -0.18
+   * - m2_2000_ub_einvn_far_1_x8
+     - 6
+     - 1159.0
+     - -1.65
+     - -0.16
+     - 1232.6
+     - -1.42
+     - -0.18
+     - -1.63
+     - -0.19
+   * - m2_2000_ub_einvn_far_1_x8
+     - 7
+     - 1142.7
+     - -2.73
+     - -0.15
+     - 1202.3
+     - -2.67
+     - -0.18
+     - -3.22
+     - -0.19
+   * - m2_2000_ub_einvn_far_1_x8
+     - 8
+     - 1115.8
+     - -4.60
+     - -0.14
+     - 1167.2
+     - -4.27
+     - -0.18
+     - -4.40
+     - -0.20
+
+The release set was run with ``umbrellabus check-spef --sample release`` on 2026-12-21, 3600 rows against each flat extraction at 900 driver positions. Against the own flat extraction every row passed, with a median error of 0.36 percent and the worst at 3.81 percent, driver 1 Z of m1_200_ub_ebufn_far_8_x8. Against signoff's flat netlist 640 rows missed at 201 positions of 91 designs, 70 of them on m2_2000, 20 on m2_500 and one on m1_200, and every step held. The run exited with a failure, since the rows of those designs were written from its report afterwards. Its report gives the worst row per design as a share of the limit.
+
+.. code-block:: text
+
+   worst error per design, as a share of the limit, against the own and against signoff's flat extraction
+   design                             own: driver measure        error % error ps   signoff: driver measure    error % error ps
+   m1_200_ub_einvn_close_1_x1         d1 receiver_delay            -0.54    -1.13   d1 z_slew                    -1.10    -2.42
+   m1_200_ub_einvn_close_1_x2         d1 receiver_delay            -0.53    -1.18   d1 receiver_slew             -1.02    -2.43
+   m1_200_ub_einvn_close_1_x4         d1 receiver_delay            -0.54    -1.33   d1 receiver_slew             -0.85    -2.31
+   m1_200_ub_einvn_close_1_x8         d1 receiver_slew             -0.55    -1.86   d1 receiver_slew             -1.07    -3.63
+   m1_200_ub_einvn_far_1_x1           d1 receiver_slew             -0.45    -0.94   d1 receiver_slew             -1.08    -2.29
+   m1_200_ub_einvn_far_1_x2           d2 receiver_delay            -0.40    -0.88   d1 receiver_slew             -1.02    -2.42
+   m1_200_ub_einvn_far_1_x4           d2 receiver_delay            -0.45    -1.22   d1 z_slew                    -0.87    -2.52
+   m1_200_ub_einvn_far_1_x8           d2 receiver_delay            -0.48    -1.76   d8 receiver_slew             -0.79    -3.07
+   m1_200_ub_einvn_close_2_x1         d1 receiver_delay            -1.13    -1.58   d1 z_slew                    -1.67    -2.12
+   m1_200_ub_einvn_close_2_x2         d1 receiver_delay            -1.13    -1.69   d1 z_slew                    -1.45    -2.01
+   m1_200_ub_einvn_close_2_x4         d1 receiver_delay            -0.92    -1.54   d1 z_slew                    -1.33    -2.15
+   m1_200_ub_einvn_close_2_x8         d1 receiver_delay            -0.75    -1.51   d1 receiver_slew             -2.00    -4.18
+   m1_200_ub_einvn_far_2_x1           d1 receiver_delay            -0.68    -0.83   d1 receiver_delay            -1.23    -1.50
+   m1_200_ub_einvn_far_2_x2           d2 receiver_delay            -1.01    -1.40   d1 receiver_slew             -1.65    -2.22
+   m1_200_ub_einvn_far_2_x4           d3 receiver_delay            -1.08    -1.91   d1 z_slew                    -1.30    -2.27
+   m1_200_ub_einvn_far_2_x8           d7 receiver_delay            -1.01    -2.56   d1 z_slew                    -1.67    -4.31
+   m1_200_ub_einvn_close_4_x1         d1 receiver_slew             -2.48    -2.00   d1 receiver_slew             -3.42    -2.78
+   m1_200_ub_einvn_close_4_x2         d1 receiver_delay            -1.73    -2.01   d1 z_slew                    -2.15    -2.02
+   m1_200_ub_einvn_close_4_x4         d1 receiver_delay            -1.30    -1.72   d1 receiver_slew             -2.64    -3.02
+   m1_200_ub_einvn_close_4_x8         d1 receiver_delay            -0.78    -1.29   d5 z_delay                    2.58     3.83
+   m1_200_ub_einvn_far_4_x1           d1 z_slew                    -1.24    -0.87   d1 z_slew                    -1.71    -1.21
+   m1_200_ub_einvn_far_4_x2           d2 receiver_delay            -1.39    -1.40   d1 receiver_slew             -2.45    -2.05
+   m1_200_ub_einvn_far_4_x4           d4 receiver_slew             -2.37    -2.88   d1 receiver_slew             -3.18    -3.88
+   m1_200_ub_einvn_far_4_x8           d4 receiver_delay            -2.05    -4.35   d1 z_slew                    -3.21    -6.64
+   m1_200_ub_einvp_close_1_x1         d1 receiver_slew             -0.34    -0.74   d1 z_slew                    -1.00    -2.18
+   m1_200_ub_einvp_close_1_x2         d1 receiver_slew             -0.31    -0.73   d1 receiver_slew             -0.92    -2.17
+   m1_200_ub_einvp_close_1_x4         d1 receiver_slew             -0.33    -0.90   d1 z_slew                    -0.76    -2.05
+   m1_200_ub_einvp_close_1_x8         d1 receiver_slew             -0.45    -1.51   d1 receiver_slew             -0.86    -2.90
+   m1_200_ub_einvp_far_1_x1           d1 receiver_slew             -0.39    -0.81   d1 receiver_slew             -1.02    -2.16
+   m1_200_ub_einvp_far_1_x2           d2 receiver_delay            -0.30    -0.66   d1 receiver_slew             -0.97    -2.31
+   m1_200_ub_einvp_far_1_x4           d2 receiver_delay            -0.36    -0.97   d1 z_slew                    -0.75    -2.17
+   m1_200_ub_einvp_far_1_x8           d2 receiver_delay            -0.41    -1.48   d8 receiver_slew             -0.76    -2.98
+   m1_200_ub_einvp_close_2_x1         d1 receiver_slew             -0.42    -0.52   d1 z_slew                    -1.53    -1.86
+   m1_200_ub_einvp_close_2_x2         d1 receiver_delay            -0.35    -0.51   d1 receiver_slew             -1.40    -1.89
+   m1_200_ub_einvp_close_2_x4         d1 receiver_delay            -0.30    -0.48   d1 z_slew                    -1.30    -2.04
+   m1_200_ub_einvp_close_2_x8         d2 z_delay                    0.25     0.45   d1 receiver_slew             -1.59    -3.27
+   m1_200_ub_einvp_far_2_x1           d1 receiver_delay            -0.40    -0.48   d1 receiver_delay            -1.15    -1.41
+   m1_200_ub_einvp_far_2_x2           d2 receiver_delay            -0.73    -1.03   d1 receiver_slew             -1.38    -1.86
+   m1_200_ub_einvp_far_2_x4           d3 receiver_delay            -0.84    -1.49   d1 z_slew                    -1.27    -2.23
+   m1_200_ub_einvp_far_2_x8           d7 receiver_delay            -0.84    -2.12   d1 receiver_slew             -1.69    -4.24
+   m1_200_ub_einvp_close_4_x1         d1 z_slew                    -0.51    -0.40   d1 receiver_slew             -0.80    -0.61
+   m1_200_ub_einvp_close_4_x2         d1 receiver_slew             -0.68    -0.60   d1 receiver_slew             -1.73    -1.54
+   m1_200_ub_einvp_close_4_x4         d1 receiver_delay            -0.46    -0.58   d1 z_slew                    -1.39    -1.53
+   m1_200_ub_einvp_close_4_x8         d7 z_delay                    0.32     0.46   d5 z_delay                    2.63     3.72
+   m1_200_ub_einvp_far_4_x1           d1 receiver_delay            -0.78    -0.67   d1 z_slew                    -1.39    -0.98
+   m1_200_ub_einvp_far_4_x2           d2 receiver_delay            -1.15    -1.17   d1 receiver_slew             -2.40    -2.01
+   m1_200_ub_einvp_far_4_x4           d3 z_slew                    -2.05    -2.47   d1 receiver_slew             -2.95    -3.61
+   m1_200_ub_einvp_far_4_x8           d4 receiver_delay            -1.85    -3.92   d1 z_slew                    -3.04    -6.28
+   m1_200_ub_ebufn_close_1_x1         d1 z_delay                    0.81     4.35   d1 receiver_slew             -0.81    -4.97
+   m1_200_ub_ebufn_close_1_x2         d2 z_delay                    0.72     4.13   d1 z_slew                    -0.62    -4.10
+   m1_200_ub_ebufn_close_1_x4         d4 z_delay                    0.57     3.66   d2 z_slew                    -0.70    -5.35
+   m1_200_ub_ebufn_close_1_x8         d8 receiver_slew             -0.53    -5.07   d1 receiver_slew             -0.76    -7.20
+   m1_200_ub_ebufn_far_1_x1           d1 z_delay                    0.68     3.47   d1 z_slew                    -0.82    -4.96
+   m1_200_ub_ebufn_far_1_x2           d2 z_delay                    0.61     3.45   d1 z_slew                    -0.63    -4.21
+   m1_200_ub_ebufn_far_1_x4           d4 z_delay                    0.43     2.93   d2 z_slew                    -0.50    -4.05
+   m1_200_ub_ebufn_far_1_x8           d8 z_slew                    -0.39    -4.27   d1 z_slew                    -0.65    -7.06
+   m1_200_ub_ebufn_close_2_x1         d1 z_delay                    2.09     7.60   d1 receiver_slew             -1.02    -3.52
+   m1_200_ub_ebufn_close_2_x2         d1 z_delay                    2.14     8.26   d1 z_slew                    -1.34    -5.10
+   m1_200_ub_ebufn_close_2_x4         d1 receiver_delay             1.47     6.62   d2 z_slew                    -1.00    -4.49
+   m1_200_ub_ebufn_close_2_x8         d5 z_delay                    1.12     5.93   d1 z_slew                    -1.10    -6.45
+   m1_200_ub_ebufn_far_2_x1           d1 z_delay                    1.55     5.13   d1 z_slew                    -1.09    -3.65
+   m1_200_ub_ebufn_far_2_x2           d2 z_delay                    1.26     4.79   d1 receiver_slew             -1.14    -4.50
+   m1_200_ub_ebufn_far_2_x4           d2 z_delay                    0.84     4.00   d2 z_slew                    -0.72    -3.65
+   m1_200_ub_ebufn_far_2_x8           d5 z_delay                    0.43     2.87   d1 receiver_slew             -0.63    -4.54
+   m1_200_ub_ebufn_close_4_x1         d1 z_delay                    2.32     6.35   d1 receiver_slew             -1.72    -3.57
+   m1_200_ub_ebufn_close_4_x2         d1 z_delay                    2.18     6.44   d1 receiver_slew             -1.90    -4.56
+   m1_200_ub_ebufn_close_4_x4         d1 z_delay                    1.54     5.22   d2 receiver_slew             -2.09    -6.31
+   m1_200_ub_ebufn_close_4_x8         d8 receiver_delay             0.97     4.24   d8 receiver_slew             -1.53    -6.50
+   m1_200_ub_ebufn_far_4_x1           d1 z_delay                    2.10     5.01   d1 receiver_slew             -1.25    -2.42
+   m1_200_ub_ebufn_far_4_x2           d2 z_delay                    1.61     4.53   d1 receiver_slew             -1.42    -3.53
+   m1_200_ub_ebufn_far_4_x4           d4 z_slew                    -0.58    -2.06   d1 receiver_delay            -1.29    -5.04
+   m1_200_ub_ebufn_far_4_x8           d1 receiver_slew              0.46     2.61   d1 z_delay                   -1.34    -7.49
+   m1_200_ub_ebufn_close_8_x1         d1 z_slew                    -2.08    -2.89   d1 z_slew                    -3.31    -4.65
+   m1_200_ub_ebufn_close_8_x2         d1 z_delay                    1.77     4.26   d1 receiver_slew             -3.25    -5.56
+   m1_200_ub_ebufn_close_8_x4         d2 receiver_slew             -1.18    -2.66   d4 z_slew                    -2.34    -5.36
+   m1_200_ub_ebufn_close_8_x8         d7 z_slew                    -0.95    -3.26   d1 z_delay                   -2.43    -9.08
+   m1_200_ub_ebufn_far_8_x1           d1 z_delay                    2.73     5.01   d1 z_slew                    -2.17    -2.57
+   m1_200_ub_ebufn_far_8_x2           d1 z_slew                    -2.78    -4.83   d1 z_slew                    -4.53    -8.01
+   m1_200_ub_ebufn_far_8_x4           d4 z_slew                    -2.94    -8.34   d1 z_delay                   -4.62   -14.58
+   m1_200_ub_ebufn_far_8_x8           d1 z_delay                   -3.81   -18.40   d1 z_delay                   -6.01   -29.76
+   m2_500_ub_einvn_close_1_x1         d1 receiver_delay            -0.36    -1.22   d1 z_delay                   -2.72    -8.87
+   m2_500_ub_einvn_close_1_x2         d1 receiver_delay            -0.39    -1.37   d1 receiver_delay            -2.50    -9.01
+   m2_500_ub_einvn_close_1_x4         d1 receiver_delay            -0.46    -1.72   d1 z_delay                   -1.91    -6.84
+   m2_500_ub_einvn_close_1_x8         d8 receiver_slew             -0.59    -3.02   d1 receiver_slew             -2.10   -10.94
+   m2_500_ub_einvn_far_1_x1           d1 receiver_slew             -0.25    -0.96   d1 z_delay                   -2.59    -8.08
+   m2_500_ub_einvn_far_1_x2           d1 receiver_slew             -0.32    -1.31   d1 receiver_delay            -2.40    -8.58
+   m2_500_ub_einvn_far_1_x4           d1 receiver_slew             -0.40    -1.84   d1 z_delay                   -1.80    -6.77
+   m2_500_ub_einvn_far_1_x8           d8 receiver_slew             -0.53    -2.97   d1 receiver_slew             -1.85   -10.51
+   m2_500_ub_einvn_close_2_x1         d1 receiver_delay            -0.79    -1.66   d1 z_delay                   -4.52    -8.78
+   m2_500_ub_einvn_close_2_x2         d1 receiver_delay            -0.82    -1.78   d1 receiver_delay            -4.06    -9.15
+   m2_500_ub_einvn_close_2_x4         d1 receiver_delay            -0.87    -2.04   d1 z_delay                   -3.02    -6.46
+   m2_500_ub_einvn_close_2_x8         d1 receiver_delay            -0.88    -2.36   d1 z_slew                    -3.72   -11.27
+   m2_500_ub_einvn_far_2_x1           d1 receiver_delay            -0.52    -0.98   d1 z_delay                   -4.38    -7.63
+   m2_500_ub_einvn_far_2_x2           d2 receiver_delay            -0.81    -1.65   d1 receiver_delay            -4.00    -8.62
+   m2_500_ub_einvn_far_2_x4           d4 receiver_delay            -0.87    -2.07   d1 z_slew                    -3.22    -8.75
+   m2_500_ub_einvn_far_2_x8           d8 receiver_delay            -0.96    -2.97   d1 receiver_slew             -3.30   -11.50
+   m2_500_ub_einvn_close_4_x1         d1 receiver_delay            -1.40    -2.06   d1 z_delay                   -6.42    -8.74
+   m2_500_ub_einvn_close_4_x2         d1 receiver_delay            -1.39    -2.16   d1 receiver_slew             -5.68    -8.21
+   m2_500_ub_einvn_close_4_x4         d1 receiver_delay            -1.25    -2.15   d1 z_slew                    -5.88    -9.77
+   m2_500_ub_einvn_close_4_x8         d1 receiver_delay            -1.12    -2.30   d1 receiver_slew             -6.09   -13.11
+   m2_500_ub_einvn_far_4_x1           d1 receiver_delay            -0.90    -1.09   d1 z_delay                   -6.16    -6.78
+   m2_500_ub_einvn_far_4_x2           d2 z_slew                    -1.64    -2.08   d1 z_slew                    -6.36    -8.56
+   m2_500_ub_einvn_far_4_x4           d2 z_slew                    -1.59    -2.66   d1 z_slew                    -6.04   -10.76
+   m2_500_ub_einvn_far_4_x8           d8 receiver_delay            -1.83    -4.22   d1 receiver_delay            -6.15   -16.31
+   m2_500_ub_einvp_close_1_x1         d1 receiver_slew             -0.23    -0.91   d1 z_delay                   -2.63    -8.50
+   m2_500_ub_einvp_close_1_x2         d1 receiver_slew             -0.32    -1.30   d1 receiver_delay            -2.42    -8.66
+   m2_500_ub_einvp_close_1_x4         d4 receiver_slew             -0.41    -1.80   d1 z_delay                   -1.84    -6.53
+   m2_500_ub_einvp_close_1_x8         d1 receiver_slew             -0.54    -2.77   d1 receiver_slew             -1.99   -10.29
+   m2_500_ub_einvp_far_1_x1           d1 receiver_slew             -0.23    -0.90   d1 z_delay                   -2.57    -8.01
+   m2_500_ub_einvp_far_1_x2           d1 receiver_slew             -0.30    -1.23   d1 receiver_delay            -2.38    -8.54
+   m2_500_ub_einvp_far_1_x4           d1 receiver_slew             -0.38    -1.76   d1 z_delay                   -1.78    -6.70
+   m2_500_ub_einvp_far_1_x8           d1 receiver_slew             -0.50    -2.81   d1 receiver_slew             -1.81   -10.32
+   m2_500_ub_einvp_close_2_x1         d1 receiver_slew             -0.36    -0.76   d1 z_delay                   -4.43    -8.35
+   m2_500_ub_einvp_close_2_x2         d1 receiver_slew             -0.34    -0.75   d1 receiver_delay            -4.04    -8.87
+   m2_500_ub_einvp_close_2_x4         d1 receiver_slew             -0.47    -1.15   d1 z_delay                   -2.98    -6.19
+   m2_500_ub_einvp_close_2_x8         d1 receiver_slew             -0.51    -1.48   d1 z_slew                    -3.30    -9.84
+   m2_500_ub_einvp_far_2_x1           d1 z_slew                    -0.36    -0.72   d1 z_delay                   -4.37    -7.63
+   m2_500_ub_einvp_far_2_x2           d2 receiver_delay            -0.59    -1.21   d1 receiver_delay            -4.00    -8.64
+   m2_500_ub_einvp_far_2_x4           d4 receiver_delay            -0.69    -1.64   d1 z_slew                    -3.16    -8.57
+   m2_500_ub_einvp_far_2_x8           d8 receiver_delay            -0.80    -2.49   d1 receiver_slew             -3.25   -11.28
+   m2_500_ub_einvp_close_4_x1         d1 receiver_delay            -0.45    -0.62   d1 z_delay                   -6.51    -8.38
+   m2_500_ub_einvp_close_4_x2         d1 receiver_delay            -0.52    -0.76   d1 z_delay                   -5.58    -7.48
+   m2_500_ub_einvp_close_4_x4         d1 receiver_delay            -0.56    -0.91   d1 z_delay                   -4.84    -7.09
+   m2_500_ub_einvp_close_4_x8         d1 receiver_delay            -0.60    -1.17   d1 receiver_delay            -5.63   -11.62
+   m2_500_ub_einvp_far_4_x1           d1 receiver_delay            -0.64    -0.78   d1 z_delay                   -6.32    -7.01
+   m2_500_ub_einvp_far_4_x2           d2 z_slew                    -1.17    -1.49   d1 z_slew                    -6.12    -8.25
+   m2_500_ub_einvp_far_4_x4           d4 receiver_delay            -1.31    -2.15   d1 z_slew                    -5.75   -10.23
+   m2_500_ub_einvp_far_4_x8           d8 receiver_delay            -1.61    -3.73   d1 receiver_delay            -6.09   -16.18
+   m2_500_ub_ebufn_close_1_x1         d1 z_delay                    0.47     4.13   d1 z_delay                   -1.16   -10.39
+   m2_500_ub_ebufn_close_1_x2         d1 z_delay                    0.38     3.50   d1 receiver_delay            -1.15   -10.98
+   m2_500_ub_ebufn_close_1_x4         d4 receiver_slew             -0.41    -5.06   d1 z_delay                   -1.03   -10.22
+   m2_500_ub_ebufn_close_1_x8         d8 z_slew                    -0.64    -9.11   d1 z_slew                    -1.15   -16.56
+   m2_500_ub_ebufn_far_1_x1           d1 z_delay                    0.38     3.27   d1 z_delay                   -1.20   -10.34
+   m2_500_ub_ebufn_far_1_x2           d2 z_slew                    -0.31    -3.55   d1 receiver_delay            -1.18   -11.23
+   m2_500_ub_ebufn_far_1_x4           d4 z_slew                    -0.39    -5.03   d1 z_delay                   -0.98   -10.11
+   m2_500_ub_ebufn_far_1_x8           d8 receiver_slew             -0.52    -8.11   d1 z_delay                   -1.07   -13.50
+   m2_500_ub_ebufn_close_2_x1         d1 z_delay                    1.41     7.53   d1 z_delay                   -1.81    -9.97
+   m2_500_ub_ebufn_close_2_x2         d1 z_delay                    1.49     8.30   d1 receiver_delay            -1.80   -10.87
+   m2_500_ub_ebufn_close_2_x4         d1 receiver_delay             0.91     5.77   d1 z_delay                   -1.63   -10.05
+   m2_500_ub_ebufn_close_2_x8         d1 z_slew                    -0.72    -5.95   d1 receiver_slew             -1.70   -14.23
+   m2_500_ub_ebufn_far_2_x1           d1 z_delay                    0.97     4.90   d1 z_delay                   -1.75    -9.11
+   m2_500_ub_ebufn_far_2_x2           d1 z_delay                    0.79     4.34   d1 receiver_delay            -1.78   -10.62
+   m2_500_ub_ebufn_far_2_x4           d1 z_delay                    0.53     3.39   d1 z_slew                    -1.43   -10.98
+   m2_500_ub_ebufn_far_2_x8           d2 receiver_slew             -0.46    -4.44   d1 receiver_slew             -1.56   -15.35
+   m2_500_ub_ebufn_close_4_x1         d1 z_delay                    1.72     6.17   d1 z_delay                   -2.83   -10.64
+   m2_500_ub_ebufn_close_4_x2         d1 z_delay                    1.66     6.30   d1 z_delay                   -2.55   -10.11
+   m2_500_ub_ebufn_close_4_x4         d1 z_delay                    1.15     4.82   d1 receiver_slew             -2.38   -10.35
+   m2_500_ub_ebufn_close_4_x8         d1 z_delay                    0.68     3.43   d1 receiver_delay            -2.94   -16.44
+   m2_500_ub_ebufn_far_4_x1           d1 z_delay                    1.46     4.76   d1 z_delay                   -3.46   -11.86
+   m2_500_ub_ebufn_far_4_x2           d2 z_delay                    1.09     4.06   d1 z_delay                   -2.67   -10.18
+   m2_500_ub_ebufn_far_4_x4           d4 z_slew                    -0.49    -2.37   d1 z_delay                   -2.59   -12.10
+   m2_500_ub_ebufn_far_4_x8           d8 z_slew                    -0.29    -2.08   d1 receiver_delay            -3.06   -21.40
+   m2_500_ub_ebufn_close_8_x1         d1 z_delay                    1.39     3.66   d1 z_delay                   -4.93   -13.87
+   m2_500_ub_ebufn_close_8_x2         d2 receiver_slew             -1.29    -2.97   d1 z_delay                   -5.43   -16.48
+   m2_500_ub_ebufn_close_8_x4         d4 receiver_slew             -0.93    -2.69   d1 receiver_slew             -4.51   -13.67
+   m2_500_ub_ebufn_close_8_x8         d5 z_slew                    -1.42    -5.73   d1 z_delay                   -4.86   -20.43
+   m2_500_ub_ebufn_far_8_x1           d1 z_delay                    1.84     4.18   d1 z_delay                   -5.06   -12.32
+   m2_500_ub_ebufn_far_8_x2           d1 z_slew                    -2.01    -4.88   d1 z_delay                   -6.84   -19.46
+   m2_500_ub_ebufn_far_8_x4           d1 z_slew                    -2.46    -8.75   d1 z_delay                   -7.32   -26.73
+   m2_500_ub_ebufn_far_8_x8           d8 z_delay                   -3.70   -19.12   d1 z_delay                   -8.81   -47.72
+   m2_2000_ub_einvn_close_1_x1        d1 z_delay                   -0.14    -1.31   d1 receiver_delay            -7.10   -88.68
+   m2_2000_ub_einvn_close_1_x2        d1 z_delay                   -0.14    -1.37   d1 receiver_delay            -7.06   -88.97
+   m2_2000_ub_einvn_close_1_x4        d1 z_delay                   -0.17    -1.66   d1 z_delay                   -7.06   -74.49
+   m2_2000_ub_einvn_close_1_x8        d1 z_delay                   -0.22    -2.26   d1 z_slew                    -5.92   -99.37
+   m2_2000_ub_einvn_far_1_x1          d1 z_delay                   -0.08    -0.78   d1 receiver_delay            -6.91   -85.07
+   m2_2000_ub_einvn_far_1_x2          d1 z_delay                   -0.09    -0.90   d1 receiver_delay            -6.96   -87.47
+   m2_2000_ub_einvn_far_1_x4          d4 receiver_slew             -0.13    -2.02   d1 z_delay                   -6.99   -74.94
+   m2_2000_ub_einvn_far_1_x8          d8 receiver_slew             -0.20    -3.21   d1 receiver_slew             -5.87  -102.67
+   m2_2000_ub_einvn_close_2_x1        d1 receiver_delay            -0.27    -1.78   d1 z_delay                  -13.89   -72.66
+   m2_2000_ub_einvn_close_2_x2        d1 receiver_delay            -0.30    -1.99   d1 z_delay                  -13.81   -73.10
+   m2_2000_ub_einvn_close_2_x4        d4 receiver_delay            -0.33    -1.90   d1 z_delay                  -14.01   -75.56
+   m2_2000_ub_einvn_close_2_x8        d8 receiver_delay            -0.40    -2.30   d1 z_delay                  -11.73   -64.72
+   m2_2000_ub_einvn_far_2_x1          d1 z_slew                    -0.21    -1.56   d1 z_delay                  -13.61   -67.58
+   m2_2000_ub_einvn_far_2_x2          d2 receiver_delay            -0.31    -1.85   d1 z_delay                  -13.98   -71.94
+   m2_2000_ub_einvn_far_2_x4          d4 receiver_delay            -0.38    -2.20   d1 z_delay                  -14.13   -76.98
+   m2_2000_ub_einvn_far_2_x8          d8 receiver_delay            -0.46    -2.83   d1 z_delay                  -11.74   -69.97
+   m2_2000_ub_einvn_close_4_x1        d1 receiver_delay            -0.49    -2.04   d1 z_delay                  -25.67   -78.36
+   m2_2000_ub_einvn_close_4_x2        d1 z_delay                   -0.53    -1.22   d1 z_delay                  -26.00   -80.80
+   m2_2000_ub_einvn_close_4_x4        d1 receiver_delay            -0.55    -2.45   d1 z_delay                  -27.14   -86.88
+   m2_2000_ub_einvn_close_4_x8        d1 receiver_delay            -0.56    -2.67   d1 z_delay                  -22.12   -70.65
+   m2_2000_ub_einvn_far_4_x1          d1 z_slew                    -0.38    -1.39   d1 z_delay                  -27.49   -72.59
+   m2_2000_ub_einvn_far_4_x2          d2 receiver_delay            -0.86    -2.96   d2 z_delay                   29.60    63.58
+   m2_2000_ub_einvn_far_4_x4          d4 receiver_delay            -1.09    -3.42   d1 z_delay                  -29.81   -91.25
+   m2_2000_ub_einvn_far_4_x8          d8 receiver_delay            -1.24    -4.12   d1 z_delay                  -24.93   -84.95
+   m2_2000_ub_einvp_close_1_x1        d1 z_delay                   -0.07    -0.71   d1 receiver_delay            -6.82   -84.66
+   m2_2000_ub_einvp_close_1_x2        d2 receiver_slew             -0.09    -1.30   d1 receiver_delay            -6.91   -86.86
+   m2_2000_ub_einvp_close_1_x4        d4 receiver_slew             -0.13    -1.95   d1 z_delay                   -6.94   -72.95
+   m2_2000_ub_einvp_close_1_x8        d8 receiver_slew             -0.19    -3.04   d1 z_slew                    -5.79   -96.88
+   m2_2000_ub_einvp_far_1_x1          d1 z_slew                    -0.07    -0.99   d1 receiver_delay            -6.82   -83.89
+   m2_2000_ub_einvp_far_1_x2          d2 receiver_slew             -0.09    -1.25   d1 receiver_delay            -6.92   -87.02
+   m2_2000_ub_einvp_far_1_x4          d4 receiver_slew             -0.13    -1.92   d1 z_delay                   -6.94   -74.37
+   m2_2000_ub_einvp_far_1_x8          d8 receiver_slew             -0.19    -3.06   d1 receiver_slew             -5.80  -101.25
+   m2_2000_ub_einvp_close_2_x1        d1 z_slew                    -0.18    -1.39   d1 z_delay                  -13.34   -68.48
+   m2_2000_ub_einvp_close_2_x2        d1 z_slew                    -0.19    -1.46   d1 z_delay                  -13.61   -70.93
+   m2_2000_ub_einvp_close_2_x4        d1 z_slew                    -0.23    -1.83   d1 z_delay                  -13.79   -73.26
+   m2_2000_ub_einvp_close_2_x8        d1 receiver_slew             -0.31    -2.77   d1 z_delay                  -11.35   -61.64
+   m2_2000_ub_einvp_far_2_x1          d1 z_slew                    -0.22    -1.66   d1 z_delay                  -13.42   -66.60
+   m2_2000_ub_einvp_far_2_x2          d2 receiver_delay            -0.24    -1.42   d1 z_delay                  -13.92   -71.71
+   m2_2000_ub_einvp_far_2_x4          d4 receiver_delay            -0.30    -1.77   d1 z_delay                  -14.02   -76.36
+   m2_2000_ub_einvp_far_2_x8          d8 receiver_delay            -0.39    -2.40   d1 z_delay                  -11.66   -69.50
+   m2_2000_ub_einvp_close_4_x1        d1 z_slew                    -0.28    -1.06   d1 z_delay                  -25.12   -73.47
+   m2_2000_ub_einvp_close_4_x2        d1 z_slew                    -0.29    -1.12   d2 z_delay                   26.85    62.16
+   m2_2000_ub_einvp_close_4_x4        d1 z_slew                    -0.33    -1.36   d1 z_delay                  -27.08   -83.67
+   m2_2000_ub_einvp_close_4_x8        d1 receiver_slew             -0.38    -2.14   d1 z_delay                  -21.62   -66.43
+   m2_2000_ub_einvp_far_4_x1          d1 z_slew                    -0.29    -1.03   d1 z_delay                  -27.20   -71.89
+   m2_2000_ub_einvp_far_4_x2          d2 receiver_delay            -0.72    -2.50   d2 z_delay                   29.47    63.53
+   m2_2000_ub_einvp_far_4_x4          d4 receiver_delay            -0.95    -3.00   d1 z_delay                  -29.69   -91.01
+   m2_2000_ub_einvp_far_4_x8          d8 receiver_delay            -1.12    -3.72   d1 z_delay                  -24.72   -84.20
+   m2_2000_ub_ebufn_close_1_x1        d1 receiver_delay             0.11     3.52   d1 receiver_delay            -3.09   -98.05
+   m2_2000_ub_ebufn_close_1_x2        d2 z_delay                    0.10     3.04   d1 receiver_delay            -3.16  -101.40
+   m2_2000_ub_ebufn_close_1_x4        d4 z_slew                    -0.13    -5.18   d1 receiver_delay            -2.97   -97.14
+   m2_2000_ub_ebufn_close_1_x8        d7 z_slew                    -0.20    -8.71   d1 z_delay                   -2.56   -80.05
+   m2_2000_ub_ebufn_far_1_x1          d1 receiver_delay             0.09     2.71   d1 receiver_delay            -3.11   -97.67
+   m2_2000_ub_ebufn_far_1_x2          d2 z_slew                    -0.08    -3.41   d1 receiver_delay            -3.18  -102.07
+   m2_2000_ub_ebufn_far_1_x4          d4 z_slew                    -0.12    -5.14   d1 receiver_delay            -2.99   -99.13
+   m2_2000_ub_ebufn_far_1_x8          d8 z_slew                    -0.19    -8.38   d1 z_delay                   -2.57   -84.01
+   m2_2000_ub_ebufn_close_2_x1        d1 z_delay                    0.56     8.29   d1 receiver_delay            -5.31   -96.49
+   m2_2000_ub_ebufn_close_2_x2        d1 z_delay                    0.45     6.84   d1 receiver_delay            -5.50  -101.54
+   m2_2000_ub_ebufn_close_2_x4        d1 z_delay                    0.44     6.74   d1 z_delay                   -5.54   -90.75
+   m2_2000_ub_ebufn_close_2_x8        d1 z_delay                    0.32     5.20   d1 z_delay                   -4.71   -80.71
+   m2_2000_ub_ebufn_far_2_x1          d1 z_delay                    0.33     4.85   d1 receiver_delay            -5.25   -94.89
+   m2_2000_ub_ebufn_far_2_x2          d1 z_delay                    0.29     4.34   d1 receiver_delay            -5.47  -101.94
+   m2_2000_ub_ebufn_far_2_x4          d1 z_delay                    0.22     3.51   d1 z_delay                   -5.45   -92.80
+   m2_2000_ub_ebufn_far_2_x8          d1 receiver_slew             -0.21    -5.39   d1 z_delay                   -4.66   -87.17
+   m2_2000_ub_ebufn_close_4_x1        d1 z_delay                    0.80     6.40   d1 z_delay                   -9.03   -80.43
+   m2_2000_ub_ebufn_close_4_x2        d1 z_delay                    0.66     5.39   d1 z_delay                   -9.47   -86.53
+   m2_2000_ub_ebufn_close_4_x4        d1 z_delay                    0.54     4.58   d1 z_delay                  -10.58  -101.41
+   m2_2000_ub_ebufn_close_4_x8        d8 z_delay                    0.41     3.98   d1 z_delay                   -8.25   -83.51
+   m2_2000_ub_ebufn_far_4_x1          d1 z_delay                    0.56     4.38   d1 z_delay                   -8.99   -77.61
+   m2_2000_ub_ebufn_far_4_x2          d1 z_delay                    0.47     3.84   d1 z_delay                   -9.75   -88.87
+   m2_2000_ub_ebufn_far_4_x4          d1 z_delay                    0.32     2.89   d1 z_delay                  -10.67  -107.01
+   m2_2000_ub_ebufn_far_4_x8          d8 z_slew                    -0.18    -2.75   d1 z_delay                   -8.63   -99.25
+   m2_2000_ub_ebufn_close_8_x1        d1 z_delay                    0.63     2.86   d1 z_delay                  -16.00   -87.06
+   m2_2000_ub_ebufn_close_8_x2        d2 receiver_delay             0.53     3.19   d1 z_delay                  -17.18   -97.39
+   m2_2000_ub_ebufn_close_8_x4        d4 z_delay                    0.55     2.98   d1 z_delay                  -17.70  -106.41
+   m2_2000_ub_ebufn_close_8_x8        d8 z_slew                    -0.41    -3.35   d1 z_delay                  -16.05  -105.44
+   m2_2000_ub_ebufn_far_8_x1          d1 z_delay                    0.68     2.82   d1 z_delay                  -15.99   -80.06
+   m2_2000_ub_ebufn_far_8_x2          d1 z_slew                    -0.58    -3.85   d1 z_delay                  -18.52  -101.36
+   m2_2000_ub_ebufn_far_8_x4          d1 z_slew                    -1.06    -8.49   d1 z_delay                  -20.08  -125.69
+   m2_2000_ub_ebufn_far_8_x8          d1 z_delay                   -2.19   -13.94   d1 z_delay                  -19.00  -145.74
+
+Wire capacitance of one and eight drivers
+-----------------------------------------
+
+Seven more drivers on a strap add their via stacks to the wire and nothing of their own Z wiring, which stays in their netlists. ``umbrellabus check-stacks`` holds the difference between an eight-driver design's wire capacitance in its SPEF and its one-driver design's between zero and the difference of the two designs' own shapes, the strap, stubs, stacks and rails extracted by Magic with the cells taken out (``layout/strap_shapes.tcl``). ``umbrellabus check-stacks --sample ci`` on 2026-12-21 gave these figures in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - one driver
+     - wire
+     - eight drivers
+     - wire
+     - more
+     - stacks
+   * - m1_200_ub_einvn_close_1_x1
+     - 22.500
+     - m1_200_ub_einvn_close_1_x8
+     - 24.158
+     - 1.659
+     - 1.947
+   * - m2_2000_ub_einvn_far_1_x1
+     - 177.510
+     - m2_2000_ub_einvn_far_1_x8
+     - 178.594
+     - 1.084
+     - 1.805
+
+Over the 60 pairs of the release set, in ``umbrellabus check-stacks --sample release`` on the same day, the eight drivers add 0.690 to 2.013 fF. The two pairs of ebufn_8 on m1_200 add 2.008 and 2.013 fF, 0.050 and 0.054 fF past their stacks, and stand on signoff/pending as listed misses. Each ebufn_8 has a second tap on its right, which adds about 0.013 fF a driver to the bus in the flat extraction and is missing from the shapes alone.
+
+OpenSTA
+-------
+
+``umbrellabus strap-sta`` runs OpenSTA (``sta/annotation.tcl``) on each design's structural Verilog with the drawn library's Liberty at tt_025C_1v80, the kit's Liberty of the receiver and the nominal SPEF. It fails on any warning or error, on a report it cannot read, and on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated. On m1_200_ub_einvn_close_1_x1, in ``umbrellabus strap-sta --sample release`` on 2026-12-21, the report reads as follows.
+
+.. code-block:: text
+
+   Found 0 unannotated drivers.
+   Found 0 partially unannotated drivers.
+
+Every one of the 240 designs passed in that run.
+
+Cost
+----
+
+The release set's stages ran on 8 cores on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall s
+     - core-s
+   * - ``umbrellabus straps``
+     - 67
+     - 499
+   * - ``umbrellabus strap-spef``
+     - 31
+     - 221
+   * - ``umbrellabus strap-config``
+     - 99
+     - 707
+   * - ``signoff extract``
+     - 93
+     - 539
+   * - ``signoff run``
+     - 511
+     - 3315
+   * - ``umbrellabus check-spef``
+     - 2970
+     - 21939
+   * - ``umbrellabus check-stacks``
+     - 90
+     - 91
+   * - ``umbrellabus strap-sta``
+     - 204
+     - 203
+
+All but the ngspice comparison take 5575 core-seconds, 93 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off, which does not yet hold the SPEF of each corner temperature. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
+
+In ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, on two cores, ``make straps`` took 22 s and 31 core-seconds, ``make signoff-straps`` 28 s and 51, and ``make check-straps`` 84 s and 154, 134 s in all against the 6 minutes that the architecture allows.
