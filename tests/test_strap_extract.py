@@ -263,3 +263,19 @@ def test_ext_capacitance_missing_net(tmp_path):
 def test_ext_capacitance_missing_file(tmp_path):
     with pytest.raises(StrapError, match="no Magic extraction at"):
         extract.ext_capacitance(tmp_path / "hand.ext")
+
+
+# magic's log
+
+@pytest.mark.parametrize("text, code, reason", [
+    ("Reading \"flat\".\numbrellabus extracted flat\n", 1, "Magic exited with 1"),
+    ("Error: the cell was not read\numbrellabus extracted flat\n", 0, "Magic reported 'Error: the cell was not read'"),
+    ("Reading \"flat\".\nextresist finished\n", 0, "Magic stopped before the end of the extraction"),
+])
+def test_magic_log_refused(text, code, reason):
+    with pytest.raises(StrapError, match=re.escape(reason)):
+        extract.check_log(text, code, "rc.log")
+
+
+def test_magic_log_passes():
+    extract.check_log("Reading \"flat\".\numbrellabus extracted flat\n", 0, "rc.log")

@@ -227,3 +227,21 @@ def test_wide_driver_has_a_tap_on_each_side(driver, receiver):
     assert cells["t2r"].x == cells["d2"].x + 17480
     narrow = layout.plan(design("m1_200_ub_einvn_close_1_x2"), driver, receiver)
     assert {"t1r", "t2r"}.isdisjoint(instance.name for instance in narrow.instances)
+
+
+# magic's own check
+
+def test_read_drc_counts_the_tap_rules():
+    text = ("umbrellabus drc N-diff_distance_to_P-tap_must_be_<_15.0um_(LU.2) 6\n"
+            "umbrellabus drc Metal1_spacing_<_0.14um_(met1.2) 0\n"
+            "umbrellabus drc total 6\n")
+    assert layout.read_drc(text, "sample") == {"N-diff_distance_to_P-tap_must_be_<_15.0um_(LU.2)": 6}
+    assert layout.read_drc("umbrellabus drc total 0\n", "sample") == {}
+    with pytest.raises(StrapError, match="sample: Magic printed no DRC result"):
+        layout.read_drc("Loading DRC CIF style.\n", "sample")
+
+
+def test_unlabelled_port_is_refused(driver, receiver):
+    bare = dataclasses.replace(driver, pins={name: layers for name, layers in driver.pins.items() if name != "TE_B"})
+    with pytest.raises(StrapError, match="strap_sample has no li1 or met1 on TE_B to label"):
+        layout.plan(design("m1_200_ub_einvn_close_1_x1"), bare, receiver)
