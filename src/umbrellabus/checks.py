@@ -159,3 +159,12 @@ def cost_text(models):
         lines.append(f"{model.cell:28} {points:7d} {seconds:8.1f} {seconds / max(points, 1):9.3f} {step_runs:9d} "
                      f"{step_seconds:8.1f}")
     return "\n".join(lines)
+
+
+def publish(folder, name, text):
+    # a command's report is printed and kept in its stage's folder
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text + "\n")
+    print(text)
+    return folder

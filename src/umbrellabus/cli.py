@@ -25,7 +25,9 @@ from . import refine
 from . import verilog as verilogmod
 from . import standin as standinmod
 from . import viewcompare
+from .checks import publish
 from .straps import commands as straps
+from .straps.designs import DRAWN_CELLS
 
 KIT_SAMPLE = ("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvn_4", "sky130_fd_sc_hd__einvp_2",
               "sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8")
@@ -34,9 +36,7 @@ PLAIN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
                      for arrangement in ("close", "far"))
 # CI takes the close cells, whose kit comparison is gated, and the cheapest far cell for the arrangement difference
 PLAIN_CI_SAMPLE = tuple(name for name in PLAIN_SAMPLE if "_close_" in name or name == "ub_einvn_far_1")
-DRAWN_SAMPLE = tuple(f"ub_{kind}_{arrangement}_{drive}"
-                     for kind, drives in (("einvn", (1, 2, 4)), ("einvp", (1, 2, 4)), ("ebufn", (1, 2, 4, 8)))
-                     for drive in drives for arrangement in ("close", "far"))
+DRAWN_SAMPLE = DRAWN_CELLS
 DRAWN_CI_SAMPLE = ("ub_einvn_close_1", "ub_einvn_far_1", "ub_einvp_close_2", "ub_einvp_far_2", "ub_ebufn_close_2",
                    "ub_ebufn_far_2")
 SETS = {"kit": KIT_SAMPLE, "plain": PLAIN_SAMPLE, "plain-ci": PLAIN_CI_SAMPLE, "drawn": DRAWN_SAMPLE,
@@ -51,15 +51,6 @@ DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 CAPACITANCE_GATED = ("plain", "plain-ci", "drawn", "drawn-ci")
 # the drawn cells share their names with the plain ones, so their pending keys name the view
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
-
-
-def publish(folder, name, text):
-    # a command's report is printed and kept in its stage's folder
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(text + "\n")
-    print(text)
-    return folder
 
 
 def invocation(command, args):
@@ -771,7 +762,7 @@ COMMANDS = (
     ("strap-spef", straps.write_spef, "cut each bus net from Magic's flat RC extraction and write its SPEF", None,
      ("sample", "designs", "jobs", "build")),
     ("strap-config", straps.write_config, "write signoff's strap configuration with steps from slow-corner runs",
-     None, ("sample", "designs", "jobs", "build")),
+     None, ("sample", "jobs", "build")),
     ("check-spef", straps.check_spef, "the SPEF in ngspice against the flat extractions at every driver", None,
      ("sample", "designs", "jobs", "build", "pending")),
     ("check-stacks", straps.check_stacks, "eight drivers' wire capacitance against one driver's and the via stacks",

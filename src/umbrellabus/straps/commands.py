@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import characterise as ch
 from .. import pending as pendingmod
+from ..checks import publish
 from . import annotation, compare, config, extract, layout, spef, stacks, stage
 from .designs import CI_DESIGNS, DRAWN_CELLS, RECEIVER, StrapError, design, release_designs
 
@@ -14,13 +15,6 @@ LIBRARIES = {"ci": "drawn-ci", "release": "drawn"}
 RECEIVER_NETLIST = f"{RECEIVER}.spice"
 # each pin's own capacitance, taken high, only to size how long a run lasts
 PIN_ALLOWANCE = 5e-15
-
-
-def publish(folder, name, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(text + "\n")
-    print(text)
 
 
 def names_of(args):
@@ -37,7 +31,7 @@ def report_name(stem, args):
 
 def invocation(command, args):
     text = f"umbrellabus {command} --sample {args.sample}"
-    if args.designs:
+    if getattr(args, "designs", None):
         text += " --designs " + " ".join(args.designs)
     return text
 
@@ -97,6 +91,20 @@ class Views:
         return lambda active: compare.flat_circuit(self.design, active, whole, self.rising)
 
 
+def slow_decks(slow, view):
+    # drivers 1 and N on the SPEF at the slow corner, for the settling of X that sets signoff's step
+    ends = sorted({1, view.design.count})
+    found = compare.decks(slow, view.design, view.load, {"spef": view.spef_builder}, ends)
+    for deck_ in found:
+        deck_.name = deck_.name.replace("_spef", "_slow")
+    return found
+
+
+def settling(results, strap_design):
+    return max(results[(strap_design.name, active, "slow")]["x_settle"]
+               for active in sorted({1, strap_design.count}))
+
+
 def check_spef(args):
     build = Path(args.build)
     names = names_of(args)
@@ -112,10 +120,7 @@ def check_spef(args):
         views[name] = view
         builders = {"spef": view.spef_builder, "own": view.own_builder(), "flat": view.flat_builder()}
         decks += compare.decks(setup, view.design, view.load, builders, range(1, view.design.count + 1))
-        ends = sorted({1, view.design.count})
-        for deck_ in compare.decks(slow, view.design, view.load, {"spef": view.spef_builder}, ends):
-            deck_.name = deck_.name.replace("_spef", "_slow")
-            decks.append(deck_)
+        decks += slow_decks(slow, view)
     results = compare.run(decks, build / "straps" / "runs", jobs=args.jobs)
 
     rows = {"own": [], "flat": []}
@@ -125,8 +130,7 @@ def check_spef(args):
     failed, verdicts = compare.judge(rows["own"], rows["flat"], pendingmod.read(args.pending))
     step_rows = []
     for name in names:
-        view = views[name]
-        settle = max(results[(name, active, "slow")]["x_settle"] for active in sorted({1, view.design.count}))
+        settle = settling(results, views[name].design)
         passed = steps[name] * 1e-9 > settle
         failed += 0 if passed else 1
         step_rows.append((name, settle, steps[name], passed))
@@ -148,21 +152,15 @@ def check_spef(args):
 
 
 def write_config(args):
+    # the committed file lists the whole sample, so this command takes no list of designs
     build = Path(args.build)
-    names = names_of(args)
+    names = list(SAMPLES[args.sample])
     slow = ch.make_setup(config.SLOW_CORNER)
     decks = []
     for name in names:
-        view = Views(build, name)
-        ends = sorted({1, view.design.count})
-        for deck_ in compare.decks(slow, view.design, view.load, {"spef": view.spef_builder}, ends):
-            deck_.name = deck_.name.replace("_spef", "_slow")
-            decks.append(deck_)
+        decks += slow_decks(slow, Views(build, name))
     results = compare.run(decks, build / "straps" / "runs", jobs=args.jobs)
-    settles = {}
-    for name in names:
-        count = design(name).count
-        settles[name] = max(results[(name, active, "slow")]["x_settle"] for active in sorted({1, count}))
+    settles = {name: settling(results, design(name)) for name in names}
     text = config.text(names, settles, invocation("strap-config", args))
     config.path(args.sample).write_text(text)
     print(f"{config.path(args.sample)}: {len(names)} designs, steps of "
