@@ -192,6 +192,7 @@ signoff-straps: install
 check-straps: install
 	$(BIN)/umbrellabus check-spef --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-stacks --sample $(SAMPLE)
+	$(BIN)/umbrellabus check-straps --sample $(SAMPLE)
 	$(BIN)/umbrellabus strap-sta --sample $(SAMPLE)
 
 build/checks/straps_%.json:

@@ -99,7 +99,7 @@ These cases were found by reading the plan. The runs named in R2-3 and R2-4 came
      - high
      - Strap resistance is extracted once at 25 C and never scaled with temperature, so at 125 C and 150 C the wire's Elmore delay is understated. The m2_2000 strap has about 14,286 squares, about 1.8 kohm at 25 C, and aluminium rises by about 0.3 to 0.4 percent per kelvin. The reduced-net, report_dcalc and path comparisons all use the same network and still agree with each other.
      - Extracted metal and via resistance is scaled to each corner's temperature with the kit's temperature coefficients, and one SPEF is written per temperature. Reduction and playback use the scaled network, and the geometry check uses the scaled sheet resistance.
-     - Not yet built. Pending row ``spec:strap-temperature``.
+     - ``umbrellabus strap-spef`` writes one SPEF a corner temperature with the kit's resistor laws applied to each piece of each resistor (Bus straps, Corner temperatures), and the reader refuses a file of another temperature than its stage asks for. ``umbrellabus check-straps`` holds every design's resistance at every temperature within 3 percent of the kit's models in ngspice, in ``.ci/run`` at 25 and 125 C and in the release run of 2026-12-21 at -40, 25, 125 and 150 C. ``tests/test_strap_spef.py`` and ``tests/test_strap_layers.py``.
    * - R2-2
      - medium
      - Seeding by device role gives every parallel finger of one role the same threshold shift. This overstates the spread of the output stack about 2 times at drive 4 and 2.8 times at drive 8.
@@ -139,7 +139,7 @@ These cases were found by reading the plan for the parts that come after the kit
      - high
      - A strap resistance check against sheet resistance times squares repeats Magic's arithmetic and cannot fail. The kit's resistor model gives 2440 ohm for 2000 um of 0.14 um met2 at 25 C, where Magic gives 1786 ohm, and 3199 ohm at 125 C, where Magic's value scaled about 25 C gives 2337 ohm.
      - The reference is the kit's resistor models in ngspice at the drawn width and length and the corner's temperature, and the strap stage applies the models' width and temperature laws to Magic's segments before SPEF is written.
-     - Not yet built. Pending row ``spec:strap-temperature``.
+     - ``umbrellabus check-straps`` in ``.ci/run`` and the release run, whose ngspice deck strings the kit's model instances along the drawn path. ``tests/test_strap_laws.py`` computes one met2 segment and one via1 by hand at 25 and 125 C from the cards.
    * - R3-3
      - high
      - A flat extraction of strap, drivers and receiver puts each driver's internal Z wiring on the strap net, 0.7 fF for einvn_1 and 2.4 fF for ebufn_8, which the driver's netlist and Liberty capacitance already hold. Eight ebufn_8 on m1_200 count about 20 fF twice.
@@ -284,7 +284,7 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
 Fifth review
 ------------
 
-R5-1 to R5-5 were found by reading the strap plan against the specification, with Magic and ngspice probes of the drawn ub_einvn_far_1, the kit's tap and buf_1 cells and hand-painted straps. S-1 to S-4 were found in building the straps.
+R5-1 to R5-5 were found by reading the strap plan against the specification, with Magic and ngspice probes of the drawn ub_einvn_far_1, the kit's tap and buf_1 cells and hand-painted straps. S-1 to S-4 were found in building the straps, and S-5 to S-8 in building the networks of each corner temperature, the geometry check and the least load.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ R5-1 to R5-5 were found by reading the strap plan against the specification, wit
      - high
      - The row's VPWR rail beside the strap adds same-layer coupling that the technology LEF's per-layer coefficients lack, 23.2 of 32.4 fF on an m1_200 probe with the strap on the track next to the rail.
      - The strap stands 0.50 um from the rail (Bus straps, Design). The in-context network is judged against the flat extractions in ngspice, and the 10 percent check against the LEF applies to the strap's own shapes alone.
-     - The in-context network by ``umbrellabus check-spef``. The check of the strap's own shapes against the LEF is the geometry check, not yet built (pending row ``spec:straps``).
+     - The in-context network by ``umbrellabus check-spef``, and the strap's own shapes, extracted with the cells deleted and the rails erased, against the LEF by ``umbrellabus check-straps``, within 1.7 percent over the 240 designs of the release run of 2026-12-21.
    * - R5-3
      - high
      - A Magic-written LEF pin Z holds the cell's whole internal Z wiring, so an abstract extraction adds about 1.18 fF a driver beyond its via stack, and CI had no pair of one and eight drivers of one cell on one strap.
@@ -340,3 +340,23 @@ R5-1 to R5-5 were found by reading the strap plan against the specification, wit
      - Magic's node weights follow all of a node's coupling, which inside a cell is mostly to the cell's own nets. Shared by those weights, the eight-driver designs' wire came out lighter than the one-driver designs', by 1.8 fF on m1_200 and 3.4 fF on m2_2000.
      - The share inside the cells is taken from the cells' own extracted netlists, their pins' capacitance to the rails and wells, and only the rest is spread over the kept nodes by weight.
      - ``umbrellabus check-stacks``, and ``umbrellabus check-spef --sample ci`` against the own flat extraction, within 0.55 percent at every driver of the CI sample on 2026-12-21, where before the fix driver 1 of m2_2000_ub_einvn_far_1_x8 read 2.3 percent fast.
+   * - S-5
+     - high
+     - Magic lumps a resistor across layers. On m1_200_ub_einvn_close_1_x1 the 99.35 ohm from d1:Z to the middle of the strap hold two via1, the met2 stub and 100 um of metal1, so no layer's law applies to the resistor as it stands, and scaling it all as metal would raise each 4.5 ohm via by the metal's 37 percent at 25 C.
+     - The stage divides each resistor along the drawn path between its ends, values the pieces with Magic's sheet and contact resistances, and stops where the pieces come more than 1 percent and 0.5 ohm from Magic's value. Each piece takes its layer's law.
+     - ``tests/test_strap_layers.py`` (the committed m1_200 extraction divided, a resistor 4 ohm heavy refused, the bounds just inside and past, a node off the strap), and the division of all 240 designs in ``umbrellabus strap-spef --sample release`` on 2026-12-21.
+   * - S-6
+     - high
+     - Under the kit's ``.option scale=1.0u`` an instance of ``sky130_fd_pr__res_generic_m2`` sized in metres, w=0.14u l=2000u, is read as 0.14e-12 m wide and gives -6.36 milliohm in ngspice without a warning, while the card's ``dw`` of 19.5 nm stays in metres.
+     - The reference deck sizes the metal instances in micrometres, and the laws convert the card's ``dw`` from metres.
+     - ``tests/test_strap_geometry.py`` reads the deck's sizes, and ``umbrellabus check-straps`` compares each run with the SPEF within 3 percent, which a wrongly sized run would miss by orders of magnitude.
+   * - S-7
+     - medium
+     - The kit ships two sets of resistor cards. The legacy ngspice cards carry ``tnom = 30``, which ngspice reads, and 0.125 ohm a square. The combined library's cards, which every deck includes, carry ``tref = 30``, which ngspice ignores, and 0.124 ohm a square. A probe of 2000 um of 0.14 um met2 at 25 C gave 2436.1 ohm with the legacy cards and 2439.9 ohm with the combined ones, a difference that a 3 percent check cannot see.
+     - The laws are read from the files that the combined library's tt, ss and ff sections include, a card's ``tnom`` is honoured and its ``tref`` ignored as ngspice does, and the three sections must agree.
+     - ``tests/test_strap_laws.py`` (a card with ``tnom``, sections that differ, an unknown parameter), and the met2 and via1 figures by hand.
+   * - S-8
+     - medium
+     - OpenSTA's ``report_check_types -min_capacitance`` prints nothing when no driver on the net has a ``min_capacitance``, as on every far cell, and reports only the worst pin otherwise, so its report alone cannot show every driver's verdict.
+     - ``umbrellabus strap-sta`` reads the least load from ``report_net`` at six digits and each driver's ``min_capacitance`` from the Liberty itself, reads an empty check as no limit, and requires OpenSTA's worst pin, when it reports one, to carry the least load.
+     - ``tests/test_strap_annotation.py`` (logs of real runs with no limit, a met limit and a violated one, the range in both orders, a least load just above, at and below a limit).

@@ -66,8 +66,8 @@ Normal operation
      - one Magic script per design from ``layout/strap.tcl``, run in batch with Magic's full rules, the tap rules included
      - build/straps/gds, lef, spice (the schematic, instantiating the cells' own subcircuits) and verilog (DESIGN.netlist.v, and DESIGN.v with the driver's model and a buffer model of the receiver)
    * - ``umbrellabus strap-spef --sample ci``
-     - Magic's flat RC extraction from ``layout/strap_rc.tcl``, the cut at the cells' outlines
-     - build/straps/rc/DESIGN and build/straps/spef/DESIGN_nominal.spef
+     - Magic's flat RC extraction from ``layout/strap_rc.tcl``, the cut at the cells' outlines, and the kit's resistor laws at each corner temperature
+     - build/straps/rc/DESIGN, build/straps/spef/DESIGN_nominal.spef and one SPEF a temperature, DESIGN_025C.spef and DESIGN_125C.spef (with ``--sample release`` also DESIGN_n40C.spef and DESIGN_150C_extrapolated.spef)
    * - ``signoff extract signoff/straps.toml -D sample=ci``
      - signoff's flat extraction of every design
      - build/extracted/DESIGN.spice
@@ -83,8 +83,11 @@ Normal operation
    * - ``umbrellabus check-stacks --sample ci``
      - eight drivers' wire capacitance against one driver's
      - build/checks/strap_stacks_ci.txt
+   * - ``umbrellabus check-straps --sample ci``
+     - each strap's resistance against the kit's resistor models in ngspice, its own shapes' capacitance against the technology LEF, and the far end's Elmore delay
+     - build/checks/strap_geometry_ci.json and .txt
    * - ``umbrellabus strap-sta --sample ci``
-     - OpenSTA reads each design with its SPEF
+     - OpenSTA reads each design with its SPEF of 25 C and counts the least load on the bus
      - build/checks/strap_annotation_ci.txt and the logs in build/straps/sta
 
 ``make straps``, ``make signoff-straps`` and ``make check-straps`` run these for the sample that ``SET`` names, ``drawn-ci`` for CI's and ``drawn`` for the release set, and ``make drawn`` runs them on the release set with ``make strap-config``.
@@ -92,11 +95,64 @@ Normal operation
 The SPEF network
 ----------------
 
-Magic's resistance extraction needs device terminals to start from, so the strap stage extracts each design flat with its cells (``layout/strap_rc.tcl``, ``extresist`` at a tolerance of 10) and reads the result from Magic's own files. The ``.res.ext`` file gives every node's position and weight and every resistor, and the ``.ext`` file gives each net's capacitance to the substrate and to every other net. ``ext2spice``'s netlist is read only for capacitors that Magic marks floating, because it names the labels of the cells' pins after their net and so joins the middle of the strap to the pins (design review S-3).
+Magic's resistance extraction needs device terminals to start from, so the strap stage extracts each design flat with its cells (``layout/strap_rc.tcl``, ``extresist`` at a threshold of 0 and a tolerance of 1e-6) and reads the result from Magic's own files. The ``.res.ext`` file gives every node's position and weight and every resistor, and the ``.ext`` file gives each net's capacitance to the substrate and to every other net. ``ext2spice``'s netlist is read only for capacitors that Magic marks floating, because it names the labels of the cells' pins after their net and so joins the middle of the strap to the pins (design review S-3).
 
 The cut keeps every resistor of the bus net whose two ends lie outside all cell outlines. A node inside a driver's or the receiver's outline that a kept resistor reaches is where the wiring enters that cell, and it becomes the node of that instance's pin, d1:Z or r:A as the design's Verilog names them. Nodes deeper inside, and the resistors among them, are the cell's own and are dropped. The bus net's capacitance to the substrate and to the rails, less the capacitance of the cells' own Z and A pins to their rails and wells in the cells' own extracted netlists, is spread over the kept nodes in proportion to Magic's node weights (design review S-4). Couplings to nets that exist only inside the cells, such as a driver's A, are the cells' own. The stage stops on a net that Magic did not extract, a capacitor marked floating, a pin whose cell no wiring enters, and a cells' share larger than the net's capacitance.
 
 The SPEF writer writes the bus net as a ``*D_NET`` with ``*CONN``, ``*CAP`` and ``*RES`` at Magic's nominal values, in fF and ohm, Magic's internal nodes numbered ``bus:1`` onwards with their positions. Every port net follows as a net of no wiring, a zero resistor from the port to its cell's pin, so that OpenSTA finds every net of the design annotated. The SPEF reader is written apart from the writer. It refuses a node that is neither a pin nor one of the net's numbered nodes, a node that no resistor path joins to the pins, a pin or a net that the design does not have or lacks, a coupling capacitor, a net whose total differs from its capacitors, and any line that it cannot read.
+
+Corner temperatures
+-------------------
+
+Magic extracts at the kit's nominal sheet values, with no etch bias and no temperature. The strap stage therefore writes one more SPEF a corner temperature, 25 and 125 C for CI and -40, 25, 125 and 150 C for the release set, in which each resistor carries the kit's resistor laws. The capacitors are those of the nominal file, since the kit's capacitance models have no temperature coefficients. The file name and the design flow line state the temperature, and the 150 C file is named and marked as extrapolated, since 150 C lies beyond the device models' range.
+
+.. code-block:: text
+
+   *DESIGN_FLOW "NETLIST_TYPE_VERILOG" "TEMPERATURE 125"
+
+Every stage reads its SPEF through the reader with the temperature that it expects, and the reader refuses a file that states another temperature, none, two, or an extrapolation that does not match the temperature. ``umbrellabus strap-sta`` at tt_025C_1v80 reads the 25 C file, ``umbrellabus check-straps`` each temperature's file, and ``umbrellabus check-spef`` and ``umbrellabus check-stacks`` the nominal file, which is what the flat extractions hold.
+
+The laws are read from the model files that the kit's combined library includes in its tt, ss and ff sections (``src/umbrellabus/straps/laws.py``). The three sections must give the same laws, or one network a temperature could not serve them all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Magic layer
+     - kit model
+     - law at temperature T
+   * - metal1, metal2
+     - ``sky130_fd_pr__res_generic_m1``, ``_m2``
+     - rsh L / (W - 0.039 um) (1 + tc1 (T - 27) + tc2 (T - 27)^2)
+   * - locali
+     - ``sky130_fd_pr__res_generic_l1``
+     - the same form with its own width change
+   * - via1
+     - ``mrcvia``
+     - res (1 + tc1 (T - 27) + tc2 (T - 27)^2) a cut
+   * - mcon
+     - ``mrcl1``
+     - the same form
+
+ngspice evaluates the cards about its nominal 27 C and ignores their ``tref`` of 30 C, and the laws follow ngspice. A card's ``tnom`` would be read, as ngspice reads it. The kit's ``.option scale=1.0u`` makes an instance's width and length micrometres while the card's ``dw`` stays in metres, which is where the 0.039 um come from. The metal cards give a sheet resistance of 0.124 ohm where Magic uses 0.125.
+
+Magic lumps a resistor across layers. On m1_200 with one driver the resistor from d1:Z to the middle of the strap holds driver 1's via1, its met2 stub, the via1 onto the strap and 100 um of metal1. The stage divides each resistor of the cut network along the drawn path between its two ends (``src/umbrellabus/straps/layers.py``). A pin stands at the foot of its via stack, which holds the via1, the stub to the strap's centre line and for the receiver the mcon. Any other node lies on the strap. Each piece is valued with Magic's sheet and contact resistances as the technology LEF states them, and on a metal1 strap the via onto the strap is counted at most once for each via column that the resistor touches, as its value decides. The sum must come within 1 percent and 0.5 ohm of Magic's value, or the stage stops. Each piece then takes its share of Magic's value and is scaled by its layer's law over Magic's value. Every one of the 240 designs divided within those bounds in ``umbrellabus strap-spef --sample release`` on 2026-12-21.
+
+One met2 segment and one via1 by hand, from the cards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece
+     - 25 C
+     - 125 C
+   * - 2000 um of 0.14 um met2, 0.124 x 2000 / 0.101 = 2455.4 ohm at 27 C, tc1 3.161e-3, tc2 -7.272e-7
+     - 2439.9 ohm
+     - 3198.9 ohm
+   * - one via1, 4.5 ohm at 27 C, tc1 1.081e-3, tc2 -1.903e-7
+     - 4.4903 ohm
+     - 4.9685 ohm
+
+Magic's 0.125 ohm a square gives 1785.7 ohm for the same met2, so the nominal network understates the wire's resistance by 27 percent at 25 C and by 44 percent at 125 C.
 
 Sign-off
 --------
@@ -612,17 +668,131 @@ Seven more drivers on a strap add their via stacks to the wire and nothing of th
 
 Over the 60 pairs of the release set, in ``umbrellabus check-stacks --sample release`` on the same day, the eight drivers add 0.690 to 2.013 fF. The two pairs of ebufn_8 on m1_200 add 2.008 and 2.013 fF, 0.050 and 0.054 fF past their stacks, and stand on signoff/pending as listed misses. Each ebufn_8 has a second tap on its right, which adds about 0.013 fF a driver to the bus in the flat extraction and is missing from the shapes alone.
 
+Geometry check
+--------------
+
+``umbrellabus check-straps`` holds each design's wiring to its drawing (``src/umbrellabus/straps/geometry.py``). A miss fails the command.
+
+The resistance between d1:Z and r:A in each temperature's SPEF, solved over the whole network, must lie within 3 percent of an ngspice run of the kit's resistor models along the drawn path at that temperature (``decks/straps/resistance.sp``). The deck strings one model instance a piece from driver 1's via stack to the receiver's, the vias and the mcon as ``mrcvia`` and ``mrcl1``, the stubs and the strap as ``sky130_fd_pr__res_generic_m1`` or ``_m2`` at their drawn width and their length between via centres and the strap's centre line. It includes the models as every deck does, runs an operating point at each temperature, and prints 1 V over the current.
+
+The capacitance of each design's own shapes, extracted by Magic from a copy with every cell deleted and the rails erased (``layout/strap_own.tcl``), must lie within 10 percent of the technology LEF's coefficients on the drawn shapes, ``CAPACITANCE CPERSQDIST`` times the area and ``EDGECAPACITANCE`` times the perimeter of the union of each layer's shapes, a contact painting the metal on both of its sides (``src/umbrellabus/straps/techlef.py``). The coefficients share their origin with Magic's, so the check finds a missing, doubled or misplaced shape, a wrong layer or a wrong width. The rails beside the strap couple to it in the design, which the comparison with the flat extractions covers.
+
+``umbrellabus check-straps --sample release`` on 2026-12-21 gave these figures for one design of each strap. The SPEF and model columns are the resistance at each temperature, the last column the SPEF's wiring capacitance in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - Magic ohm
+     - SPEF 25 C
+     - model 25 C
+     - SPEF 125 C
+     - model 125 C
+     - own fF
+     - LEF fF
+     - in design fF
+   * - m1_200_ub_einvn_close_1_x1
+     - 209.019
+     - 275.534
+     - 275.830
+     - 358.094
+     - 358.481
+     - 17.486
+     - 17.540
+     - 22.500
+   * - m2_500_ub_einvn_close_1_x1
+     - 468.015
+     - 632.730
+     - 632.845
+     - 825.356
+     - 825.507
+     - 39.458
+     - 39.430
+     - 44.753
+   * - m2_2000_ub_einvn_far_1_x1
+     - 1807.301
+     - 2462.670
+     - 2462.781
+     - 3224.560
+     - 3224.712
+     - 156.436
+     - 156.265
+     - 177.510
+
+Over the 960 resistance rows of that run the SPEF lies between 0.556 and 0.005 percent under the models, the worst on m1_200_ub_einvn_close_1_x8 at 150 C (extrapolated), where the eight stubs change Magic's arithmetic of the strap by 0.9 ohm. Over the 240 designs the own shapes lie between 1.676 percent under and 0.448 percent over the LEF, the worst on m1_200_ub_einvn_close_1_x8. ``umbrellabus check-straps --sample ci`` gives the same figures for its four designs.
+
+The command also reports the Elmore delay at r:A for a step at d1:Z over the SPEF's capacitors, without the pins' own capacitance. For m2_2000 it is the following, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - -40 C
+     - 25 C
+     - 125 C
+     - 150 C (extrapolated)
+   * - m2_2000_ub_einvn_far_1_x1
+     - 171.754
+     - 217.226
+     - 284.536
+     - 300.862
+   * - m2_2000_ub_einvn_far_1_x8
+     - 172.862
+     - 218.673
+     - 286.511
+     - 302.971
+
+Over all 80 m2_2000 designs the delay runs from 216.9 to 218.7 ps at 25 C and from 284.1 to 286.6 ps at 125 C. By hand, a uniform line of 2462.67 ohm and 177.51 fF has an Elmore delay of half their product, 218.6 ps, against the SPEF's 217.226 ps, whose capacitance at d1:Z adds nothing.
+
 OpenSTA
 -------
 
-``umbrellabus strap-sta`` runs OpenSTA (``sta/annotation.tcl``) on each design's structural Verilog with the drawn library's Liberty at tt_025C_1v80, the kit's Liberty of the receiver and the nominal SPEF. It fails on any warning or error, on a report it cannot read, and on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated. On m1_200_ub_einvn_close_1_x1, in ``umbrellabus strap-sta --sample release`` on 2026-12-21, the report reads as follows.
+``umbrellabus strap-sta`` runs OpenSTA (``sta/annotation.tcl``) on each design's structural Verilog with the drawn library's Liberty at tt_025C_1v80, the kit's Liberty of the receiver and the design's SPEF of 25 C, which the reader first confirms states 25 C. It fails on any warning or error, on a report it cannot read, and on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated. On m1_200_ub_einvn_close_1_x1, in ``umbrellabus strap-sta --sample release`` on 2026-12-21, the annotation report reads as follows.
 
 .. code-block:: text
 
    Found 0 unannotated drivers.
    Found 0 partially unannotated drivers.
 
-Every one of the 240 designs passed in that run.
+Every one of the 240 designs is annotated in that run.
+
+The same run reads the least load on the bus, the smaller end of ``report_net``'s total capacitance at six digits, pins and wire together, and holds it above the ``min_capacitance`` of every attached driver's Z, which the command reads from the drawn Liberty. A close cell's Z carries the first index of its enable arc as ``min_capacitance``, and a far cell's carries none. OpenSTA's own ``report_check_types -min_capacitance`` must name the same load on its worst pin. A design whose least load lies at or under a limit fails the command, unless a row of signoff/pending leaves it out of the strap set by name. In that run the CI designs give these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - least load fF
+     - min_capacitance fF
+   * - m1_200_ub_einvn_close_1_x1
+     - 26.479
+     - 5.44445
+   * - m1_200_ub_einvn_close_1_x8
+     - 41.892
+     - 5.44445
+   * - m2_2000_ub_einvn_far_1_x1
+     - 182.557
+     - none
+   * - m2_2000_ub_einvn_far_1_x8
+     - 204.867
+     - none
+
+Over the 240 designs of the release set, 120 have drivers with a limit, and the least loads run from 26.476 fF on m1_200_ub_ebufn_close_1_x1 upwards. Two designs miss and are left out of the strap set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - least load fF
+     - min_capacitance fF
+   * - m1_200_ub_ebufn_close_8_x1
+     - 34.537
+     - 47.8333
+   * - m1_200_ub_ebufn_close_8_x2
+     - 44.814
+     - 47.8333
+
+The four-driver design of that cell on m1_200 reaches 65.367 fF and its one-driver design on m2_500 56.745 fF. Only tt_025C_1v80 is checked, since OpenSTA at ss_125C_1v60 would need a Liberty of the receiver at 125 C, which the kit does not ship and the project has not yet characterised.
 
 Cost
 ----
@@ -639,8 +809,8 @@ The release set's stages ran on 8 cores on 2026-12-21.
      - 67
      - 499
    * - ``umbrellabus strap-spef``
-     - 31
-     - 221
+     - 44
+     - 243
    * - ``umbrellabus strap-config``
      - 99
      - 707
@@ -656,10 +826,13 @@ The release set's stages ran on 8 cores on 2026-12-21.
    * - ``umbrellabus check-stacks``
      - 90
      - 91
+   * - ``umbrellabus check-straps``
+     - 50
+     - 256
    * - ``umbrellabus strap-sta``
-     - 204
-     - 203
+     - 160
+     - 160
 
-All but the ngspice comparison take 5575 core-seconds, 93 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off, which does not yet hold the SPEF of each corner temperature. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
+``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. All but the ngspice comparison take 5810 core-seconds, 97 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
 
 In ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, on two cores, ``make straps`` took 22 s and 31 core-seconds, ``make signoff-straps`` 28 s and 51, and ``make check-straps`` 84 s and 154, 134 s in all against the 6 minutes that the architecture allows.

@@ -33,3 +33,12 @@ foreach pin [get_pins -of_objects $net] {
 foreach port [get_ports -of_objects $net] {
   puts "port [get_full_name $port] [get_property $port direction]"
 }
+
+# load on the annotated net
+puts "### report_net $env(ANNOTATION_NET)"
+report_net -digits 6 $env(ANNOTATION_NET)
+
+# least load against min_capacitance
+# The report stays empty when no pin has a min_capacitance.
+puts "### report_check_types -min_capacitance"
+report_check_types -min_capacitance -digits 6 -verbose

@@ -205,7 +205,7 @@ def exchanged(text, first, second):
 
 
 def read_back(view, path):
-    return spef.read(path, stage.design_pins(view.design))
+    return spef.read(path, stage.design_pins(view.design), temperature=spef.NOMINAL)
 
 
 def spef_builder(view, parasitics):

@@ -63,7 +63,7 @@ def test_round_trip(tmp_path, units):
     text = written()
     path = tmp_path / "sample.spef"
     path.write_text(text if units == "FF OHM" else scaled(text))
-    found = spef.read(path, PINS)
+    found = spef.read(path, PINS, temperature=spef.NOMINAL)
     assert found.design == "sample"
     assert set(found.nets) == {"bus", "A1"}
     for network in networks():
@@ -133,19 +133,19 @@ def test_read_refused(tmp_path, text, pins, reason):
     path = tmp_path / "sample.spef"
     path.write_text(text)
     with pytest.raises(StrapError, match=reason):
-        spef.read(path, pins)
+        spef.read(path, pins, temperature=spef.NOMINAL)
 
 
 def test_read_missing(tmp_path):
     with pytest.raises(StrapError, match="no SPEF at"):
-        spef.read(tmp_path / "sample.spef")
+        spef.read(tmp_path / "sample.spef", temperature=spef.NOMINAL)
 
 
 def test_read_no_net(tmp_path):
     path = tmp_path / "sample.spef"
     path.write_text(written().split("\n\n*D_NET")[0])
     with pytest.raises(StrapError, match="holds no net"):
-        spef.read(path)
+        spef.read(path, temperature=spef.NOMINAL)
 
 
 # the committed nominal SPEF against hand sums
@@ -170,7 +170,7 @@ def series(net, start, end):
 
 def test_nominal_resistance():
     strap_design = design("m1_200_ub_einvn_close_1_x1")
-    net = spef.read(NOMINAL, stage.design_pins(strap_design)).nets["bus"]
+    net = spef.read(NOMINAL, stage.design_pins(strap_design), temperature=spef.NOMINAL).nets["bus"]
 
     # strap via to via, stubs from each via to the strap's centre line, 125 mohm a square, and Magic's
     # 4.5 ohm a via1 cut (each stub has one at each end on a metal1 strap) and 9.3 ohm for the receiver's mcon
@@ -185,7 +185,7 @@ def test_nominal_resistance():
 
 def test_nominal_capacitance():
     strap_design = design("m1_200_ub_einvn_close_1_x1")
-    net = spef.read(NOMINAL, stage.design_pins(strap_design)).nets["bus"]
+    net = spef.read(NOMINAL, stage.design_pins(strap_design), temperature=spef.NOMINAL).nets["bus"]
 
     # the bus node's substrate capacitance and its capacitors to the rails, in attofarads
     extracted = 0.0
@@ -206,4 +206,69 @@ def test_nominal_capacitance():
 def test_nominal_header():
     text = NOMINAL.read_text()
     assert re.search(r'^\*DESIGN "m1_200_ub_einvn_close_1_x1"$', text, re.MULTILINE)
-    assert set(spef.read(NOMINAL).nets) == {"bus", "A1", "TE_B1", "X"}
+    assert set(spef.read(NOMINAL, temperature=spef.NOMINAL).nets) == {"bus", "A1", "TE_B1", "X"}
+
+
+# the temperature that a file states
+
+@pytest.mark.parametrize("temperature, tag, stated", [
+    (spef.NOMINAL, "nominal", "TEMPERATURE MAGIC_NOMINAL"),
+    (-40.0, "n40C", "TEMPERATURE -40"),
+    (25.0, "025C", "TEMPERATURE 25"),
+    (125.0, "125C", "TEMPERATURE 125"),
+    (150.0, "150C_extrapolated", "TEMPERATURE 150 EXTRAPOLATED"),
+])
+def test_temperature_written_and_read(tmp_path, temperature, tag, stated):
+    text = spef.write("sample", networks(), CELLS, {"A1": "I"}, temperature)
+    assert f'*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "{stated}"' in text.splitlines()
+    assert spef.tag(temperature) == tag
+    path = tmp_path / f"sample_{tag}.spef"
+    path.write_text(text)
+    assert set(spef.read(path, PINS, temperature=temperature).nets) == {"bus", "A1"}
+
+
+@pytest.mark.parametrize("stated, asked, reason", [
+    ("TEMPERATURE 25", 125.0, "holds the network at 25, where 125 is asked for"),
+    ("TEMPERATURE 125", 25.0, "holds the network at 125, where 25 is asked for"),
+    ("TEMPERATURE MAGIC_NOMINAL", 25.0, "holds the network at MAGIC_NOMINAL, where 25 is asked for"),
+    ("TEMPERATURE 25", spef.NOMINAL, "holds the network at 25, where MAGIC_NOMINAL is asked for"),
+    ("TEMPERATURE 150", 150.0, "150 C is beyond the device models' range"),
+    ("TEMPERATURE 125 EXTRAPOLATED", 125.0, "125 C is not beyond"),
+    ("TEMPERATURE hot", 25.0, "cannot read the temperature 'TEMPERATURE hot'"),
+    ("TEMPERATURE", 25.0, "cannot read the temperature 'TEMPERATURE'"),
+    ("TEMPERATURE 25 C", 25.0, "cannot read the temperature 'TEMPERATURE 25 C'"),
+])
+def test_temperature_refused(tmp_path, stated, asked, reason):
+    text = spef.write("sample", networks(), CELLS, {"A1": "I"}, 25.0)
+    path = tmp_path / "sample.spef"
+    path.write_text(text.replace('"TEMPERATURE 25"', f'"{stated}"'))
+    with pytest.raises(StrapError, match=reason):
+        spef.read(path, PINS, temperature=asked)
+
+
+@pytest.mark.parametrize("flow, reason", [
+    ('*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "states 0 temperatures, not one"),
+    ('*DESIGN_FLOW "TEMPERATURE 25" "TEMPERATURE 125"', "states 2 temperatures, not one"),
+    ("", "a net before the design flow that states the temperature"),
+])
+def test_temperature_missing(tmp_path, flow, reason):
+    text = spef.write("sample", networks(), CELLS, {"A1": "I"}, 25.0)
+    path = tmp_path / "sample.spef"
+    path.write_text(text.replace('*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "TEMPERATURE 25"', flow))
+    with pytest.raises(StrapError, match=reason):
+        spef.read(path, PINS, temperature=25.0)
+
+
+def test_second_design_flow_refused(tmp_path):
+    text = spef.write("sample", networks(), CELLS, {"A1": "I"}, 25.0)
+    path = tmp_path / "sample.spef"
+    path.write_text(text.replace("*DIVIDER /", '*DESIGN_FLOW "TEMPERATURE 25"\n*DIVIDER /'))
+    with pytest.raises(StrapError, match="a second design flow"):
+        spef.read(path, PINS, temperature=25.0)
+
+
+def test_paths_name_the_temperature():
+    paths = stage.Paths(Path("build"))
+    assert paths.spef("m2_2000_ub_einvn_far_1_x1").name == "m2_2000_ub_einvn_far_1_x1_nominal.spef"
+    assert paths.spef("m2_2000_ub_einvn_far_1_x1", 125.0).name == "m2_2000_ub_einvn_far_1_x1_125C.spef"
+    assert paths.spef("m2_2000_ub_einvn_far_1_x1", 150.0).name == "m2_2000_ub_einvn_far_1_x1_150C_extrapolated.spef"

@@ -767,8 +767,10 @@ COMMANDS = (
      ("sample", "designs", "jobs", "build", "pending")),
     ("check-stacks", straps.check_stacks, "eight drivers' wire capacitance against one driver's and the via stacks",
      None, ("sample", "designs", "build", "pending")),
-    ("strap-sta", straps.check_annotation, "OpenSTA reads each design with its SPEF and annotates every net", None,
-     ("sample", "designs", "build")),
+    ("strap-sta", straps.check_annotation, "OpenSTA reads each design with its SPEF, annotates every net and "
+     "counts a least load above every driver's min_capacitance", None, ("sample", "designs", "build", "pending")),
+    ("check-straps", straps.check_geometry, "each strap's resistance against the kit's resistor models and its own "
+     "shapes' capacitance against the technology LEF", None, ("sample", "designs", "jobs", "build")),
 )
 
 

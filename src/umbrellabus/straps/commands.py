@@ -3,10 +3,11 @@ import os
 from pathlib import Path
 
 from .. import characterise as ch
+from .. import kit as kitmod
 from .. import pending as pendingmod
 from ..checks import publish
-from . import annotation, compare, config, extract, layout, spef, stacks, stage
-from .designs import CI_DESIGNS, DRAWN_CELLS, RECEIVER, StrapError, design, release_designs
+from . import annotation, compare, config, extract, geometry, laws, layers, layout, spef, stacks, stage, techlef
+from .designs import BUS, CI_DESIGNS, DRAWN_CELLS, RECEIVER, StrapError, design, release_designs
 
 SAMPLES = {"ci": CI_DESIGNS, "release": release_designs(DRAWN_CELLS)}
 TYPICAL = "tt_025C_1v80"
@@ -50,12 +51,18 @@ def draw(args):
 def write_spef(args):
     rcfile = stage.rcfile()
     names = names_of(args)
-    networks = stage.map_designs(lambda name: stage.spef_one(name, args.build, rcfile), names, args.jobs)
+    temperatures = stage.TEMPERATURES[args.sample]
+    kit_laws = laws.read()
+    magic = layers.magic_values(techlef.read(stage.tech_lef()))
+    networks = stage.map_designs(
+        lambda name: stage.spef_one(name, args.build, rcfile, temperatures, kit_laws, magic), names, args.jobs)
+    paths = stage.Paths(Path(args.build))
     for name, network in networks.items():
         resistance = sum(value for _, _, value in network.resistors)
         print(f"{name}: {len(network.resistors)} resistors of {resistance:.1f} ohm in all, "
               f"{len(network.capacitors)} capacitors of {network.total_capacitance() * 1e15:.3f} fF, "
-              f"{len(network.pins)} pins, written to {stage.Paths(Path(args.build)).spef(name)}")
+              f"{len(network.pins)} pins, written to {paths.spef(name)} and at "
+              + ", ".join(f"{temperature:g} C" for temperature in temperatures))
     return 0
 
 
@@ -66,7 +73,7 @@ class Views:
         self.paths = stage.Paths(Path(build))
         self.name = name
         self.design = design(name)
-        self.parasitics = spef.read(self.paths.spef(name), stage.design_pins(self.design))
+        self.parasitics = spef.read(self.paths.spef(name), stage.design_pins(self.design), temperature=spef.NOMINAL)
         cell = self.design.cell
         self.driver = compare.read_subcircuit(Path(build) / "extracted" / f"{cell}.spice", cell)
         self.receiver = compare.read_subcircuit(Path(build) / "extracted" / RECEIVER_NETLIST, RECEIVER)
@@ -170,22 +177,35 @@ def write_config(args):
 
 
 def check_annotation(args):
+    # OpenSTA at the typical corner reads the network of that corner's temperature
     build = Path(args.build)
     names = names_of(args)
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise StrapError("PDK_ROOT is not set, so the kit's Liberty of the receiver cannot be found")
-    libraries = [build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib",
+    drawn = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
+    libraries = [drawn,
                  Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{TYPICAL}.lib"]
+    temperature = kitmod.corner(TYPICAL).temp
     paths = stage.Paths(build)
-    reports = []
+    pending = pendingmod.read(args.pending)
+    limits, reports, failed = {}, [], []
     for name in names:
-        result = annotation.run(name, paths.netlist(name), libraries, paths.spef(name), build / "straps" / "sta")
-        reports.append(annotation.text(result).rstrip())
+        strap_design = design(name)
+        spef_path = paths.spef(name, temperature)
+        spef.read(spef_path, stage.design_pins(strap_design), temperature=temperature)
+        if strap_design.cell not in limits:
+            limits[strap_design.cell] = annotation.min_capacitance(drawn, strap_design.cell)
+        result = annotation.run(name, paths.netlist(name), libraries, spef_path, build / "straps" / "sta")
+        rows = annotation.least_load(result, limits)
+        verdict, passed = annotation.verdict(name, rows, pending)
+        reports.append(annotation.text(result, rows).rstrip() + (f"\n  {verdict}" if verdict else ""))
+        if not passed:
+            failed.append(name)
     publish(build / "checks", f"{report_name('strap_annotation', args)}.txt",
-            f"OpenSTA on each design's Verilog, Liberty and SPEF at {TYPICAL} ({invocation('strap-sta', args)})\n"
-            + "\n".join(reports))
-    return 0
+            f"OpenSTA on each design's Verilog, Liberty and SPEF at {TYPICAL} with the network of "
+            f"{temperature:g} C ({invocation('strap-sta', args)})\n" + "\n".join(reports))
+    return 1 if failed else 0
 
 
 def check_stacks(args):
@@ -198,7 +218,7 @@ def check_stacks(args):
     for one, eight in stacks.pairs(names):
         wires = {}
         for name in (one, eight):
-            parasitics = spef.read(paths.spef(name), stage.design_pins(design(name)))
+            parasitics = spef.read(paths.spef(name), stage.design_pins(design(name)), temperature=spef.NOMINAL)
             wires[name] = sum(value for _, value in parasitics.nets[compare.BUS].capacitors)
         shapes = {name: extract.shapes(paths.gds(name), name, paths.folder("shapes") / name, rcfile)
                   for name in (one, eight)}
@@ -207,3 +227,61 @@ def check_stacks(args):
     publish(build / "checks", f"{report_name('strap_stacks', args)}.txt",
             stacks.text(found, invocation("check-stacks", args), listed))
     return 0 if all(pair.passed or listed[pair.eight] for pair in found) else 1
+
+
+def check_geometry(args):
+    build = Path(args.build)
+    names = names_of(args)
+    temperatures = stage.TEMPERATURES[args.sample]
+    kit_laws = laws.read()
+    technology = techlef.read(stage.tech_lef())
+    models = kitmod.model_lines(kitmod.open_kit(), kitmod.corner(TYPICAL).process)
+    paths = stage.Paths(build)
+    rcfile = stage.rcfile()
+
+    # kit resistor models along each drawn path
+    plans, decks = {}, []
+    for name in names:
+        strap_design = design(name)
+        driver, receiver = stage.macros(strap_design, build)
+        plans[name] = layout.plan(strap_design, driver, receiver)
+        decks.append(geometry.deck(name, plans[name], kit_laws, temperatures, models))
+    modelled = geometry.model_resistances(decks, build / "straps" / "runs", args.jobs)
+
+    # each network's resistance and the far end's Elmore delay
+    resistances, delays = [], []
+    for name in names:
+        pins = stage.design_pins(design(name))
+        nominal = spef.read(paths.spef(name), pins, temperature=spef.NOMINAL).nets[BUS]
+        raw = geometry.resistance(nominal, geometry.NEAR, geometry.FAR)
+        for temperature in temperatures:
+            net = spef.read(paths.spef(name, temperature), pins, temperature=temperature).nets[BUS]
+            total = geometry.resistance(net, geometry.NEAR, geometry.FAR)
+            model = modelled[f"{name}_resistance"][geometry.measure_name(temperature).lower()]
+            resistances.append(geometry.ResistanceRow(name, temperature, raw, total, model))
+            delays.append((name, temperature, total, net.total,
+                           geometry.elmore(net, geometry.NEAR, geometry.FAR)))
+
+    # own shapes in Magic against the technology LEF
+    own = stage.map_designs(
+        lambda name: extract.own_shapes(paths.gds(name), name, paths.folder("own") / name, rcfile,
+                                        geometry.own_shapes(plans[name])[1]), names, args.jobs)
+    capacitances = []
+    for name in names:
+        context = spef.read(paths.spef(name), stage.design_pins(design(name)), temperature=spef.NOMINAL)
+        lef, _ = geometry.lef_capacitance(plans[name], technology)
+        capacitances.append(geometry.CapacitanceRow(name, own[name], lef, context.nets[BUS].total))
+
+    command = invocation("check-straps", args)
+    publish(build / "checks", f"{report_name('strap_geometry', args)}.txt",
+            geometry.text(resistances, capacitances, delays, command).rstrip())
+    report = {"command": command,
+              "resistance": [dict(design=row.design, temperature=row.temperature, magic=row.magic, spef=row.spef,
+                                  model=row.model, error=row.error, passed=row.passed) for row in resistances],
+              "capacitance": [dict(design=row.design, own=row.own, lef=row.lef, context=row.context,
+                                   error=row.error, passed=row.passed) for row in capacitances],
+              "elmore": [dict(design=design_, temperature=temperature, resistance=total, capacitance=capacitance,
+                              delay=delay) for design_, temperature, total, capacitance, delay in delays]}
+    (build / "checks" / f"{report_name('strap_geometry', args)}.json").write_text(json.dumps(report, indent=1) + "\n")
+    missed = [row for row in resistances + capacitances if not row.passed]
+    return 1 if missed else 0

@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import kit
 from .designs import StrapError
 
 HEADER = (
@@ -11,7 +12,7 @@ HEADER = (
     '*VENDOR "umbrellabus"',
     '*PROGRAM "umbrellabus straps"',
     '*VERSION "{version}"',
-    '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"',
+    '*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "TEMPERATURE {temperature}"',
     "*DIVIDER /",
     "*DELIMITER :",
     "*BUS_DELIMITER [ ]",
@@ -23,6 +24,25 @@ HEADER = (
 C_UNITS = {"FF": 1e-15, "PF": 1e-12}
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
 DIRECTIONS = {"I", "O", "B"}
+# Magic's own sheet values, which belong to no temperature
+NOMINAL = "MAGIC_NOMINAL"
+EXTRAPOLATED = {corner.temp for corner in kit.CORNERS.values() if corner.extrapolated}
+FLOW = re.compile(r'"([^"]*)"')
+
+
+def temperature_text(temperature):
+    if temperature == NOMINAL:
+        return NOMINAL
+    text = f"{temperature:g}"
+    return text + (" EXTRAPOLATED" if temperature in EXTRAPOLATED else "")
+
+
+def tag(temperature):
+    # the part of a file name that names its temperature, in the kit's corner style
+    if temperature == NOMINAL:
+        return "nominal"
+    text = f"n{-temperature:02.0f}C" if temperature < 0 else f"{temperature:03.0f}C"
+    return text + ("_extrapolated" if temperature in EXTRAPOLATED else "")
 
 
 def number(value):
@@ -40,9 +60,10 @@ def node_names(network):
     return names
 
 
-def write(design, networks, cells, ports, version="nominal"):
+def write(design, networks, cells, ports, temperature=NOMINAL):
     # cells maps each instance to its cell and each pin to its direction, ports each port to its direction
-    lines = [line.format(design=design, version=version) for line in HEADER]
+    lines = [line.format(design=design, version=tag(temperature), temperature=temperature_text(temperature))
+             for line in HEADER]
     for network in networks:
         names = node_names(network)
         total = sum(value for _, value in network.capacitors)
@@ -123,12 +144,31 @@ def value(text, where):
     return found
 
 
-def read(path, pins=None):
+def stated_temperature(line, where):
+    found = [text.split() for text in FLOW.findall(line) if text.split()[:1] == ["TEMPERATURE"]]
+    if len(found) != 1:
+        raise StrapError(f"{where}: the design flow states {len(found)} temperatures, not one")
+    words = found[0][1:]
+    if words == [NOMINAL]:
+        return NOMINAL
+    try:
+        temperature = float(words[0]) if words else None
+    except ValueError:
+        temperature = None
+    if temperature is None or words[1:] not in ([], ["EXTRAPOLATED"]):
+        raise StrapError(f"{where}: cannot read the temperature '{' '.join(found[0])}'")
+    if (words[1:] == ["EXTRAPOLATED"]) != (temperature in EXTRAPOLATED):
+        raise StrapError(f"{where}: {temperature:g} C is {'not ' if temperature not in EXTRAPOLATED else ''}"
+                         f"beyond the device models' range, but the file says otherwise")
+    return temperature
+
+
+def read(path, pins=None, *, temperature):
     # pins, where given, is every instance pin that the design's netlist puts on each net
     path = Path(path)
     if not path.is_file():
         raise StrapError(f"no SPEF at {path}")
-    design = None
+    design = stated = None
     c_unit = r_unit = None
     parasitics = None
     net = None
@@ -142,6 +182,10 @@ def read(path, pins=None):
         key = fields[0]
         if key == "*DESIGN":
             design = line.split(None, 1)[1].strip('"') if len(fields) > 1 else ""
+        elif key == "*DESIGN_FLOW":
+            if stated is not None:
+                raise StrapError(f"{where}: a second design flow")
+            stated = stated_temperature(line, where)
         elif key == "*C_UNIT":
             c_unit = unit(fields, C_UNITS, where)
         elif key == "*R_UNIT":
@@ -149,6 +193,8 @@ def read(path, pins=None):
         elif key == "*D_NET":
             if c_unit is None or r_unit is None:
                 raise StrapError(f"{where}: a net before the units")
+            if stated is None:
+                raise StrapError(f"{where}: a net before the design flow that states the temperature")
             if net is not None:
                 raise StrapError(f"{where}: *D_NET {fields[1] if len(fields) > 1 else ''} inside {net.name}")
             if len(fields) != 3:
@@ -200,6 +246,9 @@ def read(path, pins=None):
         raise StrapError(f"{path}: net {net.name} has no *END")
     if parasitics is None or not parasitics.nets:
         raise StrapError(f"{path} holds no net")
+    if stated != temperature:
+        raise StrapError(f"{path} holds the network at {temperature_text(stated)}, where "
+                         f"{temperature_text(temperature)} is asked for")
     if pins is not None:
         unknown = sorted(set(parasitics.nets) - set(pins))
         if unknown:

@@ -4,12 +4,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import draw, spice
-from . import extract, layout, netlists, spef
+from . import extract, layers, layout, netlists, spef
 from .designs import BUS, RECEIVER, StrapError, design
 
 OUTPUT_PIN = "Z"
 INPUT_PIN = "A"
 RECEIVER_OUTPUT = "X"
+TECH_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+# the corner temperatures of each sample's networks; 150 C lies beyond the device models' range
+TEMPERATURES = {"ci": (25.0, 125.0), "release": (-40.0, 25.0, 125.0, 150.0)}
 
 
 @dataclass
@@ -34,8 +37,8 @@ class Paths:
     def netlist(self, name):
         return self.folder("verilog") / f"{name}.netlist.v"
 
-    def spef(self, name, version="nominal"):
-        return self.folder("spef") / f"{name}_{version}.spef"
+    def spef(self, name, temperature=spef.NOMINAL):
+        return self.folder("spef") / f"{name}_{spef.tag(temperature)}.spef"
 
     def rc(self, name):
         return self.folder("rc") / name
@@ -49,6 +52,13 @@ def kit_lef():
     if not root:
         raise StrapError("PDK_ROOT is not set, so the kit's LEF of the receiver cannot be found")
     return Path(root) / layout.KIT_LEF
+
+
+def tech_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StrapError("PDK_ROOT is not set, so the kit's technology LEF cannot be found")
+    return Path(root) / TECH_LEF
 
 
 def macros(strap_design, build):
@@ -92,7 +102,8 @@ def build_one(name, build, rcfile, generator):
     return plan
 
 
-def spef_one(name, build, rcfile):
+def spef_one(name, build, rcfile, temperatures, laws, magic):
+    # the nominal network, then one network a temperature with the kit's resistor laws
     strap_design = design(name)
     paths = Paths(Path(build))
     driver, receiver = macros(strap_design, build)
@@ -111,6 +122,11 @@ def spef_one(name, build, rcfile):
     ports = {port: ("O" if port == RECEIVER_OUTPUT else "I") for port in strap_design.ports()
              if port not in ("VGND", "VPWR")}
     paths.spef(name).write_text(spef.write(name, networks, cells, ports))
+    divisions = layers.divide(network, plan, magic)
+    for temperature in temperatures:
+        hot = extract.Network(network.net, network.pins, network.nodes,
+                              layers.at_temperature(divisions, laws, temperature, magic), network.capacitors)
+        paths.spef(name, temperature).write_text(spef.write(name, [hot] + networks[1:], cells, ports, temperature))
     return network
 
 

@@ -4,7 +4,7 @@
 *VENDOR "umbrellabus"
 *PROGRAM "hand written"
 *VERSION "1"
-*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "TEMPERATURE MAGIC_NOMINAL"
 *DIVIDER /
 *DELIMITER :
 *BUS_DELIMITER [ ]

@@ -1,0 +1,173 @@
+from dataclasses import dataclass
+
+from . import layout, techlef
+from .designs import StrapError
+
+# Magic's arithmetic of a piece may differ from its centreline by a via's edge or a corner square
+TOLERANCE = 0.01
+SLACK = 0.5
+SHEETS = ("metal1", "metal2", "locali")
+RECEIVER_PIN = "r:A"
+
+
+@dataclass(frozen=True)
+class Piece:
+    layer: str
+    width: float
+    length: float
+    ohms: float
+
+
+@dataclass(frozen=True)
+class Division:
+    first: str
+    second: str
+    magic: float
+    pieces: tuple
+    estimate: float
+
+    def shares(self):
+        # each piece's part of Magic's value, the difference from the estimate spread in proportion
+        return [(piece, piece.ohms * self.magic / self.estimate) for piece in self.pieces]
+
+
+def magic_values(technology):
+    # Magic's sheet and contact resistances, which the technology LEF states with the same values
+    values = {layer: technology.routing(techlef.LAYERS[layer][0]).rpersq for layer in SHEETS}
+    values.update({layer: technology.cut(name).resistance for layer, name in techlef.CUTS.items()})
+    return values
+
+
+def sheet(layer, length, width, magic):
+    if layer not in magic:
+        raise StrapError(f"no sheet resistance is known for {layer}")
+    return Piece(layer, width, length, magic[layer] * length / width)
+
+
+def contact(layer, magic):
+    if layer not in magic:
+        raise StrapError(f"no contact resistance is known for {layer}")
+    return Piece(layer, None, None, magic[layer])
+
+
+class Geometry:
+    def __init__(self, plan):
+        if plan.strap is None:
+            raise StrapError(f"{plan.design.name}: the plan has no strap")
+        self.plan = plan
+        self.strap = plan.strap
+        self.layer = plan.strap.layer
+        self.width = (plan.strap.y1 - plan.strap.y0) / 1000
+        self.centre = (plan.strap.y0 + plan.strap.y1) / 2000
+        self.low = plan.strap.y0 / 1000
+        self.high = plan.strap.y1 / 1000
+
+    def locate(self, node, network):
+        # a pin stands at the foot of its via stack, any other node on the strap
+        if node in network.pins:
+            instance = node.split(":", 1)[0]
+            if instance not in self.plan.vias:
+                raise StrapError(f"{self.plan.design.name}: no via stack is planned for {node}")
+            x, y = self.plan.vias[instance]
+            return "pin", x / 1000, y / 1000
+        if node not in network.nodes:
+            raise StrapError(f"{self.plan.design.name}: {node} has no position")
+        x, y = network.nodes[node]
+        if not self.low - 0.01 <= y <= self.high + 0.01:
+            raise StrapError(f"{self.plan.design.name}: {node} at ({x:.3f}, {y:.3f}) um lies off the strap, "
+                             f"where the division by layer expects no node")
+        return "strap", x, y
+
+    def column(self, x):
+        for name, (column_x, _) in self.plan.vias.items():
+            if abs(x - column_x / 1000) <= 0.05:
+                return name
+        return None
+
+    def stack(self, node, foot, magic):
+        # the drawn stack from a pin up to the strap, the strap's own via left to the caller
+        pieces = []
+        if node == RECEIVER_PIN:
+            pieces.append(contact("mcon", magic))
+        pieces.append(contact("via1", magic))
+        pieces.append(sheet("metal2", self.centre - foot, layout.STUB / 1000, magic))
+        return pieces
+
+    def divide(self, first, second, value, network, magic):
+        ends = [(node, self.locate(node, network)) for node in (first, second)]
+        base = []
+        for node, (kind, _, y) in ends:
+            if kind == "pin":
+                base += self.stack(node, y, magic)
+        span = abs(ends[0][1][1] - ends[1][1][1])
+        if span > 0:
+            base.append(sheet(self.layer, span, self.width, magic))
+
+        # a metal1 strap meets each stub through a via that a resistor may or may not hold, at most one
+        # a via column that the resistor touches
+        choices = [()]
+        if self.layer == "metal1":
+            columns = {self.column(x) for _, (_, x, _) in ends} - {None}
+            choices = [tuple(contact("via1", magic) for _ in range(count)) for count in range(len(columns) + 1)]
+        best = None
+        for extra in choices:
+            pieces = tuple(base) + extra
+            estimate = sum(piece.ohms for piece in pieces)
+            if not pieces:
+                continue
+            if best is None or abs(value - estimate) < abs(value - best.estimate):
+                best = Division(first, second, value, pieces, estimate)
+        if best is None or abs(value - best.estimate) > TOLERANCE * value + SLACK:
+            estimate = "nothing" if best is None else f"{best.estimate:.3f} ohm"
+            raise StrapError(f"{self.plan.design.name}: the resistor {first} to {second} of {value:.3f} ohm "
+                             f"matches no drawn path, the nearest {estimate}")
+        return best
+
+
+def divide(network, plan, magic):
+    geometry = Geometry(plan)
+    return [geometry.divide(first, second, value, network, magic) for first, second, value in network.resistors]
+
+
+def factor(piece, laws, temperature, magic):
+    # the kit's model over Magic's value for one piece
+    if piece.layer not in laws:
+        raise StrapError(f"no resistor model is known for the layer {piece.layer}")
+    law = laws[piece.layer]
+    if piece.width is None:
+        if not law.contact:
+            raise StrapError(f"{piece.layer} is a contact in Magic but {law.model} is a sheet resistor")
+        return law.resistance(temperature) / magic[piece.layer]
+    if law.contact:
+        raise StrapError(f"{piece.layer} is a sheet in Magic but {law.model} is a contact resistor")
+    return law.resistance(temperature, 1.0, piece.width) / (magic[piece.layer] / piece.width)
+
+
+def at_temperature(divisions, laws, temperature, magic):
+    resistors = []
+    for division in divisions:
+        value = sum(share * factor(piece, laws, temperature, magic) for piece, share in division.shares())
+        resistors.append((division.first, division.second, value))
+    return resistors
+
+
+def drawn_path(plan):
+    # the pieces from the first driver's via to the receiver's, as drawn
+    geometry = Geometry(plan)
+    first = "d1"
+    if first not in plan.vias or "r" not in plan.vias:
+        raise StrapError(f"{plan.design.name}: the plan has no first driver or receiver via")
+    path = []
+    for node in (f"{first}:Z", RECEIVER_PIN):
+        instance = node.split(":", 1)[0]
+        foot = plan.vias[instance][1] / 1000
+        if node == RECEIVER_PIN:
+            path.append(("mcon", None, None))
+        path.append(("via1", None, None))
+        path.append(("metal2", geometry.centre - foot, layout.STUB / 1000))
+        if geometry.layer == "metal1":
+            path.append(("via1", None, None))
+    span = abs(plan.vias["r"][0] - plan.vias[first][0]) / 1000
+    path.append((geometry.layer, span, geometry.width))
+    return path
+

@@ -32,10 +32,10 @@ make test
 | standin-drawn | `umbrellabus standin signoff/umbrellabus.toml --define sample=ci` | build/standin/umbrellabus-ci.txt |
 | compare-drawn | `umbrellabus compare-views --set plain-ci --against drawn-ci` and `umbrellabus compare-arrangements --set drawn-ci` | build/viewcompare, not gated |
 | layout-table | `umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=ci` and `umbrellabus offstate-table --set drawn-ci` | build/layout/sizes_umbrellabus-ci.txt and offstate_drawn-ci_CORNER.txt, area, wiring and off-state Z capacitance beside the kit's cells |
-| straps | `umbrellabus straps --sample ci`, `umbrellabus strap-spef --sample ci` and `signoff extract signoff/straps.toml -D sample=ci` | build/straps/gds, lef, verilog and spice of each design, Magic's flat RC extraction in build/straps/rc, build/straps/spef/DESIGN_nominal.spef, and signoff's flat netlists in build/extracted |
+| straps | `umbrellabus straps --sample ci`, `umbrellabus strap-spef --sample ci` and `signoff extract signoff/straps.toml -D sample=ci` | build/straps/gds, lef, verilog and spice of each design, Magic's flat RC extraction in build/straps/rc, build/straps/spef/DESIGN_nominal.spef and one SPEF a corner temperature (DESIGN_025C.spef, DESIGN_125C.spef), and signoff's flat netlists in build/extracted |
 | strap-config | `umbrellabus strap-config --sample release`, in a release run only | signoff/straps.release.toml, with each design's step from runs at ss_125C_1v60 |
 | signoff-straps | `signoff run signoff/straps.toml -D sample=ci` | build/signoff/straps-ci/report.json |
-| check-straps | `umbrellabus check-spef --sample ci`, `umbrellabus check-stacks --sample ci` and `umbrellabus strap-sta --sample ci` | build/checks/straps_ci.json and .txt, strap_stacks_ci.txt and strap_annotation_ci.txt, failing on a SPEF that misses a flat extraction, a step shorter than the settling at ss_125C_1v60, eight drivers' wire capacitance outside the via stacks' difference, or a net that OpenSTA leaves unannotated |
+| check-straps | `umbrellabus check-spef --sample ci`, `umbrellabus check-stacks --sample ci`, `umbrellabus check-straps --sample ci` and `umbrellabus strap-sta --sample ci` | build/checks/straps_ci.json and .txt, strap_stacks_ci.txt, strap_geometry_ci.json and .txt, and strap_annotation_ci.txt, failing on a SPEF that misses a flat extraction, a step shorter than the settling at ss_125C_1v60, eight drivers' wire capacitance outside the via stacks' difference, a strap's resistance more than 3 percent from the kit's resistor models or its own shapes' capacitance more than 10 percent from the technology LEF, a net that OpenSTA leaves unannotated, or a least load at or under a driver's min_capacitance |
 | stand-in | `umbrellabus standin signoff/kitcheck.toml` | build/standin/kitcheck.txt |
 | pending | `umbrellabus pending` | nothing, it prints signoff/pending |
 | stack-order | `umbrellabus stack-order --set plain` | nothing, it refuses a schematic whose output stacks do not match its name |
@@ -54,4 +54,4 @@ The project needs ngspice, OpenSTA (`sta`), Yosys, Magic and netgen on the PATH,
 
 ## Pending list
 
-signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, and keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
+signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance, and keys that begin with `strap-min-capacitance:` are strap designs whose least load misses a driver's min_capacitance, left out of the strap set. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
