@@ -675,7 +675,7 @@ Geometry check
 
 The resistance between d1:Z and r:A in each temperature's SPEF, solved over the whole network, must lie within 3 percent of an ngspice run of the kit's resistor models along the drawn path at that temperature (``decks/straps/resistance.sp``). The deck strings one model instance a piece from driver 1's via stack to the receiver's, the vias and the mcon as ``mrcvia`` and ``mrcl1``, the stubs and the strap as ``sky130_fd_pr__res_generic_m1`` or ``_m2`` at their drawn width and their length between via centres and the strap's centre line. It includes the models as every deck does, runs an operating point at each temperature, and prints 1 V over the current.
 
-The capacitance of each design's own shapes, extracted by Magic from a copy with every cell deleted and the rails erased (``layout/strap_own.tcl``), must lie within 10 percent of the technology LEF's coefficients on the drawn shapes, ``CAPACITANCE CPERSQDIST`` times the area and ``EDGECAPACITANCE`` times the perimeter of the union of each layer's shapes, a contact painting the metal on both of its sides (``src/umbrellabus/straps/techlef.py``). The coefficients share their origin with Magic's, so the check finds a missing, doubled or misplaced shape, a wrong layer or a wrong width. The rails beside the strap couple to it in the design, which the comparison with the flat extractions covers.
+The capacitance of each design's own shapes, extracted by Magic from a copy with every cell deleted and the rails erased (``layout/strap_shapes.tcl``), must lie within 10 percent of the technology LEF's coefficients on the drawn shapes, ``CAPACITANCE CPERSQDIST`` times the area and ``EDGECAPACITANCE`` times the perimeter of the union of each layer's shapes, a contact painting the metal on both of its sides (``src/umbrellabus/straps/techlef.py``). The coefficients share their origin with Magic's, so the check finds a missing, doubled or misplaced shape, a wrong layer or a wrong width. The rails beside the strap couple to it in the design, which the comparison with the flat extractions covers.
 
 ``umbrellabus check-straps --sample release`` on 2026-12-21 gave these figures for one design of each strap. The SPEF and model columns are the resistance at each temperature, the last column the SPEF's wiring capacitance in the design.
 

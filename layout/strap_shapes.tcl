@@ -3,11 +3,12 @@ gds readonly true
 gds read $gds
 load $design
 
-# the strap's own shapes with the rails, every cell taken out
+# the strap's own shapes, every cell taken out and the rails where the caller erases them
 foreach instance [cellname list childinst $design] {
     select cell $$instance
     delete
 }
+$erase
 select top cell
 extract do local
 extract no resistance

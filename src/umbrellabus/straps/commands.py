@@ -264,8 +264,8 @@ def check_geometry(args):
 
     # own shapes in Magic against the technology LEF
     own = stage.map_designs(
-        lambda name: extract.own_shapes(paths.gds(name), name, paths.folder("own") / name, rcfile,
-                                        geometry.own_shapes(plans[name])[1]), names, args.jobs)
+        lambda name: extract.shapes(paths.gds(name), name, paths.folder("own") / name, rcfile,
+                                    rails=geometry.own_shapes(plans[name])[1]), names, args.jobs)
     capacitances = []
     for name in names:
         context = spef.read(paths.spef(name), stage.design_pins(design(name)), temperature=spef.NOMINAL)

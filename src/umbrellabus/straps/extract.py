@@ -10,7 +10,6 @@ from .designs import BUS, StrapError
 
 TEMPLATE = Path("layout/strap_rc.tcl")
 SHAPES_TEMPLATE = Path("layout/strap_shapes.tcl")
-OWN_TEMPLATE = Path("layout/strap_own.tcl")
 RAILS = ("VPWR", "VGND")
 SCALE = re.compile(r"^scale\s+\S+\s+\S+\s+(\S+)\s*$", re.MULTILINE)
 RNODE = re.compile(r'^rnode\s+"([^"]+)"\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s*$')
@@ -303,21 +302,14 @@ def check_log(text, returncode, log):
         raise StrapError(f"Magic stopped before the end of the extraction, see {log}")
 
 
-def shapes(gds, design, folder, rcfile, magic="magic", template=SHAPES_TEMPLATE, net=BUS):
-    # the net's capacitance in Magic's extraction of the design's own shapes, its cells taken out
-    folder = extraction(gds, design, folder, rcfile, template, "shapes", [f"{design}.ext"], magic)
-    return ext_capacitance(folder / f"{design}.ext", net)
-
-
-def own_shapes(gds, design, folder, rcfile, rails, magic="magic", template=OWN_TEMPLATE, net=BUS):
-    # the net's capacitance with the cells and the rails taken out, so that only its own shapes remain
-    if not rails:
-        raise StrapError(f"{design}: no rail to take out")
+def shapes(gds, design, folder, rcfile, magic="magic", template=SHAPES_TEMPLATE, net=BUS, rails=()):
+    # the net's capacitance in Magic's extraction of the design's own shapes, its cells and any given rails out
     erase = []
     for rail in rails:
         erase += [f"box {draw.um(rail.x0)} {draw.um(rail.y0)} {draw.um(rail.x1)} {draw.um(rail.y1)}",
                   "erase metal1", "erase labels"]
-    folder = extraction(gds, design, folder, rcfile, template, "own", [f"{design}.ext"], magic,
+    stem = "own" if rails else "shapes"
+    folder = extraction(gds, design, folder, rcfile, template, stem, [f"{design}.ext"], magic,
                         erase="\n".join(erase))
     return ext_capacitance(folder / f"{design}.ext", net)
 
