@@ -1,7 +1,7 @@
 Bus straps
 ==========
 
-A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. ``umbrellabus check-spef`` then drives the SPEF in ngspice against the flat extractions. The code lives in ``src/umbrellabus/straps``.
+A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. It writes the net once at Magic's nominal values and once for each corner temperature with the kit's resistor laws. ``umbrellabus check-spef`` then drives the nominal SPEF in ngspice against the flat extractions, ``umbrellabus check-straps`` holds each strap to its drawing and to the kit's resistor models, and ``umbrellabus strap-sta`` reads each design into OpenSTA. The code lives in ``src/umbrellabus/straps``.
 
 Design
 ------
@@ -830,9 +830,9 @@ The release set's stages ran on 8 cores on 2026-12-21.
      - 50
      - 256
    * - ``umbrellabus strap-sta``
-     - 160
-     - 160
+     - 191
+     - 190
 
-``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. All but the ngspice comparison take 5810 core-seconds, 97 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
+``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. All but the ngspice comparison take 5840 core-seconds, 97 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
 
 In ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, on two cores, ``make straps`` took 22 s and 31 core-seconds, ``make signoff-straps`` 28 s and 51, and ``make check-straps`` 84 s and 154, 134 s in all against the 6 minutes that the architecture allows.

@@ -1,3 +1,4 @@
+import re
 import shlex
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from umbrellabus.straps.designs import StrapError
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "straps"
+CASES_LOG = CASES / "m1_200_ub_einvn_close_1_x1.annotation.log"
+NOMINAL_SPEF = CASES / "m1_200_ub_einvn_close_1_x1_nominal.spef"
 CLOSE = "m1_200_ub_einvn_close_1_x1"
 FAR = "m2_2000_ub_einvn_far_1_x8"
 PAIR = "m1_200_ub_einvn_close_1_x2"
@@ -521,3 +524,16 @@ def test_verdict_miss_listed_and_not():
     listed = [Row("strap-min-capacitance:m1_200_ub_ebufn_close_8_x1", "least load 40 fF under 47.8 fF", 7)]
     assert annotation.verdict("m1_200_ub_ebufn_close_8_x1", rows, listed) == ("MISS, listed on line 7", True)
     assert annotation.verdict("m1_200_ub_ebufn_close_8_x2", rows, listed) == ("MISS, not listed", False)
+
+
+def test_least_load_by_hand():
+    # the committed run's least load is the SPEF's wiring, Z's off-state capacitance and buf_1's lighter A edge
+    result = annotation.read_log(CASES_LOG.read_text(), "m1_200_ub_einvn_close_1_x1")
+    wire = float(re.search(r"^\*D_NET bus (\S+)$", NOMINAL_SPEF.read_text(), re.MULTILINE).group(1)) * 1e-15
+    group = kit.cell_group(kit.open_kit(), commands.TYPICAL, "sky130_fd_sc_hd__buf_1")
+    pin = next(found for found in group.get_groups("pin") if found.args[0] == "A")
+    receiver = min(float(pin["rise_capacitance"]), float(pin["fall_capacitance"])) * 1e-12
+    driver = result.driver_pins[0].capacitance[0]
+    assert driver == pytest.approx(1.965e-15, abs=1e-21)
+    assert result.total_capacitance[0] == pytest.approx(wire + driver + receiver, abs=2e-18)
+    assert result.total_capacitance[0] == pytest.approx(26.479e-15, abs=1e-21)
