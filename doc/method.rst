@@ -353,7 +353,7 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 2761 s of the 60 minutes allowed on two cores, and 4953 of the 7200 core-seconds. That run failed two tests that hold every deck template at the top of ``decks/`` in the grids' digest, since the strap deck stood there. The next commit moved the deck into ``decks/straps``, and no other stage changed.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit ac33692 on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 2581 s of the 60 minutes allowed on two cores, and 4681 of the 7200 core-seconds, and the whole run 2599 s.
 
 .. list-table::
    :header-rows: 1
@@ -365,53 +365,53 @@ CI budget
      - 4
      - 4
    * - install
-     - 60
-     - 58
+     - 52
+     - 50
    * - extract
-     - 4
-     - 5
+     - 3
+     - 3
    * - characterise
-     - 254
-     - 497
+     - 221
+     - 437
    * - leakage
      - 3
-     - 4
+     - 3
    * - first-index
      - 6
-     - 9
+     - 10
    * - check-disable
-     - 103
-     - 197
+     - 77
+     - 147
    * - check-capacitance
-     - 19
-     - 33
+     - 14
+     - 26
    * - liberty
-     - 3
      - 2
+     - 1
    * - compare
-     - 5
      - 4
+     - 3
    * - signoff
-     - 91
-     - 148
+     - 76
+     - 125
    * - standin
-     - 19
-     - 35
+     - 16
+     - 30
    * - stack-order
      - 1
      - 1
    * - characterise plain-ci
-     - 344
-     - 682
+     - 333
+     - 662
    * - leakage plain-ci
      - 3
      - 4
    * - check-disable plain-ci
-     - 125
-     - 237
+     - 108
+     - 207
    * - check-capacitance plain-ci
-     - 20
-     - 36
+     - 15
+     - 30
    * - liberty plain-ci
      - 1
      - 1
@@ -419,68 +419,68 @@ CI budget
      - 5
      - 5
    * - draw
-     - 39
-     - 39
+     - 38
+     - 37
    * - extract drawn-ci
-     - 43
-     - 47
+     - 41
+     - 45
    * - stack-order drawn-ci
      - 1
      - 1
    * - characterise drawn-ci tt_025C_1v80
-     - 394
-     - 773
+     - 396
+     - 783
    * - leakage drawn-ci tt_025C_1v80
      - 3
      - 4
    * - check-disable drawn-ci tt_025C_1v80
-     - 127
-     - 244
+     - 124
+     - 239
    * - check-capacitance drawn-ci tt_025C_1v80
-     - 19
-     - 36
+     - 21
+     - 40
    * - liberty drawn-ci tt_025C_1v80
      - 1
      - 1
    * - characterise drawn-ci ss_125C_1v60
-     - 376
-     - 729
+     - 375
+     - 740
    * - leakage drawn-ci ss_125C_1v60
+     - 3
      - 4
-     - 5
    * - check-disable drawn-ci ss_125C_1v60
-     - 172
-     - 329
+     - 152
+     - 294
    * - check-capacitance drawn-ci ss_125C_1v60
-     - 41
-     - 66
+     - 26
+     - 48
    * - liberty drawn-ci ss_125C_1v60
-     - 2
+     - 1
      - 1
    * - signoff drawn-ci
-     - 98
-     - 167
+     - 88
+     - 155
    * - standin drawn-ci
-     - 76
-     - 144
+     - 80
+     - 153
    * - compare drawn-ci
      - 6
-     - 6
+     - 5
    * - straps
-     - 22
+     - 21
      - 31
    * - signoff straps
-     - 28
-     - 51
+     - 26
+     - 47
    * - check-straps
-     - 84
-     - 154
+     - 77
+     - 139
    * - pending
      - 1
      - 1
    * - test
-     - 154
-     - 162
+     - 156
+     - 164
 
 CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the run on a fresh clone of commit b47e492 on 2026-12-20, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
 

@@ -176,7 +176,7 @@ The release variant was run on 2026-12-21 with ``signoff run signoff/straps.toml
 
 Its first run on the same day failed drc on the 24 ebufn_8 designs, whose drivers then had one tap each (design review S-2).
 
-The CI variant runs whole in ``.ci/run`` as ``make signoff-straps SET=drawn-ci``. On a fresh clone of commit 4e1b80f on 2026-12-21 it took 28 s on two cores and 51 core-seconds.
+The CI variant runs whole in ``.ci/run`` as ``make signoff-straps SET=drawn-ci``. On a fresh clone of commit ac33692 on 2026-12-21 it took 26 s on two cores and 47 core-seconds.
 
 .. code-block:: text
 
@@ -835,4 +835,4 @@ The release set's stages ran on 8 cores on 2026-12-21.
 
 ``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. All but the ngspice comparison take 5840 core-seconds, 97 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
 
-In ``.ci/run`` on a fresh clone of commit 4e1b80f on 2026-12-21, on two cores, ``make straps`` took 22 s and 31 core-seconds, ``make signoff-straps`` 28 s and 51, and ``make check-straps`` 84 s and 154, 134 s in all against the 6 minutes that the architecture allows.
+In ``.ci/run`` on a fresh clone of commit ac33692 on 2026-12-21, on two cores, ``make straps`` took 21 s and 31 core-seconds, ``make signoff-straps`` 26 s and 47, and ``make check-straps``, now with the geometry check, 77 s and 139, 124 s in all against the 6 minutes that the architecture allows.
