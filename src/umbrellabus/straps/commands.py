@@ -1,5 +1,4 @@
 import json
-import os
 from pathlib import Path
 
 from .. import characterise as ch
@@ -180,12 +179,9 @@ def check_annotation(args):
     # OpenSTA at the typical corner reads the network of that corner's temperature
     build = Path(args.build)
     names = names_of(args)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StrapError("PDK_ROOT is not set, so the kit's Liberty of the receiver cannot be found")
     drawn = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
-    libraries = [drawn,
-                 Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{TYPICAL}.lib"]
+    libraries = [drawn, stage.kit_file(Path("sky130A/libs.ref/sky130_fd_sc_hd/lib") / f"sky130_fd_sc_hd__{TYPICAL}.lib",
+                                       "Liberty of the receiver")]
     temperature = kitmod.corner(TYPICAL).temp
     paths = stage.Paths(build)
     pending = pendingmod.read(args.pending)
@@ -249,10 +245,11 @@ def check_geometry(args):
     modelled = geometry.model_resistances(decks, build / "straps" / "runs", args.jobs)
 
     # each network's resistance and the far end's Elmore delay
-    resistances, delays = [], []
+    resistances, delays, contexts = [], [], {}
     for name in names:
         pins = stage.design_pins(design(name))
         nominal = spef.read(paths.spef(name), pins, temperature=spef.NOMINAL).nets[BUS]
+        contexts[name] = nominal.total
         raw = geometry.resistance(nominal, geometry.NEAR, geometry.FAR)
         for temperature in temperatures:
             net = spef.read(paths.spef(name, temperature), pins, temperature=temperature).nets[BUS]
@@ -268,9 +265,8 @@ def check_geometry(args):
                                     rails=geometry.own_shapes(plans[name])[1]), names, args.jobs)
     capacitances = []
     for name in names:
-        context = spef.read(paths.spef(name), stage.design_pins(design(name)), temperature=spef.NOMINAL)
         lef, _ = geometry.lef_capacitance(plans[name], technology)
-        capacitances.append(geometry.CapacitanceRow(name, own[name], lef, context.nets[BUS].total))
+        capacitances.append(geometry.CapacitanceRow(name, own[name], lef, contexts[name]))
 
     command = invocation("check-straps", args)
     publish(build / "checks", f"{report_name('strap_geometry', args)}.txt",

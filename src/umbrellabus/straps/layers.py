@@ -38,6 +38,10 @@ def magic_values(technology):
     return values
 
 
+def valued(layer, length, width, magic):
+    return contact(layer, magic) if width is None else sheet(layer, length, width, magic)
+
+
 def sheet(layer, length, width, magic):
     if layer not in magic:
         raise StrapError(f"no sheet resistance is known for {layer}")
@@ -84,13 +88,11 @@ class Geometry:
                 return name
         return None
 
-    def stack(self, node, foot, magic):
-        # the drawn stack from a pin up to the strap, the strap's own via left to the caller
-        pieces = []
-        if node == RECEIVER_PIN:
-            pieces.append(contact("mcon", magic))
-        pieces.append(contact("via1", magic))
-        pieces.append(sheet("metal2", self.centre - foot, layout.STUB / 1000, magic))
+    def stack(self, node, foot):
+        # the drawn stack from a pin up to the strap as (layer, length, width), the strap's own via left out
+        pieces = [("mcon", None, None)] if node == RECEIVER_PIN else []
+        pieces.append(("via1", None, None))
+        pieces.append(("metal2", self.centre - foot, layout.STUB / 1000))
         return pieces
 
     def divide(self, first, second, value, network, magic):
@@ -98,7 +100,7 @@ class Geometry:
         base = []
         for node, (kind, _, y) in ends:
             if kind == "pin":
-                base += self.stack(node, y, magic)
+                base += [valued(layer, length, width, magic) for layer, length, width in self.stack(node, y)]
         span = abs(ends[0][1][1] - ends[1][1][1])
         if span > 0:
             base.append(sheet(self.layer, span, self.width, magic))
@@ -154,20 +156,12 @@ def at_temperature(divisions, laws, temperature, magic):
 def drawn_path(plan):
     # the pieces from the first driver's via to the receiver's, as drawn
     geometry = Geometry(plan)
-    first = "d1"
-    if first not in plan.vias or "r" not in plan.vias:
+    if "d1" not in plan.vias or "r" not in plan.vias:
         raise StrapError(f"{plan.design.name}: the plan has no first driver or receiver via")
     path = []
-    for node in (f"{first}:Z", RECEIVER_PIN):
-        instance = node.split(":", 1)[0]
-        foot = plan.vias[instance][1] / 1000
-        if node == RECEIVER_PIN:
-            path.append(("mcon", None, None))
-        path.append(("via1", None, None))
-        path.append(("metal2", geometry.centre - foot, layout.STUB / 1000))
+    for node in ("d1:Z", RECEIVER_PIN):
+        path += geometry.stack(node, plan.vias[node.split(":", 1)[0]][1] / 1000)
         if geometry.layer == "metal1":
             path.append(("via1", None, None))
-    span = abs(plan.vias["r"][0] - plan.vias[first][0]) / 1000
-    path.append((geometry.layer, span, geometry.width))
+    path.append((geometry.layer, abs(plan.vias["r"][0] - plan.vias["d1"][0]) / 1000, geometry.width))
     return path
-

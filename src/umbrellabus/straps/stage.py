@@ -47,18 +47,19 @@ class Paths:
         return self.build / "extracted" / f"{name}.spice"
 
 
-def kit_lef():
+def kit_file(relative, what):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise StrapError("PDK_ROOT is not set, so the kit's LEF of the receiver cannot be found")
-    return Path(root) / layout.KIT_LEF
+        raise StrapError(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
+    return Path(root) / relative
+
+
+def kit_lef():
+    return kit_file(layout.KIT_LEF, "LEF of the receiver")
 
 
 def tech_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StrapError("PDK_ROOT is not set, so the kit's technology LEF cannot be found")
-    return Path(root) / TECH_LEF
+    return kit_file(TECH_LEF, "technology LEF")
 
 
 def macros(strap_design, build):
