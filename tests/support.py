@@ -22,6 +22,31 @@ def made_up_header(slew_derate=1.0, vdd=1.8):
     return kit.Header(thresholds, slew_derate, units, (1.0, "pf"), 1.0, vdd, 25.0, "made up")
 
 
+def made_up_liberty(cells="", time="ns", capacitance="ff"):
+    # a library header with the kit's thresholds and the given units, closed after the cells
+    return f"""library (made_up) {{
+  time_unit : "1{time}";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, {capacitance});
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+{cells}}}
+"""
+
+
 def simulate(folder, text, output, rows=101):
     # one hand-written deck in its own folder, its wrdata file read back with numpy
     if shutil.which("ngspice") is None:

@@ -8,7 +8,7 @@ import pytest
 from umbrellabus import kit, sta, tables
 from umbrellabus.sta import StaError
 
-from support import near
+from support import made_up_liberty as liberty_text, near
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 TT = "tt_025C_1v80"
@@ -23,28 +23,6 @@ LOAD = 0.5 * FEMTO
 # both fixtures are sta.log of report_dcalc on the kit's tt Liberty at 0.1 ns and 0.5 fF
 EINVN_MAX = (FIXTURES / "einvn_1_max.txt").read_text()
 EINVP_MIN = (FIXTURES / "einvp_2_min.txt").read_text()
-
-MADE_UP_LIBERTY = """library (made_up) {
-  time_unit : "1{time}";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  leakage_power_unit : "1nW";
-  pulling_resistance_unit : "1kohm";
-  capacitive_load_unit (1, {capacitance});
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  nom_process : 1;
-  nom_voltage : 1.8;
-  nom_temperature : 25;
-}
-"""
 
 
 def edited(text, old, new):
@@ -227,7 +205,7 @@ def test_netlist_refused(cell, enable_pin, reason):
 
 def made_up_liberty(tmp_path, time="ns", capacitance="pf"):
     path = tmp_path / "made_up.lib"
-    path.write_text(MADE_UP_LIBERTY.replace("{time}", time).replace("{capacitance}", capacitance))
+    path.write_text(liberty_text(time=time, capacitance=capacitance))
     return path
 
 

@@ -8,6 +8,8 @@ from umbrellabus import kit
 from umbrellabus.straps import annotation, commands, stage
 from umbrellabus.straps.designs import StrapError
 
+from support import made_up_liberty as liberty_text
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "straps"
@@ -283,27 +285,6 @@ def test_warning_in_new_sections(where):
 
 # the Z min_capacitance of a cell in a Liberty
 
-LIBERTY_HEADER = """library (made_up) {
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  leakage_power_unit : "1nW";
-  pulling_resistance_unit : "1kohm";
-  capacitive_load_unit (1, ff);
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  nom_process : 1;
-  nom_voltage : 1.8;
-  nom_temperature : 25;
-"""
-
 LIBERTY_CELLS = """  cell (limited) {
     /* a brace in a comment } */
     pin (A) { direction : input; capacitance : 2; min_capacitance : 99; }
@@ -320,14 +301,13 @@ LIBERTY_CELLS = """  cell (limited) {
   cell (pinless) {
     pin (X) { direction : output; min_capacitance : 3; }
   }
-}
 """
 
 
 @pytest.fixture
 def made_up_liberty(tmp_path):
     path = tmp_path / "made_up.lib"
-    path.write_text(LIBERTY_HEADER + LIBERTY_CELLS)
+    path.write_text(liberty_text(LIBERTY_CELLS))
     return path
 
 
@@ -347,7 +327,7 @@ def test_liberty_without_cell_or_pin(made_up_liberty, cell, reason):
 
 def test_liberty_cell_twice(tmp_path):
     path = tmp_path / "twice.lib"
-    path.write_text(LIBERTY_HEADER + LIBERTY_CELLS.replace("cell (unlimited)", "cell (limited)"))
+    path.write_text(liberty_text(LIBERTY_CELLS.replace("cell (unlimited)", "cell (limited)")))
     with pytest.raises(StrapError, match="holds the cell limited 2 times"):
         annotation.min_capacitance(path, "limited")
 
