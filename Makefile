@@ -30,7 +30,7 @@ REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
-	compare-drawn drawn layout-table straps strap-config signoff-straps check-straps
+	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -158,7 +158,7 @@ drawn: install
 	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable check-capacitance liberty SET=drawn \
 		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
 	$(MAKE) signoff-drawn standin-drawn compare-drawn layout-table SET=drawn RELEASE=$(RELEASE)
-	$(MAKE) straps strap-config signoff-straps check-straps SET=drawn
+	$(MAKE) straps piece-rule strap-config signoff-straps check-straps SET=drawn
 
 all: kit plain drawn
 
@@ -180,6 +180,10 @@ straps: install $(DRAWN_EXTRACTED) $(DRAWN_LIBS) $(RECEIVER_EXTRACTED)
 	$(BIN)/umbrellabus strap-spef --sample $(SAMPLE)
 	signoff extract signoff/straps.toml -D sample=$(SAMPLE)
 
+# a release run derives the piece rule's figures again and fails when the stated ones differ
+piece-rule: install build/lib/drawn_tt_025C_1v80.lib build/lib/drawn_ss_125C_1v60.lib
+	$(BIN)/umbrellabus piece-rule
+
 # a release run rewrites the committed configuration's steps from runs at the slow corner
 strap-config: install
 	$(BIN)/umbrellabus strap-config --sample $(SAMPLE)
@@ -190,6 +194,7 @@ signoff-straps: install
 	tail -n 1 build/straps-$(SAMPLE).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 check-straps: install
+	$(BIN)/umbrellabus check-division --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-spef --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-stacks --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-straps --sample $(SAMPLE)

@@ -61,3 +61,37 @@ def simulate(folder, text, output, rows=101):
     data = np.loadtxt(folder / output, skiprows=1, ndmin=2)
     assert data.shape[0] >= rows, f"{output} holds {data.shape[0]} rows, fewer than {rows}"
     return data
+
+
+def strap_case(name="m1_200_ub_einvn_close_1_x1"):
+    # the plan of a strap design on the committed cell LEF, and where Magic's extraction of it is committed, its
+    # network cut at the outlines
+    from pathlib import Path
+
+    from umbrellabus.straps import extract, layout, stage
+    from umbrellabus.straps.designs import RECEIVER, design
+
+    cases = Path(__file__).resolve().parent / "cases" / "straps"
+    driver = layout.read_macro(cases / "ub_einvn_close_1.lef", "ub_einvn_close_1")
+    receiver = layout.read_macro(stage.kit_lef(), RECEIVER)
+    plan = layout.plan(design(name), driver, receiver)
+    folder = cases / name
+    if not folder.is_dir():
+        return plan, None
+    flat = extract.read_flat(folder / "flat.ext", folder / "flat.res.ext", folder / "flat.spice")
+    return plan, extract.cut(flat, stage.outlines(plan, driver, receiver), 0.0)
+
+
+def ramp_crossing(level, ramp, tau):
+    # the time at which one pole of time constant tau, driven by a ramp of length T from 0 to 1, reaches a level:
+    # (t - tau (1 - exp(-t / tau))) / T on the ramp, 1 - tau / T (exp(T / tau) - 1) exp(-t / tau) after it
+    def level_at(time):
+        if time <= ramp:
+            return (time - tau * (1 - np.exp(-time / tau))) / ramp
+        return 1 - tau / ramp * (np.exp(ramp / tau) - 1) * np.exp(-time / tau)
+
+    low, high = 0.0, ramp + 20 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level_at(middle) < level else (low, middle)
+    return low

@@ -226,7 +226,7 @@ def driver_rows(name, active, results, reference):
 @pytest.mark.spice
 def test_exchanged_pins_miss(tmp_path):
     view = commands.Views(BUILD, FAR_X8)
-    text = view.paths.spef(FAR_X8).read_text()
+    text = view.paths.cut(FAR_X8).read_text()
     path = tmp_path / f"{FAR_X8}_exchanged.spef"
     path.write_text(exchanged(text, "d1:Z", "d8:Z"))
     swapped = read_back(view, path)
@@ -278,7 +278,7 @@ def test_spef_stands_for_distributed_wire(tmp_path):
     resistance = sum(value for _, _, value in net.resistors)
     capacitance = sum(value for _, value in net.capacitors)
     path = tmp_path / f"{FAR_X1}_ladder.spef"
-    path.write_text(ladder(view.paths.spef(FAR_X1).read_text(), resistance, capacitance, view.design.cell,
+    path.write_text(ladder(view.paths.cut(FAR_X1).read_text(), resistance, capacitance, view.design.cell,
                            "sky130_fd_sc_hd__buf_1"))
     distributed = read_back(view, path)
     assert len(distributed.nets["bus"].resistors) == SEGMENTS

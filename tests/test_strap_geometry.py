@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import pytest
 
-from umbrellabus.straps import geometry, laws, layout, spef, stage
-from umbrellabus.straps.designs import RECEIVER, StrapError, design
+from umbrellabus.straps import geometry, laws, layout, spef
+from umbrellabus.straps.designs import StrapError
 
-CASES = Path(__file__).resolve().parent / "cases" / "straps"
 FEMTO = 1e-15
 
 
@@ -63,13 +60,6 @@ def test_capacitance_limit(own, passed):
 
 
 # the deck of the drawn path
-
-@pytest.fixture(scope="module")
-def plan():
-    driver = layout.read_macro(CASES / "ub_einvn_close_1.lef", "ub_einvn_close_1")
-    receiver = layout.read_macro(stage.kit_lef(), RECEIVER)
-    return layout.plan(design("m1_200_ub_einvn_close_1_x1"), driver, receiver)
-
 
 def test_deck_text(plan):
     deck = geometry.deck("m1_200_ub_einvn_close_1_x1", plan, laws.read(), (25.0, 125.0), [".include models.spice"])

@@ -1,29 +1,9 @@
-from pathlib import Path
-
 import pytest
 
-from umbrellabus.straps import extract, laws, layers, layout, stage
-from umbrellabus.straps.designs import RECEIVER, StrapError, design
+from umbrellabus.straps import extract, laws, layers
+from umbrellabus.straps.designs import StrapError
 
-CASES = Path(__file__).resolve().parent / "cases" / "straps"
-NAME = "m1_200_ub_einvn_close_1_x1"
 MAGIC = {"metal1": 0.125, "metal2": 0.125, "locali": 12.8, "via1": 4.5, "mcon": 9.3}
-
-
-@pytest.fixture(scope="module")
-def plan():
-    driver = layout.read_macro(CASES / "ub_einvn_close_1.lef", "ub_einvn_close_1")
-    receiver = layout.read_macro(stage.kit_lef(), RECEIVER)
-    return layout.plan(design(NAME), driver, receiver)
-
-
-@pytest.fixture(scope="module")
-def network(plan):
-    folder = CASES / NAME
-    flat = extract.read_flat(folder / "flat.ext", folder / "flat.res.ext", folder / "flat.spice")
-    driver = layout.read_macro(CASES / "ub_einvn_close_1.lef", "ub_einvn_close_1")
-    receiver = layout.read_macro(stage.kit_lef(), RECEIVER)
-    return extract.cut(flat, stage.outlines(plan, driver, receiver), 0.0)
 
 
 def test_committed_case_divides(plan, network):

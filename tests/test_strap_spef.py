@@ -29,8 +29,8 @@ def networks():
     return [bus, port]
 
 
-# Magic's node names sorted (bus, bus.n2, bus.n7) become bus:1 to bus:3
-NAMES = {"d1:Z": "d1:Z", "d2:Z": "d2:Z", "r:A": "r:A", "bus": "bus:1", "bus.n2": "bus:2", "bus.n7": "bus:3",
+# Magic's nodes along the strap (bus.n7, bus.n2, bus) become bus:1 to bus:3
+NAMES = {"d1:Z": "d1:Z", "d2:Z": "d2:Z", "r:A": "r:A", "bus.n7": "bus:1", "bus.n2": "bus:2", "bus": "bus:3",
          "A1": "A1", "d1:A": "d1:A"}
 
 
@@ -83,7 +83,7 @@ def test_written_text():
     assert "*D_NET A1 0" in lines
     assert "*P A1 I" in lines
     assert f"*I r:A I *D {RECEIVER}" in lines
-    assert "*N bus:3 *C 1.250 3.530" in lines
+    assert "*N bus:1 *C 1.250 3.530" in lines
 
 
 @pytest.mark.parametrize("network, cells, ports, reason", [
@@ -116,9 +116,9 @@ REFUSED = [
     (edited("6 r:A 4.78298\n", "6 r:A d1:Z 4.78298\n"), PINS, "a coupling capacitor"),
     (edited("6 r:A 4.78298\n", "6 r:A 4.78e-1x\n"), PINS, "cannot read the value '4.78e-1x'"),
     (edited("6 r:A 4.78298\n", "6 r:A -4.78298\n"), PINS, "negative value -4.78298"),
-    (edited("5 bus:1 r:A 9.3\n", "5 bus:1 r:A -9.3\n"), PINS, "negative value -9.3"),
-    (edited("5 bus:1 r:A 9.3\n", "5 bus:1 r:A\n"), PINS, "cannot read '5 bus:1 r:A'"),
-    (edited("5 bus:1 r:A 9.3\n", "5 bus:1 u:A 9.3\n"), PINS, "u:A of bus is neither a pin"),
+    (edited("5 bus:3 r:A 9.3\n", "5 bus:3 r:A -9.3\n"), PINS, "negative value -9.3"),
+    (edited("5 bus:3 r:A 9.3\n", "5 bus:3 r:A\n"), PINS, "cannot read '5 bus:3 r:A'"),
+    (edited("5 bus:3 r:A 9.3\n", "5 bus:3 u:A 9.3\n"), PINS, "u:A of bus is neither a pin"),
     (edited("*RES\n1 A1 d1:A 0\n*END\n", "*RES\n1 A1 d1:A 0\n"), PINS, "net A1 has no \\*END"),
     (edited("*END\n", ""), PINS, "\\*D_NET A1 inside bus"),
     (edited("*C_UNIT 1 FF\n", ""), PINS, "a net before the units"),

@@ -769,6 +769,11 @@ COMMANDS = (
      None, ("sample", "designs", "build", "pending")),
     ("strap-sta", straps.check_annotation, "OpenSTA reads each design with its SPEF, annotates every net and "
      "counts a least load above every driver's min_capacitance", None, ("sample", "designs", "build", "pending")),
+    ("check-division", straps.check_division, "each strap's SPEF in ngspice against the same network divided "
+     "twice as finely, driven through the strongest and weakest drawn drivers", None,
+     ("sample", "designs", "jobs", "build", "pending")),
+    ("piece-rule", straps.piece_rule, "derive the longest piece of strap wire from the release library's drivers "
+     "and uniform lines in ngspice", None, ("jobs", "build")),
     ("check-straps", straps.check_geometry, "each strap's resistance against the kit's resistor models and its own "
      "shapes' capacitance against the technology LEF", None, ("sample", "designs", "jobs", "build")),
 )

@@ -394,7 +394,7 @@ def _group_text(text, start):
     return None
 
 
-def min_capacitance(liberty, cell):
+def cell_group(liberty, cell):
     path = Path(liberty)
     try:
         header = kit.read_header(path)
@@ -415,18 +415,39 @@ def min_capacitance(liberty, cell):
         group = parse_liberty("library (cells) {\n" + body + "\n}\n").get_groups("cell")[0]
     except Exception as error:
         raise StrapError(f"cannot parse the cell {cell} of {path.name}: {error}") from None
+    return group, header
 
-    pins = group.get_groups("pin", "Z")
+
+def pin_group(liberty, cell, pin):
+    group, header = cell_group(liberty, cell)
+    pins = group.get_groups("pin", pin)
     if not pins:
-        raise StrapError(f"the cell {cell} of {path.name} has no pin Z")
-    value = pins[0]["min_capacitance"]
+        raise StrapError(f"the cell {cell} of {Path(liberty).name} has no pin {pin}")
+    return pins[0], header
+
+
+def scaled(value, header, what):
+    try:
+        found = Decimal(repr(float(value)))
+    except (TypeError, ValueError):
+        raise StrapError(f"the {what} {value} is not a number") from None
+    return float(found * Decimal(repr(header.capacitance_scale)))
+
+
+def min_capacitance(liberty, cell):
+    group, header = pin_group(liberty, cell, "Z")
+    value = group["min_capacitance"]
     if value is None:
         return None
-    try:
-        least = Decimal(repr(float(value)))
-    except (TypeError, ValueError):
-        raise StrapError(f"the min_capacitance {value} of {cell}/Z in {path.name} is not a number") from None
-    return float(least * Decimal(repr(header.capacitance_scale)))
+    return scaled(value, header, f"min_capacitance of {cell}/Z in {Path(liberty).name}")
+
+
+def pin_capacitance(liberty, cell, pin):
+    group, header = pin_group(liberty, cell, pin)
+    value = group["capacitance"]
+    if value is None:
+        raise StrapError(f"{cell}/{pin} in {Path(liberty).name} has no capacitance")
+    return scaled(value, header, f"capacitance of {cell}/{pin} in {Path(liberty).name}")
 
 
 def _path(value, what):

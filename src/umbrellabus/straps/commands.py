@@ -5,7 +5,8 @@ from .. import characterise as ch
 from .. import kit as kitmod
 from .. import pending as pendingmod
 from ..checks import publish
-from . import annotation, compare, config, extract, geometry, laws, layers, layout, spef, stacks, stage, techlef
+from . import (annotation, compare, config, convergence, distributed, extract, geometry, laws, layers, layout, rule,
+               spef, stacks, stage, techlef)
 from .designs import BUS, CI_DESIGNS, DRAWN_CELLS, RECEIVER, StrapError, design, release_designs
 
 SAMPLES = {"ci": CI_DESIGNS, "release": release_designs(DRAWN_CELLS)}
@@ -13,6 +14,7 @@ TYPICAL = "tt_025C_1v80"
 LIBRARIES = {"ci": "drawn-ci", "release": "drawn"}
 # the kit extracted, without resistors, for the receiver's own netlist
 RECEIVER_NETLIST = f"{RECEIVER}.spice"
+KIT_LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib") / f"sky130_fd_sc_hd__{TYPICAL}.lib"
 # each pin's own capacitance, taken high, only to size how long a run lasts
 PIN_ALLOWANCE = 5e-15
 
@@ -56,12 +58,13 @@ def write_spef(args):
     networks = stage.map_designs(
         lambda name: stage.spef_one(name, args.build, rcfile, temperatures, kit_laws, magic), names, args.jobs)
     paths = stage.Paths(Path(args.build))
-    for name, network in networks.items():
+    for name, (network, written) in networks.items():
         resistance = sum(value for _, _, value in network.resistors)
+        counts = ", ".join(f"{len(net.nodes) + len(net.pins)} at {spef.temperature_text(temperature)}"
+                           for temperature, net in written.items())
         print(f"{name}: {len(network.resistors)} resistors of {resistance:.1f} ohm in all, "
               f"{len(network.capacitors)} capacitors of {network.total_capacitance() * 1e15:.3f} fF, "
-              f"{len(network.pins)} pins, written to {paths.spef(name)} and at "
-              + ", ".join(f"{temperature:g} C" for temperature in temperatures))
+              f"{len(network.pins)} pins, cut to {paths.cut(name)}, divided into nodes {counts}")
     return 0
 
 
@@ -72,7 +75,7 @@ class Views:
         self.paths = stage.Paths(Path(build))
         self.name = name
         self.design = design(name)
-        self.parasitics = spef.read(self.paths.spef(name), stage.design_pins(self.design), temperature=spef.NOMINAL)
+        self.parasitics = spef.read(self.paths.cut(name), stage.design_pins(self.design), temperature=spef.NOMINAL)
         cell = self.design.cell
         self.driver = compare.read_subcircuit(Path(build) / "extracted" / f"{cell}.spice", cell)
         self.receiver = compare.read_subcircuit(Path(build) / "extracted" / RECEIVER_NETLIST, RECEIVER)
@@ -180,8 +183,7 @@ def check_annotation(args):
     build = Path(args.build)
     names = names_of(args)
     drawn = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
-    libraries = [drawn, stage.kit_file(Path("sky130A/libs.ref/sky130_fd_sc_hd/lib") / f"sky130_fd_sc_hd__{TYPICAL}.lib",
-                                       "Liberty of the receiver")]
+    libraries = [drawn, stage.kit_file(KIT_LIBERTY, "Liberty of the receiver")]
     temperature = kitmod.corner(TYPICAL).temp
     paths = stage.Paths(build)
     pending = pendingmod.read(args.pending)
@@ -281,3 +283,128 @@ def check_geometry(args):
     (build / "checks" / f"{report_name('strap_geometry', args)}.json").write_text(json.dumps(report, indent=1) + "\n")
     missed = [row for row in resistances + capacitances if not row.passed]
     return 1 if missed else 0
+
+
+def cut_network(parasitics):
+    # the cut network as the strap stage wrote it, with its nodes' positions
+    net = convergence.bus_of(parasitics)
+    missing = sorted(node for node in net.nodes() if node not in net.pins and node not in net.positions)
+    if missing:
+        raise StrapError(f"{net.where}: the node {missing[0]} of {net.name} has no position")
+    return extract.Network(net.name, dict(net.pins), {node: net.positions[node] for node in net.nodes()
+                                                      if node not in net.pins},
+                           list(net.resistors), list(net.capacitors))
+
+
+def pin_loads(strap_design, library):
+    # every pin's capacitance in the typical corner's Liberty, the one corner with every drawn cell
+    driver = annotation.pin_capacitance(library, strap_design.cell, "Z")
+    receiver = annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
+    loads = {f"d{number}:Z": driver for number in range(1, strap_design.count + 1)}
+    loads["r:A"] = receiver
+    return loads
+
+
+def check_division(args):
+    build = Path(args.build)
+    names = names_of(args)
+    temperatures = (spef.NOMINAL,) + stage.TEMPERATURES[args.sample]
+    kit_laws = laws.read()
+    magic = layers.magic_values(techlef.read(stage.tech_lef()))
+    setup = ch.make_setup(TYPICAL)
+    library = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
+    paths = stage.Paths(build)
+
+    # each written network beside the same network divided twice as finely
+    decks, written, counts, runs = [], {}, {}, []
+    for name in names:
+        strap_design = design(name)
+        pins = stage.design_pins(strap_design)
+        driver, receiver = stage.macros(strap_design, build)
+        plan = layout.plan(strap_design, driver, receiver)
+        network = cut_network(spef.read(paths.cut(name), pins, temperature=spef.NOMINAL))
+        divisions = layers.divide(network, plan, magic)
+        loads = pin_loads(strap_design, library)
+        positions = convergence.positions_of(strap_design.count)
+        for temperature in temperatures:
+            net = convergence.bus_of(spef.read(paths.spef(name, temperature), pins, temperature=temperature))
+            ohms = [layers.values(division, kit_laws, temperature, magic) for division in divisions]
+            finer = distributed.divide(network, divisions, ohms, finer=2)
+            written[(name, temperature)] = net
+            counts[(name, temperature)] = len(net.nodes())
+            for drive in convergence.DRIVES:
+                decks.append(convergence.deck(name, temperature, drive, {"spef": net, "finer": finer}, positions,
+                                              loads, setup))
+                runs.append((name, temperature, drive, positions))
+
+    # one design against a ladder of its drawn geometry in the kit's models at the typical temperature
+    ladder = None
+    if convergence.LADDER_DESIGN in names:
+        strap_design = design(convergence.LADDER_DESIGN)
+        driver, receiver = stage.macros(strap_design, build)
+        temperature = kitmod.corner(TYPICAL).temp
+        ladder = convergence.ladder_deck(layout.plan(strap_design, driver, receiver),
+                                         written[(strap_design.name, temperature)], kit_laws,
+                                         techlef.read(stage.tech_lef()), setup.models, temperature,
+                                         pin_loads(strap_design, library), setup)
+        decks.append(ladder[0])
+    results = convergence.run(decks, build / "straps" / "division", jobs=args.jobs)
+
+    rows = []
+    for deck_, (name, temperature, drive, positions) in zip(decks, runs):
+        rows += convergence.rows(name, temperature, drive, positions, results[deck_.name])
+    pieces = convergence.rule_rows(written)
+    command = invocation("check-division", args)
+    report_text = convergence.text(rows, pieces, command, counts)
+    ladder_rows, ladder_failed = [], False
+    if ladder is not None:
+        pending = pendingmod.read(args.pending)
+        ladder_rows = convergence.ladder_rows(results[ladder[0].name])
+        listed = {view: next((row for row in pending if row.covers(convergence.ladder_key(view))), None)
+                  for view in convergence.LADDER_VIEWS}
+        ladder_failed = convergence.ladder_failed(ladder_rows, listed)
+        report_text += "\n" + convergence.ladder_text(ladder_rows, ladder[1], ladder[2], listed)
+    publish(build / "checks", f"{report_name('strap_division', args)}.txt", report_text.rstrip())
+    report = {"command": command,
+              "rows": [dict(design=row.design, temperature=spef.temperature_text(row.temperature), drive=row.drive,
+                            driver=row.driver, measure=row.measure, spef=row.spef, finer=row.finer,
+                            error_ps=row.error_ps, error_pct=row.error_pct, passed=row.passed) for row in rows],
+              "pieces": [dict(design=name, temperature=spef.temperature_text(temperature), first=first,
+                              second=second, ohms=value, passed=passed, nodes=counts[(name, temperature)])
+                         for name, temperature, first, second, value, passed in pieces],
+              "ladder": [dict(view=row.view, drive=row.drive, measure=row.measure, spef=row.spef, ladder=row.ladder,
+                              error_ps=row.error_ps, error_pct=row.error_pct, passed=row.passed)
+                         for row in ladder_rows]}
+    (build / "checks" / f"{report_name('strap_division', args)}.json").write_text(json.dumps(report, indent=1) + "\n")
+    missed = [row for row in rows if not row.passed] + [piece for piece in pieces if not piece[5]]
+    return 1 if missed or ladder_failed else 0
+
+
+def piece_rule(args):
+    # the rule's figures from the release library and uniform lines in ngspice
+    build = Path(args.build)
+    typical = build / "lib" / f"{LIBRARIES['release']}_{TYPICAL}.lib"
+    slow = build / "lib" / f"{LIBRARIES['release']}_{config.SLOW_CORNER}.lib"
+    strongest = rule.strongest(rule.drives(typical, rule.cells_in(typical)))
+    weakest = rule.weakest(rule.drives(slow, rule.cells_in(slow)))
+    setup = ch.make_setup(TYPICAL)
+    load = annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
+    technology = techlef.read(stage.tech_lef())
+    found, lines = rule.run(setup, technology, rule.rounded(strongest.ohms), load, build / "straps" / "rule",
+                            args.jobs)
+    fraction = rule.derived(found)
+    agreed = rule.agreement(strongest, weakest, fraction)
+    report = rule.text(strongest, weakest, found, lines, fraction, agreed, "umbrellabus piece-rule")
+
+    # the cut of the longest strap against a fine ladder of its totals at the typical temperature
+    name = convergence.LADDER_DESIGN
+    temperature = kitmod.corner(TYPICAL).temp
+    net = convergence.bus_of(spef.read(stage.Paths(build).spef(name, temperature), stage.design_pins(design(name)),
+                                       temperature=temperature))
+    resistance = geometry.resistance(net, geometry.NEAR, geometry.FAR)
+    capacitance = sum(value for _, value in net.capacitors)
+    table = rule.table_deck(name, resistance, capacitance, load, setup)
+    outcome = convergence.run([table], build / "straps" / "rule", jobs=1)[table.name]
+    report += "\n" + rule.table_text(name, resistance, capacitance, load, outcome)
+    publish(build / "checks", "piece_rule.txt", report.rstrip())
+    return 0 if all(same for *_, same in agreed) else 1

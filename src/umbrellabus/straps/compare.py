@@ -219,25 +219,37 @@ def decks(setup, design, load, builders, positions):
     return found
 
 
+class Agreement:
+    # a figure against its reference, within a share of it or within a time
+    limit_pct = LIMIT_PCT
+    limit_ps = LIMIT_PS
+
+    @property
+    def pair(self):
+        return self.spef, self.reference
+
+    @property
+    def error_ps(self):
+        found, reference = self.pair
+        return (found - reference) * 1e12
+
+    @property
+    def error_pct(self):
+        found, reference = self.pair
+        return 100 * (found - reference) / reference
+
+    @property
+    def passed(self):
+        return abs(self.error_ps) <= self.limit_ps or abs(self.error_pct) <= self.limit_pct
+
+
 @dataclass
-class Row:
+class Row(Agreement):
     design: str
     driver: int
     measure: str
     spef: float
     reference: float
-
-    @property
-    def error_ps(self):
-        return (self.spef - self.reference) * 1e12
-
-    @property
-    def error_pct(self):
-        return 100 * (self.spef - self.reference) / self.reference
-
-    @property
-    def passed(self):
-        return abs(self.error_ps) <= LIMIT_PS or abs(self.error_pct) <= LIMIT_PCT
 
 
 def key(row):

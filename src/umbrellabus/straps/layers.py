@@ -1,12 +1,15 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 from . import layout, techlef
 from .designs import StrapError
+from .spef import NOMINAL
 
 # Magic's arithmetic of a piece may differ from its centreline by a via's edge or a corner square
 TOLERANCE = 0.01
 SLACK = 0.5
 SHEETS = ("metal1", "metal2", "locali")
+# two nodes closer along the strap than half the SPEF's last printed digit stand at one place
+SAME_PLACE = 0.0005
 RECEIVER_PIN = "r:A"
 
 
@@ -16,6 +19,12 @@ class Piece:
     width: float
     length: float
     ohms: float
+    # the ends of a sheet piece in um, in the order that its resistor runs
+    start: tuple = field(default=None, compare=False)
+    end: tuple = field(default=None, compare=False)
+
+    def reversed(self):
+        return replace(self, start=self.end, end=self.start)
 
 
 @dataclass(frozen=True)
@@ -95,25 +104,39 @@ class Geometry:
         pieces.append(("metal2", self.centre - foot, layout.STUB / 1000))
         return pieces
 
+    def climb(self, node, x, foot, magic):
+        # the pieces from a pin's foot up to the strap's centre line, in drawn order
+        found = []
+        for layer, length, width in self.stack(node, foot):
+            piece = valued(layer, length, width, magic)
+            found.append(piece if width is None else replace(piece, start=(x, foot), end=(x, self.centre)))
+        return found
+
     def divide(self, first, second, value, network, magic):
+        # the pieces run in drawn order from the first node to the second
         ends = [(node, self.locate(node, network)) for node in (first, second)]
-        base = []
-        for node, (kind, _, y) in ends:
-            if kind == "pin":
-                base += [valued(layer, length, width, magic) for layer, length, width in self.stack(node, y)]
-        span = abs(ends[0][1][1] - ends[1][1][1])
-        if span > 0:
-            base.append(sheet(self.layer, span, self.width, magic))
+        (_, (first_kind, first_x, first_y)), (_, (second_kind, second_x, second_y)) = ends
+        head = self.climb(first, first_x, first_y, magic) if first_kind == "pin" else []
+        tail = ([piece.reversed() for piece in reversed(self.climb(second, second_x, second_y, magic))]
+                if second_kind == "pin" else [])
+        span = []
+        if abs(first_x - second_x) > SAME_PLACE:
+            span = [replace(sheet(self.layer, abs(first_x - second_x), self.width, magic),
+                            start=(first_x, self.centre), end=(second_x, self.centre))]
 
         # a metal1 strap meets each stub through a via that a resistor may or may not hold, at most one
         # a via column that the resistor touches
-        choices = [()]
+        columns = []
         if self.layer == "metal1":
-            columns = {self.column(x) for _, (_, x, _) in ends} - {None}
-            choices = [tuple(contact("via1", magic) for _ in range(count)) for count in range(len(columns) + 1)]
+            for _, (_, x, _) in ends:
+                column = self.column(x)
+                if column is not None and column not in columns:
+                    columns.append(column)
         best = None
-        for extra in choices:
-            pieces = tuple(base) + extra
+        for count in range(len(columns) + 1):
+            vias = [contact("via1", magic) for _ in range(count)]
+            near = vias[:1] if count and self.column(first_x) is not None else []
+            pieces = tuple(head + near + span + vias[len(near):] + tail)
             estimate = sum(piece.ohms for piece in pieces)
             if not pieces:
                 continue
@@ -145,12 +168,16 @@ def factor(piece, laws, temperature, magic):
     return law.resistance(temperature, 1.0, piece.width) / (magic[piece.layer] / piece.width)
 
 
+def values(division, laws, temperature, magic):
+    # each piece's resistance, Magic's share at the nominal temperature or scaled by its law
+    if temperature == NOMINAL:
+        return [share for _, share in division.shares()]
+    return [share * factor(piece, laws, temperature, magic) for piece, share in division.shares()]
+
+
 def at_temperature(divisions, laws, temperature, magic):
-    resistors = []
-    for division in divisions:
-        value = sum(share * factor(piece, laws, temperature, magic) for piece, share in division.shares())
-        resistors.append((division.first, division.second, value))
-    return resistors
+    return [(division.first, division.second, sum(values(division, laws, temperature, magic)))
+            for division in divisions]
 
 
 def drawn_path(plan):

@@ -52,9 +52,10 @@ def number(value):
 # writer
 
 def node_names(network):
-    # Magic's own node names become the net's numbered internal nodes
+    # the internal nodes are numbered in order of their position
     names = {pin: pin for pin in network.pins}
-    internal = sorted(node for node in network.nodes if node not in network.pins)
+    internal = sorted((node for node in network.nodes if node not in network.pins),
+                      key=lambda node: (network.nodes[node], node))
     for index, node in enumerate(internal, start=1):
         names[node] = f"{network.net}:{index}"
     return names
@@ -106,6 +107,7 @@ class Net:
     pins: dict = field(default_factory=dict)
     capacitors: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
+    positions: dict = field(default_factory=dict)
 
     def nodes(self):
         found = set(self.pins)
@@ -227,7 +229,12 @@ def read(path, pins=None, *, temperature):
                     raise StrapError(f"{where}: cannot read '{line}'")
                 net.pins[fields[1]] = fields[2]
             elif key == "*N":
-                continue
+                if len(fields) != 5 or fields[2] != "*C":
+                    raise StrapError(f"{where}: cannot read '{line}'")
+                try:
+                    net.positions[fields[1]] = (float(fields[3]), float(fields[4]))
+                except ValueError:
+                    raise StrapError(f"{where}: cannot read the position in '{line}'") from None
             else:
                 raise StrapError(f"{where}: cannot read '{line}'")
         elif section == "*CAP":

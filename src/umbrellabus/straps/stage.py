@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import draw, spice
-from . import extract, layers, layout, netlists, spef
+from . import distributed, extract, layers, layout, netlists, spef
 from .designs import BUS, RECEIVER, StrapError, design
 
 OUTPUT_PIN = "Z"
@@ -39,6 +39,10 @@ class Paths:
 
     def spef(self, name, temperature=spef.NOMINAL):
         return self.folder("spef") / f"{name}_{spef.tag(temperature)}.spef"
+
+    def cut(self, name):
+        # Magic's network as cut, before the wire is divided
+        return self.folder("spef") / f"{name}_cut.spef"
 
     def rc(self, name):
         return self.folder("rc") / name
@@ -103,8 +107,8 @@ def build_one(name, build, rcfile, generator):
     return plan
 
 
-def spef_one(name, build, rcfile, temperatures, laws, magic):
-    # the nominal network, then one network a temperature with the kit's resistor laws
+def spef_one(name, build, rcfile, temperatures, laws, magic, rule=distributed.Rule()):
+    # the cut network, then the divided one at Magic's values and at each temperature with the kit's laws
     strap_design = design(name)
     paths = Paths(Path(build))
     driver, receiver = macros(strap_design, build)
@@ -114,21 +118,29 @@ def spef_one(name, build, rcfile, temperatures, laws, magic):
                                                            OUTPUT_PIN)
               + extract.own_capacitance(Path(build) / "extracted" / f"{RECEIVER}.spice", INPUT_PIN))
     network = extract.cut(flat, outlines(plan, driver, receiver), inside)
+    cells, ports = spef_context(strap_design)
+    paths.folder("spef").mkdir(parents=True, exist_ok=True)
+    others = port_networks(strap_design)
+    paths.cut(name).write_text(spef.write(name, [network] + others, cells, ports))
+    divisions = layers.divide(network, plan, magic)
+    written = {}
+    for temperature in (spef.NOMINAL,) + tuple(temperatures):
+        ohms = [layers.values(division, laws, temperature, magic) for division in divisions]
+        written[temperature] = distributed.divide(network, divisions, ohms, rule)
+        paths.spef(name, temperature).write_text(spef.write(name, [written[temperature]] + others, cells, ports,
+                                                            temperature))
+    return network, written
+
+
+def spef_context(strap_design):
+    # each instance's cell and pin directions, and each port's direction
     enable = strap_design.enable
     cells = {f"d{number}": (strap_design.cell, {OUTPUT_PIN: "O", "A": "I", enable: "I"})
              for number in range(1, strap_design.count + 1)}
     cells["r"] = (RECEIVER, {INPUT_PIN: "I", RECEIVER_OUTPUT: "O"})
-    paths.folder("spef").mkdir(parents=True, exist_ok=True)
-    networks = [network] + port_networks(strap_design)
     ports = {port: ("O" if port == RECEIVER_OUTPUT else "I") for port in strap_design.ports()
              if port not in ("VGND", "VPWR")}
-    paths.spef(name).write_text(spef.write(name, networks, cells, ports))
-    divisions = layers.divide(network, plan, magic)
-    for temperature in temperatures:
-        hot = extract.Network(network.net, network.pins, network.nodes,
-                              layers.at_temperature(divisions, laws, temperature, magic), network.capacitors)
-        paths.spef(name, temperature).write_text(spef.write(name, [hot] + networks[1:], cells, ports, temperature))
-    return network
+    return cells, ports
 
 
 def port_networks(strap_design):
