@@ -2,6 +2,7 @@ import pytest
 
 from umbrellabus.straps import extract, laws, layers
 from umbrellabus.straps.designs import StrapError
+from support import strap_case
 
 MAGIC = {"metal1": 0.125, "metal2": 0.125, "locali": 12.8, "via1": 4.5, "mcon": 9.3}
 
@@ -95,3 +96,17 @@ def test_drawn_path(plan):
                                                      "via1"]
     strap = [item for item in path if item[0] == "metal1"]
     assert strap == [("metal1", 200.0, 0.14)]
+
+
+def test_nodes_at_one_place_make_no_strap_piece():
+    # Magic's node above driver 2 lies a rounding error off the via column, which must not become a strap piece
+    plan, _ = strap_case("m1_200_ub_einvn_close_1_x8")
+    x = plan.vias["d2"][0] / 1000
+    geometry = layers.Geometry(plan)
+    for offset, pieces in ((3.5e-15, ["via1", "metal2", "via1"]),
+                           (layers.SAME_PLACE * 2, ["via1", "metal2", "via1", "metal1"])):
+        network = extract.Network("bus", {"d2:Z": None}, {"bus.7": (x + offset, geometry.centre)})
+        estimate = sum(layers.valued(layer, length, width, MAGIC).ohms
+                       for layer, length, width in geometry.stack("d2:Z", plan.vias["d2"][1] / 1000)) + 4.5
+        division = geometry.divide("d2:Z", "bus.7", estimate, network, MAGIC)
+        assert [piece.layer for piece in division.pieces] == pieces

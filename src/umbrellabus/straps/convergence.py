@@ -303,11 +303,12 @@ def ladder_key(view):
 
 
 def ladder_text(found, lef, spef_total, verdicts):
-    lines = [f"the SPEF of {LADDER_DESIGN} against a {LADDER_SEGMENTS}-segment ladder of its drawn geometry in the kit's "
-             f"resistor models, limit {LADDER_PCT:g} percent or {LADDER_PS:g} ps",
+    lines = [f"the SPEF of {LADDER_DESIGN} against a {LADDER_SEGMENTS}-segment ladder of its drawn geometry in the "
+             f"kit's resistor models, limit {LADDER_PCT:g} percent or {LADDER_PS:g} ps",
              f"the LEF's capacitance of the shapes is {lef * 1e15:.3f} fF, the SPEF's {spef_total * 1e15:.3f} fF, and "
              f"the scaled ladder carries the SPEF's", "",
-             f"{'ladder':8} {'drive':10} {'measure':16} {'SPEF ps':>10} {'ladder ps':>10} {'ps':>8} {'percent':>8}  verdict"]
+             f"{'ladder':8} {'drive':10} {'measure':16} {'SPEF ps':>10} {'ladder ps':>10} {'ps':>8} {'percent':>8}  "
+             f"verdict"]
     for row in found:
         verdict = "passed" if row.passed else ("listed" if verdicts.get(row.view) else "MISSED")
         lines.append(f"{row.view:8} {row.drive:10} {row.measure:16} {row.spef * 1e12:10.3f} {row.ladder * 1e12:10.3f} "

@@ -235,8 +235,9 @@ def table_deck(name, resistance, capacitance, load, setup):
 
 
 def table_text(name, resistance, capacitance, load, values):
-    lines = [f"{name}: a uniform line of {resistance:.3f} ohm and {capacitance * 1e15:.3f} fF with {load * 1e15:.3f} fF "
-             f"at its far end, in {TABLE_PIECES[0]} pieces as Magic cuts it against {TABLE_PIECES[1]}, times in ps",
+    lines = [f"{name}: a uniform line of {resistance:.3f} ohm and {capacitance * 1e15:.3f} fF with "
+             f"{load * 1e15:.3f} fF at its far end, in {TABLE_PIECES[0]} pieces as Magic cuts it against "
+             f"{TABLE_PIECES[1]}, times in ps",
              f"{'drive ohm':>10} " + " ".join(f"{measure:>22}" for measure in TABLE_MEASURES)]
     for ohms in TABLE_DRIVES:
         cells = []
