@@ -350,10 +350,67 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 
 ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` reads the drawn library's configuration with the ``[vars]`` entry given, as signoff's ``-D`` does, and its report in build/signoff/umbrellabus-ci.
 
+Strap wire pieces
+-----------------
+
+Magic's resistance extraction puts a node only where the wiring branches, so a long straight piece of strap reaches the SPEF as one resistor with its capacitance at its two ends, which misstates the delay at a strong driver's pin (Bus straps, Wire pieces). The strap stage therefore cuts every straight piece of strap or stub wire in each network that it writes into equal pieces of at most 0.125 of 716 ohm, which is 89.5 ohm, at that network's own values, Magic's for the nominal network and the kit's laws for each corner temperature. Vias and contacts stay lumped.
+
+The rule follows from the bound. A piece is short enough when halving it moves neither the delay nor the slew at any pin by more than a tenth of the arc bound, 0.5 percent or 0.2 ps, with the network driven by a ramp through the output resistance of the strongest drawn driver. A driver's output resistance is the slope of its A to Z delay over the largest-load interval of its table at the first transition index. In the release library at tt_025C_1v80 the least of every drawn cell's rise and fall is 716 ohm, the falling edge of ub_ebufn_far_8. The ramp has the first transition index of every grid, 10 ps.
+
+Within its own delay a driver charges about as much wire as has its own resistance, so the piece is counted in fractions of the driver's resistance and not in micrometres, and one figure serves every layer and temperature. ``umbrellabus piece-rule`` finds the fraction in ngspice. It takes each strap as a uniform line at Magic's values, whose resistance per micrometre is the least of any written network and whose pieces are therefore the longest, with the technology LEF's capacitance and the receiver's A at the far end. It cuts each line into pieces of 1, 1/2, 1/4 and so on down to 1/128 of the driver's resistance, runs each beside the same line in twice as many pieces, and takes the largest fraction at which every line passes, at that fraction and at every smaller one. The slew at the driver's pin moves most. Its run on the release libraries on 2026-12-21 gave these rows at the two fractions about the limit, with every other row of a fraction of 1/8 or less within the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - fraction
+     - pieces, against twice as many
+     - pin slew (ps)
+     - error (ps)
+     - error (percent)
+   * - m1_200
+     - 1/4
+     - 1
+     - 21.481
+     - -0.209
+     - -0.962
+   * - m1_200
+     - 1/8
+     - 2
+     - 21.690
+     - -0.052
+     - -0.240
+   * - m2_500
+     - 1/4
+     - 3
+     - 47.310
+     - -0.179
+     - -0.377
+   * - m2_500
+     - 1/8
+     - 5
+     - 47.463
+     - -0.064
+     - -0.135
+   * - m2_2000
+     - 1/4
+     - 10
+     - 193.280
+     - -0.368
+     - -0.190
+   * - m2_2000
+     - 1/8
+     - 20
+     - 193.648
+     - -0.092
+     - -0.048
+
+The m1_200 line misses at 1/4, where it stays one piece, so the fraction is 1/8. The same command reads the weakest drawn driver, the greatest rise or fall resistance of the cells in the release library at ss_125C_1v60, 21500 ohm for the rising edge of ub_ebufn_close_1, which the convergence check drives with as well. A release run fails when a stated figure, 716 ohm, 21500 ohm or 1/8, differs from the one it derives, the resistances taken to three figures.
+
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit ac33692 on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 2581 s of the 60 minutes allowed on two cores, and 4681 of the 7200 core-seconds, and the whole run 2599 s.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit d3c6aa4 on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 1712 s of the 60 minutes allowed on two cores, and 3102 of the 7200 core-seconds, and the whole run 1733 s.
 
 .. list-table::
    :header-rows: 1
@@ -362,125 +419,125 @@ CI budget
      - wall time (s)
      - core-seconds
    * - packages
-     - 4
-     - 4
+     - 1
+     - 1
    * - install
-     - 52
-     - 50
+     - 21
+     - 20
    * - extract
-     - 3
-     - 3
+     - 1
+     - 1
    * - characterise
-     - 221
-     - 437
+     - 134
+     - 240
    * - leakage
-     - 3
-     - 3
-   * - first-index
-     - 6
-     - 10
-   * - check-disable
-     - 77
-     - 147
-   * - check-capacitance
-     - 14
-     - 26
-   * - liberty
      - 2
+     - 2
+   * - first-index
+     - 4
+     - 5
+   * - check-disable
+     - 58
+     - 112
+   * - check-capacitance
+     - 12
+     - 22
+   * - liberty
+     - 1
      - 1
    * - compare
-     - 4
+     - 3
      - 3
    * - signoff
-     - 76
-     - 125
+     - 51
+     - 87
    * - standin
+     - 9
      - 16
-     - 30
    * - stack-order
      - 1
      - 1
    * - characterise plain-ci
-     - 333
-     - 662
+     - 246
+     - 485
    * - leakage plain-ci
+     - 2
      - 3
-     - 4
    * - check-disable plain-ci
-     - 108
-     - 207
+     - 76
+     - 147
    * - check-capacitance plain-ci
-     - 15
-     - 30
+     - 10
+     - 18
    * - liberty plain-ci
      - 1
-     - 1
+     - 0
    * - compare-kit
-     - 5
-     - 5
+     - 2
+     - 2
    * - draw
-     - 38
-     - 37
+     - 22
+     - 22
    * - extract drawn-ci
-     - 41
-     - 45
+     - 27
+     - 30
    * - stack-order drawn-ci
-     - 1
-     - 1
+     - 0
+     - 0
    * - characterise drawn-ci tt_025C_1v80
-     - 396
-     - 783
+     - 271
+     - 536
    * - leakage drawn-ci tt_025C_1v80
+     - 2
      - 3
-     - 4
    * - check-disable drawn-ci tt_025C_1v80
-     - 124
-     - 239
+     - 93
+     - 181
    * - check-capacitance drawn-ci tt_025C_1v80
-     - 21
-     - 40
+     - 15
+     - 29
    * - liberty drawn-ci tt_025C_1v80
      - 1
      - 1
    * - characterise drawn-ci ss_125C_1v60
-     - 375
-     - 740
+     - 257
+     - 508
    * - leakage drawn-ci ss_125C_1v60
+     - 2
      - 3
-     - 4
    * - check-disable drawn-ci ss_125C_1v60
-     - 152
-     - 294
+     - 78
+     - 150
    * - check-capacitance drawn-ci ss_125C_1v60
-     - 26
-     - 48
+     - 16
+     - 28
    * - liberty drawn-ci ss_125C_1v60
      - 1
      - 1
    * - signoff drawn-ci
-     - 88
-     - 155
+     - 53
+     - 96
    * - standin drawn-ci
-     - 80
-     - 153
+     - 50
+     - 97
    * - compare drawn-ci
-     - 6
-     - 5
+     - 3
+     - 3
    * - straps
-     - 21
-     - 31
+     - 14
+     - 19
    * - signoff straps
+     - 14
      - 26
-     - 47
    * - check-straps
-     - 77
-     - 139
+     - 53
+     - 92
    * - pending
-     - 1
-     - 1
+     - 0
+     - 0
    * - test
-     - 156
-     - 164
+     - 105
+     - 111
 
 CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the run on a fresh clone of commit b47e492 on 2026-12-20, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
 
@@ -612,4 +669,4 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 62 core-seconds, beside the 839 s and 2247 core-seconds left of the hour. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 134 s and 236 core-seconds of the run, within the 6 minutes on two cores that the architecture allows them. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 62 core-seconds, beside the 1867 s and 4098 core-seconds left of the hour in the run on d3c6aa4. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 81 s and 137 core-seconds of that run, within the 6 minutes on two cores that the architecture allows them. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.

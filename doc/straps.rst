@@ -1,7 +1,7 @@
 Bus straps
 ==========
 
-A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. It writes the net once at Magic's nominal values and once for each corner temperature with the kit's resistor laws. ``umbrellabus check-spef`` then drives the nominal SPEF in ngspice against the flat extractions, ``umbrellabus check-straps`` holds each strap to its drawing and to the kit's resistor models, and ``umbrellabus strap-sta`` reads each design into OpenSTA. The code lives in ``src/umbrellabus/straps``.
+A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. It writes the cut network as Magic gives it, and then the network with its long wire divided into pieces, once at Magic's nominal values and once for each corner temperature with the kit's resistor laws. ``umbrellabus check-division`` holds each divided network to one divided twice as finely, ``umbrellabus check-spef`` drives the cut network in ngspice against the flat extractions, ``umbrellabus check-straps`` holds each strap to its drawing and to the kit's resistor models, and ``umbrellabus strap-sta`` reads each design into OpenSTA. The code lives in ``src/umbrellabus/straps``.
 
 Design
 ------
@@ -66,8 +66,8 @@ Normal operation
      - one Magic script per design from ``layout/strap.tcl``, run in batch with Magic's full rules, the tap rules included
      - build/straps/gds, lef, spice (the schematic, instantiating the cells' own subcircuits) and verilog (DESIGN.netlist.v, and DESIGN.v with the driver's model and a buffer model of the receiver)
    * - ``umbrellabus strap-spef --sample ci``
-     - Magic's flat RC extraction from ``layout/strap_rc.tcl``, the cut at the cells' outlines, and the kit's resistor laws at each corner temperature
-     - build/straps/rc/DESIGN, build/straps/spef/DESIGN_nominal.spef and one SPEF a temperature, DESIGN_025C.spef and DESIGN_125C.spef (with ``--sample release`` also DESIGN_n40C.spef and DESIGN_150C_extrapolated.spef)
+     - Magic's flat RC extraction from ``layout/strap_rc.tcl``, the cut at the cells' outlines, the division of the wire, and the kit's resistor laws at each corner temperature
+     - build/straps/rc/DESIGN, build/straps/spef/DESIGN_cut.spef, the divided DESIGN_nominal.spef and one divided SPEF a temperature, DESIGN_025C.spef and DESIGN_125C.spef (with ``--sample release`` also DESIGN_n40C.spef and DESIGN_150C_extrapolated.spef)
    * - ``signoff extract signoff/straps.toml -D sample=ci``
      - signoff's flat extraction of every design
      - build/extracted/DESIGN.spice
@@ -77,8 +77,14 @@ Normal operation
    * - ``signoff run signoff/straps.toml -D sample=ci``
      - signoff's drawn and logic checks of every design
      - build/signoff/straps-ci/report.json
+   * - ``umbrellabus piece-rule``
+     - derives the piece rule's figures from the release library and uniform lines in ngspice, in a release run only
+     - build/checks/piece_rule.txt
+   * - ``umbrellabus check-division --sample ci``
+     - each divided network in ngspice against the same network divided twice as finely, and one design against a ladder of its drawn geometry
+     - build/checks/strap_division_ci.json and .txt
    * - ``umbrellabus check-spef --sample ci``
-     - the SPEF in ngspice against both flat extractions at every driver, and each step against the settling at ss_125C_1v60
+     - the cut network in ngspice against both flat extractions at every driver, and each step against the settling at ss_125C_1v60
      - build/checks/straps_ci.json and .txt
    * - ``umbrellabus check-stacks --sample ci``
      - eight drivers' wire capacitance against one driver's
@@ -90,7 +96,7 @@ Normal operation
      - OpenSTA reads each design with its SPEF of 25 C and counts the least load on the bus
      - build/checks/strap_annotation_ci.txt and the logs in build/straps/sta
 
-``make straps``, ``make signoff-straps`` and ``make check-straps`` run these for the sample that ``SET`` names, ``drawn-ci`` for CI's and ``drawn`` for the release set, and ``make drawn`` runs them on the release set with ``make strap-config``.
+``make straps``, ``make signoff-straps`` and ``make check-straps`` run these for the sample that ``SET`` names, ``drawn-ci`` for CI's and ``drawn`` for the release set, and ``make drawn`` runs them on the release set with ``make piece-rule`` and ``make strap-config``.
 
 The SPEF network
 ----------------
@@ -99,7 +105,7 @@ Magic's resistance extraction needs device terminals to start from, so the strap
 
 The cut keeps every resistor of the bus net whose two ends lie outside all cell outlines. A node inside a driver's or the receiver's outline that a kept resistor reaches is where the wiring enters that cell, and it becomes the node of that instance's pin, d1:Z or r:A as the design's Verilog names them. Nodes deeper inside, and the resistors among them, are the cell's own and are dropped. The bus net's capacitance to the substrate and to the rails, less the capacitance of the cells' own Z and A pins to their rails and wells in the cells' own extracted netlists, is spread over the kept nodes in proportion to Magic's node weights (design review S-4). Couplings to nets that exist only inside the cells, such as a driver's A, are the cells' own. The stage stops on a net that Magic did not extract, a capacitor marked floating, a pin whose cell no wiring enters, and a cells' share larger than the net's capacitance.
 
-The SPEF writer writes the bus net as a ``*D_NET`` with ``*CONN``, ``*CAP`` and ``*RES`` at Magic's nominal values, in fF and ohm, Magic's internal nodes numbered ``bus:1`` onwards with their positions. Every port net follows as a net of no wiring, a zero resistor from the port to its cell's pin, so that OpenSTA finds every net of the design annotated. The SPEF reader is written apart from the writer. It refuses a node that is neither a pin nor one of the net's numbered nodes, a node that no resistor path joins to the pins, a pin or a net that the design does not have or lacks, a coupling capacitor, a net whose total differs from its capacitors, and any line that it cannot read.
+The SPEF writer writes the bus net as a ``*D_NET`` with ``*CONN``, ``*CAP`` and ``*RES``, in fF and ohm, the internal nodes numbered ``bus:1`` onwards in order of their positions, which it writes with them. The cut network goes to DESIGN_cut.spef at Magic's nominal values. Every port net follows as a net of no wiring, a zero resistor from the port to its cell's pin, so that OpenSTA finds every net of the design annotated. The SPEF reader is written apart from the writer. It keeps each node's position and refuses a node that is neither a pin nor one of the net's numbered nodes, a node that no resistor path joins to the pins, a pin or a net that the design does not have or lacks, a coupling capacitor, a net whose total differs from its capacitors, and any line that it cannot read.
 
 Corner temperatures
 -------------------
@@ -110,7 +116,7 @@ Magic extracts at the kit's nominal sheet values, with no etch bias and no tempe
 
    *DESIGN_FLOW "NETLIST_TYPE_VERILOG" "TEMPERATURE 125"
 
-Every stage reads its SPEF through the reader with the temperature that it expects, and the reader refuses a file that states another temperature, none, two, or an extrapolation that does not match the temperature. ``umbrellabus strap-sta`` at tt_025C_1v80 reads the 25 C file, ``umbrellabus check-straps`` each temperature's file, and ``umbrellabus check-spef`` and ``umbrellabus check-stacks`` the nominal file, which is what the flat extractions hold.
+Every stage reads its SPEF through the reader with the temperature that it expects, and the reader refuses a file that states another temperature, none, two, or an extrapolation that does not match the temperature. ``umbrellabus strap-sta`` at tt_025C_1v80 reads the 25 C file, ``umbrellabus check-straps`` and ``umbrellabus check-division`` each temperature's file, ``umbrellabus check-stacks`` the nominal file, and ``umbrellabus check-spef`` and ``umbrellabus strap-config`` the cut file, which is what the flat extractions hold.
 
 The laws are read from the model files that the kit's combined library includes in its tt, ss and ff sections (``src/umbrellabus/straps/laws.py``). The three sections must give the same laws, or one network a temperature could not serve them all.
 
@@ -154,12 +160,343 @@ One met2 segment and one via1 by hand, from the cards.
 
 Magic's 0.125 ohm a square gives 1785.7 ohm for the same met2, so the nominal network understates the wire's resistance by 27 percent at 25 C and by 44 percent at 125 C.
 
+Wire pieces
+-----------
+
+Magic's resistance extraction puts a node only where the wiring branches. On m2_2000_ub_einvn_far_1_x1 the cut network holds the 2000 um strap as two resistors with 44.4, 89.3 and 43.7 fF at d1:Z, the middle and r:A, which holds the far end but not the driver's pin. ``umbrellabus piece-rule`` on 2026-12-21 ran a uniform line of that network's totals at 25 C, 2462.667 ohm and 177.510 fF with the receiver's A, 2.103 fF, at its far end, once in 64 pieces and once in two as Magic cuts it, behind four drive resistances and the rule's ramp. The times are in ps, 64 pieces against two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drive (ohm)
+     - pin delay
+     - pin slew
+     - far end delay
+     - far end slew
+   * - 300
+     - 6.73 / 11.46 (+70.2 %)
+     - 47.02 / 35.14 (-25.3 %)
+     - 209.64 / 208.96 (-0.3 %)
+     - 316.93 / 327.44 (+3.3 %)
+   * - 1000
+     - 42.90 / 48.93 (+14.1 %)
+     - 308.65 / 291.43 (-5.6 %)
+     - 299.76 / 300.80 (+0.3 %)
+     - 477.97 / 480.17 (+0.5 %)
+   * - 3000
+     - 297.81 / 296.22 (-0.5 %)
+     - 905.16 / 886.02 (-2.1 %)
+     - 550.65 / 553.03 (+0.4 %)
+     - 963.64 / 957.64 (-0.6 %)
+   * - 10000
+     - 1189.88 / 1191.40 (+0.1 %)
+     - 2699.81 / 2688.76 (-0.4 %)
+     - 1422.77 / 1425.50 (+0.2 %)
+     - 2700.01 / 2689.46 (-0.4 %)
+
+The strap stage therefore divides the wire of every network that it writes after the cut (``src/umbrellabus/straps/distributed.py``). Each resistor of the cut network runs along the drawn path that the division by layer finds (Corner temperatures), and each straight piece of strap or stub wire on it becomes equal pieces by the piece rule of the characterisation method (Strap wire pieces), counted at the network's own values, so that a hotter network has more nodes. The vias and contacts of a resistor stay lumped between the wire pieces beside them. A node's capacitance goes to the stretches of its resistors in proportion to their wire, and stays on a node that no wire reaches. Each stretch spreads its share over its pieces by length, half a piece's at each end. The totals of resistance and capacitance stay those of the cut, and the new nodes take their positions on the drawn path.
+
+``umbrellabus strap-spef --sample release`` on 2026-12-21 gave these node counts, pins included, the same for every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strap
+     - drivers
+     - cut
+     - nominal
+     - -40 C
+     - 25 C
+     - 125 C
+     - 150 C (extrapolated)
+   * - m1_200
+     - 1
+     - 3
+     - 9
+     - 11
+     - 11
+     - 11
+     - 11
+   * - m1_200
+     - 2
+     - 5
+     - 12
+     - 14
+     - 14
+     - 14
+     - 14
+   * - m1_200
+     - 4
+     - 9
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+   * - m1_200
+     - 8
+     - 17
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+   * - m2_500
+     - 1
+     - 3
+     - 11
+     - 11
+     - 13
+     - 15
+     - 15
+   * - m2_500
+     - 2
+     - 4
+     - 13
+     - 13
+     - 15
+     - 17
+     - 17
+   * - m2_500
+     - 4
+     - 8
+     - 19
+     - 19
+     - 19
+     - 23
+     - 23
+   * - m2_500
+     - 8
+     - 16
+     - 27
+     - 27
+     - 27
+     - 35
+     - 35
+   * - m2_2000
+     - 1
+     - 3
+     - 25
+     - 27
+     - 33
+     - 41
+     - 43
+   * - m2_2000
+     - 2
+     - 4
+     - 27
+     - 29
+     - 35
+     - 43
+     - 45
+   * - m2_2000
+     - 4
+     - 8
+     - 31
+     - 35
+     - 39
+     - 47
+     - 51
+   * - m2_2000
+     - 8
+     - 16
+     - 43
+     - 43
+     - 51
+     - 59
+     - 59
+
+``umbrellabus check-division`` reads each divided network back with the reader and runs it in ngspice beside the same cut network divided twice as finely (``decks/straps/division.sp``), at Magic's values and at every corner temperature of the sample. A ramp of the rule drives driver 1 and driver N through the output resistance of the strongest and of the weakest drawn driver (Characterisation method, Strap wire pieces), and every other pin carries its capacitance in the tt_025C_1v80 Liberty, the drawn cell's Z and the kit's buf_1 A, the one corner whose libraries hold every drawn cell and the receiver. Delay and slew at the active driver's Z and at r:A must agree within a tenth of the arc bound, and no resistor of a divided network may exceed the rule's piece. A miss fails the command.
+
+The CI designs, from ``umbrellabus check-division --sample ci`` in ``.ci/run`` on a fresh clone of commit d3c6aa4 on 2026-12-21, give these node counts, largest resistors and worst rows, each at the slew of d1:Z behind the strongest drive. All 144 rows passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - network
+     - nodes
+     - largest resistor (ohm)
+     - error (ps)
+     - error (percent)
+   * - m1_200_ub_einvn_close_1_x1
+     - nominal
+     - 9
+     - 89.266
+     - -0.071
+     - -0.260
+   * - m1_200_ub_einvn_close_1_x1
+     - 25 C
+     - 11
+     - 60.982
+     - -0.025
+     - -0.089
+   * - m1_200_ub_einvn_close_1_x1
+     - 125 C
+     - 11
+     - 80.675
+     - -0.034
+     - -0.119
+   * - m1_200_ub_einvn_close_1_x8
+     - nominal
+     - 36
+     - 22.274
+     - -0.003
+     - -0.006
+   * - m1_200_ub_einvn_close_1_x8
+     - 25 C
+     - 36
+     - 30.433
+     - -0.004
+     - -0.009
+   * - m1_200_ub_einvn_close_1_x8
+     - 125 C
+     - 36
+     - 40.261
+     - -0.006
+     - -0.013
+   * - m2_2000_ub_einvn_far_1_x1
+     - nominal
+     - 25
+     - 89.290
+     - -0.104
+     - -0.047
+   * - m2_2000_ub_einvn_far_1_x1
+     - 25 C
+     - 33
+     - 87.144
+     - -0.079
+     - -0.038
+   * - m2_2000_ub_einvn_far_1_x1
+     - 125 C
+     - 41
+     - 88.864
+     - -0.064
+     - -0.034
+   * - m2_2000_ub_einvn_far_1_x8
+     - nominal
+     - 43
+     - 74.419
+     - -0.072
+     - -0.029
+   * - m2_2000_ub_einvn_far_1_x8
+     - 25 C
+     - 51
+     - 76.262
+     - -0.060
+     - -0.025
+   * - m2_2000_ub_einvn_far_1_x8
+     - 125 C
+     - 59
+     - 79.988
+     - -0.051
+     - -0.024
+
+
+The release set was run with ``umbrellabus check-division --sample release`` on 2026-12-21. All 16800 rows passed, at most 0.36 of their limit, and the largest resistor of any divided network is 89.294 ohm. Every strap's worst row lies at the slew of d1:Z behind the strongest drive with one driver, and the rows of one strap and count differ between cells only by the Z capacitance of the parked drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strap
+     - network
+     - worst design
+     - error (ps)
+     - error (percent)
+   * - m1_200
+     - nominal
+     - m1_200_ub_ebufn_close_8_x1
+     - -0.072
+     - -0.261
+   * - m1_200
+     - 25 C
+     - m1_200_ub_einvp_close_2_x1
+     - -0.025
+     - -0.090
+   * - m1_200
+     - 150 C (extrapolated)
+     - m1_200_ub_ebufn_close_8_x1
+     - -0.037
+     - -0.127
+   * - m2_500
+     - nominal
+     - m2_500_ub_ebufn_close_8_x1
+     - -0.052
+     - -0.096
+   * - m2_500
+     - -40 C
+     - m2_500_ub_einvn_close_2_x1
+     - -0.057
+     - -0.104
+   * - m2_500
+     - 25 C
+     - m2_500_ub_ebufn_far_2_x1
+     - -0.042
+     - -0.075
+   * - m2_2000
+     - nominal
+     - m2_2000_ub_einvp_close_4_x1
+     - -0.105
+     - -0.048
+   * - m2_2000
+     - 25 C
+     - m2_2000_ub_einvn_close_2_x1
+     - -0.079
+     - -0.038
+   * - m2_2000
+     - 125 C
+     - m2_2000_ub_ebufn_far_1_x1
+     - -0.064
+     - -0.035
+
+The other networks of each strap lie within these.
+
+A second simulation at one point puts the 25 C network of m2_2000_ub_einvn_far_1_x1 beside a ladder of its drawn geometry (``decks/straps/ladder.sp``). The ladder runs from driver 1's via stack to the receiver's in the kit's resistor models at their drawn sizes, the 2000 um strap in 64 segments of ``sky130_fd_pr__res_generic_m2``, and it carries the technology LEF's capacitance of the strap's own shapes, the strap's on each segment and the rest at the strap's ends. Delay and slew at Z and at r:A must agree within 1 percent or 0.5 ps behind both drives. The LEF's coefficients give the shapes 156.265 fF where the network holds 177.510 fF, since they lack the coupling to the rails beside the strap (design review R5-2), and the ladder misses by about 13 percent. That miss stands on signoff/pending. The same ladder with its capacitance scaled to the network's total agrees, which shows the distribution along the wire. In ``umbrellabus check-division --sample release`` on 2026-12-21 the figures behind the strongest drive were these, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - network
+     - LEF ladder
+     - error (percent)
+     - scaled ladder
+     - error (percent)
+   * - delay at Z
+     - 22.417
+     - 19.895
+     - +12.680
+     - 22.398
+     - +0.085
+   * - slew at Z
+     - 207.849
+     - 183.103
+     - +13.515
+     - 207.731
+     - +0.057
+   * - delay at r:A
+     - 262.591
+     - 231.997
+     - +13.187
+     - 262.843
+     - -0.096
+   * - slew at r:A
+     - 409.940
+     - 362.237
+     - +13.169
+     - 410.441
+     - -0.122
+
+Behind the weakest drive the scaled ladder agrees within 0.010 percent and the LEF ladder misses by 13.393 to 13.423 percent.
+
+``umbrellabus check-spef`` keeps comparing the cut network with the flat extractions, as the check of the cut itself, and both flat extractions hold the wire in the same few pieces, signoff's in two to four lumps, so that comparison cannot see the division. The divided networks are what the geometry check, OpenSTA, and later the reduction and the playback read.
+
 Sign-off
 --------
 
 ``signoff/straps.toml`` is of kind cells on the kit sky130 and includes the locked ``signoff/straps.limits.toml``, which holds the two corners tt_025C_1v80 and ss_125C_1v60, and the variant's file, ``signoff/straps.ci.toml`` or ``signoff/straps.release.toml``. Every design is a block (``row = false``) with its GDS, LEF, schematic and Verilog from build/straps and ``parasitics = "rc"``. No corner has a Liberty file, so signoff's liberty and arcs checks have nothing to judge, and with no row cell neither have abutment and routed.
 
-The variant files are written by ``umbrellabus strap-config``. Each design lists its ports in order and vectors that enable each driver in turn at both levels of A with every other driver parked, two vectors a driver. Its ``step_ns`` is twice the slowest time that X takes to settle within a tenth of the swing of its final rail, from the input's threshold, over ngspice runs of driver 1 and driver N on the nominal SPEF at ss_125C_1v60, rounded up to a whole nanosecond. ``umbrellabus check-spef`` measures those settling times again in every run and fails a committed step at or below them. The steps of the release set run from 1 ns on m1_200 to 11 ns for m2_2000_ub_ebufn_far_1_x8.
+The variant files are written by ``umbrellabus strap-config``. Each design lists its ports in order and vectors that enable each driver in turn at both levels of A with every other driver parked, two vectors a driver. Its ``step_ns`` is twice the slowest time that X takes to settle within a tenth of the swing of its final rail, from the input's threshold, over ngspice runs of driver 1 and driver N on the cut network at ss_125C_1v60, rounded up to a whole nanosecond. ``umbrellabus check-spef`` measures those settling times again in every run and fails a committed step at or below them. The steps of the release set run from 1 ns on m1_200 to 11 ns for m2_2000_ub_ebufn_far_1_x8.
 
 The release variant was run on 2026-12-21 with ``signoff run signoff/straps.toml -D sample=release`` after ``make straps SET=drawn``, in 511 s on 8 cores and 3315 core-seconds.
 
@@ -192,7 +529,7 @@ The CI variant runs whole in ``.ci/run`` as ``make signoff-straps SET=drawn-ci``
 SPEF against the flat extractions
 ---------------------------------
 
-``umbrellabus check-spef`` reads each nominal SPEF back with the reader, puts each driver's and the receiver's own extracted netlist (``signoff extract``'s, the receiver's without resistors) at the pins, and drives one A to Z edge of every driver position in ngspice at tt_025C_1v80, A rising in 100 ps with the other drivers parked and their A low. The same edge is run on two flat extractions of the whole design. One is signoff's flat netlist. The other is the project's own, Magic's flat extraction that the SPEF was cut from, with every device and net as ``ext2spice`` writes them but the bus net rebuilt from the node records, its labels kept apart (design review S-3) and each of its couplings kept as a coupling to the other net's heaviest node. Delay and slew are read at the active driver's Z, the mean of the drain terminals of its output devices of the switching kind, and at the receiver's input, the mean of its gate terminals, by the library's thresholds. They agree within 5 percent or 2 ps, the arc bound of ``signoff/straps.limits.toml``.
+``umbrellabus check-spef`` reads each cut network back with the reader, puts each driver's and the receiver's own extracted netlist (``signoff extract``'s, the receiver's without resistors) at the pins, and drives one A to Z edge of every driver position in ngspice at tt_025C_1v80, A rising in 100 ps with the other drivers parked and their A low. The same edge is run on two flat extractions of the whole design. One is signoff's flat netlist. The other is the project's own, Magic's flat extraction that the SPEF was cut from, with every device and net as ``ext2spice`` writes them but the bus net rebuilt from the node records, its labels kept apart (design review S-3) and each of its couplings kept as a coupling to the other net's heaviest node. Delay and slew are read at the active driver's Z, the mean of the drain terminals of its output devices of the switching kind, and at the receiver's input, the mean of its gate terminals, by the library's thresholds. They agree within 5 percent or 2 ps, the arc bound of ``signoff/straps.limits.toml``.
 
 A miss against the own flat extraction fails the command. A miss against signoff's flat netlist fails it unless a row of signoff/pending lists the design. signoff's flat netlist puts the bus net's capacitance in two to four equal lumps, two of them at the strap's ends, and so reads an end driver slow and a middle one fast on the long straps (design review S-1). Each design that misses for this reason has a ``tool:`` row with its lumps and its worst point. A test drives the SPEF of m2_2000_ub_einvn_far_1_x1 against a 64-segment ladder of the same wire, and a test that exchanges d1:Z and d8:Z in the SPEF of m2_2000_ub_einvn_far_1_x8 misses the own flat extraction by 11.15 percent at the receiver.
 
@@ -721,7 +1058,7 @@ The capacitance of each design's own shapes, extracted by Magic from a copy with
 
 Over the 960 resistance rows of that run the SPEF lies between 0.556 and 0.005 percent under the models, the worst on m1_200_ub_einvn_close_1_x8 at 150 C (extrapolated), where the eight stubs change Magic's arithmetic of the strap by 0.9 ohm. Over the 240 designs the own shapes lie between 1.676 percent under and 0.448 percent over the LEF, the worst on m1_200_ub_einvn_close_1_x8. ``umbrellabus check-straps --sample ci`` gives the same figures for its four designs.
 
-The command also reports the Elmore delay at r:A for a step at d1:Z over the SPEF's capacitors, without the pins' own capacitance. For m2_2000 it is the following, in ps.
+The command also reports the Elmore delay at r:A for a step at d1:Z over the SPEF's capacitors, without the pins' own capacitance. For m2_2000, in a second run of ``umbrellabus check-straps --sample release`` on the same day on the divided networks, it is the following, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -732,17 +1069,17 @@ The command also reports the Elmore delay at r:A for a step at d1:Z over the SPE
      - 125 C
      - 150 C (extrapolated)
    * - m2_2000_ub_einvn_far_1_x1
-     - 171.754
-     - 217.226
-     - 284.536
-     - 300.862
+     - 171.751
+     - 217.282
+     - 284.712
+     - 301.074
    * - m2_2000_ub_einvn_far_1_x8
-     - 172.862
-     - 218.673
-     - 286.511
-     - 302.971
+     - 172.864
+     - 218.689
+     - 286.557
+     - 303.025
 
-Over all 80 m2_2000 designs the delay runs from 216.9 to 218.7 ps at 25 C and from 284.1 to 286.6 ps at 125 C. By hand, a uniform line of 2462.67 ohm and 177.51 fF has an Elmore delay of half their product, 218.6 ps, against the SPEF's 217.226 ps, whose capacitance at d1:Z adds nothing.
+Over all 80 m2_2000 designs the delay runs from 217.1 to 218.7 ps at 25 C and from 284.5 to 286.6 ps at 125 C. By hand, a uniform line of 2462.67 ohm and 177.51 fF has an Elmore delay of half their product, 218.6 ps, against the divided network's 217.282 ps.
 
 OpenSTA
 -------
@@ -832,7 +1169,13 @@ The release set's stages ran on 8 cores on 2026-12-21.
    * - ``umbrellabus strap-sta``
      - 191
      - 190
+   * - ``umbrellabus piece-rule``
+     - 3
+     - 3
+   * - ``umbrellabus check-division``
+     - 83
+     - 286
 
-``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. All but the ngspice comparison take 5840 core-seconds, 97 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
+``umbrellabus strap-spef``, writing four temperatures' files besides the nominal one, ``umbrellabus check-straps`` and ``umbrellabus strap-sta`` were run again on 2026-12-21 after the corner networks were added, ``umbrellabus strap-sta`` on one core. ``umbrellabus piece-rule`` and ``umbrellabus check-division`` ran on six cores on the same day, and ``umbrellabus strap-spef`` with the division of the wire took 15 s and 82 core-seconds there. All but the ngspice comparison with the flat extractions take 6129 core-seconds, 102 core-minutes, against the 120 of the architecture's budget for layout, both extractions, SPEF and sign-off. The ngspice comparison takes four times as much again, most of it in the own flat extraction's runs of the ebufn_8 designs, whose netlists hold about 47000 capacitors, and no budget row covers it.
 
-In ``.ci/run`` on a fresh clone of commit ac33692 on 2026-12-21, on two cores, ``make straps`` took 21 s and 31 core-seconds, ``make signoff-straps`` 26 s and 47, and ``make check-straps``, now with the geometry check, 77 s and 139, 124 s in all against the 6 minutes that the architecture allows.
+In ``.ci/run`` on a fresh clone of commit d3c6aa4 on 2026-12-21, on two cores, ``make straps`` took 14 s and 19 core-seconds, ``make signoff-straps`` 14 s and 26, and ``make check-straps``, now with the division check, 53 s and 92, 81 s in all against the 6 minutes that the architecture allows.
