@@ -310,21 +310,22 @@ def check_division(args):
     names = names_of(args)
     temperatures = (spef.NOMINAL,) + stage.TEMPERATURES[args.sample]
     kit_laws = laws.read()
-    magic = layers.magic_values(techlef.read(stage.tech_lef()))
+    technology = techlef.read(stage.tech_lef())
+    magic = layers.magic_values(technology)
     setup = ch.make_setup(TYPICAL)
     library = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
     paths = stage.Paths(build)
 
     # each written network beside the same network divided twice as finely
-    decks, written, counts, runs = [], {}, {}, []
+    decks, written, counts, runs, plans, loads = [], {}, {}, [], {}, {}
     for name in names:
         strap_design = design(name)
         pins = stage.design_pins(strap_design)
         driver, receiver = stage.macros(strap_design, build)
-        plan = layout.plan(strap_design, driver, receiver)
+        plans[name] = layout.plan(strap_design, driver, receiver)
         network = cut_network(spef.read(paths.cut(name), pins, temperature=spef.NOMINAL))
-        divisions = layers.divide(network, plan, magic)
-        loads = pin_loads(strap_design, library)
+        divisions = layers.divide(network, plans[name], magic)
+        loads[name] = pin_loads(strap_design, library)
         positions = convergence.positions_of(strap_design.count)
         for temperature in temperatures:
             net = convergence.bus_of(spef.read(paths.spef(name, temperature), pins, temperature=temperature))
@@ -334,19 +335,16 @@ def check_division(args):
             counts[(name, temperature)] = len(net.nodes())
             for drive in convergence.DRIVES:
                 decks.append(convergence.deck(name, temperature, drive, {"spef": net, "finer": finer}, positions,
-                                              loads, setup))
+                                              loads[name], setup))
                 runs.append((name, temperature, drive, positions))
 
     # one design against a ladder of its drawn geometry in the kit's models at the typical temperature
     ladder = None
     if convergence.LADDER_DESIGN in names:
-        strap_design = design(convergence.LADDER_DESIGN)
-        driver, receiver = stage.macros(strap_design, build)
+        name = convergence.LADDER_DESIGN
         temperature = kitmod.corner(TYPICAL).temp
-        ladder = convergence.ladder_deck(layout.plan(strap_design, driver, receiver),
-                                         written[(strap_design.name, temperature)], kit_laws,
-                                         techlef.read(stage.tech_lef()), setup.models, temperature,
-                                         pin_loads(strap_design, library), setup)
+        ladder = convergence.ladder_deck(plans[name], written[(name, temperature)], kit_laws, technology,
+                                         setup.models, temperature, loads[name], setup)
         decks.append(ladder[0])
     results = convergence.run(decks, build / "straps" / "division", jobs=args.jobs)
 
