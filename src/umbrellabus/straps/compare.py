@@ -242,6 +242,10 @@ class Agreement:
     def passed(self):
         return abs(self.error_ps) <= self.limit_ps or abs(self.error_pct) <= self.limit_pct
 
+    def share(self):
+        # the error as a share of the limit, by whichever of the two bounds is the looser
+        return min(abs(self.error_pct) / self.limit_pct, abs(self.error_ps) / self.limit_ps)
+
 
 @dataclass
 class Row(Agreement):
@@ -304,7 +308,7 @@ def run(deck_list, root, jobs=None):
 def worst(found):
     if not found:
         raise StrapError("no comparison to judge")
-    return max(found, key=lambda row: min(abs(row.error_pct) / LIMIT_PCT, abs(row.error_ps) / LIMIT_PS))
+    return max(found, key=lambda row: row.share())
 
 
 def text(found, command, reference, verdicts=None):

@@ -6,7 +6,7 @@ from . import compare, distributed, geometry, layers
 from . import laws as lawsmod
 from . import techlef as techlefmod
 from .designs import BUS, StrapError
-from .spef import spice_node, temperature_text
+from .spef import spice_node, tag, temperature_text
 
 # a tenth of the arc bound
 LIMIT_PCT = compare.LIMIT_PCT / 10
@@ -42,7 +42,7 @@ class Row(compare.Agreement):
 def worst(rows):
     if not rows:
         raise StrapError("no convergence row to judge")
-    return max(rows, key=lambda row: min(abs(row.error_pct) / LIMIT_PCT, abs(row.error_ps) / LIMIT_PS))
+    return max(rows, key=lambda row: row.share())
 
 
 def copy_lines(net, copy, active, ohms, loads):
@@ -78,26 +78,30 @@ def measure_lines(copy, active, setup):
     return lines
 
 
-def render(template, title, circuit, measures, tstop, setup, **fields):
-    # the source's ramp and a largest step that holds the fastest edge and the whole window
+def render(template, title, circuit, measures, settle, setup, **fields):
+    # the source's ramp, the settling time after it, and a largest step that holds the fastest edge and the whole run
     ramp = setup.ramp(SLEW)
+    tstop = START + ramp + settle
     return spice.render(template, title=title, vdd=number(setup.vdd), start=number(START),
                         rise=number(START + ramp), circuit="\n".join(circuit), measures="\n".join(measures),
                         tstop=number(tstop), tmax=number(min(ramp / 4, tstop / SAMPLES)),
                         step_limit=setup.step_limit, **fields)
 
 
+def settling(ohms, resistance, capacitance):
+    # five time constants of the drive and the whole wire into every capacitance
+    return 5 * (ohms + resistance) * capacitance
+
+
 def window(networks, ohms, loads):
-    # five time constants of the drive and the whole wire into every capacitance, past the ramp
     resistance = max(sum(value for _, _, value in net.resistors) for net in networks)
     capacitance = max(sum(value for _, value in net.capacitors) for net in networks) + sum(loads.values())
-    return 5 * (ohms + resistance) * capacitance
+    return settling(ohms, resistance, capacitance)
 
 
 def deck(name, temperature, drive, networks, positions, loads, setup):
     # networks maps each view to its bus net, positions gives the active drivers
     ohms = DRIVES[drive]
-    ramp = setup.ramp(SLEW)
     circuit, measures, expects = [], [], []
     for active in positions:
         for view in VIEWS:
@@ -105,14 +109,9 @@ def deck(name, temperature, drive, networks, positions, loads, setup):
             circuit += copy_lines(networks[view], copy, f"d{active}:Z", ohms, loads)
             measures += measure_lines(copy, f"d{active}:Z", setup)
             expects += [f"{copy}_{measure}" for measure in MEASURES]
-    tstop = START + ramp + window(networks.values(), ohms, loads)
     title = f"* {name} at {temperature_text(temperature)}, {drive} drive, the SPEF against twice as fine"
-    text = render("straps/division.sp", title, circuit, measures, tstop, setup)
-    return Deck(f"{name}_{label(temperature)}_{drive}", text, expects)
-
-
-def label(temperature):
-    return "nominal" if isinstance(temperature, str) else f"{temperature:g}C".replace("-", "n")
+    text = render("straps/division.sp", title, circuit, measures, window(networks.values(), ohms, loads), setup)
+    return Deck(f"{name}_{tag(temperature)}_{drive}", text, expects)
 
 
 def rows(name, temperature, drive, positions, values):
@@ -250,7 +249,6 @@ def ladder_lines(copy, plan, kit_laws, technology, scale=1.0):
 
 def ladder_deck(plan, net, kit_laws, technology, models, temperature, loads, setup):
     # the SPEF and the ladder, at the LEF's capacitance and scaled to the SPEF's, behind both drives
-    ramp = setup.ramp(SLEW)
     total = sum(value for _, value in net.capacitors)
     circuit, measures, expects, wholes = [], [], [], []
     receiver = {"r:A": loads["r:A"]}
@@ -267,10 +265,11 @@ def ladder_deck(plan, net, kit_laws, technology, models, temperature, loads, set
             circuit.append(f"c{copy}_load {copy}_{spice_node('r:A')} 0 {receiver['r:A']:.9g}")
             measures += measure_lines(copy, "d1:Z", setup)
         expects += [f"{drive}_{view}_{measure}" for view in ("spef",) + LADDER_VIEWS for measure in MEASURES]
-    tstop = START + ramp + window([net], max(DRIVES.values()), receiver)
+
     title = (f"* {plan.design.name} at {temperature_text(temperature)}: the SPEF against a {LADDER_SEGMENTS}-segment "
              f"ladder of the drawn geometry")
-    text = render("straps/ladder.sp", title, circuit, measures, tstop, setup, models="\n".join(models),
+    text = render("straps/ladder.sp", title, circuit, measures, window([net], max(DRIVES.values()), receiver), setup,
+                  models="\n".join(models),
                   temp=number(temperature))
     return Deck(f"{plan.design.name}_ladder", text, expects), wholes[0], total
 

@@ -136,9 +136,10 @@ def deck(name, resistance, capacitance, ohms, load, setup):
         for end in ("near", "far"):
             measures += convergence.crossing_lines(f"{copy}_{end}", f"{copy}_{end}", setup)
             expects += [f"{copy}_{end}_delay", f"{copy}_{end}_slew"]
-    tstop = convergence.START + setup.ramp(convergence.SLEW) + 5 * (ohms + resistance) * (capacitance + load)
+    window = convergence.settling(ohms, resistance, capacitance + load)
     title = f"* {name}: a uniform line of {resistance:.6g} ohm and {capacitance * 1e15:.6g} fF in equal pieces"
-    return Deck(name, convergence.render("straps/division.sp", title, circuit, measures, tstop, setup), expects), counts
+    text = convergence.render("straps/division.sp", title, circuit, measures, window, setup)
+    return Deck(name, text, expects), counts
 
 
 def steps(name, resistance, ohms, values):
@@ -227,10 +228,9 @@ def table_deck(name, resistance, capacitance, load, setup):
             for end in ("near", "far"):
                 measures += convergence.crossing_lines(f"{copy}_{end}", f"{copy}_{end}", setup)
             expects += [f"{copy}_{measure}" for measure in TABLE_MEASURES]
-    tstop = (convergence.START + setup.ramp(convergence.SLEW)
-             + 5 * (max(TABLE_DRIVES) + resistance) * (capacitance + load))
+    window = convergence.settling(max(TABLE_DRIVES), resistance, capacitance + load)
     title = f"* {name}: {resistance:.6g} ohm and {capacitance * 1e15:.6g} fF in two and in 64 pieces"
-    return Deck(f"{name}_pieces", convergence.render("straps/division.sp", title, circuit, measures, tstop, setup),
+    return Deck(f"{name}_pieces", convergence.render("straps/division.sp", title, circuit, measures, window, setup),
                 expects)
 
 
