@@ -377,16 +377,16 @@ R6-6 was found by a hand ladder in ngspice, set beside the SPEF of the CI straps
      - covered by
    * - R6-6
      - high
-     - Magic's strap network has nodes only at branches, so on m2_2000 with one driver the SPEF holds the 2000 um strap as two resistors of about 1230 ohm with 44.4, 89.3 and 43.7 fF. Behind 1 kohm the delay at the driver's pin reads 48.93 ps against 42.90 ps for a 64-segment ladder of the same totals, and 11.46 against 6.73 ps behind 300 ohm, while the far end agrees within 0.5 percent. An ebufn_8 drives with about 716 ohm, and report_dcalc, the reduction gate and the playback would all read the same coarse network.
+     - Magic's strap network has nodes only at branches, so on m2_2000 with one driver the SPEF holds the 2000 um strap as two resistors of about 1230 ohm with 44.4, 89.3 and 43.7 fF. Behind 1 kohm the delay at the driver's pin reads 48.93 ps against 42.90 ps for a 64-segment ladder of the same totals, and 11.46 against 6.73 ps behind 300 ohm, while the far end agrees within 0.5 percent (``umbrellabus piece-rule`` on 2026-12-21). An ebufn_8 drives with about 716 ohm, and report_dcalc, the reduction gate and the playback would all read the same coarse network.
      - Every straight piece of strap or stub wire of each written network is cut into equal pieces by a rule derived from the bound and the strongest drawn driver's output resistance (Characterisation method, Strap wire pieces), with the totals of the cut kept.
      - ``umbrellabus check-division``, which holds every divided network to one divided twice as finely and fails a piece longer than the rule, in ``.ci/run`` and on the release set on 2026-12-21, ``umbrellabus piece-rule`` in a release run, and ``tests/test_strap_distributed.py`` (the totals kept, a branch in the middle divided on both sides, a piece just past the rule).
    * - S-9
      - high
-     - On a metal1 strap Magic's node above a driver's via column lay about 4e-15 um from the column's position in the plan, and the division made a strap piece of 4.3e-15 ohm of it. In m1_200_ub_einvn_close_1_x8 that resistor made the network's resistance from d1:Z to r:A come out at -11.9 ohm in the numpy solve, ngspice raised it to 1e-12 ohm with a warning, and the convergence runs of driver 8 read delays 155 ps apart and left slews unset.
+     - On a metal1 strap Magic's node above a driver's via column lay about 4e-15 um from the column's position in the plan, and the division made a strap piece of 4.3e-15 ohm of it. In m1_200_ub_einvn_close_1_x8 that resistor made the network's resistance from d1:Z to r:A come out at -11.9 ohm in the numpy solve, ngspice raised it to 1e-12 ohm with a warning, and the convergence runs of driver 8 read delays 155 ps apart and left slews unset, in the first run of ``umbrellabus check-division --sample release`` on 2026-12-21.
      - Two positions along the strap within 0.0005 um, half the SPEF's last printed digit, stand at one place, so no strap piece of no length is made.
      - ``tests/test_strap_layers.py`` (a node 3.5e-15 um and one 0.001 um off a via column), and ``umbrellabus check-division --sample release`` on 2026-12-21.
    * - S-10
      - medium
-     - The 64-segment ladder of m2_2000_ub_einvn_far_1_x1's drawn geometry at the technology LEF's capacitance reads 12.7 to 13.5 percent faster than the SPEF at 25 C, since the LEF's coefficients hold 156.265 fF for the strap's own shapes where the design's network holds 177.510 fF with the coupling to the rails beside the strap.
+     - The 64-segment ladder of m2_2000_ub_einvn_far_1_x1's drawn geometry at the technology LEF's capacitance reads 12.7 to 13.5 percent faster than the SPEF at 25 C, since the LEF's coefficients hold 156.265 fF for the strap's own shapes where the design's network holds 177.510 fF with the coupling to the rails beside the strap (``umbrellabus check-division --sample release`` on 2026-12-21).
      - None in the design, whose capacitance is held to the flat extractions by ``umbrellabus check-spef``. The miss stands on signoff/pending, and the same ladder with its capacitance scaled to the network's agrees within 0.122 percent, which shows the distribution along the wire.
      - ``umbrellabus check-division`` in ``.ci/run`` and on the release set on 2026-12-21, which fails the ladder's miss unless it is listed and fails a listed ladder that passes. Pending row ``strap-ladder:m2_2000_ub_einvn_far_1_x1/lef``.

@@ -163,7 +163,7 @@ Magic's 0.125 ohm a square gives 1785.7 ohm for the same met2, so the nominal ne
 Wire pieces
 -----------
 
-Magic's resistance extraction puts a node only where the wiring branches. On m2_2000_ub_einvn_far_1_x1 the cut network holds the 2000 um strap as two resistors with 44.4, 89.3 and 43.7 fF at d1:Z, the middle and r:A, which holds the far end but not the driver's pin. ``umbrellabus piece-rule`` on 2026-12-21 ran a uniform line of that network's totals at 25 C, 2462.667 ohm and 177.510 fF with the receiver's A, 2.103 fF, at its far end, once in 64 pieces and once in two as Magic cuts it, behind four drive resistances and the rule's ramp. The times are in ps, 64 pieces against two.
+Magic's resistance extraction puts a node only where the wiring branches. On m2_2000_ub_einvn_far_1_x1 the cut network of ``umbrellabus strap-spef --sample release`` on 2026-12-21 holds the 2000 um strap as two resistors with 44.4, 89.3 and 43.7 fF at d1:Z, the middle and r:A, which holds the far end but not the driver's pin. ``umbrellabus piece-rule`` on 2026-12-21 ran a uniform line of that network's totals at 25 C, 2462.667 ohm and 177.510 fF with the receiver's A, 2.103 fF, at its far end, once in 64 pieces and once in two as Magic cuts it, behind four drive resistances and the rule's ramp. The times are in ps, 64 pieces against two.
 
 .. list-table::
    :header-rows: 1
