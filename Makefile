@@ -30,7 +30,7 @@ REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
-	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps
+	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps reduction-rule reduce
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -158,7 +158,7 @@ drawn: install
 	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-disable check-capacitance liberty SET=drawn \
 		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
 	$(MAKE) signoff-drawn standin-drawn compare-drawn layout-table SET=drawn RELEASE=$(RELEASE)
-	$(MAKE) straps piece-rule strap-config signoff-straps check-straps SET=drawn
+	$(MAKE) straps piece-rule strap-config signoff-straps check-straps reduction-rule reduce SET=drawn
 
 all: kit plain drawn
 
@@ -199,6 +199,13 @@ check-straps: install
 	$(BIN)/umbrellabus check-stacks --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-straps --sample $(SAMPLE)
 	$(BIN)/umbrellabus strap-sta --sample $(SAMPLE)
+
+# a release run derives the issuance rule's figures again and fails when the stated ones differ
+reduction-rule: install build/lib/drawn_tt_025C_1v80.lib build/lib/drawn_ss_125C_1v60.lib
+	$(BIN)/umbrellabus reduction-rule
+
+reduce: install
+	$(BIN)/umbrellabus reduce --sample $(SAMPLE)
 
 build/checks/straps_%.json:
 	$(MAKE) straps check-straps SET=$(if $(filter release,$*),drawn,drawn-ci)

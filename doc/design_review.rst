@@ -34,7 +34,7 @@ Design review of the architecture
      - high
      - OpenSTA attaches SPEF reduced nets to rising edges only, so a falling edge sees the pin capacitances alone. On a 2000 um met2 strap with eight einvn_4, A to Z fall reads 102.9 ps where the full RC gives 220.8 ps. ``*Q`` pole and residue entries are read and ignored.
      - The pi and Elmore forms are applied with ``set_pi_model`` and ``set_elmore``, and a run fails where an edge has no pi model. The reduced SPEF is still written and read, and its falling-edge loss stays listed with a test that reruns it. The moment-matched form is judged in ngspice only.
-     - Not yet covered. Pending row ``spec:playback``.
+     - ``tests/test_reduce_sta.py`` reruns the loss on m2_2000_ub_einvn_far_1_x1 with report_dcalc on the reduced SPEF, the same pi applied by command and the pins alone (Characterisation method, Reduced SPEF). ``umbrellabus reduce`` writes and reads every reduced SPEF in ``.ci/run``. The flow's own use of ``set_pi_model`` belongs to the playback, pending row ``spec:playback``.
    * - DR-5
      - high
      - The A and enable edges pull a floating Z to -0.38 V before an enable edge, which makes the enable delay 10 to 28 percent long, by different amounts for close and far. In playback a disabled bus rests where leakage leaves it (1.34 V at tt with A low), above the 50 percent threshold, so the rising crossing never comes.
@@ -114,7 +114,7 @@ These cases were found by reading the plan. The runs named in R2-3 and R2-4 came
      - high
      - The Elmore form cannot meet the 5 percent reduced-net bound on a long strap with a strong driver. A 0.7 kohm driver with a 20 ps ramp into a distributed line of 1.8 kohm and 180 fF in 100 sections reaches 50 percent at the far end in 214.2 ps. The Elmore form, with 180 fF at the driver and a 162 ps pole at the load, takes 240.9 ps, which is 12.5 percent slow. The deck ``tests/cases/elmore_strap.sp``, run as ``ngspice -b tests/cases/elmore_strap.sp``, shows it.
      - The forms issued for each net are chosen before reduction from its wire and driver resistance. Every issued form is gated at 5 percent or 2 ps, each net needs at least one form, and any miss fails CI.
-     - Not yet built. Pending row ``spec:net-reduction``.
+     - ``umbrellabus reduce`` in ``.ci/run`` and on the release set, which issues the forms by a rule stated beforehand and fails a miss of an issued form, ``umbrellabus reduction-rule`` in a release run, and ``tests/test_reduce_rule.py`` (each ratio and floor just past, a net with no form).
 
 Third review of the plan
 ------------------------
@@ -390,3 +390,39 @@ R6-6 was found by a hand ladder in ngspice, set beside the SPEF of the CI straps
      - The 64-segment ladder of m2_2000_ub_einvn_far_1_x1's drawn geometry at the technology LEF's capacitance reads 12.7 to 13.5 percent faster than the SPEF at 25 C, since the LEF's coefficients hold 156.265 fF for the strap's own shapes where the design's network holds 177.510 fF with the coupling to the rails beside the strap (``umbrellabus check-division --sample release`` on 2026-12-21).
      - None in the design, whose capacitance is held to the flat extractions by ``umbrellabus check-spef``. The miss stands on signoff/pending, and the same ladder with its capacitance scaled to the network's agrees within 0.122 percent, which shows the distribution along the wire.
      - ``umbrellabus check-division`` in ``.ci/run`` and on the release set on 2026-12-21, which fails the ladder's miss unless it is listed and fails a listed ladder that passes. Pending row ``strap-ladder:m2_2000_ub_einvn_far_1_x1/lef``.
+
+Seventh review
+--------------
+
+These cases were found in building the net reduction, R7-1 by its tests, R7-2 by report_dcalc on the reduced SPEF and R7-3 in a trial of the gate on the strongest strap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R7-1
+     - high
+     - On a net with fewer nodes than Krylov vectors and a node without capacitance, the projection spanned that node, its capacitance matrix was singular, and the Krylov fallback stopped in numpy's Cholesky in 201 of 300 random draws, or gave a pole near -1e28 per second.
+     - Nodes without capacitance are folded into their neighbours before the projection, the number of vectors is at most the number of nodes left, and a pin without capacitance is refused.
+     - ``tests/test_reduce_forms.py`` (a single pole behind an uncharged node gives its one pole and a gain of one).
+   * - R7-2
+     - high
+     - OpenSTA adds the driver's own pin capacitance to C2 when it reduces a detailed network, and takes a reduced net as written. Without it, the pi of m2_2000_ub_einvn_far_1_x1 applied by ``set_pi_model`` gave 889.781 ps for Z fall against 910.626 ps from the detailed SPEF, 2.3 percent fast.
+     - The reduced SPEF's C2 carries the driver's pin capacitance as well. The forms in ngspice leave it to the driver's transistors. The applied pi now gives 911.684 ps.
+     - ``tests/test_reduce_sta.py``, which holds the applied pi within 0.5 percent of the detailed network on both edges and refuses a writer call without the drivers' pin capacitance.
+   * - R7-3
+     - medium
+     - Where the driver sits in the middle of a strap, the Padé fit of the loads beside it gives complex poles. A Krylov fallback of two vectors matches two moments only, and on m2_2000_ub_ebufn_far_8_x8 driven from d4 at tt_025C_1v80 the slew at d1:Z missed the full network by 7.54 percent (a trial, not committed).
+     - The fallback projects onto four vectors and matches the four moments that the fit was asked to match. The same trial then gave 0.30 of the bound at worst.
+     - ``umbrellabus reduce --sample release``, which gates every driver position of the release set.
+   * - R7-4
+     - low
+     - The plan takes the rule's ratio with the weakest attached driver's output resistance. The drivers on a strap are one cell, whose rising edge's output resistance is 2.2 to 3.0 times its falling edge's in the release libraries (``umbrellabus reduction-rule``'s reading of them on 2026-12-21), and a ratio taken with the weaker edge would be that much smaller for the edge on which the forms lose most.
+     - The rule takes the cell's output resistance on its stronger edge at the corner.
+     - ``tests/test_reduce_commands.py`` (the job takes the lesser of the two resistances), and the gate, which runs both edges.
+

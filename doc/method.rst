@@ -407,6 +407,200 @@ Within its own delay a driver charges about as much wire as has its own resistan
 
 The m1_200 line misses at 1/4, where it stays one piece, so the fraction is 1/8. The same command reads the weakest drawn driver, the greatest rise or fall resistance of the cells in the release library at ss_125C_1v60, 21500 ohm for the rising edge of ub_ebufn_close_1, which the convergence check drives with as well. A release run fails when a stated figure, 716 ohm, 21500 ohm or 1/8, differs from the one it derives, the resistances taken to three figures.
 
+Net reduction
+-------------
+
+``umbrellabus reduce`` reduces the bus net of every strap design at tt_025C_1v80 from the SPEF of 25 C and at ss_125C_1v60 from the SPEF of 125 C. Each driver sees the network from its own pin, so the net is reduced once for each driver position, with that driver's pin as the root and every other pin as a load. A parked driver's Z carries the ``capacitance`` of its pin in the corner's written library, the larger bound of its range, and the receiver's A carries its capacitance in the kit's tt_025C_1v80 Liberty at both corners, since the kit ships none at 125 C. The code lives in ``src/umbrellabus/reduce``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - at the driver
+     - at each load pin
+   * - elmore
+     - the total capacitance
+     - one pole at the pin's Elmore delay
+   * - pi
+     - C2, R1 and C1 matching the first three moments of the driving-point admittance (O'Brien and Savarino)
+     - one pole at the pin's Elmore delay
+   * - moments
+     - the same pi
+     - two poles and residues of the [1/2] Padé approximant of the first four moments of the pin's transfer function
+
+The moments come from the RC tree by path tracing with numpy. A network whose resistors close a loop is refused with an error naming the resistor. Where the Padé fit gives complex, repeated or unstable poles, the load takes a Krylov reduction instead, a congruence projection of the network onto four Krylov vectors after the nodes without capacitance are folded into their neighbours. It matches the same four moments and its poles are real and stable.
+
+Each form is held once to the uniform line by hand in ``tests/test_reduce_forms.py``, on a line of 1 kohm and 200 fF in 400 pieces with its far end open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - by hand
+     - the code
+   * - Elmore delay at the far end
+     - RC/2, 100 ps
+     - 100.000 ps
+   * - pi C2
+     - C/6, 33.333 fF
+     - 33.334 fF
+   * - pi R1
+     - 12R/25, 480 ohm
+     - 480.002 ohm
+   * - pi C1
+     - 5C/6, 166.667 fF
+     - 166.666 fF
+   * - two-pole 50 percent delay at the far end
+     - 0.37875RC for the distributed line
+     - 0.37921RC
+
+Issuance rule
+~~~~~~~~~~~~~
+
+A form is issued for a net before any form is simulated, from two figures of the net at its corner. The ratio is the largest resistance between two of its pins over its driver's output resistance, and the wire's own RC is that resistance times the net's capacitance with every pin's load. The drivers on a strap are one cell, and the rule takes its output resistance on the stronger of its edges, since a form loses accuracy as its driver grows stronger. The output resistance is read from the corner's written library as for the piece rule. A form is issued where the ratio is at most the form's limit, or where the form's largest error per picosecond of wire RC times the net's RC is at most 1 ps, half the bound's time. A net for which no form qualifies fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - largest ratio
+     - largest error per ps of wire RC
+   * - elmore
+     - 1/16
+     - 0.302 ps
+   * - pi
+     - 1
+     - 0.123 ps
+   * - moments
+     - 4
+     - 0.0226 ps
+
+``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines of the metal2 strap's capacitance per ohm, in 64 pieces, with loads one piece in, at the middle and at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run on the release libraries on 2026-12-21 gave these worst shares of the bound at the load pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - ratio
+     - wire RC (ps)
+     - elmore
+     - pi
+     - moments
+   * - ub_ebufn_far_8 fall, 715.9 ohm
+     - 1/16
+     - 2.08
+     - 0.036
+     - 0.000
+     - 0.000
+   * - 
+     - 1/8
+     - 4.51
+     - 0.084
+     - 0.002
+     - 0.000
+   * - 
+     - 1/4
+     - 10.42
+     - 0.193
+     - 0.012
+     - 0.000
+   * - 
+     - 1/2
+     - 26.42
+     - 0.467
+     - 0.075
+     - 0.000
+   * - 
+     - 1
+     - 75.20
+     - 1.119
+     - 0.433
+     - 0.003
+   * - 
+     - 2
+     - 239.82
+     - 3.887
+     - 1.601
+     - 0.038
+   * - 
+     - 4
+     - 837.34
+     - 11.598
+     - 3.043
+     - 0.424
+   * - 
+     - 8
+     - 3105.46
+     - 27.637
+     - 4.688
+     - 4.650
+   * - ub_ebufn_close_1 rise, 21492.3 ohm
+     - 1/16
+     - 34.89
+     - 0.261
+     - 0.002
+     - 0.000
+   * - 
+     - 1/8
+     - 132.10
+     - 0.630
+     - 0.010
+     - 0.000
+   * - 
+     - 1/4
+     - 513.50
+     - 1.450
+     - 0.050
+     - 0.001
+   * - 
+     - 1/2
+     - 2024.17
+     - 3.347
+     - 0.265
+     - 0.012
+
+A release run fails when a derived figure differs from the stated one, the errors per picosecond taken to three figures. The strongest strap, ub_ebufn_far_8 on m2_2000, has a ratio of about 3.4 at tt_025C_1v80, so every net of the release set has the moment-matched form at least.
+
+Gate
+~~~~
+
+For every design, corner, driver position and edge of A, one deck runs the active driver's extracted netlist, enabled, into the full network and into each of the three forms, one copy of the driver apiece, with A at the first transition index, 10 ps. In the full network each other pin carries its load as a capacitor, and in each form the same loads are inside its moments. The pi is written as C-R-C. Each load pin's poles are written as first-order sections, a voltage-controlled current source of the driver pin's voltage into a resistor and a capacitor of the pole's time constant, summed with their weights by a behavioural source. The parked drivers' transistors belong to the playback. The deck measures the delay from A's threshold and the slew at every pin with the library's thresholds.
+
+At every load pin of every issued form the delay and the slew agree with the full network within 5 percent or 2 ps, and a miss fails the run. It is never a pending row. The forms that are not issued are simulated and reported beside them, and so is the driver's own pin, which the bound does not cover. ``.ci/run`` gates the four CI designs at both corners. The release set is gated by ``make drawn`` and its table is in the net reduction document.
+
+Reduced SPEF
+~~~~~~~~~~~~
+
+The command writes each issued form of each design and corner as a SPEF reduced net, build/straps/reduced/DESIGN_TEMPERATURE_FORM.spef, one ``*R_NET`` of the bus with one ``*DRIVER`` block for each driver position. The pi form gives ``*C2_R1_C1`` and each load's Elmore delay as ``*RC``. The Elmore form gives its total capacitance as C2 with R1 and C1 of zero. The moment-matched form adds each load's poles as ``*Q`` and its residues as ``*K``, in 1/ns. C2 also carries the driver's own pin capacitance, which OpenSTA adds when it reduces a detailed network itself and takes as written from a reduced one. OpenSTA reads every file with no warning and must hold each driver's pi and delays as the file gives them.
+
+OpenSTA 3.1.0 attaches a reduced net to the rising edge under max analysis only, so a falling edge sees the pin capacitances alone, and it reads the ``*Q`` and ``*K`` entries and drops them. ``tests/test_reduce_sta.py`` reruns this on m2_2000_ub_einvn_far_1_x1 at tt_025C_1v80 with report_dcalc on d1's A to Z arc, and the flow applies the pi and Elmore forms with ``set_pi_model`` and ``set_elmore``. The figures below come from the test's function on the release library of 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parasitics
+     - Z rise delay (ps)
+     - Z fall delay (ps)
+     - pi model shown
+   * - the detailed SPEF
+     - 2767.614
+     - 910.626
+     - rise and fall
+   * - the reduced pi SPEF
+     - 2766.351
+     - 33.091
+     - rise
+   * - the same pi and delays by ``set_pi_model`` and ``set_elmore``
+     - 2766.351
+     - 911.684
+     - rise and fall
+   * - none, the pins alone
+     - 94.035
+     - 33.091
+     - none
+
+The test holds the reduced SPEF's fall to the pins alone and its rise to the applied pi within 1e-6 ns, the applied fall to at least 1.5 times the pins alone, and the applied pi within 0.5 percent of the detailed network on both edges.
+
 CI budget
 ---------
 

@@ -1,7 +1,7 @@
 Bus straps
 ==========
 
-A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. It writes the cut network as Magic gives it, and then the network with its long wire divided into pieces, once at Magic's nominal values and once for each corner temperature with the kit's resistor laws. ``umbrellabus check-division`` holds each divided network to one divided twice as finely, ``umbrellabus check-spef`` drives the cut network in ngspice against the flat extractions, ``umbrellabus check-straps`` holds each strap to its drawing and to the kit's resistor models, and ``umbrellabus strap-sta`` reads each design into OpenSTA. The code lives in ``src/umbrellabus/straps``.
+A strap design is one bus strap with one to eight drivers of the drawn library on it and the kit's sky130_fd_sc_hd__buf_1 as its receiver. ``umbrellabus straps`` lays each design out in Magic, ``signoff/straps.toml`` judges it as a block, and ``umbrellabus strap-spef`` cuts its bus net out of Magic's flat RC extraction and writes it as SPEF. It writes the cut network as Magic gives it, and then the network with its long wire divided into pieces, once at Magic's nominal values and once for each corner temperature with the kit's resistor laws. ``umbrellabus check-division`` holds each divided network to one divided twice as finely, ``umbrellabus check-spef`` drives the cut network in ngspice against the flat extractions, ``umbrellabus check-straps`` holds each strap to its drawing and to the kit's resistor models, and ``umbrellabus strap-sta`` reads each design into OpenSTA. ``umbrellabus reduce`` then reduces each bus net, as the net reduction document describes. The code lives in ``src/umbrellabus/straps``.
 
 Design
 ------

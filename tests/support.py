@@ -95,3 +95,13 @@ def ramp_crossing(level, ramp, tau):
         middle = (low + high) / 2
         low, high = (middle, high) if level_at(middle) < level else (low, middle)
     return low
+
+
+def rc_line(pieces, resistance, capacitance, driver="d1:Z", far="r:A"):
+    # a uniform line from the driver pin to a far pin in equal pieces, half a piece's capacitance at each end
+    from umbrellabus.straps.spef import Net
+
+    names = [driver] + [f"bus:{index}" for index in range(1, pieces)] + [far]
+    resistors = [(first, second, resistance / pieces) for first, second in zip(names, names[1:])]
+    capacitors = [(name, capacitance / pieces * (0.5 if name in (driver, far) else 1.0)) for name in names]
+    return Net("bus", pins={driver: "O", far: "I"}, capacitors=capacitors, resistors=resistors)

@@ -26,6 +26,7 @@ from . import verilog as verilogmod
 from . import standin as standinmod
 from . import viewcompare
 from .checks import publish
+from .reduce import commands as reduce
 from .straps import commands as straps
 from .straps.designs import DRAWN_CELLS
 
@@ -774,6 +775,11 @@ COMMANDS = (
      ("sample", "designs", "jobs", "build", "pending")),
     ("piece-rule", straps.piece_rule, "derive the longest piece of strap wire from the release library's drivers "
      "and uniform lines in ngspice", None, ("jobs", "build")),
+    ("reduce", reduce.reduce_nets, "every strap net's Elmore, pi and moment-matched forms, issued by the rule and "
+     "gated in ngspice against the full network at both corners", None,
+     ("sample", "designs", "jobs", "build", "pending")),
+    ("reduction-rule", reduce.reduction_rule, "derive the issuance rule of the reduced forms from canonical lines "
+     "behind the release library's strongest and weakest drivers", None, ("jobs", "build")),
     ("check-straps", straps.check_geometry, "each strap's resistance against the kit's resistor models and its own "
      "shapes' capacitance against the technology LEF", None, ("sample", "designs", "jobs", "build")),
 )

@@ -2,7 +2,7 @@
 
 umbrellabus characterises sky130 three-state bus drivers and the bus straps that they share, and writes Liberty that OpenSTA and Yosys read. It builds its decks from the templates in `decks/`, runs them in ngspice with one thread each, and measures every figure that it writes. No table value comes from the kit's shipped Liberty, which serves only as a reference and as the source of the header's thresholds and units.
 
-The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn, einvp and ebufn cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. A fourth lays out the bus straps with one to eight of the drawn drivers and the kit's buf_1 as receiver, signs them off as blocks with `signoff/straps.toml`, cuts each bus net out of Magic's flat RC extraction, divides its long wire into pieces short enough for the strongest driver, writes it as SPEF and checks that SPEF in ngspice against the same network divided twice as finely and against the flat extractions. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the straps in doc/straps.rst and the design review in doc/design_review.rst.
+The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn, einvp and ebufn cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. A fourth lays out the bus straps with one to eight of the drawn drivers and the kit's buf_1 as receiver, signs them off as blocks with `signoff/straps.toml`, cuts each bus net out of Magic's flat RC extraction, divides its long wire into pieces short enough for the strongest driver, writes it as SPEF and checks that SPEF in ngspice against the same network divided twice as finely and against the flat extractions. It then reduces every bus net to its Elmore, pi and moment-matched forms, issues each net's forms by a rule decided beforehand, gates every issued form in ngspice against the full network and writes the forms as SPEF reduced nets. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the straps in doc/straps.rst, the net reduction in doc/reduction.rst and the design review in doc/design_review.rst.
 
 ## Running
 
@@ -13,7 +13,7 @@ make all
 make test
 ```
 
-`make all` runs `make kit`, `make plain` and `make drawn`, the three release runs. A release run refines every cell's grid, runs every point of its checks and rewrites the committed grid file cells/grids/SET_CORNER.toml. Every other run, CI's included, characterises on the committed grids and checks a fixed subset of their points, as doc/method.rst describes, and fails when a grid is stale. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. `make drawn` draws the twenty einvn, einvp and ebufn cells, extracts them with `signoff extract`, checks their stack order, characterises them at both locked corners, checks their pin capacitances against AC sweeps, runs the release variant of `signoff/umbrellabus.toml` on them with its stand-in runs, compares the extracted cells with their schematics and the far cells with the close ones, and tabulates their sizes and off-state Z capacitance beside the kit's cells. It then lays out the 240 strap designs, writes their SPEF with the long wire divided by the piece rule, derives that rule's figures again, writes the steps of `signoff/straps.release.toml` from runs at ss_125C_1v60, signs the designs off and checks their SPEF. CI runs `.ci/run`, which installs its packages and runs the same stages on the committed grids, with smaller samples of own cells, `plain-ci` and `drawn-ci`, each stage with its wall time and its user and system time. Each make target names the files it reads and makes a missing one with the stage that writes it, so `make liberty SET=plain-ci` on a fresh clone characterises and checks that sample first, and `make test` builds what the tests read.
+`make all` runs `make kit`, `make plain` and `make drawn`, the three release runs. A release run refines every cell's grid, runs every point of its checks and rewrites the committed grid file cells/grids/SET_CORNER.toml. Every other run, CI's included, characterises on the committed grids and checks a fixed subset of their points, as doc/method.rst describes, and fails when a grid is stale. `make kit` installs the package into `.venv`, extracts the kit cells, characterises them, checks the convergence of their leakage and their first index points against OpenSTA, checks their disable arcs, writes Liberty, compares the disable tables with the kit's, runs sign-off, runs the stand-in checks and prints the pending list. `make plain` checks the stack order of the own schematics, characterises the close and far cells of einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, checks their leakage and disable arcs, writes their Liberty and compares them with the kit's tables. `make drawn` draws the twenty einvn, einvp and ebufn cells, extracts them with `signoff extract`, checks their stack order, characterises them at both locked corners, checks their pin capacitances against AC sweeps, runs the release variant of `signoff/umbrellabus.toml` on them with its stand-in runs, compares the extracted cells with their schematics and the far cells with the close ones, and tabulates their sizes and off-state Z capacitance beside the kit's cells. It then lays out the 240 strap designs, writes their SPEF with the long wire divided by the piece rule, derives that rule's figures again, writes the steps of `signoff/straps.release.toml` from runs at ss_125C_1v60, signs the designs off, checks their SPEF, derives the issuance rule's figures again and reduces and gates every bus net at both locked corners. CI runs `.ci/run`, which installs its packages and runs the same stages on the committed grids, with smaller samples of own cells, `plain-ci` and `drawn-ci`, each stage with its wall time and its user and system time. Each make target names the files it reads and makes a missing one with the stage that writes it, so `make liberty SET=plain-ci` on a fresh clone characterises and checks that sample first, and `make test` builds what the tests read.
 
 | stage | command | writes |
 | --- | --- | --- |
@@ -37,6 +37,8 @@ make test
 | strap-config | `umbrellabus strap-config --sample release`, in a release run only | signoff/straps.release.toml, with each design's step from runs at ss_125C_1v60 |
 | signoff-straps | `signoff run signoff/straps.toml -D sample=ci` | build/signoff/straps-ci/report.json |
 | check-straps | `umbrellabus check-division --sample ci`, `umbrellabus check-spef --sample ci`, `umbrellabus check-stacks --sample ci`, `umbrellabus check-straps --sample ci` and `umbrellabus strap-sta --sample ci` | build/checks/strap_division_ci.json and .txt, straps_ci.json and .txt, strap_stacks_ci.txt, strap_geometry_ci.json and .txt, and strap_annotation_ci.txt, failing on a divided network that misses the same network divided twice as finely or holds a piece longer than the rule allows, a SPEF that misses a flat extraction, a step shorter than the settling at ss_125C_1v60, eight drivers' wire capacitance outside the via stacks' difference, a strap's resistance more than 3 percent from the kit's resistor models or its own shapes' capacitance more than 10 percent from the technology LEF, a net that OpenSTA leaves unannotated, or a least load at or under a driver's min_capacitance |
+| reduction-rule | `umbrellabus reduction-rule`, in a release run only | build/checks/reduction_rule.txt, failing when a figure of the issuance rule differs from the one that the release library and its ngspice runs give |
+| reduce | `umbrellabus reduce --sample ci` | build/checks/reduction_ci.txt and .json, and the issued forms of each design as SPEF reduced nets in build/straps/reduced/DESIGN_TEMPERATURE_FORM.spef, failing on a net that the rule issues no form for, an issued form that misses the full network at a load pin by more than 5 percent and 2 ps at either corner, or a reduced SPEF that OpenSTA reads with a warning or holds otherwise than written |
 | stand-in | `umbrellabus standin signoff/kitcheck.toml` | build/standin/kitcheck.txt |
 | pending | `umbrellabus pending` | nothing, it prints signoff/pending |
 | stack-order | `umbrellabus stack-order --set plain` | nothing, it refuses a schematic whose output stacks do not match its name |
@@ -55,4 +57,4 @@ The project needs ngspice, OpenSTA (`sta`), Yosys, Magic and netgen on the PATH,
 
 ## Pending list
 
-signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance, and keys that begin with `strap-min-capacitance:` are strap designs whose least load misses a driver's min_capacitance, left out of the strap set, and keys that begin with `strap-ladder:` are ladders of a drawn strap that its SPEF misses. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
+signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance, keys that begin with `strap-min-capacitance:` are strap designs whose least load misses a driver's min_capacitance, left out of the strap set, keys that begin with `strap-ladder:` are ladders of a drawn strap that its SPEF misses, and keys that begin with `reduce:` are strap designs that cannot be reduced at a corner, since their cell is missing from that corner's library. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
