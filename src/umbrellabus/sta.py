@@ -284,15 +284,23 @@ def report_dcalc(liberty, cell, enable_pin, slew, load, folder, analysis="max"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dcalc.v").write_text(verilog)
 
-    # sta with one thread
-    sta = shutil.which("sta")
-    if sta is None:
-        raise StaError("sta is not on PATH")
-    with open(folder / "sta.log", "w") as log, open(folder / "sta.err", "w") as err:
-        code = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)], cwd=folder,
+    report = batch(SCRIPT, environment, folder, "sta")
+    return read_report(report, cell, enable_pin, analysis, time_scale, capacitance_scale)
+
+
+def batch(script, environment, folder, stem, program="sta"):
+    # one OpenSTA script in batch with one thread, its output in STEM.log and STEM.err, any warning a failure
+    found = shutil.which(program)
+    if found is None:
+        raise StaError(f"{program} is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path, error_path = folder / f"{stem}.log", folder / f"{stem}.err"
+    with open(log_path, "w") as log, open(error_path, "w") as err:
+        code = subprocess.run([found, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], cwd=folder,
                               stdout=log, stderr=err, stdin=subprocess.DEVNULL, env=environment).returncode
-    report = (folder / "sta.log").read_text(errors="replace")
-    errors = (folder / "sta.err").read_text(errors="replace")
+    report = log_path.read_text(errors="replace")
+    errors = error_path.read_text(errors="replace")
 
     # verdict
     failed = [line.strip() for line in report.splitlines() + errors.splitlines() if FAILED.match(line)]
@@ -302,4 +310,4 @@ def report_dcalc(liberty, cell, enable_pin, slew, load, folder, analysis="max"):
         raise StaError(f"sta reported: {failed[0]}" + (f" and {len(failed) - 1} more" if len(failed) > 1 else ""))
     if errors.strip():
         raise StaError(f"sta wrote to its error stream: {errors.strip().splitlines()[0]}")
-    return read_report(report, cell, enable_pin, analysis, time_scale, capacitance_scale)
+    return report

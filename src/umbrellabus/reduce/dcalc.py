@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -256,29 +254,10 @@ def run(top, verilog, liberties, folder, label, spef_path=None, pi=None, elmore=
                        REDUCED_SPEF=str(path_of(spef_path, "SPEF")) if spef_path else "",
                        REDUCED_PI="\n".join(pi_lines), REDUCED_ELMORE="\n".join(elmore_lines),
                        REDUCED_HELD="\n".join(held_lines), REDUCED_ARCS="\n".join(arc_lines))
-    program = shutil.which("sta")
-    if program is None:
-        raise ReduceError("sta is not on PATH")
-
-    # sta with one thread
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log_path, error_path = folder / f"{label}.log", folder / f"{label}.err"
-    with open(log_path, "w") as log, open(error_path, "w") as err:
-        code = subprocess.run([program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
-                              cwd=folder, stdout=log, stderr=err, stdin=subprocess.DEVNULL,
-                              env=environment).returncode
-    report = log_path.read_text(errors="replace")
-    errors = error_path.read_text(errors="replace")
-
-    # verdict
-    failed = [line.strip() for line in report.splitlines() + errors.splitlines() if sta.FAILED.match(line)]
-    if code != 0:
-        raise ReduceError(f"sta exited with {code}" + (f": {failed[0]}" if failed else ""))
-    if failed:
-        raise ReduceError(f"sta reported: {failed[0]}" + (f" and {len(failed) - 1} more" if len(failed) > 1 else ""))
-    if errors.strip():
-        raise ReduceError(f"sta wrote to its error stream: {errors.strip().splitlines()[0]}")
+    try:
+        report = sta.batch(SCRIPT, environment, folder, label)
+    except sta.StaError as error:
+        raise ReduceError(str(error)) from None
     found = read_log(report, unit, tuple(arcs), {driver: tuple(loads) for driver, loads in held.items()})
     require_pi(found, pi)
     return found

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from .. import spice
 from ..spice import Deck, SpiceError, number
 from ..straps import compare as strapcompare
+from ..straps import convergence
 from ..straps.spef import spice_node, temperature_text
 from .forms import FORMS
 from .moments import ReduceError
@@ -65,21 +66,6 @@ def driver_lines(subcircuit, copy, design, root):
     return lines
 
 
-def network_lines(copy, net, root, loads):
-    # the full network, every pin but the driving one carrying its load capacitance
-    lines = []
-    for index, (first, second, value) in enumerate(net.resistors, start=1):
-        lines.append(f"r{copy}_{index} {node(copy, first)} {node(copy, second)} {value:.9g}")
-    for index, (name, value) in enumerate(net.capacitors, start=1):
-        lines.append(f"c{copy}_{index} {node(copy, name)} 0 {value:.9g}")
-    for pin in sorted(net.pins):
-        if pin != root:
-            if pin not in loads:
-                raise ReduceError(f"no load is known for the pin {pin}")
-            lines.append(f"c{copy}_{spice_node(pin)} {node(copy, pin)} 0 {loads[pin]:.9g}")
-    return lines
-
-
 def section_lines(copy, pin, pole, drive):
     # the load pin's voltage as the weighted sum of first-order sections of the driver pin's voltage
     lines, terms = [], []
@@ -132,7 +118,10 @@ def deck(design, corner, setup, driver, reduction, net, loads, edge, settle):
     circuit, measures, expects = [], [], []
     for copy in COPIES:
         circuit += driver_lines(driver, copy, design, root)
-        circuit += network_lines(copy, net, root, loads) if copy == "full" else form_lines(copy, reduction, copy)
+        if copy == "full":
+            circuit += convergence.network_lines(net, copy, root, loads)
+        else:
+            circuit += form_lines(copy, reduction, copy)
         measures += measure_lines(copy, pins, rising_out, setup, edge)
         expects += [f"{copy}_{spice_node(pin)}_{measure}".lower() for pin in pins for measure in MEASURES]
     ramp = setup.ramp(SLEW)

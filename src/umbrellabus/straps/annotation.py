@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -9,6 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import kit
+from .. import sta as stamod
 from .designs import BUS, StrapError
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -468,29 +467,10 @@ def run(design, verilog, libraries, spef, folder, sta="sta"):
     environment = dict(os.environ, ANNOTATION_LIBERTIES="\n".join(map(str, libraries)),
                        ANNOTATION_VERILOG=str(_path(verilog, "Verilog")), ANNOTATION_TOP=design,
                        ANNOTATION_SPEF=str(_path(spef, "SPEF")), ANNOTATION_NET=BUS)
-    program = shutil.which(sta)
-    if program is None:
-        raise StrapError(f"{sta} is not on PATH")
-
-    # sta with one thread
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log_path, error_path = folder / f"{design}.annotation.log", folder / f"{design}.annotation.err"
-    with open(log_path, "w") as log, open(error_path, "w") as err:
-        code = subprocess.run([program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
-                              cwd=folder, stdout=log, stderr=err, stdin=subprocess.DEVNULL,
-                              env=environment).returncode
-    report = log_path.read_text(errors="replace")
-    errors = error_path.read_text(errors="replace")
-
-    # verdict
-    failed = [line.strip() for line in report.splitlines() + errors.splitlines() if FAILED.match(line)]
-    if code != 0:
-        raise StrapError(f"sta exited with {code}" + (f": {failed[0]}" if failed else ""))
-    if failed:
-        raise StrapError(f"sta reported: {failed[0]}" + (f" and {len(failed) - 1} more" if len(failed) > 1 else ""))
-    if errors.strip():
-        raise StrapError(f"sta wrote to its error stream: {errors.strip().splitlines()[0]}")
+    try:
+        report = stamod.batch(SCRIPT, environment, folder, f"{design}.annotation", program=sta)
+    except stamod.StaError as error:
+        raise StrapError(str(error)) from None
     return read_log(report, design)
 
 

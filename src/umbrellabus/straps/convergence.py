@@ -45,12 +45,12 @@ def worst(rows):
     return max(rows, key=lambda row: row.share())
 
 
-def copy_lines(net, copy, active, ohms, loads):
-    # one copy of the network, its nodes named after the copy, driven at the active pin through ohms
+def network_lines(net, copy, active, loads):
+    # one copy of the network, its nodes named after the copy, every pin but the active one carrying its load
     def node(name):
         return f"{copy}_{spice_node(name)}"
 
-    lines = [f"r{copy}_drive in {node(active)} {number(ohms)}"]
+    lines = []
     for index, (first, second, value) in enumerate(net.resistors, start=1):
         lines.append(f"r{copy}_{index} {node(first)} {node(second)} {value:.9g}")
     for index, (name, value) in enumerate(net.capacitors, start=1):
@@ -61,6 +61,11 @@ def copy_lines(net, copy, active, ohms, loads):
                 raise StrapError(f"no load is known for the pin {pin}")
             lines.append(f"c{copy}_{spice_node(pin)} {node(pin)} 0 {loads[pin]:.9g}")
     return lines
+
+
+def copy_lines(net, copy, active, ohms, loads):
+    # the network driven at the active pin through ohms
+    return [f"r{copy}_drive in {copy}_{spice_node(active)} {number(ohms)}"] + network_lines(net, copy, active, loads)
 
 
 def crossing_lines(name, node, setup):
