@@ -6,6 +6,7 @@ import pytest
 from umbrellabus.reduce import dcalc, forms, moments, rspf
 from umbrellabus.reduce.moments import ReduceError
 from umbrellabus.straps import spef
+from umbrellabus.straps.commands import KIT_LIBERTY
 from umbrellabus.straps.designs import RECEIVER
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,7 +65,7 @@ def written(tmp_path, form="moments", reductions=None):
 
 
 def kit_liberties():
-    return [Path(os.environ["PDK_ROOT"]) / dcalc.KIT_LIBERTY.format(corner=CORNER)]
+    return [Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY]
 
 
 @pytest.fixture

@@ -9,17 +9,13 @@ from ..straps import annotation, convergence, stage, techlef
 from ..straps import compare as strapcompare
 from ..straps import rule as straprule
 from ..straps import spef
-from ..straps.commands import KIT_LIBERTY, LIBRARIES, invocation, names_of, report_name
-from ..straps.designs import RECEIVER, STRAPS, design
+from ..straps.commands import KIT_LIBERTY, LIBRARIES, design_loads, invocation, names_of, receiver_load, report_name
+from ..straps.designs import STRAPS, design
 from . import dcalc, forms, gate, report, rspf, rule
 from .moments import ReduceError, tree
 
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 RULE_CORNERS = {"strongest": "tt_025C_1v80", "weakest": "ss_125C_1v60"}
-
-
-def receiver_load():
-    return annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
 
 
 def drive_of(library, cell):
@@ -42,8 +38,7 @@ class Job:
         parasitics = spef.read(paths.spef(name, temperature), stage.design_pins(self.design),
                                temperature=temperature)
         self.net = convergence.bus_of(parasitics)
-        self.loads = {f"d{number}:Z": pin for number in range(1, self.design.count + 1)}
-        self.loads["r:A"] = receiver
+        self.loads = design_loads(self.design, pin, receiver)
         stronger, self.weaker = drives
         self.features = rule.features(self.net, self.loads, stronger)
         self.issued = rule.issued(self.features)

@@ -4,14 +4,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, sta
-from ..straps import annotation, spef, stage
-from ..straps.designs import BUS, RECEIVER, StrapError, design
+from ..straps import spef, stage
+from ..straps.commands import KIT_LIBERTY, pin_loads
+from ..straps.designs import BUS, StrapError, design
 from . import forms, moments, rspf
 from .moments import ReduceError
 
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "reduced.tcl"
-KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 
 DRIVER_ARC = ("d1:A", "d1:Z")
 RECEIVER_ARC = ("r:A", "r:X")
@@ -322,15 +322,9 @@ class Loss:
         return self.reports[setting].arcs[RECEIVER_ARC]
 
 
-def libraries(library, corner):
-    return [Path(library), stage.kit_file(Path(KIT_LIBERTY.format(corner=corner)), "Liberty of the receiver")]
-
-
-def pin_loads(strap, liberties):
-    driver = annotation.pin_capacitance(liberties[0], strap.cell, "Z")
-    found = {f"d{number}:Z": driver for number in range(1, strap.count + 1)}
-    found["r:A"] = annotation.pin_capacitance(liberties[1], RECEIVER, "A")
-    return found
+def libraries(library):
+    # the kit ships the receiver's Liberty at the typical corner only
+    return [Path(library), stage.kit_file(KIT_LIBERTY, "Liberty of the receiver")]
 
 
 def loss(build, name, corner, library, folder):
@@ -339,11 +333,11 @@ def loss(build, name, corner, library, folder):
     strap = design(name)
     temperature = kit.corner(corner).temp
     paths = stage.Paths(Path(build))
-    liberties = libraries(library, corner)
+    liberties = libraries(library)
     detailed = paths.spef(name, temperature)
     try:
         net = spef.read(detailed, stage.design_pins(strap), temperature=temperature).nets[BUS]
-        loads = pin_loads(strap, liberties)
+        loads = pin_loads(strap, library)
     except StrapError as error:
         raise ReduceError(str(error)) from None
     reductions = {pin: forms.reduce(moments.tree(net, pin, loads)) for pin in sorted(loads) if pin != "r:A"}

@@ -296,13 +296,20 @@ def cut_network(parasitics):
                            list(net.resistors), list(net.capacitors))
 
 
-def pin_loads(strap_design, library):
-    # every pin's capacitance in the typical corner's Liberty, the one corner with every drawn cell
-    driver = annotation.pin_capacitance(library, strap_design.cell, "Z")
-    receiver = annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
+def receiver_load():
+    return annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
+
+
+def design_loads(strap_design, driver, receiver):
+    # each driver's Z and the receiver's A with the given capacitances
     loads = {f"d{number}:Z": driver for number in range(1, strap_design.count + 1)}
     loads["r:A"] = receiver
     return loads
+
+
+def pin_loads(strap_design, library):
+    # every pin's capacitance in the typical corner's Liberty, the one corner with every drawn cell
+    return design_loads(strap_design, annotation.pin_capacitance(library, strap_design.cell, "Z"), receiver_load())
 
 
 def check_division(args):
@@ -386,7 +393,7 @@ def piece_rule(args):
     strongest = rule.strongest(rule.drives(typical, rule.cells_in(typical)))
     weakest = rule.weakest(rule.drives(slow, rule.cells_in(slow)))
     setup = ch.make_setup(TYPICAL)
-    load = annotation.pin_capacitance(stage.kit_file(KIT_LIBERTY, "Liberty of the receiver"), RECEIVER, "A")
+    load = receiver_load()
     technology = techlef.read(stage.tech_lef())
     found, lines = rule.run(setup, technology, rule.rounded(strongest.ohms), load, build / "straps" / "rule",
                             args.jobs)
