@@ -9,7 +9,7 @@ from ..straps import annotation, convergence, stage, techlef
 from ..straps import compare as strapcompare
 from ..straps import rule as straprule
 from ..straps import spef
-from ..straps.commands import KIT_LIBERTY, LIBRARIES, design_loads, invocation, names_of, receiver_load, report_name
+from ..straps.commands import LIBRARIES, design_loads, invocation, names_of, receiver_load, report_name
 from ..straps.designs import STRAPS, design
 from . import dcalc, forms, gate, report, rspf, rule
 from .moments import ReduceError, tree
@@ -54,14 +54,14 @@ class Job:
 
     def rows(self, results):
         found = []
-        for root, reduction in self.reductions.items():
-            number = int(root.split(":")[0][1:])
+        for root in self.reductions:
             pins = [root] + sorted(pin for pin in self.net.pins if pin != root)
             for edge in gate.EDGES:
-                name = f"{self.design.name}_{self.corner}_d{number}_{edge}"
+                name = gate.deck_name(self.design.name, self.corner, root, edge)
                 if name not in results:
                     raise ReduceError(f"no reduction run {name}")
-                found += gate.rows(self.design.name, self.corner, number, edge, pins, results[name], self.issued)
+                found += gate.rows(self.design.name, self.corner, gate.number_of(root), edge, pins, results[name],
+                                   self.issued)
         return found
 
 
@@ -70,7 +70,7 @@ def write_reduced(build, job, library):
     paths = stage.Paths(build)
     temperature = kitmod.corner(job.corner).temp
     cells = stage.spef_context(job.design)[0]
-    liberties = [library, stage.kit_file(KIT_LIBERTY, "Liberty of the receiver")]
+    liberties = dcalc.libraries(library)
     written = []
     for form in job.issued:
         stem = f"{job.design.name}_{spef.tag(temperature)}_{form}"
@@ -88,10 +88,11 @@ def reduce_nets(args):
     names = names_of(args)
     receiver = receiver_load()
     pending = pendingmod.read(args.pending)
+    libraries = {corner: build / "lib" / f"{LIBRARIES[args.sample]}_{corner}.lib" for corner in CORNERS}
     jobs, decks, absent = [], [], []
     for corner in CORNERS:
         setup = ch.make_setup(corner)
-        library = build / "lib" / f"{LIBRARIES[args.sample]}_{corner}.lib"
+        library = libraries[corner]
         present = straprule.cells_in(library)
         cells = sorted({design(name).cell for name in names} & set(present))
         pins = {cell: annotation.pin_capacitance(library, cell, "Z") for cell in cells}
@@ -105,7 +106,6 @@ def reduce_nets(args):
             job = Job(build, name, corner, pins[cell], drives[cell], receiver)
             decks += job.decks(setup, drivers[cell])
             jobs.append(job)
-    libraries = {corner: build / "lib" / f"{LIBRARIES[args.sample]}_{corner}.lib" for corner in CORNERS}
     written = stage.map_designs(lambda index: write_reduced(build, jobs[index], libraries[jobs[index].corner]),
                                 range(len(jobs)), args.jobs)
     results = gate.run(decks, build / "reduce" / "runs", jobs=args.jobs)

@@ -110,6 +110,14 @@ def measure_lines(copy, pins, rising_out, setup, edge):
     return lines
 
 
+def number_of(root):
+    return int(root.split(":")[0][1:])
+
+
+def deck_name(design, corner, root, edge):
+    return f"{design}_{corner}_d{number_of(root)}_{edge}"
+
+
 def deck(design, corner, setup, driver, reduction, net, loads, edge, settle):
     # the active driver's netlist into the full network and into each form, one copy apiece
     root = reduction.root
@@ -135,8 +143,7 @@ def deck(design, corner, setup, driver, reduction, net, loads, edge, settle):
                         last=number(last), start=number(START), end=number(START + ramp), enable=number(enable),
                         circuit="\n".join(circuit), measures="\n".join(measures), tstop=number(tstop),
                         tmax=number(max(ramp / 4, tstop / SAMPLES)), step_limit=setup.step_limit)
-    driver_number = int(root.split(":")[0][1:])
-    return Deck(f"{design.name}_{corner}_d{driver_number}_{edge}", text, expects)
+    return Deck(deck_name(design.name, corner, root, edge), text, expects)
 
 
 def rows(design, corner, driver, edge, pins, values, issued):
