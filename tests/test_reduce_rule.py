@@ -1,9 +1,12 @@
+from types import SimpleNamespace
+
 import pytest
 
 from support import rc_line
 from umbrellabus import pending
 from umbrellabus.reduce import forms, gate, report, rule
 from umbrellabus.reduce.moments import ReduceError
+from umbrellabus.straps.designs import design
 from umbrellabus.straps.spef import Net
 
 DRIVE = 1000.0
@@ -184,3 +187,15 @@ def test_an_unreduced_net_fails_unless_listed(tmp_path):
     assert report.absent_owner(rows, name, "tt_025C_1v80") is None
     assert report.failed([], [(name, "ss_125C_1v60", None)]) == 1
     assert report.failed([], [(name, "ss_125C_1v60", rows[0])]) == 0
+
+
+def test_issued_text_groups_nets_by_strap_drive_and_corner():
+    def net(name, corner, issued):
+        return SimpleNamespace(design=design(name), corner=corner, issued=issued)
+
+    jobs = [net("m2_2000_ub_einvn_far_1_x1", "tt_025C_1v80", ("pi", "moments")),
+            net("m1_200_ub_einvn_far_1_x8", "tt_025C_1v80", ("elmore", "pi", "moments")),
+            net("m2_2000_ub_einvn_far_1_x8", "tt_025C_1v80", ("moments",))]
+    lines = report.issued_text(jobs).splitlines()[3:]
+    assert lines == ["m1_200       1 tt_025C_1v80      1  elmore,pi,moments",
+                     "m2_2000      1 tt_025C_1v80      2  moments or pi,moments"]

@@ -1,4 +1,4 @@
-from ..straps.designs import design
+from ..straps.designs import STRAPS, design
 from .forms import FORMS
 from .gate import LIMIT_PCT, LIMIT_PS, SLEW, worst
 from .rule import FLOOR_PS, MARGIN
@@ -53,7 +53,7 @@ def text(jobs, found, absent, command, written):
     for name, corner, owner in absent:
         state = f"listed, line {owner.line}" if owner else "NOT LISTED"
         lines.append(f"{name} at {corner}: not reduced, its cell is not in the corner's library ({state})")
-    lines += ["", summary(jobs, found)]
+    lines += ["", summary(jobs, found), issued_text(jobs)]
     gated = [row for row in found if row.gated]
     missed = [row for row in gated if not row.passed]
     lines.append(f"{len(jobs)} nets at their corners, {len(gated)} gated rows, {len(missed)} missed, and {written} "
@@ -94,6 +94,21 @@ def summary(jobs, found):
             count = sum(form in job.issued for job in members)
             line += f" {count:15d} {cell(rows_by.get((strap, corner, form, True), [])):>22}"
         lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def issued_text(jobs):
+    # the forms issued, by strap, cell drive and corner
+    found = {}
+    for job in jobs:
+        drive = int(job.design.cell.rsplit("_", 1)[1])
+        key = (list(STRAPS).index(job.design.strap.name), drive, job.corner)
+        found.setdefault(key, []).append(job.issued)
+    lines = ["the forms issued, by strap, cell drive and corner", "",
+             f"{'strap':8} {'drive':>5} {'corner':13} {'nets':>5}  forms"]
+    for (strap, drive, corner), issued in sorted(found.items()):
+        kinds = " or ".join(",".join(forms) for forms in sorted(set(issued)))
+        lines.append(f"{list(STRAPS)[strap]:8} {drive:5d} {corner:13} {len(issued):5d}  {kinds}")
     return "\n".join(lines) + "\n"
 
 
