@@ -163,9 +163,9 @@ drawn: install
 all: kit plain drawn
 
 # the tests read the kit's and the own sample's built models, the extracted netlists, signoff's report and the
-# CI sample's strap nets
+# CI sample's strap nets and their reduced forms
 test: install $(EXTRACTED) build/lib/kit_$(CORNER).lib build/lib/plain-ci_$(CORNER).lib $(REPORT) \
-	build/checks/straps_ci.json
+	build/checks/straps_ci.json build/checks/reduction_ci.json
 	$(BIN)/python -m pytest -q
 
 # the strap designs of the drawn sample, their nets cut from Magic's flat extraction and signoff's flat netlists
@@ -204,8 +204,11 @@ check-straps: install
 reduction-rule: install build/lib/drawn_tt_025C_1v80.lib build/lib/drawn_ss_125C_1v60.lib
 	$(BIN)/umbrellabus reduction-rule
 
-reduce: install
+reduce: install $(DRAWN_LIBS) build/checks/straps_$(SAMPLE).json
 	$(BIN)/umbrellabus reduce --sample $(SAMPLE)
+
+build/checks/reduction_%.json:
+	$(MAKE) reduce SET=$(if $(filter release,$*),drawn,drawn-ci)
 
 build/checks/straps_%.json:
 	$(MAKE) straps check-straps SET=$(if $(filter release,$*),drawn,drawn-ci)

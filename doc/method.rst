@@ -428,7 +428,7 @@ Net reduction
      - the same pi
      - two poles and residues of the [1/2] Padé approximant of the first four moments of the pin's transfer function
 
-The moments come from the RC tree by path tracing with numpy. A network whose resistors close a loop is refused with an error naming the resistor. Where the Padé fit gives complex, repeated or unstable poles, the load takes a Krylov reduction instead, a congruence projection of the network onto four Krylov vectors after the nodes without capacitance are folded into their neighbours. It matches the same four moments and its poles are real and stable.
+The moments come from the RC tree by path tracing with numpy. A network whose resistors close a loop is refused with an error naming the resistor. Where the Padé fit gives complex, repeated or unstable poles, the load takes a Krylov reduction instead, a congruence projection of the network onto four Krylov vectors, or as many as it has nodes, after the nodes without capacitance are folded into their neighbours. It matches as many moments as it has vectors, and its poles are real and stable.
 
 Each form is held once to the uniform line by hand in ``tests/test_reduce_forms.py``, on a line of 1 kohm and 200 fF in 400 pieces with its far end open.
 
@@ -475,7 +475,7 @@ A form is issued for a net before any form is simulated, from two figures of the
      - 4
      - 0.0226 ps
 
-``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines of the metal2 strap's capacitance per ohm, in 64 pieces, with loads one piece in, at the middle and at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run on the release libraries on 2026-12-21 gave these worst shares of the bound at the load pins.
+``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines with the metal2 strap's capacitance per ohm at the technology LEF's values, in 64 pieces, with the driver's own Z capacitance one piece in and at the middle and the receiver's at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one, and its error per picosecond of wire RC is the largest over all the lines. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run on the release libraries on 2026-12-21 gave these worst shares of the bound at the load pins.
 
 .. list-table::
    :header-rows: 1

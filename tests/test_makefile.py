@@ -76,3 +76,13 @@ def test_only_the_release_targets_refine(project, goal, release):
                           text=True)
     runs = [line for line in done.stdout.splitlines() if " characterise --set" in line]
     assert runs and all(line.rstrip().endswith("--release") is release for line in runs)
+
+
+def test_reduce_reads_the_strap_nets_and_the_tests_its_forms(project):
+    made(project, "build/lib/drawn-ci_tt_025C_1v80.lib", "build/lib/drawn-ci_ss_125C_1v60.lib",
+         "build/checks/straps_ci.json")
+    assert planned(project, "reduce", "SET=drawn-ci") == ["reduce"]
+    made(project, *(f"build/extracted/sky130_fd_sc_hd__{cell}.spice" for cell in
+                    ("einvn_1", "einvn_4", "einvp_2", "ebufn_1", "ebufn_8")),
+         f"build/lib/kit_{CORNER}.lib", f"build/lib/plain-ci_{CORNER}.lib", "build/signoff/kitcheck/report.json")
+    assert planned(project, "test") == ["reduce"]
