@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, sta
-from ..straps import spef, stage
+from ..straps import annotation, spef, stage
 from ..straps.commands import KIT_LIBERTY, pin_loads
 from ..straps.designs import BUS, StrapError, design
 from . import forms, moments, rspf
@@ -223,21 +223,12 @@ def read_log(text, unit, arcs, held):
 
 # OpenSTA
 
-def path_of(value, what):
-    path = Path(value).resolve()
-    if "\n" in str(path):
-        raise ReduceError(f"the {what} path {path} holds a line break")
-    if not path.is_file():
-        raise ReduceError(f"no {what} {path}")
-    return path
-
-
 def run(top, verilog, liberties, folder, label, spef_path=None, pi=None, elmore=None, held=None, arcs=ARCS):
     # pi maps each driver to its (c2, r1, c1) and elmore each driver to its loads' delays, in SI units
     if not NAME.match(top) or not NAME.match(label):
         raise ReduceError(f"'{top}' and '{label}' must both be plain names")
     pi, elmore, held = dict(pi or {}), dict(elmore or {}), dict(held or {})
-    liberties = [path_of(liberty, "Liberty") for liberty in liberties]
+    liberties = [annotation.input_path(liberty, "Liberty") for liberty in liberties]
     if not liberties:
         raise ReduceError("no Liberty given")
     unit = scales(liberties[0])
@@ -250,8 +241,8 @@ def run(top, verilog, liberties, folder, label, spef_path=None, pi=None, elmore=
     held_lines = [" ".join(map(tcl_pin, [driver, *loads])) for driver, loads in sorted(held.items())]
     arc_lines = [f"{tcl_pin(first)} {tcl_pin(second)}" for first, second in arcs]
     environment = dict(os.environ, REDUCED_LIBERTIES="\n".join(map(str, liberties)),
-                       REDUCED_VERILOG=str(path_of(verilog, "Verilog")), REDUCED_TOP=top,
-                       REDUCED_SPEF=str(path_of(spef_path, "SPEF")) if spef_path else "",
+                       REDUCED_VERILOG=str(annotation.input_path(verilog, "Verilog")), REDUCED_TOP=top,
+                       REDUCED_SPEF=str(annotation.input_path(spef_path, "SPEF")) if spef_path else "",
                        REDUCED_PI="\n".join(pi_lines), REDUCED_ELMORE="\n".join(elmore_lines),
                        REDUCED_HELD="\n".join(held_lines), REDUCED_ARCS="\n".join(arc_lines))
     try:

@@ -449,7 +449,7 @@ def pin_capacitance(liberty, cell, pin):
     return scaled(value, header, f"capacitance of {cell}/{pin} in {Path(liberty).name}")
 
 
-def _path(value, what):
+def input_path(value, what):
     path = Path(value).resolve()
     if "\n" in str(path):
         raise StrapError(f"the {what} path {path} holds a line break")
@@ -461,12 +461,12 @@ def _path(value, what):
 def run(design, verilog, libraries, spef, folder, sta="sta"):
     if not NAME.match(design):
         raise StrapError(f"'{design}' is not a plain Verilog name")
-    libraries = [_path(library, "Liberty") for library in libraries]
+    libraries = [input_path(library, "Liberty") for library in libraries]
     if not libraries:
         raise StrapError("no Liberty given")
     environment = dict(os.environ, ANNOTATION_LIBERTIES="\n".join(map(str, libraries)),
-                       ANNOTATION_VERILOG=str(_path(verilog, "Verilog")), ANNOTATION_TOP=design,
-                       ANNOTATION_SPEF=str(_path(spef, "SPEF")), ANNOTATION_NET=BUS)
+                       ANNOTATION_VERILOG=str(input_path(verilog, "Verilog")), ANNOTATION_TOP=design,
+                       ANNOTATION_SPEF=str(input_path(spef, "SPEF")), ANNOTATION_NET=BUS)
     try:
         report = stamod.batch(SCRIPT, environment, folder, f"{design}.annotation", program=sta)
     except stamod.StaError as error:
