@@ -114,7 +114,7 @@ These cases were found by reading the plan. The runs named in R2-3 and R2-4 came
      - high
      - The Elmore form cannot meet the 5 percent reduced-net bound on a long strap with a strong driver. A 0.7 kohm driver with a 20 ps ramp into a distributed line of 1.8 kohm and 180 fF in 100 sections reaches 50 percent at the far end in 214.2 ps. The Elmore form, with 180 fF at the driver and a 162 ps pole at the load, takes 240.9 ps, which is 12.5 percent slow. The deck ``tests/cases/elmore_strap.sp``, run as ``ngspice -b tests/cases/elmore_strap.sp``, shows it.
      - The forms issued for each net are chosen before reduction from its wire and driver resistance. Every issued form is gated at 5 percent or 2 ps, each net needs at least one form, and any miss fails CI.
-     - ``umbrellabus reduce`` in ``.ci/run`` and on the release set, which issues the forms by a rule stated beforehand and fails a miss of an issued form, ``umbrellabus reduction-rule`` in a release run, and ``tests/test_reduce_rule.py`` (each ratio and floor just past, a net with no form).
+     - ``umbrellabus reduce`` in ``.ci/run`` and on the release set at commit 0f80770, which issues the forms by a rule stated beforehand and fails a miss of an issued form, ``umbrellabus reduction-rule`` in a release run, and ``tests/test_reduce_rule.py`` (each ratio and floor just past, a net with no form).
 
 Third review of the plan
 ------------------------
@@ -407,12 +407,12 @@ These cases were found in building the net reduction, R7-1 by its tests, R7-2 by
      - covered by
    * - R7-1
      - high
-     - On a net with fewer nodes than Krylov vectors and a node without capacitance, the projection spanned that node, its capacitance matrix was singular, and the Krylov fallback stopped in numpy's Cholesky in 201 of 300 random draws, or gave a pole near -1e28 per second.
+     - On a net with fewer nodes than Krylov vectors and a node without capacitance, the projection spanned that node, its capacitance matrix was singular, and the Krylov fallback stopped in numpy's Cholesky in 201 of 300 random draws of a two-resistor net, or gave a pole near -1e28 per second (a probe, not committed).
      - Nodes without capacitance are folded into their neighbours before the projection, the number of vectors is at most the number of nodes left, and a pin without capacitance is refused.
      - ``tests/test_reduce_forms.py`` (a single pole behind an uncharged node gives its one pole and a gain of one).
    * - R7-2
      - high
-     - OpenSTA adds the driver's own pin capacitance to C2 when it reduces a detailed network, and takes a reduced net as written. Without it, the pi of m2_2000_ub_einvn_far_1_x1 applied by ``set_pi_model`` gave 889.781 ps for Z fall against 910.626 ps from the detailed SPEF, 2.3 percent fast.
+     - OpenSTA adds the driver's own pin capacitance to C2 when it reduces a detailed network, and takes a reduced net as written. Without it, the pi of m2_2000_ub_einvn_far_1_x1 applied by ``set_pi_model`` gave 889.781 ps for Z fall against 910.626 ps from the detailed SPEF, 2.3 percent fast (the DR-4 test's function before the fix, on the release library of 2026-12-21).
      - The reduced SPEF's C2 carries the driver's pin capacitance as well. The forms in ngspice leave it to the driver's transistors. The applied pi now gives 911.684 ps.
      - ``tests/test_reduce_sta.py``, which holds the applied pi within 0.5 percent of the detailed network on both edges and refuses a writer call without the drivers' pin capacitance.
    * - R7-3
@@ -422,7 +422,7 @@ These cases were found in building the net reduction, R7-1 by its tests, R7-2 by
      - ``umbrellabus reduce --sample release``, which gates every driver position of the release set.
    * - R7-4
      - low
-     - The plan takes the rule's ratio with the weakest attached driver's output resistance. The drivers on a strap are one cell, whose rising edge's output resistance is 2.2 to 3.0 times its falling edge's in the release libraries (``umbrellabus reduction-rule``'s reading of them on 2026-12-21), and a ratio taken with the weaker edge would be that much smaller for the edge on which the forms lose most.
+     - The plan takes the rule's ratio with the weakest attached driver's output resistance. The drivers on a strap are one cell, whose rising edge's output resistance is 2.2 to 3.0 times its falling edge's in the release libraries (``umbrellabus reduction-rule`` at commit d28c40d), and a ratio taken with the weaker edge would be that much smaller for the edge on which the forms lose most.
      - The rule takes the cell's output resistance on its stronger edge at the corner.
      - ``tests/test_reduce_commands.py`` (the job takes the lesser of the two resistances), and the gate, which runs both edges.
 

@@ -430,7 +430,7 @@ Net reduction
 
 The moments come from the RC tree by path tracing with numpy. A network whose resistors close a loop is refused with an error naming the resistor. Where the Padé fit gives complex, repeated or unstable poles, the load takes a Krylov reduction instead, a congruence projection of the network onto four Krylov vectors, or as many as it has nodes, after the nodes without capacitance are folded into their neighbours. It matches as many moments as it has vectors, and its poles are real and stable.
 
-Each form is held once to the uniform line by hand in ``tests/test_reduce_forms.py``, on a line of 1 kohm and 200 fF in 400 pieces with its far end open.
+Each form is held once to the uniform line by hand in ``tests/test_reduce_forms.py``, on a line of 1 kohm and 200 fF in 400 pieces with its far end open. The code's figures are those that the test computes.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +475,7 @@ A form is issued for a net before any form is simulated, from two figures of the
      - 4
      - 0.0226 ps
 
-``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines with the metal2 strap's capacitance per ohm at the technology LEF's values, in 64 pieces, with the driver's own Z capacitance one piece in and at the middle and the receiver's at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one, and its error per picosecond of wire RC is the largest over all the lines. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run on the release libraries on 2026-12-21 gave these worst shares of the bound at the load pins.
+``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines with the metal2 strap's capacitance per ohm at the technology LEF's values, in 64 pieces, with the driver's own Z capacitance one piece in and at the middle and the receiver's at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one, and its error per picosecond of wire RC is the largest over all the lines. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run at commit d28c40d on the release libraries of 2026-12-21 gave these worst shares of the bound at the load pins.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +559,7 @@ A form is issued for a net before any form is simulated, from two figures of the
      - 0.265
      - 0.012
 
-A release run fails when a derived figure differs from the stated one, the errors per picosecond taken to three figures. The strongest strap, ub_ebufn_far_8 on m2_2000, has a ratio of about 3.4 at tt_025C_1v80, so every net of the release set has the moment-matched form at least.
+A release run fails when a derived figure differs from the stated one, the errors per picosecond taken to three figures. The strongest strap, ub_ebufn_far_8 on m2_2000, has a ratio of 3.44 at tt_025C_1v80 in ``umbrellabus reduce --sample release`` at commit 0f80770, so every net of the release set has the moment-matched form at least.
 
 Gate
 ~~~~
@@ -573,7 +573,7 @@ Reduced SPEF
 
 The command writes each issued form of each design and corner as a SPEF reduced net, build/straps/reduced/DESIGN_TEMPERATURE_FORM.spef, one ``*R_NET`` of the bus with one ``*DRIVER`` block for each driver position. The pi form gives ``*C2_R1_C1`` and each load's Elmore delay as ``*RC``. The Elmore form gives its total capacitance as C2 with R1 and C1 of zero. The moment-matched form adds each load's poles as ``*Q`` and its residues as ``*K``, in 1/ns. C2 also carries the driver's own pin capacitance, which OpenSTA adds when it reduces a detailed network itself and takes as written from a reduced one. OpenSTA reads every file with no warning and must hold each driver's pi and delays as the file gives them.
 
-OpenSTA 3.1.0 attaches a reduced net to the rising edge under max analysis only, so a falling edge sees the pin capacitances alone, and it reads the ``*Q`` and ``*K`` entries and drops them. ``tests/test_reduce_sta.py`` reruns this on m2_2000_ub_einvn_far_1_x1 at tt_025C_1v80 with report_dcalc on d1's A to Z arc, and the flow applies the pi and Elmore forms with ``set_pi_model`` and ``set_elmore``. The figures below come from the test's function on the release library of 2026-12-21.
+OpenSTA 3.1.0 attaches a reduced net to the rising edge under max analysis only, so a falling edge sees the pin capacitances alone, and it reads the ``*Q`` and ``*K`` entries and drops them. ``tests/test_reduce_sta.py`` reruns this on m2_2000_ub_einvn_far_1_x1 at tt_025C_1v80 with report_dcalc on d1's A to Z arc, and the flow applies the pi and Elmore forms with ``set_pi_model`` and ``set_elmore``. The figures below come from the test's function on the build of ``.ci/run`` at commit 974adbe, whose drawn-ci library gives the same figures as the release library.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +604,7 @@ The test holds the reduced SPEF's fall to the pins alone and its rise to the app
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit d3c6aa4 on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 1712 s of the 60 minutes allowed on two cores, and 3102 of the 7200 core-seconds, and the whole run 1733 s.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit 974adbe on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 1731 s of the 60 minutes allowed on two cores, and 3148 of the 7200 core-seconds, and the whole run 1753 s.
 
 .. list-table::
    :header-rows: 1
@@ -613,17 +613,17 @@ CI budget
      - wall time (s)
      - core-seconds
    * - packages
-     - 1
-     - 1
+     - 3
+     - 2
    * - install
-     - 21
-     - 20
+     - 32
+     - 30
    * - extract
-     - 1
-     - 1
+     - 2
+     - 3
    * - characterise
-     - 134
-     - 240
+     - 147
+     - 289
    * - leakage
      - 2
      - 2
@@ -631,40 +631,40 @@ CI budget
      - 4
      - 5
    * - check-disable
-     - 58
-     - 112
+     - 48
+     - 91
    * - check-capacitance
-     - 12
-     - 22
+     - 9
+     - 18
    * - liberty
      - 1
      - 1
    * - compare
-     - 3
-     - 3
-   * - signoff
-     - 51
-     - 87
-   * - standin
-     - 9
-     - 16
-   * - stack-order
-     - 1
-     - 1
-   * - characterise plain-ci
-     - 246
-     - 485
-   * - leakage plain-ci
      - 2
-     - 3
+     - 2
+   * - signoff
+     - 46
+     - 77
+   * - standin
+     - 11
+     - 20
+   * - stack-order
+     - 0
+     - 0
+   * - characterise plain-ci
+     - 255
+     - 508
+   * - leakage plain-ci
+     - 1
+     - 2
    * - check-disable plain-ci
-     - 76
+     - 77
      - 147
    * - check-capacitance plain-ci
-     - 10
-     - 18
+     - 11
+     - 22
    * - liberty plain-ci
-     - 1
+     - 0
      - 0
    * - compare-kit
      - 2
@@ -679,41 +679,41 @@ CI budget
      - 0
      - 0
    * - characterise drawn-ci tt_025C_1v80
-     - 271
-     - 536
+     - 269
+     - 531
    * - leakage drawn-ci tt_025C_1v80
      - 2
      - 3
    * - check-disable drawn-ci tt_025C_1v80
-     - 93
-     - 181
+     - 95
+     - 183
    * - check-capacitance drawn-ci tt_025C_1v80
-     - 15
-     - 29
+     - 17
+     - 32
    * - liberty drawn-ci tt_025C_1v80
      - 1
      - 1
    * - characterise drawn-ci ss_125C_1v60
-     - 257
-     - 508
+     - 211
+     - 410
    * - leakage drawn-ci ss_125C_1v60
      - 2
      - 3
    * - check-disable drawn-ci ss_125C_1v60
-     - 78
-     - 150
+     - 81
+     - 155
    * - check-capacitance drawn-ci ss_125C_1v60
-     - 16
-     - 28
+     - 17
+     - 30
    * - liberty drawn-ci ss_125C_1v60
      - 1
-     - 1
+     - 0
    * - signoff drawn-ci
-     - 53
-     - 96
+     - 52
+     - 92
    * - standin drawn-ci
-     - 50
-     - 97
+     - 42
+     - 82
    * - compare drawn-ci
      - 3
      - 3
@@ -721,129 +721,22 @@ CI budget
      - 14
      - 19
    * - signoff straps
-     - 14
-     - 26
+     - 15
+     - 27
    * - check-straps
-     - 53
-     - 92
+     - 54
+     - 96
+   * - reduce
+     - 51
+     - 101
    * - pending
-     - 0
-     - 0
+     - 1
+     - 1
    * - test
-     - 105
-     - 111
-
-CI characterises on the committed grids and checks their subset, so a cell costs its grid points, its subset points and its disable subset, and no refinement round. A close cell also measures the crossing load of its enable arc's stepping edge at the fastest slew in the three internal states, to check it against the committed first index. The table gives each drawn cell's cost in the run on a fresh clone of commit b47e492 on 2026-12-20, as ``umbrellabus characterise`` and ``umbrellabus check-disable`` print it, the sum over the cell's decks of ngspice's wall time on one thread. The characterise points are the grid and subset points of the A to Z and enable arcs and the grid of the disable arc, each simulated for both output edges. The disable points are the subset of both disable tables.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - corner
-     - characterise points
-     - s
-     - crossing runs, s
-     - disable points
-     - s
-     - core-s per cell-corner
-   * - ub_einvn_close_1
-     - tt_025C_1v80
-     - 286
-     - 86.3
-     - 7.8
-     - 68
-     - 37.7
-     - 132
-   * - ub_einvn_far_1
-     - tt_025C_1v80
-     - 260
-     - 76.9
-     - 0
-     - 52
-     - 29.4
+     - 101
      - 106
-   * - ub_einvp_close_2
-     - tt_025C_1v80
-     - 258
-     - 158.4
-     - 26.2
-     - 48
-     - 44.7
-     - 229
-   * - ub_einvp_far_2
-     - tt_025C_1v80
-     - 350
-     - 195.8
-     - 0
-     - 44
-     - 37.2
-     - 233
-   * - ub_ebufn_close_2
-     - tt_025C_1v80
-     - 240
-     - 194.1
-     - 27.1
-     - 56
-     - 76.1
-     - 297
-   * - ub_ebufn_far_2
-     - tt_025C_1v80
-     - 196
-     - 160.2
-     - 0
-     - 56
-     - 69.5
-     - 230
-   * - ub_einvn_close_1
-     - ss_125C_1v60
-     - 248
-     - 71.8
-     - 6.8
-     - 56
-     - 26.9
-     - 106
-   * - ub_einvn_far_1
-     - ss_125C_1v60
-     - 245
-     - 66.7
-     - 0
-     - 56
-     - 27.7
-     - 94
-   * - ub_einvp_close_2
-     - ss_125C_1v60
-     - 225
-     - 126.1
-     - 22.8
-     - 52
-     - 42.3
-     - 191
-   * - ub_einvp_far_2
-     - ss_125C_1v60
-     - 216
-     - 119.3
-     - 0
-     - 48
-     - 45.1
-     - 164
-   * - ub_ebufn_close_2
-     - ss_125C_1v60
-     - 208
-     - 173.3
-     - 29.9
-     - 48
-     - 66.5
-     - 270
-   * - ub_ebufn_far_2
-     - ss_125C_1v60
-     - 198
-     - 162.2
-     - 0
-     - 52
-     - 62.0
-     - 224
 
-In that run the drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in that run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
+In the run on commit d3c6aa4, whose stages took 1712 s and 3102 core-seconds, the drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in that run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
 
 The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of the architecture's budgets, and none has run yet.
 
@@ -863,4 +756,4 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 62 core-seconds, beside the 1867 s and 4098 core-seconds left of the hour in the run on d3c6aa4. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 81 s and 137 core-seconds of that run, within the 6 minutes on two cores that the architecture allows them. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 62 core-seconds, beside the 1869 s and 4052 core-seconds left of the hour in the run on 974adbe. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 83 s and 142 core-seconds of that run, within the 6 minutes on two cores that the architecture allows them. The reduce stage took 51 s and 101 core-seconds, of the 6 minutes on two cores that the architecture allows the reduction gate and the playback together. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
