@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..straps.designs import StrapError
-from ..straps.spef import HEADER, stated_temperature, tag, temperature_text
+from ..straps.spef import C_UNITS, HEADER, R_UNITS, stated_temperature, tag, temperature_text
 from .forms import FORMS
 from .moments import ReduceError
 
@@ -13,8 +13,6 @@ TIME = 1e-9
 CAPACITANCE = 1e-15
 RESISTANCE = 1.0
 T_UNITS = {"NS": 1e-9, "PS": 1e-12}
-C_UNITS = {"FF": 1e-15, "PF": 1e-12}
-R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
 UNIT_KEYS = {"*T_UNIT": T_UNITS, "*C_UNIT": C_UNITS, "*R_UNIT": R_UNITS}
 HEADER_KEYS = {line.split()[0] for line in HEADER} - set(UNIT_KEYS) - {"*DESIGN_FLOW"}
 
