@@ -5,7 +5,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from umbrellabus import characterise as ch
-from umbrellabus import kit, liberty, sta, tables
+from umbrellabus import kit, liberty, tables
+from umbrellabus.sta import cell as sta
 from umbrellabus.characterise import Arc, CellModel, Table
 
 from support import made_up_header, near

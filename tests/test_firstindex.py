@@ -10,7 +10,7 @@ from umbrellabus import firstindex
 from umbrellabus import kit as kitmod
 from umbrellabus import liberty
 from umbrellabus import pending
-from umbrellabus import sta
+from umbrellabus.sta import cell as sta
 from umbrellabus.characterise import Arc, CellModel, Table
 from umbrellabus.direct import Measured
 from umbrellabus.firstindex import Case, FirstIndexError

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from umbrellabus import kit, sta, tables
-from umbrellabus.sta import StaError
+from umbrellabus import kit, tables
+from umbrellabus.sta import cell as sta
+from umbrellabus.sta.cell import StaError
 
 from support import made_up_liberty as liberty_text, near
 

@@ -7,7 +7,7 @@ from . import characterise as ch
 from . import direct
 from . import liberty
 from . import spice
-from . import sta
+from .sta import cell as sta
 from . import tables
 
 PICO = 1e-12

@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, sta
+from .. import kit
+from ..sta import cell as sta
 from ..straps import annotation, spef, stage
 from ..straps.commands import KIT_LIBERTY, pin_loads
 from ..straps.designs import BUS, StrapError, design

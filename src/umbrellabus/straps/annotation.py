@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import kit
-from .. import sta as stamod
+from ..sta import cell as stamod
 from .designs import BUS, StrapError
 
 ROOT = Path(__file__).resolve().parents[3]
