@@ -20,17 +20,22 @@ SAMPLE = $(if $(filter drawn,$(SET)),release,ci)
 DRAWN_SET = $(if $(filter drawn,$(SET)),drawn,drawn-ci)
 DRAWN_EXTRACTED = $(patsubst %,build/extracted/%.spice,$(if $(filter drawn,$(SET)),$(DRAWN_ALL),$(DRAWN_CI)))
 DRAWN_LIBS = $(foreach corner,$(DRAWN_CORNERS),build/lib/$(DRAWN_SET)_$(corner).lib)
-NETLISTS = $(if $(filter kit,$(SET)),$(EXTRACTED),$(if $(filter drawn drawn-ci,$(SET)),$(DRAWN_EXTRACTED)))
+# the receiver from the C-only extraction that signoff simulates for signoff/receiver.toml, at both locked corners
+RECEIVER_NETLIST := build/extracted/c/sky130_fd_sc_hd__buf_1.spice
+RECEIVER_LIBS := $(foreach corner,$(DRAWN_CORNERS),build/lib/receiver_$(corner).lib)
+NETLISTS = $(if $(filter kit,$(SET)),$(EXTRACTED),$(if $(filter drawn drawn-ci,$(SET)),$(DRAWN_EXTRACTED),$(if \
+	$(filter receiver,$(SET)),$(RECEIVER_NETLIST))))
 STACKS = $(if $(filter kit,$(SET)),plain,$(SET))
 RECORD = build/characterise/$(SET)_$(CORNER).json
-DISABLE = build/checks/disable_$(SET)_$(CORNER).json
+DISABLE = $(if $(filter receiver,$(SET)),,build/checks/disable_$(SET)_$(CORNER).json)
 CAPACITANCE = $(if $(filter kit,$(SET)),,build/checks/capacitance_$(SET)_$(CORNER).json)
 LIBRARY = build/lib/$(SET)_$(CORNER).lib
 REPORT := build/signoff/kitcheck/report.json
 
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
-	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps reduction-rule reduce
+	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps reduction-rule reduce \
+	receiver
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,6 +48,9 @@ install: $(VENV)/.installed
 # each stage names the files it reads, and a missing one is made by the stage that writes it
 $(EXTRACTED) &:
 	signoff extract signoff/kitcheck.toml
+
+$(RECEIVER_NETLIST):
+	signoff extract signoff/receiver.toml sky130_fd_sc_hd__buf_1 --to $(dir $@)
 
 $(DRAWN_EXTRACTED) &:
 	$(BIN)/umbrellabus draw
@@ -62,6 +70,9 @@ build/lib/%_$(CORNER).lib:
 
 $(REPORT):
 	$(MAKE) signoff RELEASE=$(RELEASE)
+
+build/lib/receiver_%.lib:
+	$(MAKE) liberty SET=receiver CORNER=$* RELEASE=$(RELEASE)
 
 build/lib/drawn-ci_%.lib:
 	$(MAKE) liberty SET=drawn-ci CORNER=$* RELEASE=$(RELEASE)
@@ -136,6 +147,15 @@ compare-drawn: install
 compare-kit: install build/characterise/$(PLAIN)_$(CORNER).json
 	$(BIN)/umbrellabus compare-kit --set $(PLAIN) --corner $(CORNER)
 
+# the receiver characterised at both corners and signed off as a library of one cell
+receiver: install
+	signoff extract signoff/receiver.toml sky130_fd_sc_hd__buf_1 --to $(dir $(RECEIVER_NETLIST))
+	$(foreach corner,$(DRAWN_CORNERS),$(MAKE) characterise leakage check-capacitance liberty SET=receiver \
+		CORNER=$(corner) RELEASE=$(RELEASE) &&) true
+	mkdir -p build
+	signoff run signoff/receiver.toml | tee build/receiver.verdict
+	tail -n 1 build/receiver.verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
 standin: install $(EXTRACTED) build/characterise/kit_$(CORNER).json $(REPORT)
 	$(BIN)/umbrellabus standin signoff/kitcheck.toml
 
@@ -193,7 +213,8 @@ signoff-straps: install
 	signoff run signoff/straps.toml -D sample=$(SAMPLE) | tee build/straps-$(SAMPLE).verdict
 	tail -n 1 build/straps-$(SAMPLE).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-check-straps: install
+# the least load of each strap at both corners, with the receiver's own Liberty of the corner
+check-straps: install $(RECEIVER_LIBS)
 	$(BIN)/umbrellabus check-division --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-spef --sample $(SAMPLE)
 	$(BIN)/umbrellabus check-stacks --sample $(SAMPLE)

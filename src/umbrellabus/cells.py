@@ -10,15 +10,20 @@ class CellError(Exception):
 @dataclass(frozen=True)
 class Function:
     inverting: bool
-    enable: str
+    enable: str | None
     active_low: bool
+    output_pin: str = "Z"
 
     @property
     def liberty_function(self):
+        if self.enable is None:
+            return "!A" if self.inverting else "A"
         return "(!A)" if self.inverting else "(A)"
 
     @property
     def three_state(self):
+        if self.enable is None:
+            return None
         return f"({self.enable})" if self.active_low else f"(!{self.enable})"
 
     @property
@@ -45,8 +50,13 @@ FUNCTIONS = {
     "einvp": Function(inverting=True, enable="TE", active_low=False),
     "ebufn": Function(inverting=False, enable="TE_B", active_low=True),
 }
+# the bus receiver, a plain buffer of the kit that no enable turns off
+RECEIVER_FUNCTIONS = {
+    "buf": Function(inverting=False, enable=None, active_low=False, output_pin="X"),
+}
 
 NAME = re.compile(r"^(?:sky130_fd_sc_hd__|ub_)(einvn|einvp|ebufn)_(?:(close|far)_)?(\d+)$")
+RECEIVER_NAME = re.compile(r"^sky130_fd_sc_hd__(buf)_(\d+)$")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -80,12 +90,19 @@ def subcircuit_ports(netlist, name):
 
 def load(name, netlist):
     match = NAME.match(name)
-    if not match:
-        raise CellError(f"{name} is not a three-state cell of this project or of the kit")
-    kind, arrangement, drive = match.groups()
-    function = FUNCTIONS[kind]
+    receiver = RECEIVER_NAME.match(name)
+    if match:
+        kind, arrangement, drive = match.groups()
+        function = FUNCTIONS[kind]
+    elif receiver:
+        (kind, drive), arrangement = receiver.groups(), None
+        function = RECEIVER_FUNCTIONS[kind]
+    else:
+        raise CellError(f"{name} is not a three-state cell of this project or of the kit, nor the kit's receiver")
     ports = subcircuit_ports(netlist, name)
-    expected = {"A", function.enable, "Z", *SUPPLIES}
+    expected = {"A", function.output_pin, *SUPPLIES} | ({function.enable} if function.enable else set())
     if set(ports) != expected:
         raise CellError(f"{name} has ports {' '.join(ports)}, expected {' '.join(sorted(expected))}")
-    return Cell(name, function, kind, int(drive), arrangement or "far", Path(netlist), ports)
+    if function.enable is not None:
+        arrangement = arrangement or "far"
+    return Cell(name, function, kind, int(drive), arrangement, Path(netlist), ports)

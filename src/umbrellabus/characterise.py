@@ -35,6 +35,7 @@ LEAKAGE_ABSTOLS = ((LEAKAGE_ABSTOL, ""), (LEAKAGE_ABSTOL / 10, TIGHTER))
 DEFAULT_ABSTOL = 1e-12
 ARC_KINDS = gridsmod.KINDS
 TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+RECEIVER_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 JUDGED = {
     "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
     "enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
@@ -108,9 +109,14 @@ class CellModel:
     bias: dict
     leakage: dict
     arcs: list
+    output: str = "Z"
 
     def to_json(self):
-        return asdict(self)
+        # a three-state cell's record names no output, so that it reads as it did before the receiver
+        data = asdict(self)
+        if self.output == "Z":
+            del data["output"]
+        return data
 
     @staticmethod
     def from_json(data):
@@ -126,6 +132,8 @@ class CellModel:
 def capacitance_biases(setup, function):
     # each capacitance by its tag, as the swept pin, the other pins' levels and the bias that Liberty states;
     # Z is held at 0 V while an input is swept
+    if function.enable is None:
+        return {"a": ("A", 0.0, None, f"{function.output_pin} free")}
     enable_off = setup.level(function.active_low)
     z_low_a = setup.level(function.a_for(False))
     return {
@@ -135,6 +143,26 @@ def capacitance_biases(setup, function):
         "z_a_low": ("Z", 0.0, enable_off, f"{function.enable} disabling, A low"),
         "z_a_high": ("Z", setup.vdd, enable_off, f"{function.enable} disabling, A high"),
     }
+
+
+def receiver(cell):
+    return cell.function.enable is None
+
+
+def kinds(cell):
+    return ("combinational",) if receiver(cell) else ARC_KINDS
+
+
+def receiver_deck_text(setup, cell, title, steps, cload=1e-15):
+    ports = " ".join(RECEIVER_NODES.get(port, port.lower()) for port in cell.ports)
+    return spice.render("receiver/cell.sp", title=title, models="\n".join(setup.models),
+                        netlist=str(Path(cell.netlist).resolve()), temp=number(setup.corner.temp),
+                        vdd=number(setup.vdd), cload=number(cload), ports=ports, cell=cell.name,
+                        steps="\n".join(steps))
+
+
+def cell_deck_text(setup, cell, title, steps):
+    return (receiver_deck_text if receiver(cell) else deck_text)(setup, cell, title, steps)
 
 
 def static_deck(setup, cell):
@@ -152,9 +180,12 @@ def static_deck(setup, cell):
     biases = {}
     sources = {"A": "va", function.enable: "ven", "Z": "vhold"}
     for tag, (pin, a_level, enable_level, bias) in capacitance_biases(setup, function).items():
-        steps.append(spice.render("capacitance.sp", tag=tag, source=sources[pin], a_level=number(a_level),
-                                  enable_level=number(enable_level), hold_level=number(0.0),
-                                  control_level=number(vdd), cload=number(1e-18), **timing))
+        if receiver(cell):
+            steps.append(spice.render("receiver/capacitance.sp", tag=tag, cload=number(1e-18), **timing))
+        else:
+            steps.append(spice.render("capacitance.sp", tag=tag, source=sources[pin], a_level=number(a_level),
+                                      enable_level=number(enable_level), hold_level=number(0.0),
+                                      control_level=number(vdd), cload=number(1e-18), **timing))
         expects.extend([f"charge_{tag}_rise", f"charge_{tag}_fall"])
         biases[tag] = bias
 
@@ -162,10 +193,12 @@ def static_deck(setup, cell):
     steps += leakage
     expects += leakage_expects
     title = f"{cell.name} capacitance and leakage at {setup.corner.name}"
-    return Deck(f"{cell.name}.static", deck_text(setup, cell, title, steps), expects), biases, states
+    return Deck(f"{cell.name}.static", cell_deck_text(setup, cell, title, steps), expects), biases, states
 
 
 def leakage_steps(setup, cell, abstols=None):
+    if receiver(cell):
+        return receiver_leakage_steps(setup, abstols)
     function = cell.function
     enable_on = setup.level(not function.active_low)
     enable_off = setup.level(function.active_low)
@@ -188,10 +221,21 @@ def leakage_steps(setup, cell, abstols=None):
     return steps, expects, states
 
 
+def receiver_leakage_steps(setup, abstols=None):
+    states = {f"a{int(a_high)}": a_high for a_high in (False, True)}
+    steps, expects = [], []
+    for abstol, suffix in abstols or LEAKAGE_ABSTOLS:
+        steps.append(f"option abstol={number(abstol)}")
+        for tag, a_high in states.items():
+            steps.append(spice.render("receiver/leakage.sp", tag=tag + suffix, a_level=number(setup.level(a_high))))
+            expects.append(f"leakage_{tag}{suffix}")
+    return steps, expects, states
+
+
 def leakage_deck(setup, cell, abstols=None):
     steps, expects, states = leakage_steps(setup, cell, abstols)
     title = f"{cell.name} leakage at {setup.corner.name}"
-    return Deck(f"{cell.name}.leakage", deck_text(setup, cell, title, steps), expects), states
+    return Deck(f"{cell.name}.leakage", cell_deck_text(setup, cell, title, steps), expects), states
 
 
 def read_leakage(cell, values, states, vdd):
@@ -299,6 +343,13 @@ def measure_static(setup, cells, run_root, jobs=None):
     return found
 
 
+def own_of(cell, capacitance):
+    # the receiver's tables index the load outside the cell, and X states no capacitance of its own
+    if receiver(cell):
+        return {"rise": 0.0, "fall": 0.0}
+    return own_capacitance(off_state_capacitance(capacitance))
+
+
 def measure_owns(setup, cells, run_root, jobs=None):
     # Z's counted capacitance of each edge, from the static deck alone
     found = measure_static(setup, cells, run_root, jobs)
@@ -322,19 +373,24 @@ def kit_index(setup, cell):
     # the kit's grid is the same at every corner it ships, so unshipped corners take tt's
     source = setup.corner.name if setup.corner.shipped else "tt_025C_1v80"
     group = kitmod.cell_group(setup.kit, source, cell.kit_equivalent)
-    pin = group.get_groups("pin", "Z")[0]
-    for timing in pin.get_groups("timing"):
+    output = cell.function.output_pin
+    pins = group.get_groups("pin", output)
+    if not pins:
+        raise CharacteriseError(f"{cell.kit_equivalent} has no pin {output} in the kit's Liberty")
+    for timing in pins[0].get_groups("timing"):
         if str(timing["related_pin"]).strip('"') == "A":
             table = timing.get_groups("cell_rise")[0]
             slews = table.get_array("index_1")[0] * setup.header.time_scale
             loads = table.get_array("index_2")[0] * setup.header.capacitance_scale
             return list(slews), list(loads)
-    raise CharacteriseError(f"{cell.kit_equivalent} has no A to Z arc in the kit's Liberty")
+    raise CharacteriseError(f"{cell.kit_equivalent} has no A to {output} arc in the kit's Liberty")
 
 
 # arc decks
 
 def combinational_deck(setup, cell, points, name=None):
+    if receiver(cell):
+        return receiver_combinational_deck(setup, cell, points, name)
     function = cell.function
     z_first_high = function.output(True)
     steps, expects = [], []
@@ -360,6 +416,30 @@ def combinational_deck(setup, cell, points, name=None):
         expects.extend(f"{name}_{index}_{step}" for name in ("delay", "transition", "supply") for step in (1, 2))
     title = f"{cell.name} A to Z at {setup.corner.name}"
     return Deck(name or f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
+
+
+def receiver_combinational_deck(setup, cell, points, name=None):
+    steps, expects = [], []
+    for index, (slew, total, external) in enumerate(points):
+        ramp, span = window(setup, cell, slew, total)
+        first = 0.05e-9
+        stop = first + ramp + span
+        for step, a_rises in ((1, True), (2, False)):
+            x_high = cell.function.output(a_rises)
+            slew_start, slew_end = setup.slew_points(x_high)
+            input_edge = edge(a_rises)
+            steps.append(spice.render(
+                "receiver/combinational.sp", tag=f"{index}_{step}", cload=number(external[edge(x_high)]),
+                a_from=number(setup.level(not a_rises)), a_to=number(setup.level(a_rises)),
+                first=number(first), ramp=number(ramp), width=number(span), period=number(4 * stop),
+                tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
+                input_threshold=number(setup.threshold(f"input_threshold_pct_{input_edge}")), input_edge=input_edge,
+                output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(x_high)}")),
+                output_edge=edge(x_high), slew_start=number(slew_start), slew_end=number(slew_end),
+                step_limit=setup.step_limit))
+        expects.extend(f"{name}_{index}_{step}" for name in ("delay", "transition", "supply") for step in (1, 2))
+    title = f"{cell.name} A to {cell.function.output_pin} at {setup.corner.name}"
+    return Deck(name or f"{cell.name}.combinational", receiver_deck_text(setup, cell, title, steps), expects)
 
 
 def disable_deck(setup, cell, points, name=None):
@@ -443,7 +523,8 @@ class Limits:
 
 def grid(setup, cell, own):
     slews, kit_loads = kit_index(setup, cell)
-    loads = load_grid(kit_loads, max(own.values()))
+    # a bus driver's loads reach the strap load, and the receiver's stay on the kit's index
+    loads = list(kit_loads) if receiver(cell) else load_grid(kit_loads, max(own.values()))
     points = [(slew, load, externals(load, own)) for slew in slews for load in loads]
     return slews, loads, points
 
@@ -628,7 +709,7 @@ def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
     models, failures, measured = {}, {}, {}
 
     # a netlist whose stack order does not match its name is refused before any run
-    for cell in cells:
+    for cell in (cell for cell in cells if not receiver(cell)):
         try:
             netlistmod.check_stack(cell)
         except netlistmod.StackError as error:
@@ -638,8 +719,7 @@ def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
     # a committed grid serves only the netlist, decks and models it was refined on
     if committed is not None:
         for cell in cells:
-            moved = gridsmod.stale_digests(committed[cell.name],
-                                           gridsmod.provenance(cell.netlist, setup.models, setup.kit.root))
+            moved = gridsmod.stale_digests(committed[cell.name], provenance(setup, cell))
             if moved:
                 failures[cell.name] = stale(cell.name, f"the digest of its {' and '.join(moved)} differs")
         cells = [cell for cell in cells if cell.name not in failures]
@@ -656,8 +736,8 @@ def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
         except CharacteriseError as error:
             failures[cell.name] = str(error)
             continue
-        off_state = off_state_capacitance(capacitance)
-        if committed is not None:
+        off_state = None if receiver(cell) else off_state_capacitance(capacitance)
+        if committed is not None and off_state is not None:
             moved = gridsmod.stale_capacitance(committed[cell.name], own_capacitance(off_state))
             if moved:
                 failures[cell.name] = stale(cell.name, f"Z's counted capacitance moved, {', '.join(moved)}")
@@ -666,14 +746,14 @@ def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
 
     # the strongest cells cost the most, so they start first and the last tasks are short
     ordered = sorted((cell for cell in cells if cell.name in measured), key=lambda cell: -cell.drive)
-    tasks = [(cell, kind) for cell in ordered for kind in ARC_KINDS]
+    tasks = [(cell, kind) for cell in ordered for kind in kinds(cell)]
     outcomes = {}
 
     def work(task):
         cell, kind = task
         arc_grid = None if committed is None else committed[cell.name].arcs[kind]
         try:
-            return measure_arc(setup, cell, kind, own_capacitance(measured[cell.name][3]), run_root, limits, arc_grid)
+            return measure_arc(setup, cell, kind, own_of(cell, measured[cell.name][0]), run_root, limits, arc_grid)
         except (SpiceError, CharacteriseError, refine.RefineError, KeyError) as error:
             return error
 
@@ -684,7 +764,7 @@ def characterise(setup, cells, run_root, limits, jobs=None, committed=None):
     for cell in cells:
         if cell.name not in measured:
             continue
-        arcs = {kind: outcomes[(cell.name, kind)] for kind in ARC_KINDS}
+        arcs = {kind: outcomes[(cell.name, kind)] for kind in kinds(cell)}
         failed = [(kind, outcome) for kind, outcome in arcs.items() if isinstance(outcome, Exception)]
         if failed:
             kind, error = failed[0]
@@ -710,7 +790,13 @@ ENERGY_NAMES = ("rise_power", "fall_power")
 DELAY_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def provenance(setup, cell):
+    return gridsmod.provenance(cell.netlist, setup.models, setup.kit.root, templates=gridsmod.templates(receiver(cell)))
+
+
 def assemble(setup, cell, measured, arcs):
+    if receiver(cell):
+        return assemble_receiver(setup, cell, measured, arcs)
     capacitance, leakage, biases, z = measured
     function = cell.function
     time_scale = setup.header.time_scale
@@ -763,6 +849,40 @@ def assemble(setup, cell, measured, arcs):
         leakage={"states": {tag: value / setup.header.leakage_scale for tag, value in leakage.items()},
                  "when": leakage_when},
         arcs=models,
+    )
+
+
+def assemble_receiver(setup, cell, measured, arcs):
+    capacitance, leakage, biases, _ = measured
+    time_scale = setup.header.time_scale
+    cap_scale = setup.header.capacitance_scale
+    result, record = arcs["combinational"]
+    slew_index = [slew / time_scale for slew in result.slews]
+    load_index = [load / cap_scale for load in result.loads]
+
+    def tables(names, scale):
+        return {name: Table(slew_index, load_index, (result.values[name] / scale).tolist())
+                for name in names if name in result.values}
+
+    entry = capacitance["a"]
+    leakage_scale = setup.header.leakage_scale
+    width, height = kitmod.cell_size(setup.kit, cell.kit_equivalent)
+    return CellModel(
+        cell=cell.name,
+        corner=setup.corner.name,
+        area=round(width * height, 6),
+        function=cell.function.liberty_function,
+        three_state=None,
+        enable=None,
+        capacitance={"A": {"capacitance": (entry["rise"] + entry["fall"]) / 2 / cap_scale,
+                           "rise_capacitance": entry["rise"] / cap_scale,
+                           "fall_capacitance": entry["fall"] / cap_scale}},
+        bias={"A": biases["a"]},
+        leakage={"states": {tag: value / leakage_scale for tag, value in leakage.items()},
+                 "when": {"!A": leakage["a0"] / leakage_scale, "A": leakage["a1"] / leakage_scale}},
+        arcs=[Arc("A", TIMING_TYPES["combinational"], cell.function.arc_sense, tables(DELAY_NAMES, time_scale),
+                  tables(ENERGY_NAMES, 1.0), {}, record)],
+        output=cell.function.output_pin,
     )
 
 

@@ -47,7 +47,7 @@ def cell_key(cell, view=None):
 
 
 def arc_key(model, arc, view=None):
-    return f"arc:{cell_key(model.cell, view)}/{model.corner}/{arc.related_pin}-Z/{arc.timing_type}"
+    return f"arc:{cell_key(model.cell, view)}/{model.corner}/{arc.related_pin}-{model.output}/{arc.timing_type}"
 
 
 def capacitance_key(cell, corner, pin, view=None):

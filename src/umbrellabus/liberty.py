@@ -121,22 +121,30 @@ def cell_lines(model):
                   "      related_pg_pin : VPWR;", "    }"]
     states = model.leakage["when"].values()
     lines.append(f"    cell_leakage_power : {fmt(sum(states) / len(states))};")
-    for pin in ("A", model.enable):
+    for pin in ("A", model.enable) if model.enable else ("A",):
         capacitance = model.capacitance[pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {fmt(capacitance['capacitance'])};",
                   f"      rise_capacitance : {fmt(capacitance['rise_capacitance'])};",
                   f"      fall_capacitance : {fmt(capacitance['fall_capacitance'])};",
                   "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
-    z = model.capacitance["Z"]
-    lines += ["    pin (Z) {", "      direction : output;", f"      function : \"{model.function}\";",
-              f"      three_state : \"{model.three_state}\";",
-              f"      capacitance : {fmt(z['capacitance'])};",
-              f"      rise_capacitance : {fmt(z['rise_capacitance'])};",
-              f"      fall_capacitance : {fmt(z['fall_capacitance'])};",
-              f"      rise_capacitance_range ({fmt(z['rise_capacitance_range'][0])}, {fmt(z['rise_capacitance_range'][1])});",
-              f"      fall_capacitance_range ({fmt(z['fall_capacitance_range'][0])}, {fmt(z['fall_capacitance_range'][1])});",
-              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    if model.three_state is None:
+        # a plain output drives its load, and its tables index the load outside the cell
+        lines += [f"    pin ({model.output}) {{", "      direction : output;",
+                  f"      function : \"{model.function}\";", "      related_power_pin : VPWR;",
+                  "      related_ground_pin : VGND;"]
+    else:
+        z = model.capacitance["Z"]
+        lines += ["    pin (Z) {", "      direction : output;", f"      function : \"{model.function}\";",
+                  f"      three_state : \"{model.three_state}\";",
+                  f"      capacitance : {fmt(z['capacitance'])};",
+                  f"      rise_capacitance : {fmt(z['rise_capacitance'])};",
+                  f"      fall_capacitance : {fmt(z['fall_capacitance'])};",
+                  f"      rise_capacitance_range ({fmt(z['rise_capacitance_range'][0])}, "
+                  f"{fmt(z['rise_capacitance_range'][1])});",
+                  f"      fall_capacitance_range ({fmt(z['fall_capacitance_range'][0])}, "
+                  f"{fmt(z['fall_capacitance_range'][1])});",
+                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     loads = model.arcs[0].tables["cell_rise"].loads
     lines.append(f"      max_capacitance : {fmt(loads[-1])};")
     least = min_capacitance(model)

@@ -59,7 +59,26 @@ def levels(vdd, intervals=INTERVALS):
     return [vdd * k / intervals for k in range(intervals + 1)]
 
 
+def receiver_deck(setup, cell, tag, bias, name, intervals=INTERVALS):
+    steps = []
+    for index, level in enumerate(levels(setup.vdd, intervals)):
+        value = f"c_{tag}_{index:03d}"
+        steps += [f"alter va dc = {spice.number(level)}",
+                  f"ac lin 1 {spice.number(FREQUENCY)} {spice.number(FREQUENCY)}",
+                  f"let {value} = -imag(i(va)) / (2 * pi * {spice.number(FREQUENCY)})",
+                  f'echo "{value} = $&{value}"']
+    ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
+    text = spice.render(
+        "receiver/pinac.sp", title=f"{cell.name} small-signal capacitance of A at {setup.corner.name}, {tag}",
+        models="\n".join(setup.models), netlist=str(Path(cell.netlist).resolve()), temp=spice.number(setup.corner.temp),
+        vdd=spice.number(setup.vdd), ports=ports, cell=cell.name, a_level=spice.number(bias[1]),
+        steps="\n".join(steps))
+    return Deck(name, text, [f"c_{tag}_{index:03d}" for index in range(intervals + 1)])
+
+
 def deck(setup, cell, tag, bias, name, intervals=INTERVALS):
+    if cell.function.enable is None:
+        return receiver_deck(setup, cell, tag, bias, name, intervals)
     pin, a_level, enable_level, _ = bias
     driven = source(pin)
     start = {"va": a_level, "ven": enable_level, "vz": 0.0}

@@ -367,18 +367,28 @@ def least_load(result, limits):
     return tuple(rows)
 
 
-def key(design):
-    return f"strap-min-capacitance:{design}"
+def key(design, corner=None):
+    # the typical corner's keys name the design alone, and another corner's name the corner too
+    return f"strap-min-capacitance:{design}" + (f"/{corner}" if corner else "")
 
 
-def verdict(design, rows, pending):
+def verdict(design, rows, pending, corner=None):
     # a design whose least load misses passes only while a pending row lists it
     if all(row.passed for row in rows):
         return "", True
-    owner = next((row for row in pending if row.covers(key(design))), None)
+    owner = next((row for row in pending if row.covers(key(design, corner))), None)
     if owner is None:
         return "MISS, not listed", False
     return f"MISS, listed on line {owner.line}", True
+
+
+def absent(design, cell, liberty, pending, corner=None):
+    # a design that cannot be checked passes only while a pending row lists it
+    owner = next((row for row in pending if row.covers(key(design, corner))), None)
+    reason = f"{Path(liberty).name} has no cell {cell}"
+    if owner is None:
+        return f"NOT RUN, {reason}, not listed", False
+    return f"NOT RUN, {reason}, listed on line {owner.line}", True
 
 
 def _group_text(text, start):
@@ -393,6 +403,17 @@ def _group_text(text, start):
     return None
 
 
+def cell_start(text, cell):
+    return list(re.finditer(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE))
+
+
+def holds_cell(liberty, cell):
+    path = Path(liberty)
+    if not path.is_file():
+        raise StrapError(f"no Liberty {path}")
+    return bool(cell_start(path.read_text(errors="replace"), cell))
+
+
 def cell_group(liberty, cell):
     path = Path(liberty)
     try:
@@ -402,7 +423,7 @@ def cell_group(liberty, cell):
     text = path.read_text(errors="replace")
 
     # the cell's group alone, since the whole file parses slowly
-    starts = list(re.finditer(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE))
+    starts = cell_start(text, cell)
     if not starts:
         raise StrapError(f"{path.name} has no cell {cell}")
     if len(starts) > 1:

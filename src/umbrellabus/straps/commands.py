@@ -15,6 +15,8 @@ LIBRARIES = {"ci": "drawn-ci", "release": "drawn"}
 # the kit extracted, without resistors, for the receiver's own netlist
 RECEIVER_NETLIST = f"{RECEIVER}.spice"
 KIT_LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib") / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+# the least load is checked at both corners of the drawn library, the typical one first
+LEAST_LOAD_CORNERS = (TYPICAL, "ss_125C_1v60")
 # each pin's own capacitance, taken high, only to size how long a run lasts
 PIN_ALLOWANCE = 5e-15
 
@@ -178,31 +180,48 @@ def write_config(args):
     return 0
 
 
+def receiver_liberty(build, corner):
+    return Path(build) / "lib" / f"receiver_{corner}.lib"
+
+
 def check_annotation(args):
-    # OpenSTA at the typical corner reads the network of that corner's temperature
+    # OpenSTA at each corner reads the drawn library and the receiver's Liberty of that corner, and the network
+    # of its temperature
     build = Path(args.build)
     names = names_of(args)
-    drawn = build / "lib" / f"{LIBRARIES[args.sample]}_{TYPICAL}.lib"
-    libraries = [drawn, stage.kit_file(KIT_LIBERTY, "Liberty of the receiver")]
-    temperature = kitmod.corner(TYPICAL).temp
     paths = stage.Paths(build)
     pending = pendingmod.read(args.pending)
-    limits, reports, failed = {}, [], []
-    for name in names:
-        strap_design = design(name)
-        spef_path = paths.spef(name, temperature)
-        spef.read(spef_path, stage.design_pins(strap_design), temperature=temperature)
-        if strap_design.cell not in limits:
-            limits[strap_design.cell] = annotation.min_capacitance(drawn, strap_design.cell)
-        result = annotation.run(name, paths.netlist(name), libraries, spef_path, build / "straps" / "sta")
-        rows = annotation.least_load(result, limits)
-        verdict, passed = annotation.verdict(name, rows, pending)
-        reports.append(annotation.text(result, rows).rstrip() + (f"\n  {verdict}" if verdict else ""))
-        if not passed:
-            failed.append(name)
-    publish(build / "checks", f"{report_name('strap_annotation', args)}.txt",
-            f"OpenSTA on each design's Verilog, Liberty and SPEF at {TYPICAL} with the network of "
-            f"{temperature:g} C ({invocation('strap-sta', args)})\n" + "\n".join(reports))
+    blocks, failed = [], []
+    for corner in LEAST_LOAD_CORNERS:
+        drawn = build / "lib" / f"{LIBRARIES[args.sample]}_{corner}.lib"
+        libraries = [drawn, receiver_liberty(build, corner)]
+        temperature = kitmod.corner(corner).temp
+        limits, reports = {}, []
+        for name in names:
+            strap_design = design(name)
+            named = None if corner == TYPICAL else corner
+
+            # a driver that the corner's library lacks leaves the design unchecked there
+            if not annotation.holds_cell(drawn, strap_design.cell):
+                verdict, passed = annotation.absent(name, strap_design.cell, drawn, pending, named)
+                reports.append(f"{name}: not run\n  {verdict}")
+                if not passed:
+                    failed.append((corner, name))
+                continue
+            spef_path = paths.spef(name, temperature)
+            spef.read(spef_path, stage.design_pins(strap_design), temperature=temperature)
+            if strap_design.cell not in limits:
+                limits[strap_design.cell] = annotation.min_capacitance(drawn, strap_design.cell)
+            result = annotation.run(name, paths.netlist(name), libraries, spef_path,
+                                    build / "straps" / "sta" / corner)
+            rows = annotation.least_load(result, limits)
+            verdict, passed = annotation.verdict(name, rows, pending, named)
+            reports.append(annotation.text(result, rows).rstrip() + (f"\n  {verdict}" if verdict else ""))
+            if not passed:
+                failed.append((corner, name))
+        blocks.append(f"OpenSTA on each design's Verilog, Liberty and SPEF at {corner} with the network of "
+                      f"{temperature:g} C ({invocation('strap-sta', args)})\n" + "\n".join(reports))
+    publish(build / "checks", f"{report_name('strap_annotation', args)}.txt", "\n\n".join(blocks))
     return 1 if failed else 0
 
 
