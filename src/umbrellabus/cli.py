@@ -27,6 +27,7 @@ from . import standin as standinmod
 from . import viewcompare
 from .checks import publish
 from .reduce import commands as reduce
+from .sta import commands as playback
 from .straps import commands as straps
 from .straps.designs import DRAWN_CELLS
 
@@ -787,6 +788,9 @@ COMMANDS = (
      ("sample", "designs", "jobs", "build", "pending")),
     ("reduction-rule", reduce.reduction_rule, "derive the issuance rule of the reduced forms from canonical lines "
      "behind the release library's strongest and weakest drivers", None, ("jobs", "build")),
+    ("playback", playback.playback_straps, "time every strap driver's A to Z path in a view of its own with "
+     "OpenSTA and play it back in ngspice with the parked drivers' netlists, at both corners", None,
+     ("sample", "designs", "jobs", "build", "pending")),
     ("check-straps", straps.check_geometry, "each strap's resistance against the kit's resistor models and its own "
      "shapes' capacitance against the technology LEF", None, ("sample", "designs", "jobs", "build")),
 )
