@@ -35,7 +35,7 @@ REPORT := build/signoff/kitcheck/report.json
 .PHONY: install netlist stack-order extract characterise leakage first-index check-disable check-capacitance liberty compare \
 	compare-kit signoff standin pending kit plain all test draw extract-drawn signoff-drawn standin-drawn \
 	compare-drawn drawn layout-table straps piece-rule strap-config signoff-straps check-straps reduction-rule reduce \
-	receiver
+	receiver playback
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -227,6 +227,11 @@ reduction-rule: install build/lib/drawn_tt_025C_1v80.lib build/lib/drawn_ss_125C
 
 reduce: install $(DRAWN_LIBS) build/checks/straps_$(SAMPLE).json
 	$(BIN)/umbrellabus reduce --sample $(SAMPLE)
+
+# every strap driver timed by OpenSTA in its own view and played back in ngspice; kept out of CI and the drawn run
+# until its gate passes, as signoff/pending says
+playback: install $(DRAWN_LIBS) $(RECEIVER_LIBS) build/checks/straps_$(SAMPLE).json
+	$(BIN)/umbrellabus playback --sample $(SAMPLE)
 
 build/checks/reduction_%.json:
 	$(MAKE) reduce SET=$(if $(filter release,$*),drawn,drawn-ci)

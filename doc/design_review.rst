@@ -19,7 +19,7 @@ Design review of the architecture
      - high
      - OpenSTA's ``write_path_spice`` ends in a segmentation fault (exit 139) on any path through a three-state enable pin, as on the kit's einvn_1 driving buf_1 from e0 to y. It also rejects subcircuit files whose device lines end in w and l (error 1605), which every sky130 netlist has. No enable or disable path deck could be written.
      - ``write_path_spice`` writes only the A to Z paths, from a file of port-only stubs, and the playback puts the extracted netlists back once their ports match. The project's own path writer writes the enable and disable path decks. The crash lies in OpenSTA and has no fix here, so it stays listed with a test that reruns it.
-     - Not yet covered. Pending row ``spec:playback``.
+     - The A to Z part by ``tests/test_sta_playback.py`` (a stub whose ports differ fails, instance lines reordered) and ``umbrellabus playback``, which is not yet in ``.ci/run``. The enable paths are not yet covered. Pending row ``spec:playback``.
    * - DR-2
      - high
      - OpenSTA counts the active driver's own off-state Z capacitance in its load (ebufn_8 alone into buf_1 gives 11.941 fF, which is 9.75 plus 2.191 fF). The kit's index counts it too (einvn_1 starts at 2.4934 fF, which is 0.5 plus 1.993 fF). Tables indexed by external load alone would be read 8.6 to 33 percent slow by report_dcalc at light load and would lie 14 to 18 percent off the kit's tables.
@@ -426,3 +426,47 @@ These cases were found in building the net reduction, R7-1 by its tests, R7-2 by
      - The rule takes the cell's output resistance on its stronger edge at the corner.
      - ``tests/test_reduce_commands.py`` (the job takes the lesser of the two resistances), and the gate, which runs both edges.
 
+Eighth review
+-------------
+
+These cases were found in building the A to Z playback of the straps, R8-1 and R8-6 by its first runs, R8-2 to R8-4 by ``umbrellabus playback --sample ci`` on the CI build of commit bfcb3f7 with the receiver's own Liberty, and R8-5 by the tests that rerun OpenSTA's multi-driver effects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 30 18
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R8-1
+     - high
+     - The strap SPEF joins each port to its pin by a resistor of 0 ohm. write_path_spice writes it as it stands, ngspice raises it to 1e-12 ohm, and the receiver's X then rested at 2.12 V in DC. The receiver's delay on m1_200_ub_einvn_close_1_x8 read 237.2 ps where its own netlist gives 186.8 ps.
+     - The view leaves out a port net of zero resistance and no capacitance, so write_path_spice writes its own 1e-4 ohm.
+     - ``tests/test_sta_views.py``.
+   * - R8-2
+     - high
+     - The receiver's slew index ends at 1.5 ns, the kit's, while the straps give its pin up to 4.63 ns at tt_025C_1v80 and 6.29 ns at ss_125C_1v60. report_dcalc extrapolates there, and the receiver's rising delay on m2_2000_ub_einvn_far_1_x8 reads 722.5 ps against 372.5 ps in the playback at ss_125C_1v60.
+     - None yet. The receiver's grid is to reach the straps' largest slew.
+     - Pending row ``spec:playback``.
+   * - R8-3
+     - high
+     - With a slow rising input the receiver switches near the 50 percent point, and its delay there depends on the input's shape. On m2_2000_ub_einvn_far_1_x1 at tt_025C_1v80 the playback gives 24.9 ps at a slew of 4.05 ns, a straight ramp of that slew 9.2 ps, and the shape measured at the receiver's pin 28.0 ps (a probe, not committed). The shape at the pin, time from the 20 percent point over the 20 to 80 percent time, agreed within 0.03 on four CI views of both edges.
+     - None yet. A receiver characterised with the measured input shape, stated to signoff as its driver waveform, came within 3.1 ps there in the same probe.
+     - Pending row ``spec:playback``.
+   * - R8-4
+     - medium
+     - With parked A high the wire delay from driver 1 of m2_2000_ub_einvn_far_1_x8 reads 242.6 ps against 265.4 ps in the playback at tt_025C_1v80 on Z fall, 8.6 percent fast, and 4.1 percent fast with parked A low.
+     - None yet. The parked capacitance at the high level is the suspect, as for the AC check of Z (L-6).
+     - Pending row ``spec:playback``.
+   * - R8-5
+     - medium
+     - The plan's third effect, the active driver's arrival set to 0 by ``set_disable_timing -from A -to Z`` on the parked drivers, does not occur with the project's Liberty. It occurs once their enable arcs are removed as well.
+     - The method document states the effect as measured.
+     - ``tests/test_sta_findings.py``.
+   * - R8-6
+     - low
+     - write_path_spice leaves out a capacitor of 0 F, so a parked driver whose view gives it no capacitance has no capacitor to replace.
+     - The playback joins such a driver to the stage that reaches its node, and fails where no stage does.
+     - ``tests/test_sta_playback.py``.

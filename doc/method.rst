@@ -601,6 +601,262 @@ OpenSTA 3.1.0 attaches a reduced net to the rising edge under max analysis only,
 
 The test holds the reduced SPEF's fall to the pins alone and its rise to the applied pi within 1e-6 ns, the applied fall to at least 1.5 times the pins alone, and the applied pi within 0.5 percent of the detailed network on both edges.
 
+Receiver
+--------
+
+Every strap design ends in the kit's sky130_fd_sc_hd__buf_1, the bus receiver. The kit ships its Liberty at tt_025C_1v80 but none at 125 C, so the characteriser measures the receiver itself at both locked corners of the drawn library, and OpenSTA reads that Liberty wherever it needs the receiver's A at a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Written
+   * - A
+     - input
+     - capacitance, rise and fall
+   * - X
+     - output
+     - function ``A``, the A to X arc and its internal power, no three_state and no capacitance
+   * - VPWR, VPB, VGND, VNB
+     - supplies
+     - pg_pin groups as for the bus drivers
+
+The set ``receiver`` holds this one cell. It is simulated on its C-only extraction, written by ``signoff extract signoff/receiver.toml sky130_fd_sc_hd__buf_1 --to build/extracted/c``, which is the netlist that signoff simulates for ``signoff/receiver.toml`` with ``parasitics = "c"``. The RC extraction of the same cell in ``build/extracted`` stays the strap designs' receiver. The decks are the templates in ``decks/receiver``, a cell deck with A driven, X loaded by a capacitor and no enable, hold or sense source, and the grid digest covers those templates.
+
+The static deck measures A's capacitance as charge over swing on a 10 ns ramp with X free, and the supply current with A low and with A high at two abstols, as for the bus drivers. Liberty carries the two currents as ``leakage_power`` groups with ``when`` ``!A`` and ``A``. X states no capacitance, as in the kit's Liberty, so the A to X tables index the load outside the cell and each run places the whole index value on X. The grid starts from the kit's buf_1 index, seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to 130 fF, without the extension to the strap load that a bus driver's grid takes. A release run refines it and runs the unseen-point check with the bound of 5 percent or 2 ps, and other runs read the committed grids ``cells/grids/receiver_CORNER.toml`` and run their subset. The AC check covers A with the input bound of 0.1 fF and gates the receiver's library. No disable check applies.
+
+``make receiver`` extracts the cell, runs characterise, leakage, check-capacitance and liberty at tt_025C_1v80 and ss_125C_1v60, and runs ``signoff run signoff/receiver.toml``, whose verdict it keeps in build/receiver.verdict. ``make receiver RELEASE=yes`` refines the grids again and rewrites them.
+
+The release runs ``umbrellabus characterise --set receiver --corner CORNER --release`` gave these grids.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Grid
+     - Refined
+     - Runs
+     - Unseen points
+     - Worst unseen point
+   * - tt_025C_1v80
+     - 7 by 7
+     - 8 by 7
+     - 183
+     - 42
+     - cell_rise, 3.18 ps or 2.56 percent fast
+   * - ss_125C_1v60
+     - 7 by 7
+     - 7 by 7
+     - 169
+     - 36
+     - cell_rise, 6.88 ps or 2.54 percent fast
+
+At tt_025C_1v80 refinement added the slew 1.075 ns between 651 ps and 1.5 ns.
+
+``umbrellabus check-capacitance --set receiver --corner CORNER`` and ``umbrellabus leakage --set receiver --corner CORNER`` gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A rise, fF
+     - A fall, fF
+     - AC sweep, fF
+     - Supply current, pA
+   * - tt_025C_1v80
+     - 2.2317
+     - 2.2413
+     - 2.2359
+     - 1.532 at either level of A
+   * - ss_125C_1v60
+     - 2.2078
+     - 2.2125
+     - 2.2080
+     - 24.44 at either level of A
+
+The current moved by less than 0.001 percent at the ten times tighter abstol in every state.
+
+``signoff run signoff/receiver.toml`` ends in SIGNOFF PASS. Its reference check compares the tt_025C_1v80 tables with the kit's and finds a median error of 9.88 percent over 224 entries, under the limit of 10 percent, and it compares nothing at ss_125C_1v60, where the kit ships no table. The arcs check finds every delay and slew within 1.8 percent of its own ngspice run. Its largest error is the A to X fall delay between grid points, 1.77 percent (2.86 ps) fast at tt_025C_1v80 and 6.62 ps (1.69 percent) fast at ss_125C_1v60.
+
+``tests/test_receiver.py`` checks one grid point by hand. A deck written by the test drives the same C-only netlist with a straight ramp and measures the delays with ngspice's own ``meas``. At 282.3 ps and 8.063 fF at tt_025C_1v80 the written table gives 184.298 ps for the rising delay and 218.668 ps for the falling one, and the hand deck 184.294 ps and 218.674 ps.
+
+Least load of the straps
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``umbrellabus strap-sta`` checks each strap's least load at tt_025C_1v80 with the SPEF of 25 C and at ss_125C_1v60 with the SPEF of 125 C, each time with the drawn library and the receiver's Liberty of that corner. Its report holds one block per corner, and a miss at the slow corner stands on signoff/pending by the key ``strap-min-capacitance:DESIGN/ss_125C_1v60``, while the typical corner's key names the design alone. A design whose driver the corner's drawn library lacks is not run there, and the check fails unless a row lists it. The release library lacks ub_ebufn_close_8 at ss_125C_1v60, so its designs stand on signoff/pending at that corner. The release sample's other strap temperatures, -40 C and 150 C, have no drawn library and are not checked.
+
+``umbrellabus strap-sta --sample ci`` gave these least loads on bus, against a min_capacitance of 5.444 fF at tt_025C_1v80 and 5.810 fF at ss_125C_1v60 for ub_einvn_close_1. The far cells' Z has no min_capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt_025C_1v80, fF
+     - ss_125C_1v60, fF
+   * - m1_200_ub_einvn_close_1_x1
+     - 26.696
+     - 26.776
+   * - m1_200_ub_einvn_close_1_x8
+     - 42.109
+     - 42.914
+   * - m2_2000_ub_einvn_far_1_x1
+     - 182.766
+     - 182.877
+   * - m2_2000_ub_einvn_far_1_x8
+     - 205.023
+     - 206.076
+
+With the kit's Liberty of the receiver the same run gave 26.479 fF for m1_200_ub_einvn_close_1_x1 at tt_025C_1v80. The 0.217 fF between the two is the difference of the lighter A edge, 2.232 fF here against the kit's 2.015 fF.
+
+Timing through OpenSTA
+----------------------
+
+Each strap driver is timed in a view of its own, since OpenSTA hides the arc under test on a bus of several drivers (OpenSTA on a bus of several drivers, below). ``umbrellabus playback`` builds one view for each design, corner, active driver, parked level of A and output edge at Z. tt_025C_1v80 reads the SPEF of 25 C and ss_125C_1v60 the SPEF of 125 C. CI plays back drivers 1 and N of each CI design, and a release run every driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file of a view
+     - holds
+   * - view.v
+     - the active driver d\ *k* with its ports A\ *k* and its enable, and the receiver r with X
+   * - view.spef
+     - the strap's bus net, each parked driver's Z pin turned into an internal node ``bus:N`` with one capacitor of its own, and the active driver's port nets where they carry parasitics
+   * - stubs.sp
+     - a port-only subcircuit of each cell, its ports in the Liberty's pin and pg_pin order
+
+A parked capacitor is the off-state capacitance of the driver's Z for the view's edge at the parked level of A, from the characterisation record. The view writer fails where that value is not the matching bound of the written ``rise_capacitance_range`` or ``fall_capacitance_range``, the lower bound where the other level's value is larger and the upper bound otherwise. A port net of zero resistance and no capacitance is left out of the view, because write_path_spice writes its zero resistor as it stands and ngspice then solves that node through a conductance of 1e12 S. A first run that kept them gave X a DC level of 2.12 V.
+
+``sta/bus.tcl`` reads the corner's drawn Liberty and the receiver's, the view and its SPEF, holds the active enable at its enabling level with set_case_analysis, removes the active driver's enable and disable arcs with ``set_disable_timing -from TE_B -to Z`` (TE for einvp), and sets the transition on A. For each input slew it runs report_dcalc with ``-digits 6`` under max analysis on the driver's A to Z arc and on the receiver's A to X arc, report_checks from the A port to X with the slew and input pins shown, and write_path_spice on that path. The input slews are the fastest slew of the driver's A to Z table and the slew in the middle of its index. The parser refuses any line it does not read, OpenSTA's run fails on any warning, and the view fails where report_checks gives the driver another delay than report_dcalc or the receiver's pin another slew than report_dcalc's receiver arc reads. That last check holds the receiver's input slew to the active driver's own.
+
+The playback takes write_path_spice's deck and its stub file. Each stub must hold the same ports as the cell's extracted netlist, and the instance lines are rewritten in the netlist's port order before the netlist is included in the stub's place. The bus drivers are the drawn library's extracted netlists and the receiver is its C-only extraction, the netlists that their Liberty was measured on. Each parked driver's capacitor is removed and that driver's extracted netlist joins the same node, disabled, with A at the parked level, so a deck never holds both. write_path_spice writes ``.tran 1e-13 TSTOP`` with no largest step, and the playback replaces it with its own transient of a 5 ps largest step, a stop at three times the arrival at X plus the slew at the receiver, one ngspice thread and the step limit of every deck. Node names lose their ``/`` and ``:``, and the measures use the library's thresholds, the slews divided by its derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - OpenSTA's figure
+     - measured in the playback
+     - bound
+   * - driver_delay
+     - report_dcalc, driver A to Z
+     - A crossing to the driver's Z pin node
+     - 5 percent or 2 ps
+   * - driver_slew
+     - report_dcalc's driver waveform slew, which report_checks carries at the pin
+     - at the Z pin node
+     - 5 percent or 2 ps
+   * - wire_delay
+     - report_checks at r/A
+     - Z pin node to the receiver's pin
+     - 5 percent or 2 ps
+   * - receiver_input_slew
+     - report_checks at r/A
+     - at the receiver's pin
+     - 5 percent or 2 ps
+   * - receiver_delay
+     - report_dcalc, receiver A to X
+     - receiver's pin to its X
+     - 5 percent or 2 ps
+   * - receiver_slew
+     - report_dcalc, receiver A to X
+     - at X
+     - 5 percent or 2 ps
+   * - arrival
+     - report_checks' data arrival time
+     - A crossing to X
+     - 10 percent
+
+The error is OpenSTA's figure less the playback's. A run on the whole CI sample reruns one deck, m2_2000_ub_einvn_far_1_x8 at tt_025C_1v80 with driver 1 and parked A low at the fastest slew, at a quarter of the largest step, and fails unless every figure moves by less than a tenth of its arc's bound.
+
+Delay calculators
+~~~~~~~~~~~~~~~~~
+
+``set_delay_calculator`` accepts arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit here. A run on the whole CI sample times every view with each of them too and tabulates its worst error per arc against the same playback. The flow uses dmp_ceff_elmore, chosen by this rule before any release run: among the calculators whose report_dcalc gives the delay that report_checks carries on the path and that finish on every CI view, the one with the least worst error on driver_delay, and on a tie OpenSTA's default, dmp_ceff_elmore. dmp_ceff_two_pole ties with it on the CI sample. arnoldi and prima fail the first condition, since their report_dcalc prints the lumped table value while the path carries another delay, ccs_ceff ends OpenSTA with a segmentation fault on a Liberty without CCS tables, and unit gives 1 ns for every arc. doc/playback.rst gives the table.
+
+Whole design beside the view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each view's path is also timed in the whole strap design, every driver in, the parked enables and A held by set_case_analysis, with the same calculator and slew. Its slew at the receiver's pin, receiver delay and arrival at X stand beside the view's in the report, as a finding and not a gate.
+
+OpenSTA on a bus of several drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA 3.1.0 times a three-state net with several drivers in three ways that hide the arc under test. They are findings about the tool and not gates. Each is rerun by a test in ``tests/test_sta_findings.py`` on the committed case in tests/cases/findings, and the test fails when OpenSTA's behaviour or a figure changes.
+
+The case is m2_2000_ub_einvn_far_1_x8 at tt_025C_1v80. Its structural Verilog and its 25 C SPEF come from the strap stage of ``.ci/run`` at commit bfcb3f7, and its drivers' Liberty is ub_einvn_far_1 alone, cut from that build's drawn-ci_tt_025C_1v80.lib by ``tests/cases/findings/cut.py``, which names itself in the file's first comment. The receiver is read from the kit's shipped sky130_fd_sc_hd__tt_025C_1v80.lib where the test runs. Each run uses dmp_ceff_elmore, a 100 ps transition on the active A, every parked enable held disabling and every parked A held at 0 by set_case_analysis. d1 is the farthest driver from the receiver and d8 the nearest. ``sta/findings.tcl`` makes the runs and ``umbrellabus.sta.findings`` reads them. Every figure below is in ps, read from report_checks and report_dcalc with ``-digits 6``.
+
+Under min analysis the slew at the active driver's Z is 0, set by its own ``three_state_disable`` arc even with its enable held at the enabling level. With d1 active, removing d1's enable arcs by ``set_disable_timing -from TE_B -to Z`` gives d1/Z its own slew, but r/A stays at 0 and the receiver's min delay does not move, since the parked drivers' disable arcs hold r/A at 0 as well. Only with the enable arcs of every driver removed does r/A take a slew and the receiver's min delay change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - enable arcs removed
+     - edge at X
+     - slew at d1/Z
+     - slew at r/A
+     - r/A to r/X
+     - arrival at X
+   * - none
+     - rise
+     - 0.000
+     - 0.000
+     - 41.120
+     - 3425.118
+   * - none
+     - fall
+     - 0.000
+     - 0.000
+     - 52.325
+     - 1348.958
+   * - d1's
+     - rise
+     - 4490.947
+     - 0.000
+     - 41.120
+     - 3425.118
+   * - d1's
+     - fall
+     - 1612.881
+     - 0.000
+     - 52.325
+     - 1349.023
+   * - every driver's
+     - rise
+     - 4490.947
+     - 4451.934
+     - 126.264
+     - 3510.263
+   * - every driver's
+     - fall
+     - 1612.881
+     - 1586.404
+     - 361.337
+     - 1658.036
+
+Under max analysis the slew at the receiver is the worst over every driver on the net, because set_case_analysis on a parked driver's enable and A does not stop OpenSTA from computing that driver's arcs with slew 0 at its inputs. With d8 active, the full design gives r/A the slew that d1 gives it. Each driver's own slew at r/A comes from a view in which the other drivers are parked loads, a Liberty cell holding only their pins' capacitances, so that the bus carries the same load and only the one driver's arcs. A parked driver in its view has its A and enable free at slew 0, as OpenSTA drives it in the full design. The full design's slew equals the greatest of the eight views to the last printed digit on both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slew at r/A
+     - rise
+     - fall
+   * - full design, d8 active
+     - 4574.454
+     - 1695.069
+   * - d1 alone, parked
+     - 4574.454
+     - 1695.069
+   * - d8 alone, active
+     - 4514.410
+     - 1628.234
+
+``set_disable_timing -from A -to Z`` on the parked drivers changes no figure on this case. With their enable arcs removed as well, the active driver's arrival at Z and its slew there are 0 under both analyses, and the arrival at X is the receiver's own delay at slew 0: 41.120 ps rising and 52.325 ps falling, against 3356.839 ps and 1494.059 ps under max analysis with the parked drivers as the netlist holds them.
+
+So each driver position is timed in a view of its own, and the full design timed as a user's netlist holds it, by ``umbrellabus.sta.design.time_design`` and ``sta/design.tcl``, stands beside the view in the report. That function holds the enables and the parked A by set_case_analysis, sets the transition on the active A, and returns for each edge at X the slew at r/A and the receiver's delay from report_dcalc under max analysis, and the arrival at X from report_checks. On the committed case with d8 active it gives 4574.454, 126.465 and 3356.839 ps rising, and 1695.069, 376.710 and 1494.059 ps falling. ``tests/test_sta_design.py`` holds these figures. The slew at r/A lies beyond the receiver's last slew index of 1500 ps there, so report_dcalc extrapolates the shipped table.
+
 CI budget
 ---------
 

@@ -31,12 +31,12 @@ def worst_table(rows):
     return lines
 
 
-def calculator_lines(calculated):
+def calculator_lines(calculated, flow_rows):
     # each calculator's worst error per arc over the views, against the same playback
     lines = [f"{'calculator':18} " + " ".join(f"{arc:>20}" for arc in gate.ARCS)]
     names = [bus.FLOW_CALCULATOR] + [name for name in bus.CALCULATORS if name != bus.FLOW_CALCULATOR]
     for name in names:
-        rows, failure = [], None
+        rows, failure = (list(flow_rows), None) if name == bus.FLOW_CALCULATOR else ([], None)
         for view, measured, others in calculated:
             if name == bus.FLOW_CALCULATOR:
                 continue
@@ -51,8 +51,6 @@ def calculator_lines(calculated):
                     rows += gate.rows(view, slew, gate.figures(report, view.edge), measured[slew])
                 except bus.BusError as error:
                     failure = failure or f"{view.name}: {error}"
-        if name == bus.FLOW_CALCULATOR:
-            continue
         if failure is not None and not rows:
             lines.append(f"{name:18} no figure: {failure}")
             continue
@@ -115,7 +113,7 @@ def text(rows, failures, absent, calculated, steps, command, elapsed, whole=True
     if calculated and any(others for _, _, others in calculated):
         lines += ["", f"delay calculators, worst error per arc over the same views; the flow times with "
                   f"{bus.FLOW_CALCULATOR}"]
-        lines += calculator_lines(calculated)
+        lines += calculator_lines(calculated, rows)
     if missed:
         lines += ["", f"{len(missed)} figures past their bound"]
     return "\n".join(lines) + "\n"

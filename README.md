@@ -2,7 +2,7 @@
 
 umbrellabus characterises sky130 three-state bus drivers and the bus straps that they share, and writes Liberty that OpenSTA and Yosys read. It builds its decks from the templates in `decks/`, runs them in ngspice with one thread each, and measures every figure that it writes. No table value comes from the kit's shipped Liberty, which serves only as a reference and as the source of the header's thresholds and units.
 
-The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn, einvp and ebufn cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. A fourth lays out the bus straps with one to eight of the drawn drivers and the kit's buf_1 as receiver, signs them off as blocks with `signoff/straps.toml`, cuts each bus net out of Magic's flat RC extraction, divides its long wire into pieces short enough for the strongest driver, writes it as SPEF and checks that SPEF in ngspice against the same network divided twice as finely and against the flat extractions. It then reduces every bus net to its Elmore, pi and moment-matched forms, issues each net's forms by a rule decided beforehand, gates every issued form in ngspice against the full network and writes the forms as SPEF reduced nets. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the straps in doc/straps.rst, the net reduction in doc/reduction.rst and the design review in doc/design_review.rst.
+The first stage characterises the kit's own three-state cells of the reference list, sky130_fd_sc_hd__einvn_1, einvn_4, einvp_2, ebufn_1 and ebufn_8, from the netlists that `signoff extract` writes for them with `parasitics = "c"`, at tt_025C_1v80. Each cell gets its A to Z, enable and disable arcs on a refined grid, its pin capacitances and its leakage. The second stage does the same for the project's own close and far cells of the same functions and drives, from the schematics that `umbrellabus netlist` writes from the cell table, and compares the close cells with the kit's shipped tables. A third stage draws the own einvn, einvp and ebufn cells in Magic, signs them off as a cell library with `signoff/umbrellabus.toml`, and characterises them from their RC extraction at tt_025C_1v80 and ss_125C_1v60. A fourth lays out the bus straps with one to eight of the drawn drivers and the kit's buf_1 as receiver, signs them off as blocks with `signoff/straps.toml`, cuts each bus net out of Magic's flat RC extraction, divides its long wire into pieces short enough for the strongest driver, writes it as SPEF and checks that SPEF in ngspice against the same network divided twice as finely and against the flat extractions. It then reduces every bus net to its Elmore, pi and moment-matched forms, issues each net's forms by a rule decided beforehand, gates every issued form in ngspice against the full network and writes the forms as SPEF reduced nets. The receiver is characterised by the project at both corners and signed off with `signoff/receiver.toml`, and each strap driver is timed in OpenSTA in a view of its own and played back in ngspice. The cell set is described in doc/cells.rst, the layouts in doc/layout.rst, the characterisation from extraction in doc/extracted.rst, the measurement definitions in doc/method.rst, the figures of the kit sample in doc/results.rst, the comparison of the arrangements in doc/arrangements.rst and the straps in doc/straps.rst, the net reduction in doc/reduction.rst, the A to Z playback in doc/playback.rst and the design review in doc/design_review.rst.
 
 ## Running
 
@@ -32,6 +32,7 @@ make test
 | standin-drawn | `umbrellabus standin signoff/umbrellabus.toml --define sample=ci` | build/standin/umbrellabus-ci.txt |
 | compare-drawn | `umbrellabus compare-views --set plain-ci --against drawn-ci` and `umbrellabus compare-arrangements --set drawn-ci` | build/viewcompare, not gated |
 | layout-table | `umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=ci` and `umbrellabus offstate-table --set drawn-ci` | build/layout/sizes_umbrellabus-ci.txt and offstate_drawn-ci_CORNER.txt, area, wiring and off-state Z capacitance beside the kit's cells |
+| receiver | `signoff extract signoff/receiver.toml sky130_fd_sc_hd__buf_1 --to build/extracted/c`, then characterise, leakage, check-capacitance and liberty with `--set receiver` at both locked corners, and `signoff run signoff/receiver.toml` | build/lib/receiver_CORNER.lib, the receiver's own Liberty, and build/signoff/receiver/report.json |
 | straps | `umbrellabus straps --sample ci`, `umbrellabus strap-spef --sample ci` and `signoff extract signoff/straps.toml -D sample=ci` | build/straps/gds, lef, verilog and spice of each design, Magic's flat RC extraction in build/straps/rc, the cut network in build/straps/spef/DESIGN_cut.spef, the divided network at Magic's values in DESIGN_nominal.spef and at each corner temperature (DESIGN_025C.spef, DESIGN_125C.spef), and signoff's flat netlists in build/extracted |
 | piece-rule | `umbrellabus piece-rule`, in a release run only | build/checks/piece_rule.txt, failing when a figure of the piece rule differs from the one that the release library and its ngspice runs give |
 | strap-config | `umbrellabus strap-config --sample release`, in a release run only | signoff/straps.release.toml, with each design's step from runs at ss_125C_1v60 |
@@ -45,6 +46,8 @@ make test
 | characterise, leakage, check-disable, check-capacitance, liberty | as above with `--set plain`, `--set drawn` or `--set drawn-ci`, and `--corner ss_125C_1v60` for the drawn sets | the same files under the set's name, SET_CORNER |
 | compare-kit | `umbrellabus compare-kit --set plain --corner tt_025C_1v80` | build/kitcompare/plain_CORNER.txt and .png, failing when a close cell's median error against the kit exceeds 25 percent |
 
+`make playback` runs `umbrellabus playback`, which times every strap driver's A to Z path in a view of its own with OpenSTA and plays write_path_spice's deck of it back in ngspice with the parked drivers' netlists. It writes build/checks/playback_SAMPLE.txt and .json and is not yet part of `.ci/run` or `make drawn`, as signoff/pending says (doc/playback.rst).
+
 `umbrellabus netlist` rewrites the committed schematics and Verilog models in cells/ from cells/cells.toml, and a test fails when the two differ.
 
 Four further commands measure choices of the method and are not part of `make kit`. `umbrellabus enable-step --set plain` measures the step on Z at every close and far cell's enable edge and the load at which it reaches the slew threshold, and `umbrellabus enable-state --set plain` compares the enable delay from three internal states of the output stacks. Both write into build/enablestep. The two others measure the choices behind the disable definition. `umbrellabus disable-candidates` compares ways of loading Z on one cell, and `umbrellabus disable-fractions` shows how smoothly each stopping fraction of the driven current varies with input transition on every reference cell.
@@ -57,4 +60,4 @@ The project needs ngspice, OpenSTA (`sta`), Yosys, Magic and netgen on the PATH,
 
 ## Pending list
 
-signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance, keys that begin with `strap-min-capacitance:` are strap designs whose least load misses a driver's min_capacitance, left out of the strap set, keys that begin with `strap-ladder:` are ladders of a drawn strap that its SPEF misses, and keys that begin with `reduce:` are strap designs that cannot be reduced at a corner, since their cell is missing from that corner's library. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
+signoff/pending holds one row for each item that is not met yet, as a key and a reason. Keys that begin with a configuration's name (`kitcheck:`, `umbrellabus:`) are signoff's items, and `umbrellabus:` covers both variants of the drawn library's configuration, `ci` and `release`. Keys that begin with `strap-spef:` are strap designs in the comparison with signoff's flat netlist, keys that begin with `strap-stacks:` are eight-driver designs in the check of their wire capacitance, keys that begin with `strap-min-capacitance:` are strap designs whose least load misses a driver's min_capacitance, left out of the strap set, keys that begin with `strap-ladder:` are ladders of a drawn strap that its SPEF misses, keys that begin with `reduce:` are strap designs that cannot be reduced at a corner, since their cell is missing from that corner's library, and keys that begin with `playback-flat:` are driver positions where the playback misses the project's own flat extraction of the whole design. Keys that begin with `spec:` are parts of the specification that are not built yet. A row whose reason begins with `tool:` records a fault of signoff itself, with what was seen, and names the project's own check that stands in for it. `umbrellabus pending` prints the list and fails if an accuracy gate stands on it.
