@@ -261,10 +261,26 @@ def test_committed_grids():
         assert list(found) == [NAME]
         arc = found[NAME].arcs["combinational"]
         assert arc.passed is True and arc.misses == []
-        # the refinement starts from the kit's 7 by 7 index and only adds points
-        assert len(arc.slews) >= 7 and len(arc.loads) >= 7
-        assert arc.slews[0] == near(10e-12) and arc.slews[-1] == near(1.5e-9)
-        assert arc.loads[0] == near(0.5e-15) and arc.loads[-1] == near(130.015e-15)
+        # the refinement starts from the kit's 7 by 7 index, with slews on to 8 ns and a load of none, and only
+        # adds points
+        assert len(arc.slews) >= 9 and len(arc.loads) >= 8
+        assert arc.slews[0] == near(10e-12) and arc.slews[-1] == near(8e-9)
+        assert near(1.5e-9) in arc.slews
+        assert arc.loads[0] == 0.0 and arc.loads[1] == near(0.5e-15) and arc.loads[-1] == near(130.015e-15)
+
+
+def test_receiver_grid_reaches_the_slowest_strap(setup, receiver):
+    slews, loads, points = ch.grid(setup, receiver, {"rise": 0.0, "fall": 0.0})
+    assert slews[-1] == near(ch.RECEIVER_SLEW) and slews[-2] < slews[-1]
+    assert loads[0] == 0.0 and len(points) == len(slews) * len(loads)
+
+
+def test_extended_axis_goes_on_at_its_last_ratio():
+    assert ch.extended([1.0, 2.0], 8.0) == [1.0, 2.0, 4.0, 8.0]
+    # a last step shorter than a quarter of the one before moves onto the end
+    assert ch.extended([1.0, 2.0], 8.5) == [1.0, 2.0, 4.0, 8.5]
+    assert ch.extended([1.0, 2.0], 9.5) == [1.0, 2.0, 4.0, 8.0, 9.5]
+    assert ch.extended([1.0, 2.0, 9.0], 8.0) == [1.0, 2.0, 9.0]
 
 
 # the Liberty cell

@@ -3,7 +3,7 @@ import json
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, asdict
+from dataclasses import replace, dataclass, field, asdict
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +21,9 @@ from .spice import Deck, SpiceError, number
 
 FIRST_LOAD_MARGIN = 0.5e-15
 STRAP_LOAD = 240e-15
+# the receiver's slews reach past the 6.29 ns that the slowest strap gives its pin at ss_125C_1v60
+RECEIVER_SLEW = 8e-9
+RECEIVER_MOST_SLEWS = 21
 FIRST_CLEARANCE = 0.01
 CAPACITANCE_RAMP = 10e-9
 DISABLE_FRACTION = 0.20
@@ -360,13 +363,18 @@ def measure_owns(setup, cells, run_root, jobs=None):
 
 def load_grid(kit_loads, pin_capacitance, strap_load=STRAP_LOAD):
     first = pin_capacitance + FIRST_LOAD_MARGIN
-    loads = [first] + [load for load in kit_loads if load > first * 1.2]
-    ratio = loads[-1] / loads[-2]
-    while loads[-1] < strap_load * (1 - 1e-9):
-        loads.append(min(loads[-1] * ratio, strap_load))
-        if strap_load - loads[-1] < 0.25 * (loads[-1] - loads[-2]):
-            loads[-1] = strap_load
-    return loads
+    return extended([first] + [load for load in kit_loads if load > first * 1.2], strap_load)
+
+
+def extended(values, last):
+    # the axis goes on at its last ratio up to last, whose neighbour moves onto it when closer than a quarter step
+    values = list(values)
+    ratio = values[-1] / values[-2]
+    while values[-1] < last * (1 - 1e-9):
+        values.append(min(values[-1] * ratio, last))
+        if last - values[-1] < 0.25 * (values[-1] - values[-2]):
+            values[-1] = last
+    return values
 
 
 def kit_index(setup, cell):
@@ -523,8 +531,12 @@ class Limits:
 
 def grid(setup, cell, own):
     slews, kit_loads = kit_index(setup, cell)
-    # a bus driver's loads reach the strap load, and the receiver's stay on the kit's index
-    loads = list(kit_loads) if receiver(cell) else load_grid(kit_loads, max(own.values()))
+    # a bus driver's loads reach the strap load; the receiver's start at no load, which X has on every strap, and
+    # its slews reach the slowest strap's
+    if receiver(cell):
+        slews, loads = extended(slews, RECEIVER_SLEW), [0.0] + list(kit_loads)
+    else:
+        loads = load_grid(kit_loads, max(own.values()))
     points = [(slew, load, externals(load, own)) for slew in slews for load in loads]
     return slews, loads, points
 
@@ -561,6 +573,9 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
     step = None
     if committed is None:
         slews, loads, _ = grid(setup, cell, own)
+        # the receiver's delay runs through zero at its slowest rising slews, so its slew axis may take more points
+        if receiver(cell):
+            limits = replace(limits, most_slews=RECEIVER_MOST_SLEWS)
         first = None
         if stepping:
             step = step_domain(setup, cell, slews, own, run_root, loads[0])

@@ -22,6 +22,8 @@ SETS = {"ci": "drawn-ci", "release": "drawn"}
 # CI plays back the first and the last driver of each strap, the release run every driver
 POSITIONS = {"ci": "ends", "release": "every"}
 RECEIVER_SET = "receiver"
+# time after the arrival and twice the slew at the receiver, for X to settle
+STOP_MARGIN = 1e-9
 # the one deck rerun at a quarter of the largest step
 STEP_CHECK = ("m2_2000_ub_einvn_far_1_x8", "tt_025C_1v80", 1, "low")
 
@@ -108,7 +110,7 @@ def play(context, strap_design, parasitics, view, slews, folder, calculators=(),
                                                     levels)
         if sorted(placed) != sorted(entry.number for entry in parked):
             raise playback.PlaybackError(f"{view.name}: parked drivers {placed} placed, not all")
-        stop = 3 * (found.path.arrival + found.path.point("r/A").slew)
+        stop = found.path.arrival + 2 * found.path.point("r/A").slew + STOP_MARGIN
         deck = playback.deck(f"{view.name}_{slew * 1e12:g}ps", context.setup, body, rails, view.edge, edge_in,
                              view.active, stop, max_step)
         values = spice.run(deck, folder / f"run_{slew * 1e12:g}ps")
