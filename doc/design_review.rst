@@ -429,7 +429,7 @@ These cases were found in building the net reduction, R7-1 by its tests, R7-2 by
 Eighth review
 -------------
 
-These cases were found in building the A to Z playback of the straps, R8-1 and R8-6 by its first runs, R8-2 to R8-4 by ``umbrellabus playback --sample ci`` on the CI build of commit bfcb3f7 with the receiver's own Liberty, and R8-5 by the tests that rerun OpenSTA's multi-driver effects.
+These cases were found in building the A to Z playback of the straps, R8-1 and R8-6 by its first runs, R8-2 to R8-4 by ``umbrellabus playback --sample ci`` on the CI build of commit bfcb3f7 with the receiver's own Liberty, and R8-5 by the tests that rerun OpenSTA's multi-driver effects. R8-7 was found by CI.
 
 .. list-table::
    :header-rows: 1
@@ -447,13 +447,13 @@ These cases were found in building the A to Z playback of the straps, R8-1 and R
      - ``tests/test_sta_views.py``.
    * - R8-2
      - high
-     - The receiver's slew index ends at 1.5 ns, the kit's, while the straps give its pin up to 4.63 ns at tt_025C_1v80 and 6.29 ns at ss_125C_1v60. report_dcalc extrapolates there, and the receiver's rising delay on m2_2000_ub_einvn_far_1_x8 reads 722.5 ps against 372.5 ps in the playback at ss_125C_1v60.
-     - None yet. The receiver's grid is to reach the straps' largest slew.
-     - Pending row ``spec:playback``.
+     - The receiver's slew index ended at 1.5 ns, the kit's, while the straps give its pin up to 4.63 ns at tt_025C_1v80 and 6.29 ns at ss_125C_1v60, and its load index started at 0.5 fF where X carries none. report_dcalc extrapolated there, and the receiver's rising delay on m2_2000_ub_einvn_far_1_x8 read 722.5 ps against 372.5 ps in the playback at ss_125C_1v60.
+     - The receiver's slews go on at the index's last ratio to 8 ns and its loads start at 0 fF, and its refinement may take up to 21 slews. The same view now reads 362.7 ps, 2.6 percent fast.
+     - ``tests/test_receiver.py`` (the committed grids reach 8 ns and 0 fF, the axis extension), and ``umbrellabus playback --sample ci``.
    * - R8-3
      - high
-     - With a slow rising input the receiver switches near the 50 percent point, and its delay there depends on the input's shape. On m2_2000_ub_einvn_far_1_x1 at tt_025C_1v80 the playback gives 24.9 ps at a slew of 4.05 ns, a straight ramp of that slew 9.2 ps, and the shape measured at the receiver's pin 28.0 ps (a probe, not committed). The shape at the pin, time from the 20 percent point over the 20 to 80 percent time, agreed within 0.03 on four CI views of both edges.
-     - None yet. A receiver characterised with the measured input shape, stated to signoff as its driver waveform, came within 3.1 ps there in the same probe.
+     - The bus reaches the receiver's pin with a tail, not a ramp, and the receiver's response depends on that shape. On falling inputs of 0.2 to 0.6 ns the slew at X reads 2.1 to 3.0 ps fast. On rising inputs of 4.5 to 4.6 ns at tt_025C_1v80 the receiver switches near the 50 percent point, and its delay reads between 12.6 and 23.5 ps off a playback figure of -3.5 to +4.7 ps, which differs by 8 ps between views of the same slew.
+     - None within the locked limits. A receiver characterised with the mean shape at its pin, stated to signoff as its waveform, brought the slew at X within 0.2 ps, but its tables at tt_025C_1v80 then lay 13.19 percent from the kit's, past the reference check's 10 percent (a trial, not committed). No table on slew alone holds the near-zero delays, which differ between views of one slew.
      - Pending row ``spec:playback``.
    * - R8-4
      - medium
@@ -470,3 +470,8 @@ These cases were found in building the A to Z playback of the straps, R8-1 and R
      - write_path_spice leaves out a capacitor of 0 F, so a parked driver whose view gives it no capacitance has no capacitor to replace.
      - The playback joins such a driver to the stage that reaches its node, and fails where no stage does.
      - ``tests/test_sta_playback.py``.
+   * - R8-7
+     - medium
+     - The receiver's Liberty writer moved the lines of the three-state pin, the enable-sense fault's patch no longer applied, and signoff's faults check of ``signoff/kitcheck.toml`` stopped ``.ci/run`` with an error.
+     - The patch is made again against the writer as it stands.
+     - ``tests/test_faults.py``, which applies every patch in tests/faults to the tree with ``patch --dry-run`` and fails on one that no longer applies.

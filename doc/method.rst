@@ -624,11 +624,11 @@ Every strap design ends in the kit's sky130_fd_sc_hd__buf_1, the bus receiver. T
 
 The set ``receiver`` holds this one cell. It is simulated on its C-only extraction, written by ``signoff extract signoff/receiver.toml sky130_fd_sc_hd__buf_1 --to build/extracted/c``, which is the netlist that signoff simulates for ``signoff/receiver.toml`` with ``parasitics = "c"``. The RC extraction of the same cell in ``build/extracted`` stays the strap designs' receiver. The decks are the templates in ``decks/receiver``, a cell deck with A driven, X loaded by a capacitor and no enable, hold or sense source, and the grid digest covers those templates.
 
-The static deck measures A's capacitance as charge over swing on a 10 ns ramp with X free, and the supply current with A low and with A high at two abstols, as for the bus drivers. Liberty carries the two currents as ``leakage_power`` groups with ``when`` ``!A`` and ``A``. X states no capacitance, as in the kit's Liberty, so the A to X tables index the load outside the cell and each run places the whole index value on X. The grid starts from the kit's buf_1 index, seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to 130 fF, without the extension to the strap load that a bus driver's grid takes. A release run refines it and runs the unseen-point check with the bound of 5 percent or 2 ps, and other runs read the committed grids ``cells/grids/receiver_CORNER.toml`` and run their subset. The AC check covers A with the input bound of 0.1 fF and gates the receiver's library. No disable check applies.
+The static deck measures A's capacitance as charge over swing on a 10 ns ramp with X free, and the supply current with A low and with A high at two abstols, as for the bus drivers. Liberty carries the two currents as ``leakage_power`` groups with ``when`` ``!A`` and ``A``. X states no capacitance, as in the kit's Liberty, so the A to X tables index the load outside the cell and each run places the whole index value on X. The grid starts from the kit's buf_1 index, seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to 130 fF, with two changes. The slews go on at the index's last ratio to 8 ns, past the 6.29 ns that the slowest CI strap gives the receiver's pin at ss_125C_1v60 in the playback, and the loads start at 0 fF, the load of X on every strap. Without them report_dcalc extrapolated the receiver's tables on the straps (design review R8-2). The receiver's delay on a rising input runs through zero near 5 ns at tt_025C_1v80, so its refinement may take up to 21 slews where the bus drivers take 13. A release run refines the grid and runs the unseen-point check with the bound of 5 percent or 2 ps, and other runs read the committed grids ``cells/grids/receiver_CORNER.toml`` and run their subset. The AC check covers A with the input bound of 0.1 fF and gates the receiver's library. No disable check applies.
 
 ``make receiver`` extracts the cell, runs characterise, leakage, check-capacitance and liberty at tt_025C_1v80 and ss_125C_1v60, and runs ``signoff run signoff/receiver.toml``, whose verdict it keeps in build/receiver.verdict. ``make receiver RELEASE=yes`` refines the grids again and rewrites them.
 
-The release runs ``umbrellabus characterise --set receiver --corner CORNER --release`` gave these grids.
+The release runs ``umbrellabus characterise --set receiver --corner CORNER --release`` of ``make receiver RELEASE=yes`` gave these grids.
 
 .. list-table::
    :header-rows: 1
@@ -640,19 +640,17 @@ The release runs ``umbrellabus characterise --set receiver --corner CORNER --rel
      - Unseen points
      - Worst unseen point
    * - tt_025C_1v80
-     - 7 by 7
-     - 8 by 7
-     - 183
-     - 42
-     - cell_rise, 3.18 ps or 2.56 percent fast
+     - 9 by 8
+     - 14 by 12
+     - 513
+     - 143
+     - cell_rise, 1.69 ps or 7.06 percent fast
    * - ss_125C_1v60
-     - 7 by 7
-     - 7 by 7
-     - 169
-     - 36
-     - cell_rise, 6.88 ps or 2.54 percent fast
-
-At tt_025C_1v80 refinement added the slew 1.075 ns between 651 ps and 1.5 ns.
+     - 9 by 8
+     - 10 by 8
+     - 271
+     - 63
+     - cell_rise, 11.95 ps or 3.20 percent fast
 
 ``umbrellabus check-capacitance --set receiver --corner CORNER`` and ``umbrellabus leakage --set receiver --corner CORNER`` gave these figures.
 
@@ -677,7 +675,9 @@ At tt_025C_1v80 refinement added the slew 1.075 ns between 651 ps and 1.5 ns.
 
 The current moved by less than 0.001 percent at the ten times tighter abstol in every state.
 
-``signoff run signoff/receiver.toml`` ends in SIGNOFF PASS. Its reference check compares the tt_025C_1v80 tables with the kit's and finds a median error of 9.88 percent over 224 entries, under the limit of 10 percent, and it compares nothing at ss_125C_1v60, where the kit ships no table. The arcs check finds every delay and slew within 1.8 percent of its own ngspice run. Its largest error is the A to X fall delay between grid points, 1.77 percent (2.86 ps) fast at tt_025C_1v80 and 6.62 ps (1.69 percent) fast at ss_125C_1v60.
+``signoff run signoff/receiver.toml`` ends in SIGNOFF PASS. Its reference check compares the tt_025C_1v80 tables with the kit's and finds a median error of 9.98 percent over 352 entries, under the limit of 10 percent, and it compares nothing at ss_125C_1v60, where the kit ships no table. The arcs check finds every delay and slew within 2.1 percent of its own ngspice run. Its largest error is the A to X fall delay between grid points at ss_125C_1v60, 778.9 ps against 795.2 ps at a slew of 2479 ps.
+
+The shape of the bus at the receiver's pin is not a ramp. Over the 96 edges of the CI playback, time from the 20 percent point over the 20 to 80 percent time, it crosses 50 percent at 0.44 where a ramp does at 0.50 and 90 percent at 1.34 where a ramp does at 1.17, and no edge lies further than 0.22 from that mean (a trial, not committed). A trial that characterised the receiver with that mean shape as its input edge, stated to signoff as ``[models] waveform``, brought the slew at X within 0.2 ps of the playback where the ramp misses it by 2 to 3 ps, and passed signoff's arcs check, but its tt_025C_1v80 tables then lay 13.19 percent from the kit's, past the reference check's 10 percent, which the locked limits give and no corner may waive. The receiver keeps the ramp, and the playback's receiver misses stand (design review R8-3).
 
 ``tests/test_receiver.py`` checks one grid point by hand. A deck written by the test drives the same C-only netlist with a straight ramp and measures the delays with ngspice's own ``meas``. At 282.3 ps and 8.063 fF at tt_025C_1v80 the written table gives 184.298 ps for the rising delay and 218.668 ps for the falling one, and the hand deck 184.294 ps and 218.674 ps.
 
@@ -730,7 +730,7 @@ A parked capacitor is the off-state capacitance of the driver's Z for the view's
 
 ``sta/bus.tcl`` reads the corner's drawn Liberty and the receiver's, the view and its SPEF, holds the active enable at its enabling level with set_case_analysis, removes the active driver's enable and disable arcs with ``set_disable_timing -from TE_B -to Z`` (TE for einvp), and sets the transition on A. For each input slew it runs report_dcalc with ``-digits 6`` under max analysis on the driver's A to Z arc and on the receiver's A to X arc, report_checks from the A port to X with the slew and input pins shown, and write_path_spice on that path. The input slews are the fastest slew of the driver's A to Z table and the slew in the middle of its index. The parser refuses any line it does not read, OpenSTA's run fails on any warning, and the view fails where report_checks gives the driver another delay than report_dcalc or the receiver's pin another slew than report_dcalc's receiver arc reads. That last check holds the receiver's input slew to the active driver's own.
 
-The playback takes write_path_spice's deck and its stub file. Each stub must hold the same ports as the cell's extracted netlist, and the instance lines are rewritten in the netlist's port order before the netlist is included in the stub's place. The bus drivers are the drawn library's extracted netlists and the receiver is its C-only extraction, the netlists that their Liberty was measured on. Each parked driver's capacitor is removed and that driver's extracted netlist joins the same node, disabled, with A at the parked level, so a deck never holds both. write_path_spice writes ``.tran 1e-13 TSTOP`` with no largest step, and the playback replaces it with its own transient of a 5 ps largest step, a stop at three times the arrival at X plus the slew at the receiver, one ngspice thread and the step limit of every deck. Node names lose their ``/`` and ``:``, and the measures use the library's thresholds, the slews divided by its derate.
+The playback takes write_path_spice's deck and its stub file. Each stub must hold the same ports as the cell's extracted netlist, and the instance lines are rewritten in the netlist's port order before the netlist is included in the stub's place. The bus drivers are the drawn library's extracted netlists and the receiver is its C-only extraction, the netlists that their Liberty was measured on. Each parked driver's capacitor is removed and that driver's extracted netlist joins the same node, disabled, with A at the parked level, so a deck never holds both. write_path_spice writes ``.tran 1e-13 TSTOP`` with no largest step, and the playback replaces it with its own transient of a 5 ps largest step, a stop 1 ns after the arrival at X and twice the slew at the receiver's pin, one ngspice thread and the step limit of every deck. Node names lose their ``/`` and ``:``, and the measures use the library's thresholds, the slews divided by its derate.
 
 .. list-table::
    :header-rows: 1

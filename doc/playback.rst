@@ -27,7 +27,7 @@ The run fails on any figure past its bound, on a view that cannot be built, time
 CI sample
 ---------
 
-The figures below come from ``umbrellabus playback --sample ci`` at commit 864705b, on the build of ``.ci/run`` at commit bfcb3f7 with the receiver's Liberty of ``make receiver`` at commit ebf4121. It timed 48 views, the four CI designs at both corners, drivers 1 and N, both parked levels and both edges, at the driver's fastest and middle slew, and compared 672 figures. 90 of them missed. The run took 76 s on four cores.
+The figures below come from ``umbrellabus playback --sample ci`` at commit a093c9b, on the build of ``.ci/run`` at commit bfcb3f7 with the receiver's Liberty of ``make receiver RELEASE=yes`` at the same commit. It timed 48 views, the four CI designs at both corners, drivers 1 and N, both parked levels and both edges, at the driver's fastest and middle slew, and compared 672 figures. 38 of them missed. The run took 41 s on six cores.
 
 .. list-table:: Worst error per arc, OpenSTA less the playback
    :header-rows: 1
@@ -65,20 +65,20 @@ The figures below come from ``umbrellabus playback --sample ci`` at commit 86470
    * - tt_025C_1v80
      - receiver_delay
      - 48
-     - 14
-     - +87.28 ps against -3.03 ps
-     - m2_2000_ub_einvn_far_1_x8 d8, A high, rise, 202.4 ps
+     - 12
+     - -18.78 ps against +4.74 ps
+     - m2_2000_ub_einvn_far_1_x8 d8, A low, rise, 202.4 ps
    * - tt_025C_1v80
      - receiver_slew
      - 48
-     - 14
-     - +27.36 percent, +19.85 ps
-     - m2_2000_ub_einvn_far_1_x8 d1, A low, rise, 202.4 ps
+     - 8
+     - +6.31 percent, +4.53 ps
+     - m2_2000_ub_einvn_far_1_x8 d8, A low, rise, 10 ps
    * - tt_025C_1v80
      - arrival
      - 48
      - 0
-     - +6.83 percent, +209.47 ps
+     - +3.49 percent, +107.20 ps
      - m2_2000_ub_einvn_far_1_x8 d8, A low, rise, 10 ps
    * - ss_125C_1v60
      - driver_delay
@@ -107,23 +107,25 @@ The figures below come from ``umbrellabus playback --sample ci`` at commit 86470
    * - ss_125C_1v60
      - receiver_delay
      - 48
-     - 24
-     - +93.96 percent, +350.02 ps
-     - m2_2000_ub_einvn_far_1_x8 d1, A low, rise, 10 ps
+     - 0
+     - -3.53 percent, -8.72 ps
+     - m1_200_ub_einvn_close_1_x1 d1, A low, fall, 10 ps
    * - ss_125C_1v60
      - receiver_slew
      - 48
-     - 28
-     - +41.08 percent, +44.16 ps
-     - m2_2000_ub_einvn_far_1_x8 d1, A high, rise, 10 ps
+     - 12
+     - -10.21 percent, -3.03 ps
+     - m1_200_ub_einvn_close_1_x1 d1, A low, fall, 122.5 ps
    * - ss_125C_1v60
      - arrival
      - 48
-     - 4
-     - +11.58 percent, +529.58 ps
+     - 0
+     - +3.88 percent, +177.66 ps
      - m2_2000_ub_einvn_far_1_x8 d8, A low, rise, 10 ps
 
-The driver's arcs and the slew at the receiver's pin pass everywhere. The receiver's arcs miss where the slew at its pin lies past the last slew index of its Liberty, 1.5 ns, which every rising edge of m2_2000 does and every edge at ss_125C_1v60 on m2_2000_ub_einvn_far_1_x8, so report_dcalc extrapolates (design review R8-2). At tt_025C_1v80 the rising receiver delay on m2_2000 lies near 0, where a straight ramp of the same slew misreads it (R8-3). The receiver's slew also misses by just past 2 ps on m1_200_ub_einvn_close_1_x1 at tt_025C_1v80, 17.40 ps against 19.52 ps, with X unloaded below the first load index of 0.5 fF. The wire delay misses from the far driver of m2_2000_ub_einvn_far_1_x8 with parked A high (R8-4).
+The driver's arcs, the slew at the receiver's pin and the arrival at X pass everywhere. The misses fall in three classes. The slew at X reads 2.1 to 3.0 ps fast on falling inputs of 0.2 to 0.6 ns at the receiver, whose tables take a ramp where the bus arrives with a tail (design review R8-3). On the rising inputs of 4.5 to 4.6 ns that m2_2000_ub_einvn_far_1_x8 gives the receiver at tt_025C_1v80 its delay lies near 0 in the playback and reads 12.6 to 23.5 ps off, and on m2_2000_ub_einvn_far_1_x1 9.3 ps against 24.9 ps (R8-3). The wire delay from the far driver of m2_2000_ub_einvn_far_1_x8 with parked A high reads 5.3 to 8.6 percent fast (R8-4).
+
+A first run with the receiver's kit-sized index, ending at a slew of 1.5 ns and a load of 0.5 fF, missed 90 of the 672 figures, the receiver's rising delay on m2_2000_ub_einvn_far_1_x8 at ss_125C_1v60 by 94 percent (R8-2).
 
 Step
 ----
@@ -133,7 +135,7 @@ The deck of m2_2000_ub_einvn_far_1_x8 at tt_025C_1v80, driver 1, parked A low, Z
 Delay calculators
 -----------------
 
-The same 48 views timed with each calculator that ``set_delay_calculator`` accepts, worst error in percent against the same playback.
+The same 48 views timed with each calculator that ``set_delay_calculator`` accepts, worst error in percent against the same playback, in the run at commit a093c9b.
 
 .. list-table::
    :header-rows: 1
@@ -149,19 +151,19 @@ The same 48 views timed with each calculator that ``set_delay_calculator`` accep
      - -3.02
      - -8.60
      - -1.88
-     - +11.58
+     - +3.88
    * - dmp_ceff_two_pole
      - +4.64
      - -3.02
      - -5.73
      - -4.94
-     - +11.58
+     - +3.88
    * - lumped_cap
      - +18.33
      - -5.87
      - -100.00
      - -7.73
-     - +14.00
+     - +8.24
    * - arnoldi
      - no figure: report_dcalc gives 481.892 ps for the driver where report_checks carries 479.759 ps
      -
@@ -256,7 +258,7 @@ The figures at X miss because the receiver in Magic's whole-design extraction ca
 Whole design beside the view
 ----------------------------
 
-Each path timed again in the whole strap design, every driver in and the parked ones held by set_case_analysis, less the view, largest difference per design and corner. It is a finding, not a gate.
+Each path timed again in the whole strap design, every driver in and the parked ones held by set_case_analysis, less the view, largest difference per design and corner, in the run at commit a093c9b. It is a finding, not a gate.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +276,7 @@ Each path timed again in the whole strap design, every driver in and the parked 
    * - m1_200_ub_einvn_close_1_x8
      - tt_025C_1v80
      - +0.45 ps
-     - +0.08 ps
+     - +0.07 ps
      - +0.08 ps
    * - m2_2000_ub_einvn_far_1_x1
      - tt_025C_1v80
@@ -284,8 +286,8 @@ Each path timed again in the whole strap design, every driver in and the parked 
    * - m2_2000_ub_einvn_far_1_x8
      - tt_025C_1v80
      - +114.36 ps, 2.56 percent
-     - +14.28 ps
-     - +41.68 ps, 1.19 percent
+     - +12.49 ps
+     - +39.27 ps, 1.15 percent
    * - m1_200_ub_einvn_close_1_x1
      - ss_125C_1v60
      - +0.00 ps
@@ -299,12 +301,12 @@ Each path timed again in the whole strap design, every driver in and the parked 
    * - m2_2000_ub_einvn_far_1_x1
      - ss_125C_1v60
      - +0.90 ps
-     - +0.18 ps
-     - +6.46 ps
+     - +0.12 ps
+     - +6.40 ps
    * - m2_2000_ub_einvn_far_1_x8
      - ss_125C_1v60
      - +161.44 ps, 2.66 percent
-     - +20.43 ps
-     - +70.89 ps, 1.38 percent
+     - +13.62 ps
+     - +62.49 ps, 1.26 percent
 
 On the eight-driver strap of m2_2000 the whole design takes the receiver's slew from the worst driver on the net, as the first finding of OpenSTA on a bus of several drivers says.
