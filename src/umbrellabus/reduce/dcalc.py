@@ -29,7 +29,6 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 PIN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*:[A-Za-z_][A-Za-z0-9_]*$")
 DCALC_MARKER = re.compile(r"^### report_dcalc -from (\S+) -to (\S+) -max$")
 HELD_MARKER = re.compile(r"^### parasitics of (\S+)$")
-PI_MODEL = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})$")
 HELD_PI = re.compile(rf"^pi (rise|fall) (max|min)(?: ({NUMBER}) ({NUMBER}) ({NUMBER}))?$")
 HELD_ELMORE = re.compile(rf"^elmore (\S+) (rise|fall) (max|min) ({NUMBER})$")
 
@@ -157,7 +156,7 @@ def arc(cursor, pins, unit):
         raise cursor.error(f"the arc runs {names.group(1)} -> {names.group(3)}, not {shown[0]} -> {shown[1]}")
     if names.group(4) not in EDGES:
         raise cursor.error(f"{names.group(4)} is not a rising or falling edge")
-    model = cursor.maybe(PI_MODEL)
+    model = cursor.maybe(sta.PI_MODEL)
     cursor.maybe(sta.PVT)
     delay = sta._lookup(cursor, "Delay", unit.time, unit.capacitance)
     slew = sta._lookup(cursor, "Slew", unit.time, unit.capacitance)

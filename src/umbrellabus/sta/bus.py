@@ -7,6 +7,7 @@ from .. import kit
 from ..straps import annotation
 from ..straps.designs import RECEIVER, StrapError
 from . import cell as sta
+from . import paths
 from .cell import NUMBER, StaError
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -15,25 +16,13 @@ SCRIPT = ROOT / "sta" / "bus.tcl"
 # every name that set_delay_calculator accepts in OpenSTA 3.1.0, and the one the flow times with
 CALCULATORS = ("arnoldi", "ccs_ceff", "dmp_ceff_elmore", "dmp_ceff_two_pole", "lumped_cap", "prima", "unit")
 FLOW_CALCULATOR = "dmp_ceff_elmore"
-EDGES = {"^": "rise", "v": "fall"}
+EDGES = paths.EDGES
 
 MARKER = re.compile(rf"^### calculator (\S+) slew ({NUMBER})$")
 SECTION = re.compile(r"^### (report_dcalc driver|report_dcalc receiver|report_checks|write_path_spice (\S+))$")
 END = re.compile(r"^### end$")
-PI_MODEL = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})$")
 BARE = {name: re.compile(rf"^{name} = ({NUMBER})$") for name in ("Delay", "Slew")}
 
-START = re.compile(r"^Startpoint: (\S+) \(input port\)$")
-FINISH = re.compile(r"^Endpoint: (\S+) \(output port\)$")
-GROUP = re.compile(r"^Path Group: unconstrained$")
-TYPE = re.compile(r"^Path Type: max$")
-COLUMNS = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
-RULE = re.compile(r"^-{20,}$")
-EXTERNAL = re.compile(rf"^\s+({NUMBER})\s+({NUMBER}) ([\^v]) input external delay$")
-POINT = re.compile(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \((\S+)\)$")
-POINT_NO_SLEW = re.compile(rf"^\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \((\S+)\)$")
-ARRIVAL = re.compile(rf"^\s+({NUMBER})\s+data arrival time$")
-UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)$")
 
 
 class BusError(StrapError):
@@ -51,35 +40,12 @@ class Timing:
 
 
 @dataclass(frozen=True)
-class Point:
-    pin: str
-    edge: str
-    slew: float
-    delay: float
-    time: float
-
-
-@dataclass(frozen=True)
-class Path_:
-    start: str
-    finish: str
-    points: tuple
-    arrival: float
-
-    def point(self, pin):
-        found = [point for point in self.points if point.pin == pin]
-        if len(found) != 1:
-            raise BusError(f"report_checks shows the pin {pin} {len(found)} times on the path")
-        return found[0]
-
-
-@dataclass(frozen=True)
 class Report:
     calculator: str
     slew: float
     driver: dict
     receiver: dict
-    path: Path_
+    path: paths.Path
     deck: str | None
 
 
@@ -100,7 +66,7 @@ def _arc(cursor, pins, unit):
         raise cursor.error(f"the arc runs {names.group(1)} -> {names.group(3)}, not {pins[0]} -> {pins[1]}")
     if names.group(2) not in EDGES or names.group(4) not in EDGES:
         raise cursor.error("an edge that is neither rising nor falling")
-    model = cursor.maybe(PI_MODEL)
+    model = cursor.maybe(sta.PI_MODEL)
     cursor.maybe(sta.PVT)
     delay, input_slew = _lookup(cursor, "Delay", unit)
     slew, _ = _lookup(cursor, "Slew", unit)
@@ -137,51 +103,6 @@ def dcalc_section(lines, cell, pins, unit):
         if edge not in timings:
             raise StaError(f"report_dcalc shows no {edge} of {cell} {pins[1]} from {pins[0]}")
     return timings
-
-
-def _point(match, unit, with_slew=True):
-    if with_slew:
-        slew, delay, time, edge, pin, _ = match.groups()
-    else:
-        slew, (delay, time, edge, pin, _) = None, match.groups()
-    return Point(pin, EDGES[edge], None if slew is None else float(slew) * unit.time_scale,
-                 float(delay) * unit.time_scale, float(time) * unit.time_scale)
-
-
-def checks_section(lines, unit):
-    cursor = sta._Cursor(lines, 0, len(lines))
-    cursor.skip_blank()
-    start = cursor.take(START, "'Startpoint: '").group(1)
-    finish = cursor.take(FINISH, "'Endpoint: '").group(1)
-    cursor.take(GROUP, "the unconstrained path group")
-    cursor.take(TYPE, "'Path Type: max'")
-    cursor.skip_blank()
-    cursor.take(COLUMNS, "the columns Slew, Delay, Time and Description")
-    cursor.take(RULE, "the rule under the columns")
-    cursor.take(EXTERNAL, "the input external delay")
-    points = []
-    while True:
-        found = cursor.maybe(POINT)
-        if found:
-            points.append(_point(found, unit))
-            continue
-        found = cursor.maybe(POINT_NO_SLEW)
-        if found:
-            points.append(_point(found, unit, with_slew=False))
-            continue
-        break
-    arrival = float(cursor.take(ARRIVAL, "the data arrival time").group(1)) * unit.time_scale
-    cursor.take(RULE, "the rule under the arrival")
-    cursor.take(UNCONSTRAINED, "'(Path is unconstrained)'")
-    cursor.skip_blank()
-    if not cursor.done():
-        raise cursor.error("a line after the path")
-    if not points:
-        raise StaError("report_checks shows no point on the path")
-    if abs(points[-1].time - arrival) > 1e-6 * unit.time_scale:
-        raise StaError(f"report_checks gives an arrival of {arrival:.6g} s past its last point's "
-                       f"{points[-1].time:.6g} s")
-    return Path_(start, finish, tuple(points), arrival)
 
 
 def sections(text):
@@ -228,7 +149,7 @@ def read_log(text, unit, driver_cell, calculator, slews):
         try:
             driver_arcs = dcalc_section(parts["report_dcalc driver"][1], driver_cell, ("A", "Z"), unit)
             receiver_arcs = dcalc_section(parts["report_dcalc receiver"][1], RECEIVER, ("A", "X"), unit)
-            path = checks_section(parts["report_checks"][1], unit)
+            path = paths.read(parts["report_checks"][1], unit)
         except StaError as error:
             raise BusError(f"{where}: {error}") from None
         deck, printed = parts.get("write_path_spice", (None, []))

@@ -38,6 +38,7 @@ TABLE_VALUE = re.compile(rf"^Table value = ({NUMBER})$")
 SCALE = re.compile(rf"^PVT scale factor = ({NUMBER})$")
 CLIPPED = re.compile(r"^Negative slew clipped to 0\.0$")
 DRIVER_SLEW = re.compile(rf"^Driver waveform slew = ({NUMBER})$")
+PI_MODEL = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})$")
 DOTS = re.compile(r"^\.{10,}$")
 
 SLEW_AXES = ("input_net_transition", "input_transition_time")

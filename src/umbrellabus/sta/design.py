@@ -8,14 +8,15 @@ from .. import kit
 from ..straps import annotation
 from ..straps.designs import StrapError, design
 from . import cell as sta
-from .cell import NUMBER, StaError
+from . import paths as reported
+from .cell import StaError
 
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "design.tcl"
 
 RECEIVER = "r"
 OUTPUT = "X"
-EDGES = {"^": "rise", "v": "fall"}
+EDGES = reported.EDGES
 ANALYSES = ("max", "min")
 # report_dcalc and report_checks print six decimals of the library's time unit, with float rounding beside them
 PRINTED = 1e-6 * (1 + 1e-9)
@@ -24,42 +25,7 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DCALC_MARKER = re.compile(r"^### report_dcalc -from (\S+)/A -to (\S+)/X -(max|min)$")
 CHECKS_MARKER = re.compile(r"^### report_checks -from (\S+) -(rise|fall)_to (\S+) -(max|min)$")
 END = re.compile(r"^### end$")
-PI_MODEL = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})$")
 
-START = re.compile(r"^Startpoint: (\S+) \(input port\)$")
-FINISH = re.compile(r"^Endpoint: (\S+) \(output port\)$")
-GROUP = re.compile(r"^Path Group: unconstrained$")
-TYPE = re.compile(r"^Path Type: (max|min)$")
-COLUMNS = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
-RULE = re.compile(r"^-{20,}$")
-EXTERNAL = re.compile(rf"^\s+({NUMBER})\s+({NUMBER}) ([\^v]) input external delay$")
-POINT = re.compile(rf"^\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \((\S+)\)$")
-ARRIVAL = re.compile(rf"^\s+({NUMBER})\s+data arrival time$")
-UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)$")
-
-
-@dataclass(frozen=True)
-class Point:
-    pin: str
-    edge: str
-    slew: float
-    delay: float
-    time: float
-
-
-@dataclass(frozen=True)
-class Path_:
-    start: str
-    finish: str
-    analysis: str
-    points: tuple
-    arrival: float
-
-    def point(self, pin):
-        found = [point for point in self.points if point.pin == pin]
-        if len(found) != 1:
-            raise StaError(f"report_checks shows the pin {pin} {len(found)} times on the {self.analysis} path")
-        return found[0]
 
 
 @dataclass(frozen=True)
@@ -148,7 +114,7 @@ def receiver_section(lines, unit):
         edge = EDGES[names.group(4)]
         if edge in found:
             raise cursor.error(f"a second arc to a {edge} of {OUTPUT}")
-        cursor.maybe(PI_MODEL)
+        cursor.maybe(sta.PI_MODEL)
         cursor.maybe(sta.PVT)
         delay = sta._lookup(cursor, "Delay", unit.time_scale, unit.capacitance_scale)
         slew = sta._lookup(cursor, "Slew", unit.time_scale, unit.capacitance_scale)
@@ -166,39 +132,6 @@ def receiver_section(lines, unit):
         if edge not in found:
             raise StaError(f"report_dcalc shows no {edge} of the receiver's {OUTPUT}")
     return found
-
-
-def path_section(lines, unit, analysis):
-    cursor = sta._Cursor(lines, 0, len(lines))
-    cursor.skip_blank()
-    start = cursor.take(START, "'Startpoint: PORT (input port)'").group(1)
-    finish = cursor.take(FINISH, "'Endpoint: PORT (output port)'").group(1)
-    cursor.take(GROUP, "'Path Group: unconstrained'")
-    shown = cursor.take(TYPE, "'Path Type: '").group(1)
-    if shown != analysis:
-        raise cursor.error(f"the path is of type {shown}, not {analysis}")
-    cursor.skip_blank()
-    cursor.take(COLUMNS, "the column titles Slew Delay Time Description")
-    cursor.take(RULE, "the dashed line")
-    external = cursor.take(EXTERNAL, "the input external delay")
-    if float(external.group(1)) or float(external.group(2)):
-        raise cursor.error("the input external delay is not 0")
-    points = []
-    while found := cursor.maybe(POINT):
-        slew, delay, time, edge, pin, _ = found.groups()
-        points.append(Point(pin, EDGES[edge], float(slew) * unit.time_scale, float(delay) * unit.time_scale,
-                            float(time) * unit.time_scale))
-    arrival = float(cursor.take(ARRIVAL, "the data arrival time").group(1)) * unit.time_scale
-    cursor.take(RULE, "the dashed line")
-    cursor.take(UNCONSTRAINED, "'(Path is unconstrained)'")
-    cursor.skip_blank()
-    if not cursor.done():
-        raise cursor.error("expected the end of the path")
-    if not points or points[0].pin != start or points[-1].pin != finish:
-        raise StaError(f"the {analysis} path does not run from the point {start} to the point {finish}")
-    if points[-1].time != arrival:
-        raise StaError(f"the {analysis} path ends at {points[-1].time} s but gives the arrival {arrival} s")
-    return Path_(start, finish, analysis, tuple(points), arrival)
 
 
 def read_report(text, unit, analyses, active, receiver=RECEIVER, output=OUTPUT, paths=True):
@@ -230,7 +163,7 @@ def read_report(text, unit, analyses, active, receiver=RECEIVER, output=OUTPUT, 
             if marker.group(3) != output:
                 raise StaError(f"report_checks runs to {marker.group(3)}, not to {output}")
             try:
-                path = path_section(lines, unit, analysis)
+                path = reported.read(lines, unit, analysis)
             except StaError as error:
                 raise StaError(f"report_checks to the {edge} of {output} under {analysis} analysis: {error}") from None
             edges[edge] = edge_figures(path, receivers[edge], edge, active, receiver, output,
