@@ -58,10 +58,27 @@ def slews_of(library, cell):
     raise views.ViewError(f"{cell} in {Path(library).name} has no A to Z arc")
 
 
-def positions(count, sample):
-    if POSITIONS[sample] == "every":
+# the off-state output's capacitance bound per unit of drive, a tenth of which tells the parked levels apart
+OUTPUT_BOUND = 0.1e-15
+
+
+def positions(count, sample, cut=False):
+    if POSITIONS[sample] == "every" and not cut:
         return list(range(1, count + 1))
     return sorted({1, count})
+
+
+def levels_for(library, model, cell, edge, cut=False):
+    # the cut keeps both parked levels only where the written bounds differ by more than a tenth of the class
+    # bound, and otherwise the level that gives the upper bound
+    if not cut:
+        return list(views.LEVELS)
+    low, high, scale = views.liberty_range(library, cell, edge)
+    drive = int(cell.rsplit("_", 1)[1])
+    if (high - low) * scale > OUTPUT_BOUND * drive / 10:
+        return list(views.LEVELS)
+    levels = model.capacitance["Z"]["levels"]
+    return ["high" if levels["z_a_high"][edge] > levels["z_a_low"][edge] else "low"]
 
 
 def input_edge(strap_design, edge):
@@ -173,13 +190,18 @@ def playback_straps(args):
         present = straprule.cells_in(library)
         for name in names:
             strap_design = design(name)
+            left_out = next((row for row in pending if row.covers(f"strap-min-capacitance:{name}")), None)
+            if left_out is not None:
+                absent.append((name, corner, left_out))
+                continue
             if strap_design.cell not in present or strap_design.cell not in models:
                 absent.append((name, corner, report.absent_owner(pending, name, corner)))
                 continue
-            context = Context(build, corner, setup, library, receiver, models[strap_design.cell], unit)
-            for active in positions(strap_design.count, args.sample):
-                for level in views.LEVELS:
-                    for edge in views.EDGES:
+            model = models[strap_design.cell]
+            context = Context(build, corner, setup, library, receiver, model, unit)
+            for active in positions(strap_design.count, args.sample, args.cut):
+                for edge in views.EDGES:
+                    for level in levels_for(library, model, strap_design.cell, edge, args.cut):
                         tasks.append((context, strap_design, views.View(name, corner, active, level, edge)))
     # every other calculator is tabulated on the whole CI sample only
     calculators = ([name for name in bus.CALCULATORS if name != bus.FLOW_CALCULATOR]
@@ -224,7 +246,7 @@ def playback_straps(args):
 
     # the step check belongs to the whole CI sample, and a run on named designs says that it left it out
     steps = step_check(build, tasks, network) if args.sample == "ci" and not args.designs else None
-    command = invocation("playback", args)
+    command = invocation("playback", args) + (" --cut" if args.cut else "")
     elapsed = time.monotonic() - started
     text = report.text(rows, failures, absent, calculated, steps, command, elapsed, whole=not args.designs,
                        beside=beside)

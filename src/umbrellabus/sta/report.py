@@ -96,6 +96,9 @@ def text(rows, failures, absent, calculated, steps, command, elapsed, whole=True
     if failures:
         lines += ["", "failed views"] + failures
     for name, corner, owner in absent:
+        if owner is not None and owner.key.startswith("strap-min-capacitance:"):
+            lines.append(f"absent: {name} at {corner}, left out of the strap set ({owner.key})")
+            continue
         reason = f"listed by {owner.key}" if owner else "not listed"
         lines.append(f"absent: {name} at {corner}, whose cell the library of the corner lacks ({reason})")
     if steps is None:
