@@ -429,7 +429,7 @@ These cases were found in building the net reduction, R7-1 by its tests, R7-2 by
 Eighth review
 -------------
 
-These cases were found in building the A to Z playback of the straps, R8-1 and R8-6 by its first runs, R8-2 to R8-4 by ``umbrellabus playback --sample ci`` on the CI build of commit bfcb3f7 with the receiver's own Liberty, and R8-5 by the tests that rerun OpenSTA's multi-driver effects. R8-7 was found by CI.
+These cases were found in building the A to Z playback of the straps, R8-1 and R8-6 by its first runs, R8-2 to R8-4 by ``umbrellabus playback --sample ci`` on the CI build of commit bfcb3f7 with the receiver's own Liberty, and R8-5 by the tests that rerun OpenSTA's multi-driver effects. R8-7 and R8-9 were found by CI, and R8-8 by the release set's playback with the cut.
 
 .. list-table::
    :header-rows: 1
@@ -475,3 +475,13 @@ These cases were found in building the A to Z playback of the straps, R8-1 and R
      - The receiver's Liberty writer moved the lines of the three-state pin, the enable-sense fault's patch no longer applied, and signoff's faults check of ``signoff/kitcheck.toml`` stopped ``.ci/run`` with an error.
      - The patch is made again against the writer as it stands.
      - ``tests/test_faults.py``, which applies every patch in tests/faults to the tree with ``patch --dry-run`` and fails on one that no longer applies.
+   * - R8-8
+     - high
+     - Behind a far driver OpenSTA's driver delay runs slower than the playback as parked far drivers are added: mean +0.98, +1.74, +3.35 and +5.60 percent with 0, 1, 3 and 7 parked, up to 47.25 percent on m1_200_ub_ebufn_far_8_x8 (``umbrellabus playback --sample release --cut`` at commit bd1241e). The parked far driver's Z capacitance, taken as charge over the whole swing on a 10 ns ramp from rest, is heavier than the parked netlist presents to a bus edge at its 50 percent point. Close drivers miss 9 times in 1584.
+     - None yet. The off-state capacitance of Z is to be measured over the part of the swing that sets a delay, with the AC check on the same swing.
+     - Pending row ``spec:playback``.
+   * - R8-9
+     - medium
+     - With the receiver's index taken down to no load, the clean m1_200_ub_einvn_close_1_x8 misses at ss_125C_1v60 on the receiver's slew at X by 2.3 to 2.4 ps (R8-3), so signoff's faults check found the parked-capacitance fault's command failing without the fault and stopped ``.ci/run``.
+     - The fault's command plays the design back at tt_025C_1v80, where the clean design passes and the fault moves the driver's delay by 30 percent.
+     - signoff's faults check of ``signoff/straps.toml`` in ``.ci/run``.

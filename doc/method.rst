@@ -712,7 +712,7 @@ With the kit's Liberty of the receiver the same run gave 26.479 fF for m1_200_ub
 Timing through OpenSTA
 ----------------------
 
-Each strap driver is timed in a view of its own, since OpenSTA hides the arc under test on a bus of several drivers (OpenSTA on a bus of several drivers, below). ``umbrellabus playback`` builds one view for each design, corner, active driver, parked level of A and output edge at Z. tt_025C_1v80 reads the SPEF of 25 C and ss_125C_1v60 the SPEF of 125 C. CI plays back drivers 1 and N of each CI design, and a release run every driver.
+Each strap driver is timed in a view of its own, since OpenSTA hides the arc under test on a bus of several drivers (OpenSTA on a bus of several drivers, below). ``umbrellabus playback`` builds one view for each design, corner, active driver, parked level of A and output edge at Z. tt_025C_1v80 reads the SPEF of 25 C and ss_125C_1v60 the SPEF of 125 C. CI plays back drivers 1 and N of each CI design, and a release run every driver. With ``--cut`` a run plays back drivers 1 and N only, and both parked levels only where the written bounds of Z's capacitance for the edge differ by more than a tenth of the off-state class bound, that is 0.01 fF per unit of drive, and otherwise the level that gives the upper bound. A design that the strap set leaves out, by a row ``strap-min-capacitance:DESIGN``, is not played back.
 
 .. list-table::
    :header-rows: 1

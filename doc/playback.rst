@@ -18,11 +18,14 @@ Running
    * - ``umbrellabus playback --sample release``
      - ``make playback SET=drawn``
      - build/checks/playback_release.txt and .json
-   * - ``umbrellabus playback --sample ci --designs m1_200_ub_einvn_close_1_x8``
+   * - ``umbrellabus playback --sample release --cut``
+     - by hand
+     - build/checks/playback_release.txt and .json, for drivers 1 and N and the parked levels that the cut keeps
+   * - ``umbrellabus playback --sample ci --designs m1_200_ub_einvn_close_1_x8 --corners tt_025C_1v80``
      - the parked-capacitance fault of ``signoff/straps.toml``
-     - build/checks/playback_ci_designs.txt
+     - build/checks/playback_ci_designs_corners.txt
 
-The run fails on any figure past its bound, on a view that cannot be built, timed or played back, on a design whose cell the corner's library lacks unless a pending row lists it, and on the step check. The playback is not yet a stage of ``.ci/run`` and not yet part of ``make drawn``, since its run on the CI sample misses (pending row ``spec:playback``). No release run has been made.
+The run fails on any figure past its bound, on a view that cannot be built, timed or played back, on a design whose cell the corner's library lacks unless a pending row lists it, and on the step check. The playback is not yet a stage of ``.ci/run`` and not yet part of ``make drawn``, since its run on the CI sample misses (pending row ``spec:playback``). The release set has been played back with the cut only.
 
 CI sample
 ---------
@@ -126,6 +129,76 @@ The figures below come from ``umbrellabus playback --sample ci`` at commit a093c
 The driver's arcs, the slew at the receiver's pin and the arrival at X pass everywhere. The misses fall in three classes. The slew at X reads 2.1 to 3.0 ps fast on falling inputs of 0.2 to 0.6 ns at the receiver, whose tables take a ramp where the bus arrives with a tail (design review R8-3). On the rising inputs of 4.5 to 4.6 ns that m2_2000_ub_einvn_far_1_x8 gives the receiver at tt_025C_1v80 its delay lies near 0 in the playback and reads 12.6 to 23.5 ps off, and on m2_2000_ub_einvn_far_1_x1 9.3 ps against 24.9 ps (R8-3). The wire delay from the far driver of m2_2000_ub_einvn_far_1_x8 with parked A high reads 5.3 to 8.6 percent fast (R8-4).
 
 A first run with the receiver's kit-sized index, ending at a slew of 1.5 ns and a load of 0.5 fF, missed 90 of the 672 figures, the receiver's rising delay on m2_2000_ub_einvn_far_1_x8 at ss_125C_1v60 by 94 percent (R8-2).
+
+Release set with the cut
+------------------------
+
+``umbrellabus playback --sample release --cut`` at commit bd1241e, on a build of the release library, its 240 strap designs and the receiver of ``make receiver`` at the same commit, played back drivers 1 and N of the 238 designs in the strap set at both corners, both parked levels only where the cut keeps them. The twelve designs of ub_ebufn_close_8 at ss_125C_1v60, which the library of that corner lacks, are listed on signoff/pending. It compared 34608 figures in 1762 s on six cores, 167 core-minutes, and 5775 of them missed. No design passed whole.
+
+.. list-table:: Missed figures by arrangement and parked level of A
+   :header-rows: 1
+
+   * - arrangement
+     - level
+     - driver_delay
+     - wire_delay
+     - receiver arcs
+     - arrival
+   * - close
+     - low
+     - 9 of 882
+     - 106 of 882
+     - 431 of 1764
+     - 0 of 882
+   * - close
+     - high
+     - 0 of 702
+     - 72 of 702
+     - 320 of 1404
+     - 0 of 702
+   * - far
+     - low
+     - 599 of 1680
+     - 264 of 1680
+     - 969 of 3360
+     - 142 of 1680
+   * - far
+     - high
+     - 634 of 1680
+     - 288 of 1680
+     - 1020 of 3360
+     - 107 of 1680
+
+The receiver arcs are the receiver's delay and its slew at X. Behind a far driver the error of the driver's delay grows with the parked drivers on the strap, as the table below gives for every far design. OpenSTA reads the parked far drivers' Z capacitance, the written bound of charge over the whole swing on a 10 ns ramp, as a heavier load than the parked netlists present to a bus edge (design review R8-8). Behind a close driver the driver's delay misses 9 times in 1584, worst 5.85 percent fast on m2_2000_ub_einvn_close_4_x1.
+
+.. list-table:: driver_delay behind far drivers, OpenSTA less the playback
+   :header-rows: 1
+
+   * - drivers on the strap
+     - figures
+     - missed
+     - mean error
+     - largest error
+   * - 1
+     - 480
+     - 4
+     - +0.98 percent
+     - +7.60 percent
+   * - 2
+     - 960
+     - 130
+     - +1.74 percent
+     - +13.43 percent
+   * - 4
+     - 960
+     - 400
+     - +3.35 percent
+     - +29.17 percent
+   * - 8
+     - 960
+     - 699
+     - +5.60 percent
+     - +47.25 percent, m1_200_ub_ebufn_far_8_x8 d1, A high, Z rise
 
 Step
 ----

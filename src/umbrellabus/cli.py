@@ -720,6 +720,8 @@ OPTIONS = {
     "fastest": dict(action="store_true", help="measure at the fastest slew of each grid only"),
     "sample": dict(default="ci", choices=sorted(straps.SAMPLES)),
     "designs": dict(nargs="*"),
+    "corners": dict(nargs="*", choices=("tt_025C_1v80", "ss_125C_1v60"), help="the strap corners to play back, "
+                    "both where none is given"),
     "cut": dict(action="store_true", help="play back drivers 1 and N only, and both parked levels only where the "
                 "written bounds of Z's capacitance differ by more than a tenth of the class bound"),
     "define": dict(action="append", default=[], metavar="NAME=VALUE",
@@ -792,7 +794,7 @@ COMMANDS = (
      "behind the release library's strongest and weakest drivers", None, ("jobs", "build")),
     ("playback", playback.playback_straps, "time every strap driver's A to Z path in a view of its own with "
      "OpenSTA and play it back in ngspice with the parked drivers' netlists, at both corners", None,
-     ("sample", "designs", "cut", "jobs", "build", "pending")),
+     ("sample", "designs", "corners", "cut", "jobs", "build", "pending")),
     ("check-straps", straps.check_geometry, "each strap's resistance against the kit's resistor models and its own "
      "shapes' capacitance against the technology LEF", None, ("sample", "designs", "jobs", "build")),
 )

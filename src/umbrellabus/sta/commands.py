@@ -163,9 +163,9 @@ def written_deck(stated):
     return decks[0], stubs[0]
 
 
-def contexts(build, sample):
+def contexts(build, sample, corners=CORNERS):
     found = {}
-    for corner in CORNERS:
+    for corner in corners:
         setup = ch.make_setup(corner)
         library = build / "lib" / f"{LIBRARIES[sample]}_{corner}.lib"
         receiver, netlist = receiver_files(build, corner)
@@ -186,7 +186,8 @@ def playback_straps(args):
     pending = pendingmod.read(args.pending)
     started = time.monotonic()
     tasks, absent = [], []
-    for corner, (setup, library, receiver, models, unit) in contexts(build, args.sample).items():
+    corners = args.corners or CORNERS
+    for corner, (setup, library, receiver, models, unit) in contexts(build, args.sample, corners).items():
         present = straprule.cells_in(library)
         for name in names:
             strap_design = design(name)
@@ -205,7 +206,7 @@ def playback_straps(args):
                         tasks.append((context, strap_design, views.View(name, corner, active, level, edge)))
     # every other calculator is tabulated on the whole CI sample only
     calculators = ([name for name in bus.CALCULATORS if name != bus.FLOW_CALCULATOR]
-                   if args.sample == "ci" and not args.designs else [])
+                   if args.sample == "ci" and not args.designs and not args.corners else [])
 
     parasitics = {}
 
@@ -238,21 +239,23 @@ def playback_straps(args):
         if isinstance(outcome, Exception):
             failures.append(f"{view.name}: {outcome}")
             continue
-        measured, figures, others, whole = outcome
+        measured, figures, others, in_design = outcome
         for slew in measured:
             rows += gate.rows(view, slew, figures[slew], measured[slew])
-            beside.append((view, slew, figures[slew], whole[slew]))
+            beside.append((view, slew, figures[slew], in_design[slew]))
         calculated.append((view, measured, others))
 
-    # the step check belongs to the whole CI sample, and a run on named designs says that it left it out
-    steps = step_check(build, tasks, network) if args.sample == "ci" and not args.designs else None
-    command = invocation("playback", args) + (" --cut" if args.cut else "")
+    # the step check belongs to the whole CI sample, and a run on named designs or corners says that it left it out
+    whole = not args.designs and not args.corners
+    steps = step_check(build, tasks, network) if args.sample == "ci" and whole else None
+    command = (invocation("playback", args) + (" --corners " + " ".join(args.corners) if args.corners else "") +
+               (" --cut" if args.cut else ""))
     elapsed = time.monotonic() - started
-    text = report.text(rows, failures, absent, calculated, steps, command, elapsed, whole=not args.designs,
-                       beside=beside)
+    text = report.text(rows, failures, absent, calculated, steps, command, elapsed, whole=whole, beside=beside)
     folder = build / "checks"
-    publish(folder, f"{report_name('playback', args)}.txt", text.rstrip())
-    (folder / f"{report_name('playback', args)}.json").write_text(
+    name = report_name("playback", args) + ("_corners" if args.corners else "")
+    publish(folder, f"{name}.txt", text.rstrip())
+    (folder / f"{name}.json").write_text(
         json.dumps(report.as_json(rows, failures, absent, command, beside), indent=1) + "\n")
     return 1 if report.failed(rows, failures, absent, steps) else 0
 
