@@ -628,7 +628,7 @@ The static deck measures A's capacitance as charge over swing on a 10 ns ramp wi
 
 ``make receiver`` extracts the cell, runs characterise, leakage, check-capacitance and liberty at tt_025C_1v80 and ss_125C_1v60, and runs ``signoff run signoff/receiver.toml``, whose verdict it keeps in build/receiver.verdict. ``make receiver RELEASE=yes`` refines the grids again and rewrites them.
 
-The release runs ``umbrellabus characterise --set receiver --corner CORNER --release`` of ``make receiver RELEASE=yes`` gave these grids.
+The release runs ``umbrellabus characterise --set receiver --corner CORNER --release`` of ``make receiver RELEASE=yes`` at commit a093c9b gave these grids.
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +652,7 @@ The release runs ``umbrellabus characterise --set receiver --corner CORNER --rel
      - 63
      - cell_rise, 11.95 ps or 3.20 percent fast
 
-``umbrellabus check-capacitance --set receiver --corner CORNER`` and ``umbrellabus leakage --set receiver --corner CORNER`` gave these figures.
+``umbrellabus check-capacitance --set receiver --corner CORNER`` and ``umbrellabus leakage --set receiver --corner CORNER`` at commit ebf4121 gave these figures, which the static deck makes apart from the grid.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +675,7 @@ The release runs ``umbrellabus characterise --set receiver --corner CORNER --rel
 
 The current moved by less than 0.001 percent at the ten times tighter abstol in every state.
 
-``signoff run signoff/receiver.toml`` ends in SIGNOFF PASS. Its reference check compares the tt_025C_1v80 tables with the kit's and finds a median error of 9.98 percent over 352 entries, under the limit of 10 percent, and it compares nothing at ss_125C_1v60, where the kit ships no table. The arcs check finds every delay and slew within 2.1 percent of its own ngspice run. Its largest error is the A to X fall delay between grid points at ss_125C_1v60, 778.9 ps against 795.2 ps at a slew of 2479 ps.
+``signoff run signoff/receiver.toml`` at commit a093c9b ends in SIGNOFF PASS. Its reference check compares the tt_025C_1v80 tables with the kit's and finds a median error of 9.98 percent over 352 entries, under the limit of 10 percent, and it compares nothing at ss_125C_1v60, where the kit ships no table. The arcs check finds every delay and slew within 2.1 percent of its own ngspice run. Its largest error is the A to X fall delay between grid points at ss_125C_1v60, 778.9 ps against 795.2 ps at a slew of 2479 ps.
 
 The shape of the bus at the receiver's pin is not a ramp. Over the 96 edges of the CI playback, time from the 20 percent point over the 20 to 80 percent time, it crosses 50 percent at 0.44 where a ramp does at 0.50 and 90 percent at 1.34 where a ramp does at 1.17, and no edge lies further than 0.22 from that mean (a trial, not committed). A trial that characterised the receiver with that mean shape as its input edge, stated to signoff as ``[models] waveform``, brought the slew at X within 0.2 ps of the playback where the ramp misses it by 2 to 3 ps, and passed signoff's arcs check, but its tt_025C_1v80 tables then lay 13.19 percent from the kit's, past the reference check's 10 percent, which the locked limits give and no corner may waive. The receiver keeps the ramp, and the playback's receiver misses stand (design review R8-3).
 
@@ -686,7 +686,7 @@ Least load of the straps
 
 ``umbrellabus strap-sta`` checks each strap's least load at tt_025C_1v80 with the SPEF of 25 C and at ss_125C_1v60 with the SPEF of 125 C, each time with the drawn library and the receiver's Liberty of that corner. Its report holds one block per corner, and a miss at the slow corner stands on signoff/pending by the key ``strap-min-capacitance:DESIGN/ss_125C_1v60``, while the typical corner's key names the design alone. A design whose driver the corner's drawn library lacks is not run there, and the check fails unless a row lists it. The release library lacks ub_ebufn_close_8 at ss_125C_1v60, so its designs stand on signoff/pending at that corner. The release sample's other strap temperatures, -40 C and 150 C, have no drawn library and are not checked.
 
-``umbrellabus strap-sta --sample ci`` gave these least loads on bus, against a min_capacitance of 5.444 fF at tt_025C_1v80 and 5.810 fF at ss_125C_1v60 for ub_einvn_close_1. The far cells' Z has no min_capacitance.
+``umbrellabus strap-sta --sample ci`` at commit ebf4121 gave these least loads on bus, against a min_capacitance of 5.444 fF at tt_025C_1v80 and 5.810 fF at ss_125C_1v60 for ub_einvn_close_1. The far cells' Z has no min_capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +707,7 @@ Least load of the straps
      - 205.023
      - 206.076
 
-With the kit's Liberty of the receiver the same run gave 26.479 fF for m1_200_ub_einvn_close_1_x1 at tt_025C_1v80. The 0.217 fF between the two is the difference of the lighter A edge, 2.232 fF here against the kit's 2.015 fF.
+The same check with the kit's Liberty of the receiver, in ``.ci/run`` at commit bfcb3f7, gave 26.479 fF for m1_200_ub_einvn_close_1_x1 at tt_025C_1v80. The 0.217 fF between the two is the difference of the lighter A edge, 2.232 fF here against the kit's 2.015 fF.
 
 Timing through OpenSTA
 ----------------------
@@ -726,7 +726,7 @@ Each strap driver is timed in a view of its own, since OpenSTA hides the arc und
    * - stubs.sp
      - a port-only subcircuit of each cell, its ports in the Liberty's pin and pg_pin order
 
-A parked capacitor is the off-state capacitance of the driver's Z for the view's edge at the parked level of A, from the characterisation record. The view writer fails where that value is not the matching bound of the written ``rise_capacitance_range`` or ``fall_capacitance_range``, the lower bound where the other level's value is larger and the upper bound otherwise. A port net of zero resistance and no capacitance is left out of the view, because write_path_spice writes its zero resistor as it stands and ngspice then solves that node through a conductance of 1e12 S. A first run that kept them gave X a DC level of 2.12 V.
+A parked capacitor is the off-state capacitance of the driver's Z for the view's edge at the parked level of A, from the characterisation record. The view writer fails where that value is not the matching bound of the written ``rise_capacitance_range`` or ``fall_capacitance_range``, the lower bound where the other level's value is larger and the upper bound otherwise. A port net of zero resistance and no capacitance is left out of the view, because write_path_spice writes its zero resistor as it stands and ngspice then solves that node through a conductance of 1e12 S. A first run that kept them, not committed, gave X a DC level of 2.12 V.
 
 ``sta/bus.tcl`` reads the corner's drawn Liberty and the receiver's, the view and its SPEF, holds the active enable at its enabling level with set_case_analysis, removes the active driver's enable and disable arcs with ``set_disable_timing -from TE_B -to Z`` (TE for einvp), and sets the transition on A. For each input slew it runs report_dcalc with ``-digits 6`` under max analysis on the driver's A to Z arc and on the receiver's A to X arc, report_checks from the A port to X with the slew and input pins shown, and write_path_spice on that path. The input slews are the fastest slew of the driver's A to Z table and the slew in the middle of its index. The parser refuses any line it does not read, OpenSTA's run fails on any warning, and the view fails where report_checks gives the driver another delay than report_dcalc or the receiver's pin another slew than report_dcalc's receiver arc reads. That last check holds the receiver's input slew to the active driver's own.
 
@@ -860,7 +860,7 @@ So each driver position is timed in a view of its own, and the full design timed
 CI budget
 ---------
 
-``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit 974adbe on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 1731 s of the 60 minutes allowed on two cores, and 3148 of the 7200 core-seconds, and the whole run 1753 s.
+``.ci/run`` prints each stage's wall time and its user and system time, which include every child process, so their sum is the stage's core-seconds. The stage figures below come from ``.ci/run`` on a fresh clone of commit 08357b1 on 2026-12-21, under ``taskset -c 0,1`` with an empty HOME. Its stages took 1820 s of the 60 minutes allowed on two cores, and 3250 of the 7200 core-seconds, and the whole run 1844 s.
 
 .. list-table::
    :header-rows: 1
@@ -870,131 +870,134 @@ CI budget
      - core-seconds
    * - packages
      - 3
-     - 2
+     - 3
    * - install
-     - 32
-     - 30
+     - 37
+     - 35
    * - extract
      - 2
-     - 3
-   * - characterise
-     - 147
-     - 289
-   * - leakage
      - 2
+   * - characterise
+     - 171
+     - 337
+   * - leakage
+     - 1
      - 2
    * - first-index
+     - 3
      - 4
-     - 5
    * - check-disable
-     - 48
-     - 91
+     - 64
+     - 123
    * - check-capacitance
-     - 9
-     - 18
+     - 11
+     - 21
    * - liberty
-     - 1
+     - 2
      - 1
    * - compare
-     - 2
-     - 2
+     - 3
+     - 3
    * - signoff
-     - 46
-     - 77
+     - 66
+     - 107
    * - standin
-     - 11
-     - 20
+     - 13
+     - 25
    * - stack-order
-     - 0
+     - 1
      - 0
    * - characterise plain-ci
-     - 255
-     - 508
+     - 232
+     - 455
    * - leakage plain-ci
-     - 1
      - 2
+     - 3
    * - check-disable plain-ci
-     - 77
-     - 147
+     - 74
+     - 142
    * - check-capacitance plain-ci
-     - 11
-     - 22
+     - 10
+     - 19
    * - liberty plain-ci
      - 0
      - 0
    * - compare-kit
-     - 2
-     - 2
+     - 3
+     - 3
    * - draw
-     - 22
-     - 22
+     - 25
+     - 25
    * - extract drawn-ci
-     - 27
      - 30
+     - 33
    * - stack-order drawn-ci
-     - 0
+     - 1
      - 0
    * - characterise drawn-ci tt_025C_1v80
-     - 269
-     - 531
+     - 277
+     - 545
    * - leakage drawn-ci tt_025C_1v80
      - 2
-     - 3
+     - 2
    * - check-disable drawn-ci tt_025C_1v80
-     - 95
-     - 183
+     - 80
+     - 155
    * - check-capacitance drawn-ci tt_025C_1v80
-     - 17
-     - 32
+     - 13
+     - 25
    * - liberty drawn-ci tt_025C_1v80
-     - 1
-     - 1
+     - 0
+     - 0
    * - characterise drawn-ci ss_125C_1v60
-     - 211
-     - 410
+     - 228
+     - 443
    * - leakage drawn-ci ss_125C_1v60
      - 2
      - 3
    * - check-disable drawn-ci ss_125C_1v60
-     - 81
-     - 155
+     - 87
+     - 167
    * - check-capacitance drawn-ci ss_125C_1v60
-     - 17
-     - 30
+     - 14
+     - 26
    * - liberty drawn-ci ss_125C_1v60
      - 1
-     - 0
+     - 1
    * - signoff drawn-ci
-     - 52
-     - 92
+     - 46
+     - 79
    * - standin drawn-ci
+     - 39
+     - 75
+   * - compare drawn-ci
+     - 2
+     - 2
+   * - receiver
+     - 39
+     - 42
+   * - straps
+     - 11
+     - 16
+   * - signoff straps
+     - 39
+     - 60
+   * - check-straps
+     - 42
+     - 75
+   * - reduce
      - 42
      - 82
-   * - compare drawn-ci
-     - 3
-     - 3
-   * - straps
-     - 14
-     - 19
-   * - signoff straps
-     - 15
-     - 27
-   * - check-straps
-     - 54
-     - 96
-   * - reduce
-     - 51
-     - 101
    * - pending
-     - 1
-     - 1
+     - 0
+     - 0
    * - test
-     - 101
-     - 106
+     - 102
+     - 109
 
 In the run on commit d3c6aa4, whose stages took 1712 s and 3102 core-seconds, the drawn sample's twelve cell-corners took 2276 core-seconds of ngspice, and the four of ebufn_2 1021 of them. The same decks of the einvn and einvp cells cost 1.5 to 1.8 times what they cost in the run on commit 5bf26ae, whose whole run took 1320 s, and the kit sample's characterise stage, which did not change, took 227 s against 169 s. A deck of ub_einvn_close_1 run by hand took 17.2 s with ngspice's stdout and stderr in one file and 17.9 s with them in two, so the machine ran slower in that run and the separate stderr file is not the cause. The four faults of ``signoff/umbrellabus.toml`` take 30 s of its stage, and the two of ``signoff/kitcheck.toml`` 78 s of theirs.
 
-The architecture's CI sample still needs the parts below. Each estimate is a count times a cost of the architecture's budgets, and none has run yet.
+The architecture's CI sample still needs the parts below. The playback's cost is measured, and the study's is a count times a cost of the architecture's budgets.
 
 .. list-table::
    :header-rows: 1
@@ -1004,12 +1007,12 @@ The architecture's CI sample still needs the parts below. Each estimate is a cou
      - basis
      - core-seconds
    * - playback
-     - the four CI strap designs, six arc edges each
-     - 1.1 s per playback deck of m2_2000 with eight einvn_1, from the architecture's budgets, for each of the 24 decks
-     - 26
+     - the four CI strap designs at both corners, drivers 1 and N, both parked levels and edges, two slews, and the step check
+     - ``umbrellabus playback --sample ci`` at commit a093c9b on six cores, 42.8 s, with OpenSTA under six other calculators and on the whole design
+     - 174
    * - study
      - 20 samples of one close and far pair
      - the architecture's 30 minutes on 8 cores for 16000 cell-samples, 0.9 core-seconds each
      - 36
 
-Together they come to about 62 core-seconds, beside the 1869 s and 4052 core-seconds left of the hour in the run on 974adbe. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 83 s and 142 core-seconds of that run, within the 6 minutes on two cores that the architecture allows them. The reduce stage took 51 s and 101 core-seconds, of the 6 minutes on two cores that the architecture allows the reduction gate and the playback together. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
+Together they come to about 210 core-seconds, beside the 1756 s and 3950 core-seconds left of the hour in the run on 08357b1. The three strap stages, which lay out, extract and sign off the four CI designs and check their SPEF, took 92 s and 151 core-seconds of that run, within the 6 minutes on two cores that the architecture allows them. The reduce stage took 42 s and 82 core-seconds, and with the playback's 174 core-seconds the two come to 256 of the 720 core-seconds that the architecture allows the reduction gate and the playback together. The receiver stage took 39 s and 42 core-seconds. The worker pools take as many workers as the process has cores it may run on, so ``taskset`` or a cpuset gives one ngspice run per core.
