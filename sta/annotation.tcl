@@ -1,18 +1,10 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # parameters
-foreach name {ANNOTATION_LIBERTIES ANNOTATION_VERILOG ANNOTATION_TOP ANNOTATION_SPEF ANNOTATION_NET} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+require {ANNOTATION_LIBERTIES ANNOTATION_VERILOG ANNOTATION_TOP ANNOTATION_SPEF ANNOTATION_NET}
 
 # design
-# Give one Liberty a line, since paths may hold spaces.
-foreach liberty [split $env(ANNOTATION_LIBERTIES) "\n"] {
-  read_liberty $liberty
-}
-read_verilog $env(ANNOTATION_VERILOG)
-link_design $env(ANNOTATION_TOP)
+read_design $env(ANNOTATION_LIBERTIES) $env(ANNOTATION_VERILOG) $env(ANNOTATION_TOP)
 
 # parasitics
 read_spef $env(ANNOTATION_SPEF)

@@ -1,11 +1,8 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # parameters
-foreach name {BUS_LIBERTIES BUS_VERILOG BUS_TOP BUS_SPEF BUS_DRIVER BUS_ENABLE BUS_ENABLE_PORT BUS_ENABLING
-              BUS_INPUT BUS_INPUT_EDGE BUS_SLEWS BUS_CALCULATOR} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+require {BUS_LIBERTIES BUS_VERILOG BUS_TOP BUS_SPEF BUS_DRIVER BUS_ENABLE BUS_ENABLE_PORT BUS_ENABLING BUS_INPUT
+         BUS_INPUT_EDGE BUS_SLEWS BUS_CALCULATOR}
 # write_path_spice runs only where a folder for its decks is given
 set spice ""
 if {[info exists env(BUS_SPICE)]} {
@@ -13,12 +10,7 @@ if {[info exists env(BUS_SPICE)]} {
 }
 
 # design
-# Give one Liberty a line, since paths may hold spaces.
-foreach liberty [split $env(BUS_LIBERTIES) "\n"] {
-  read_liberty $liberty
-}
-read_verilog $env(BUS_VERILOG)
-link_design $env(BUS_TOP)
+read_design $env(BUS_LIBERTIES) $env(BUS_VERILOG) $env(BUS_TOP)
 read_spef $env(BUS_SPEF)
 
 # active driver

@@ -1,30 +1,11 @@
-# parameters
-foreach name {DESIGN_LIBERTIES DESIGN_VERILOG DESIGN_TOP DESIGN_SPEF DESIGN_CALCULATOR DESIGN_HELD DESIGN_INPUT
-              DESIGN_SLEW DESIGN_OUTPUT DESIGN_RECEIVER} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+source [file join [file dirname [info script]] common.tcl]
 
-# one entry a line, with empty lines left out
-proc entries {text} {
-  set found {}
-  foreach line [split $text "\n"] {
-    if {[string trim $line] ne ""} {
-      lappend found $line
-    }
-  }
-  return $found
-}
+# parameters
+require {DESIGN_LIBERTIES DESIGN_VERILOG DESIGN_TOP DESIGN_SPEF DESIGN_CALCULATOR DESIGN_HELD DESIGN_INPUT
+         DESIGN_SLEW DESIGN_OUTPUT DESIGN_RECEIVER}
 
 # design
-# Give one Liberty a line, since paths may hold spaces.
-foreach liberty [entries $env(DESIGN_LIBERTIES)] {
-  read_liberty $liberty
-}
-read_verilog $env(DESIGN_VERILOG)
-link_design $env(DESIGN_TOP)
+read_design $env(DESIGN_LIBERTIES) $env(DESIGN_VERILOG) $env(DESIGN_TOP)
 read_spef $env(DESIGN_SPEF)
 set_delay_calculator $env(DESIGN_CALCULATOR)
 

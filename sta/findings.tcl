@@ -1,35 +1,12 @@
-# parameters
-foreach name {FINDINGS_LIBERTIES FINDINGS_VERILOG FINDINGS_TOP FINDINGS_SPEF FINDINGS_CALCULATOR FINDINGS_OUTPUT
-              FINDINGS_RECEIVER FINDINGS_ANALYSES} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
-foreach name {FINDINGS_HELD FINDINGS_INPUT FINDINGS_SLEW FINDINGS_DISABLED} {
-  if {![info exists env($name)]} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+source [file join [file dirname [info script]] common.tcl]
 
-# one entry a line, with empty lines left out
-proc entries {text} {
-  set found {}
-  foreach line [split $text "\n"] {
-    if {[string trim $line] ne ""} {
-      lappend found $line
-    }
-  }
-  return $found
-}
+# parameters
+require {FINDINGS_LIBERTIES FINDINGS_VERILOG FINDINGS_TOP FINDINGS_SPEF FINDINGS_CALCULATOR FINDINGS_OUTPUT
+         FINDINGS_RECEIVER FINDINGS_ANALYSES}
+require_set {FINDINGS_HELD FINDINGS_INPUT FINDINGS_SLEW FINDINGS_DISABLED}
 
 # design
-foreach liberty [entries $env(FINDINGS_LIBERTIES)] {
-  read_liberty $liberty
-}
-read_verilog $env(FINDINGS_VERILOG)
-link_design $env(FINDINGS_TOP)
+read_design $env(FINDINGS_LIBERTIES) $env(FINDINGS_VERILOG) $env(FINDINGS_TOP)
 read_spef $env(FINDINGS_SPEF)
 set_delay_calculator $env(FINDINGS_CALCULATOR)
 

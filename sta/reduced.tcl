@@ -1,34 +1,11 @@
-# parameters
-foreach name {REDUCED_LIBERTIES REDUCED_VERILOG REDUCED_TOP} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
-foreach name {REDUCED_SPEF REDUCED_PI REDUCED_ELMORE REDUCED_HELD REDUCED_ARCS} {
-  if {![info exists env($name)]} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+source [file join [file dirname [info script]] common.tcl]
 
-# one entry a line, with empty lines left out
-proc entries {text} {
-  set found {}
-  foreach line [split $text "\n"] {
-    if {[string trim $line] ne ""} {
-      lappend found $line
-    }
-  }
-  return $found
-}
+# parameters
+require {REDUCED_LIBERTIES REDUCED_VERILOG REDUCED_TOP}
+require_set {REDUCED_SPEF REDUCED_PI REDUCED_ELMORE REDUCED_HELD REDUCED_ARCS}
 
 # design
-foreach liberty [entries $env(REDUCED_LIBERTIES)] {
-  read_liberty $liberty
-}
-read_verilog $env(REDUCED_VERILOG)
-link_design $env(REDUCED_TOP)
+read_design $env(REDUCED_LIBERTIES) $env(REDUCED_VERILOG) $env(REDUCED_TOP)
 
 # parasitics
 # OpenSTA 3.1.0 keeps set_pi_model and set_elmore in its own namespace, in the first library's units.
