@@ -477,7 +477,7 @@ These cases were found in building the A to Z playback of the straps, R8-1 and R
      - ``tests/test_faults.py``, which applies every patch in tests/faults to the tree with ``patch --dry-run`` and fails on one that no longer applies.
    * - R8-8
      - high
-     - Behind a far driver OpenSTA's driver delay runs slower than the playback as parked far drivers are added: mean +0.98, +1.74, +3.35 and +5.60 percent with 0, 1, 3 and 7 parked, up to 47.25 percent on m1_200_ub_ebufn_far_8_x8 (``umbrellabus playback --sample release --cut`` at commit bd1241e). The parked far driver's Z capacitance, taken as charge over the whole swing on a 10 ns ramp from rest, is heavier than the parked netlist presents to a bus edge at its 50 percent point. Close drivers miss 9 times in 1584.
+     - Behind a far driver OpenSTA's driver delay runs slower than the playback as parked far drivers are added, by a mean of +0.98, +1.74, +3.35 and +5.60 percent with 0, 1, 3 and 7 parked, up to 47.25 percent on m1_200_ub_ebufn_far_8_x8 (``umbrellabus playback --sample release --cut`` at commit bd1241e). The parked far driver's Z capacitance, taken as charge over the whole swing on a 10 ns ramp from rest, is heavier than the parked netlist presents to a bus edge at its 50 percent point. Close drivers miss 9 times in 1584.
      - None yet. The off-state capacitance of Z is to be measured over the part of the swing that sets a delay, with the AC check on the same swing.
      - Pending row ``spec:playback``.
    * - R8-9

@@ -773,7 +773,7 @@ The error is OpenSTA's figure less the playback's. A run on the whole CI sample 
 Delay calculators
 ~~~~~~~~~~~~~~~~~
 
-``set_delay_calculator`` accepts arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit here. A run on the whole CI sample times every view with each of them too and tabulates its worst error per arc against the same playback. The flow uses dmp_ceff_elmore, chosen by this rule before any release run: among the calculators whose report_dcalc gives the delay that report_checks carries on the path and that finish on every CI view, the one with the least worst error on driver_delay, and on a tie OpenSTA's default, dmp_ceff_elmore. dmp_ceff_two_pole ties with it on the CI sample. arnoldi and prima fail the first condition, since their report_dcalc prints the lumped table value while the path carries another delay, ccs_ceff ends OpenSTA with a segmentation fault on a Liberty without CCS tables, and unit gives 1 ns for every arc. doc/playback.rst gives the table.
+``set_delay_calculator`` accepts arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit here. A run on the whole CI sample times every view with each of them too and tabulates its worst error per arc against the same playback. The flow uses dmp_ceff_elmore, chosen before any release run by a rule that takes, among the calculators whose report_dcalc gives the delay that report_checks carries on the path and that finish on every CI view, the one with the least worst error on driver_delay, and on a tie OpenSTA's default, dmp_ceff_elmore. dmp_ceff_two_pole ties with it on the CI sample. arnoldi and prima fail the first condition, since their report_dcalc prints the lumped table value while the path carries another delay, ccs_ceff ends OpenSTA with a segmentation fault on a Liberty without CCS tables, and unit gives 1 ns for every arc. doc/playback.rst gives the table.
 
 Whole design beside the view
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -238,25 +238,25 @@ The same 48 views timed with each calculator that ``set_delay_calculator`` accep
      - -7.73
      - +8.24
    * - arnoldi
-     - no figure: report_dcalc gives 481.892 ps for the driver where report_checks carries 479.759 ps
+     - no figure, since report_dcalc gives 481.892 ps for the driver where report_checks carries 479.759 ps
      -
      -
      -
      -
    * - prima
-     - no figure: report_dcalc gives 481.892 ps for the driver where report_checks carries 480.177 ps
+     - no figure, since report_dcalc gives 481.892 ps for the driver where report_checks carries 480.177 ps
      -
      -
      -
      -
    * - ccs_ceff
-     - no figure: OpenSTA ends with a segmentation fault
+     - no figure, since OpenSTA ends with a segmentation fault
      -
      -
      -
      -
    * - unit
-     - no figure: 1 ns on every arc and a slew of 0
+     - no figure, since it gives 1 ns on every arc and a slew of 0
      -
      -
      -
