@@ -397,10 +397,9 @@ def kit_index(setup, cell):
 # arc decks
 
 def combinational_deck(setup, cell, points, name=None):
-    if receiver(cell):
-        return receiver_combinational_deck(setup, cell, points, name)
+    # the receiver's template has no enable, and string substitution leaves its level unused
     function = cell.function
-    z_first_high = function.output(True)
+    template = "receiver/combinational.sp" if receiver(cell) else "combinational.sp"
     steps, expects = [], []
     for index, (slew, total, external) in enumerate(points):
         ramp, span = window(setup, cell, slew, total)
@@ -408,46 +407,22 @@ def combinational_deck(setup, cell, points, name=None):
         stop = first + ramp + span
         # each edge runs alone, so that it sees the external load of its own output edge
         for step, a_rises in ((1, True), (2, False)):
-            z_high = z_first_high if a_rises else not z_first_high
+            z_high = function.output(a_rises)
             slew_start, slew_end = setup.slew_points(z_high)
             input_edge = edge(a_rises)
             steps.append(spice.render(
-                "combinational.sp", tag=f"{index}_{step}", cload=number(external[edge(z_high)]),
+                template, tag=f"{index}_{step}", cload=number(external[edge(z_high)]),
                 enable_on=number(setup.level(not function.active_low)),
                 a_from=number(setup.level(not a_rises)), a_to=number(setup.level(a_rises)),
-                first=number(first), ramp=number(ramp), width=number(span),
-                period=number(4 * stop), tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
+                first=number(first), ramp=number(ramp), width=number(span), period=number(4 * stop),
+                tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
                 input_threshold=number(setup.threshold(f"input_threshold_pct_{input_edge}")), input_edge=input_edge,
                 output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(z_high)}")),
                 output_edge=edge(z_high), slew_start=number(slew_start), slew_end=number(slew_end),
                 step_limit=setup.step_limit))
         expects.extend(f"{name}_{index}_{step}" for name in ("delay", "transition", "supply") for step in (1, 2))
-    title = f"{cell.name} A to Z at {setup.corner.name}"
-    return Deck(name or f"{cell.name}.combinational", deck_text(setup, cell, title, steps), expects)
-
-
-def receiver_combinational_deck(setup, cell, points, name=None):
-    steps, expects = [], []
-    for index, (slew, total, external) in enumerate(points):
-        ramp, span = window(setup, cell, slew, total)
-        first = 0.05e-9
-        stop = first + ramp + span
-        for step, a_rises in ((1, True), (2, False)):
-            x_high = cell.function.output(a_rises)
-            slew_start, slew_end = setup.slew_points(x_high)
-            input_edge = edge(a_rises)
-            steps.append(spice.render(
-                "receiver/combinational.sp", tag=f"{index}_{step}", cload=number(external[edge(x_high)]),
-                a_from=number(setup.level(not a_rises)), a_to=number(setup.level(a_rises)),
-                first=number(first), ramp=number(ramp), width=number(span), period=number(4 * stop),
-                tstep=number(ramp / 20), tstop=number(stop), tmax=number(span / STEPS_PER_WINDOW),
-                input_threshold=number(setup.threshold(f"input_threshold_pct_{input_edge}")), input_edge=input_edge,
-                output_threshold=number(setup.threshold(f"output_threshold_pct_{edge(x_high)}")),
-                output_edge=edge(x_high), slew_start=number(slew_start), slew_end=number(slew_end),
-                step_limit=setup.step_limit))
-        expects.extend(f"{name}_{index}_{step}" for name in ("delay", "transition", "supply") for step in (1, 2))
-    title = f"{cell.name} A to {cell.function.output_pin} at {setup.corner.name}"
-    return Deck(name or f"{cell.name}.combinational", receiver_deck_text(setup, cell, title, steps), expects)
+    title = f"{cell.name} A to {function.output_pin} at {setup.corner.name}"
+    return Deck(name or f"{cell.name}.combinational", cell_deck_text(setup, cell, title, steps), expects)
 
 
 def disable_deck(setup, cell, points, name=None):

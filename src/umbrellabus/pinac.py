@@ -59,14 +59,21 @@ def levels(vdd, intervals=INTERVALS):
     return [vdd * k / intervals for k in range(intervals + 1)]
 
 
-def receiver_deck(setup, cell, tag, bias, name, intervals=INTERVALS):
+def sweep(setup, tag, driven, intervals=INTERVALS):
     steps = []
     for index, level in enumerate(levels(setup.vdd, intervals)):
         value = f"c_{tag}_{index:03d}"
-        steps += [f"alter va dc = {spice.number(level)}",
+        steps += [f"alter {driven} dc = {spice.number(level)}",
                   f"ac lin 1 {spice.number(FREQUENCY)} {spice.number(FREQUENCY)}",
-                  f"let {value} = -imag(i(va)) / (2 * pi * {spice.number(FREQUENCY)})",
+                  # current into the pin is minus the source's branch current
+                  f"let {value} = -imag(i({driven})) / (2 * pi * {spice.number(FREQUENCY)})",
+                  # print wraps a line now and then in an AC plot, echo never does
                   f'echo "{value} = $&{value}"']
+    return steps
+
+
+def receiver_deck(setup, cell, tag, bias, name, intervals=INTERVALS):
+    steps = sweep(setup, tag, "va", intervals)
     ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
     text = spice.render(
         "receiver/pinac.sp", title=f"{cell.name} small-signal capacitance of A at {setup.corner.name}, {tag}",
@@ -83,15 +90,7 @@ def deck(setup, cell, tag, bias, name, intervals=INTERVALS):
     driven = source(pin)
     start = {"va": a_level, "ven": enable_level, "vz": 0.0}
     ac = {key: " ac 1" if key == driven else "" for key in start}
-    steps = []
-    for index, level in enumerate(levels(setup.vdd, intervals)):
-        value = f"c_{tag}_{index:03d}"
-        steps += [f"alter {driven} dc = {spice.number(level)}",
-                  f"ac lin 1 {spice.number(FREQUENCY)} {spice.number(FREQUENCY)}",
-                  # current into the pin is minus the source's branch current
-                  f"let {value} = -imag(i({driven})) / (2 * pi * {spice.number(FREQUENCY)})",
-                  # print wraps a line now and then in an AC plot, echo never does
-                  f'echo "{value} = $&{value}"']
+    steps = sweep(setup, tag, driven, intervals)
     ports = " ".join(NODES.get(port, port.lower()) for port in cell.ports)
     text = spice.render(
         "checks/pinac.sp", title=f"{cell.name} small-signal capacitance of {pin} at {setup.corner.name}, {tag}",
