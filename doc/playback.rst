@@ -203,7 +203,7 @@ The receiver arcs are the receiver's delay and its slew at X. Behind a far drive
 Step
 ----
 
-The deck of m2_2000_ub_einvn_far_1_x8 at tt_025C_1v80, driver 1, parked A low, Z rise and the fastest slew, played back at a largest step of 5 ps and of 1.25 ps, moved the driver's delay by 0.160 ps, the arrival by 0.174 ps, the receiver's slew by 0.101 ps and every other figure by less than 0.04 ps, each within a tenth of its arc's bound.
+In the run at commit a093c9b, the deck of m2_2000_ub_einvn_far_1_x8 at tt_025C_1v80, driver 1, parked A low, Z rise and the fastest slew, played back at a largest step of 5 ps and of 1.25 ps, moved the driver's delay by 0.160 ps, the arrival by 0.174 ps, the receiver's slew by 0.101 ps and every other figure by less than 0.04 ps, each within a tenth of its arc's bound.
 
 Delay calculators
 -----------------
@@ -265,7 +265,7 @@ The same 48 views timed with each calculator that ``set_delay_calculator`` accep
 Second simulation
 -----------------
 
-``umbrellabus.sta.flat.check`` plays back m1_200_ub_einvn_close_1_x8 at tt_025C_1v80, driver 1, parked A low, at the fastest slew, once as the assembled playback on the nominal SPEF and once on the project's own flat extraction of the whole design with every driver's transistors and Magic's network, with write_path_spice's source on A1 and the same transient. The flat deck probes the mean of the receiver's gate nodes, and the playback the receiver's pin, which holds its gates. Each figure is to agree within 1 percent or 0.5 ps. On the CI build of commit bfcb3f7 it gave these figures, both sides from ngspice.
+``umbrellabus.sta.flat.check`` plays back m1_200_ub_einvn_close_1_x8 at tt_025C_1v80, driver 1, parked A low, at the fastest slew, once as the assembled playback on the nominal SPEF and once on the project's own flat extraction of the whole design with every driver's transistors and Magic's network, with write_path_spice's source on A1 and the same transient. The flat deck probes the mean of the receiver's gate nodes, and the playback the receiver's pin, which holds its gates. Each figure is to agree within 1 percent or 0.5 ps. At commit 8722bd5, on the CI build of commit bfcb3f7, it gave these figures, both sides from ngspice.
 
 .. list-table::
    :header-rows: 1
