@@ -280,6 +280,11 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - ngspice wrote its warnings unbuffered into the same file as its buffered values, so a warning could land inside a value's line. In the AC sweep of ub_einvn_far_2 in ``umbrellabus check-capacitance --set drawn --corner ss_125C_1v60`` on 2026-12-20, before the fix, a line read ``5.74976E``, the parser took its first digits, and the sweep's mean came out at 6.7e-2 F. Any deck could be hit where the models warn at every analysis.
      - ngspice's stderr goes to a file of its own, which is searched for errors and never for values, and the parser refuses a number cut short.
      - ``tests/test_spice.py`` (a number cut short, and a fake ngspice with a value on stdout and noise or an error on stderr).
+   * - L-8
+     - low
+     - With Z moving on an enabled driver, the A pins of einvn and einvp cells and the enable pins of close cells take more charge than written, so nets driving them time fast.
+     - None. The characterisation method states it (Capacitance).
+     - No committed run.
 
 Fifth review
 ------------

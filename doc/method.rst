@@ -283,6 +283,8 @@ Each capacitance is charge over swing. A source ramps the pin from 0 V to VDD in
      - the enable at its disabling level, measured once with A low and once with A high
      - the A level whose larger edge value is larger gives rise_capacitance and fall_capacitance, the larger of the two is capacitance, and both levels go into rise_capacitance_range and fall_capacitance_range
 
+A and the enable pin are written at these biases. While the driver is enabled and Z moves, A of an einvn or einvp cell and the enable pin of a close cell take more charge through the devices that they drive, whose drains follow Z, so a timing run with the written values counts the net that drives them light.
+
 Z's capacitance depends on A in the far arrangement, because the A-gated devices next to Z join it to the inner node of the stack that A turns on. The larger value is written so that a parked driver never loads a bus less than it does in silicon.
 
 Capacitance against AC sweeps
