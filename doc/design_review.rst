@@ -248,7 +248,7 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
    * - L-1
      - medium
      - The schematic's middle node between two series gates is 0.21 um long, the poly spacing of poly.2, but poly.7 asks for 0.25 um of diffusion beyond each gate. Drawn to the schematic, every cell would fail Magic's rules, and drawn to the rule its middle nodes are about 19 percent larger than the schematic says.
-     - The cells are drawn at 0.25 um. The schematics keep 0.21 um, since they are the plain view whose committed grids and kit comparison rest on them, and the extracted netlists carry the drawn junctions.
+     - The cells are drawn at 0.25 um, and at 0.325 um between gates of unequal width (L-9). The schematics keep 0.21 um, since they are the plain view whose committed grids and kit comparison rest on them, and the extracted netlists carry the drawn junctions.
      - ``tests/test_draw.py`` (every gap between two series gates at least 0.25 um), and the comparison of the extracted cells with their schematics (Characterisation from extraction).
    * - L-2
      - high
@@ -272,7 +272,7 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - The order of the stages in ``.ci/run`` and ``make drawn``.
    * - L-6
      - medium
-     - In a far cell the device next to Z whose gate A turns on joins Z to its stack's middle node, and at low Z that device conducts in subthreshold only. A 10 ns ramp from rest charges the node fully on the rise and leaves it charged on the fall, so Z's rise and fall capacitance at that level of A differ, by 0.16 fF on the kit's einvn_1 and by 1.12 fF on its ebufn_8 at tt_025C_1v80 (``umbrellabus check-capacitance --set kit`` on 2026-12-20). The AC value moves with frequency for the same reason. In a probe (not committed) of the kit's einvn_1 at that level, the sweep's mean fell from 3.24 fF at 1 Hz through 3.10 fF at 1 MHz to 2.92 fF at 1 GHz, against the ramp's 3.22 fF rise and 3.06 fF fall. At the check's 1 MHz the rise values of the kit's einvn_1, einvn_4, einvp_2 and ebufn_1 differ from the sweep by 108 to 129 percent of the bound. The enable pin of the drawn ub_ebufn_close_8 at ss_125C_1v60 has eight pull-up middle nodes that float while it is swept, and its sweep gave 7.97 fF at 100 MHz, 8.12 fF at 1 MHz and 7.57 fF at 100 Hz against the ramp's 7.98 fF, so at 1 MHz it misses the input bound.
+     - In a far cell the device next to Z whose gate A turns on joins Z to its stack's middle node, and at low Z that device conducts in subthreshold only. A 10 ns ramp from rest charges the node fully on the rise and leaves it charged on the fall, so Z's rise and fall capacitance at that level of A differ, by 0.16 fF on the kit's einvn_1 and by 1.12 fF on its ebufn_8 at tt_025C_1v80 (``umbrellabus check-capacitance --set kit`` on 2026-12-20). The AC value moves with frequency for the same reason. In a probe (not committed) of the kit's einvn_1 at that level, the sweep's mean fell from 3.24 fF at 1 Hz through 3.10 fF at 1 MHz to 2.92 fF at 1 GHz, against the ramp's 3.22 fF rise and 3.06 fF fall. At the check's 1 MHz the rise values of the kit's einvn_1, einvn_4, einvp_2 and ebufn_1 differ from the sweep by 108 to 129 percent of the bound. The enable pin of the drawn ub_ebufn_close_8 at ss_125C_1v60 has eight pull-up middle nodes that float while it is swept. With those nodes 0.25 um long its sweep gave 7.97 fF at 100 MHz, 8.12 fF at 1 MHz and 7.57 fF at 100 Hz against the ramp's 7.98 fF in a probe (not committed). As drawn now, with 0.325 um nodes (L-9), the check's sweep at 1 MHz gives 8.149 fF against the ramp's 7.998 fF (``umbrellabus check-capacitance --set drawn --corner ss_125C_1v60`` on 2026-12-24), so it misses the input bound.
      - The sweep's frequency of 1 MHz was chosen before any run and stays, and so does the bound. The plain and drawn libraries are gated by the check, and ub_ebufn_close_8 is left out at ss_125C_1v60 and listed. The kit sample's misses stand on signoff/pending by cell, and its library is not gated until Z is measured from the history that a parked driver on a switching bus has.
      - ``umbrellabus check-capacitance`` on every set in ``.ci/run`` and in the release runs (Characterisation method, Capacitance against AC sweeps), and the rows ``capacitance:`` and ``spec:capacitance-ac`` of signoff/pending.
    * - L-7
@@ -285,6 +285,11 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - With Z moving on an enabled driver, the A pins of einvn and einvp cells and the enable pins of close cells take more charge than written, so nets driving them time fast.
      - None. The characterisation method states it (Capacitance).
      - No committed run.
+   * - L-9
+     - high
+     - Where a finger's two series gates differ in width, as the p gates of every drive 2 to 8 cell do at 1.00 and 0.94 um, a middle node of 0.25 um whose wider part stops 0.075 um short of the narrower gate leaves the wider gate 0.175 um of diffusion over its extra width, under the 0.25 um of poly.7. Neither Magic's full rules nor the deck that signoff's drc and abutment checks run codes that case. In a probe (not committed) the kit's KLayout deck with its front-end rules switched on found it once per finger in all fourteen such cells, and nothing after the fix in any drawn cell or in the rows that signoff's abutment check lays for the release variant.
+     - The middle node between gates of unequal width is 0.325 um long, 0.25 um for poly.7 and 0.075 um for poly.4 between the wider diffusion and the narrower gate's poly. ``umbrellabus draw`` refuses a plan in which any gate has less than 0.25 um of its own diffusion over its whole width on either side. This makes the einvn and einvp drive 2 cells 14 sites wide, one more than a 0.25 um node needs, the ebufn drive 4 cells 24, one more, and the ebufn drive 8 cells 40, two more.
+     - ``tests/test_draw.py`` (every gate of every drawn cell, gates with 0.245 and 0.175 um on either side, and plans with the middle node 0.005 and 0.075 um short).
 
 Fifth review
 ------------
@@ -332,7 +337,7 @@ R5-1 to R5-5 were found by reading the strap plan against the specification, wit
      - ``umbrellabus check-spef`` in ``.ci/run`` (two of the four CI designs listed) and in the release run, and ``tests/test_strap_compare.py``, which holds the SPEF of m2_2000_ub_einvn_far_1_x1 within 2 percent of the 64-segment ladder.
    * - S-2
      - high
-     - The ebufn_8 cells are 17.48 um wide, and with one tap on their left their far n diffusion lies more than 15 um from a p tap. signoff's drc failed all 24 ebufn_8 designs of the release set on LU.2 in the first release run of 2026-12-21, while the strap script's own check had passed them, because it left out the tap rules as a cell's check does.
+     - The ebufn_8 cells are 18.40 um wide, and with one tap on their left their far n diffusion lies more than 15 um from a p tap. signoff's drc failed all 24 ebufn_8 designs of the release set on LU.2 in the first release run of 2026-12-21, while the strap script's own check had passed them, because it left out the tap rules as a cell's check does.
      - A driver wider than a tap reaches gets a second tap on its right, and the strap script counts the tap rules, since a design holds its own taps.
      - Magic's full rules in ``umbrellabus straps``, which refused m1_200_ub_ebufn_close_8_x1 with one tap on LU.2 in a probe, and signoff's drc in the second release run of 2026-12-21.
    * - S-3
@@ -382,7 +387,7 @@ R6-6 was found by a hand ladder in ngspice, set beside the SPEF of the CI straps
      - covered by
    * - R6-6
      - high
-     - Magic's strap network has nodes only at branches, so on m2_2000 with one driver the SPEF holds the 2000 um strap as two resistors of about 1230 ohm with 44.4, 89.3 and 43.7 fF. Behind 1 kohm the delay at the driver's pin reads 48.93 ps against 42.90 ps for a 64-segment ladder of the same totals, and 11.46 against 6.73 ps behind 300 ohm, while the far end agrees within 0.5 percent (``umbrellabus piece-rule`` on 2026-12-21). An ebufn_8 drives with about 716 ohm, and report_dcalc, the reduction gate and the playback would all read the same coarse network.
+     - Magic's strap network has nodes only at branches, so on m2_2000 with one driver the SPEF holds the 2000 um strap as two resistors of about 1230 ohm with 44.4, 89.3 and 43.7 fF. Behind 1 kohm the delay at the driver's pin reads 48.93 ps against 42.90 ps for a 64-segment ladder of the same totals, and 11.46 against 6.73 ps behind 300 ohm, while the far end agrees within 0.5 percent (``umbrellabus piece-rule`` on 2026-12-21). An ebufn_8 drives with about 715 ohm, and report_dcalc, the reduction gate and the playback would all read the same coarse network.
      - Every straight piece of strap or stub wire of each written network is cut into equal pieces by a rule derived from the bound and the strongest drawn driver's output resistance (Characterisation method, Strap wire pieces), with the totals of the cut kept.
      - ``umbrellabus check-division``, which holds every divided network to one divided twice as finely and fails a piece longer than the rule, in ``.ci/run`` and on the release set on 2026-12-21, ``umbrellabus piece-rule`` in a release run, and ``tests/test_strap_distributed.py`` (the totals kept, a branch in the middle divided on both sides, a piece just past the rule).
    * - S-9

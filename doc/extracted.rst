@@ -8,43 +8,28 @@ ss_125C_1v60 is not a corner that the kit ships. Its thresholds, slew derate and
 Release run
 -----------
 
-The figures below come from the release stages of ``make drawn``, run one by one on 2026-12-20 with the commands that it calls: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage``, ``umbrellabus check-capacitance`` and ``umbrellabus liberty`` at each corner. The einvn and einvp cells were refined in one run and the ebufn cells in a second run with ``--cells``, which keeps the other cells' entries of the grid files. The written libraries then come from a run of all twenty cells on the committed grids.
+The figures below come from the release stages of ``make drawn``, run one by one on 2026-12-24 on seven cores with the commands that it calls: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage``, ``umbrellabus check-capacitance`` and ``umbrellabus liberty`` at each corner, each on all twenty cells.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - cells
-     - wall time of characterise on 8 cores
+     - wall time of characterise on 7 cores
      - ngspice core-seconds
      - worst unseen point
      - disable check
    * - tt_025C_1v80
-     - einvn, einvp
-     - 595.6 s
-     - 4198
-     - 4.56 percent
-     - 11 cells pass, ub_einvp_far_4 misses at 4 of 118 points
-   * - tt_025C_1v80
-     - ebufn
-     - 902.5 s
-     - 6734
-     - 3.79 percent
-     - all 8 cells pass
+     - 1777.9 s
+     - 12172
+     - 4.22 percent
+     - 19 cells pass, ub_einvp_far_4 misses at 4 of 118 points
    * - ss_125C_1v60
-     - einvn, einvp
-     - 362.6 s
-     - 2429
-     - 4.52 percent
-     - all 12 cells pass
-   * - ss_125C_1v60
-     - ebufn
-     - 1021.5 s
-     - 7701
-     - 3.97 percent
-     - all 8 cells pass
+     - 1552.1 s
+     - 10604
+     - 4.48 percent
+     - 18 cells pass, ub_ebufn_far_2 and ub_ebufn_far_4 miss at 5 of 144 points each
 
-Every A to Z and enable arc passed its unseen points at both corners and was written. ub_einvp_far_4's disable arc at tt_025C_1v80 misses at the one-third slew of 14.35 ps at four loads, by up to 2.13 ps where the direct run gives 11.1 ps, so it is left out of the written library and stands on signoff/pending with its error. The ebufn cells cost 0.40 to 3.65 ngspice seconds a point at tt_025C_1v80 and 0.47 to 4.10 at ss_125C_1v60, drive 1 to drive 8. The architecture's budget of 80 core-minutes for 20 cells at one corner was spent more than twice over at each corner without the disable check, 182 core-minutes at tt_025C_1v80 and 169 at ss_125C_1v60 (pending row ``spec:budget-library``).
+Every A to Z and enable arc passed its unseen points at both corners and was written. ub_einvp_far_4's disable arc at tt_025C_1v80 misses at the one-third slew of 14.35 ps at four loads, by up to 2.13 ps where the direct run gives 11.1 ps. The disable arcs of ub_ebufn_far_2 and ub_ebufn_far_4 at ss_125C_1v60 miss at the one-third slew of 33.08 ps at five loads, by up to 2.32 and 2.99 ps where the direct runs give about 28 ps. The three arcs are left out of the written libraries and stand on signoff/pending with their errors. The ebufn cells cost 0.36 to 3.18 ngspice seconds a point at tt_025C_1v80 and 0.41 to 3.43 at ss_125C_1v60, drive 1 to drive 8. The architecture's budget of 80 core-minutes for 20 cells at one corner was spent more than twice over at each corner without the disable check, 203 core-minutes at tt_025C_1v80 and 177 at ss_125C_1v60 (pending row ``spec:budget-library``).
 
 The close cells' enable arcs are written from their first index (Characterisation method, Enable domain of a close cell). Each below-first-index row of signoff/pending gives the error of the extended table. ub_ebufn_close_8 is left out of the library at ss_125C_1v60 by the capacitance check below, so its first index there stands in the grid file only.
 

@@ -31,7 +31,7 @@ This arrangement needs no crossing in li1 and one layer of metal, at 1.50 to 2.0
 Drive 8
 -------
 
-The ebufn_8 cells keep one row of fingers in each half and are 17.48 um wide, 1.81 times the kit's 9.66 um, as ``umbrellabus draw`` wrote them on 2026-12-20. Each of their output stacks holds eight fingers in a row, 6.9 um of diffusion, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
+The ebufn_8 cells keep one row of fingers in each half and are 18.40 um wide, 1.90 times the kit's 9.66 um. Each of their output stacks holds eight fingers in a row, 7.49 um of diffusion in the p stack and 6.89 um in the n stack, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
 
 Pins
 ----
@@ -299,6 +299,7 @@ Rules kept by construction
 Magic's full rules are run by ``umbrellabus draw`` on every cell, and a cell with any error but the three tap rules (nwell.4, LU.2 and LU.3, which the row's tap cells meet) fails the command. The kit's KLayout deck and Magic's rules run again in signoff's drc and abutment checks. Some rules are met by the plan itself.
 
 - The middle node between two gates is 0.25 um long, the diffusion overhang of poly.7. The schematic's junction areas assume 0.21 um, so the extracted middle nodes are about 19 percent larger (design review, L-1).
+- Where the two gates of a finger differ in width, as the p gates of every drive 2 to 8 cell do, the middle node is 0.325 um long. The wider gate's diffusion reaches 0.25 um beyond it (poly.7) and stops 0.075 um short of the narrower gate's poly (poly.4). Neither deck that signoff runs codes poly.7 at such a jog, so ``umbrellabus draw`` refuses a plan in which any gate has less than 0.25 um of its own diffusion over its whole width on either side, and ``tests/test_draw.py`` holds every drawn cell to it (design review, L-9).
 - Poly contacts keep 0.11 um from psdm (licon.9), which neither deck codes. psdm covers the top band as in the kit's cells but stops short of the n stacks' A pads, and ``tests/test_draw.py`` holds every poly contact of every cell to the clearance.
 - Pads near the cell's ends keep their npc 0.27 um inside the boundary (npc.2), since the kit's cells carry npc to their edges.
 - Implants are written as Magic's mask hints. Hints set before the labels and ports reach the GDS with their first rectangle only, so the template sets them last.

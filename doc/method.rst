@@ -355,11 +355,11 @@ signoff's arcs check loads Z with the whole index as an external capacitor, whic
 Strap wire pieces
 -----------------
 
-Magic's resistance extraction puts a node only where the wiring branches, so a long straight piece of strap reaches the SPEF as one resistor with its capacitance at its two ends, which misstates the delay at a strong driver's pin (Bus straps, Wire pieces). The strap stage therefore cuts every straight piece of strap or stub wire in each network that it writes into equal pieces of at most 0.125 of 716 ohm, which is 89.5 ohm, at that network's own values, Magic's for the nominal network and the kit's laws for each corner temperature. Vias and contacts stay lumped.
+Magic's resistance extraction puts a node only where the wiring branches, so a long straight piece of strap reaches the SPEF as one resistor with its capacitance at its two ends, which misstates the delay at a strong driver's pin (Bus straps, Wire pieces). The strap stage therefore cuts every straight piece of strap or stub wire in each network that it writes into equal pieces of at most 0.125 of 715 ohm, which is 89.4 ohm, at that network's own values, Magic's for the nominal network and the kit's laws for each corner temperature. Vias and contacts stay lumped.
 
-The rule follows from the bound. A piece is short enough when halving it moves neither the delay nor the slew at any pin by more than a tenth of the arc bound, 0.5 percent or 0.2 ps, with the network driven by a ramp through the output resistance of the strongest drawn driver. A driver's output resistance is the slope of its A to Z delay over the largest-load interval of its table at the first transition index. In the release library at tt_025C_1v80 the least of every drawn cell's rise and fall is 716 ohm, the falling edge of ub_ebufn_far_8 (``umbrellabus piece-rule`` on 2026-12-21). The ramp has the first transition index of every grid, 10 ps.
+The rule follows from the bound. A piece is short enough when halving it moves neither the delay nor the slew at any pin by more than a tenth of the arc bound, 0.5 percent or 0.2 ps, with the network driven by a ramp through the output resistance of the strongest drawn driver. A driver's output resistance is the slope of its A to Z delay over the largest-load interval of its table at the first transition index. In the release library at tt_025C_1v80 the least of every drawn cell's rise and fall is 715 ohm, the falling edge of ub_ebufn_far_8 (``umbrellabus piece-rule`` on 2026-12-24). The ramp has the first transition index of every grid, 10 ps.
 
-Within its own delay a driver charges about as much wire as has its own resistance, so the piece is counted in fractions of the driver's resistance and not in micrometres, and one figure serves every layer and temperature. ``umbrellabus piece-rule`` finds the fraction in ngspice. It takes each strap as a uniform line at Magic's values, whose resistance per micrometre is the least of any written network and whose pieces are therefore the longest, with the technology LEF's capacitance and the receiver's A at the far end. It cuts each line into pieces of 1, 1/2, 1/4 and so on down to 1/128 of the driver's resistance, runs each beside the same line in twice as many pieces, and takes the largest fraction at which every line passes, at that fraction and at every smaller one. The slew at the driver's pin moves most. Its run on the release libraries on 2026-12-21 gave these rows at the two fractions about the limit, with every other row of a fraction of 1/8 or less within the bound.
+Within its own delay a driver charges about as much wire as has its own resistance, so the piece is counted in fractions of the driver's resistance and not in micrometres, and one figure serves every layer and temperature. ``umbrellabus piece-rule`` finds the fraction in ngspice. It takes each strap as a uniform line at Magic's values, whose resistance per micrometre is the least of any written network and whose pieces are therefore the longest, with the technology LEF's capacitance and the receiver's A at the far end. It cuts each line into pieces of 1, 1/2, 1/4 and so on down to 1/128 of the driver's resistance, runs each beside the same line in twice as many pieces, and takes the largest fraction at which every line passes, at that fraction and at every smaller one. The slew at the driver's pin moves most. Its run on the release libraries on 2026-12-24 gave these rows at the two fractions about the limit, with every other row of a fraction of 1/8 or less within the bound.
 
 .. list-table::
    :header-rows: 1
@@ -373,41 +373,41 @@ Within its own delay a driver charges about as much wire as has its own resistan
    * - m1_200
      - 1/4
      - 1
-     - 21.481
+     - 21.458
      - -0.209
-     - -0.962
+     - -0.963
    * - m1_200
      - 1/8
      - 2
-     - 21.690
+     - 21.666
      - -0.052
      - -0.240
    * - m2_500
      - 1/4
      - 3
-     - 47.310
+     - 47.252
      - -0.179
      - -0.377
    * - m2_500
      - 1/8
      - 5
-     - 47.463
+     - 47.404
      - -0.064
      - -0.135
    * - m2_2000
      - 1/4
      - 10
-     - 193.280
+     - 192.983
      - -0.368
-     - -0.190
+     - -0.191
    * - m2_2000
      - 1/8
      - 20
-     - 193.648
+     - 193.351
      - -0.092
      - -0.048
 
-The m1_200 line misses at 1/4, where it stays one piece, so the fraction is 1/8. The same command reads the weakest drawn driver, the greatest rise or fall resistance of the cells in the release library at ss_125C_1v60, 21500 ohm for the rising edge of ub_ebufn_close_1, which the convergence check drives with as well. A release run fails when a stated figure, 716 ohm, 21500 ohm or 1/8, differs from the one it derives, the resistances taken to three figures.
+The m1_200 line misses at 1/4, where it stays one piece, so the fraction is 1/8. The same command reads the weakest drawn driver, the greatest rise or fall resistance of the cells in the release library at ss_125C_1v60, 21500 ohm for the rising edge of ub_ebufn_close_1, which the convergence check drives with as well. A release run fails when a stated figure, 715 ohm, 21500 ohm or 1/8, differs from the one it derives, the resistances taken to three figures.
 
 Net reduction
 -------------

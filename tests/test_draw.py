@@ -97,10 +97,58 @@ def test_gate_widths_follow_the_table(table):
 
 
 def test_mid_diffusion_keeps_the_gate_overhang(table):
+    # the p gates of a finger are 1.00 and 0.94 um wide, so their middle node holds 0.25 um of poly.7 and the
+    # 0.075 um of poly.4 before the narrower gate, where the n gates are of one width
     layout = draw.plan(table, entry_of(table, "ub_einvp_far_2"))
-    gates = sorted(shape.x0 for shape in shapes(layout, "pfethvt"))
-    gaps = [right - left - 150 for left, right in zip(gates, gates[1:])]
-    assert draw.MIDDLE in gaps and min(gaps) >= 250
+    for layer, middle in (("pfethvt", 250 + 75), ("nfet", 250)):
+        gates = sorted(shape.x0 for shape in shapes(layout, layer))
+        gaps = [right - left - 150 for left, right in zip(gates, gates[1:])]
+        assert gaps.count(middle) == 2 and min(gaps) >= 250
+
+
+@pytest.mark.parametrize("entry", DRAWN, ids=lambda entry: entry.name)
+def test_every_gate_keeps_its_source_and_drain(table, entry):
+    assert draw.short_source_drains(draw.plan(table, entry)) == []
+
+
+def gate_in(diffusions, gate=(1000, 0, 1150, 500)):
+    layout = draw.Layout("cell", 0)
+    layout.add("nfet", *gate)
+    for box in diffusions:
+        layout.add("ndiff", *box)
+    return draw.short_source_drains(layout)
+
+
+def test_source_drain_by_hand():
+    assert gate_in([(750, 0, 1000, 500), (1150, 0, 1400, 500)]) == []
+    # a contact counts as diffusion, and the diffusion may reach on past the rule
+    assert gate_in([(700, 0, 1000, 500), (1150, 0, 1300, 500), (1300, 100, 1400, 400)] +
+                   [(1300, 0, 1500, 100), (1300, 400, 1500, 500)]) == []
+    assert draw.short_source_drains(draw.Layout("cell", 0)) == []
+
+
+@pytest.mark.parametrize("diffusions, side, distance", [
+    ([(755, 0, 1000, 500), (1150, 0, 1400, 500)], "left", 245),
+    ([(750, 0, 1000, 500), (1150, 0, 1395, 500)], "right", 245),
+    # a jog 0.075 um short of a narrower neighbour leaves the wider gate 0.175 um
+    ([(750, 0, 1000, 500), (1150, 0, 1325, 500), (1150, 0, 1400, 440)], "right", 175),
+    ([(750, 60, 1000, 500), (825, 0, 1000, 500), (1150, 0, 1400, 500)], "left", 175),
+    ([(750, 0, 1000, 500)], "right", 0),
+    ([(750, 0, 1000, 250), (750, 260, 1000, 500), (1150, 0, 1400, 500)], "left", 0),
+])
+def test_source_drain_short(diffusions, side, distance):
+    short = gate_in(diffusions)
+    assert len(short) == 1
+    assert f"{distance} nm of diffusion on its {side}" in short[0] and "poly.7" in short[0]
+
+
+def test_plan_refuses_a_short_jog(table, monkeypatch):
+    monkeypatch.setattr(draw, "JOG", draw.JOG - 5)
+    with pytest.raises(DrawError, match="245 nm of diffusion on its right, under the 250 nm of poly.7"):
+        draw.plan(table, entry_of(table, "ub_einvp_close_2"))
+    monkeypatch.setattr(draw, "JOG", draw.MIDDLE)
+    with pytest.raises(DrawError, match="175 nm of diffusion"):
+        draw.plan(table, entry_of(table, "ub_einvn_far_4"))
 
 
 def test_only_drawn_kinds(table, monkeypatch):

@@ -33,6 +33,9 @@ SHARED = 2 * GATE_SPACE + CONTACT
 MIDDLE = 250
 BREAK = 270
 JOG_SPACE = 75
+SOURCE_DRAIN = 250
+# between gates of unequal width the wider gate's diffusion keeps poly.7 and stops poly.4 short of the narrower
+JOG = SOURCE_DRAIN + JOG_SPACE
 # the inverter stands further off, so that its pad's npc and a stack's end pad in the other band are not bridged
 # by Magic's npc rules toward the inverter's contacts (licon.4)
 INVERTER_BREAK = 400
@@ -165,6 +168,9 @@ def place(segments, x0, gate_length):
             length = gate_length
         else:
             length = MIDDLE
+        left, right = neighbour_widths(segments, index)
+        if segment.kind != "gate" and left and right and left != right:
+            length = max(length, JOG)
         segment.x0, segment.x1 = position, position + length
         position += length
     return position
@@ -500,6 +506,11 @@ def plan(table, entry):
     for index, port in enumerate(netlistmod.ports(entry), start=1):
         layer, shape = where[port]
         layout.labels.append(Label(port, layer, shape, index, *directions[port]))
+
+    # neither deck that signoff runs holds a gate's diffusion to poly.7 beside a jog
+    short = short_source_drains(layout)
+    if short:
+        raise DrawError(f"{layout.cell}: " + "; ".join(short))
     return layout
 
 
@@ -510,6 +521,46 @@ def rails(layout):
         for site in range(layout.width // SITE):
             x = site * SITE + SITE // 2
             layout.add("mcon", x - CONTACT // 2, centre - RAIL_LI, x + CONTACT // 2, centre + RAIL_LI)
+
+
+# source and drain length
+
+DIFFUSIONS = {"pfethvt": ("pdiff", "pfethvt", "pdc"), "nfet": ("ndiff", "nfet", "ndc")}
+
+
+def reach(shapes, x, direction, y0, y1):
+    # the distance from a gate's edge over which the diffusion covers the gate's whole width
+    near, far = (x, x + direction * SOURCE_DRAIN)
+    low, high = min(near, far), max(near, far)
+    inside = [shape for shape in shapes if shape.x0 < high and shape.x1 > low and shape.y0 < y1 and shape.y1 > y0]
+    edges = sorted({low, high} | {min(max(edge, low), high) for shape in inside for edge in (shape.x0, shape.x1)},
+                   reverse=direction < 0)
+    distance = 0
+    for start, end in zip(edges, edges[1:]):
+        middle = (start + end) / 2
+        spans = sorted((shape.y0, shape.y1) for shape in inside if shape.x0 < middle < shape.x1)
+        covered = y0
+        for span_low, span_high in spans:
+            if span_low > covered:
+                break
+            covered = max(covered, span_high)
+        if covered < y1:
+            break
+        distance += abs(end - start)
+    return distance
+
+
+def short_source_drains(layout):
+    short = []
+    for gate_layer, layers in DIFFUSIONS.items():
+        diffusion = [shape for shape in layout.shapes if shape.layer in layers]
+        for gate in (shape for shape in layout.shapes if shape.layer == gate_layer):
+            for x, direction, side in ((gate.x0, -1, "left"), (gate.x1, 1, "right")):
+                distance = reach(diffusion, x, direction, gate.y0, gate.y1)
+                if distance < SOURCE_DRAIN:
+                    short.append(f"the {gate_layer} gate at ({gate.x0}, {gate.y0}) nm has {distance} nm of diffusion "
+                                 f"on its {side}, under the {SOURCE_DRAIN} nm of poly.7")
+    return short
 
 
 # magic script

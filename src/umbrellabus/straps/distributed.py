@@ -6,7 +6,7 @@ from .extract import Network
 
 # the rule's figures, which umbrellabus piece-rule derives from the release library in ngspice
 FRACTION = 0.125
-STRONGEST = 716.0
+STRONGEST = 715.0
 WEAKEST = 21500.0
 
 
