@@ -29,7 +29,7 @@ Design review of the architecture
      - high
      - signoff's arcs check puts the whole index on a three-state output as an external capacitor. On the kit's einvn_1 it reads A to Z fall 15.5 percent slower than the table at 3.144 fF, and 5.5 percent slower once the pin capacitance is taken out of the index.
      - The check belongs to signoff, which the project does not change. An item that misses for this reason alone gets a ``tool:`` row in ``signoff/pending`` keyed to that item, and the project's direct run at the same point stands in for it.
-     - The runs ``umbrellabus standin signoff/kitcheck.toml`` and ``umbrellabus standin signoff/umbrellabus.toml`` with each sample, and ``tests/test_standin.py``. In the release variant one item of 123 stands in while its whole-index run does not reproduce signoff's figure, and its row says so (Characterisation from extraction).
+     - The runs ``umbrellabus standin signoff/kitcheck.toml`` and ``umbrellabus standin signoff/umbrellabus.toml`` with each sample, and ``tests/test_standin.py``. In the release variant two items of 187 stand in while their whole-index runs do not reproduce signoff's figures, and their rows say so (Characterisation from extraction).
    * - DR-4
      - high
      - OpenSTA attaches SPEF reduced nets to rising edges only, so a falling edge sees the pin capacitances alone. On a 2000 um met2 strap with eight einvn_4, A to Z fall reads 102.9 ps where the full RC gives 220.8 ps. ``*Q`` pole and residue entries are read and ignored.

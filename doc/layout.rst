@@ -64,7 +64,7 @@ Pins
 Sizes
 -----
 
-``umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=release`` sets signoff's figures of each drawn cell beside the kit's cell of the same function and drive. The area and the wiring capacitance, the sum of the extracted netlist's capacitors, are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` from its run of the release variant on 2026-12-20. The kit's areas come from its LEF, and its wiring from the same sum over the netlists that ``signoff extract`` writes for the kit's cells, which hold no resistors. For ub_einvn_close_1 and ub_einvn_far_1 the sums with ``c`` and with ``rc`` agree within 0.0001 fF (``tests/test_draw.py``).
+``umbrellabus layout-table --config signoff/umbrellabus.toml --define sample=release`` sets signoff's figures of each drawn cell beside the kit's cell of the same function and drive. The area and the wiring capacitance, the sum of the extracted netlist's capacitors, are signoff's ``CELL.area_um2`` and ``CELL.wiring_fF`` from its run of the release variant on 2026-12-24. The kit's areas come from its LEF, and its wiring from the same sum over the netlists that ``signoff extract`` writes for the kit's cells, which hold no resistors. For ub_einvn_close_1 and ub_einvn_far_1 the sums with ``c`` and with ``rc`` agree within 0.0001 fF (``tests/test_draw.py``).
 
 .. list-table::
    :header-rows: 1
@@ -88,26 +88,26 @@ Sizes
      - 6.256
      - 3.186
    * - ub_einvn_close_2
-     - 16.266
-     - 7.061
+     - 17.517
+     - 7.318
      - sky130_fd_sc_hd__einvn_2
      - 8.758
      - 4.479
    * - ub_einvn_far_2
-     - 16.266
-     - 7.069
+     - 17.517
+     - 7.325
      - sky130_fd_sc_hd__einvn_2
      - 8.758
      - 4.479
    * - ub_einvn_close_4
      - 26.275
-     - 11.166
+     - 11.230
      - sky130_fd_sc_hd__einvn_4
      - 13.763
      - 6.963
    * - ub_einvn_far_4
      - 26.275
-     - 11.160
+     - 11.223
      - sky130_fd_sc_hd__einvn_4
      - 13.763
      - 6.963
@@ -124,26 +124,26 @@ Sizes
      - 6.256
      - 3.187
    * - ub_einvp_close_2
-     - 16.266
-     - 7.070
+     - 17.517
+     - 7.328
      - sky130_fd_sc_hd__einvp_2
      - 8.758
      - 4.553
    * - ub_einvp_far_2
-     - 16.266
-     - 7.079
+     - 17.517
+     - 7.336
      - sky130_fd_sc_hd__einvp_2
      - 8.758
      - 4.553
    * - ub_einvp_close_4
      - 26.275
-     - 11.177
+     - 11.241
      - sky130_fd_sc_hd__einvp_4
      - 13.763
      - 6.972
    * - ub_einvp_far_4
      - 26.275
-     - 11.169
+     - 11.233
      - sky130_fd_sc_hd__einvp_4
      - 13.763
      - 6.972
@@ -161,42 +161,42 @@ Sizes
      - 4.870
    * - ub_ebufn_close_2
      - 20.019
-     - 8.515
+     - 8.549
      - sky130_fd_sc_hd__ebufn_2
      - 11.261
      - 6.123
    * - ub_ebufn_far_2
      - 20.019
-     - 8.476
+     - 8.506
      - sky130_fd_sc_hd__ebufn_2
      - 11.261
      - 6.123
    * - ub_ebufn_close_4
-     - 28.778
-     - 12.518
+     - 30.029
+     - 12.835
      - sky130_fd_sc_hd__ebufn_4
      - 16.266
      - 8.545
    * - ub_ebufn_far_4
-     - 28.778
-     - 12.465
+     - 30.029
+     - 12.778
      - sky130_fd_sc_hd__ebufn_4
      - 16.266
      - 8.545
    * - ub_ebufn_close_8
-     - 47.546
-     - 21.109
+     - 50.048
+     - 21.772
      - sky130_fd_sc_hd__ebufn_8
      - 26.275
      - 14.013
    * - ub_ebufn_far_8
-     - 47.546
-     - 21.041
+     - 50.048
+     - 21.698
      - sky130_fd_sc_hd__ebufn_8
      - 26.275
      - 14.013
 
-The close and far cells of one drive have the same area but for ebufn_1, whose far cell is one site wider. In a far cell the data net's met1 ends over the n stacks' last contact, and Z's vertical must keep its spacing from it. The wiring of a close and far pair differs by at most 0.43 fF, in ebufn_1. The einvn and einvp cells take 1.86 to 2.00 times the kit's area and the ebufn cells 1.50 to 1.81 times.
+The close and far cells of one drive have the same area but for ebufn_1, whose far cell is one site wider. In a far cell the data net's met1 ends over the n stacks' last contact, and Z's vertical must keep its spacing from it. The wiring of a close and far pair differs by at most 0.43 fF, in ebufn_1. The einvn and einvp cells take 1.91 to 2.00 times the kit's area and the ebufn cells 1.50 to 1.90 times.
 
 Sign-off of the drawn cells
 ---------------------------
@@ -205,7 +205,7 @@ Sign-off of the drawn cells
 
 Pending rows keyed ``umbrellabus:`` hold in both variants and rows keyed ``umbrellabus-release:`` in the release variant only, so that a row of a cell outside CI's sample does not stand empty there.
 
-The runs of 2026-12-20 gave these verdicts, the CI sample's in ``.ci/run`` on a fresh clone of commit b47e492 and the release variant's on the release libraries of Characterisation from extraction.
+The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a fresh clone of commit 4fb7b1e and the release variant's on the release libraries of Characterisation from extraction.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The runs of 2026-12-20 gave these verdicts, the CI sample's in ``.ci/run`` on a 
    * - command
      - verdict
    * - ``signoff run signoff/umbrellabus.toml -D sample=ci``
-     - ``SIGNOFF OPEN umbrellabus-ci (not signed off): 10 passed; open: routed, arcs; not applicable: spec, rebuilt, goals``
+     - ``SIGNOFF OPEN umbrellabus-ci (not signed off): 9 passed; open: routed, liberty, arcs; not applicable: spec, rebuilt, goals``
    * - ``signoff run signoff/umbrellabus.toml -D sample=release``
      - ``SIGNOFF OPEN umbrellabus-release (not signed off): 9 passed; open: routed, liberty, arcs; not applicable: spec, rebuilt, goals``
 
@@ -251,16 +251,16 @@ The runs of 2026-12-20 gave these verdicts, the CI sample's in ``.ci/run`` on a 
      - PASS, 25 of 25
      - PASS, 80 of 80
    * - liberty
-     - PASS, 74 of 74
-     - OPEN, 222 of 224
+     - OPEN, 73 of 74
+     - OPEN, 220 of 224
    * - arcs
      - OPEN, 112 of 168
-     - OPEN, 357 of 547
+     - OPEN, 359 of 547
    * - faults
      - PASS, 4 of 4
      - PASS, 4 of 4
 
-The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's two liberty items are ub_einvp_far_4's missing disable arc at tt_025C_1v80, which the disable check left out, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The second also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
+The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's four liberty items are the disable arcs that the disable check left out, ub_einvp_far_4's at tt_025C_1v80 and those of ub_ebufn_far_2 and ub_ebufn_far_4 at ss_125C_1v60, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The CI sample's one liberty item is ub_ebufn_far_2's disable arc. ub_ebufn_close_8's absence also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
 
 In the CI sample each cell has 14 arcs items at each corner.
 
@@ -289,7 +289,7 @@ In the CI sample each cell has 14 arcs items at each corner.
      - 12 of 14
      - 7 of 14
 
-In its 56 failing items the tables lie 5.1 to 56.0 percent below signoff's figures, and the direct runs at the index less Z's counted capacitance lie within 1.7 percent of the tables (``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in the same CI run).
+In its 56 failing items the tables lie 5.2 to 56.4 percent below signoff's figures, and the direct runs at the index less Z's counted capacitance lie within 1.7 percent of the tables (``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in the same CI run).
 
 The faults of ``signoff/umbrellabus.toml`` are planted in a copy. ``exchanged_netlists`` exchanges the schematics of ub_einvn_close_1 and ub_einvn_far_1, and the stack-order check refuses them. ``exchanged_netlists_lvs`` plants the same patch, and signoff's lvs check finds the layout wired differently from the schematic. ``exchanged_ebufn_netlists_lvs`` exchanges the schematics of ub_ebufn_close_2 and ub_ebufn_far_2 and nothing else, and signoff's lvs check finds both cells wired differently. ``exchanged_extracted`` exchanges the extracted netlists of the einvn drive 1 cells in the copy's build, and the stack-order check refuses them. All four are caught in both variants, and the clean project passes lvs.
 
