@@ -477,7 +477,7 @@ A form is issued for a net before any form is simulated, from two figures of the
      - 4
      - 0.0226 ps
 
-``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines with the metal2 strap's capacitance per ohm at the technology LEF's values, in 64 pieces, with the driver's own Z capacitance one piece in and at the middle and the receiver's at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one, and its error per picosecond of wire RC is the largest over all the lines. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run at commit d28c40d on the release libraries of 2026-12-21 gave these worst shares of the bound at the load pins.
+``umbrellabus reduction-rule`` derives these figures in ngspice. It drives uniform lines with the metal2 strap's capacitance per ohm at the technology LEF's values, in 64 pieces, with the driver's own Z capacitance one piece in and at the middle and the receiver's at the far end, from the extracted netlist of the strongest drawn driver at tt_025C_1v80 and of the weakest at ss_125C_1v60, as the piece rule chooses them. Each line has a wire of 1/16 to 8 times the driver's resistance, up to four times the longest strap's, and is run for A rising and falling with every form beside the full line, as the gate runs a net. A form's ratio is the largest at which it keeps every load pin within half the bound, at that ratio and every smaller one, and its error per picosecond of wire RC is the largest over all the lines. The half leaves room for the shape of a real net, whose loads and driver positions the lines only sample. Its run on the release libraries of 2026-12-24 gave these worst shares of the bound at the load pins.
 
 .. list-table::
    :header-rows: 1
@@ -488,54 +488,54 @@ A form is issued for a net before any form is simulated, from two figures of the
      - elmore
      - pi
      - moments
-   * - ub_ebufn_far_8 fall, 715.9 ohm
+   * - ub_ebufn_far_8 fall, 715.5 ohm
      - 1/16
-     - 2.08
-     - 0.036
+     - 2.12
+     - 0.037
      - 0.000
      - 0.000
    * - 
      - 1/8
-     - 4.51
-     - 0.084
+     - 4.58
+     - 0.085
      - 0.002
      - 0.000
    * - 
      - 1/4
-     - 10.42
-     - 0.193
+     - 10.56
+     - 0.194
      - 0.012
      - 0.000
    * - 
      - 1/2
-     - 26.42
-     - 0.467
-     - 0.075
+     - 26.71
+     - 0.465
+     - 0.073
      - 0.000
    * - 
      - 1
-     - 75.20
-     - 1.119
-     - 0.433
+     - 75.74
+     - 1.116
+     - 0.426
      - 0.003
    * - 
      - 2
-     - 239.82
-     - 3.887
-     - 1.601
+     - 240.79
+     - 3.870
+     - 1.598
      - 0.038
    * - 
      - 4
-     - 837.34
-     - 11.598
-     - 3.043
-     - 0.424
+     - 838.82
+     - 11.544
+     - 3.041
+     - 0.422
    * - 
      - 8
-     - 3105.46
-     - 27.637
-     - 4.688
-     - 4.650
+     - 3106.59
+     - 27.492
+     - 4.676
+     - 4.630
    * - ub_ebufn_close_1 rise, 21492.3 ohm
      - 1/16
      - 34.89

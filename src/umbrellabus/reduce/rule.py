@@ -17,7 +17,7 @@ PIECES = 64
 LONGEST = 4
 # the stated rule, which the release run derives again and fails on when a figure differs
 ISSUED_TO = {"elmore": 0.0625, "pi": 1.0, "moments": 4.0}
-SLOPES = {"elmore": 0.302, "pi": 0.123, "moments": 0.0226}
+SLOPES = {"elmore": 0.302, "pi": 0.123, "moments": 0.0225}
 FIGURES = 3
 
 
