@@ -141,7 +141,7 @@ The laws are read from the model files that the kit's combined library includes 
 
 ngspice evaluates the cards about its nominal 27 C and ignores their ``tref`` of 30 C, and the laws follow ngspice. A card's ``tnom`` would be read, as ngspice reads it. The kit's ``.option scale=1.0u`` makes an instance's width and length micrometres while the card's ``dw`` stays in metres, which is where the 0.039 um come from. The metal cards give a sheet resistance of 0.124 ohm where Magic uses 0.125.
 
-Magic lumps a resistor across layers. On m1_200 with one driver the resistor from d1:Z to the middle of the strap holds driver 1's via1, its met2 stub, the via1 onto the strap and 100 um of metal1. The stage divides each resistor of the cut network along the drawn path between its two ends (``src/umbrellabus/straps/layers.py``). A pin stands at the foot of its via stack, which holds the via1, the stub to the strap's centre line and for the receiver the mcon. Any other node lies on the strap. Each piece is valued with Magic's sheet and contact resistances as the technology LEF states them, and on a metal1 strap the via onto the strap is counted at most once for each via column that the resistor touches, as its value decides. The sum must come within 1 percent and 0.5 ohm of Magic's value, or the stage stops. Each piece then takes its share of Magic's value and is scaled by its layer's law over Magic's value. Every one of the 240 designs divided within those bounds in ``umbrellabus strap-spef --sample release`` on 2026-12-21.
+Magic lumps a resistor across layers. On m1_200 with one driver the resistor from d1:Z to the middle of the strap holds driver 1's via1, its met2 stub, the via1 onto the strap and 100 um of metal1. The stage divides each resistor of the cut network along the drawn path between its two ends (``src/umbrellabus/straps/layers.py``). A pin stands at the foot of its via stack, which holds the via1, the stub to the strap's centre line and for the receiver the mcon. Any other node lies on the strap. Each piece is valued with Magic's sheet and contact resistances as the technology LEF states them, and on a metal1 strap the via onto the strap is counted at most once for each via column that the resistor touches, as its value decides. The sum must come within 1 percent and 0.5 ohm of Magic's value, or the stage stops. Each piece then takes its share of Magic's value and is scaled by its layer's law over Magic's value. Every one of the 240 designs divided within those bounds in ``umbrellabus strap-spef --sample release`` on 2026-12-24.
 
 One met2 segment and one via1 by hand, from the cards.
 
@@ -163,7 +163,7 @@ Magic's 0.125 ohm a square gives 1785.7 ohm for the same met2, so the nominal ne
 Wire pieces
 -----------
 
-Magic's resistance extraction puts a node only where the wiring branches. On m2_2000_ub_einvn_far_1_x1 the cut network of ``umbrellabus strap-spef --sample release`` on 2026-12-21 holds the 2000 um strap as two resistors with 44.4, 89.3 and 43.7 fF at d1:Z, the middle and r:A, which holds the far end but not the driver's pin. ``umbrellabus piece-rule`` on 2026-12-21 ran a uniform line of that network's totals at 25 C, 2462.667 ohm and 177.510 fF with the receiver's A, 2.103 fF, at its far end, once in 64 pieces and once in two as Magic cuts it, behind four drive resistances and the rule's ramp. The times are in ps, 64 pieces against two.
+Magic's resistance extraction puts a node only where the wiring branches. On m2_2000_ub_einvn_far_1_x1 the cut network of ``umbrellabus strap-spef --sample release`` on 2026-12-24 holds the 2000 um strap as two resistors with 44.4, 89.3 and 43.7 fF at d1:Z, the middle and r:A, which holds the far end but not the driver's pin. ``umbrellabus piece-rule`` on 2026-12-24 ran a uniform line of that network's totals at 25 C, 2462.667 ohm and 177.510 fF with the receiver's A, 2.103 fF, at its far end, once in 64 pieces and once in two as Magic cuts it, behind four drive resistances and the rule's ramp. The times are in ps, 64 pieces against two.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ Magic's resistance extraction puts a node only where the wiring branches. On m2_
 
 The strap stage therefore divides the wire of every network that it writes after the cut (``src/umbrellabus/straps/distributed.py``). Each resistor of the cut network runs along the drawn path that the division by layer finds (Corner temperatures), and each straight piece of strap or stub wire on it becomes equal pieces by the piece rule of the characterisation method (Strap wire pieces), counted at the network's own values, so that a hotter network has more nodes. The vias and contacts of a resistor stay lumped between the wire pieces beside them. A node's capacitance goes to the stretches of its resistors in proportion to their wire, and stays on a node that no wire reaches. Each stretch spreads its share over its pieces by length, half a piece's at each end. The totals of resistance and capacitance stay those of the cut, and the new nodes take their positions on the drawn path.
 
-``umbrellabus strap-spef --sample release`` on 2026-12-21 gave these node counts, pins included, the same for every cell.
+``umbrellabus strap-spef --sample release`` on 2026-12-24 gave these node counts, pins included, the same for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +393,7 @@ The CI designs, from ``umbrellabus check-division --sample ci`` in ``.ci/run`` o
      - -0.024
 
 
-The release set was run with ``umbrellabus check-division --sample release`` on 2026-12-21. All 16800 rows passed, at most 0.36 of their limit, and the largest resistor of any divided network is 89.294 ohm. Every strap's worst row lies at the slew of d1:Z behind the strongest drive with one driver, and the rows of one strap and count differ between cells only by the Z capacitance of the parked drivers.
+The release set was run with ``umbrellabus check-division --sample release`` on 2026-12-24. All 16800 rows passed, at most 0.36 of their limit, and the largest resistor of any divided network is 89.294 ohm. Every strap's worst row lies at the slew of d1:Z behind the strongest drive with one driver, and the rows of one strap and count differ between cells only by the Z capacitance of the parked drivers.
 
 .. list-table::
    :header-rows: 1
@@ -407,35 +407,35 @@ The release set was run with ``umbrellabus check-division --sample release`` on 
      - nominal
      - m1_200_ub_ebufn_close_8_x1
      - -0.072
-     - -0.261
+     - -0.262
    * - m1_200
      - 25 C
-     - m1_200_ub_einvp_close_2_x1
+     - m1_200_ub_ebufn_far_8_x1
      - -0.025
      - -0.090
    * - m1_200
      - 150 C (extrapolated)
      - m1_200_ub_ebufn_close_8_x1
      - -0.037
-     - -0.127
+     - -0.128
    * - m2_500
      - nominal
-     - m2_500_ub_ebufn_close_8_x1
+     - m2_500_ub_einvn_far_2_x1
      - -0.052
      - -0.096
    * - m2_500
      - -40 C
-     - m2_500_ub_einvn_close_2_x1
+     - m2_500_ub_einvn_far_2_x1
      - -0.057
      - -0.104
    * - m2_500
      - 25 C
-     - m2_500_ub_ebufn_far_2_x1
+     - m2_500_ub_ebufn_far_8_x1
      - -0.042
      - -0.075
    * - m2_2000
      - nominal
-     - m2_2000_ub_einvp_close_4_x1
+     - m2_2000_ub_ebufn_far_2_x1
      - -0.105
      - -0.048
    * - m2_2000
@@ -445,13 +445,13 @@ The release set was run with ``umbrellabus check-division --sample release`` on 
      - -0.038
    * - m2_2000
      - 125 C
-     - m2_2000_ub_ebufn_far_1_x1
+     - m2_2000_ub_einvp_close_2_x1
      - -0.064
      - -0.035
 
 The other networks of each strap lie within these.
 
-A second simulation at one point puts the 25 C network of m2_2000_ub_einvn_far_1_x1 beside a ladder of its drawn geometry (``decks/straps/ladder.sp``). The ladder runs from driver 1's via stack to the receiver's in the kit's resistor models at their drawn sizes, the 2000 um strap in 64 segments of ``sky130_fd_pr__res_generic_m2``, and it carries the technology LEF's capacitance of the strap's own shapes, the strap's on each segment and the rest at the strap's ends. Delay and slew at Z and at r:A must agree within 1 percent or 0.5 ps behind both drives. The LEF's coefficients give the shapes 156.265 fF where the network holds 177.510 fF, since they lack the coupling to the rails beside the strap (design review R5-2), and the ladder misses by about 13 percent. That miss stands on signoff/pending. The same ladder with its capacitance scaled to the network's total agrees, which shows the distribution along the wire. In ``umbrellabus check-division --sample release`` on 2026-12-21 the figures behind the strongest drive were these, in ps.
+A second simulation at one point puts the 25 C network of m2_2000_ub_einvn_far_1_x1 beside a ladder of its drawn geometry (``decks/straps/ladder.sp``). The ladder runs from driver 1's via stack to the receiver's in the kit's resistor models at their drawn sizes, the 2000 um strap in 64 segments of ``sky130_fd_pr__res_generic_m2``, and it carries the technology LEF's capacitance of the strap's own shapes, the strap's on each segment and the rest at the strap's ends. Delay and slew at Z and at r:A must agree within 1 percent or 0.5 ps behind both drives. The LEF's coefficients give the shapes 156.265 fF where the network holds 177.510 fF, since they lack the coupling to the rails beside the strap (design review R5-2), and the ladder misses by about 13 percent. That miss stands on signoff/pending. The same ladder with its capacitance scaled to the network's total agrees, which shows the distribution along the wire. In ``umbrellabus check-division --sample release`` on 2026-12-24 the figures behind the strongest drive were these, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -463,28 +463,28 @@ A second simulation at one point puts the 25 C network of m2_2000_ub_einvn_far_1
      - scaled ladder
      - error (percent)
    * - delay at Z
-     - 22.417
-     - 19.895
-     - +12.680
-     - 22.398
+     - 22.362
+     - 19.840
+     - +12.713
+     - 22.343
      - +0.085
    * - slew at Z
-     - 207.849
-     - 183.103
-     - +13.515
-     - 207.731
-     - +0.057
+     - 207.471
+     - 182.771
+     - +13.514
+     - 207.354
+     - +0.056
    * - delay at r:A
-     - 262.591
-     - 231.997
+     - 262.463
+     - 231.883
      - +13.187
-     - 262.843
+     - 262.715
      - -0.096
    * - slew at r:A
-     - 409.940
-     - 362.237
+     - 409.707
+     - 362.032
      - +13.169
-     - 410.441
+     - 410.208
      - -0.122
 
 Behind the weakest drive the scaled ladder agrees within 0.010 percent and the LEF ladder misses by 13.393 to 13.423 percent.
@@ -498,20 +498,21 @@ Sign-off
 
 The variant files are written by ``umbrellabus strap-config``. Each design lists its ports in order and vectors that enable each driver in turn at both levels of A with every other driver parked, two vectors a driver. Its ``step_ns`` is twice the slowest time that X takes to settle within a tenth of the swing of its final rail, from the input's threshold, over ngspice runs of driver 1 and driver N on the cut network at ss_125C_1v60, rounded up to a whole nanosecond. ``umbrellabus check-spef`` measures those settling times again in every run and fails a committed step at or below them. The steps of the release set run from 1 ns on m1_200 to 11 ns for m2_2000_ub_ebufn_far_1_x8.
 
-The release variant was run on 2026-12-21 with ``signoff run signoff/straps.toml -D sample=release`` after ``make straps SET=drawn``, in 511 s on 8 cores and 3315 core-seconds.
+The release variant was run on 2026-12-24 with ``signoff run signoff/straps.toml -D sample=release`` after ``make straps SET=drawn``, on seven cores. Its faults check fails, since the command of ``parked_capacitance`` plays back the CI sample, whose Liberty a build of ``make drawn`` does not hold (pending row ``straps-release:faults:parked_capacitance``).
 
 .. code-block:: text
 
    PASS  lock         2 of 2 items passed, 0 s
-   PASS  original     240 of 240 items passed, 27 s
-   PASS  lef          720 of 720 items passed, 52 s
-   PASS  lvs          480 of 480 items passed, 213 s
-   PASS  pex          240 of 240 items passed, 217 s
-   PASS  drc          240 of 240 items passed, 472 s
-   PASS  logic        481 of 481 items passed, 501 s
-   SIGNOFF PASS straps-release: 7 passed; not applicable: abutment, routed, liberty, arcs, spec, rebuilt, goals, faults
+   PASS  original     240 of 240 items passed, 15 s
+   PASS  lef          720 of 720 items passed, 32 s
+   PASS  lvs          480 of 480 items passed, 186 s
+   PASS  pex          240 of 240 items passed, 216 s
+   PASS  drc          240 of 240 items passed, 461 s
+   PASS  logic        481 of 481 items passed, 605 s
+   ERROR faults       0 of 1 items passed, 46 s
+   SIGNOFF FAIL straps-release (not signed off): 7 passed; failed: faults; not applicable: abutment, routed, liberty, arcs, spec, rebuilt, goals
 
-Its first run on the same day failed drc on the 24 ebufn_8 designs, whose drivers then had one tap each (design review S-2).
+Its first run on 2026-12-21 failed drc on the 24 ebufn_8 designs, whose drivers then had one tap each (design review S-2).
 
 The CI variant runs whole in ``.ci/run`` as ``make signoff-straps SET=drawn-ci``. On a fresh clone of commit ac33692 on 2026-12-21 it took 26 s on two cores and 47 core-seconds.
 
@@ -729,7 +730,7 @@ The CI designs, from ``umbrellabus check-spef --sample ci`` on 2026-12-21, give 
      - -4.40
      - -0.20
 
-The release set was run with ``umbrellabus check-spef --sample release`` on 2026-12-21, 3600 rows against each flat extraction at 900 driver positions. Against the own flat extraction every row passed, with a median error of 0.36 percent and the worst at 3.81 percent, driver 1 Z of m1_200_ub_ebufn_far_8_x8. Against signoff's flat netlist 640 rows missed at 201 positions of 91 designs, 70 of them on m2_2000, 20 on m2_500 and one on m1_200, and every step held. The run exited with a failure, since the rows of those designs were written from its report afterwards. Its report gives the worst row per design as a share of the limit.
+The release set was run with ``umbrellabus check-spef --sample release`` on 2026-12-24, 3600 rows against each flat extraction at 900 driver positions. Against the own flat extraction every row passed, with a median error of 0.36 percent and the worst at 3.78 percent, driver 1 Z of m1_200_ub_ebufn_far_8_x8. Against signoff's flat netlist 641 rows missed at 202 positions of 90 designs, 70 of them on m2_2000, 19 on m2_500 and one on m1_200, and every step held. The run passed, since a row of signoff/pending lists each of those designs. Its report gives the worst row per design as a share of the limit.
 
 .. code-block:: text
 
@@ -743,22 +744,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m1_200_ub_einvn_far_1_x2           d2 receiver_delay            -0.40    -0.88   d1 receiver_slew             -1.02    -2.42
    m1_200_ub_einvn_far_1_x4           d2 receiver_delay            -0.45    -1.22   d1 z_slew                    -0.87    -2.52
    m1_200_ub_einvn_far_1_x8           d2 receiver_delay            -0.48    -1.76   d8 receiver_slew             -0.79    -3.07
-   m1_200_ub_einvn_close_2_x1         d1 receiver_delay            -1.13    -1.58   d1 z_slew                    -1.67    -2.12
-   m1_200_ub_einvn_close_2_x2         d1 receiver_delay            -1.13    -1.69   d1 z_slew                    -1.45    -2.01
-   m1_200_ub_einvn_close_2_x4         d1 receiver_delay            -0.92    -1.54   d1 z_slew                    -1.33    -2.15
-   m1_200_ub_einvn_close_2_x8         d1 receiver_delay            -0.75    -1.51   d1 receiver_slew             -2.00    -4.18
-   m1_200_ub_einvn_far_2_x1           d1 receiver_delay            -0.68    -0.83   d1 receiver_delay            -1.23    -1.50
-   m1_200_ub_einvn_far_2_x2           d2 receiver_delay            -1.01    -1.40   d1 receiver_slew             -1.65    -2.22
-   m1_200_ub_einvn_far_2_x4           d3 receiver_delay            -1.08    -1.91   d1 z_slew                    -1.30    -2.27
-   m1_200_ub_einvn_far_2_x8           d7 receiver_delay            -1.01    -2.56   d1 z_slew                    -1.67    -4.31
-   m1_200_ub_einvn_close_4_x1         d1 receiver_slew             -2.48    -2.00   d1 receiver_slew             -3.42    -2.78
-   m1_200_ub_einvn_close_4_x2         d1 receiver_delay            -1.73    -2.01   d1 z_slew                    -2.15    -2.02
-   m1_200_ub_einvn_close_4_x4         d1 receiver_delay            -1.30    -1.72   d1 receiver_slew             -2.64    -3.02
-   m1_200_ub_einvn_close_4_x8         d1 receiver_delay            -0.78    -1.29   d5 z_delay                    2.58     3.83
-   m1_200_ub_einvn_far_4_x1           d1 z_slew                    -1.24    -0.87   d1 z_slew                    -1.71    -1.21
-   m1_200_ub_einvn_far_4_x2           d2 receiver_delay            -1.39    -1.40   d1 receiver_slew             -2.45    -2.05
-   m1_200_ub_einvn_far_4_x4           d4 receiver_slew             -2.37    -2.88   d1 receiver_slew             -3.18    -3.88
-   m1_200_ub_einvn_far_4_x8           d4 receiver_delay            -2.05    -4.35   d1 z_slew                    -3.21    -6.64
+   m1_200_ub_einvn_close_2_x1         d1 receiver_delay            -1.13    -1.60   d1 z_slew                    -1.65    -2.10
+   m1_200_ub_einvn_close_2_x2         d1 receiver_delay            -1.13    -1.70   d1 z_slew                    -1.45    -2.01
+   m1_200_ub_einvn_close_2_x4         d1 receiver_delay            -0.92    -1.55   d1 z_slew                    -1.48    -2.40
+   m1_200_ub_einvn_close_2_x8         d1 receiver_delay            -0.75    -1.53   d1 receiver_slew             -1.98    -4.16
+   m1_200_ub_einvn_far_2_x1           d1 receiver_delay            -0.69    -0.84   d1 receiver_delay            -1.24    -1.52
+   m1_200_ub_einvn_far_2_x2           d2 receiver_delay            -1.02    -1.43   d1 receiver_slew             -1.67    -2.26
+   m1_200_ub_einvn_far_2_x4           d3 receiver_delay            -1.12    -1.99   d1 z_slew                    -1.30    -2.30
+   m1_200_ub_einvn_far_2_x8           d7 receiver_delay            -1.07    -2.72   d1 receiver_slew             -1.76    -4.46
+   m1_200_ub_einvn_close_4_x1         d1 receiver_slew             -2.46    -2.00   d1 receiver_slew             -3.24    -2.66
+   m1_200_ub_einvn_close_4_x2         d1 receiver_delay            -1.74    -2.02   d1 z_slew                    -2.09    -1.98
+   m1_200_ub_einvn_close_4_x4         d1 receiver_delay            -1.31    -1.75   d1 receiver_slew             -2.54    -2.92
+   m1_200_ub_einvn_close_4_x8         d1 receiver_delay            -0.78    -1.29   d5 z_delay                    2.63     3.92
+   m1_200_ub_einvn_far_4_x1           d1 z_slew                    -1.26    -0.88   d1 z_slew                    -1.67    -1.18
+   m1_200_ub_einvn_far_4_x2           d2 receiver_delay            -1.42    -1.44   d1 receiver_slew             -3.40    -2.88
+   m1_200_ub_einvn_far_4_x4           d2 z_slew                    -2.72    -3.32   d1 z_slew                    -3.12    -3.86
+   m1_200_ub_einvn_far_4_x8           d3 receiver_delay            -2.20    -4.73   d1 receiver_slew             -3.21    -6.38
    m1_200_ub_einvp_close_1_x1         d1 receiver_slew             -0.34    -0.74   d1 z_slew                    -1.00    -2.18
    m1_200_ub_einvp_close_1_x2         d1 receiver_slew             -0.31    -0.73   d1 receiver_slew             -0.92    -2.17
    m1_200_ub_einvp_close_1_x4         d1 receiver_slew             -0.33    -0.90   d1 z_slew                    -0.76    -2.05
@@ -767,22 +768,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m1_200_ub_einvp_far_1_x2           d2 receiver_delay            -0.30    -0.66   d1 receiver_slew             -0.97    -2.31
    m1_200_ub_einvp_far_1_x4           d2 receiver_delay            -0.36    -0.97   d1 z_slew                    -0.75    -2.17
    m1_200_ub_einvp_far_1_x8           d2 receiver_delay            -0.41    -1.48   d8 receiver_slew             -0.76    -2.98
-   m1_200_ub_einvp_close_2_x1         d1 receiver_slew             -0.42    -0.52   d1 z_slew                    -1.53    -1.86
-   m1_200_ub_einvp_close_2_x2         d1 receiver_delay            -0.35    -0.51   d1 receiver_slew             -1.40    -1.89
-   m1_200_ub_einvp_close_2_x4         d1 receiver_delay            -0.30    -0.48   d1 z_slew                    -1.30    -2.04
-   m1_200_ub_einvp_close_2_x8         d2 z_delay                    0.25     0.45   d1 receiver_slew             -1.59    -3.27
-   m1_200_ub_einvp_far_2_x1           d1 receiver_delay            -0.40    -0.48   d1 receiver_delay            -1.15    -1.41
-   m1_200_ub_einvp_far_2_x2           d2 receiver_delay            -0.73    -1.03   d1 receiver_slew             -1.38    -1.86
-   m1_200_ub_einvp_far_2_x4           d3 receiver_delay            -0.84    -1.49   d1 z_slew                    -1.27    -2.23
-   m1_200_ub_einvp_far_2_x8           d7 receiver_delay            -0.84    -2.12   d1 receiver_slew             -1.69    -4.24
-   m1_200_ub_einvp_close_4_x1         d1 z_slew                    -0.51    -0.40   d1 receiver_slew             -0.80    -0.61
-   m1_200_ub_einvp_close_4_x2         d1 receiver_slew             -0.68    -0.60   d1 receiver_slew             -1.73    -1.54
-   m1_200_ub_einvp_close_4_x4         d1 receiver_delay            -0.46    -0.58   d1 z_slew                    -1.39    -1.53
-   m1_200_ub_einvp_close_4_x8         d7 z_delay                    0.32     0.46   d5 z_delay                    2.63     3.72
-   m1_200_ub_einvp_far_4_x1           d1 receiver_delay            -0.78    -0.67   d1 z_slew                    -1.39    -0.98
-   m1_200_ub_einvp_far_4_x2           d2 receiver_delay            -1.15    -1.17   d1 receiver_slew             -2.40    -2.01
-   m1_200_ub_einvp_far_4_x4           d3 z_slew                    -2.05    -2.47   d1 receiver_slew             -2.95    -3.61
-   m1_200_ub_einvp_far_4_x8           d4 receiver_delay            -1.85    -3.92   d1 z_slew                    -3.04    -6.28
+   m1_200_ub_einvp_close_2_x1         d1 receiver_slew             -0.41    -0.51   d1 z_slew                    -1.47    -1.80
+   m1_200_ub_einvp_close_2_x2         d1 receiver_delay            -0.36    -0.52   d1 receiver_slew             -1.39    -1.88
+   m1_200_ub_einvp_close_2_x4         d1 receiver_delay            -0.31    -0.50   d1 z_slew                    -1.31    -2.06
+   m1_200_ub_einvp_close_2_x8         d2 z_delay                    0.23     0.42   d1 receiver_slew             -1.57    -3.23
+   m1_200_ub_einvp_far_2_x1           d1 receiver_delay            -0.40    -0.49   d1 receiver_delay            -1.16    -1.43
+   m1_200_ub_einvp_far_2_x2           d2 receiver_delay            -0.74    -1.04   d1 receiver_slew             -1.38    -1.86
+   m1_200_ub_einvp_far_2_x4           d3 receiver_delay            -0.87    -1.55   d1 z_slew                    -1.27    -2.23
+   m1_200_ub_einvp_far_2_x8           d7 receiver_delay            -0.88    -2.25   d1 receiver_slew             -1.62    -4.08
+   m1_200_ub_einvp_close_4_x1         d1 z_slew                    -0.52    -0.42   d1 receiver_slew             -0.72    -0.55
+   m1_200_ub_einvp_close_4_x2         d1 receiver_slew             -0.68    -0.61   d1 receiver_slew             -1.60    -1.43
+   m1_200_ub_einvp_close_4_x4         d1 receiver_delay            -0.48    -0.60   d3 z_delay                    1.55     1.78
+   m1_200_ub_einvp_close_4_x8         d7 z_delay                    0.32     0.47   d5 z_delay                    2.71     3.84
+   m1_200_ub_einvp_far_4_x1           d1 receiver_delay            -0.78    -0.67   d1 z_slew                    -1.33    -0.94
+   m1_200_ub_einvp_far_4_x2           d2 receiver_delay            -1.17    -1.19   d1 receiver_slew             -2.73    -2.31
+   m1_200_ub_einvp_far_4_x4           d2 z_slew                    -2.11    -2.57   d1 z_slew                    -3.06    -3.80
+   m1_200_ub_einvp_far_4_x8           d3 receiver_delay            -1.99    -4.28   d1 z_slew                    -3.24    -6.79
    m1_200_ub_ebufn_close_1_x1         d1 z_delay                    0.81     4.35   d1 receiver_slew             -0.81    -4.97
    m1_200_ub_ebufn_close_1_x2         d2 z_delay                    0.72     4.13   d1 z_slew                    -0.62    -4.10
    m1_200_ub_ebufn_close_1_x4         d4 z_delay                    0.57     3.66   d2 z_slew                    -0.70    -5.35
@@ -791,30 +792,30 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m1_200_ub_ebufn_far_1_x2           d2 z_delay                    0.61     3.45   d1 z_slew                    -0.63    -4.21
    m1_200_ub_ebufn_far_1_x4           d4 z_delay                    0.43     2.93   d2 z_slew                    -0.50    -4.05
    m1_200_ub_ebufn_far_1_x8           d8 z_slew                    -0.39    -4.27   d1 z_slew                    -0.65    -7.06
-   m1_200_ub_ebufn_close_2_x1         d1 z_delay                    2.09     7.60   d1 receiver_slew             -1.02    -3.52
-   m1_200_ub_ebufn_close_2_x2         d1 z_delay                    2.14     8.26   d1 z_slew                    -1.34    -5.10
-   m1_200_ub_ebufn_close_2_x4         d1 receiver_delay             1.47     6.62   d2 z_slew                    -1.00    -4.49
-   m1_200_ub_ebufn_close_2_x8         d5 z_delay                    1.12     5.93   d1 z_slew                    -1.10    -6.45
-   m1_200_ub_ebufn_far_2_x1           d1 z_delay                    1.55     5.13   d1 z_slew                    -1.09    -3.65
-   m1_200_ub_ebufn_far_2_x2           d2 z_delay                    1.26     4.79   d1 receiver_slew             -1.14    -4.50
-   m1_200_ub_ebufn_far_2_x4           d2 z_delay                    0.84     4.00   d2 z_slew                    -0.72    -3.65
-   m1_200_ub_ebufn_far_2_x8           d5 z_delay                    0.43     2.87   d1 receiver_slew             -0.63    -4.54
-   m1_200_ub_ebufn_close_4_x1         d1 z_delay                    2.32     6.35   d1 receiver_slew             -1.72    -3.57
-   m1_200_ub_ebufn_close_4_x2         d1 z_delay                    2.18     6.44   d1 receiver_slew             -1.90    -4.56
-   m1_200_ub_ebufn_close_4_x4         d1 z_delay                    1.54     5.22   d2 receiver_slew             -2.09    -6.31
-   m1_200_ub_ebufn_close_4_x8         d8 receiver_delay             0.97     4.24   d8 receiver_slew             -1.53    -6.50
-   m1_200_ub_ebufn_far_4_x1           d1 z_delay                    2.10     5.01   d1 receiver_slew             -1.25    -2.42
-   m1_200_ub_ebufn_far_4_x2           d2 z_delay                    1.61     4.53   d1 receiver_slew             -1.42    -3.53
-   m1_200_ub_ebufn_far_4_x4           d4 z_slew                    -0.58    -2.06   d1 receiver_delay            -1.29    -5.04
-   m1_200_ub_ebufn_far_4_x8           d1 receiver_slew              0.46     2.61   d1 z_delay                   -1.34    -7.49
-   m1_200_ub_ebufn_close_8_x1         d1 z_slew                    -2.08    -2.89   d1 z_slew                    -3.31    -4.65
-   m1_200_ub_ebufn_close_8_x2         d1 z_delay                    1.77     4.26   d1 receiver_slew             -3.25    -5.56
-   m1_200_ub_ebufn_close_8_x4         d2 receiver_slew             -1.18    -2.66   d4 z_slew                    -2.34    -5.36
-   m1_200_ub_ebufn_close_8_x8         d7 z_slew                    -0.95    -3.26   d1 z_delay                   -2.43    -9.08
-   m1_200_ub_ebufn_far_8_x1           d1 z_delay                    2.73     5.01   d1 z_slew                    -2.17    -2.57
-   m1_200_ub_ebufn_far_8_x2           d1 z_slew                    -2.78    -4.83   d1 z_slew                    -4.53    -8.01
-   m1_200_ub_ebufn_far_8_x4           d4 z_slew                    -2.94    -8.34   d1 z_delay                   -4.62   -14.58
-   m1_200_ub_ebufn_far_8_x8           d1 z_delay                   -3.81   -18.40   d1 z_delay                   -6.01   -29.76
+   m1_200_ub_ebufn_close_2_x1         d1 z_delay                    2.19     8.01   d1 receiver_slew             -1.00    -3.47
+   m1_200_ub_ebufn_close_2_x2         d1 z_delay                    2.26     8.77   d1 z_slew                    -1.33    -5.09
+   m1_200_ub_ebufn_close_2_x4         d1 receiver_delay             1.53     6.93   d2 z_slew                    -1.00    -4.46
+   m1_200_ub_ebufn_close_2_x8         d5 z_delay                    1.19     6.32   d1 z_slew                    -0.91    -5.31
+   m1_200_ub_ebufn_far_2_x1           d1 z_delay                    1.59     5.26   d1 z_slew                    -1.08    -3.64
+   m1_200_ub_ebufn_far_2_x2           d2 z_delay                    1.29     4.91   d1 receiver_slew             -1.15    -4.54
+   m1_200_ub_ebufn_far_2_x4           d2 z_delay                    0.86     4.07   d2 z_slew                    -0.73    -3.70
+   m1_200_ub_ebufn_far_2_x8           d5 z_delay                    0.43     2.87   d1 receiver_slew             -0.65    -4.73
+   m1_200_ub_ebufn_close_4_x1         d1 z_delay                    2.38     6.53   d1 z_slew                    -1.84    -3.84
+   m1_200_ub_ebufn_close_4_x2         d1 z_delay                    2.21     6.57   d1 receiver_slew             -1.94    -4.66
+   m1_200_ub_ebufn_close_4_x4         d1 z_delay                    1.53     5.20   d2 receiver_slew             -2.19    -6.65
+   m1_200_ub_ebufn_close_4_x8         d8 receiver_delay             0.96     4.22   d8 receiver_slew             -1.55    -6.65
+   m1_200_ub_ebufn_far_4_x1           d1 z_delay                    2.20     5.24   d1 receiver_slew             -1.13    -2.19
+   m1_200_ub_ebufn_far_4_x2           d2 z_delay                    1.69     4.74   d1 receiver_slew             -1.36    -3.39
+   m1_200_ub_ebufn_far_4_x4           d4 z_slew                    -0.60    -2.15   d1 z_slew                    -1.33    -4.80
+   m1_200_ub_ebufn_far_4_x8           d1 receiver_slew              0.44     2.49   d2 z_delay                   -1.53    -8.62
+   m1_200_ub_ebufn_close_8_x1         d1 z_delay                    2.17     4.80   d1 z_slew                    -3.30    -4.64
+   m1_200_ub_ebufn_close_8_x2         d1 z_delay                    1.87     4.54   d1 receiver_slew             -3.50    -6.01
+   m1_200_ub_ebufn_close_8_x4         d3 z_delay                    1.25     3.57   d4 z_slew                    -2.41    -5.55
+   m1_200_ub_ebufn_close_8_x8         d8 z_slew                    -1.05    -3.62   d1 z_delay                   -2.44    -9.20
+   m1_200_ub_ebufn_far_8_x1           d1 z_delay                    2.90     5.33   d1 z_slew                    -2.10    -2.49
+   m1_200_ub_ebufn_far_8_x2           d1 z_slew                    -2.87    -5.00   d1 z_slew                    -4.27    -7.54
+   m1_200_ub_ebufn_far_8_x4           d4 z_slew                    -3.10    -8.81   d1 z_delay                   -4.48   -14.15
+   m1_200_ub_ebufn_far_8_x8           d1 z_delay                   -3.78   -18.29   d1 z_delay                   -6.19   -30.72
    m2_500_ub_einvn_close_1_x1         d1 receiver_delay            -0.36    -1.22   d1 z_delay                   -2.72    -8.87
    m2_500_ub_einvn_close_1_x2         d1 receiver_delay            -0.39    -1.37   d1 receiver_delay            -2.50    -9.01
    m2_500_ub_einvn_close_1_x4         d1 receiver_delay            -0.46    -1.72   d1 z_delay                   -1.91    -6.84
@@ -823,22 +824,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_500_ub_einvn_far_1_x2           d1 receiver_slew             -0.32    -1.31   d1 receiver_delay            -2.40    -8.58
    m2_500_ub_einvn_far_1_x4           d1 receiver_slew             -0.40    -1.84   d1 z_delay                   -1.80    -6.77
    m2_500_ub_einvn_far_1_x8           d8 receiver_slew             -0.53    -2.97   d1 receiver_slew             -1.85   -10.51
-   m2_500_ub_einvn_close_2_x1         d1 receiver_delay            -0.79    -1.66   d1 z_delay                   -4.52    -8.78
-   m2_500_ub_einvn_close_2_x2         d1 receiver_delay            -0.82    -1.78   d1 receiver_delay            -4.06    -9.15
-   m2_500_ub_einvn_close_2_x4         d1 receiver_delay            -0.87    -2.04   d1 z_delay                   -3.02    -6.46
-   m2_500_ub_einvn_close_2_x8         d1 receiver_delay            -0.88    -2.36   d1 z_slew                    -3.72   -11.27
-   m2_500_ub_einvn_far_2_x1           d1 receiver_delay            -0.52    -0.98   d1 z_delay                   -4.38    -7.63
-   m2_500_ub_einvn_far_2_x2           d2 receiver_delay            -0.81    -1.65   d1 receiver_delay            -4.00    -8.62
-   m2_500_ub_einvn_far_2_x4           d4 receiver_delay            -0.87    -2.07   d1 z_slew                    -3.22    -8.75
-   m2_500_ub_einvn_far_2_x8           d8 receiver_delay            -0.96    -2.97   d1 receiver_slew             -3.30   -11.50
-   m2_500_ub_einvn_close_4_x1         d1 receiver_delay            -1.40    -2.06   d1 z_delay                   -6.42    -8.74
-   m2_500_ub_einvn_close_4_x2         d1 receiver_delay            -1.39    -2.16   d1 receiver_slew             -5.68    -8.21
-   m2_500_ub_einvn_close_4_x4         d1 receiver_delay            -1.25    -2.15   d1 z_slew                    -5.88    -9.77
-   m2_500_ub_einvn_close_4_x8         d1 receiver_delay            -1.12    -2.30   d1 receiver_slew             -6.09   -13.11
-   m2_500_ub_einvn_far_4_x1           d1 receiver_delay            -0.90    -1.09   d1 z_delay                   -6.16    -6.78
-   m2_500_ub_einvn_far_4_x2           d2 z_slew                    -1.64    -2.08   d1 z_slew                    -6.36    -8.56
-   m2_500_ub_einvn_far_4_x4           d2 z_slew                    -1.59    -2.66   d1 z_slew                    -6.04   -10.76
-   m2_500_ub_einvn_far_4_x8           d8 receiver_delay            -1.83    -4.22   d1 receiver_delay            -6.15   -16.31
+   m2_500_ub_einvn_close_2_x1         d1 receiver_delay            -0.80    -1.68   d1 z_delay                   -4.52    -8.79
+   m2_500_ub_einvn_close_2_x2         d1 receiver_delay            -0.82    -1.80   d1 receiver_delay            -4.07    -9.17
+   m2_500_ub_einvn_close_2_x4         d1 receiver_delay            -0.88    -2.06   d1 z_delay                   -3.08    -6.59
+   m2_500_ub_einvn_close_2_x8         d1 receiver_delay            -0.89    -2.41   d1 z_slew                    -3.72   -11.28
+   m2_500_ub_einvn_far_2_x1           d1 receiver_delay            -0.53    -1.00   d1 z_delay                   -4.39    -7.64
+   m2_500_ub_einvn_far_2_x2           d2 receiver_delay            -0.82    -1.67   d1 receiver_delay            -4.01    -8.66
+   m2_500_ub_einvn_far_2_x4           d4 receiver_delay            -0.90    -2.14   d1 z_slew                    -3.20    -8.71
+   m2_500_ub_einvn_far_2_x8           d8 receiver_delay            -1.00    -3.13   d1 receiver_slew             -3.26   -11.40
+   m2_500_ub_einvn_close_4_x1         d1 receiver_delay            -1.44    -2.12   d1 z_delay                   -6.41    -8.75
+   m2_500_ub_einvn_close_4_x2         d1 receiver_delay            -1.40    -2.18   d1 receiver_slew             -5.84    -8.48
+   m2_500_ub_einvn_close_4_x4         d1 receiver_delay            -1.27    -2.19   d1 z_slew                    -5.80    -9.68
+   m2_500_ub_einvn_close_4_x8         d1 receiver_delay            -1.14    -2.35   d1 receiver_slew             -5.99   -12.96
+   m2_500_ub_einvn_far_4_x1           d1 receiver_delay            -0.90    -1.10   d1 z_delay                   -6.16    -6.78
+   m2_500_ub_einvn_far_4_x2           d2 z_slew                    -1.68    -2.15   d1 z_slew                    -6.32    -8.53
+   m2_500_ub_einvn_far_4_x4           d2 z_slew                    -1.65    -2.77   d1 z_slew                    -5.98   -10.74
+   m2_500_ub_einvn_far_4_x8           d8 receiver_delay            -1.82    -4.25   d1 receiver_delay            -6.24   -16.71
    m2_500_ub_einvp_close_1_x1         d1 receiver_slew             -0.23    -0.91   d1 z_delay                   -2.63    -8.50
    m2_500_ub_einvp_close_1_x2         d1 receiver_slew             -0.32    -1.30   d1 receiver_delay            -2.42    -8.66
    m2_500_ub_einvp_close_1_x4         d4 receiver_slew             -0.41    -1.80   d1 z_delay                   -1.84    -6.53
@@ -847,22 +848,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_500_ub_einvp_far_1_x2           d1 receiver_slew             -0.30    -1.23   d1 receiver_delay            -2.38    -8.54
    m2_500_ub_einvp_far_1_x4           d1 receiver_slew             -0.38    -1.76   d1 z_delay                   -1.78    -6.70
    m2_500_ub_einvp_far_1_x8           d1 receiver_slew             -0.50    -2.81   d1 receiver_slew             -1.81   -10.32
-   m2_500_ub_einvp_close_2_x1         d1 receiver_slew             -0.36    -0.76   d1 z_delay                   -4.43    -8.35
-   m2_500_ub_einvp_close_2_x2         d1 receiver_slew             -0.34    -0.75   d1 receiver_delay            -4.04    -8.87
-   m2_500_ub_einvp_close_2_x4         d1 receiver_slew             -0.47    -1.15   d1 z_delay                   -2.98    -6.19
-   m2_500_ub_einvp_close_2_x8         d1 receiver_slew             -0.51    -1.48   d1 z_slew                    -3.30    -9.84
-   m2_500_ub_einvp_far_2_x1           d1 z_slew                    -0.36    -0.72   d1 z_delay                   -4.37    -7.63
-   m2_500_ub_einvp_far_2_x2           d2 receiver_delay            -0.59    -1.21   d1 receiver_delay            -4.00    -8.64
-   m2_500_ub_einvp_far_2_x4           d4 receiver_delay            -0.69    -1.64   d1 z_slew                    -3.16    -8.57
-   m2_500_ub_einvp_far_2_x8           d8 receiver_delay            -0.80    -2.49   d1 receiver_slew             -3.25   -11.28
-   m2_500_ub_einvp_close_4_x1         d1 receiver_delay            -0.45    -0.62   d1 z_delay                   -6.51    -8.38
-   m2_500_ub_einvp_close_4_x2         d1 receiver_delay            -0.52    -0.76   d1 z_delay                   -5.58    -7.48
-   m2_500_ub_einvp_close_4_x4         d1 receiver_delay            -0.56    -0.91   d1 z_delay                   -4.84    -7.09
-   m2_500_ub_einvp_close_4_x8         d1 receiver_delay            -0.60    -1.17   d1 receiver_delay            -5.63   -11.62
-   m2_500_ub_einvp_far_4_x1           d1 receiver_delay            -0.64    -0.78   d1 z_delay                   -6.32    -7.01
-   m2_500_ub_einvp_far_4_x2           d2 z_slew                    -1.17    -1.49   d1 z_slew                    -6.12    -8.25
-   m2_500_ub_einvp_far_4_x4           d4 receiver_delay            -1.31    -2.15   d1 z_slew                    -5.75   -10.23
-   m2_500_ub_einvp_far_4_x8           d8 receiver_delay            -1.61    -3.73   d1 receiver_delay            -6.09   -16.18
+   m2_500_ub_einvp_close_2_x1         d1 receiver_slew             -0.36    -0.76   d1 z_delay                   -4.42    -8.36
+   m2_500_ub_einvp_close_2_x2         d1 receiver_delay            -0.34    -0.72   d1 receiver_delay            -4.04    -8.89
+   m2_500_ub_einvp_close_2_x4         d1 receiver_slew             -0.47    -1.16   d1 z_delay                   -2.97    -6.19
+   m2_500_ub_einvp_close_2_x8         d1 receiver_slew             -0.51    -1.51   d1 z_slew                    -3.35   -10.04
+   m2_500_ub_einvp_far_2_x1           d1 z_slew                    -0.37    -0.74   d1 z_delay                   -4.37    -7.64
+   m2_500_ub_einvp_far_2_x2           d2 receiver_delay            -0.60    -1.23   d1 receiver_delay            -4.01    -8.67
+   m2_500_ub_einvp_far_2_x4           d4 receiver_delay            -0.71    -1.69   d1 z_slew                    -3.07    -8.34
+   m2_500_ub_einvp_far_2_x8           d8 receiver_delay            -0.84    -2.62   d1 receiver_slew             -3.20   -11.17
+   m2_500_ub_einvp_close_4_x1         d1 receiver_delay            -0.46    -0.63   d1 z_delay                   -6.47    -8.35
+   m2_500_ub_einvp_close_4_x2         d1 receiver_delay            -0.56    -0.82   d1 z_delay                   -5.55    -7.46
+   m2_500_ub_einvp_close_4_x4         d1 receiver_delay            -0.58    -0.94   d1 z_slew                    -4.93    -7.93
+   m2_500_ub_einvp_close_4_x8         d1 receiver_delay            -0.62    -1.22   d1 receiver_delay            -5.62   -11.64
+   m2_500_ub_einvp_far_4_x1           d1 receiver_delay            -0.64    -0.78   d1 z_delay                   -6.31    -7.00
+   m2_500_ub_einvp_far_4_x2           d2 z_slew                    -1.21    -1.55   d1 z_slew                    -6.06    -8.20
+   m2_500_ub_einvp_far_4_x4           d4 receiver_delay            -1.36    -2.25   d1 z_slew                    -5.65   -10.12
+   m2_500_ub_einvp_far_4_x8           d7 receiver_delay            -1.63    -3.88   d1 receiver_delay            -6.14   -16.48
    m2_500_ub_ebufn_close_1_x1         d1 z_delay                    0.47     4.13   d1 z_delay                   -1.16   -10.39
    m2_500_ub_ebufn_close_1_x2         d1 z_delay                    0.38     3.50   d1 receiver_delay            -1.15   -10.98
    m2_500_ub_ebufn_close_1_x4         d4 receiver_slew             -0.41    -5.06   d1 z_delay                   -1.03   -10.22
@@ -871,30 +872,30 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_500_ub_ebufn_far_1_x2           d2 z_slew                    -0.31    -3.55   d1 receiver_delay            -1.18   -11.23
    m2_500_ub_ebufn_far_1_x4           d4 z_slew                    -0.39    -5.03   d1 z_delay                   -0.98   -10.11
    m2_500_ub_ebufn_far_1_x8           d8 receiver_slew             -0.52    -8.11   d1 z_delay                   -1.07   -13.50
-   m2_500_ub_ebufn_close_2_x1         d1 z_delay                    1.41     7.53   d1 z_delay                   -1.81    -9.97
-   m2_500_ub_ebufn_close_2_x2         d1 z_delay                    1.49     8.30   d1 receiver_delay            -1.80   -10.87
-   m2_500_ub_ebufn_close_2_x4         d1 receiver_delay             0.91     5.77   d1 z_delay                   -1.63   -10.05
-   m2_500_ub_ebufn_close_2_x8         d1 z_slew                    -0.72    -5.95   d1 receiver_slew             -1.70   -14.23
-   m2_500_ub_ebufn_far_2_x1           d1 z_delay                    0.97     4.90   d1 z_delay                   -1.75    -9.11
-   m2_500_ub_ebufn_far_2_x2           d1 z_delay                    0.79     4.34   d1 receiver_delay            -1.78   -10.62
-   m2_500_ub_ebufn_far_2_x4           d1 z_delay                    0.53     3.39   d1 z_slew                    -1.43   -10.98
-   m2_500_ub_ebufn_far_2_x8           d2 receiver_slew             -0.46    -4.44   d1 receiver_slew             -1.56   -15.35
-   m2_500_ub_ebufn_close_4_x1         d1 z_delay                    1.72     6.17   d1 z_delay                   -2.83   -10.64
-   m2_500_ub_ebufn_close_4_x2         d1 z_delay                    1.66     6.30   d1 z_delay                   -2.55   -10.11
-   m2_500_ub_ebufn_close_4_x4         d1 z_delay                    1.15     4.82   d1 receiver_slew             -2.38   -10.35
-   m2_500_ub_ebufn_close_4_x8         d1 z_delay                    0.68     3.43   d1 receiver_delay            -2.94   -16.44
-   m2_500_ub_ebufn_far_4_x1           d1 z_delay                    1.46     4.76   d1 z_delay                   -3.46   -11.86
-   m2_500_ub_ebufn_far_4_x2           d2 z_delay                    1.09     4.06   d1 z_delay                   -2.67   -10.18
-   m2_500_ub_ebufn_far_4_x4           d4 z_slew                    -0.49    -2.37   d1 z_delay                   -2.59   -12.10
-   m2_500_ub_ebufn_far_4_x8           d8 z_slew                    -0.29    -2.08   d1 receiver_delay            -3.06   -21.40
-   m2_500_ub_ebufn_close_8_x1         d1 z_delay                    1.39     3.66   d1 z_delay                   -4.93   -13.87
-   m2_500_ub_ebufn_close_8_x2         d2 receiver_slew             -1.29    -2.97   d1 z_delay                   -5.43   -16.48
-   m2_500_ub_ebufn_close_8_x4         d4 receiver_slew             -0.93    -2.69   d1 receiver_slew             -4.51   -13.67
-   m2_500_ub_ebufn_close_8_x8         d5 z_slew                    -1.42    -5.73   d1 z_delay                   -4.86   -20.43
-   m2_500_ub_ebufn_far_8_x1           d1 z_delay                    1.84     4.18   d1 z_delay                   -5.06   -12.32
-   m2_500_ub_ebufn_far_8_x2           d1 z_slew                    -2.01    -4.88   d1 z_delay                   -6.84   -19.46
-   m2_500_ub_ebufn_far_8_x4           d1 z_slew                    -2.46    -8.75   d1 z_delay                   -7.32   -26.73
-   m2_500_ub_ebufn_far_8_x8           d8 z_delay                   -3.70   -19.12   d1 z_delay                   -8.81   -47.72
+   m2_500_ub_ebufn_close_2_x1         d1 z_delay                    1.50     8.01   d1 z_delay                   -1.81   -10.03
+   m2_500_ub_ebufn_close_2_x2         d1 z_delay                    1.56     8.71   d1 receiver_delay            -1.80   -10.93
+   m2_500_ub_ebufn_close_2_x4         d1 receiver_delay             0.96     6.08   d1 z_delay                   -1.60    -9.93
+   m2_500_ub_ebufn_close_2_x8         d1 z_slew                    -0.72    -6.01   d1 receiver_slew             -1.72   -14.44
+   m2_500_ub_ebufn_far_2_x1           d1 z_delay                    0.99     5.04   d1 z_delay                   -1.75    -9.13
+   m2_500_ub_ebufn_far_2_x2           d1 z_delay                    0.81     4.45   d1 receiver_delay            -1.78   -10.67
+   m2_500_ub_ebufn_far_2_x4           d1 z_delay                    0.54     3.46   d1 z_delay                   -1.42    -9.32
+   m2_500_ub_ebufn_far_2_x8           d2 receiver_slew             -0.47    -4.55   d1 receiver_slew             -1.59   -15.70
+   m2_500_ub_ebufn_close_4_x1         d1 z_delay                    1.77     6.39   d1 z_delay                   -2.79   -10.55
+   m2_500_ub_ebufn_close_4_x2         d1 z_delay                    1.68     6.41   d1 z_delay                   -2.49    -9.92
+   m2_500_ub_ebufn_close_4_x4         d1 z_delay                    1.14     4.82   d1 receiver_slew             -2.31   -10.05
+   m2_500_ub_ebufn_close_4_x8         d1 z_delay                    0.66     3.34   d1 receiver_delay            -2.90   -16.27
+   m2_500_ub_ebufn_far_4_x1           d1 z_delay                    1.53     4.98   d1 z_delay                   -3.56   -12.23
+   m2_500_ub_ebufn_far_4_x2           d2 z_delay                    1.14     4.27   d1 z_delay                   -2.72   -10.40
+   m2_500_ub_ebufn_far_4_x4           d4 z_delay                    0.50     2.31   d1 z_delay                   -2.63   -12.30
+   m2_500_ub_ebufn_far_4_x8           d8 z_slew                    -0.31    -2.20   d1 receiver_delay            -3.09   -21.65
+   m2_500_ub_ebufn_close_8_x1         d1 z_delay                    1.61     4.26   d1 z_delay                   -4.82   -13.65
+   m2_500_ub_ebufn_close_8_x2         d1 z_delay                    1.38     3.94   d1 z_delay                   -5.42   -16.56
+   m2_500_ub_ebufn_close_8_x4         d1 z_delay                    0.96     3.13   d1 receiver_slew             -4.52   -13.75
+   m2_500_ub_ebufn_close_8_x8         d8 z_slew                    -1.49    -6.11   d1 z_delay                   -4.77   -20.15
+   m2_500_ub_ebufn_far_8_x1           d1 z_delay                    1.97     4.47   d1 z_delay                   -4.97   -12.10
+   m2_500_ub_ebufn_far_8_x2           d1 z_slew                    -2.14    -5.21   d1 z_delay                   -6.78   -19.31
+   m2_500_ub_ebufn_far_8_x4           d1 z_slew                    -2.61    -9.32   d1 z_delay                   -7.28   -26.62
+   m2_500_ub_ebufn_far_8_x8           d8 z_delay                   -3.69   -19.08   d1 z_delay                   -8.75   -47.42
    m2_2000_ub_einvn_close_1_x1        d1 z_delay                   -0.14    -1.31   d1 receiver_delay            -7.10   -88.68
    m2_2000_ub_einvn_close_1_x2        d1 z_delay                   -0.14    -1.37   d1 receiver_delay            -7.06   -88.97
    m2_2000_ub_einvn_close_1_x4        d1 z_delay                   -0.17    -1.66   d1 z_delay                   -7.06   -74.49
@@ -903,22 +904,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_2000_ub_einvn_far_1_x2          d1 z_delay                   -0.09    -0.90   d1 receiver_delay            -6.96   -87.47
    m2_2000_ub_einvn_far_1_x4          d4 receiver_slew             -0.13    -2.02   d1 z_delay                   -6.99   -74.94
    m2_2000_ub_einvn_far_1_x8          d8 receiver_slew             -0.20    -3.21   d1 receiver_slew             -5.87  -102.67
-   m2_2000_ub_einvn_close_2_x1        d1 receiver_delay            -0.27    -1.78   d1 z_delay                  -13.89   -72.66
-   m2_2000_ub_einvn_close_2_x2        d1 receiver_delay            -0.30    -1.99   d1 z_delay                  -13.81   -73.10
-   m2_2000_ub_einvn_close_2_x4        d4 receiver_delay            -0.33    -1.90   d1 z_delay                  -14.01   -75.56
-   m2_2000_ub_einvn_close_2_x8        d8 receiver_delay            -0.40    -2.30   d1 z_delay                  -11.73   -64.72
-   m2_2000_ub_einvn_far_2_x1          d1 z_slew                    -0.21    -1.56   d1 z_delay                  -13.61   -67.58
-   m2_2000_ub_einvn_far_2_x2          d2 receiver_delay            -0.31    -1.85   d1 z_delay                  -13.98   -71.94
-   m2_2000_ub_einvn_far_2_x4          d4 receiver_delay            -0.38    -2.20   d1 z_delay                  -14.13   -76.98
-   m2_2000_ub_einvn_far_2_x8          d8 receiver_delay            -0.46    -2.83   d1 z_delay                  -11.74   -69.97
-   m2_2000_ub_einvn_close_4_x1        d1 receiver_delay            -0.49    -2.04   d1 z_delay                  -25.67   -78.36
-   m2_2000_ub_einvn_close_4_x2        d1 z_delay                   -0.53    -1.22   d1 z_delay                  -26.00   -80.80
-   m2_2000_ub_einvn_close_4_x4        d1 receiver_delay            -0.55    -2.45   d1 z_delay                  -27.14   -86.88
-   m2_2000_ub_einvn_close_4_x8        d1 receiver_delay            -0.56    -2.67   d1 z_delay                  -22.12   -70.65
-   m2_2000_ub_einvn_far_4_x1          d1 z_slew                    -0.38    -1.39   d1 z_delay                  -27.49   -72.59
-   m2_2000_ub_einvn_far_4_x2          d2 receiver_delay            -0.86    -2.96   d2 z_delay                   29.60    63.58
-   m2_2000_ub_einvn_far_4_x4          d4 receiver_delay            -1.09    -3.42   d1 z_delay                  -29.81   -91.25
-   m2_2000_ub_einvn_far_4_x8          d8 receiver_delay            -1.24    -4.12   d1 z_delay                  -24.93   -84.95
+   m2_2000_ub_einvn_close_2_x1        d1 receiver_delay            -0.28    -1.81   d1 z_delay                  -13.89   -72.71
+   m2_2000_ub_einvn_close_2_x2        d1 receiver_delay            -0.30    -2.03   d1 z_delay                  -13.82   -73.18
+   m2_2000_ub_einvn_close_2_x4        d4 receiver_delay            -0.34    -1.95   d1 z_delay                  -14.01   -75.63
+   m2_2000_ub_einvn_close_2_x8        d8 receiver_delay            -0.41    -2.37   d1 z_delay                  -11.73   -64.80
+   m2_2000_ub_einvn_far_2_x1          d1 z_slew                    -0.22    -1.62   d1 z_delay                  -13.61   -67.59
+   m2_2000_ub_einvn_far_2_x2          d2 receiver_delay            -0.31    -1.90   d1 z_delay                  -13.99   -72.02
+   m2_2000_ub_einvn_far_2_x4          d4 receiver_delay            -0.39    -2.28   d1 z_delay                  -14.14   -77.13
+   m2_2000_ub_einvn_far_2_x8          d8 receiver_delay            -0.48    -2.97   d1 z_delay                  -11.76   -70.32
+   m2_2000_ub_einvn_close_4_x1        d1 z_delay                   -0.50    -1.13   d1 z_delay                  -25.63   -78.44
+   m2_2000_ub_einvn_close_4_x2        d1 z_delay                   -0.54    -1.25   d1 z_delay                  -25.94   -80.84
+   m2_2000_ub_einvn_close_4_x4        d1 receiver_delay            -0.56    -2.49   d1 z_delay                  -27.10   -87.03
+   m2_2000_ub_einvn_close_4_x8        d1 receiver_delay            -0.59    -2.81   d1 z_delay                  -22.10   -70.84
+   m2_2000_ub_einvn_far_4_x1          d1 z_slew                    -0.39    -1.41   d1 z_delay                  -27.48   -72.56
+   m2_2000_ub_einvn_far_4_x2          d2 receiver_delay            -0.89    -3.06   d2 z_delay                   29.54    63.53
+   m2_2000_ub_einvn_far_4_x4          d4 receiver_delay            -1.13    -3.58   d1 z_delay                  -29.83   -91.55
+   m2_2000_ub_einvn_far_4_x8          d8 receiver_delay            -1.30    -4.34   d1 z_delay                  -24.98   -85.60
    m2_2000_ub_einvp_close_1_x1        d1 z_delay                   -0.07    -0.71   d1 receiver_delay            -6.82   -84.66
    m2_2000_ub_einvp_close_1_x2        d2 receiver_slew             -0.09    -1.30   d1 receiver_delay            -6.91   -86.86
    m2_2000_ub_einvp_close_1_x4        d4 receiver_slew             -0.13    -1.95   d1 z_delay                   -6.94   -72.95
@@ -927,22 +928,22 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_2000_ub_einvp_far_1_x2          d2 receiver_slew             -0.09    -1.25   d1 receiver_delay            -6.92   -87.02
    m2_2000_ub_einvp_far_1_x4          d4 receiver_slew             -0.13    -1.92   d1 z_delay                   -6.94   -74.37
    m2_2000_ub_einvp_far_1_x8          d8 receiver_slew             -0.19    -3.06   d1 receiver_slew             -5.80  -101.25
-   m2_2000_ub_einvp_close_2_x1        d1 z_slew                    -0.18    -1.39   d1 z_delay                  -13.34   -68.48
-   m2_2000_ub_einvp_close_2_x2        d1 z_slew                    -0.19    -1.46   d1 z_delay                  -13.61   -70.93
-   m2_2000_ub_einvp_close_2_x4        d1 z_slew                    -0.23    -1.83   d1 z_delay                  -13.79   -73.26
-   m2_2000_ub_einvp_close_2_x8        d1 receiver_slew             -0.31    -2.77   d1 z_delay                  -11.35   -61.64
-   m2_2000_ub_einvp_far_2_x1          d1 z_slew                    -0.22    -1.66   d1 z_delay                  -13.42   -66.60
-   m2_2000_ub_einvp_far_2_x2          d2 receiver_delay            -0.24    -1.42   d1 z_delay                  -13.92   -71.71
-   m2_2000_ub_einvp_far_2_x4          d4 receiver_delay            -0.30    -1.77   d1 z_delay                  -14.02   -76.36
-   m2_2000_ub_einvp_far_2_x8          d8 receiver_delay            -0.39    -2.40   d1 z_delay                  -11.66   -69.50
-   m2_2000_ub_einvp_close_4_x1        d1 z_slew                    -0.28    -1.06   d1 z_delay                  -25.12   -73.47
-   m2_2000_ub_einvp_close_4_x2        d1 z_slew                    -0.29    -1.12   d2 z_delay                   26.85    62.16
-   m2_2000_ub_einvp_close_4_x4        d1 z_slew                    -0.33    -1.36   d1 z_delay                  -27.08   -83.67
-   m2_2000_ub_einvp_close_4_x8        d1 receiver_slew             -0.38    -2.14   d1 z_delay                  -21.62   -66.43
-   m2_2000_ub_einvp_far_4_x1          d1 z_slew                    -0.29    -1.03   d1 z_delay                  -27.20   -71.89
-   m2_2000_ub_einvp_far_4_x2          d2 receiver_delay            -0.72    -2.50   d2 z_delay                   29.47    63.53
-   m2_2000_ub_einvp_far_4_x4          d4 receiver_delay            -0.95    -3.00   d1 z_delay                  -29.69   -91.01
-   m2_2000_ub_einvp_far_4_x8          d8 receiver_delay            -1.12    -3.72   d1 z_delay                  -24.72   -84.20
+   m2_2000_ub_einvp_close_2_x1        d1 z_slew                    -0.19    -1.40   d1 z_delay                  -13.34   -68.49
+   m2_2000_ub_einvp_close_2_x2        d1 receiver_slew             -0.20    -1.59   d1 z_delay                  -13.60   -70.95
+   m2_2000_ub_einvp_close_2_x4        d1 z_slew                    -0.23    -1.86   d1 z_delay                  -13.79   -73.30
+   m2_2000_ub_einvp_close_2_x8        d1 receiver_slew             -0.32    -2.84   d1 z_delay                  -11.35   -61.69
+   m2_2000_ub_einvp_far_2_x1          d1 z_slew                    -0.23    -1.70   d1 z_delay                  -13.42   -66.58
+   m2_2000_ub_einvp_far_2_x2          d2 receiver_delay            -0.24    -1.46   d1 z_delay                  -13.93   -71.78
+   m2_2000_ub_einvp_far_2_x4          d4 receiver_delay            -0.31    -1.84   d1 z_delay                  -14.02   -76.49
+   m2_2000_ub_einvp_far_2_x8          d8 receiver_delay            -0.41    -2.52   d1 z_delay                  -11.66   -69.78
+   m2_2000_ub_einvp_close_4_x1        d1 z_slew                    -0.28    -1.07   d1 z_delay                  -25.05   -73.45
+   m2_2000_ub_einvp_close_4_x2        d1 z_slew                    -0.29    -1.12   d2 z_delay                   26.80    62.19
+   m2_2000_ub_einvp_close_4_x4        d1 z_slew                    -0.33    -1.38   d1 z_delay                  -27.02   -83.71
+   m2_2000_ub_einvp_close_4_x8        d1 receiver_slew             -0.38    -2.16   d1 z_delay                  -21.57   -66.48
+   m2_2000_ub_einvp_far_4_x1          d1 z_slew                    -0.29    -1.04   d1 z_delay                  -27.19   -71.85
+   m2_2000_ub_einvp_far_4_x2          d2 receiver_delay            -0.75    -2.60   d2 z_delay                   29.42    63.49
+   m2_2000_ub_einvp_far_4_x4          d4 receiver_delay            -0.99    -3.14   d1 z_delay                  -29.71   -91.26
+   m2_2000_ub_einvp_far_4_x8          d8 receiver_delay            -1.18    -3.94   d1 z_delay                  -24.76   -84.81
    m2_2000_ub_ebufn_close_1_x1        d1 receiver_delay             0.11     3.52   d1 receiver_delay            -3.09   -98.05
    m2_2000_ub_ebufn_close_1_x2        d2 z_delay                    0.10     3.04   d1 receiver_delay            -3.16  -101.40
    m2_2000_ub_ebufn_close_1_x4        d4 z_slew                    -0.13    -5.18   d1 receiver_delay            -2.97   -97.14
@@ -951,30 +952,30 @@ The release set was run with ``umbrellabus check-spef --sample release`` on 2026
    m2_2000_ub_ebufn_far_1_x2          d2 z_slew                    -0.08    -3.41   d1 receiver_delay            -3.18  -102.07
    m2_2000_ub_ebufn_far_1_x4          d4 z_slew                    -0.12    -5.14   d1 receiver_delay            -2.99   -99.13
    m2_2000_ub_ebufn_far_1_x8          d8 z_slew                    -0.19    -8.38   d1 z_delay                   -2.57   -84.01
-   m2_2000_ub_ebufn_close_2_x1        d1 z_delay                    0.56     8.29   d1 receiver_delay            -5.31   -96.49
-   m2_2000_ub_ebufn_close_2_x2        d1 z_delay                    0.45     6.84   d1 receiver_delay            -5.50  -101.54
-   m2_2000_ub_ebufn_close_2_x4        d1 z_delay                    0.44     6.74   d1 z_delay                   -5.54   -90.75
-   m2_2000_ub_ebufn_close_2_x8        d1 z_delay                    0.32     5.20   d1 z_delay                   -4.71   -80.71
-   m2_2000_ub_ebufn_far_2_x1          d1 z_delay                    0.33     4.85   d1 receiver_delay            -5.25   -94.89
-   m2_2000_ub_ebufn_far_2_x2          d1 z_delay                    0.29     4.34   d1 receiver_delay            -5.47  -101.94
-   m2_2000_ub_ebufn_far_2_x4          d1 z_delay                    0.22     3.51   d1 z_delay                   -5.45   -92.80
-   m2_2000_ub_ebufn_far_2_x8          d1 receiver_slew             -0.21    -5.39   d1 z_delay                   -4.66   -87.17
-   m2_2000_ub_ebufn_close_4_x1        d1 z_delay                    0.80     6.40   d1 z_delay                   -9.03   -80.43
-   m2_2000_ub_ebufn_close_4_x2        d1 z_delay                    0.66     5.39   d1 z_delay                   -9.47   -86.53
-   m2_2000_ub_ebufn_close_4_x4        d1 z_delay                    0.54     4.58   d1 z_delay                  -10.58  -101.41
-   m2_2000_ub_ebufn_close_4_x8        d8 z_delay                    0.41     3.98   d1 z_delay                   -8.25   -83.51
-   m2_2000_ub_ebufn_far_4_x1          d1 z_delay                    0.56     4.38   d1 z_delay                   -8.99   -77.61
-   m2_2000_ub_ebufn_far_4_x2          d1 z_delay                    0.47     3.84   d1 z_delay                   -9.75   -88.87
-   m2_2000_ub_ebufn_far_4_x4          d1 z_delay                    0.32     2.89   d1 z_delay                  -10.67  -107.01
-   m2_2000_ub_ebufn_far_4_x8          d8 z_slew                    -0.18    -2.75   d1 z_delay                   -8.63   -99.25
-   m2_2000_ub_ebufn_close_8_x1        d1 z_delay                    0.63     2.86   d1 z_delay                  -16.00   -87.06
-   m2_2000_ub_ebufn_close_8_x2        d2 receiver_delay             0.53     3.19   d1 z_delay                  -17.18   -97.39
-   m2_2000_ub_ebufn_close_8_x4        d4 z_delay                    0.55     2.98   d1 z_delay                  -17.70  -106.41
-   m2_2000_ub_ebufn_close_8_x8        d8 z_slew                    -0.41    -3.35   d1 z_delay                  -16.05  -105.44
-   m2_2000_ub_ebufn_far_8_x1          d1 z_delay                    0.68     2.82   d1 z_delay                  -15.99   -80.06
-   m2_2000_ub_ebufn_far_8_x2          d1 z_slew                    -0.58    -3.85   d1 z_delay                  -18.52  -101.36
-   m2_2000_ub_ebufn_far_8_x4          d1 z_slew                    -1.06    -8.49   d1 z_delay                  -20.08  -125.69
-   m2_2000_ub_ebufn_far_8_x8          d1 z_delay                   -2.19   -13.94   d1 z_delay                  -19.00  -145.74
+   m2_2000_ub_ebufn_close_2_x1        d1 z_delay                    0.57     8.41   d1 receiver_delay            -5.30   -96.40
+   m2_2000_ub_ebufn_close_2_x2        d1 z_delay                    0.47     7.09   d1 receiver_delay            -5.49  -101.44
+   m2_2000_ub_ebufn_close_2_x4        d1 z_delay                    0.46     7.16   d1 z_delay                   -5.41   -88.73
+   m2_2000_ub_ebufn_close_2_x8        d1 z_delay                    0.34     5.53   d1 z_delay                   -4.70   -80.56
+   m2_2000_ub_ebufn_far_2_x1          d1 z_delay                    0.34     4.98   d1 receiver_delay            -5.25   -94.89
+   m2_2000_ub_ebufn_far_2_x2          d1 z_delay                    0.29     4.45   d1 receiver_delay            -5.47  -101.95
+   m2_2000_ub_ebufn_far_2_x4          d1 z_delay                    0.22     3.58   d1 z_delay                   -5.34   -90.85
+   m2_2000_ub_ebufn_far_2_x8          d2 receiver_slew             -0.22    -5.53   d1 z_delay                   -4.64   -87.03
+   m2_2000_ub_ebufn_close_4_x1        d1 z_delay                    0.78     6.32   d1 z_delay                   -8.99   -80.28
+   m2_2000_ub_ebufn_close_4_x2        d1 z_delay                    0.66     5.44   d1 z_delay                   -9.45   -86.55
+   m2_2000_ub_ebufn_close_4_x4        d1 z_delay                    0.57     4.89   d1 z_delay                  -10.47  -100.59
+   m2_2000_ub_ebufn_close_4_x8        d8 z_delay                    0.42     4.02   d1 z_delay                   -8.23   -83.51
+   m2_2000_ub_ebufn_far_4_x1          d1 z_delay                    0.59     4.60   d1 z_delay                   -8.98   -77.58
+   m2_2000_ub_ebufn_far_4_x2          d1 z_delay                    0.49     4.04   d1 z_delay                   -9.74   -88.88
+   m2_2000_ub_ebufn_far_4_x4          d1 z_delay                    0.34     3.04   d1 z_delay                  -10.59  -106.17
+   m2_2000_ub_ebufn_far_4_x8          d8 z_slew                    -0.18    -2.82   d1 z_delay                   -8.59   -99.03
+   m2_2000_ub_ebufn_close_8_x1        d1 z_delay                    0.77     3.52   d1 z_delay                  -15.86   -86.60
+   m2_2000_ub_ebufn_close_8_x2        d1 receiver_delay             0.61     4.04   d1 z_delay                  -17.25   -98.41
+   m2_2000_ub_ebufn_close_8_x4        d4 z_delay                    0.56     3.09   d1 z_delay                  -17.43  -105.04
+   m2_2000_ub_ebufn_close_8_x8        d1 z_slew                    -0.42    -3.53   d1 z_delay                  -15.87  -104.61
+   m2_2000_ub_ebufn_far_8_x1          d1 z_delay                    0.68     2.83   d1 z_delay                  -16.01   -80.26
+   m2_2000_ub_ebufn_far_8_x2          d1 z_slew                    -0.64    -4.27   d1 z_delay                  -18.75  -103.06
+   m2_2000_ub_ebufn_far_8_x4          d1 z_slew                    -1.15    -9.22   d1 z_delay                  -19.89  -124.39
+   m2_2000_ub_ebufn_far_8_x8          d1 z_delay                   -2.21   -14.04   d1 z_delay                  -19.01  -146.15
 
 Wire capacitance of one and eight drivers
 -----------------------------------------
@@ -1003,7 +1004,7 @@ Seven more drivers on a strap add their via stacks to the wire and nothing of th
      - 1.084
      - 1.805
 
-Over the 60 pairs of the release set, in ``umbrellabus check-stacks --sample release`` on the same day, the eight drivers add 0.690 to 2.013 fF. The two pairs of ebufn_8 on m1_200 add 2.008 and 2.013 fF, 0.050 and 0.054 fF past their stacks, and stand on signoff/pending as listed misses. Each ebufn_8 has a second tap on its right, which adds about 0.013 fF a driver to the bus in the flat extraction and is missing from the shapes alone.
+Over the 60 pairs of the release set, in ``umbrellabus check-stacks --sample release`` on 2026-12-24, the eight drivers add 0.607 to 1.953 fF. The two pairs of ebufn_8 on m1_200 add 1.951 and 1.953 fF, within the 1.959 and 1.960 fF of their stacks. Each ebufn_8 has a second tap on its right, which adds about 0.013 fF a driver to the bus in the flat extraction and is missing from the shapes alone.
 
 Geometry check
 --------------
@@ -1014,7 +1015,7 @@ The resistance between d1:Z and r:A in each temperature's SPEF, solved over the 
 
 The capacitance of each design's own shapes, extracted by Magic from a copy with every cell deleted and the rails erased (``layout/strap_shapes.tcl``), must lie within 10 percent of the technology LEF's coefficients on the drawn shapes, ``CAPACITANCE CPERSQDIST`` times the area and ``EDGECAPACITANCE`` times the perimeter of the union of each layer's shapes, a contact painting the metal on both of its sides (``src/umbrellabus/straps/techlef.py``). The coefficients share their origin with Magic's, so the check finds a missing, doubled or misplaced shape, a wrong layer or a wrong width. The rails beside the strap couple to it in the design, which the comparison with the flat extractions covers.
 
-``umbrellabus check-straps --sample release`` on 2026-12-21 gave these figures for one design of each strap. The SPEF and model columns are the resistance at each temperature, the last column the SPEF's wiring capacitance in the design.
+``umbrellabus check-straps --sample release`` on 2026-12-24 gave these figures for one design of each strap. The SPEF and model columns are the resistance at each temperature, the last column the SPEF's wiring capacitance in the design.
 
 .. list-table::
    :header-rows: 1
@@ -1048,17 +1049,17 @@ The capacitance of each design's own shapes, extracted by Magic from a copy with
      - 44.753
    * - m2_2000_ub_einvn_far_1_x1
      - 1807.301
-     - 2462.670
+     - 2462.667
      - 2462.781
-     - 3224.560
+     - 3224.561
      - 3224.712
      - 156.436
      - 156.265
      - 177.510
 
-Over the 960 resistance rows of that run the SPEF lies between 0.556 and 0.005 percent under the models, the worst on m1_200_ub_einvn_close_1_x8 at 150 C (extrapolated), where the eight stubs change Magic's arithmetic of the strap by 0.9 ohm. Over the 240 designs the own shapes lie between 1.676 percent under and 0.448 percent over the LEF, the worst on m1_200_ub_einvn_close_1_x8. ``umbrellabus check-straps --sample ci`` gives the same figures for its four designs.
+Over the 960 resistance rows of that run the SPEF lies between 0.556 and 0.005 percent under the models, the worst on m1_200_ub_einvp_close_1_x8 at 150 C (extrapolated), where the eight stubs change Magic's arithmetic of the strap. Over the 240 designs the own shapes lie between 1.702 percent under and 0.438 percent over the LEF, the worst on m1_200_ub_einvn_far_4_x8. ``umbrellabus check-straps --sample ci`` gives the same figures for its four designs.
 
-The command also reports the Elmore delay at r:A for a step at d1:Z over the SPEF's capacitors, without the pins' own capacitance. For m2_2000, in a second run of ``umbrellabus check-straps --sample release`` on the same day on the divided networks, it is the following, in ps.
+The command also reports the Elmore delay at r:A for a step at d1:Z over the SPEF's capacitors, without the pins' own capacitance. For m2_2000, in ``umbrellabus check-straps --sample release`` on 2026-12-24 on the divided networks, it is the following, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -1084,7 +1085,7 @@ Over all 80 m2_2000 designs the delay runs from 217.1 to 218.7 ps at 25 C and fr
 OpenSTA
 -------
 
-``umbrellabus strap-sta`` runs OpenSTA (``sta/annotation.tcl``) on each design's structural Verilog with the drawn library's Liberty at tt_025C_1v80, the kit's Liberty of the receiver and the design's SPEF of 25 C, which the reader first confirms states 25 C. It fails on any warning or error, on a report it cannot read, and on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated. On m1_200_ub_einvn_close_1_x1, in ``umbrellabus strap-sta --sample release`` on 2026-12-21, the annotation report reads as follows.
+``umbrellabus strap-sta`` runs OpenSTA (``sta/annotation.tcl``) on each design's structural Verilog with the drawn library's Liberty at tt_025C_1v80 and at ss_125C_1v60, the receiver's own Liberty of the same corner and the design's SPEF of the corner's temperature, 25 or 125 C, which the reader first confirms states that temperature. It fails on any warning or error, on a report it cannot read, and on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated. On m1_200_ub_einvn_close_1_x1, in ``umbrellabus strap-sta --sample release`` on 2026-12-24, the annotation report reads as follows.
 
 .. code-block:: text
 
@@ -1102,19 +1103,19 @@ The same run reads the least load on the bus, the smaller end of ``report_net``'
      - least load fF
      - min_capacitance fF
    * - m1_200_ub_einvn_close_1_x1
-     - 26.479
+     - 26.696
      - 5.44445
    * - m1_200_ub_einvn_close_1_x8
-     - 41.892
+     - 42.109
      - 5.44445
    * - m2_2000_ub_einvn_far_1_x1
-     - 182.557
+     - 182.766
      - none
    * - m2_2000_ub_einvn_far_1_x8
-     - 204.867
+     - 205.023
      - none
 
-Over the 240 designs of the release set, 120 have drivers with a limit, and the least loads run from 26.476 fF on m1_200_ub_ebufn_close_1_x1 upwards. Two designs miss and are left out of the strap set.
+Over the 240 designs of the release set, 120 have drivers with a limit, and the least loads run from 26.693 fF on m1_200_ub_ebufn_close_1_x1 upwards. Two designs miss and are left out of the strap set.
 
 .. list-table::
    :header-rows: 1
@@ -1123,13 +1124,13 @@ Over the 240 designs of the release set, 120 have drivers with a limit, and the 
      - least load fF
      - min_capacitance fF
    * - m1_200_ub_ebufn_close_8_x1
-     - 34.537
-     - 47.8333
+     - 34.818
+     - 49.1438
    * - m1_200_ub_ebufn_close_8_x2
-     - 44.814
-     - 47.8333
+     - 45.159
+     - 49.1438
 
-The four-driver design of that cell on m1_200 reaches 65.367 fF and its one-driver design on m2_500 56.745 fF. Only tt_025C_1v80 is checked, since OpenSTA at ss_125C_1v60 would need a Liberty of the receiver at 125 C, which the kit does not ship and the project has not yet characterised.
+The four-driver design of that cell on m1_200 reaches 65.842 fF and its one-driver design on m2_500 57.024 fF. The figures above are those of tt_025C_1v80. At ss_125C_1v60 the 228 designs that ran are annotated and none misses, and the twelve designs of ub_ebufn_close_8, which the library of that corner lacks, are not run (pending row ``strap-min-capacitance:*_ub_ebufn_close_8_x*/ss_125C_1v60``).
 
 Cost
 ----
