@@ -561,7 +561,7 @@ A form is issued for a net before any form is simulated, from two figures of the
      - 0.265
      - 0.012
 
-A release run fails when a derived figure differs from the stated one, the errors per picosecond taken to three figures. The strongest strap, ub_ebufn_far_8 on m2_2000, has a ratio of 3.44 at tt_025C_1v80 in ``umbrellabus reduce --sample release`` at commit 0f80770, so every net of the release set has the moment-matched form at least.
+A release run fails when a derived figure differs from the stated one, the errors per picosecond taken to three figures. The strongest strap, ub_ebufn_far_8 on m2_2000, has a ratio of 3.44 at tt_025C_1v80 in ``umbrellabus reduce --sample release`` at commit 4fb7b1e, so every net of the release set has the moment-matched form at least.
 
 Gate
 ~~~~
