@@ -30,10 +30,10 @@ GATE_SPACE = 55
 END_SPACE = 40
 END = END_SPACE + CONTACT + GATE_SPACE
 SHARED = 2 * GATE_SPACE + CONTACT
-MIDDLE = 250
+SOURCE_DRAIN = 250
+MIDDLE = SOURCE_DRAIN
 BREAK = 270
 JOG_SPACE = 75
-SOURCE_DRAIN = 250
 # between gates of unequal width the wider gate's diffusion keeps poly.7 and stops poly.4 short of the narrower
 JOG = SOURCE_DRAIN + JOG_SPACE
 # the inverter stands further off, so that its pad's npc and a stack's end pad in the other band are not bridged
@@ -75,6 +75,9 @@ IMPLANT_ENCLOSURE = 125
 PAD_CLEARANCE = 110
 
 DRAWN_KINDS = ("einvn", "einvp", "ebufn")
+
+# diffusion, gate and diffusion contact of each row, all three of them diffusion to the kit's rules
+DEVICE_LAYERS = {"p": ("pdiff", "pfethvt", "pdc"), "n": ("ndiff", "nfet", "ndc")}
 
 # tapless cells carry no well tie, so the tap rules are left to the row
 TAP_RULES = ("nwell.4", "LU.2", "LU.3")
@@ -196,7 +199,7 @@ def row_span(side, width):
 
 
 def paint_row(layout, side, segments, rail):
-    diffusion, fet, contact = ("pdiff", "pfethvt", "pdc") if side == "p" else ("ndiff", "nfet", "ndc")
+    diffusion, fet, contact = DEVICE_LAYERS[side]
     gates, contacts = [], []
     for index, segment in enumerate(segments):
         if segment.kind == "gate":
@@ -525,9 +528,6 @@ def rails(layout):
 
 # source and drain length
 
-DIFFUSIONS = {"pfethvt": ("pdiff", "pfethvt", "pdc"), "nfet": ("ndiff", "nfet", "ndc")}
-
-
 def reach(shapes, x, direction, y0, y1):
     # the distance from a gate's edge over which the diffusion covers the gate's whole width
     near, far = (x, x + direction * SOURCE_DRAIN)
@@ -552,7 +552,8 @@ def reach(shapes, x, direction, y0, y1):
 
 def short_source_drains(layout):
     short = []
-    for gate_layer, layers in DIFFUSIONS.items():
+    for layers in DEVICE_LAYERS.values():
+        gate_layer = layers[1]
         diffusion = [shape for shape in layout.shapes if shape.layer in layers]
         for gate in (shape for shape in layout.shapes if shape.layer == gate_layer):
             for x, direction, side in ((gate.x0, -1, "left"), (gate.x1, 1, "right")):
