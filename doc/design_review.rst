@@ -288,7 +288,7 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
    * - L-9
      - high
      - Where a finger's two series gates differ in width, as the p gates of every drive 2 to 8 cell do at 1.00 and 0.94 um, a middle node of 0.25 um whose wider part stops 0.075 um short of the narrower gate leaves the wider gate 0.175 um of diffusion over its extra width, under the 0.25 um of poly.7. Neither Magic's full rules nor the deck that signoff's drc and abutment checks run codes that case. In a probe (not committed) the kit's KLayout deck with its front-end rules switched on found it once per finger in all fourteen such cells, and nothing after the fix in any drawn cell or in the rows that signoff's abutment check lays for the release variant.
-     - The middle node between gates of unequal width is 0.325 um long, 0.25 um for poly.7 and 0.075 um for poly.4 between the wider diffusion and the narrower gate's poly. ``umbrellabus draw`` refuses a plan in which any gate has less than 0.25 um of its own diffusion over its whole width on either side. This makes the einvn and einvp drive 2 cells 14 sites wide, one more than a 0.25 um node needs, the ebufn drive 4 cells 24, one more, and the ebufn drive 8 cells 40, two more.
+     - The middle node between gates of unequal width is 0.325 um long, 0.25 um for poly.7 and 0.075 um for poly.4 between the wider diffusion and the narrower gate's poly. ``umbrellabus draw`` refuses a plan in which any gate has less than 0.25 um of its own diffusion over its whole width on either side. In ``umbrellabus draw`` on 2026-12-24 this makes the einvn and einvp drive 2 cells 14 sites wide, one more than a 0.25 um node needs, the ebufn drive 4 cells 24, one more, and the ebufn drive 8 cells 40, two more.
      - ``tests/test_draw.py`` (every gate of every drawn cell, gates with 0.245 and 0.175 um on either side, and plans with the middle node 0.005 and 0.075 um short).
 
 Fifth review
@@ -337,7 +337,7 @@ R5-1 to R5-5 were found by reading the strap plan against the specification, wit
      - ``umbrellabus check-spef`` in ``.ci/run`` (two of the four CI designs listed) and in the release run, and ``tests/test_strap_compare.py``, which holds the SPEF of m2_2000_ub_einvn_far_1_x1 within 2 percent of the 64-segment ladder.
    * - S-2
      - high
-     - The ebufn_8 cells are 18.40 um wide, and with one tap on their left their far n diffusion lies more than 15 um from a p tap. signoff's drc failed all 24 ebufn_8 designs of the release set on LU.2 in the first release run of 2026-12-21, while the strap script's own check had passed them, because it left out the tap rules as a cell's check does.
+     - The ebufn_8 cells are 18.40 um wide (``umbrellabus draw`` on 2026-12-24), and with one tap on their left their far n diffusion lies more than 15 um from a p tap. signoff's drc failed all 24 ebufn_8 designs of the release set on LU.2 in the first release run of 2026-12-21, while the strap script's own check had passed them, because it left out the tap rules as a cell's check does.
      - A driver wider than a tap reaches gets a second tap on its right, and the strap script counts the tap rules, since a design holds its own taps.
      - Magic's full rules in ``umbrellabus straps``, which refused m1_200_ub_ebufn_close_8_x1 with one tap on LU.2 in a probe, and signoff's drc in the second release run of 2026-12-21.
    * - S-3

@@ -31,7 +31,7 @@ This arrangement needs no crossing in li1 and one layer of metal, at 1.50 to 2.0
 Drive 8
 -------
 
-The ebufn_8 cells keep one row of fingers in each half and are 18.40 um wide, 1.90 times the kit's 9.66 um. Each of their output stacks holds eight fingers in a row, 7.49 um of diffusion in the p stack and 6.89 um in the n stack, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
+The ebufn_8 cells keep one row of fingers in each half and are 18.40 um wide, 1.90 times the kit's 9.66 um, as ``umbrellabus draw`` wrote them on 2026-12-24. Each of their output stacks holds eight fingers in a row, 7.49 um of diffusion in the p stack and 6.89 um in the n stack, and the p and n stacks stand side by side where the kit's cell stacks them one above the other. A second row of fingers does not fit the site's height, which holds one p row, one n row and the two pad bands between them. The data inverter has the two fingers of the cell table, one on either side of a shared output contact, since it drives sixteen gates.
 
 Pins
 ----

@@ -28,7 +28,7 @@ Design
 
 A design is named STRAP_CELL_xN, for example m2_2000_ub_einvn_far_1_x8, with N of 1, 2, 4 or 8. The release set is every drawn cell on every strap at every count, 240 designs. CI takes four of them, ub_einvn_close_1 at one and eight drivers on m1_200 and ub_einvn_far_1 at one and eight drivers on m2_2000.
 
-The drivers and the receiver stand in one row of the unithd site. Driver 1 sits at the near end and the drivers follow at the strap's length divided by N, so that their via stacks lie exactly that far apart. Each driver has the kit's tap cell on its left. The ebufn_8 cells, 18.40 um wide, have a second tap on their right, since LU.2 holds n diffusion within 15 um of a p tap. The receiver stands at the far end with its own tap. The met1 rails run the whole row, over the gaps between the cells too.
+The drivers and the receiver stand in one row of the unithd site. Driver 1 sits at the near end and the drivers follow at the strap's length divided by N, so that their via stacks lie exactly that far apart. Each driver has the kit's tap cell on its left. The ebufn_8 cells, 18.40 um wide as ``umbrellabus draw`` wrote them on 2026-12-24, have a second tap on their right, since LU.2 holds n diffusion within 15 um of a p tap. The receiver stands at the far end with its own tap. The met1 rails run the whole row, over the gaps between the cells too.
 
 The strap runs above the row on a track of its own. Its near edge lies 0.50 um above the outer edge of the VPWR rail, so its centre line is 3.53 um above the row's origin and it stays clear of every cell's outline. Its length is measured between the centres of driver 1's via stack and the receiver's, and the metal runs half a via further at each end. Each driver's Z reaches it through a via1 on the middle of Z's widest met1 track, moved along the track where another net's met1 would stand closer than 0.14 um to the via's met1 landing, and a 0.14 um met2 stub up to the strap. On m1_200 a second via1 at the top of the stub lands on the strap. The receiver's A is reached by an mcon and a via1 on its li1 pin and the same stub. The strap carries the label ``bus``.
 
@@ -1130,7 +1130,7 @@ Over the 240 designs of the release set, 120 have drivers with a limit, and the 
      - 45.159
      - 49.1438
 
-The four-driver design of that cell on m1_200 reaches 65.842 fF and its one-driver design on m2_500 57.024 fF. The figures above are those of tt_025C_1v80. At ss_125C_1v60 the 228 designs that ran are annotated and none misses, and the twelve designs of ub_ebufn_close_8, which the library of that corner lacks, are not run (pending row ``strap-min-capacitance:*_ub_ebufn_close_8_x*/ss_125C_1v60``).
+The four-driver design of that cell on m1_200 reaches 65.842 fF and its one-driver design on m2_500 57.024 fF. The figures above are those of tt_025C_1v80. At ss_125C_1v60, in the same run, the 228 designs that ran are annotated and none misses, and the twelve designs of ub_ebufn_close_8, which the library of that corner lacks, are not run (pending row ``strap-min-capacitance:*_ub_ebufn_close_8_x*/ss_125C_1v60``).
 
 Cost
 ----
