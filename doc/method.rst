@@ -262,6 +262,8 @@ Disable check
 
 ``umbrellabus check-disable`` judges the written disable tables against direct runs that share nothing with the characteriser but the netlist, the device models and the header. Its decks drive the enable with a piecewise-linear ramp, hold Z with an ideal source, and write the waveforms, which it measures in numpy. In a release run it runs every grid point of both tables and one point one third of the way into every interval in both axes, the last intervals included, and on a committed grid it runs the subset of the previous section. It compares the table's bilinear value with the run. The limit is 5 percent or 2 ps, whichever is larger. A cell whose disable arc misses must stand on signoff/pending by the arc's key, and the Liberty step then leaves the arc out.
 
+Both kinds of run also check, on both tables, the points that ``cells/disable_points.toml`` keeps for the cell and corner, each given by its set, corner, cell, slew in seconds and load in farads. A kept point marks a place where a cell's disable time turns sharply, so that every later run looks there whatever grid the release run chose. The file holds one point, on ub_ebufn_far_2's sharp minimum of the 1 to Z time at ss_125C_1v60. A missing or garbled file, a cell or corner that the set does not run, or a point outside the table's index stops the command. The report gives the worst kept point beside the worst grid and one-third points, and a kept point that misses counts as any other miss.
+
 Capacitance
 -----------
 

@@ -69,11 +69,13 @@ def outcome(cell, place, error_ps, direct_ps, slew, load):
     return Outcome(point, direct_ps + error_ps, direct_ps, error_ps, 100 * error_ps / abs(direct_ps), passed)
 
 
-def disable_report(grid=(0.5, 100.0), third=(0.4, 100.0), cells=(EINVN,)):
+def disable_report(grid=(0.5, 100.0), third=(0.4, 100.0), cells=(EINVN,), kept=None):
     outcomes = []
     for cell in cells:
         outcomes.append(outcome(cell, "grid", *grid, 100 * PICO, 5 * FEMTO))
         outcomes.append(outcome(cell, "third", *third, 40 * PICO, 2.5 * FEMTO))
+        if kept is not None:
+            outcomes.append(outcome(cell, "kept", *kept, 29 * PICO, 50 * FEMTO))
     return disablecheck.summary(outcomes, PERCENT, FLOOR)
 
 
@@ -184,6 +186,16 @@ def test_disable_miss_text_names_the_miss(grid, third, named):
     chosen = model()
     reason = checks.miss(chosen, chosen.arcs[2], disable_report(grid, third))
     assert reason == f"the disable check misses at 1 of 2 points, {named}"
+
+
+@pytest.mark.parametrize("third, kept, named", [
+    ((2.5, 20.0), (4.8, 25.5), "worst +18.82 percent (+4.80 ps) at 29 ps and 50 fF"),
+    ((4.8, 25.5), (2.5, 20.0), "worst +18.82 percent (+4.80 ps) at 40 ps and 2.5 fF"),
+])
+def test_disable_miss_text_names_a_kept_point(third, kept, named):
+    chosen = model()
+    reason = checks.miss(chosen, chosen.arcs[2], disable_report((0.5, 100.0), third, kept=kept))
+    assert reason == f"the disable check misses at 2 of 3 points, {named}"
 
 
 @pytest.mark.parametrize("rise, fall, named", [

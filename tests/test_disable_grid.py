@@ -7,6 +7,7 @@ import pytest
 
 from umbrellabus import characterise as ch
 from umbrellabus import cli
+from umbrellabus import disablecheck
 from umbrellabus import grids
 from umbrellabus import refine
 from umbrellabus import spice
@@ -76,13 +77,14 @@ def folder(tmp_path):
     ch.save({EINVN: model()}, tmp_path / "build" / "characterise" / f"kit_{CORNER}.json")
     netlists(tmp_path / "build" / "extracted", [EINVN])
     (tmp_path / "pending").write_text("")
+    (tmp_path / "kept.toml").write_text("")
     return tmp_path
 
 
 @pytest.fixture
 def simulate(monkeypatch, kit_setup):
-    def use(direct_ps=table_ps):
-        fake = FakeSpice(kit_setup, {EINVN: model()}, direct_ps)
+    def use(direct_ps=table_ps, kept=()):
+        fake = FakeSpice(kit_setup, {EINVN: model()}, direct_ps, kept)
         monkeypatch.setattr(spice, "run_all", fake)
         return fake
 
@@ -105,7 +107,16 @@ def write_grid(folder, passed=None, misses=(), loads=GRID_LOADS):
 def check(folder, *extra):
     return cli.main(["check-disable", "--set", "kit", "--cells", EINVN, "--build", str(folder / "build"),
                      "--grids", str(folder / "grids"), "--pending", str(folder / "pending"), "--jobs", "1",
-                     "--limits", str(ROOT / "signoff" / "kitcheck.limits.toml"), *extra])
+                     "--limits", str(ROOT / "signoff" / "kitcheck.limits.toml"), "--points",
+                     str(folder / "kept.toml"), *extra])
+
+
+def write_kept(folder, *points, cell=EINVN, corner=CORNER):
+    lines = []
+    for slew, load in points:
+        lines += ["[[point]]", 'set = "kit"', f'corner = "{corner}"', f'cell = "{cell}"', f"slew = {slew!r}",
+                  f"load = {load!r}"]
+    (folder / "kept.toml").write_text("\n".join(lines) + "\n")
 
 
 def written_disable(folder):
@@ -220,3 +231,73 @@ def test_missing_grid_file_fails(folder, simulate, capsys, extra):
     assert f"no grid file {grid_file(folder)}" in error
     assert "make kit writes them" in error
     assert fake.seen == []
+
+
+# kept points
+
+KEPT = (0.029e-9, 0.05e-12)
+
+
+def test_committed_run_adds_the_kept_points(folder, simulate, capsys):
+    write_grid(folder, passed=True)
+    write_kept(folder, KEPT)
+    # a kept point of another corner or cell does not run here
+    (folder / "kept.toml").write_text((folder / "kept.toml").read_text() +
+                                      '[[point]]\nset = "kit"\ncorner = "tt_025C_1v80"\n'
+                                      'cell = "sky130_fd_sc_hd__einvp_2"\nslew = 3e-11\nload = 5e-14\n')
+    fake = simulate(kept=[KEPT])
+    assert check(folder) == 0
+    subset = refine.subset_points(GRID_SLEWS, GRID_LOADS)
+    for from_low in (True, False):
+        assert seen_points(fake, from_low) == sorted(subset + [KEPT])
+    entry = report(folder)
+    assert (entry["points"], entry["misses"], entry["passed"]) == (38, 0, True)
+    assert entry["kept"]["slew"] == KEPT[0]
+
+
+@pytest.mark.parametrize("extra", [(), ("--release",)])
+def test_kept_point_that_misses_fails_and_is_written(folder, simulate, capsys, extra):
+    write_grid(folder, passed=True)
+    write_kept(folder, KEPT)
+    fake = simulate(off_at(KEPT, from_low=False), kept=[KEPT])
+    assert check(folder, *extra) == 1
+    entry = report(folder)
+    assert (entry["misses"], entry["passed"]) == (1, False)
+    assert entry["kept"]["error_pct"] == near(10.0, rel=1e-6)
+    assert entry["missed"] == [list(KEPT)]
+    assert len(fake.seen) == 2 * ((5 * 6 + 4 * 5) if extra else 18) + 2
+    output = capsys.readouterr().out
+    assert f"{KEY}: not listed in" in output
+    if extra:
+        disable = written_disable(folder)
+        assert (disable["passed"], disable["misses"]) == (False, [list(KEPT)])
+    else:
+        assert SUBSET_LINE in output
+
+
+@pytest.mark.parametrize("extra", [(), ("--release",)])
+def test_missing_kept_file_fails(folder, simulate, capsys, extra):
+    write_grid(folder, passed=True)
+    (folder / "kept.toml").unlink()
+    fake = simulate()
+    assert check(folder, *extra) == 2
+    assert "no file of kept disable points" in capsys.readouterr().err
+    assert fake.seen == []
+
+
+def test_kept_point_outside_the_index_fails(folder, simulate, capsys):
+    write_grid(folder, passed=True)
+    write_kept(folder, (1.6e-9, 0.05e-12))
+    fake = simulate()
+    assert check(folder) == 2
+    assert "lies outside the cell_rise index" in capsys.readouterr().err
+    assert fake.seen == []
+
+
+def test_committed_kept_points_lie_in_their_grids():
+    kept = disablecheck.kept_points(disablecheck.KEPT, cli.KEPT_SETS)
+    assert kept
+    for (owner, corner, cell), points in kept.items():
+        grid = grids.read(grids.path(owner, corner), owner, corner)[cell].arcs["disable"]
+        for slew, load in points:
+            assert grid.slews[0] <= slew <= grid.slews[-1] and grid.loads[0] <= load <= grid.loads[-1]

@@ -132,6 +132,92 @@ def test_points_subset_labels_grid_and_thirds():
     assert chosen[2].external == near(third[1] - PIN_FALL * 1e-12, rel=1e-12)
 
 
+def test_points_kept_run_on_both_edges_once():
+    third = (0.1e-9 + 1.4e-9 / 3, 0.05e-12 + 0.19e-12 / 3)
+    kept = [(0.05e-9, 0.02e-12), third, (1.5e-9, 0.24e-12)]
+    chosen = disablecheck.points(model(), OWN, SCALE, [third], kept)
+    assert [(point.from_low, point.place) for point in chosen] == [
+        (True, "third"), (False, "third"), (True, "kept"), (False, "kept"), (True, "kept"), (False, "kept")]
+    assert [(point.slew, point.load) for point in chosen[2:]] == [kept[0]] * 2 + [kept[2]] * 2
+    assert chosen[3].external == near(0.02e-12 - PIN_FALL * 1e-12, rel=1e-12)
+
+    # a release run runs the grid and the thirds, and the kept points besides
+    every = disablecheck.points(model(), OWN, SCALE, kept=kept[:1])
+    assert len(every) == 2 * (12 + 6 + 1)
+
+
+@pytest.mark.parametrize("kept", [(1.51e-9, 0.02e-12), (0.05e-9, 0.0029e-12), (0.0099e-9, 0.02e-12),
+                                  (0.05e-9, 0.241e-12)])
+def test_points_kept_outside_the_index_fail(kept):
+    with pytest.raises(DisableCheckError, match="outside the cell_rise index"):
+        disablecheck.points(model(), OWN, SCALE, kept=[kept])
+
+
+def test_points_kept_outside_the_fall_index_fail():
+    fall = Table([0.02, 0.2], [0.004, 0.04], [[0.03, 0.04], [0.05, 0.06]])
+    arc = Arc("TE_B", "three_state_disable", "positive_unate",
+              {"cell_rise": Table(SLEWS, LOADS, RISE), "cell_fall": fall})
+    with pytest.raises(DisableCheckError, match="outside the cell_fall index"):
+        disablecheck.points(replace(model(), arcs=[arc]), OWN, SCALE, kept=[(0.3e-9, 0.01e-12)])
+
+
+KNOWN = {"kit": ((EINVN, EINVP), ("tt_025C_1v80",)), "drawn": ((EBUFN,), ("tt_025C_1v80", "ss_125C_1v60"))}
+KEPT_POINT = {"set": "drawn", "corner": "ss_125C_1v60", "cell": EBUFN, "slew": 29e-12, "load": 50e-15}
+
+
+def kept_text(*entries):
+    lines = []
+    for entry in entries:
+        lines.append("[[point]]")
+        lines += [f"{key} = {value!r}" if isinstance(value, str) else f"{key} = {value}"
+                  for key, value in entry.items()]
+    return "\n".join(lines).replace("'", '"') + "\n"
+
+
+def test_kept_points_read(tmp_path):
+    file = tmp_path / "kept.toml"
+    second = {**KEPT_POINT, "slew": 33e-12}
+    other = {**KEPT_POINT, "set": "kit", "corner": "tt_025C_1v80", "cell": EINVP}
+    file.write_text(kept_text(KEPT_POINT, second, other))
+    assert disablecheck.kept_points(file, KNOWN) == {
+        ("drawn", "ss_125C_1v60", EBUFN): [(29e-12, 50e-15), (33e-12, 50e-15)],
+        ("kit", "tt_025C_1v80", EINVP): [(29e-12, 50e-15)]}
+
+
+def test_kept_points_empty_file(tmp_path):
+    file = tmp_path / "kept.toml"
+    file.write_text("")
+    assert disablecheck.kept_points(file, KNOWN) == {}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[point]\nset = 1\n", "garbled"),
+    ("points = []\n", "other than a list of points"),
+    ("point = 3\n", "other than a list of points"),
+    (kept_text({key: value for key, value in KEPT_POINT.items() if key != "load"}), "and nothing else"),
+    (kept_text({**KEPT_POINT, "edge": "fall"}), "and nothing else"),
+    (kept_text({**KEPT_POINT, "cell": "nokit_einvn_1"}), "has no cell"),
+    (kept_text({**KEPT_POINT, "set": "drawn-ci"}), "has no cell"),
+    (kept_text({**KEPT_POINT, "corner": "ff_n40C_1v95"}), "is not run at"),
+    (kept_text({**KEPT_POINT, "slew": 0}), "the slew is not a positive number"),
+    (kept_text({**KEPT_POINT, "load": -50e-15}), "the load is not a positive number"),
+    (kept_text({**KEPT_POINT, "slew": "29 ps"}), "the slew is not a positive number"),
+    (kept_text({**KEPT_POINT, "load": "true"}).replace('"true"', "true"), "the load is not a positive number"),
+    (kept_text({**KEPT_POINT, "slew": "inf"}).replace('"inf"', "inf"), "the slew is not a positive number"),
+    (kept_text(KEPT_POINT, KEPT_POINT), "point 2: the same point stands twice"),
+])
+def test_kept_points_garbled_fail(tmp_path, text, message):
+    file = tmp_path / "kept.toml"
+    file.write_text(text)
+    with pytest.raises(DisableCheckError, match=message):
+        disablecheck.kept_points(file, KNOWN)
+
+
+def test_kept_points_missing_file_fails(tmp_path):
+    with pytest.raises(DisableCheckError, match="no file of kept disable points"):
+        disablecheck.kept_points(tmp_path / "kept.toml", KNOWN)
+
+
 @pytest.mark.parametrize("slews, loads, same", [
     ([value * 1e-9 for value in SLEWS], [value * 1e-12 for value in LOADS], True),
     ([value * 1e-9 for value in SLEWS], [value * 1e-12 for value in LOADS[:-1]], False),
@@ -396,6 +482,19 @@ def test_summary():
     assert other["third"]["error_ps"] == -0.5
 
 
+def test_summary_keeps_the_kept_points_apart():
+    outcomes = [outcome(1.0, 100.0, "grid"), outcome(0.5, 20.0, "third"),
+                outcome(4.8, 25.5, "kept"), outcome(-2.1, 25.5, "kept", from_low=False)]
+    report = disablecheck.summary(outcomes, PERCENT, FLOOR)
+    entry = report[EINVN]
+    assert (entry["points"], entry["misses"], entry["passed"]) == (4, 2, False)
+    assert entry["kept"]["error_ps"] == 4.8
+    assert entry["third"]["error_ps"] == 0.5
+    line = disablecheck.text(report, PERCENT, FLOOR, "umbrellabus check-disable").splitlines()[2]
+    assert line.split()[-5:-1] == ["+18.82%", "+4.80", "ps", "0Z"]
+    assert "kept worst" in disablecheck.text(report, PERCENT, FLOOR, "umbrellabus check-disable")
+
+
 def test_summary_without_thirds():
     report = disablecheck.summary([outcome(1.0, 50.0, "grid")], PERCENT, FLOOR)
     assert report[EINVN]["third"] is None
@@ -418,10 +517,10 @@ def synthetic_table(delay, sign, driven=100e-6):
 class FakeSpice:
     """Writes the waveform files that ngspice would, with the disable time set per point."""
 
-    def __init__(self, setup_, models, direct_ps):
+    def __init__(self, setup_, models, direct_ps, kept=()):
         self.points = {}
         for model_ in models.values():
-            for point in disablecheck.points(model_, OWN, SCALE):
+            for point in disablecheck.points(model_, OWN, SCALE, kept=kept):
                 key = (point.cell, point.from_low, f"{LEAD + setup_.ramp(point.slew):.4e}",
                        f"{point.external:.6e}")
                 assert key not in self.points

@@ -56,6 +56,9 @@ DRAWN_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 CAPACITANCE_GATED = ("plain", "plain-ci", "drawn", "drawn-ci", "receiver")
 # the drawn cells share their names with the plain ones, so their pending keys name the view
 VIEWS = {"drawn": "extracted", "drawn-ci": "extracted"}
+# the cells and corners of each set that owns disable grids
+KEPT_SETS = {"kit": (KIT_SAMPLE, DRAWN_CORNERS[:1]), "plain": (PLAIN_SAMPLE, DRAWN_CORNERS[:1]),
+             "drawn": (DRAWN_SAMPLE, DRAWN_CORNERS)}
 
 
 def invocation(command, args):
@@ -181,12 +184,15 @@ def check_disable(args):
             raise gridsmod.GridError(f"the disable index of {name} in {record} is not the one in {file}; "
                                      f"characterise the set again")
 
-    # a release run checks every point, any other run the subset of the committed grid
+    # a release run checks every point, any other run the subset of the committed grid, and both the kept points
     subsets = None if args.release else {
         name: refine.subset_points(grid.arcs["disable"].slews, grid.arcs["disable"].loads, grid.arcs["disable"].misses)
         for name, grid in committed.items()}
+    kept = disablecheck.kept_points(args.points, KEPT_SETS)
+    owner = gridsmod.owner(args.set)
+    kept = {name: kept.get((owner, args.corner, name), []) for name in models}
     outcomes = disablecheck.run(setup, cells, models, build / "run" / f"disable_{args.set}_{args.corner}",
-                                percent, floor, args.jobs, subsets)
+                                percent, floor, args.jobs, subsets, kept)
     report = disablecheck.summary(outcomes, percent, floor)
     regressed = []
     if not args.release:
@@ -717,6 +723,7 @@ OPTIONS = {
     "release": dict(action="store_true",
                     help="refine the grids, run every check point and rewrite the committed grid file"),
     "grids": dict(default=str(gridsmod.FOLDER)),
+    "points": dict(default=str(disablecheck.KEPT), help="the disable points that every check of a cell runs"),
     "fastest": dict(action="store_true", help="measure at the fastest slew of each grid only"),
     "sample": dict(default="ci", choices=sorted(straps.SAMPLES)),
     "designs": dict(nargs="*"),
@@ -732,7 +739,7 @@ COMMANDS = (
     ("characterise", characterise, "measure cells on their committed grids, or refine them in a release run",
      None, ("corner", "set", "cells", "kit", "jobs", "build", "limits", "release", "grids")),
     ("check-disable", check_disable, "direct runs against the written disable tables", None,
-     ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending", "release", "grids")),
+     ("corner", "set", "cells", "kit", "jobs", "build", "limits", "pending", "release", "grids", "points")),
     ("check-capacitance", check_capacitance, "pin capacitances against AC sweeps at the same bias", None,
      ("corner", "set", "cells", "kit", "jobs", "build", "pending")),
     ("liberty", write_liberty, "write Liberty of the parts that passed their checks", None,

@@ -1,4 +1,6 @@
 import json
+import math
+import tomllib
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
@@ -10,8 +12,11 @@ from . import refine
 from . import spice
 from . import tables
 from .direct import DirectError, crossing
-from .spice import Deck, SpiceError
+from .spice import ROOT, Deck, SpiceError
 
+KEPT = ROOT / "cells" / "disable_points.toml"
+KEPT_KEYS = ("set", "corner", "cell", "slew", "load")
+PLACES = ("grid", "third", "kept")
 STOPPED_FRACTION = 0.20
 LEAD = 50e-12
 SETTLE = 0.6e-9
@@ -56,7 +61,7 @@ def disable_table(model):
     raise DisableCheckError(f"{model.cell} has no three_state_disable arc")
 
 
-def points(model, own, scale, subset=None):
+def points(model, own, scale, subset=None, kept=()):
     arc = disable_table(model)
     chosen = []
     # the 0 to Z entry is a rising edge to OpenSTA and sees the rise capacitance
@@ -77,7 +82,58 @@ def points(model, own, scale, subset=None):
         for slew, load in subset:
             place = "grid" if on_index(slew, slews) and on_index(load, loads) else "third"
             chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, place))
+
+    # kept points run on both tables, once each
+    taken = {(point.from_low, point.slew, point.load) for point in chosen}
+    for slew, load in kept:
+        for from_low, name in ((True, "cell_rise"), (False, "cell_fall")):
+            table = arc.tables[name]
+            if not (table.slews[0] * scale.time <= slew <= table.slews[-1] * scale.time
+                    and table.loads[0] * scale.capacitance <= load <= table.loads[-1] * scale.capacitance):
+                raise DisableCheckError(f"the kept point at {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF lies "
+                                        f"outside the {name} index of {model.cell}")
+            if (from_low, slew, load) in taken:
+                continue
+            pin_capacitance = own["rise" if from_low else "fall"]
+            chosen.append(Point(model.cell, from_low, slew, load, load - pin_capacitance, "kept"))
     return chosen
+
+
+def kept_points(file, known):
+    # known maps each set that owns grids to its cells and corners
+    file = Path(file)
+    if not file.is_file():
+        raise DisableCheckError(f"no file of kept disable points at {file}")
+    try:
+        data = tomllib.loads(file.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DisableCheckError(f"{file.name} is garbled: {error}") from None
+    entries = data.get("point", [])
+    if set(data) - {"point"} or not isinstance(entries, list):
+        raise DisableCheckError(f"{file.name} holds something other than a list of points")
+
+    kept = {}
+    for number, entry in enumerate(entries, 1):
+        where = f"{file.name}, point {number}"
+        if not isinstance(entry, dict) or sorted(entry) != sorted(KEPT_KEYS):
+            raise DisableCheckError(f"{where}: a point gives {', '.join(KEPT_KEYS)} and nothing else")
+        cells, corners = known.get(entry["set"], ((), ()))
+        if entry["cell"] not in cells:
+            raise DisableCheckError(f"{where}: the set {entry['set']!r} has no cell {entry['cell']!r}")
+        if entry["corner"] not in corners:
+            raise DisableCheckError(f"{where}: the set {entry['set']!r} is not run at {entry['corner']!r}")
+        pair = []
+        for key in ("slew", "load"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise DisableCheckError(f"{where}: the {key} is not a positive number in seconds or farads")
+            pair.append(float(value))
+        group = kept.setdefault((entry["set"], entry["corner"], entry["cell"]), [])
+        if tuple(pair) in group:
+            raise DisableCheckError(f"{where}: the same point stands twice")
+        group.append(tuple(pair))
+    return kept
 
 
 def on_index(value, index):
@@ -156,13 +212,14 @@ def measure(setup, cell, from_low, table):
     return stopped - enable_time
 
 
-def run(setup, cells, models, root, percent, floor, jobs=None, subsets=None):
+def run(setup, cells, models, root, percent, floor, jobs=None, subsets=None, kept=None):
     root = Path(root)
     scale = Scale(setup.header.time_scale, setup.header.capacitance_scale)
     groups = {}
     for name, model in models.items():
         own = {edge: value * scale.capacitance for edge, value in ch.own_capacitance(model.capacitance["Z"]).items()}
-        for point in points(model, own, scale, None if subsets is None else subsets[name]):
+        for point in points(model, own, scale, None if subsets is None else subsets[name],
+                            () if kept is None else kept.get(name, ())):
             groups.setdefault((name, point.from_low, point.slew), []).append(point)
 
     decks, order = [], []
@@ -208,7 +265,7 @@ def summary(outcomes, percent, floor):
     report = {}
     for cell, group in cells.items():
         entry = {"points": len(group), "misses": sum(not outcome.passed for outcome in group)}
-        for place in ("grid", "third"):
+        for place in PLACES:
             chosen = worst([outcome for outcome in group if outcome.point.place == place], percent, floor)
             entry[place] = None if chosen is None else {**asdict(chosen.point), **{
                 key: getattr(chosen, key) for key in ("table_ps", "direct_ps", "error_ps", "error_pct", "passed")}}
@@ -222,7 +279,8 @@ def summary(outcomes, percent, floor):
 
 def text(report, percent, floor, command):
     lines = [f"disable check, limit {percent:g} percent or {floor:g} ps ({command})",
-             f"{'cell':28} {'points':>6} {'misses':>6} {'grid worst':>24} {'one-third worst':>24} {'seconds':>8}"]
+             f"{'cell':28} {'points':>6} {'misses':>6} {'grid worst':>24} {'one-third worst':>24} "
+             f"{'kept worst':>24} {'seconds':>8}"]
 
     def cite(entry):
         if entry is None:
@@ -232,7 +290,7 @@ def text(report, percent, floor, command):
 
     for cell, entry in report.items():
         lines.append(f"{cell:28} {entry['points']:6d} {entry['misses']:6d} {cite(entry['grid']):>24} "
-                     f"{cite(entry['third']):>24} {entry.get('seconds', 0.0):8.1f}")
+                     f"{cite(entry['third']):>24} {cite(entry.get('kept')):>24} {entry.get('seconds', 0.0):8.1f}")
     return "\n".join(lines)
 
 
