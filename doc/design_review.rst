@@ -29,7 +29,7 @@ Design review of the architecture
      - high
      - signoff's arcs check puts the whole index on a three-state output as an external capacitor. On the kit's einvn_1 it reads A to Z fall 15.5 percent slower than the table at 3.144 fF, and 5.5 percent slower once the pin capacitance is taken out of the index.
      - The check belongs to signoff, which the project does not change. An item that misses for this reason alone gets a ``tool:`` row in ``signoff/pending`` keyed to that item, and the project's direct run at the same point stands in for it.
-     - The runs ``umbrellabus standin signoff/kitcheck.toml`` and ``umbrellabus standin signoff/umbrellabus.toml`` with each sample, and ``tests/test_standin.py``. In the release variant two items of 187 stand in while their whole-index runs do not reproduce signoff's figures, and their rows say so (Characterisation from extraction).
+     - The runs ``umbrellabus standin signoff/kitcheck.toml`` and ``umbrellabus standin signoff/umbrellabus.toml`` with each sample, and ``tests/test_standin.py``. In the release variant two items of 185 stand in while their whole-index runs do not reproduce signoff's figures, and their rows say so (Characterisation from extraction).
    * - DR-4
      - high
      - OpenSTA attaches SPEF reduced nets to rising edges only, so a falling edge sees the pin capacitances alone. On a 2000 um met2 strap with eight einvn_4, A to Z fall reads 102.9 ps where the full RC gives 220.8 ps. ``*Q`` pole and residue entries are read and ignored.
@@ -290,6 +290,11 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - Where a finger's two series gates differ in width, as the p gates of every drive 2 to 8 cell do at 1.00 and 0.94 um, a middle node of 0.25 um whose wider part stops 0.075 um short of the narrower gate leaves the wider gate 0.175 um of diffusion over its extra width, under the 0.25 um of poly.7. Neither Magic's full rules nor the deck that signoff's drc and abutment checks run codes that case. In a probe (not committed) the kit's KLayout deck with its front-end rules switched on found it once per finger in all fourteen such cells, and nothing after the fix in any drawn cell or in the rows that signoff's abutment check lays for the release variant.
      - The middle node between gates of unequal width is 0.325 um long, 0.25 um for poly.7 and 0.075 um for poly.4 between the wider diffusion and the narrower gate's poly. ``umbrellabus draw`` refuses a plan in which any gate has less than 0.25 um of its own diffusion over its whole width on either side. In ``umbrellabus draw`` on 2026-12-24 this makes the einvn and einvp drive 2 cells 14 sites wide, one more than a 0.25 um node needs, the ebufn drive 4 cells 24, one more, and the ebufn drive 8 cells 40, two more.
      - ``tests/test_draw.py`` (every gate of every drawn cell, gates with 0.245 and 0.175 um on either side, and plans with the middle node 0.005 and 0.075 um short).
+   * - L-10
+     - high
+     - ub_ebufn_far_2's 1 to Z time at ss_125C_1v60 dips near a quarter point of a slew interval whose mid point passes, so its disable arc was left out.
+     - Disable arcs also probe each slew interval's quarter points.
+     - ``tests/test_refine.py``, ``cells/disable_points.toml``.
 
 Fifth review
 ------------

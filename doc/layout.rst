@@ -252,15 +252,15 @@ The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a 
      - PASS, 80 of 80
    * - liberty
      - OPEN, 73 of 74
-     - OPEN, 220 of 224
+     - OPEN, 222 of 224
    * - arcs
      - OPEN, 112 of 168
-     - OPEN, 359 of 547
+     - OPEN, 361 of 547
    * - faults
      - PASS, 4 of 4
      - PASS, 4 of 4
 
-The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's four liberty items are the disable arcs that the disable check left out, ub_einvp_far_4's at tt_025C_1v80 and those of ub_ebufn_far_2 and ub_ebufn_far_4 at ss_125C_1v60, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The CI sample's one liberty item is ub_ebufn_far_2's disable arc. ub_ebufn_close_8's absence also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
+The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's two liberty items are ub_ebufn_far_1's disable arc at ss_125C_1v60, which the disable check left out, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The CI sample's one liberty item is ub_ebufn_far_2's disable arc. ub_ebufn_close_8's absence also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
 
 In the CI sample each cell has 14 arcs items at each corner.
 

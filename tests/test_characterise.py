@@ -533,7 +533,11 @@ def test_leakage_state_missing_fails():
         ch.leakage_states(cellsmod.FUNCTIONS["einvn"], values, 1e-9)
 
 
-def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path):
+@pytest.mark.parametrize("kind, judged, quarters", [
+    ("disable", ("cell_rise", "cell_fall"), True),
+    ("combinational", ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), False),
+])
+def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path, kind, judged, quarters):
     seen = {}
 
     def refine(slews, loads, simulate, judged, percent, floor, **caps):
@@ -543,12 +547,14 @@ def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path):
     monkeypatch.setattr(ch.refine, "refine", refine)
     monkeypatch.setattr(ch, "kit_index", lambda setup, cell: (KIT_SLEWS, [load * FEMTO for load in KIT_LOADS]))
     with pytest.raises(ch.refine.RefineError):
-        ch.measure_arc(kit_setup, plain_cell(), "disable", {"rise": 3.2 * FEMTO, "fall": 3.1 * FEMTO}, tmp_path,
+        ch.measure_arc(kit_setup, plain_cell(), kind, {"rise": 3.2 * FEMTO, "fall": 3.1 * FEMTO}, tmp_path,
                        LIMITS)
     assert seen["percent"] == near(3.75)
     assert seen["floor"] == near(1.5e-12)
-    assert seen["judged"] == ("cell_rise", "cell_fall")
+    assert tuple(seen["judged"]) == judged
     assert (seen["rounds"], seen["most_slews"], seen["most_loads"]) == (3, 13, 17)
+    # only the disable arc probes its slew intervals at their quarter points
+    assert seen["slew_quarters"] is quarters
 
 
 def test_record_round_trip_keeps_tables_and_checks(tmp_path):

@@ -383,6 +383,37 @@ def test_runs_are_reused_not_repeated():
     assert np.array_equal(result.values["cell_rise"], expected)
 
 
+@pytest.mark.parametrize("vertex", [1.25, 1.75])
+@pytest.mark.parametrize("depth, splits", [(2.01e-12, True), (1.99e-12, False)])
+def test_quarter_probes_find_a_turn_that_the_mid_point_misses(vertex, depth, splits):
+    # a dip of the given depth at one quarter point of the slew interval, level at its ends and its mid point
+    def surface(x, y):
+        return {"cell_fall": 30e-12 - depth * tent(x, vertex - 0.25, vertex + 0.25)}
+
+    slews, loads = [SLEW, 2 * SLEW], [LOAD, 2 * LOAD]
+    plain = refine(slews, loads, Simulator(surface), ["cell_fall"], PERCENT, FLOOR)
+    assert plain.slews == slews and plain.record.stop == "converged"
+
+    simulate = Simulator(surface)
+    result = refine(slews, loads, simulate, ["cell_fall"], PERCENT, FLOOR, slew_quarters=True)
+    assert result.loads == loads
+    if not splits:
+        assert result.slews == slews
+        assert result.record.worst.difference == pytest.approx(depth, rel=1e-6)
+        return
+
+    # the mid point splits first, and the quarter point that missed becomes the next round's mid point
+    assert result.slews == pytest.approx([SLEW, min(vertex, 1.5) * SLEW, max(vertex, 1.5) * SLEW, 2 * SLEW],
+                                         rel=1e-12)
+    assert [r.slew_splits for r in result.record.rounds][:2] == [
+        [pytest.approx((SLEW, 2 * SLEW), rel=1e-12)],
+        [pytest.approx((SLEW, 1.5 * SLEW) if vertex < 1.5 else (1.5 * SLEW, 2 * SLEW), rel=1e-12)]]
+    done = simulate.points()
+    assert len(done) == len(set(done))
+    # grid, then three quarter points at two loads, two mid loads and one centre, then the halves' six new points
+    assert [len(batch) for batch in simulate.batches][:3] == [4, 6 + 2 + 1, 2 * 2 * 2]
+
+
 def test_one_third_points_include_the_last_intervals():
     points = one_third_points([1.0, 2.0, 4.0], [10.0, 20.0, 40.0, 80.0])
     expected = [(1 + 1 / 3, 10 + 10 / 3), (1 + 1 / 3, 20 + 20 / 3), (1 + 1 / 3, 40 + 40 / 3),

@@ -556,9 +556,11 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
             step = step_domain(setup, cell, slews, own, run_root, loads[0])
             first = step["first"]
         light, domain = place_first(loads, first)
+        # the disable time can turn sharply within a quarter of a slew interval, so those intervals are probed at
+        # their quarter points as well
         result = refine.refine(slews, domain, simulate, judged, limits.percent * limits.split_share,
                                limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
-                               most_loads=limits.most_loads)
+                               most_loads=limits.most_loads, slew_quarters=kind == "disable")
         if stepping:
             added = [slew for slew in result.slews if slew not in slews]
             if added:

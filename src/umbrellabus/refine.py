@@ -197,6 +197,14 @@ def _choose(found, room):
     return sorted(interval for interval, _ in missing), capped
 
 
+def probes(interval, quarters):
+    middle = sum(interval) / 2
+    if not quarters:
+        return [middle]
+    # the quarter points are the mid points of the halves, so a later round reuses their runs
+    return [(interval[0] + middle) / 2, middle, (middle + interval[1]) / 2]
+
+
 def _halves(intervals):
     halves = []
     for low, high in intervals:
@@ -205,7 +213,8 @@ def _halves(intervals):
     return halves
 
 
-def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=13, most_loads=17):
+def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=13, most_loads=17,
+           slew_quarters=False):
     slews = _axis("slew", slews)
     loads = _axis("load", loads)
     judged = _judged(judged)
@@ -227,7 +236,8 @@ def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=
         current = {name: runs.table(name, slews, loads) for name in judged}
 
         # mid points on the grid lines and in the cells between candidates
-        slew_points = {interval: [(sum(interval) / 2, load) for load in loads] for interval in slew_candidates}
+        slew_points = {interval: [(slew, load) for slew in probes(interval, slew_quarters) for load in loads]
+                       for interval in slew_candidates}
         load_points = {interval: [(slew, sum(interval) / 2) for slew in slews] for interval in load_candidates}
         centres = {(across, along): (sum(across) / 2, sum(along) / 2)
                    for across in slew_candidates for along in load_candidates}
