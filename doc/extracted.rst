@@ -329,7 +329,7 @@ As on the schematics (Close and far cells against the kit), the far cells switch
 Pin capacitance against AC sweeps
 ---------------------------------
 
-``umbrellabus check-capacitance`` (Characterisation method, Capacitance against AC sweeps) ran on 2026-12-24 on the drawn records of the release run above and on 2026-12-20 on those of ``make kit`` and ``make plain``. Each entry gives the figure whose difference from the sweep is the largest share of its bound, in fF.
+``umbrellabus check-capacitance`` (Characterisation method, Capacitance against AC sweeps) ran on 2026-12-25 on the drawn records of the release run above and on 2026-12-20 on those of ``make kit`` and ``make plain``. Each entry gives the figure whose difference from the sweep is the largest share of its bound, in fF.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ The close cells load a bus with 0.52 to 0.68 times the kit cell's capacitance an
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 186 failing items of 547 in the run of 2026-12-25, 185 are delays or slews on Z, and 183 of them stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, 4.7 percent at worst, and the whole-index run within the same of signoff's figure. The tables lie 5.1 to 56.6 percent below signoff's figures. The last item is the run of ub_ebufn_close_8 at ss_125C_1v60, which the library leaves out, and the command passes it only because a row that is not a ``tool:`` row lists it. Two items stand in but their whole-index runs do not reproduce signoff's figures. ub_einvn_close_2's enable rise slew at tt_025C_1v80 gives 167.6 ps in the table and 164.0 ps in the direct run, and 190.6 ps in the whole-index run against signoff's 177.3 ps. ub_einvn_close_4's A to Z fall delay at ss_125C_1v60 gives 77.33 ps in the table and 77.28 ps in the direct run, and 94.79 ps in the whole-index run against signoff's 90.27 ps, 5.0 percent and 4.5 ps apart. Their rows say so, and the command passes them only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 56 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit 4fb7b1e. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
+signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 186 failing items of 547 in the run of 2026-12-25, 185 are delays or slews on Z, and 183 of them stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, 4.7 percent at worst, and the whole-index run within the same of signoff's figure. The tables lie 5.1 to 56.6 percent below signoff's figures. The last item is the run of ub_ebufn_close_8 at ss_125C_1v60, which the library leaves out, and the command passes it only because a row that is not a ``tool:`` row lists it. Two items stand in but their whole-index runs do not reproduce signoff's figures. ub_einvn_close_2's enable rise slew at tt_025C_1v80 gives 167.6 ps in the table and 164.0 ps in the direct run, and 190.6 ps in the whole-index run against signoff's 177.3 ps. ub_einvn_close_4's A to Z fall delay at ss_125C_1v60 gives 77.33 ps in the table and 77.28 ps in the direct run, and 94.79 ps in the whole-index run against signoff's 90.27 ps, 5.0 percent and 4.5 ps apart. Their rows say so, and the command passes them only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 56 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit cb40de9. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
 
 ::
 
@@ -427,9 +427,9 @@ signoff's arcs check puts a three-state output's whole index on Z as an external
    ub_ebufn_far_2/ss_125C_1v60/slew/A-Z/fall                     156.61    156.54    0.0%    190.90    191.40  stands in
    ub_ebufn_far_2/ss_125C_1v60/delay/A-Z/rise                    711.69    711.98   -0.0%    777.08    779.30  stands in
    ub_ebufn_far_2/ss_125C_1v60/slew/A-Z/rise                     787.09    787.08    0.0%    875.81    879.00  stands in
-   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z/fall                  154.45    154.38    0.0%    189.48    190.30  stands in
-   ub_ebufn_far_2/ss_125C_1v60/delay/TE_B-Z/rise                 609.47    609.87   -0.1%    674.70    673.10  stands in
-   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z/rise                  787.15    787.14    0.0%    875.85    879.00  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z~neg/fall              348.38    348.29    0.0%    383.86    384.60  stands in
+   ub_ebufn_far_2/ss_125C_1v60/delay/TE_B-Z~neg/rise             609.47    609.87   -0.1%    674.70    673.10  stands in
+   ub_ebufn_far_2/ss_125C_1v60/slew/TE_B-Z~neg/rise              787.15    787.14    0.0%    875.85    879.00  stands in
    ub_einvn_close_1/tt_025C_1v80/delay/A-Z/fall                  165.29    164.62    0.4%    200.28    198.30  stands in
    ub_einvn_close_1/tt_025C_1v80/slew/A-Z/fall                   156.94    157.54   -0.4%    179.44    180.00  stands in
    ub_einvn_close_1/tt_025C_1v80/slew/TE_B-Z~neg/rise            371.96    371.42    0.1%    414.65    413.90  stands in

@@ -205,7 +205,7 @@ Sign-off of the drawn cells
 
 Pending rows keyed ``umbrellabus:`` hold in both variants and rows keyed ``umbrellabus-release:`` in the release variant only, so that a row of a cell outside CI's sample does not stand empty there.
 
-The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a fresh clone of commit 4fb7b1e and the release variant's on the release libraries of Characterisation from extraction.
+The runs of 2026-12-25 gave these verdicts, the CI sample's in ``.ci/run`` on a fresh clone of commit cb40de9 and the release variant's on the release libraries of Characterisation from extraction.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a 
    * - command
      - verdict
    * - ``signoff run signoff/umbrellabus.toml -D sample=ci``
-     - ``SIGNOFF OPEN umbrellabus-ci (not signed off): 9 passed; open: routed, liberty, arcs; not applicable: spec, rebuilt, goals``
+     - ``SIGNOFF OPEN umbrellabus-ci (not signed off): 10 passed; open: routed, arcs; not applicable: spec, rebuilt, goals``
    * - ``signoff run signoff/umbrellabus.toml -D sample=release``
      - ``SIGNOFF OPEN umbrellabus-release (not signed off): 9 passed; open: routed, liberty, arcs; not applicable: spec, rebuilt, goals``
 
@@ -251,7 +251,7 @@ The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a 
      - PASS, 25 of 25
      - PASS, 80 of 80
    * - liberty
-     - OPEN, 73 of 74
+     - PASS, 74 of 74
      - OPEN, 222 of 224
    * - arcs
      - OPEN, 112 of 168
@@ -260,7 +260,7 @@ The runs of 2026-12-24 gave these verdicts, the CI sample's in ``.ci/run`` on a 
      - PASS, 4 of 4
      - PASS, 4 of 4
 
-The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's two liberty items are ub_ebufn_far_1's disable arc at ss_125C_1v60, which the disable check left out, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). The CI sample's one liberty item is ub_ebufn_far_2's disable arc. ub_ebufn_close_8's absence also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
+The routed check waits for the placed and routed block (pending row ``umbrellabus:routed``). The release variant's two liberty items are ub_ebufn_far_1's disable arc at ss_125C_1v60, which the disable check left out, and ub_ebufn_close_8's absence at ss_125C_1v60, where the AC check of its enable pin's capacitance left it out (Characterisation from extraction). ub_ebufn_close_8's absence also leaves an arcs item of that cell and corner that has no table to simulate, listed by its own row. Every other failing arcs item is a delay or slew on Z, each with a ``tool:`` row of its own, and the project's direct runs stand in for it (Characterisation from extraction, Stand-in for signoff's three-state arcs). Capacitance, leakage and energy items all pass.
 
 In the CI sample each cell has 14 arcs items at each corner.
 
