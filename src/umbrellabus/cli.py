@@ -184,7 +184,7 @@ def check_disable(args):
             raise gridsmod.GridError(f"the disable index of {name} in {record} is not the one in {file}; "
                                      f"characterise the set again")
 
-    # a release run checks every point, any other run the subset of the committed grid, and both the kept points
+    # a release run checks every point and any other run the subset of the committed grid, and both add the kept points
     subsets = None if args.release else {
         name: refine.subset_points(grid.arcs["disable"].slews, grid.arcs["disable"].loads, grid.arcs["disable"].misses)
         for name, grid in committed.items()}
