@@ -2,6 +2,8 @@ import json
 from dataclasses import replace
 from pathlib import Path
 
+from .disablecheck import PLACES
+
 
 class ChecksError(Exception):
     pass
@@ -62,7 +64,7 @@ def miss(model, arc, disable):
         if not entry["misses"]:
             return "the release run's disable check missed, and the arc stays out of every run on its grid"
         # a miss outranks any passing point, however large its error in picoseconds
-        worst = max((entry[place] for place in ("grid", "third", "kept") if entry.get(place)),
+        worst = max((entry[place] for place in PLACES if entry.get(place)),
                     key=lambda found: (not found["passed"], abs(found["error_ps"])))
         return (f"the disable check misses at {entry['misses']} of {entry['points']} points, worst "
                 f"{worst['error_pct']:+.2f} percent ({worst['error_ps']:+.2f} ps) at "
