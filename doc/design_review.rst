@@ -295,6 +295,11 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - ub_ebufn_far_2's 1 to Z time at ss_125C_1v60 dips near a quarter point of a slew interval whose mid point passes, so its disable arc was left out.
      - Disable arcs also probe each slew interval's quarter points.
      - ``tests/test_refine.py``, ``cells/disable_points.toml``.
+   * - L-11
+     - high
+     - ub_einvn_far_1's 1 to Z time at ss_125C_1v60 steps 2.9 ps past a quarter point missed in the last round, so its table read 2.9 ps high.
+     - A disable arc's refinement has no round limit.
+     - ``tests/test_refine.py``, ``cells/disable_points.toml``.
 
 Fifth review
 ------------

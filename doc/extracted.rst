@@ -8,7 +8,7 @@ ss_125C_1v60 is not a corner that the kit ships. Its thresholds, slew derate and
 Release run
 -----------
 
-The figures below come from the release stages of ``make drawn``, run on 2026-12-25 with the commands that it calls, both corners at once on three cores each: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage``, ``umbrellabus check-capacitance`` and ``umbrellabus liberty`` at each corner, each on all twenty cells.
+The figures below come from the release stages of ``make drawn``, run on 2026-12-26 with the commands that it calls, both corners at once on three cores each: ``umbrellabus characterise --set drawn --release``, ``umbrellabus check-disable --set drawn --release``, ``umbrellabus leakage``, ``umbrellabus check-capacitance`` and ``umbrellabus liberty`` at each corner, each on all twenty cells.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +19,17 @@ The figures below come from the release stages of ``make drawn``, run on 2026-12
      - worst unseen point
      - disable check
    * - tt_025C_1v80
-     - 2600.7 s
-     - 7687
+     - 2802.7 s
+     - 8273
      - 4.22 percent
      - all 20 cells pass
    * - ss_125C_1v60
-     - 2249.4 s
-     - 6567
+     - 2499.7 s
+     - 7304
      - 4.48 percent
      - 19 cells pass, ub_ebufn_far_1 misses at 8 of 378 points
 
-Every A to Z and enable arc passed its unseen points at both corners and was written. Refinement probes each slew interval of a disable arc at its quarter points as well as its mid point (Characterisation method, Grid refinement and unseen points). ub_ebufn_far_2's disable arc at ss_125C_1v60 took four slews more than its starting seven, around the sharp minimum of its 1 to Z time, and ub_ebufn_far_4's three, and both pass, ub_ebufn_far_2 at its kept point too. In a probe (not committed) with the disable check's decks at 20 fF and steps of 0.25 ps, ub_ebufn_far_1's 1 to Z time at ss_125C_1v60 drops by 4.06 ps between input transitions of 21.75 and 22 ps, where the current into the held Z falls to a plateau that peaks at about a fifth of its driven value. No table follows such a step within the 2 ps floor, and the check misses just past it by up to 3.63 ps, where the direct run gives 19.3 ps. That arc is left out of the written library and stands on signoff/pending with its error. The ebufn cells cost 0.22 to 1.74 ngspice seconds a point at tt_025C_1v80 and 0.23 to 1.65 at ss_125C_1v60, drive 1 to drive 8. The architecture's budget of 80 core-minutes for 20 cells at one corner was overspent at each corner without the disable check, 128 core-minutes at tt_025C_1v80 and 109 at ss_125C_1v60 (pending row ``spec:budget-library``).
+Every A to Z and enable arc passed its unseen points at both corners and was written. Refinement probes each slew interval of a disable arc at its quarter points as well as its mid point, with no round limit (Characterisation method, Grid refinement and unseen points). At ss_125C_1v60 the disable arcs of ub_ebufn_far_2 and ub_einvn_far_1 took five slews more than their starting seven, around the sharp minimum and the step of their 1 to Z times, and ub_ebufn_far_4's three. All three pass, ub_ebufn_far_2 and ub_einvn_far_1 at their kept points too. In a probe (not committed) with the disable check's decks at 20 fF, ub_einvn_far_1's 1 to Z time drops by 2.94 ps between input transitions of 28.34 and 28.36 ps, and at the 22 input transitions probed from 26.81 to 30.57 ps its written table lies within 1.47 ps of the direct runs, worst just past the step. In a probe (not committed) with the disable check's decks at 20 fF and steps of 0.25 ps, ub_ebufn_far_1's 1 to Z time at ss_125C_1v60 drops by 4.06 ps between input transitions of 21.75 and 22 ps, where the current into the held Z falls to a plateau that peaks at about a fifth of its driven value. No table follows such a step within the 2 ps floor, and the check misses just past it by up to 3.63 ps, where the direct run gives 19.3 ps. That arc is left out of the written library and stands on signoff/pending with its error. The ebufn cells cost 0.28 to 1.66 ngspice seconds a point at tt_025C_1v80 and 0.25 to 1.65 at ss_125C_1v60, drive 1 to drive 8. The architecture's budget of 80 core-minutes for 20 cells at one corner was overspent at each corner without the disable check, 138 core-minutes at tt_025C_1v80 and 122 at ss_125C_1v60 (pending row ``spec:budget-library``).
 
 The close cells' enable arcs are written from their first index (Characterisation method, Enable domain of a close cell). Each below-first-index row of signoff/pending gives the error of the extended table. ub_ebufn_close_8 is left out of the library at ss_125C_1v60 by the capacitance check below, so its first index there stands in the grid file only.
 
@@ -73,7 +73,7 @@ The close cells' enable arcs are written from their first index (Characterisatio
 Extracted against plain
 -----------------------
 
-``umbrellabus compare-views --set plain --against drawn`` evaluates each extracted cell's tables at the index points of the same cell's schematic tables that lie inside both, at tt_025C_1v80. Each entry is the median of (extracted - plain), in percent of the plain value for the A to Z and enable tables and in ps for the disable tables, whose values cross zero, and in brackets the largest difference in ps. The figures are from its run on 2026-12-25 on the records of the release run above and of the release run of ``umbrellabus characterise --set plain`` on the same day. They are reported and not gated.
+``umbrellabus compare-views --set plain --against drawn`` evaluates each extracted cell's tables at the index points of the same cell's schematic tables that lie inside both, at tt_025C_1v80. Each entry is the median of (extracted - plain), in percent of the plain value for the A to Z and enable tables and in ps for the disable tables, whose values cross zero, and in brackets the largest difference in ps. The figures are from its run on 2026-12-26 on the records of the release run above and of ``umbrellabus characterise --set plain`` on the committed grids on the same day. They are reported and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The ebufn cells are 4.6 to 30.1 percent slower on A to Z in the median, the dela
 Far against close
 -----------------
 
-``umbrellabus compare-arrangements --set drawn`` evaluates each far cell's tables at the close cell's own index points that lie inside both, in the same units, at both corners, from its runs on 2026-12-25 on the records of the release run. They are reported and not gated.
+``umbrellabus compare-arrangements --set drawn`` evaluates each far cell's tables at the close cell's own index points that lie inside both, in the same units, at both corners, from its runs on 2026-12-26 on the records of the release run. They are reported and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,7 @@ As on the schematics (Close and far cells against the kit), the far cells switch
 Pin capacitance against AC sweeps
 ---------------------------------
 
-``umbrellabus check-capacitance`` (Characterisation method, Capacitance against AC sweeps) ran on 2026-12-25 on the drawn records of the release run above and on 2026-12-20 on those of ``make kit`` and ``make plain``. Each entry gives the figure whose difference from the sweep is the largest share of its bound, in fF.
+``umbrellabus check-capacitance`` (Characterisation method, Capacitance against AC sweeps) ran on 2026-12-26 on the drawn records of the release run above and on 2026-12-20 on those of ``make kit`` and ``make plain``. Each entry gives the figure whose difference from the sweep is the largest share of its bound, in fF.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ The close cells load a bus with 0.52 to 0.68 times the kit cell's capacitance an
 Stand-in for signoff's three-state arcs
 ---------------------------------------
 
-signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 186 failing items of 547 in the run of 2026-12-25, 185 are delays or slews on Z, and 183 of them stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, 4.7 percent at worst, and the whole-index run within the same of signoff's figure. The tables lie 5.1 to 56.6 percent below signoff's figures. The last item is the run of ub_ebufn_close_8 at ss_125C_1v60, which the library leaves out, and the command passes it only because a row that is not a ``tool:`` row lists it. Two items stand in but their whole-index runs do not reproduce signoff's figures. ub_einvn_close_2's enable rise slew at tt_025C_1v80 gives 167.6 ps in the table and 164.0 ps in the direct run, and 190.6 ps in the whole-index run against signoff's 177.3 ps. ub_einvn_close_4's A to Z fall delay at ss_125C_1v60 gives 77.33 ps in the table and 77.28 ps in the direct run, and 94.79 ps in the whole-index run against signoff's 90.27 ps, 5.0 percent and 4.5 ps apart. Their rows say so, and the command passes them only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 56 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit cb40de9. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
+signoff's arcs check puts a three-state output's whole index on Z as an external capacitor, so Z's own capacitance counts twice (design review, DR-3). ``umbrellabus standin signoff/umbrellabus.toml --define sample=release`` reruns every arcs item that signoff failed, with the external load of the index less what OpenSTA counts for Z and with the whole index. Of the release variant's 186 failing items of 547 in the run of 2026-12-26, 185 are delays or slews on Z, and 183 of them stand in and are explained: the table lies within 5 percent or 2 ps of the direct run, 4.7 percent at worst, and the whole-index run within the same of signoff's figure. The tables lie 5.1 to 56.6 percent below signoff's figures. The last item is the run of ub_ebufn_close_8 at ss_125C_1v60, which the library leaves out, and the command passes it only because a row that is not a ``tool:`` row lists it. Two items stand in but their whole-index runs do not reproduce signoff's figures. ub_einvn_close_2's enable rise slew at tt_025C_1v80 gives 167.6 ps in the table and 164.0 ps in the direct run, and 190.6 ps in the whole-index run against signoff's 177.3 ps. ub_einvn_close_4's A to Z fall delay at ss_125C_1v60 gives 77.33 ps in the table and 77.28 ps in the direct run, and 94.79 ps in the whole-index run against signoff's 90.27 ps, 5.0 percent and 4.5 ps apart. Their rows say so, and the command passes them only for that. Each item has its own ``tool:`` row in signoff/pending. The CI sample's 56 items stand in as below, in ps, from ``umbrellabus standin signoff/umbrellabus.toml --define sample=ci`` in ``.ci/run`` on a fresh clone of commit cb40de9. The error is that of the table against the direct run at the index less Z's counted capacitance, and the last two figures are the whole-index run and signoff's.
 
 ::
 

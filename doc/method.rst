@@ -33,7 +33,7 @@ The first load is the larger of the two counted capacitances plus 0.5 fF. The ki
 Grid refinement and unseen points
 ---------------------------------
 
-Each arc is refined on its own index in a release run, as the next section describes. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. In a run of ``umbrellabus characterise --set kit`` on 2026-12-19 with the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The disable time can turn sharply within a quarter of a slew interval, so each slew interval of a disable arc is also run at its two quarter points on every load line, and it is split where any of its three points misses. The runs at mid points become the new rows and columns, and the quarter points of a split interval are the mid points of its halves, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first.
+Each arc is refined on its own index in a release run, as the next section describes. All points of the starting grid are simulated first. Each round then simulates the mid point of every candidate interval on every grid line of the other axis, and the centre of every cell between a candidate slew interval and a candidate load interval. An interval is split where one of its mid points misses the bilinear value of the current table by more than three quarters of the arc bound of 5 percent or 2 ps, for any delay or slew table of the arc. The split target lies below the bound because on the kit's geometric axes a table's error peaks off an interval's centre. In a run of ``umbrellabus characterise --set kit`` on 2026-12-19 with the whole bound as target, ebufn_8's enable arc kept its 7 by 5 grid with a worst mid point of 4.99 percent, and a one-third point of the same slew interval missed by 5.10 percent. A cell centre that misses counts against the slew interval when the centre lies within the bound of the straight line between the two slew mid points on its load lines, against the load interval when the same holds the other way, and against both otherwise. The disable time can turn sharply within a quarter of a slew interval, so each slew interval of a disable arc is also run at its two quarter points on every load line, and it is split where any of its three points misses. The runs at mid points become the new rows and columns, and the quarter points of a split interval are the mid points of its halves, so nothing is simulated twice. The first round's candidates are all intervals, and each later round takes the halves of the intervals just split. Refinement stops when nothing splits, after three rounds, or when an axis would pass 13 slews or 17 loads, in which case the worst intervals are split first. A disable arc has no round limit and stops only when nothing splits or at a cap, because closing in on a step of its time can take more halvings than three.
 
 The unseen-point check then simulates every point that lies one third of the way into an interval in both axes, the last intervals included, which no round of refinement used. Every delay and slew table of the arc must lie within 5 percent or 2 ps of the run at each of these points. The A to Z and enable arcs are checked this way with the characteriser's own decks. The disable arc's one-third points are run by the disable check below, whose decks and measurement are its own. An arc that misses is left out of the written Liberty and must stand on signoff/pending by its key, ``arc:CELL/CORNER/PIN-Z/TIMING_TYPE``, with its measured error, or the Liberty step fails.
 
@@ -262,7 +262,7 @@ Disable check
 
 ``umbrellabus check-disable`` judges the written disable tables against direct runs that share nothing with the characteriser but the netlist, the device models and the header. Its decks drive the enable with a piecewise-linear ramp, hold Z with an ideal source, and write the waveforms, which it measures in numpy. In a release run it runs every grid point of both tables and one point one third of the way into every interval in both axes, the last intervals included, and on a committed grid it runs the subset of the previous section. It compares the table's bilinear value with the run. The limit is 5 percent or 2 ps, whichever is larger. A cell whose disable arc misses must stand on signoff/pending by the arc's key, and the Liberty step then leaves the arc out.
 
-Both kinds of run also check, on both tables, the points that ``cells/disable_points.toml`` keeps for the cell and corner, each given by its set, corner, cell, slew in seconds and load in farads. A kept point marks a place where a cell's disable time turns sharply, so that every later run looks there whatever grid the release run chose. The file holds two points at ss_125C_1v60, one on the sharp minimum of ub_ebufn_far_2's 1 to Z time and one just past the step in ub_ebufn_far_1's. A missing or garbled file, a cell or corner that the set does not run, or a point outside the table's index stops the command. The report gives the worst kept point beside the worst grid and one-third points, and a kept point that misses counts as any other miss.
+Both kinds of run also check, on both tables, the points that ``cells/disable_points.toml`` keeps for the cell and corner, each given by its set, corner, cell, slew in seconds and load in farads. A kept point marks a place where a cell's disable time turns sharply, so that every later run looks there whatever grid the release run chose. The file holds three points at ss_125C_1v60, one on the sharp minimum of ub_ebufn_far_2's 1 to Z time and one just past each step in ub_ebufn_far_1's and ub_einvn_far_1's. A missing or garbled file, a cell or corner that the set does not run, or a point outside the table's index stops the command. The report gives the worst kept point beside the worst grid and one-third points, and a kept point that misses counts as any other miss.
 
 Capacitance
 -----------

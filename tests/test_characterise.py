@@ -533,11 +533,11 @@ def test_leakage_state_missing_fails():
         ch.leakage_states(cellsmod.FUNCTIONS["einvn"], values, 1e-9)
 
 
-@pytest.mark.parametrize("kind, judged, quarters", [
-    ("disable", ("cell_rise", "cell_fall"), True),
-    ("combinational", ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), False),
+@pytest.mark.parametrize("kind, judged, quarters, rounds", [
+    ("disable", ("cell_rise", "cell_fall"), True, None),
+    ("combinational", ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), False, 3),
 ])
-def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path, kind, judged, quarters):
+def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path, kind, judged, quarters, rounds):
     seen = {}
 
     def refine(slews, loads, simulate, judged, percent, floor, **caps):
@@ -552,8 +552,8 @@ def test_refinement_aims_below_the_bound(kit_setup, monkeypatch, tmp_path, kind,
     assert seen["percent"] == near(3.75)
     assert seen["floor"] == near(1.5e-12)
     assert tuple(seen["judged"]) == judged
-    assert (seen["rounds"], seen["most_slews"], seen["most_loads"]) == (3, 13, 17)
-    # only the disable arc probes its slew intervals at their quarter points
+    assert (seen["rounds"], seen["most_slews"], seen["most_loads"]) == (rounds, 13, 17)
+    # only the disable arc probes its slew intervals at their quarter points, and only the caps end it
     assert seen["slew_quarters"] is quarters
 
 

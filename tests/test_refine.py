@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from umbrellabus import tables
 from umbrellabus.refine import RefineError, _blame, _Runs, one_third_points, refine, unseen_check
 
 SLEW = 100e-12
@@ -412,6 +413,38 @@ def test_quarter_probes_find_a_turn_that_the_mid_point_misses(vertex, depth, spl
     assert len(done) == len(set(done))
     # grid, then three quarter points at two loads, two mid loads and one centre, then the halves' six new points
     assert [len(batch) for batch in simulate.batches][:3] == [4, 6 + 2 + 1, 2 * 2 * 2]
+
+
+@pytest.mark.parametrize("rounds, slews, stop, worst", [
+    (3, [1, 1.25, 1.375, 1.5, 2], "rounds", 2.5e-12),
+    (None, [1, 1.25, 1.375, 1.4375, 1.5, 2], "converged", 1.25e-12),
+])
+def test_no_round_limit_brackets_a_step(rounds, slews, stop, worst):
+    # the time drops by 5 ps over 3 percent of the interval, so a quarter point of the last round still misses
+    def surface(x, y):
+        return {"cell_fall": 30e-12 - 5e-12 * min(1.0, max(0.0, (x - 1.45) / 0.03))}
+
+    simulate = Simulator(surface)
+    result = refine([SLEW, 2 * SLEW], [LOAD, 2 * LOAD], simulate, ["cell_fall"], 0.75 * PERCENT, 0.75 * FLOOR,
+                    rounds=rounds, slew_quarters=True)
+    assert result.slews == pytest.approx([slew * SLEW for slew in slews], rel=1e-12)
+    assert result.loads == [LOAD, 2 * LOAD]
+    assert result.record.stop == stop and len(result.record.rounds) == (3 if rounds else 5)
+
+    # the worst of every run against the written table
+    errors = [abs(tables.bilinear(result.slews, result.loads, result.values["cell_fall"], slew, load)
+                  - surface(slew / SLEW, load / LOAD)["cell_fall"]) for slew, load in simulate.points()]
+    assert max(errors) == pytest.approx(worst, rel=1e-9)
+
+
+def test_no_round_limit_stops_at_the_cap():
+    def surface(x, y):
+        return {"cell_fall": 30e-12 - 5e-12 * min(1.0, max(0.0, (x - 1.45) / 0.03))}
+
+    result = refine([SLEW, 2 * SLEW], [LOAD, 2 * LOAD], Simulator(surface), ["cell_fall"], 0.75 * PERCENT,
+                    0.75 * FLOOR, rounds=None, most_slews=4, slew_quarters=True)
+    assert result.slews == pytest.approx([SLEW, 1.25 * SLEW, 1.5 * SLEW, 2 * SLEW], rel=1e-12)
+    assert result.record.stop == "cap" and len(result.record.rounds) == 3
 
 
 def test_one_third_points_include_the_last_intervals():

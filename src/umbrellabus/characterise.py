@@ -557,10 +557,12 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
             first = step["first"]
         light, domain = place_first(loads, first)
         # the disable time can turn sharply within a quarter of a slew interval, so those intervals are probed at
-        # their quarter points as well
+        # their quarter points as well, and only the axis caps end their refinement because bracketing a step
+        # closely can take more halvings than the round limit allows
+        disable = kind == "disable"
         result = refine.refine(slews, domain, simulate, judged, limits.percent * limits.split_share,
-                               limits.floor * limits.split_share, rounds=limits.rounds, most_slews=limits.most_slews,
-                               most_loads=limits.most_loads, slew_quarters=kind == "disable")
+                               limits.floor * limits.split_share, rounds=None if disable else limits.rounds,
+                               most_slews=limits.most_slews, most_loads=limits.most_loads, slew_quarters=disable)
         if stepping:
             added = [slew for slew in result.slews if slew not in slews]
             if added:

@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -218,7 +219,7 @@ def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=
     slews = _axis("slew", slews)
     loads = _axis("load", loads)
     judged = _judged(judged)
-    if rounds < 0:
+    if rounds is not None and rounds < 0:
         raise RefineError(f"the round limit is negative: {rounds}")
     if len(slews) > most_slews or len(loads) > most_loads:
         raise RefineError(f"the grid is {len(slews)} by {len(loads)}, more than the cap of {most_slews} by {most_loads}")
@@ -231,7 +232,9 @@ def refine(slews, loads, simulate, judged, percent, floor, rounds=3, most_slews=
     load_candidates = list(zip(loads, loads[1:]))
     history = []
     stop = "rounds"
-    for number in range(1, rounds + 1):
+    # with no round limit, the caps on the axes end the refinement
+    numbers = itertools.count(1) if rounds is None else range(1, rounds + 1)
+    for number in numbers:
         before = runs.count
         current = {name: runs.table(name, slews, loads) for name in judged}
 
