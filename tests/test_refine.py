@@ -415,16 +415,17 @@ def test_quarter_probes_find_a_turn_that_the_mid_point_misses(vertex, depth, spl
     assert [len(batch) for batch in simulate.batches][:3] == [4, 6 + 2 + 1, 2 * 2 * 2]
 
 
+def step(x, y):
+    # the time drops by 5 ps over 3 percent of the interval, so a quarter point of the third round still misses
+    return {"cell_fall": 30e-12 - 5e-12 * min(1.0, max(0.0, (x - 1.45) / 0.03))}
+
+
 @pytest.mark.parametrize("rounds, slews, stop, worst", [
     (3, [1, 1.25, 1.375, 1.5, 2], "rounds", 2.5e-12),
     (None, [1, 1.25, 1.375, 1.4375, 1.5, 2], "converged", 1.25e-12),
 ])
 def test_no_round_limit_brackets_a_step(rounds, slews, stop, worst):
-    # the time drops by 5 ps over 3 percent of the interval, so a quarter point of the last round still misses
-    def surface(x, y):
-        return {"cell_fall": 30e-12 - 5e-12 * min(1.0, max(0.0, (x - 1.45) / 0.03))}
-
-    simulate = Simulator(surface)
+    simulate = Simulator(step)
     result = refine([SLEW, 2 * SLEW], [LOAD, 2 * LOAD], simulate, ["cell_fall"], 0.75 * PERCENT, 0.75 * FLOOR,
                     rounds=rounds, slew_quarters=True)
     assert result.slews == pytest.approx([slew * SLEW for slew in slews], rel=1e-12)
@@ -433,15 +434,12 @@ def test_no_round_limit_brackets_a_step(rounds, slews, stop, worst):
 
     # the worst of every run against the written table
     errors = [abs(tables.bilinear(result.slews, result.loads, result.values["cell_fall"], slew, load)
-                  - surface(slew / SLEW, load / LOAD)["cell_fall"]) for slew, load in simulate.points()]
+                  - step(slew / SLEW, load / LOAD)["cell_fall"]) for slew, load in simulate.points()]
     assert max(errors) == pytest.approx(worst, rel=1e-9)
 
 
 def test_no_round_limit_stops_at_the_cap():
-    def surface(x, y):
-        return {"cell_fall": 30e-12 - 5e-12 * min(1.0, max(0.0, (x - 1.45) / 0.03))}
-
-    result = refine([SLEW, 2 * SLEW], [LOAD, 2 * LOAD], Simulator(surface), ["cell_fall"], 0.75 * PERCENT,
+    result = refine([SLEW, 2 * SLEW], [LOAD, 2 * LOAD], Simulator(step), ["cell_fall"], 0.75 * PERCENT,
                     0.75 * FLOOR, rounds=None, most_slews=4, slew_quarters=True)
     assert result.slews == pytest.approx([SLEW, 1.25 * SLEW, 1.5 * SLEW, 2 * SLEW], rel=1e-12)
     assert result.record.stop == "cap" and len(result.record.rounds) == 3
