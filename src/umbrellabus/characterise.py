@@ -498,6 +498,9 @@ class Limits:
     percent: float
     floor: float
     rounds: int = 3
+    # bracketing a step in the disable time closely can take more halvings than three, so only nothing left to
+    # split or an axis cap ends a disable arc's refinement
+    disable_rounds: int | None = None
     most_slews: int = 13
     most_loads: int = 17
     # refinement aims below the bound, because on geometric axes a table's error peaks off an interval's centre
@@ -557,11 +560,11 @@ def measure_arc(setup, cell, kind, own, run_root, limits, committed=None):
             first = step["first"]
         light, domain = place_first(loads, first)
         # the disable time can turn sharply within a quarter of a slew interval, so those intervals are probed at
-        # their quarter points as well, and only the axis caps end their refinement because bracketing a step
-        # closely can take more halvings than the round limit allows
+        # their quarter points as well
         disable = kind == "disable"
         result = refine.refine(slews, domain, simulate, judged, limits.percent * limits.split_share,
-                               limits.floor * limits.split_share, rounds=None if disable else limits.rounds,
+                               limits.floor * limits.split_share,
+                               rounds=limits.disable_rounds if disable else limits.rounds,
                                most_slews=limits.most_slews, most_loads=limits.most_loads, slew_quarters=disable)
         if stepping:
             added = [slew for slew in result.slews if slew not in slews]
