@@ -297,7 +297,7 @@ These cases were found in drawing the einvn, einvp and ebufn cells, running sign
      - ``tests/test_refine.py``, ``cells/disable_points.toml``.
    * - L-11
      - high
-     - ub_einvn_far_1's 1 to Z time at ss_125C_1v60 steps 2.9 ps past a quarter point missed in the last round, so its table read 2.9 ps high.
+     - ub_einvn_far_1's 1 to Z time at ss_125C_1v60 steps past a quarter point missed in the last round. On 00abdcb's grid the CI subset check missed by 2.93 ps.
      - A disable arc's refinement has no round limit.
      - ``tests/test_refine.py``, ``cells/disable_points.toml``.
 
